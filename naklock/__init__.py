@@ -1,0 +1,1 @@
+"""naklock receiver slice: model, channel and bench scripts."""
