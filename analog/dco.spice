@@ -1,0 +1,184 @@
+.subckt dco band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+
+* REFERENCE MIRRORS
+* Every current-setting device is a w=1 l=1 unit, so the fine step keeps its share of the
+* control current over the corners.
+XMref ibn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the 50 uA sink, 8 units
+XMrefm vbn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 uA to the coarse reference
+XMreff vbf ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6.25 uA to the fine reference
+XMnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ coarse reference diode
+XMnreff vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine reference diode, one unit carries the fine step
+
+* CONTROL CURRENT
+XMbase vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed 150 uA, about 340 fine steps
+XMfine0 fd0 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine weight 1
+XMfsw0 vcp fine0 fd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine switch
+XMfine1 fd1 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine weight 2
+XMfsw1 vcp fine1 fd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine switch
+XMfine2 fd2 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine weight 4
+XMfsw2 vcp fine2 fd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine switch
+XMfine3 fd3 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine weight 8
+XMfsw3 vcp fine3 fd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine switch
+XMfine4 fd4 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine weight 16
+XMfsw4 vcp fine4 fd4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fine switch
+XMfine5 fd5 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine weight 32
+XMfsw5 vcp fine5 fd5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fine switch
+
+* PROPORTIONAL PATH
+XMup upd vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one fine step
+XMupsw vcp prop_up upd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on with prop_up
+* The step removed by prop_dn flows while prop_dn is low, so its switch is a pfet driven
+* straight from the port.
+XMdn dnd vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one fine step
+XMdnsw dnd prop_dn vcp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with prop_dn
+
+* STAGE BIAS
+XMvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=3.8667 as=3.8667 pd=27.8267 ps=27.8267 $ header diode, low overdrive for headroom
+XMvcnm vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=3.8667 as=3.8667 pd=27.8267 ps=27.8267 $ control current to the footer diode
+XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ footer diode
+
+* RING
+* ph_k is the inverse of ph_(k+3), and each stage holds its pair complementary with a
+* starved cross-coupled inverter pair.
+* stage ph0, ph4
+XMhp_ph0 sp_ph0 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49 l=0.5 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ header, 2.45 x control current
+XMip_ph0 ph0 ph3 sp_ph0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong core keeps the stage current-limited
+XMin_ph0 ph0 ph3 sn_ph0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong core keeps the stage current-limited
+XMhn_ph0 sn_ph0 vcn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 nf=4 ad=3.567 as=5.3505 pd=25.76 ps=38.64 $ footer, 2.46 x control current
+XMhp_ph4 sp_ph4 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49 l=0.5 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ header, 2.45 x control current
+XMip_ph4 ph4 ph7 sp_ph4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong core keeps the stage current-limited
+XMin_ph4 ph4 ph7 sn_ph4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong core keeps the stage current-limited
+XMhn_ph4 sn_ph4 vcn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 nf=4 ad=3.567 as=5.3505 pd=25.76 ps=38.64 $ footer, 2.46 x control current
+XMlp_ph0 lsp_ph0 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ latch header, 0.29 of the stage
+XMcp_ph0 ph0 ph4 lsp_ph0 vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ cross-coupled
+XMcn_ph0 ph0 ph4 lsn_ph0 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ cross-coupled
+XMln_ph0 lsn_ph0 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ latch footer, 0.29 of the stage
+XMlp_ph4 lsp_ph4 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ latch header, 0.29 of the stage
+XMcp_ph4 ph4 ph0 lsp_ph4 vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ cross-coupled
+XMcn_ph4 ph4 ph0 lsn_ph4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ cross-coupled
+XMln_ph4 lsn_ph4 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ latch footer, 0.29 of the stage
+* stage ph5, ph1
+XMhp_ph5 sp_ph5 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49 l=0.5 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ header, 2.45 x control current
+XMip_ph5 ph5 ph0 sp_ph5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong core keeps the stage current-limited
+XMin_ph5 ph5 ph0 sn_ph5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong core keeps the stage current-limited
+XMhn_ph5 sn_ph5 vcn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 nf=4 ad=3.567 as=5.3505 pd=25.76 ps=38.64 $ footer, 2.46 x control current
+XMhp_ph1 sp_ph1 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49 l=0.5 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ header, 2.45 x control current
+XMip_ph1 ph1 ph4 sp_ph1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong core keeps the stage current-limited
+XMin_ph1 ph1 ph4 sn_ph1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong core keeps the stage current-limited
+XMhn_ph1 sn_ph1 vcn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 nf=4 ad=3.567 as=5.3505 pd=25.76 ps=38.64 $ footer, 2.46 x control current
+XMlp_ph5 lsp_ph5 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ latch header, 0.29 of the stage
+XMcp_ph5 ph5 ph1 lsp_ph5 vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ cross-coupled
+XMcn_ph5 ph5 ph1 lsn_ph5 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ cross-coupled
+XMln_ph5 lsn_ph5 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ latch footer, 0.29 of the stage
+XMlp_ph1 lsp_ph1 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ latch header, 0.29 of the stage
+XMcp_ph1 ph1 ph5 lsp_ph1 vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ cross-coupled
+XMcn_ph1 ph1 ph5 lsn_ph1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ cross-coupled
+XMln_ph1 lsn_ph1 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ latch footer, 0.29 of the stage
+* stage ph2, ph6
+XMhp_ph2 sp_ph2 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49 l=0.5 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ header, 2.45 x control current
+XMip_ph2 ph2 ph5 sp_ph2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong core keeps the stage current-limited
+XMin_ph2 ph2 ph5 sn_ph2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong core keeps the stage current-limited
+XMhn_ph2 sn_ph2 vcn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 nf=4 ad=3.567 as=5.3505 pd=25.76 ps=38.64 $ footer, 2.46 x control current
+XMhp_ph6 sp_ph6 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49 l=0.5 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ header, 2.45 x control current
+XMip_ph6 ph6 ph1 sp_ph6 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong core keeps the stage current-limited
+XMin_ph6 ph6 ph1 sn_ph6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong core keeps the stage current-limited
+XMhn_ph6 sn_ph6 vcn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 nf=4 ad=3.567 as=5.3505 pd=25.76 ps=38.64 $ footer, 2.46 x control current
+XMlp_ph2 lsp_ph2 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ latch header, 0.29 of the stage
+XMcp_ph2 ph2 ph6 lsp_ph2 vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ cross-coupled
+XMcn_ph2 ph2 ph6 lsn_ph2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ cross-coupled
+XMln_ph2 lsn_ph2 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ latch footer, 0.29 of the stage
+XMlp_ph6 lsp_ph6 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ latch header, 0.29 of the stage
+XMcp_ph6 ph6 ph2 lsp_ph6 vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ cross-coupled
+XMcn_ph6 ph6 ph2 lsn_ph6 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ cross-coupled
+XMln_ph6 lsn_ph6 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ latch footer, 0.29 of the stage
+* stage ph7, ph3
+XMhp_ph7 sp_ph7 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49 l=0.5 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ header, 2.45 x control current
+XMip_ph7 ph7 ph2 sp_ph7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong core keeps the stage current-limited
+XMin_ph7 ph7 ph2 sn_ph7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong core keeps the stage current-limited
+XMhn_ph7 sn_ph7 vcn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 nf=4 ad=3.567 as=5.3505 pd=25.76 ps=38.64 $ footer, 2.46 x control current
+XMhp_ph3 sp_ph3 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49 l=0.5 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ header, 2.45 x control current
+XMip_ph3 ph3 ph6 sp_ph3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong core keeps the stage current-limited
+XMin_ph3 ph3 ph6 sn_ph3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong core keeps the stage current-limited
+XMhn_ph3 sn_ph3 vcn vss vss sky130_fd_pr__nfet_01v8 w=24.6 l=0.5 nf=4 ad=3.567 as=5.3505 pd=25.76 ps=38.64 $ footer, 2.46 x control current
+XMlp_ph7 lsp_ph7 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ latch header, 0.29 of the stage
+XMcp_ph7 ph7 ph3 lsp_ph7 vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ cross-coupled
+XMcn_ph7 ph7 ph3 lsn_ph7 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ cross-coupled
+XMln_ph7 lsn_ph7 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ latch footer, 0.29 of the stage
+XMlp_ph3 lsp_ph3 vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ latch header, 0.29 of the stage
+XMcp_ph3 ph3 ph7 lsp_ph3 vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ cross-coupled
+XMcn_ph3 ph3 ph7 lsn_ph3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ cross-coupled
+XMln_ph3 lsn_ph3 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ latch footer, 0.29 of the stage
+
+* BAND CAPACITORS
+* Channel capacitors with source and drain on the ring node. A band bit at 0 drives the shared
+* gate to vdd and adds the channel, a bit at 1 drives it to vss so only the overlap remains.
+* A floating gate here pumped charge from the ring and drifted the frequency by 0.3 % over 200 ns.
+XMgp0 bg0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, weight 1 bank
+XMgn0 bg0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 1 bank
+XMgp1 bg1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, weight 2 bank
+XMgn1 bg1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 2 bank
+XMgp2 bg2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, weight 4 bank
+XMgn2 bg2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 4 bank
+XMbc0_ph0 ph0 bg0 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
+XMbc1_ph0 ph0 bg1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
+XMbc2_ph0 ph0 bg2 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+XMbc0_ph1 ph1 bg0 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
+XMbc1_ph1 ph1 bg1 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
+XMbc2_ph1 ph1 bg2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+XMbc0_ph2 ph2 bg0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
+XMbc1_ph2 ph2 bg1 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
+XMbc2_ph2 ph2 bg2 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+XMbc0_ph3 ph3 bg0 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
+XMbc1_ph3 ph3 bg1 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
+XMbc2_ph3 ph3 bg2 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+XMbc0_ph4 ph4 bg0 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
+XMbc1_ph4 ph4 bg1 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
+XMbc2_ph4 ph4 bg2 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+XMbc0_ph5 ph5 bg0 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
+XMbc1_ph5 ph5 bg1 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
+XMbc2_ph5 ph5 bg2 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+XMbc0_ph6 ph6 bg0 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
+XMbc1_ph6 ph6 bg1 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
+XMbc2_ph6 ph6 bg2 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+XMbc0_ph7 ph7 bg0 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
+XMbc1_ph7 ph7 bg1 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
+XMbc2_ph7 ph7 bg2 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+
+* STOP
+* While enable is low, ph0 is held low and ph4 high against the starved first stage, so the ring
+* waits in its differential state and cannot fall into the latched state where ph_k = ph_(k+4).
+* Every other ring node carries the same two devices, switched off, for equal phase loads.
+XMenp enb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable inverter
+XMenn enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable inverter
+XMstn_ph0 ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds ph0 low, beats the header at ff
+XMstp_ph0 ph0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
+XMstn_ph1 ph1 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
+XMstp_ph1 ph1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
+XMstn_ph2 ph2 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
+XMstp_ph2 ph2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
+XMstn_ph3 ph3 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
+XMstp_ph3 ph3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
+XMstn_ph4 ph4 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
+XMstp_ph4 ph4 enable vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds ph4 high, beats the footer at ff
+XMstn_ph5 ph5 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
+XMstp_ph5 ph5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
+XMstn_ph6 ph6 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
+XMstp_ph6 ph6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
+XMstn_ph7 ph7 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
+XMstp_ph7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
+
+* WIRES
+Cw_ph0 ph0 vss 5f $ wire estimate
+Cw_ph1 ph1 vss 5f $ wire estimate
+Cw_ph2 ph2 vss 5f $ wire estimate
+Cw_ph3 ph3 vss 5f $ wire estimate
+Cw_ph4 ph4 vss 5f $ wire estimate
+Cw_ph5 ph5 vss 5f $ wire estimate
+Cw_ph6 ph6 vss 5f $ wire estimate
+Cw_ph7 ph7 vss 5f $ wire estimate
+Cw_vcp vcp vss 20f $ wire estimate
+Cw_vcn vcn vss 20f $ wire estimate
+Cw_bg0 bg0 vss 20f $ wire estimate, band gate line to eight stages
+Cw_bg1 bg1 vss 20f $ wire estimate
+Cw_bg2 bg2 vss 20f $ wire estimate
+.ends dco

@@ -1,0 +1,150 @@
+Design failures
+===============
+
+Each entry is a failure met while the first lane was built, with its cause and the fix. Figures are
+from schematic simulations at the corner named.
+
+Channel
+-------
+
+- **Negative ladder elements.** With a quarter of the line's delay in the lumped ladder, the
+  ladder's own L and C came out negative once the skin cells' internal inductance and the
+  dielectric branches' capacitance were taken out. The fit bracket for the skin coefficient was
+  narrowed from 0.03 to 0.014 ohm/m/sqrt(Hz).
+- **Too few sections.** A ladder of 10 to 16 sections lost 11 to 20 dB too much at 3 GHz, because
+  each section's cutoff sat close to the band. The ladder now has 24 sections of 42 ps, and keeps
+  0.7 dB of excess loss at 1.25 GHz.
+- **Dielectric ripple.** Four R-C branches left a ripple of 10.7 % in the loss tangent. Five
+  branches, one every 0.87 decade from 10 MHz to 30 GHz, bring it to 3.5 %.
+- **FFT baseline.** S21 is zero at DC behind the 100 nF board capacitors, which put a baseline
+  offset of about 4 % of the peak into the inverse FFT of the pulse. The DC bin now takes the
+  DC-coupled limit, which holds because the capacitors droop with a 10 us time constant.
+
+Front end
+---------
+
+- **Bias diodes in triode.** A consumer diode in pfet_01v8 (w = 4, l = 1) pulled its ibn net to
+  about 0.2 V, because the device's threshold is near 1 V, so the bias output ran in triode while
+  the bench still read 50 uA. Every consumer diode is now pfet_01v8_lvt (w = 20, l = 1), and the
+  bias bench prints the ibn voltage.
+- **Termination spread.** 12 um legs with 35 head contacts gave 132 and 75 ohm at slow and fast.
+  Widening to 30 um with 88 contacts gave 128 and 79 ohm. The rest is the poly body's own spread
+  over the corners, which no kit resistor offsets, so the termination stays outside 100 ohm
+  +-10 % at slow and fast (listed in ``signoff/pending``).
+- **Limiting amplifier gain at slow.** Loads of 3.1 kohm lifted the typical gain to 31 dB but put
+  the second tail in triode at slow, where the gain fell to 26.8 dB. The gain now comes from wide
+  pairs at low current density with 2 kohm loads. A 6 um tail reference had also starved the
+  tails and was widened to 15 um.
+- **CTLE degeneration capacitor.** A 0.6 pF capacitor still degenerated the pair at 625 MHz,
+  leaving 3.5 dB of high-frequency gain. 1.5 pF with 0.9 to 2.2 kohm over the codes gives 10.6 to
+  16.1 dB of peaking at typical.
+
+Samplers
+--------
+
+- **Slow NAND latch.** The first sampler resolved 20 mV in 391 ps at slow and 125 C. About 250 ps
+  of that was the NAND SR latch, whose output cannot rise until the StrongARM node falls below
+  the series NMOS trip point. Upsizing reached only 305 ps, so the NAND latch was replaced by a
+  push-pull SR latch with keepers, which resolves in 221 to 225 ps.
+- **State-dependent latch load.** With the latch's gated NMOS at the top of the stack, its load on
+  the StrongARM outputs depended on the held state, and a 20 mV input after an opposite decision
+  resolved the wrong way. Moving that NMOS to the bottom of the stack and buffering through the
+  set and reset inverters made the load independent of state. Hysteresis is now about 5 mV.
+- **Scan DAC offset at code 0.** A DAC that merged all bits into one node hung its junctions on
+  one integrating node and gave +120 mV at code 0. Separate switches on each side give -1.6 mV.
+- **Current-only scan DAC.** The current DAC alone reached only +-79 mV, because the StrongARM
+  tail draws milliamps. The switches are now scaled with each bit, so their junction capacitance
+  adds to the offset in the same direction, and code 63 gives +-183 mV at typical.
+- **Offset bench time step.** ``tran 5p`` capped the time step at 5 ps and two flop loads tripled
+  the device count, so a run took 167 s. A 100 ps print step, capacitor loads and a +-40 mV ramp
+  brought it to about 10 s.
+
+DCO and clock buffer
+--------------------
+
+- **Bias mirrors in regular PMOS.** Mirrors of pfet_01v8 (w = 8, l = 1) needed 1.45 V of
+  gate-source voltage at 50 uA, so the header bias node collapsed to 0.15 V, the ring was not
+  starved, and the spread over corners was -30 % to +43 %. Low-threshold PMOS unit mirrors and a
+  wide header diode with low overdrive fixed it.
+- **Small MIM band capacitors.** 1 x 1 um MIM units spread -27 % to +34 % on band 0, mostly through
+  the kit's width bias at that size. Switched NMOS channel capacitors (source and drain on the ring
+  node, gate held at vdd through a PMOS switch) bring it to about +-15 %. A first version with the
+  gate on the ring node kept too much depletion capacitance when switched off.
+- **Narrow band switches.** 0.42 um switches at every weight left the 4-unit capacitor behind about
+  12 kohm, so bands 3 to 7 spanned only 7 %. Switch widths now scale with the capacitor weight.
+- **Weak inverter core.** A 2/1 um inverter core was not current limited and gave about +-25 %
+  spread for a fixed control current. An 8/4 um core brings it to -8 % and +14 %.
+- **Weak stop devices.** Stop devices of 1 and 2 um lost to the starved stage, and at slow the ring
+  woke up in the latched state where ph_k equals ph_(k+4) and never oscillated. Stop devices of 3
+  and 6 um fixed it, and every ring node carries the same pair, switched off, so the eight phases
+  see equal load.
+- **Fine range over corners.** A fine DAC unit of w = 0.42, l = 11 against a w = 15, l = 1 base
+  gave a fine range of 5.6 % at slow and 12.7 % at fast. Building every current-setting device from
+  w = 1, l = 1 units fixed the ratio. The range still runs from about 10 % to 15 % over the corners,
+  because frequency grows more slowly than current at slow.
+- **Floating band gates.** A band bit at 1 first left the channel capacitors' gates floating. The
+  ring pumped charge onto them, and the frequency drifted by 0.3 % over 200 ns at a fixed code,
+  which the lane's 20 ns pre-run could not see (the run then sat 1,750 ppm fast, 0.22 UI over the
+  compared bits). One static inverter a band bit now drives a shared gate line to vdd or vss, and
+  the frequency holds within 0.04 % from 10 to 200 ns.
+- **Fine LSB against slow overlap.** Shrinking the fine unit current by 0.875 brought the fast
+  LSB to 0.197 %, but the slow overlap fell to 0.51 %. The LSB spreads by a factor of 1.42 over the
+  corners while the band step does not, so no fixed ratio meets both. The change was reverted and
+  the fast LSB (0.224 %) stays open.
+- **Loose tolerance in the code search.** Measuring codes at trtol = 15 halves their cost but
+  reads every frequency 0.15 % low (about 0.75 LSB), so the code search measures its final code and
+  neighbours at the default tolerance.
+- **Band step too large at slow.** A 2.6 um unit band capacitor made the top band steps 10 to 11 %,
+  larger than the slow fine range, for an overlap of -1.05 % at slow. A 1.85 um unit gives +1.97 %.
+
+Detector flops, encoder and phase mux
+-------------------------------------
+
+- **Kit latches in the DET flop.** A det_flop from kit latches and a kit mux2 had a clock-to-q of
+  186 to 294 ps at typical, because the mux select path runs through small high-threshold PMOS. A
+  two-latch transistor design with a clocked-inverter mux gives 162 ps at typical and 208 ps at
+  slow.
+- **Late local clock.** In the first transistor sizing the two cases that wait for the local ckb
+  were about 60 ps slower than the rest. A 1.5/3 um ckb inverter and 3/1.5 um mux stacks fixed it.
+- **Slow phase mux trees.** A binary tree of tristate inverters gave 400 ps of delay and 83 ps
+  edges, and a pass-gate tree behind input inverters 322 ps and 92 ps. The flat one-hot tristate
+  mux with two-finger enables and a tapered output stage gives 273 ps and 43 ps at typical.
+- **Equal gates in the transmission-gate mux.** A three-level transmission-gate tree with equal
+  1/1.5 um gates and a weak buffer gave 356 ps at typical. Gates that narrow towards the output and
+  a low-threshold first buffer stage give 289 ps at typical and 375 ps at slow with 38 devices.
+- **Weak bench driver.** The first det_flop bench drove d from an inv_2, whose weak high-threshold
+  pull-up made rising and falling d edges arrive 60 ps apart. An inv_8 driver fixed the bench.
+
+Divider and demux
+-----------------
+
+- **Weak ck_div4 driver.** A dfxtp_1 and clkbuf_8 driving about 230 fF through a narrow met2 route
+  gave 330 to 350 ps edges and 620 ps of delay at typical, which ate the hold margin of the output
+  registers. An inverted copy of the state in its own dfxtp_2 driving one clkinv_16, on a 0.3 um
+  met3 route, gives 388 ps with 120 ps edges.
+- **Bench sampled too early at slow.** The divider bench first checked levels 0.8 ns after each
+  edge, before the far-end ck_div4 had passed 90 % of vdd at slow. The check point moved to 1.2 ns.
+
+Lane
+----
+
+- **Simulation cost.** The first lane deck, with kit flip-flops in the nine demuxes, held about 2,550
+  kit MOSFETs. ngspice spent 166 s expanding the netlist, because every kit MOSFET instance carries
+  its own bin models, and the transient cost about 5 CPU s per ns. The demuxes, the divider, the
+  state encoder and the phase muxes were rebuilt with compact true-single-phase-clock flops and
+  gates, the pre-run and the run share one ngspice session, and the time-step tolerance was eased
+  from 7 to 20.
+- **Narrow multi-finger PMOS.** pfet_01v8 with w = 6.72, nf = 16, l = 0.5 (0.42 um fingers) lands
+  on a model bin with a negative mobility, and ngspice aborts. The scan DAC sources now use w = 0.42
+  with m = 16 instead.
+- **PWL continuation marks.** The first lane script stripped every plus sign from the driver's PWL
+  text, which broke the exponents (1e+00 became 1e 00), and ngspice read non-increasing times. Only
+  the leading continuation marks are now removed.
+
+Measurements
+------------
+
+- **Four-state count on random data.** On random PRBS the four-state count came out 8 % below the
+  ideal at 5 % offset. A run of five or more equal bits lets the phase move past a whole quadrant,
+  and that opposite-state jump gives no pulse, as the detector's table says. The exact-count test
+  uses a clock pattern, and random data gets a looser bound.
