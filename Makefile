@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/naklock.toml
 
-.PHONY: check test signoff lane lane-offset channel clean
+.PHONY: check test signoff lane lane-offset directions channel clean
 
 check: test signoff
 
@@ -20,3 +20,9 @@ channel:
 
 clean:
 	rm -rf build
+
+lane-offset:
+	$(SIGNOFF) sim $(CONFIG) lane_code_offset --corner typical
+
+directions:
+	$(SIGNOFF) sim $(CONFIG) directions --corner typical

@@ -3,7 +3,7 @@
 * REFERENCE MIRRORS
 * Every current-setting device is a w=1 l=1 unit, so the fine step keeps its share of the
 * control current over the corners.
-XMref ibn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the 50 uA sink, 8 units
+XMref ibn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the 50 uA sink, 9 units so each mirror unit takes 5.6 uA
 XMrefm vbn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 uA to the coarse reference
 XMreff vbf ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6.25 uA to the fine reference
 XMnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ coarse reference diode
@@ -119,30 +119,30 @@ XMgp1 bg1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMgn1 bg1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 2 bank
 XMgp2 bg2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, weight 4 bank
 XMgn2 bg2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 4 bank
-XMbc0_ph0 ph0 bg0 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
-XMbc1_ph0 ph0 bg1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
-XMbc2_ph0 ph0 bg2 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
-XMbc0_ph1 ph1 bg0 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
-XMbc1_ph1 ph1 bg1 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
-XMbc2_ph1 ph1 bg2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
-XMbc0_ph2 ph2 bg0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
-XMbc1_ph2 ph2 bg1 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
-XMbc2_ph2 ph2 bg2 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
-XMbc0_ph3 ph3 bg0 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
-XMbc1_ph3 ph3 bg1 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
-XMbc2_ph3 ph3 bg2 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
-XMbc0_ph4 ph4 bg0 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
-XMbc1_ph4 ph4 bg1 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
-XMbc2_ph4 ph4 bg2 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
-XMbc0_ph5 ph5 bg0 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
-XMbc1_ph5 ph5 bg1 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
-XMbc2_ph5 ph5 bg2 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
-XMbc0_ph6 ph6 bg0 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
-XMbc1_ph6 ph6 bg1 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
-XMbc2_ph6 ph6 bg2 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
-XMbc0_ph7 ph7 bg0 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ weight 1
-XMbc1_ph7 ph7 bg1 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.5 nf=1 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ weight 2
-XMbc2_ph7 ph7 bg2 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=7.4 l=0.5 nf=2 ad=1.073 as=2.146 pd=7.98 ps=15.96 $ weight 4
+XMbc0_ph0 ph0 bg0 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
+XMbc1_ph0 ph0 bg1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
+XMbc2_ph0 ph0 bg2 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
+XMbc0_ph1 ph1 bg0 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
+XMbc1_ph1 ph1 bg1 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
+XMbc2_ph1 ph1 bg2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
+XMbc0_ph2 ph2 bg0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
+XMbc1_ph2 ph2 bg1 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
+XMbc2_ph2 ph2 bg2 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
+XMbc0_ph3 ph3 bg0 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
+XMbc1_ph3 ph3 bg1 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
+XMbc2_ph3 ph3 bg2 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
+XMbc0_ph4 ph4 bg0 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
+XMbc1_ph4 ph4 bg1 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
+XMbc2_ph4 ph4 bg2 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
+XMbc0_ph5 ph5 bg0 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
+XMbc1_ph5 ph5 bg1 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
+XMbc2_ph5 ph5 bg2 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
+XMbc0_ph6 ph6 bg0 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
+XMbc1_ph6 ph6 bg1 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
+XMbc2_ph6 ph6 bg2 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
+XMbc0_ph7 ph7 bg0 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
+XMbc1_ph7 ph7 bg1 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
+XMbc2_ph7 ph7 bg2 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
 
 * STOP
 * While enable is low, ph0 is held low and ph4 high against the starved first stage, so the ring
@@ -178,6 +178,14 @@ Cw_ph6 ph6 vss 5f $ wire estimate
 Cw_ph7 ph7 vss 5f $ wire estimate
 Cw_vcp vcp vss 20f $ wire estimate
 Cw_vcn vcn vss 20f $ wire estimate
+
+* BIAS DECOUPLING
+* The stage bias lines and the reference take kicks from the ring and, through the shared
+* bias block, from the clocked samplers; unfiltered they moved the period by 0.3 % from one
+* 10 ns window to the next.
+XCibn ibn vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, ibn diode pole near 50 MHz
+XCvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF on the header line
+XCvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF on the footer line
 Cw_bg0 bg0 vss 20f $ wire estimate, band gate line to eight stages
 Cw_bg1 bg1 vss 20f $ wire estimate
 Cw_bg2 bg2 vss 20f $ wire estimate

@@ -35,6 +35,7 @@ XMkbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218
 
 * OFFSET DAC BIAS
 XMbias ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 50 uA diode, wide to keep the sink drain high
+XCibn ibn vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF, keeps the clocked DAC's kicks off the shared bias
 
 * OFFSET DAC
 * offsign=0 steers the current into intp, which slows its discharge and raises the threshold (more inp is needed).

@@ -37,11 +37,13 @@ in ``signoff/pending``.
      - The open-loop lane on a snapshot code drifts up to 0.7 UI over 187 bits, past the half
        eye at slow.
      - high
-     - The lane takes the band and a fractional fine code, measures the DCO period in a 20 ns
-       pre-run, replays a first-order sigma-delta between the two nearest fine codes, and centres
-       the data on the edge samplers in the middle of the compared bits with 24 bits of fill.
-     - The lane bench prints the frequency error in ppm and the drift it predicts. One recorded
-       run at typical with the code one LSB off (``python3 -m naklock.lane --code-offset 1``).
+     - The lane takes the band and fine code from its own DCO search, measures the DCO period in
+       a 20 ns pre-run of the same deck, moves to the fractional code that the pre-run asks for,
+       replays a first-order sigma-delta between the two fine codes around it, and centres the
+       data on the edge samplers in the middle of the compared bits with 24 bits of fill.
+     - The lane bench prints the frequency error in ppm and the drift it predicts, and the drift
+       measured in the run (row lane_drift, at most 0.1 UI). One recorded run at typical with the
+       code one LSB off and no sigma-delta (bench lane_code_offset).
    * - R4
      - A driver idling on a bit charges the board capacitors to half the swing, an offset that
        lasts the whole run.
@@ -82,9 +84,10 @@ in ``signoff/pending``.
      - high
      - The transistor lane's state and edge words are decoded and fed to the reference
        four-state and bang-bang detectors.
-     - The lane bench prints the rotation and bang-bang counts from the demultiplexed streams.
-       The runs with the DCO above and below the rate are listed in ``signoff/pending`` until
-       they are in CI.
+     - The directions bench runs four short transistor lane decks in one session: the DCO
+       20 fine LSB (about 4 %) slow and fast, and the data 0.2 UI early and late. Rows
+       detector_dco_slow, detector_dco_fast, bang_bang_data_early and bang_bang_data_late require
+       the right sign each time. The lane bench also prints both counts.
    * - C2
      - After the driver stops, opposite sampler offsets make an idle input read 1010..., and
        balanced early and late votes keep the lock flag up.

@@ -6,9 +6,13 @@ DCO recovers the clock, and a four-state rotational frequency detector gives a f
 every quadrant step of the data-to-clock phasor, so the DCO is pulled in without a reference. PRBS
 checking and a two-dimensional eye scan are built in.
 
-This release holds the transistor lane at the typical corner: every block of the data path is a
-first-cut transistor circuit, and PRBS7 runs from the bench driver through the channel to the
-demultiplexed words. The logic, the model, the DCO layout and the eye-scan sequencer come next.
+This release holds the transistor lane: every block of the data path is a first-cut transistor
+circuit, and PRBS7 runs from the bench driver through the channel to the demultiplexed words at
+1.25 Gb/s. The four-state detector's inputs (limiting amplifier, DET flops, state encoder and the
+four demultiplexed state streams) are in that lane, and a second bench shows on the transistor
+streams that the detector and the bang-bang votes turn the right way. The logic, the model, the DCO
+layout and the eye-scan sequencer come next. Everything not built or not met yet is listed, with its
+reason, in `signoff/pending`.
 
 ## Block diagram
 
