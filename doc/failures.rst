@@ -137,6 +137,9 @@ Lane
 - **Narrow multi-finger PMOS.** pfet_01v8 with w = 6.72, nf = 16, l = 0.5 (0.42 um fingers) lands
   on a model bin with a negative mobility, and ngspice aborts. The scan DAC sources now use w = 0.42
   with m = 16 instead.
+- **Pre-run window.** The DCO settles for about 10 ns after enable, and the first pre-run took
+  the period from 6 ns, so it read the DCO 0.13 % fast. The pre-run now runs to 24 ns and takes the
+  period from 10 ns.
 - **PWL continuation marks.** The first lane script stripped every plus sign from the driver's PWL
   text, which broke the exponents (1e+00 became 1e 00), and ngspice read non-increasing times. Only
   the leading continuation marks are now removed.

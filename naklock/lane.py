@@ -18,13 +18,14 @@ BIT_RATE = 1.0 / UI
 FILL_BITS = 24
 COMPARED_BITS = 127
 TAIL_BITS = 2
-PRERUN_STOP = 20e-9
+PRERUN_STOP = 24e-9
 PRERUN_FIRST_BIT = 0.5e-9
+PRERUN_BITS = 29
 MAX_DELAY_UI = 8
 FIRST_BIT_MIN = 1e-9
 STEP = 10e-12
 MAX_STEP = 50e-12
-PERIOD_FROM = 6e-9
+PERIOD_FROM = 10e-9
 READOUT = 12e-9
 PEAK_CODE = 0
 DIRECTION_BITS = 48
@@ -51,20 +52,24 @@ def static_sources(name, bits, vdd):
     return lines
 
 
-def stepped_sources(name, width, schedule, vdd, edge=100e-12):
+def stepped_sources(name, width, schedule, vdd):
     """PWL sources for a code that changes at given times: schedule is [(t, code), ...]."""
     lines = []
     for k in range(width):
-        points = [(0.0, vdd * ((schedule[0][1] >> k) & 1))]
-        for t, code in schedule[1:]:
-            level = vdd * ((code >> k) & 1)
-            if level != points[-1][1]:
-                points.append((t, points[-1][1]))
-                points.append((t + edge, level))
-        text = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-        lines.append(f"V{name}{k} {name}{k}_src 0 PWL({text})")
+        lines.append(f"V{name}{k} {name}{k}_src 0 PWL({code_points(k, schedule, vdd)})")
         lines.append(f"R{name}{k} {name}{k}_src {name}{k} 1k")
     return lines
+
+
+def code_points(bit, schedule, vdd, edge=100e-12):
+    """PWL points of one bit of a code that follows schedule, with edges of the given length."""
+    points = [(0.0, vdd * ((schedule[0][1] >> bit) & 1))]
+    for t, code in schedule[1:]:
+        level = vdd * ((code >> bit) & 1)
+        if level != points[-1][1]:
+            points.append((t, points[-1][1]))
+            points.append((t + edge, level))
+    return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
 def sigma_delta(fraction, count):
@@ -191,16 +196,6 @@ class Session:
         self.log.close()
 
 
-def fine_points(bit, schedule, vdd, edge=100e-12):
-    points = [(0.0, vdd * ((schedule[0][1] >> bit) & 1))]
-    for t, code in schedule[1:]:
-        level = vdd * ((code >> bit) & 1)
-        if level != points[-1][1]:
-            points.append((t, points[-1][1]))
-            points.append((t + edge, level))
-    return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-
-
 # STREAMS
 
 def words(t, waves, half):
@@ -274,7 +269,7 @@ def main(argv=None):
 
     # PRE-RUN
     sent = prbs.prbs7(FILL_BITS + COMPARED_BITS + TAIL_BITS)
-    pre_bits = sent[:20]
+    pre_bits = sent[:PRERUN_BITS]
     pwl, _ = driver.driver_pwl(pre_bits, PRERUN_FIRST_BIT, vcm=DRIVER_VCM)
     session = Session(lane_deck(env, band, fine + args.code_offset, pwl, "pre-run and run"),
                       run_dir)
@@ -336,7 +331,7 @@ def main(argv=None):
     session.alter_pwl("vtxp", pwl_points(pwl[0]))
     session.alter_pwl("vtxn", pwl_points(pwl[1]))
     for bit in range(6):
-        session.alter_pwl(f"vfine{bit}", fine_points(bit, schedule, vdd))
+        session.alter_pwl(f"vfine{bit}", code_points(bit, schedule, vdd))
     path = session.transient(t_stop, probes, "lane")
     session.close()
     t, waves = wave.read_wrdata(path, probes, t_stop=t_stop)
@@ -406,7 +401,7 @@ def directions(env):
     code = dco.find_code(BIT_RATE / 2, run_dir, env["header"], env["netlist"])
     band, fine = code["band"], code["fine"]
     sent = prbs.prbs7(DIRECTION_BITS)
-    pwl, _ = driver.driver_pwl(sent[:20], PRERUN_FIRST_BIT, vcm=DRIVER_VCM)
+    pwl, _ = driver.driver_pwl(sent[:PRERUN_BITS], PRERUN_FIRST_BIT, vcm=DRIVER_VCM)
     session = Session(lane_deck(env, band, fine, pwl, "direction runs"), run_dir)
 
     # PRE-RUN
@@ -415,7 +410,7 @@ def directions(env):
     period = measure.period(t, waves["v(xlane.ck2)"], half, t_from=PERIOD_FROM)
     t_ref = measure.edges(t, waves["v(xlane.ck2)"], half)[-1]
     delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI,
-                                   PRERUN_FIRST_BIT, sent[:20], max_delay_ui=MAX_DELAY_UI)
+                                   PRERUN_FIRST_BIT, sent[:PRERUN_BITS], max_delay_ui=MAX_DELAY_UI)
     probes = PROBES + [f"v({name})" for name in OUTPUTS]
 
     def run(name, fine_code, t_start):
@@ -461,7 +456,7 @@ def directions(env):
     session.close()
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bits_simulated = {4 * len(sent) + 20}")
+    print(f"bits_simulated = {4 * len(sent) + PRERUN_BITS}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
