@@ -37,11 +37,12 @@ in ``signoff/pending``.
      - The open-loop lane on a snapshot code drifts up to 0.7 UI over 187 bits, past the half
        eye at slow.
      - high
-     - The lane takes the band and fine code from its own DCO search, measures the DCO period in
-       a 24 ns pre-run of the same deck (from 10 ns, once start-up has settled), moves to the
-       fractional code that the pre-run asks for, replays a first-order sigma-delta between the
-       two fine codes around it, and centres the data on the edge samplers in the middle of the
-       compared bits with 24 bits of fill.
+     - The lane takes the band and fine code from its own DCO search and measures the DCO period
+       in a 24 ns pre-run of the same deck (from 10 ns, once start-up has settled). When the
+       lane's loading moves the target to another code, a second pre-run measures that code. A
+       first-order sigma-delta then runs between the two fine codes around the target, and the
+       data is centred on the edge samplers in the middle of the compared bits after 24 bits of
+       fill.
      - The lane bench prints the frequency error in ppm and the drift it predicts, and the drift
        measured in the run (row lane_drift, at most 0.1 UI). One recorded run at typical with the
        code one LSB off and no sigma-delta (bench lane_code_offset).

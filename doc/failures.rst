@@ -140,6 +140,15 @@ Lane
 - **Pre-run window.** The DCO settles for about 10 ns after enable, and the first pre-run took
   the period from 6 ns, so it read the DCO 0.13 % fast. The pre-run now runs to 24 ns and takes the
   period from 10 ns.
+- **Fractional code from the search's slope.** The lane loads the DCO more than the code search
+  does, so the target sat two to three codes from the searched one, and taking the fraction from
+  the search's slope over that distance left the run 740 ppm fast at typical (0.094 UI over the
+  compared bits). A second pre-run now measures the code below the target directly.
+- **DCO start-up at fast (open).** The lane's second pre-run restarted the deck on band 1 fine 35
+  at fast, and the DCO never started: the ring settled to a static point after enable was
+  released. The same deck on fine 34 starts. The lane now starts on the searched code and moves
+  to the target code 4 ns later, and the start-up fault stays open on the pending list until the
+  stop and start circuit is reworked.
 - **PWL continuation marks.** The first lane script stripped every plus sign from the driver's PWL
   text, which broke the exponents (1e+00 became 1e 00), and ngspice read non-increasing times. Only
   the leading continuation marks are now removed.

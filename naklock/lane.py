@@ -26,6 +26,7 @@ FIRST_BIT_MIN = 1e-9
 STEP = 10e-12
 MAX_STEP = 50e-12
 PERIOD_FROM = 10e-9
+CODE_SWITCH = 4e-9
 READOUT = 12e-9
 PEAK_CODE = 0
 DIRECTION_BITS = 48
@@ -196,6 +197,19 @@ class Session:
         self.log.close()
 
 
+# PRE-RUN
+
+def pre_run(session, half, bits, name):
+    """DCO period and last ck2 edge after start-up, and the delay from driver to slicer."""
+    t, waves = wave.read_wrdata(session.transient(PRERUN_STOP, PROBES, name), PROBES,
+                                t_stop=PRERUN_STOP)
+    period = measure.period(t, waves["v(xlane.ck2)"], half, t_from=PERIOD_FROM)
+    t_ref = measure.edges(t, waves["v(xlane.ck2)"], half)[-1]
+    delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI,
+                                   PRERUN_FIRST_BIT, bits, max_delay_ui=MAX_DELAY_UI)
+    return period, t_ref, delay
+
+
 # STREAMS
 
 def words(t, waves, half):
@@ -273,29 +287,41 @@ def main(argv=None):
     pwl, _ = driver.driver_pwl(pre_bits, PRERUN_FIRST_BIT, vcm=DRIVER_VCM)
     session = Session(lane_deck(env, band, fine + args.code_offset, pwl, "pre-run and run"),
                       run_dir)
-    t, waves = wave.read_wrdata(session.transient(PRERUN_STOP, PROBES, "prerun"), PROBES,
-                                t_stop=PRERUN_STOP)
-    period = measure.period(t, waves["v(xlane.ck2)"], half, t_from=PERIOD_FROM)
+    period, t_ref, delay = pre_run(session, half, pre_bits, "prerun")
     f_lane = 1.0 / period
-    ck2_pre = measure.edges(t, waves["v(xlane.ck2)"], half)
-    t_ref = ck2_pre[-1]
-    delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI,
-                                   PRERUN_FIRST_BIT, pre_bits, max_delay_ui=MAX_DELAY_UI)
 
     # FINE CODE SEQUENCE
     # The lane loads the DCO more than the code search does, so the pre-run frequency moves the
     # code. The step is taken from the search's neighbours, scaled to the lane.
     target = BIT_RATE / 2
+    start_code = fine + args.code_offset
+    pre_runs = 1
     if args.code_offset or sweep is None:
         fraction = 0.0
-        low = fine + args.code_offset
+        low = start_code
         schedule = [(0.0, low)]
         f_mean = f_lane
     else:
         scale = f_lane / sweep[fine]
         neighbours = sorted(sweep)
         step = (sweep[neighbours[-1]] - sweep[neighbours[0]]) / (neighbours[-1] - neighbours[0])
-        position = fine + (target - f_lane) / (step * scale)
+        step *= scale
+        low = int(np.floor(fine + (target - f_lane) / step))
+        if low != fine:
+            # A second pre-run at the code below the target measures it directly, so only a
+            # fraction of one step rests on the search's slope.
+            if not 0 <= low < 63:
+                raise LaneError(f"fine code {low} is outside band {band}")
+            # The DCO starts on the searched code and moves once running: at fast it fails to
+            # start from enable on some codes (band 1 fine 35).
+            start = [(0.0, fine), (CODE_SWITCH, low)]
+            for bit in range(6):
+                session.alter_pwl(f"vfine{bit}", code_points(bit, start, vdd))
+            period, t_ref, delay = pre_run(session, half, pre_bits, "prerun_code")
+            pre_runs += 1
+            f_lane = 1.0 / period
+            start_code = low
+        position = start_code + (target - f_lane) / step
         low = int(np.floor(position))
         if not 0 <= low < 63:
             raise LaneError(f"fine code {position:.2f} is outside band {band}")
@@ -303,10 +329,11 @@ def main(argv=None):
         word = 4 * period
         count = int(200e-9 / word) + 1
         pattern = sigma_delta(fraction, count)
-        schedule = [(0.0, fine)] + [(PRERUN_STOP + k * word, low + bit)
-                                    for k, bit in enumerate(pattern)]
-        f_mean = f_lane + (low + fraction - fine) * step * scale
+        schedule = [(0.0, fine), (CODE_SWITCH, start_code)] + [
+            (PRERUN_STOP + k * word, low + bit) for k, bit in enumerate(pattern)]
+        f_mean = f_lane + (position - start_code) * step
     ppm = measure.frequency_error_ppm(1.0 / f_mean, UI)
+    print(f"dco_prerun_code = {start_code}")
     print(f"dco_lane_mhz = {f_lane / 1e6:.4f}")
     print(f"dco_fine_low = {low}")
     print(f"dco_fraction = {fraction:.4f}")
@@ -378,7 +405,7 @@ def main(argv=None):
 
     # COST
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bits_simulated = {len(sent) + len(pre_bits)}")
+    print(f"bits_simulated = {len(sent) + pre_runs * len(pre_bits)}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.time() - start:.1f}")
     return 0
@@ -404,13 +431,7 @@ def directions(env):
     pwl, _ = driver.driver_pwl(sent[:PRERUN_BITS], PRERUN_FIRST_BIT, vcm=DRIVER_VCM)
     session = Session(lane_deck(env, band, fine, pwl, "direction runs"), run_dir)
 
-    # PRE-RUN
-    t, waves = wave.read_wrdata(session.transient(PRERUN_STOP, PROBES, "prerun"), PROBES,
-                                t_stop=PRERUN_STOP)
-    period = measure.period(t, waves["v(xlane.ck2)"], half, t_from=PERIOD_FROM)
-    t_ref = measure.edges(t, waves["v(xlane.ck2)"], half)[-1]
-    delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI,
-                                   PRERUN_FIRST_BIT, sent[:PRERUN_BITS], max_delay_ui=MAX_DELAY_UI)
+    period, t_ref, delay = pre_run(session, half, sent[:PRERUN_BITS], "prerun")
     probes = PROBES + [f"v({name})" for name in OUTPUTS]
 
     def run(name, fine_code, t_start):
