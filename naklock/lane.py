@@ -266,7 +266,7 @@ def main(argv=None):
     if args.directions:
         return directions(env)
     run_dir = env["dir"]
-    start = time.time()
+    began = time.time()
     vdd = env["vdd"]
     half = vdd / 2
 
@@ -314,9 +314,9 @@ def main(argv=None):
                 raise LaneError(f"fine code {low} is outside band {band}")
             # The DCO starts on the searched code and moves once running: at fast it fails to
             # start from enable on some codes (band 1 fine 35).
-            start = [(0.0, fine), (CODE_SWITCH, low)]
+            opening = [(0.0, fine), (CODE_SWITCH, low)]
             for bit in range(6):
-                session.alter_pwl(f"vfine{bit}", code_points(bit, start, vdd))
+                session.alter_pwl(f"vfine{bit}", code_points(bit, opening, vdd))
             period, t_ref, delay = pre_run(session, half, pre_bits, "prerun_code")
             pre_runs += 1
             f_lane = 1.0 / period
@@ -407,7 +407,7 @@ def main(argv=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bits_simulated = {len(sent) + pre_runs * len(pre_bits)}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"wall_s = {time.time() - start:.1f}")
+    print(f"wall_s = {time.time() - began:.1f}")
     return 0
 
 

@@ -67,8 +67,12 @@ The model rows (lock time, 10^6-bit run, model against transistor eye), the logi
 and the extracted DCO are not built yet and stand in `signoff/pending` with the termination and
 the other open items.
 
-One recorded run at typical puts the DCO one fine LSB above the nearest code with no sigma-delta
-(`make lane-offset`, bench lane_code_offset): RECORDED_RUN
+One recorded run at typical puts the DCO one fine LSB above the code that the search found, with
+no sigma-delta (`make lane-offset`, bench lane_code_offset, schematic). Because the lane loads the
+DCO more than the search does, that code sat 3,012 ppm below the rate in the pre-run. The bench
+predicted 0.383 UI of drift over the 127 compared bits, and the period measured in the run gave
+0.448 UI. The 0.72 UI eye with the data centred on the middle of the compared bits still gave no
+error, and the bang-bang votes leaned late (30 early, 50 late), as a slow clock should.
 
 ## Cost
 
