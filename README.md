@@ -47,11 +47,11 @@ the detector rows from four short decks of the same lane (bench directions).
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 errors in at least 127 bits | LANE_PRBS_T | LANE_PRBS_S | LANE_PRBS_F | lane |
-| Slicer-input eye | at least 120 mV x 0.55 UI at slow | LANE_EYE_T | LANE_EYE_S | LANE_EYE_F | lane |
-| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | LANE_E_T | LANE_E_S | LANE_E_F | lane |
-| Mean differential at the CTLE input | within +-5 mV | LANE_M_T | LANE_M_S | LANE_M_F | lane |
-| Drift over the compared bits | at most 0.1 UI | LANE_D_T | LANE_D_S | LANE_D_F | lane |
+| PRBS7 errors, bits compared | 0 errors in at least 127 bits | 0 of 127 | 0 of 127 | 0 of 127 | lane |
+| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 396 mV x 0.70 UI | 510 mV x 0.70 UI | 339 mV x 0.73 UI | lane |
+| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 10.3 pJ/bit | 9.6 pJ/bit | 11.4 pJ/bit | lane |
+| Mean differential at the CTLE input | within +-5 mV | 0.50 mV | 0.93 mV | 0.19 mV | lane |
+| Drift over the compared bits | at most 0.1 UI | 0.077 UI (-604 ppm) | 0.003 UI (-22 ppm) | 0.026 UI (+201 ppm) | lane |
 | Sampler resolves 20 mV | at most 300 ps at slow | | 225 ps at -40 °C, 221 ps at 125 °C | | sampler |
 | Sampler offset, sigma of 30 mismatch samples | at most 10 mV | 6.2 mV | | | offset |
 | DCO lowest frequency | at most 560 MHz | 489 MHz | 471 MHz | 541 MHz | dco |
@@ -60,8 +60,13 @@ the detector rows from four short decks of the same lane (bench directions).
 | Proportional step up, down | both at least 0.05 %, right sign | +0.21 %, -0.21 % | +0.17 %, -0.17 % | +0.22 %, -0.25 % | dco |
 | Termination | 90 to 110 ohm | 100.0 ohm | 128.4 ohm (missed) | 79.4 ohm (missed) | termination |
 | Demux output register setup, hold margin | at least 100 ps | 455, 168 ps | 495, 120 ps | 456, 214 ps | demux |
-| Four-state net count, DCO 4 % slow, fast | up when slow, down when fast | DIR_ROT | | | directions |
-| Bang-bang votes, data 0.2 UI early, late | late when early, early when late | DIR_BB | | | directions |
+| Four-state net count, DCO 4 % slow, fast | up when slow, down when fast | +8 at 595 MHz, -8 at 647 MHz (8 up, 0 down; 0 up, 8 down) | | | directions |
+| Bang-bang votes, data 0.2 UI early, late | late when early, early when late | early: 1 early, 24 late; late: 24 early, 5 late | | | directions |
+
+The eye at typical (written by the lane bench, folded on the driver's bit clock over the 127
+compared bits) is in `doc/eye_typical.png`, and the channel's loss (written by the channel
+generator) in `doc/channel_loss.png`. The lane runs with no noise and no mismatch: ngspice's devices
+are silent in transient, so a run of 127 bits shows the eye and the bit path, not an error rate.
 
 The model rows (lock time, 10^6-bit run, model against transistor eye), the logic and flow rows
 and the extracted DCO are not built yet and stand in `signoff/pending` with the termination and
@@ -76,7 +81,13 @@ error, and the bang-bang votes leaned late (30 early, 50 late), as a slow clock 
 
 ## Cost
 
-COST_TEXT
+The lane bench costs 370 CPU s at typical for 211 simulated bits (two pre-runs of 29 bits and the
+run of 153 bits), or 1.75 CPU s a bit, including its DCO code search. It costs 308 s at slow and
+923 s at fast, where the sharper edges need more time steps. The lane deck turns on device bypass
+and eases ngspice's time-step tolerance from 7 to 20, which cut the run time about fourfold; the
+pre-run measures the DCO with the same settings, so the data stays aligned to it. CI (`.ci/run`,
+tests and the whole sign-off) took 15 minutes 43 s of wall time on eight cores and 47 CPU
+minutes.
 
 ## Tools
 
@@ -89,4 +100,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner from a fresh clone |
 | `make check` | runs the tests and the whole sign-off |
+| `make lane-offset` | the recorded lane run with the DCO one fine LSB off |
+| `make directions` | the detector direction runs on the transistor lane |
+| `make channel` | regenerates the channel netlist and its loss plot |
+
+The design notes are in `doc/`: the review of the plan with the run or test that covers each case
+(`doc/design_review.rst`) and the design failures met so far with their causes and fixes
+(`doc/failures.rst`).
 
