@@ -1,1 +1,0 @@
-"""naklock receiver slice: model, channel and bench scripts."""

@@ -1,8 +1,3 @@
-"""Differential channel model: 60 cm narrow FR-4 stripline with two packages.
-
-Run `python3 -m naklock.channel` to rewrite channel/channel.spice and doc/channel_loss.png.
-"""
-
 from functools import cache
 from pathlib import Path
 

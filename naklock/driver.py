@@ -1,5 +1,3 @@
-"""Bench driver: PWL text for the two 50 ohm sources of a differential NRZ transmitter."""
-
 import math
 
 POINTS_PER_LINE = 6

@@ -1,5 +1,3 @@
-"""Transistor lane bench: PRBS7 through driver, channel and the whole receiver deck."""
-
 import argparse
 import os
 import resource

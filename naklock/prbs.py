@@ -1,5 +1,3 @@
-"""PRBS7 and PRBS31 bit generators."""
-
 TAPS = {7: (7, 6), 31: (31, 28)}    # x^7 + x^6 + 1, x^31 + x^28 + 1
 
 
