@@ -85,9 +85,9 @@ The lane bench costs 370 CPU s at typical for 211 simulated bits (two pre-runs o
 run of 153 bits), or 1.75 CPU s a bit, including its DCO code search. It costs 308 s at slow and
 923 s at fast, where the sharper edges need more time steps. The lane deck turns on device bypass
 and eases ngspice's time-step tolerance from 7 to 20, which cut the run time about fourfold; the
-pre-run measures the DCO with the same settings, so the data stays aligned to it. CI (`.ci/run`,
-tests and the whole sign-off) took 15 minutes 43 s of wall time on eight cores and 47 CPU
-minutes.
+pre-run measures the DCO with the same settings, so the data stays aligned to it. Three clean-clone
+runs of CI (`.ci/run`, tests and the whole sign-off) took 15 min 43 s, 17 min 14 s and 18 min 30 s
+of wall time on eight cores, and about 47 CPU minutes each.
 
 ## Tools
 
