@@ -45,8 +45,8 @@ in ``signoff/pending``.
        fill.
      - The lane bench prints the frequency error in ppm and the drift it predicts, and the drift
        measured in the run (row lane_drift, at most 0.1 UI). One recorded run at typical with the
-       code one LSB off and no sigma-delta (bench lane_code_offset) predicted 0.383 UI of drift
-       and measured 0.448 UI, with no error in the 127 bits.
+       code one LSB off and no sigma-delta (bench lane_code_offset, schematic) predicted 0.383 UI
+       of drift and measured 0.448 UI, with no error in the 127 bits.
    * - R4
      - A driver idling on a bit charges the board capacitors to half the swing, an offset that
        lasts the whole run.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first lane was built, with its cause and the fix. Figures are
-from schematic simulations at the corner named.
+from schematic simulations at the corner named, made with the block's own bench in ``benches/``
+(run by ``signoff sim``) or, in the lane section, with the lane bench.
 
 Channel
 -------
@@ -124,6 +125,18 @@ Divider and demux
   met3 route, gives 388 ps with 120 ps edges.
 - **Bench sampled too early at slow.** The divider bench first checked levels 0.8 ns after each
   edge, before the far-end ck_div4 had passed 90 % of vdd at slow. The check point moved to 1.2 ns.
+- **Kit flops too costly to simulate.** The nine demuxes of kit flip-flops held 1,728 MOSFETs, two
+  thirds of the lane. Both blocks were rebuilt with true-single-phase-clock flops of 11 devices:
+  88 a demux and 53 in the divider.
+- **Weak TSPC ck_div4 driver.** The first hand-sized ck_div4 driver gave a 274 ps edge at the far
+  demux pins and 116 ps of ck_div8 skew at typical. Doubling both driver stages gives 151 ps and
+  42 ps.
+- **TSPC hold time.** The first output bits had a 56 ps hold time and only 88 ps of hold margin at
+  slow. A long-channel input device, a stronger evaluate pair and smaller shift-stage output
+  inverters give 120 ps at slow.
+- **ck_div8 glitch.** A wide third-stage pull-down let the dynamic node of the ck_div8 flop dip
+  408 mV at the clock edge, which put a 198 mV glitch on ck_div8. A narrower pull-down and a
+  stronger evaluate pair leave a 136 mV dip at slow and no glitch on the output.
 
 Lane
 ----
@@ -137,6 +150,11 @@ Lane
 - **Narrow multi-finger PMOS.** pfet_01v8 with w = 6.72, nf = 16, l = 0.5 (0.42 um fingers) lands
   on a model bin with a negative mobility, and ngspice aborts. The scan DAC sources now use w = 0.42
   with m = 16 instead.
+- **Data-dependent DCO period (open).** With data running, the DCO period moved by 0.3 % from one
+  10 ns window to the next, because the clocked samplers kick the shared bias lines. MIM
+  decoupling on the bias mirror gate, the DCO's reference and stage bias lines and the scan DAC's
+  bias brings it to about 0.2 %, which still limits the 14 ns pre-run measurement to several
+  hundred ppm (drift 0.003 to 0.077 UI over the compared bits in CI).
 - **Pre-run window.** The DCO settles for about 10 ns after enable, and the first pre-run took
   the period from 6 ns, so it read the DCO 0.13 % fast. The pre-run now runs to 24 ns and takes the
   period from 10 ns.
