@@ -74,6 +74,21 @@ def period(t, v, level, t_from):
     return float((rise[-1] - rise[0]) / (len(rise) - 1))
 
 
+def period_fit(t, v, level, t_from, t_to):
+    """Period of a clock from a least-squares line through its rising edges in [t_from, t_to].
+
+    A line through every edge averages the simulator's edge-to-edge jitter, where the first and
+    last edges alone carry it whole.
+    """
+    rise = edges(t, v, level)
+    rise = rise[(rise >= t_from) & (rise <= t_to)]
+    if len(rise) < 4:
+        raise MeasureError(f"{len(rise)} rising edges in [{t_from:.6g}, {t_to:.6g}] s, need at least 4")
+    index = np.arange(len(rise))
+    slope, _ = np.polyfit(index, rise, 1)
+    return float(slope)
+
+
 def frequency_error_ppm(period, ui):
     """Frequency error of the half-rate DCO against the bit rate, in ppm.
 

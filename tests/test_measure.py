@@ -80,6 +80,28 @@ def test_period_needs_eight_edges():
         measure.period(t, v, 0.9, t_from=0.0)
 
 
+def test_period_fit_inside_window():
+    t, v = clock(1.6e-9, 20)
+    assert measure.period_fit(t, v, 0.9, 5e-9, 25e-9) == pytest.approx(1.6e-9, rel=1e-6)
+    t2, v2 = clock(0.8e-9, 40)
+    assert measure.period_fit(t2, v2, 0.9, 5e-9, 25e-9) == pytest.approx(0.8e-9, rel=1e-6)
+
+
+def test_period_fit_averages_jitter():
+    # alternate edges 2 ps early and late: the end points alone would be off by 4 ps over 15 periods
+    t, v = clock(1.6e-9, 20, step=1e-12)
+    rise = measure.edges(t, v, 0.9)
+    shifted = np.interp(t, t + np.interp(t, rise, 2e-12 * (-1.0) ** np.arange(len(rise))), v)
+    period = measure.period_fit(t, shifted, 0.9, 2e-9, 27e-9)
+    assert period == pytest.approx(1.6e-9, rel=2e-4)
+
+
+def test_period_fit_needs_four_edges():
+    t, v = clock(1.6e-9, 20)
+    with pytest.raises(MeasureError, match="rising edges"):
+        measure.period_fit(t, v, 0.9, 5e-9, 8e-9)
+
+
 @pytest.mark.parametrize("t, v, message", [
     ([], [], "fewer than two"),
     ([0.0, 1.0, 2.0], [0.0, 1.0], "has 2"),
