@@ -1,0 +1,30 @@
+// Pairs two demux words into the 16-bit word of the word clock, first bit in word[0].
+module deserialiser (
+  input  logic        ck_div4,
+  input  logic        rst4_n,
+  input  logic        ck_div8,
+  input  logic        rst8_n,
+  input  logic [7:0]  data,
+  output logic [15:0] word
+);
+
+  logic [7:0] older;
+  logic [7:0] newer;
+
+  // ck_div8 rises with ck_div4, so at its edge newer holds the word that came after older
+  always_ff @(posedge ck_div4 or negedge rst4_n) begin
+    if (!rst4_n) begin
+      older <= '0;
+      newer <= '0;
+    end else begin
+      older <= newer;
+      newer <= data;
+    end
+  end
+
+  always_ff @(posedge ck_div8 or negedge rst8_n) begin
+    if (!rst8_n) word <= '0;
+    else         word <= {newer, older};
+  end
+
+endmodule

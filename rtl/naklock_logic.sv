@@ -1,0 +1,217 @@
+// Logic of the naklock receiver slice: deserialiser, loops, training, PRBS checker and registers.
+module naklock_logic #(
+  parameter int BAND_WIDTH = 3,
+  parameter int START_BAND = 3,
+  parameter int BAND_MAX   = (1 << BAND_WIDTH) - 1   // keep the DCO below the rate the logic is timed for
+) (
+  input  logic                  ck_div4,
+  input  logic                  ck_div8,
+  input  logic                  rst_n,
+  input  logic [7:0]            data_in,
+  input  logic [7:0]            edge_in,
+  input  logic [15:0]           state_in,
+  input  logic [3:0]            scan_in,
+  output logic [BAND_WIDTH-1:0] band,
+  output logic [5:0]            fine,
+  output logic                  prop_up,
+  output logic                  prop_dn,
+  output logic [2:0]            peak,
+  output logic [2:0]            term_trim,
+  output logic [2:0]            scan_sel,
+  output logic [5:0]            scan_offset,
+  output logic                  scan_offsign,
+  output logic [15:0]           word,
+  output logic                  lock,
+  output logic                  fail,
+  input  logic [4:0]            reg_addr,
+  input  logic [15:0]           reg_wdata,
+  input  logic                  reg_write,
+  output logic [15:0]           reg_rdata
+);
+
+  logic rst4_n;
+  logic rst8_n;
+
+  logic [7:0]  data_q;
+  logic [7:0]  edge_q;
+  logic [15:0] state_q;
+
+  logic                  early;
+  logic                  late;
+  logic signed [15:0]    net_count;
+  logic [15:0]           jump_count;
+  logic [15:0]           up_count;
+  logic [15:0]           down_count;
+  logic [15:0]           d0_count;
+  logic [15:0]           d180_count;
+  logic [15:0]           d0_d180_count;
+  logic [15:0]           d180_d0_count;
+  logic [15:0]           early_count;
+  logic [15:0]           late_count;
+  logic                  clear;
+  logic                  window_end;
+  logic                  load;
+  logic [5:0]            load_fine;
+  logic                  freq_update;
+  logic                  phase_enable;
+  logic                  prop_enable;
+  logic                  rail_high;
+  logic                  rail_low;
+  logic [17:0]           integrator;
+  logic                  train_lock;
+  logic                  train_fail;
+  logic [2:0]            step;
+  logic [2:0]            fail_cause;
+
+  logic                  restart;
+  logic                  error_clear;
+  logic                  kp_enable;
+  logic                  prbs31;
+  logic [BAND_WIDTH-1:0] start_band;
+  logic [5:0]            start_fine;
+  logic [BAND_WIDTH-1:0] band_min;
+  logic [BAND_WIDTH-1:0] band_max;
+  logic [7:0]            ki;
+  logic [2:0]            freq_shift;
+  logic [7:0]            net_limit;
+  logic                  prbs_locked;
+  logic [15:0]           error_count;
+
+  logic [2:0]            step_q;
+  logic [2:0]            fail_cause_q;
+  logic [BAND_WIDTH-1:0] band_q;
+  logic [5:0]            fine_q;
+  logic [15:0]           net_q;
+  logic [15:0]           jump_q;
+  logic [15:0]           early_q;
+  logic [15:0]           late_q;
+  logic [15:0]           d0_q;
+  logic [15:0]           d180_q;
+  logic [15:0]           integrator_q;
+  logic [15:0]           up_q;
+  logic [15:0]           down_q;
+  logic [15:0]           d0_d180_q;
+  logic [15:0]           d180_d0_q;
+
+  // The scan sampler's bits wait for the eye-scan counters
+  logic unused_scan;
+  assign unused_scan = ^{scan_in, integrator[1:0]};
+
+  // RESETS
+  reset_sync reset_div4 (.clk(ck_div4), .rst_n(rst_n), .rst_n_sync(rst4_n));
+  reset_sync reset_div8 (.clk(ck_div8), .rst_n(rst_n), .rst_n_sync(rst8_n));
+
+  // DEMUX WORD
+  always_ff @(posedge ck_div4 or negedge rst4_n) begin
+    if (!rst4_n) begin
+      data_q  <= '0;
+      edge_q  <= '0;
+      state_q <= '0;
+    end else begin
+      data_q  <= data_in;
+      edge_q  <= edge_in;
+      state_q <= state_in;
+    end
+  end
+
+  // DEMUX CLOCK DOMAIN
+  bang_bang votes (
+    .clk(ck_div4), .rst_n(rst4_n), .data(data_q), .edges(edge_q), .early(early), .late(late)
+  );
+
+  rotation_detector rotation (
+    .clk(ck_div4), .rst_n(rst4_n), .clear(clear), .window_end(window_end), .states(state_q),
+    .net_count(net_count), .up_count(up_count), .down_count(down_count), .jump_count(jump_count)
+  );
+
+  activity_monitor activity (
+    .clk(ck_div4), .rst_n(rst4_n), .clear(clear), .window_end(window_end), .data(data_q),
+    .d0_count(d0_count), .d180_count(d180_count), .d0_d180_count(d0_d180_count), .d180_d0_count(d180_d0_count)
+  );
+
+  training #(.BAND_WIDTH(BAND_WIDTH), .START_BAND(START_BAND)) sequencer (
+    .clk(ck_div4), .rst_n(rst4_n), .restart(restart),
+    .start_band(start_band), .start_fine(start_fine), .band_min(band_min), .band_max(band_max),
+    .net_limit(net_limit), .kp_enable(kp_enable),
+    .net_count(net_count), .jump_count(jump_count), .d0_count(d0_count), .d180_count(d180_count),
+    .d0_d180_count(d0_d180_count), .d180_d0_count(d180_d0_count), .early(early), .late(late), .rail_high(rail_high), .rail_low(rail_low),
+    .clear(clear), .window_end(window_end), .band(band), .load(load), .load_fine(load_fine),
+    .freq_update(freq_update), .phase_enable(phase_enable), .prop_enable(prop_enable),
+    .lock(train_lock), .fail(train_fail), .step(step), .fail_cause(fail_cause),
+    .early_count(early_count), .late_count(late_count)
+  );
+
+  loop_filter filter (
+    .clk(ck_div4), .rst_n(rst4_n), .load(load), .load_fine(load_fine),
+    .freq_update(freq_update), .net_count(net_count), .freq_shift(freq_shift),
+    .phase_enable(phase_enable), .prop_enable(prop_enable), .early(early), .late(late), .ki(ki),
+    .fine(fine), .prop_up(prop_up), .prop_dn(prop_dn), .rail_high(rail_high), .rail_low(rail_low),
+    .integrator(integrator)
+  );
+
+  // WORD CLOCK DOMAIN
+  // ck_div8 rises with ck_div4, so the crossings below are timed as synchronous paths.
+  deserialiser deserialise (
+    .ck_div4(ck_div4), .rst4_n(rst4_n), .ck_div8(ck_div8), .rst8_n(rst8_n), .data(data_q), .word(word)
+  );
+
+  prbs_checker prbs (
+    .clk(ck_div8), .rst_n(rst8_n), .prbs31(prbs31), .clear(error_clear), .word(word),
+    .locked(prbs_locked), .error_count(error_count)
+  );
+
+  always_ff @(posedge ck_div8 or negedge rst8_n) begin
+    if (!rst8_n) begin
+      lock         <= 1'b0;
+      fail         <= 1'b0;
+      step_q       <= '0;
+      fail_cause_q <= '0;
+      band_q       <= '0;
+      fine_q       <= '0;
+      net_q        <= '0;
+      jump_q       <= '0;
+      early_q      <= '0;
+      late_q       <= '0;
+      d0_q         <= '0;
+      d180_q       <= '0;
+      integrator_q <= '0;
+      up_q         <= '0;
+      down_q       <= '0;
+      d0_d180_q       <= '0;
+      d180_d0_q       <= '0;
+    end else begin
+      lock         <= train_lock;
+      fail         <= train_fail;
+      step_q       <= step;
+      fail_cause_q <= fail_cause;
+      band_q       <= band;
+      fine_q       <= fine;
+      net_q        <= net_count;
+      jump_q       <= jump_count;
+      early_q      <= early_count;
+      late_q       <= late_count;
+      d0_q         <= d0_count;
+      d180_q       <= d180_count;
+      integrator_q <= integrator[17:2];
+      up_q         <= up_count;
+      down_q       <= down_count;
+      d0_d180_q       <= d0_d180_count;
+      d180_d0_q       <= d180_d0_count;
+    end
+  end
+
+  registers #(.BAND_WIDTH(BAND_WIDTH), .START_BAND(START_BAND), .BAND_MAX(BAND_MAX)) control (
+    .clk(ck_div8), .rst_n(rst8_n), .address(reg_addr), .write_data(reg_wdata), .write(reg_write),
+    .read_data(reg_rdata),
+    .restart(restart), .error_clear(error_clear), .kp_enable(kp_enable), .prbs31(prbs31),
+    .start_band(start_band), .start_fine(start_fine), .band_min(band_min), .band_max(band_max),
+    .term_trim(term_trim), .peak(peak), .ki(ki), .freq_shift(freq_shift), .net_limit(net_limit),
+    .scan_sel(scan_sel), .scan_offset(scan_offset), .scan_offsign(scan_offsign),
+    .lock(lock), .fail(fail), .step(step_q), .fail_cause(fail_cause_q), .prbs_locked(prbs_locked),
+    .band(band_q), .fine(fine_q), .error_count(error_count), .net_count(net_q), .jump_count(jump_q),
+    .early_count(early_q), .late_count(late_q), .d0_count(d0_q), .d180_count(d180_q),
+    .integrator(integrator_q), .up_count(up_q), .down_count(down_q),
+    .d0_d180_count(d0_d180_q), .d180_d0_count(d180_d0_q)
+  );
+
+endmodule

@@ -1,0 +1,332 @@
+import dataclasses
+import json
+import math
+import os
+
+import cocotb
+import numpy as np
+
+from naklock import cosim, model, prbs
+from naklock.cosim import Harness
+
+NOTES_ENV = "NAKLOCK_RTL_NOTES"
+LOCK_LIMIT_US = 100.0
+MAX_WINDOWS = 48              # above the sum of the three step time-outs
+NOISE_SEEDS = 20
+CLOCKWISE = [(0, 0), (0, 1), (1, 1), (1, 0)]    # quadrant order of a slow DCO, Freq_Up
+
+
+def note(case, **values):
+    """Append one result line for the bench to print."""
+    path = os.environ.get(NOTES_ENV)
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps({"case": case, **values}) + "\n")
+
+
+def nominal():
+    return model.Params.nominal(band_width=3)
+
+
+def state_word(states):
+    value = 0
+    for slot, (s0, s1) in enumerate(states):
+        value |= (s0 << (2 * slot)) | (s1 << (2 * slot + 1))
+    return value
+
+
+def nearest_code(params, target_hz):
+    band, fine = np.unravel_index(np.argmin(np.abs(params.f_hz - target_hz)), params.f_hz.shape)
+    return int(band), int(fine)
+
+
+def ppm_for_offset(params, band, fine, offset):
+    """Data-rate ppm that puts the DCO at (band, fine) `offset` above half the data rate."""
+    rate = 2 * params.f_hz[band, fine] / (1 + offset)
+    return (rate * model.UI - 1) * 1e6
+
+
+async def window_counts(dut, states):
+    """Up, down, net and jump counts of the second full window of a repeated state word."""
+    word = state_word(states)
+    harness = Harness(dut, source=lambda cycle: (0, 0, word, 0))
+    await harness.reset()
+    await harness.write(cosim.CONTROL, cosim.KP_ENABLE | cosim.RESTART)
+    await harness.cycle(2 * cosim.WINDOW + 8)
+    return {"up": await harness.read(cosim.UP), "down": await harness.read(cosim.DOWN),
+            "net": cosim.signed16(await harness.read(cosim.NET)), "jumps": await harness.read(cosim.JUMPS)}
+
+
+async def train_on(dut, params, max_windows=MAX_WINDOWS, start_band=None, start_fine=None, **lane):
+    harness = Harness(dut, model.LaneModel(params, **lane))
+    await harness.reset()
+    result = await harness.train(start_band, start_fine, max_windows, lock_window=False)
+    return harness, result
+
+
+# ROTATION DETECTOR
+
+@cocotb.test()
+async def rotation_clockwise(dut):
+    counts = await window_counts(dut, CLOCKWISE * 2)
+    note("rotation_clockwise", **counts)
+    assert counts == {"up": 8 * cosim.WINDOW, "down": 0, "net": 8 * cosim.WINDOW, "jumps": 0}, counts
+
+
+@cocotb.test()
+async def rotation_counter_clockwise(dut):
+    counts = await window_counts(dut, CLOCKWISE[::-1] * 2)
+    note("rotation_counter_clockwise", **counts)
+    assert counts == {"up": 0, "down": 8 * cosim.WINDOW, "net": -8 * cosim.WINDOW, "jumps": 0}, counts
+
+
+@cocotb.test()
+async def rotation_quadrant_steps(dut):
+    # Each pair of neighbouring quadrants alternates, so every word holds four steps each way
+    expected = {"up": 4 * cosim.WINDOW, "down": 4 * cosim.WINDOW, "net": 0, "jumps": 0}
+    misses = []
+    for quadrant in range(4):
+        here, after = CLOCKWISE[quadrant], CLOCKWISE[(quadrant + 1) % 4]
+        counts = await window_counts(dut, [here, after] * 4)
+        note("rotation_quadrant_steps", step=f"{here}->{after}", **counts)
+        if counts != expected:
+            misses.append((here, after, counts))
+    assert not misses, misses
+
+
+@cocotb.test()
+async def rotation_opposite_jump(dut):
+    misses = []
+    for first, second in (((0, 0), (1, 1)), ((0, 1), (1, 0))):
+        counts = await window_counts(dut, [first, second] * 4)
+        note("rotation_opposite_jump", jump=f"{first}<->{second}", **counts)
+        if counts != {"up": 0, "down": 0, "net": 0, "jumps": 8 * cosim.WINDOW}:
+            misses.append((first, second, counts))
+    assert not misses, misses
+
+
+# IDLE AND NOISE
+
+@cocotb.test()
+async def idle_constant_bits(dut):
+    misses = []
+    for pattern in ("zeros", "ones"):
+        harness, result = await train_on(dut, nominal(), pattern=pattern)
+        note("idle_constant_bits", pattern=pattern, locked=result["locked"], failed=result["failed"],
+             cause=result["cause"], elapsed_us=round(result["elapsed_us"], 2))
+        if result["locked"] or not result["failed"] or result["cause"] != "idle":
+            misses.append((pattern, result["locked"], result["cause"]))
+    assert not misses, misses
+
+
+@cocotb.test()
+async def idle_opposite_offsets(dut):
+    params = dataclasses.replace(nominal(), offsets_v={"d0": 0.01, "e90": 0.0, "d180": -0.01,
+                                                       "e270": 0.0, "scan": 0.0})
+    lane = model.LaneModel(params, pattern="idle")
+    harness = Harness(dut, lane)
+    await harness.reset()
+    result = await harness.train(max_windows=MAX_WINDOWS, lock_window=False)
+    stream = "".join(str(bit) for bit in lane.received_bits[:16])
+    note("idle_opposite_offsets", stream=stream, locked=result["locked"], failed=result["failed"],
+         cause=result["cause"])
+    assert stream in ("01" * 8, "10" * 8), f"the samplers read {stream}, not a 1010 pattern"
+    assert not result["locked"] and result["failed"] and result["cause"] == "idle", result
+
+
+@cocotb.test()
+async def noise_never_locks(dut):
+    locked = []
+    causes = {}
+    for seed in range(1, NOISE_SEEDS + 1):
+        _, result = await train_on(dut, nominal(), pattern="noise", seed=seed)
+        if result["locked"]:
+            locked.append(seed)
+        causes[result["cause"]] = causes.get(result["cause"], 0) + 1
+    note("noise_never_locks", seeds=NOISE_SEEDS, locked=len(locked), locked_seeds=locked, causes=causes)
+    assert not locked, f"{len(locked)} of {NOISE_SEEDS} noise seeds locked: {locked}"
+
+
+# LIVE PRBS7
+
+@cocotb.test()
+async def prbs7_small_offsets_lock(dut):
+    params = nominal()
+    band, fine = 3, 32
+    misses = []
+    for offset in (0.0, 1e-4, 5e-4, 5e-3):
+        ppm = ppm_for_offset(params, band, fine, offset)
+        _, result = await train_on(dut, params, pattern="prbs7", ppm=ppm, start_band=band, start_fine=fine)
+        note("prbs7_small_offsets_lock", dco_offset_pct=offset * 100, ppm=round(ppm, 1),
+             locked=result["locked"], failed=result["failed"], cause=result["cause"],
+             lock_time_us=round(result["lock_time_us"], 2) if result["locked"] else None)
+        if not result["locked"] or result["failed"]:
+            misses.append((offset, result["cause"]))
+    assert not misses, misses
+
+
+@cocotb.test()
+async def calibration_out_of_reach(dut):
+    _, result = await train_on(dut, nominal(), pattern="prbs7", ppm=-400000.0)
+    note("calibration_out_of_reach", ppm=-400000, locked=result["locked"], failed=result["failed"],
+         cause=result["cause"], band=result["band"], fine=result["fine"],
+         elapsed_us=round(result["elapsed_us"], 2))
+    assert not result["locked"] and result["failed"], result
+    assert result["cause"].endswith("time-out"), result["cause"]
+
+
+@cocotb.test()
+async def lock_from_ten_percent_starts(dut):
+    params = nominal()
+    misses = []
+    for name, target in (("low", 562.5e6), ("high", 687.5e6)):
+        band, fine = nearest_code(params, target)
+        _, result = await train_on(dut, params, pattern="prbs7", start_band=band, start_fine=fine)
+        note("lock_from_ten_percent_starts", start=name, start_mhz=round(params.f_hz[band, fine] / 1e6, 2),
+             start_band=band, start_fine=fine, locked=result["locked"], cause=result["cause"],
+             lock_time_us=round(result["lock_time_us"], 2) if result["locked"] else None,
+             band=result["band"], fine=result["fine"])
+        if not result["locked"] or not result["lock_time_us"] <= LOCK_LIMIT_US:
+            misses.append((name, result["locked"], result["lock_time_us"]))
+    assert not misses, misses
+
+
+@cocotb.test()
+async def first_window_on_start_codes(dut):
+    params = nominal()
+    band, fine = nearest_code(params, 562.5e6)
+    harness = Harness(dut, model.LaneModel(params, pattern="prbs7"))
+    await harness.reset()
+    result = await harness.train(band, fine, max_windows=1, lock_window=False)
+    note("first_window_on_start_codes", start=[band, fine], seen=result["first_window_codes"])
+    assert result["first_window_codes"] == [(band, fine)], result["first_window_codes"]
+
+
+# PRBS CHECKER
+
+async def injected_errors(dut, order, injected):
+    bits = np.array(prbs.prbs(order, 8 * 6000), dtype=int)
+    start = 8 * 2000
+    positions = start + 97 * np.arange(injected)
+    bits[positions] ^= 1
+    harness = Harness(dut, source=lambda cycle: (int(np.packbits(bits[8 * cycle:8 * cycle + 8], bitorder="little")[0]), 0, 0, 0))
+    await harness.reset()
+    control = cosim.KP_ENABLE | (cosim.PRBS31 if order == 31 else 0)
+    await harness.write(cosim.CONTROL, control)
+    await harness.cycle(8 * 100)
+    locked = (await harness.status())["prbs_lock"]
+    await harness.write(cosim.CONTROL, control | cosim.ERROR_CLEAR)
+    clean = await harness.read(cosim.ERRORS)
+    while harness.cycles < 4000:
+        await harness.cycle(64)
+    counted = await harness.read(cosim.ERRORS)
+    return locked, clean, counted
+
+
+@cocotb.test()
+async def prbs7_injected_errors(dut):
+    locked, clean, counted = await injected_errors(dut, 7, 25)
+    note("prbs7_injected_errors", injected=25, counted=counted, before=clean, checker_locked=locked)
+    assert locked and clean == 0 and counted == 25, (locked, clean, counted)
+
+
+@cocotb.test()
+async def prbs31_injected_errors(dut):
+    locked, clean, counted = await injected_errors(dut, 31, 37)
+    note("prbs31_injected_errors", injected=37, counted=counted, before=clean, checker_locked=locked)
+    assert locked and clean == 0 and counted == 37, (locked, clean, counted)
+
+
+# DESERIALISER
+
+@cocotb.test()
+async def first_bit_in_word_zero(dut):
+    bits = np.random.default_rng(7).integers(0, 2, 8 * 200)
+    harness = Harness(dut, source=lambda cycle: (int(np.packbits(bits[8 * cycle:8 * cycle + 8], bitorder="little")[0]) if cycle < 200 else 0, 0, 0, 0))
+    words = []
+    harness.observers = [lambda h: words.append(int(h.dut.word.value)) if h.cycles % 2 == 0 else None]
+    await harness.reset()
+    await harness.cycle(150)
+    stream = "".join(str(int(bit)) for bit in bits)
+    received = "".join("".join(str((word >> k) & 1) for k in range(16)) for word in words[-40:])
+    note("first_bit_in_word_zero", found=received in stream)
+    assert received in stream, "the words do not read the stream with word[0] first"
+
+
+# LOOP DIRECTIONS
+
+def directed_word(bits, last_bit, vote):
+    """Data from bits with every edge sample voting early (clock early) or late."""
+    data = 0
+    edges = 0
+    previous = last_bit
+    for k, bit in enumerate(bits):
+        data |= int(bit) << k
+        edge = previous if vote == "early" else bit
+        edges |= int(edge) << k
+        previous = bit
+    return data, edges
+
+
+class DirectedStream:
+    """PRBS7 data with a chosen vote each word and a chosen rotation of the state words."""
+
+    def __init__(self):
+        self.bits = prbs.prbs7(8 * 40000)
+        self.last_bit = 0
+        self.vote = lambda cycle: "early" if cycle % 2 else "late"
+        self.states = lambda cycle: state_word([CLOCKWISE[0]] * 8)
+
+    def __call__(self, cycle):
+        bits = self.bits[8 * cycle:8 * cycle + 8]
+        data, edges = directed_word(bits, self.last_bit, self.vote(cycle))
+        self.last_bit = bits[-1]
+        return data, edges, self.states(cycle), 0
+
+
+@cocotb.test()
+async def proportional_path_latency(dut):
+    stream = DirectedStream()
+    harness = Harness(dut, source=stream)
+    await harness.reset()
+    await harness.write(cosim.CONTROL, cosim.KP_ENABLE | cosim.RESTART)
+    await harness.cycle(8 * cosim.WINDOW)
+    status = await harness.status()
+
+    # Words from cycle `probe` on vote late, the one before early
+    probe = harness.cycles + 10
+    stream.vote = lambda cycle: "late" if cycle >= probe else "early"
+    seen = {}
+    harness.observers = [lambda h: seen.__setitem__(h.cycles, h.codes[2:])]
+    await harness.cycle(20)
+    harness.observers = []
+    latency = next((cycle - probe for cycle in sorted(seen) if cycle >= probe and seen[cycle] == (1, 0)), None)
+    before = seen.get(probe + 1)
+    note("proportional_path_latency", step=status["step"], latency_cycles=latency,
+         prop_before=before)
+    assert status["step"] in ("phase lock", "locked"), status
+    assert before == (0, 1), f"an early word gave prop_up, prop_dn = {before}"
+    assert latency is not None and latency <= 2, f"prop_up {latency} cycles after the word"
+
+
+@cocotb.test()
+async def fine_rail_moves_band(dut):
+    stream = DirectedStream()
+    stream.vote = lambda cycle: "early" if cycle % 2 else "late"
+    harness = Harness(dut, source=stream)
+    # Up below band 4 and down from band 4, so the fine code rails in both bands
+    stream.states = lambda cycle: state_word((CLOCKWISE if harness.codes[0] < 4 else CLOCKWISE[::-1]) * 2)
+    await harness.reset()
+    codes = []
+    harness.observers = [lambda h: codes.append(h.codes[:2])]
+    await harness.write(cosim.CONTROL, cosim.KP_ENABLE | cosim.RESTART)
+    await harness.cycle(12 * cosim.WINDOW)
+    harness.observers = []
+    moves = [(before, after) for before, after in zip(codes[:-1], codes[1:]) if before[0] != after[0]]
+    late_moves = moves[1:]
+    note("fine_rail_moves_band", moves=moves[:8])
+    assert moves and moves[0][0][0] == 3 and moves[0][1][0] == 4, moves[:2]
+    assert len(late_moves) >= 2, f"only {len(late_moves)} band moves after the band search"
+    for before, after in late_moves:
+        assert abs(after[0] - before[0]) == 1, (before, after)
+        assert before[1] in (0, 63), f"band moved from fine {before[1]}, not at a rail"

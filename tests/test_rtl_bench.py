@@ -1,0 +1,213 @@
+import ast
+import json
+
+import numpy as np
+import pytest
+
+from naklock import cosim, prbs, rtl_bench
+from naklock.rtl_bench import BenchError
+
+RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
+<testsuites name="results">
+  <testsuite name="all" package="all">
+    <testcase name="rotation_clockwise" classname="logic_cases" file="x.py" lineno="1" time="0.1"/>
+    <testcase name="logic_cases.noise_never_locks" classname="logic_cases" time="0.1">
+      <failure message="3 of 20 noise seeds locked"/>
+    </testcase>
+    <testcase name="idle_constant_bits" classname="logic_cases" time="0.1"><error message="crash"/></testcase>
+    <testcase name="first_bit_in_word_zero" classname="logic_cases" time="0.1"><skipped/></testcase>
+  </testsuite>
+</testsuites>
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# CASE RESULTS
+
+def test_case_results_known_answer(tmp_path):
+    path = write(tmp_path, "results.xml", RESULTS)
+    expected = ("rotation_clockwise", "noise_never_locks", "idle_constant_bits", "first_bit_in_word_zero")
+    results = rtl_bench.case_results(path, expected)
+    assert results == {"rotation_clockwise": True, "noise_never_locks": False,
+                       "idle_constant_bits": False, "first_bit_in_word_zero": False}
+    assert list(results) == list(expected)
+
+
+def test_case_results_keeps_the_expected_order(tmp_path):
+    path = write(tmp_path, "results.xml", RESULTS)
+    results = rtl_bench.case_results(path, ("noise_never_locks", "rotation_clockwise"))
+    assert list(results.items()) == [("noise_never_locks", False), ("rotation_clockwise", True)]
+
+
+def test_case_results_missing_case_fails(tmp_path):
+    path = write(tmp_path, "results.xml", RESULTS)
+    with pytest.raises(BenchError, match="calibration_out_of_reach"):
+        rtl_bench.case_results(path, ("rotation_clockwise", "calibration_out_of_reach"))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "<testsuites><testsuite><testcase name='a'>",
+    "not xml at all",
+])
+def test_case_results_garbled_fails(tmp_path, text):
+    path = write(tmp_path, "results.xml", text)
+    with pytest.raises(BenchError):
+        rtl_bench.case_results(path, ("a",))
+
+
+def test_case_results_nameless_or_twice_fails(tmp_path):
+    nameless = write(tmp_path, "nameless.xml", "<testsuites><testsuite><testcase/></testsuite></testsuites>")
+    with pytest.raises(BenchError, match="no name"):
+        rtl_bench.case_results(nameless, ("a",))
+    twice = write(tmp_path, "twice.xml", "<testsuites><testsuite><testcase name='a'/>"
+                                         "<testcase name='m.a'/></testsuite></testsuites>")
+    with pytest.raises(BenchError, match="twice"):
+        rtl_bench.case_results(twice, ("a",))
+
+
+def test_case_results_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no results"):
+        rtl_bench.case_results(tmp_path / "absent.xml", ("a",))
+
+
+def test_case_list_matches_the_cocotb_cases():
+    tree = ast.parse((rtl_bench.CASE_DIR / "logic_cases.py").read_text())
+    defined = [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+               and any("test" in ast.unparse(decorator) for decorator in node.decorator_list)]
+    assert sorted(defined) == sorted(rtl_bench.CASES)
+    assert len(set(rtl_bench.CASES)) == len(rtl_bench.CASES)
+
+
+# RESET RECORD
+
+def test_reset_result_known_answer(tmp_path):
+    path = write(tmp_path, "reset.json", json.dumps({"outputs": 13, "unknown": ["word", "fine"]}))
+    assert rtl_bench.reset_result(path) == (2, ["word", "fine"])
+    path = write(tmp_path, "clean.json", json.dumps({"outputs": 13, "unknown": []}))
+    assert rtl_bench.reset_result(path) == (0, [])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "{",
+    json.dumps({"outputs": 13}),
+    json.dumps({"unknown": []}),
+    json.dumps({"outputs": 0, "unknown": []}),
+    json.dumps({"outputs": 1, "unknown": ["a", "b"]}),
+    json.dumps({"outputs": 13, "unknown": "word"}),
+])
+def test_reset_result_garbled_fails(tmp_path, text):
+    path = write(tmp_path, "reset.json", text)
+    with pytest.raises(BenchError):
+        rtl_bench.reset_result(path)
+
+
+def test_reset_result_missing_fails(tmp_path):
+    with pytest.raises(BenchError, match="no reset record"):
+        rtl_bench.reset_result(tmp_path / "absent.json")
+
+
+# NOTES
+
+def test_notes_known_answer(tmp_path):
+    lines = [{"case": "noise_never_locks", "locked": 2, "seeds": 20},
+             {"case": "lock_from_ten_percent_starts", "start": "low", "lock_time_us": 31.5},
+             {"case": "lock_from_ten_percent_starts", "start": "high", "lock_time_us": 22.25},
+             {"case": "lock_from_ten_percent_starts", "start": "none", "lock_time_us": None}]
+    path = write(tmp_path, "notes.jsonl", "\n".join(json.dumps(line) for line in lines) + "\n")
+    notes = rtl_bench.read_notes(path)
+    assert rtl_bench.noise_locked(notes) == 2
+    assert rtl_bench.lock_times(notes) == {"low": 31.5, "high": 22.25}
+
+
+def test_notes_garbled_fails(tmp_path):
+    path = write(tmp_path, "notes.jsonl", '{"case": "a"}\n{"case": \n')
+    with pytest.raises(BenchError, match="note 2"):
+        rtl_bench.read_notes(path)
+
+
+def test_noise_locked_needs_one_record():
+    assert rtl_bench.noise_locked([]) is None
+    twice = [{"case": "noise_never_locks", "locked": 0}] * 2
+    assert rtl_bench.noise_locked(twice) is None
+    assert rtl_bench.noise_locked([{"case": "noise_never_locks", "locked": "0"}]) is None
+
+
+def test_main_without_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        rtl_bench.main([])
+    assert stop.value.code != 0
+
+
+# ERROR COUNT CROSS-CHECK
+
+def received_from(sent, shift, count, flips=()):
+    """received[k] = sent[k + shift], with a random lead-in where shift is negative."""
+    if shift >= 0:
+        received = np.array(sent[shift:shift + count])
+    else:
+        lead = np.random.default_rng(3).integers(0, 2, -shift)
+        received = np.concatenate((lead, sent))[:count]
+    received[list(flips)] ^= 1
+    return received
+
+
+@pytest.mark.parametrize("flips", [(), (5,), (5, 700), (5, 300, 301, 700, 999, 1500)])
+def test_count_errors_known_answer(flips):
+    sent = prbs.prbs31(4000)
+    received = received_from(sent, 300, 2000, flips)
+    errors, offset = cosim.count_errors(sent, received, 200, 1500)
+    assert errors == sum(1 for flip in flips if 200 <= flip < 1700)
+    assert offset == 300
+
+
+@pytest.mark.parametrize("shift", [-300, 41, 300])
+def test_count_errors_finds_offsets_both_ways(shift):
+    sent = prbs.prbs31(4000)
+    received = received_from(sent, shift, 2000)
+    errors, offset = cosim.count_errors(sent, received, 1000, 800)
+    assert (errors, offset) == (0, shift)
+
+
+def test_count_errors_outside_the_search_is_not_found():
+    sent = prbs.prbs31(4000)
+    received = received_from(sent, 900, 2000)
+    errors, _ = cosim.count_errors(sent, received, 1000, 800, search=100)
+    assert errors > 200
+
+
+def test_count_errors_inverted_stream_counts_every_bit():
+    sent = prbs.prbs31(3000)
+    received = 1 - np.array(sent[:2000])
+    errors, _ = cosim.count_errors(sent, received, 0, 1000, probe=1000)
+    assert errors > 400
+
+
+@pytest.mark.parametrize("start, count", [(-1, 10), (0, 0), (1990, 20)])
+def test_count_errors_bad_segment_fails(start, count):
+    sent = prbs.prbs7(3000)
+    with pytest.raises(cosim.CosimError):
+        cosim.count_errors(sent, sent[:2000], start, count)
+
+
+def test_count_errors_garbled_bits_fail():
+    sent = prbs.prbs7(300)
+    with pytest.raises(cosim.CosimError):
+        cosim.count_errors(sent, [0, 1, 2] * 50, 0, 100)
+    with pytest.raises(cosim.CosimError):
+        cosim.count_errors(np.zeros((2, 150)), sent, 0, 100)
+    with pytest.raises(cosim.CosimError, match="too few"):
+        cosim.count_errors(sent[:50], sent, 0, 100)
+
+
+def test_signed16():
+    assert cosim.signed16(0x0005) == 5
+    assert cosim.signed16(0xFFFB) == -5
+    assert cosim.signed16(0x8000) == -32768
