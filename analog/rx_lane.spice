@@ -1,6 +1,6 @@
 .subckt rx_lane inp inn
 + band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable
-+ peak0 peak1 peak2
++ peak0 peak1 peak2 term_trim0 term_trim1 term_trim2
 + scan_sel0 scan_sel1 scan_sel2 scan_cap off0 off1 off2 off3 off4 off5 offsign
 + rst_n
 + data0 data1 data2 data3 data4 data5 data6 data7
@@ -11,7 +11,7 @@
 + ck_div4 ck_div8 vdd vss
 
 * FRONT END
-Xterm inp inn vcm vdd vss termination
+Xterm inp inn vcm term_trim0 term_trim1 term_trim2 vdd vss termination
 Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd vss bias
 Xctle inp inn eqp eqn peak0 peak1 peak2 ibn_ctle vdd vss ctle
 Cw_eqp eqp vss 40f   $ wire estimate, CTLE to five samplers and the limiting amplifier

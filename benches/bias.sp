@@ -1,6 +1,6 @@
-bias reference, output currents and start-up
+bias reference, output currents, mirror headroom and start-up
 
-Vsup vsup 0 pwl(0 0 1u {vdd} 1 {vdd})
+Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd} 1 {vdd})
 Rsup vsup vdd 0.5
 Vss vss 0 0
 Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd vss bias
@@ -28,7 +28,8 @@ meas tran i4 find i(Vm4) at=4u
 meas tran isup find i(Vsup) at=4u
 meas tran vsupply find v(vdd) at=4u
 meas tran vout find v(ibn_ctle) at=4u
-meas tran tsettle when i(Vm1)=40e-6 rise=1
+let settled = 0.9 * i1
+meas tran tsettle when i(Vm1)=$&settled rise=1
 let ictle = i1 * 1e6
 let ila = i2 * 1e6
 let idco = i3 * 1e6
@@ -44,5 +45,31 @@ echo "power_mw = $&core"
 echo "power_with_loads_mw = $&total"
 echo "startup_ns = $&ts"
 echo "ibn_ctle_v = $&vout"
+
+* MIRROR HEADROOM AT THE OPERATING POINT
+* The kit reports a PMOS vds and vdsat as positive magnitudes, so both margins are vds - vdsat.
+op
+let mo1 = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+let mo2 = @m.xbias.xmo2.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmo2.msky130_fd_pr__nfet_01v8[vdsat]
+let mo3 = @m.xbias.xmo3.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmo3.msky130_fd_pr__nfet_01v8[vdsat]
+let mo4 = @m.xbias.xmo4.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmo4.msky130_fd_pr__nfet_01v8[vdsat]
+let core2 = @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let core1 = @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+compose mirrors values $&mo1 $&mo2 $&mo3 $&mo4
+let mirror = vecmin(mirrors) * 1e3
+let core_n = core2 * 1e3
+let core_p = core1 * 1e3
+let c1 = i(Vm1)
+let c2 = i(Vm2)
+let c3 = i(Vm3)
+let c4 = i(Vm4)
+compose currents values $&c1 $&c2 $&c3 $&c4
+let imin = vecmin(currents) * 1e6
+let imax = vecmax(currents) * 1e6
+echo "mirror_vds_margin_mv = $&mirror"
+echo "core_n_vds_margin_mv = $&core_n"
+echo "core_p_vds_margin_mv = $&core_p"
+echo "ibn_min_ua = $&imin"
+echo "ibn_max_ua = $&imax"
 .endc
 .end

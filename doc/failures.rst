@@ -28,17 +28,43 @@ Front end
   about 0.2 V, because the device's threshold is near 1 V, so the bias output ran in triode while
   the bench still read 50 uA. Every consumer diode is now pfet_01v8_lvt (w = 20, l = 1), and the
   bias bench prints the ibn voltage.
-- **Termination spread.** 12 um legs with 35 head contacts gave 132 and 75 ohm at slow and fast.
-  Widening to 30 um with 88 contacts gave 128 and 79 ohm. The rest is the poly body's own spread
-  over the corners, which no kit resistor offsets, so the termination stays outside 100 ohm
-  +-10 % at slow and fast (listed in ``signoff/pending``).
-- **Limiting amplifier gain at slow.** Loads of 3.1 kohm lifted the typical gain to 31 dB but put
-  the second tail in triode at slow, where the gain fell to 26.8 dB. The gain now comes from wide
-  pairs at low current density with 2 kohm loads. A 6 um tail reference had also starved the
-  tails and was widened to 15 um.
 - **CTLE degeneration capacitor.** A 0.6 pF capacitor still degenerated the pair at 625 MHz,
   leaving 3.5 dB of high-frequency gain. 1.5 pF with 0.9 to 2.2 kohm over the codes gives 10.6 to
   16.1 dB of peaking at typical.
+- **Termination spread.** 12 um legs with 35 head contacts gave 132 and 75 ohm at slow and fast, and
+  30 um legs with 88 contacts 128 and 79 ohm. The poly body and its contact heads spread that far
+  (the head resistance alone rises 47 % from typical to high resistors), and no kit resistor offsets
+  it. The legs are now 65 ohm, and three switched differential legs of weight 1, 2 and 4 bring the
+  resistance down to 100 ohm from a register. The termination bench measures every code and keeps
+  the one nearest 100 ohm, as a production trim would.
+- **Narrow trim range.** With 20 um trim legs the top code gave 103.8 ohm at slow, the edge of the
+  range. 17 um legs widen the step so slow lands on 99.9 ohm with the top code, and fast on
+  103.3 ohm with code 0.
+- **CTLE tail headroom.** The regular-threshold input pair left the tail 53 mV above Vdsat at slow,
+  because the input common mode is only 0.65 vdd. An lvt pair lifts the tail sources about 0.1 V
+  and a tail 1.5 times wider lowers its Vdsat, for 177 mV at slow and at least 120 mV at every
+  corner, temperature end and passive crossing.
+- **CTLE peaking spread.** With the real samplers and limiting amplifier as load, the codes spanned
+  10.1 to 16.4 dB at typical, so the top code passed 16 dB at typical and at slow at -40 C, and
+  code 0 gave 9.8 dB at fast and 7.1 dB at ss with low passives. The lvt pair removed most of the
+  temperature drift. A smaller degeneration resistor (1.65 kohm) and weaker branches narrow the code
+  range to about 3 dB, so every code stays within 10 to 16 dB at every corner and crossing.
+- **Limiting amplifier gain at fast.** At ff and -40 C the 0.15 um input devices had an output
+  resistance about equal to their 2.3 kohm loads, which halved each stage's gain (29.2 dB). Stage
+  one now uses 0.25 um and stage two 0.2 um devices, and stage one runs at 700 uA with 1.55 kohm
+  loads so the bandwidth at slow holds (966 MHz).
+- **Limiting amplifier tails.** At slow the third tail sat in triode (-3 mV) and the second had
+  109 mV, and at ss with low passives the constant-gm current rises 47 % while the loads fall, which
+  left 58 and 38 mV. Stages two and three use lvt pairs, and the tails and their reference run at
+  2.2 uA/um with l = 0.3 um, for at least 120 mV at every corner and crossing.
+- **Limiting amplifier duty cycle.** With four real DET flops as load, the 4/2 um output inverter
+  rose in 178 ps and fell in 102 ps at ss and -40 C, a duty-cycle error of 64 ps. The single
+  converter's own rise and fall also drifted apart with the bias current, to 46 ps at ff and 125 C.
+  A second converter of opposite sense with a weak cross-coupled pair at the first inverters, and a
+  12/4 um output stage, give at most 24 ps.
+- **Bias bench start-up measure.** The bench timed start-up to 40 uA, which the constant-gm current
+  never reaches at ss and -40 C (about 35 uA), so the measure failed. It now times 90 % of the
+  current's final value.
 
 Samplers
 --------
@@ -170,6 +196,27 @@ Lane
 - **PWL continuation marks.** The first lane script stripped every plus sign from the driver's PWL
   text, which broke the exponents (1e+00 became 1e 00), and ngspice read non-increasing times. Only
   the leading continuation marks are now removed.
+
+Logic
+-----
+
+- **False lock at the full bit rate.** With data at -40 % (750 Mb/s) the band search walked up,
+  because the net count aliases beyond about +50 % DCO offset, and the loop settled with the DCO
+  at 750 MHz. Each bit was then sampled by both D0 and D180, the votes balanced and the net count
+  was zero, so lock was flagged. Transitions are now counted from each D0 sample to the next D180
+  sample and from each D180 sample to the next D0 sample, and lock needs at least 64 of each a
+  window. The case now ends in a phase-lock time-out with the failure flag.
+- **Band ahead of the fine code.** At a fine-code rail the band register moved one ck_div4 cycle
+  before the loop filter reloaded the fine code, so the DCO saw the new band with the railed code
+  (band 3 fine 0 after a move down from band 4 fine 0) for one word. The band now waits for the
+  load, and both codes change on the same edge (case fine_rail_moves_band).
+- **Bench could not find its cases.** cocotb's runner hands the calling process's sys.path to
+  the simulator as PYTHONPATH and overrides a PYTHONPATH given in extra_env, so the case module
+  was not found. The bench now puts the project root and the case folder on sys.path before it
+  calls the runner.
+- **Runner without its build.** A second runner object from get_runner() fails in test()
+  ('_vhdl_sources'). The runner that built the model must also run it, so cosim.build returns
+  its runner.
 
 Measurements
 ------------
