@@ -1,17 +1,19 @@
-* sampler input-referred offset, one mismatch sample
+* sampler input-referred offset at the CTLE's output common mode, one mismatch sample
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * INPUTS
-* differential ramp -40 to +40 mV and back at 0.5 mV a clock cycle, 1.2 V common mode
+* Differential ramp -40 to +40 mV and back at 0.5 mV a clock cycle about the common mode.
+* Vcm is set to the CTLE's output common mode below before the transient.
 .param t_up = 5n
 .param t_top = 261n
 .param t_down = 266n
 .param t_end = 522n
-Vinp sp 0 pwl(0 1.18 {t_up} 1.18 {t_top} 1.22 {t_down} 1.22 {t_end} 1.18)
-Vinn sn 0 pwl(0 1.22 {t_up} 1.22 {t_top} 1.18 {t_down} 1.18 {t_end} 1.22)
+Vcm cm 0 1.2
+Vinp sp cm pwl(0 -0.02 {t_up} -0.02 {t_top} 0.02 {t_down} 0.02 {t_end} -0.02)
+Vinn sn cm pwl(0 0.02 {t_up} 0.02 {t_top} -0.02 {t_down} -0.02 {t_end} 0.02)
 XRinp sp inp sky130_fd_pr__res_generic_po w=1 l=14.5
 XRinn sn inn sky130_fd_pr__res_generic_po w=1 l=14.5
 Cw_inp inp 0 40f $ CTLE output wire estimate
@@ -33,7 +35,24 @@ Cpin_qb qb 0 1.7f
 Cw_q q 0 10f $ wire estimate
 Cw_qb qb 0 10f $ wire estimate
 
+* CTLE FOR THE COMMON MODE
+* Termination, bias and CTLE at peaking code 0 with their inputs idle, placed after the sampler
+* so that the sampler draws the same mismatch as it did with a fixed common mode. The trim legs
+* carry no DC current, so their code does not move the common mode.
+Xterm rxp rxn vcm vss vss vss vdd vss termination
+Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd vss bias
+XMload_la ibn_la ibn_la vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ stands for the limiting amplifier's mirror
+XMload_dco ibn_dco ibn_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ stands for the DCO's mirror
+XMload_scan ibn_scan ibn_scan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ stands for the scan DAC's mirror
+Xctle rxp rxn eqp eqn vss vss vss ibn_ctle vdd vss ctle
+
 .control
+op
+let common = (v(eqp) + v(eqn))/2
+echo "common_mode_v = $&common"
+alter vcm dc = $&common
+destroy all
+
 tran 100p 522n
 let half = v(vdd)[0]/2
 let span = 256e-9

@@ -86,6 +86,39 @@ Samplers
   the device count, so a run took 167 s. A 100 ps print step, capacitor loads and a +-40 mV ramp
   brought it to about 10 s.
 
+Sampler and block runs
+----------------------
+
+- **Offset and hysteresis grow at the higher common mode.** With the sampler benches moved from
+  a fixed 1.2 V to the CTLE's output common mode, the sigma of the 30 locked samples at typical
+  (1.31 to 1.38 V) rose from 6.2 to 6.85 mV. At fast (1.48 to 1.55 V, -40 C) the same bench gave
+  7.56 mV over 30 samples, and its hysteresis reached 13 to 21 mV, where the first two draws
+  gave 9.3 and 10.3 mV at 1.2 V. A likely cause, not checked by a run, is the input pair's larger
+  overdrive: integration ends sooner, so the latch's own mismatch is divided by less gain. Both
+  stay under the 10 mV row, which is judged at typical, and the sampler is not changed.
+- **Block offset run over budget.** Five samplers on the offset bench's full ramp (+-40 mV at
+  0.5 mV a clock cycle, up and down) cost 96 CPU s a corner. A coarse bisection from fresh
+  operating points now places a ramp of +-20 mV about each sampler's threshold, at the same
+  slope, which gave the same offsets within 0.5 mV on one draw at typical. A ramp of +-8 mV
+  failed at fast, where the hysteresis reaches 16 mV and the threshold on one ramp fell outside
+  it.
+- **Mismatch draw depends on ngspice's start-up file.** The same header and seed gave other
+  offsets when the block runs were made outside signoff, whose start-up file sets
+  ngbehavior=hsa. Draws repeat only under the same start-up settings, so figures are taken from
+  signoff runs.
+- **Common-mode replica costs CPU.** The termination, bias and CTLE that set the common mode by
+  their operating point stay in the transient. One run of the sampler bench at slow took 9 CPU s
+  before, 19 s with the sampling-instant search and no replica, and 29 s with both (11 halvings).
+  With 9 halvings the bench takes about 23 CPU s a run against the plan's 20 s, and the offset
+  bench about 27 s a sample against 12 s.
+- **Fault caught by a crash.** The first sampling-instant search in the sampler bench raised an
+  ngspice error when the decision never flipped, which voided the run under the crossed-latch
+  fault instead of failing sampler_resolve on its figure. The search now prints no instant when
+  it finds no flip, and the fault fails the row at 1,600 ps.
+- **Pulse step.** The pulse deck at ngspice's 7 ps step cap (set for the DCO decks) cost 135 CPU s.
+  A 20 ps cap moved the pulse by at most 0.34 mV (0.14 % of the peak) and the limiting
+  amplifier's delay by 2 ps at typical, where a 40 ps cap moved them by 1.5 mV and 9 ps.
+
 DCO and clock buffer
 --------------------
 
