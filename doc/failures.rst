@@ -151,11 +151,34 @@ DCO and clock buffer
   LSB to 0.197 %, but the slow overlap fell to 0.51 %. The LSB spreads by a factor of 1.42 over the
   corners while the band step does not, so no fixed ratio meets both. The change was reverted and
   the fast LSB (0.224 %) stays open.
-- **Loose tolerance in the code search.** Measuring codes at trtol = 15 halves their cost but
-  reads every frequency 0.15 % low (about 0.75 LSB), so the code search measures its final code and
-  neighbours at the default tolerance.
 - **Band step too large at slow.** A 2.6 um unit band capacitor made the top band steps 10 to 11 %,
   larger than the slow fine range, for an overlap of -1.05 % at slow. A 1.85 um unit gives +1.97 %.
+- **Time-step cap too loose for the DCO.** With trtol 7, a 50 ps maximum step and no bypass the
+  dco deck ran 3,250 ppm slow at band 7 fine 63 and 1,150 ppm slow at band 0 fine 0 against
+  trtol 1 with a 5 ps step, and its cycle jitter reached 1.6 ps. The error follows the step cap,
+  not trtol (trtol 1 with a 50 ps cap was still 290 ppm slow at band 7 fine 63). A 7 ps cap brings
+  the three codes to -32, -109 and -14 ppm with under 0.2 ps of jitter (``make accuracy``, bench
+  settings, typical). It costs 2.5 to 3 times the CPU on the DCO deck and about 8 CPU s per
+  simulated ns on the lane deck.
+- **Settle too short in the dco bench.** The DCO's bias lines settle with a time constant of about
+  2 ns after enable, from a start about 0.3 % fast, and the old bench took its period from 2.5 ns,
+  so every code read fast. Codes for the model and the lane now settle for 14 ns (under 20 ppm
+  left). Band ends for the range figures come from band sweeps and read up to about 700 ppm fast.
+- **Bench bias consumers in triode.** The dco bench still sank the bias cell's other outputs into
+  pfet_01v8 w = 4 diodes, the device that ran in triode in the front end. It now uses each
+  consumer's own diode from the lane.
+- **Bench loads far from the lane's.** The bench loaded every phase with 100 fF, while the lane
+  hangs about 140 fF of pins on ck0 and ck4 and about 9 fF on ck5 and ck7. The bench now carries
+  the lane's 30 fF wire estimate plus each phase's measured pin load, which lands 56 ppm from a
+  fixture of the real cells at band 3 fine 32. With these loads the clock buffers give 74 to 78 ps
+  edges and a 38 to 41 ps phase spacing error at typical, against 60 ps and 15 ps in the plan
+  (open).
+- **Straight-line fine curve.** A fine curve drawn straight between the band ends was 1,456 ppm off
+  at band 3 fine 16 at typical, because frequency grows more slowly than the fine current. The
+  model's curve now adds the centre code and follows a power law between the three codes, 284 ppm
+  off there (0.14 LSB, mostly the DAC's own step at that code).
+- **Proportional step down at ss cold (open).** At ss, -40 C and 1.71 V the prop_dn step is
+  0.011 % against 0.226 % up, because the prop_dn PMOS switch barely conducts at that corner.
 
 Detector flops, encoder and phase mux
 -------------------------------------

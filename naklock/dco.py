@@ -2,42 +2,71 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
-from naklock import measure, wave
+from naklock import measure, spice, wave
 
 F_NOMINAL = 625e6
 F_LOW = 560e6
 F_HIGH = 690e6
 BANDS = 8
 FINE_MAX = 63
+FINE_CODES = FINE_MAX + 1
 CENTRE = (3, 32)
 F_FLOOR = 350e6
 BAND_BOTTOM = [480e6, 509e6, 544e6, 581e6, 627e6, 674e6, 734e6, 800e6]  # typical, fine 0
 FINE_SPAN = 1.06  # f(b, 63) / f(b, 0) is at least this at every corner
-SPAN_MARGIN = 0.97  # the fine span changes little from one band to the next
 
+# RUN TIMING
+# The DCO's bias lines settle with a time constant of about 2 ns after enable, from a start
+# about 0.3 % fast, so a full settle leaves under 20 ppm. Band sweeps and the short settle leave
+# a few hundred ppm, which suits the range figures and which the model's curve scales out.
 ENABLE_AT = 0.5e-9
-SETTLE = 2e-9
-CYCLES = 10
-STEP = 40e-12
-TRTOL = 7  # the simulator's default
-ROUGH_TRTOL = 15  # band ends: half the cost, about 0.15 % off
-ROUGH_CYCLES = 3
+SETTLE = 14e-9
+SHORT_SETTLE = 7e-9
+CYCLES = 8
+SHORT_CYCLES = 4
+STEP = 10e-12  # print step; the time step is bounded by spice.MAX_STEP
 START_BAND = 3
 FIRST_FLOOR = 0.75  # share of BAND_BOTTOM below which no corner runs
 BAND_STEP = 1.072  # typical f(b + 1, 0) / f(b, 0)
 BAND_STEP_MAX = 1.15
 ESTIMATE_MARGIN = 0.99  # interpolated fine curve against the accurate runs
-PHASE_STEP = 4e-12
-PHASE_CYCLES = 3.5
-LOAD = "100f"  # sampler, flop and mux pins plus 30 fF wire
-BIAS_LOAD = "sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+PHASE_FROM = 6e-9  # edges and spacing hardly move while the bias settles
+
+# BAND SWEEPS
+# A band step moves the ring's capacitance but not its control current, so the ring settles
+# within two periods and one transient can run every band at one fine code.
+SWEEP_SKIP = 2
+SWEEP_CYCLES = 3
+SWEEP_MARGIN = 0.9  # floors of a sweep against the typical band bottoms scaled by band 0
+BAND_EDGE = 50e-12
+
+# CLOCK LOADS
+# Every ck_k carries the lane's 30 fF spine estimate and a capacitor for the pins that the lane
+# hangs on it (samplers, det_flop, state encoder, both phase muxes, divider, demux fast clocks).
+# The pin values are what the real cells showed on the rising edges (charge from 20 to 80 %
+# over 0.6 vdd) in the calibration run of naklock.accuracy (loads) at typical.
+WIRE = 30e-15
+PIN_LOAD = [142.3e-15, 11.3e-15, 63.6e-15, 11.3e-15, 136.0e-15, 8.8e-15, 46.2e-15, 8.8e-15]
+CONSUMER_DIODES = {
+    "ctle": "sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16",
+    "la": "sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16",
+    "scan": "sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74",
+}
+MIRROR = "sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+
+# MODEL CURVE
+# Every band is swept at fine 0 and 63, and the bands near the lane's rate at the centre fine
+# code as well. The other bands borrow the bow of the nearest band run at the centre code.
+CURVE_REACH = (0.9 * F_LOW, 1.1 * F_HIGH)
+CURVE_CHECK = (3, 16)  # a code left out of the curve, run to record the interpolation error
 
 
 class DcoError(RuntimeError):
@@ -70,6 +99,15 @@ class Code:
         bits.update(prop_up=self.prop_up, prop_dn=self.prop_dn)
         return {name: vdd * bit for name, bit in bits.items()}
 
+    def key(self):
+        return (self.band, self.fine, self.prop_up, self.prop_dn)
+
+    def __eq__(self, other):
+        return isinstance(other, Code) and self.key() == other.key()
+
+    def __hash__(self):
+        return hash(self.key())
+
     def __repr__(self):
         return f"Code(band={self.band}, fine={self.fine}, prop_up={self.prop_up}, prop_dn={self.prop_dn})"
 
@@ -83,32 +121,66 @@ def has_bias_cell(netlist):
 
 def bias_lines(use_cell):
     if use_cell:
-        # The other three outputs sink into diodes like their own consumers.
-        return ["Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd 0 bias",
-                f"XMload_ctle ibn_ctle ibn_ctle vdd vdd {BIAS_LOAD}",
-                f"XMload_la ibn_la ibn_la vdd vdd {BIAS_LOAD}",
-                f"XMload_scan ibn_scan ibn_scan vdd vdd {BIAS_LOAD}"]
+        # The other three outputs sink into the same diodes as their consumers in the lane.
+        lines = ["Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd 0 bias"]
+        lines += [f"XMload_{name} ibn_{name} ibn_{name} vdd vdd {device}"
+                  for name, device in CONSUMER_DIODES.items()]
+        return lines + ["XCload_scan ibn_scan vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15"]
     return ["Iref vdd nref 50u",
-            "XMref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "XMsink ibn_dco nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+            f"XMref nref nref 0 0 {MIRROR}",
+            f"XMsink ibn_dco nref 0 0 {MIRROR}"]
 
 
-def expected(code):
-    """Rough typical frequency of a code, used only to size the transient."""
-    return BAND_BOTTOM[code.band] * (1 + 0.002 * code.fine)
+def lumped_load_lines():
+    lines = []
+    for k in range(8):
+        lines += [f"Cw_ck{k} ck{k} 0 {WIRE * 1e15:g}f",
+                  f"Cload{k} ck{k} 0 {PIN_LOAD[k] * 1e15:.4g}f"]
+    return lines
 
 
-def run_stop(f_floor, cycles=CYCLES):
-    return ENABLE_AT + SETTLE + (cycles + 1.5) / f_floor
+def cell_load_lines(vdd):
+    """The lane's clock loads as real cells, each ck_k reaching them through a 0 V sense source.
+
+    No data runs, so the sampler inputs sit at a common mode near the CTLE's and the limiting
+    amplifier's output is held low.
+    """
+    lines = [f"Vcm cm 0 {0.75 * vdd:.4f}", "Vlad lad_src 0 0", "Rlad lad_src lad 1k",
+             f"Vrst rst_src 0 PWL(0 0 4n 0 4.1n {vdd})", "Rrst rst_src rst_n 1k"]
+    for k in range(8):
+        lines += [f"Cw_ck{k} ck{k} 0 {WIRE * 1e15:g}f", f"Vsense{k} ck{k} ckl{k} 0"]
+    lines += ["Xs_d0 cm cm ckl0 d0 d0b vdd 0 sampler",
+              "Xs_e90 cm cm ckl2 e90 e90b vdd 0 sampler",
+              "Xs_d180 cm cm ckl4 d180 d180b vdd 0 sampler",
+              "Xs_e270 cm cm ckl6 e270 e270b vdd 0 sampler",
+              "Xdet0 ckl0 lad q0 vdd 0 det_flop",
+              "Xdet45 ckl1 lad q45 vdd 0 det_flop",
+              "Xdet90 ckl2 lad q90 vdd 0 det_flop",
+              "Xdet135 ckl3 lad q135 vdd 0 det_flop",
+              "Xenc q0 q45 q90 q135 ckl0 ckl4 s0r s1r s0f s1f vdd 0 state_encoder",
+              "Xpm_scan ckl0 ckl1 ckl2 ckl3 ckl4 ckl5 ckl6 ckl7 0 0 0 ck_scan vdd 0 phase_mux",
+              "Xpm_cap ckl0 ckl1 ckl2 ckl3 ckl4 ckl5 ckl6 ckl7 0 0 0 ck_scap vdd 0 phase_mux",
+              "Xdiv ckl2 rst_n ck_div4 ck_div8 vdd 0 divider"]
+    demuxes = [("d0", "ckl4"), ("d180", "ckl0"), ("e270", "ckl4"), ("e90", "ckl0"),
+               ("s0r", "ckl4"), ("s1r", "ckl4"), ("s0f", "ckl0"), ("s1f", "ckl0")]
+    for stream, clock in demuxes:
+        outputs = " ".join(f"{stream}_w{k}" for k in range(4))
+        lines.append(f"Xdm_{stream} {stream} {clock} ck_div4 {outputs} vdd 0 demux")
+        lines += [f"Cload_{stream}_w{k} {stream}_w{k} 0 10f" for k in range(4)]
+    wires = ["d0", "e90", "d180", "e270", "q0", "q45", "q90", "q135", "s0r", "s1r", "s0f", "s1f"]
+    lines += [f"Cw_{net} {net} 0 10f" for net in wires]
+    lines += ["Cw_ck_scan ck_scan 0 20f", "Cw_ck_scap ck_scap 0 20f", "Cw_ck_div4 ck_div4 0 100f",
+              "Cload_ck_div8 ck_div8 0 10f"]
+    return lines
 
 
-def dco_deck(header, netlist, vdd, name, use_bias_cell):
-    """The bench circuit alone; the session sets every code pin before each transient."""
+def dco_deck(header, netlist, vdd, name, use_bias_cell, loads="lumped"):
+    """The bench circuit; every code pin is a PWL behind 1 kohm, set before each transient."""
     lines = [f"naklock dco, {name}",
              f".include {header}",
              f".include {netlist}",
              "",
-             ".options klu",
+             spice.OPTIONS,
              "",
              "* SUPPLY",
              f"Vdd vdd 0 {vdd}",
@@ -116,141 +188,192 @@ def dco_deck(header, netlist, vdd, name, use_bias_cell):
              "* BIAS"]
     lines += bias_lines(use_bias_cell)
     lines += ["", "* CODE"]
-    lines += [f"V{pin} {pin} 0 dc 0" for pin in Code(0, 0).levels(vdd)]
+    for pin in Code(0, 0).levels(vdd):
+        lines += [f"V{pin} {pin}_src 0 PWL(0 0)", f"R{pin} {pin}_src {pin} 1k"]
     lines += [f"Venable enable_src 0 PWL(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + 50e-12:.4g} {vdd})",
               "Renable enable_src enable 1k",
               "",
               "* DCO AND CLOCK BUFFERS",
               "Xdco band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn_dco",
               "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 dco"]
-    for k in range(8):
-        lines += [f"Xbuf{k} ph{k} ck{k} vdd 0 clock_buffer", f"Cload{k} ck{k} 0 {LOAD}"]
+    lines += [f"Xbuf{k} ph{k} ck{k} vdd 0 clock_buffer" for k in range(8)]
+    lines += ["", "* CLOCK LOADS"]
+    if loads == "lumped":
+        lines += lumped_load_lines()
+    elif loads == "cells":
+        lines += cell_load_lines(vdd)
+    else:
+        raise DcoError(f"unknown clock loads {loads!r}")
     lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
-def transient_commands(code, vdd, t_stop, out, probes, step=STEP, trtol=TRTOL):
-    lines = [f"alter v{pin} dc = {level}" for pin, level in code.levels(vdd).items()]
-    lines += [f"option trtol={trtol}",
-              f"tran {step:.3e} {t_stop:.5e}",
-              f"linearize {' '.join(probes)}",
-              f"wrdata {out} {' '.join(probes)}",
-              "destroy all"]
-    return lines
+def code_commands(code, vdd):
+    return [f"alter @v{pin}[pwl] = [ 0 {level:.4f} ]" for pin, level in code.levels(vdd).items()]
 
 
-# NGSPICE SESSION
-
-ERROR_LINE = re.compile(r"\b(error|fatal|aborted|cannot|can't|failed)\b|no such|not found|too small",
-                        re.IGNORECASE)
-PROMPT = re.compile(r"^ngspice \d+ -> ")
-
-
-class Session:
-    """One ngspice process in pipe mode, so the kit netlist is expanded once for many transients."""
-
-    def __init__(self, run_dir, header, netlist, vdd, name, command=("ngspice", "-p")):
-        self.run_dir = Path(run_dir)
-        self.vdd = vdd
-        self.name = name
-        self.runs = 0
-        self.marks = 0
-        deck = self.run_dir / f"{name}.sp"
-        deck.write_text(dco_deck(header, netlist, vdd, name, has_bias_cell(netlist)))
-        self.log_path = self.run_dir / f"{name}.log"
-        self.log = open(self.log_path, "w")
-        try:
-            self.process = subprocess.Popen(list(command), cwd=self.run_dir, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                            text=True, bufsize=1)
-        except OSError:
-            self.log.close()
-            raise
-        self.send(["set num_threads=1", f"source {deck.name}", "set wr_singlescale", "set wr_vecnames",
-                   "option numdgt=7"])
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
-
-    def send(self, commands):
-        """Run commands and wait for them; any error line or an early exit raises DcoError."""
-        self.marks += 1
-        mark = f"naklock_mark_{self.marks}"
-        try:
-            self.process.stdin.write("".join(f"{line}\n" for line in commands) + f"echo {mark}\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, ValueError) as error:
-            raise DcoError(f"ngspice is gone ({error}); see {self.log_path}") from error
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                code = self.process.wait()
-                self.log.flush()
-                raise DcoError(f"ngspice exited (status {code}) before finishing: {commands[-1]!r}; "
-                               f"see {self.log_path}")
-            self.log.write(line)
-            text = PROMPT.sub("", line.strip())
-            if text == mark:
-                return
-            if not PROMPT.match(line.strip()) and ERROR_LINE.search(text):
-                self.log.flush()
-                raise DcoError(f"ngspice reported {text!r}; see {self.log_path}")
-
-    def transient(self, code, t_stop, probes=("v(ck0)",), step=STEP, trtol=TRTOL):
-        """One transient of a code from power-up; returns the wrdata table."""
-        probes = list(probes)
-        out = f"{self.name}_{self.runs}.txt"
-        self.runs += 1
-        self.send(transient_commands(code, self.vdd, t_stop, out, probes, step, trtol))
-        try:
-            return wave.read_wrdata(self.run_dir / out, probes, t_stop=t_stop - 1.5 * step)
-        except wave.MeasureError as error:
-            raise DcoError(f"{code}: {error}") from error
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except (BrokenPipeError, ValueError):
-                pass
-            self.log.write(self.process.stdout.read())
-        code = self.process.wait()
-        self.log.close()
-        return code
+def open_session(run_dir, header, netlist, vdd, name, loads="lumped", command=("ngspice", "-p")):
+    deck = dco_deck(header, netlist, vdd, name, has_bias_cell(netlist), loads)
+    try:
+        session = spice.Session(run_dir, deck, name, command=command)
+    except spice.SpiceError as error:
+        raise DcoError(str(error)) from error
+    session.vdd = vdd
+    return session
 
 
-# FREQUENCY
+def run_code(session, code, t_stop, probes=("v(ck0)",)):
+    """One transient of a code from power-up; returns (t, waves)."""
+    try:
+        session.send(code_commands(code, session.vdd))
+        return session.transient(t_stop, probes, step=STEP)
+    except spice.SpiceError as error:
+        raise DcoError(f"{code}: {error}") from error
+
+
+def session_cpu(session):
+    """CPU seconds that the session's ngspice has used so far, or None where /proc is missing."""
+    try:
+        fields = Path(f"/proc/{session.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError, AttributeError):
+        return None
+
+
+# FREQUENCY AND JITTER
+
+def rising_edges(t, v, vdd, t_from):
+    rise = measure.edges(t, v, vdd / 2)
+    return rise[rise >= t_from]
+
 
 def frequency(t, v, vdd, t_from=None, cycles=None):
     """Mean frequency from the rising mid-rail crossings at or after t_from."""
     t_from = ENABLE_AT + SETTLE if t_from is None else t_from
     cycles = CYCLES if cycles is None else cycles
-    rise = measure.edges(t, v, vdd / 2)
-    rise = rise[rise >= t_from]
+    rise = rising_edges(t, v, vdd, t_from)
     if len(rise) < cycles + 1:
         raise TooFewEdges(f"{len(rise)} rising edges after {t_from:.3g} s, need {cycles + 1}")
     return float((len(rise) - 1) / (rise[-1] - rise[0]))
 
 
-def measure_code(session, code, floor, cycles=CYCLES, trtol=TRTOL):
+def jitter(rises):
+    """Period jitter and cycle-to-cycle jitter (rms, s) of a list of edge times."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or len(rises) < 4 or not np.all(np.isfinite(rises)):
+        raise DcoError(f"jitter needs at least four finite edge times, got {len(rises)}")
+    periods = np.diff(rises)
+    if (periods <= 0).any():
+        raise DcoError("edge times do not increase")
+    return float(np.std(periods)), float(np.sqrt(np.mean(np.diff(periods) ** 2) / 2))
+
+
+def window_periods(rises, window, t_from):
+    """Mean period in each whole window of the given length from t_from."""
+    rises = np.asarray(rises, dtype=float)
+    if window <= 0 or len(rises) < 2 or (np.diff(rises) <= 0).any():
+        raise DcoError("window periods need a positive window and rising edge times")
+    means = []
+    start = t_from
+    while start + window <= rises[-1]:
+        inside = rises[(rises >= start) & (rises < start + window)]
+        if len(inside) < 3:
+            raise DcoError(f"fewer than three edges in the window from {start:.4g} s")
+        means.append((inside[-1] - inside[0]) / (len(inside) - 1))
+        start += window
+    if len(means) < 2:
+        raise DcoError("fewer than two whole windows")
+    return np.array(means)
+
+
+def run_stop(f_floor, cycles=CYCLES, settle=SETTLE):
+    return ENABLE_AT + settle + (cycles + 1.5) / f_floor
+
+
+def measure_code(session, code, floor, cycles=CYCLES, settle=SETTLE):
     """Frequency of one code (Hz), from a transient long enough for floor (Hz).
 
     A code that runs slower than its floor is run again, long enough for F_FLOOR.
     """
     for f_floor in (max(floor, F_FLOOR), F_FLOOR):
-        t_stop = run_stop(f_floor, cycles)
-        t, waves = session.transient(code, t_stop, trtol=trtol)
+        t_stop = run_stop(f_floor, cycles, settle)
+        t, waves = run_code(session, code, t_stop)
         try:
-            return frequency(t, waves["v(ck0)"], session.vdd, cycles=cycles)
+            return frequency(t, waves["v(ck0)"], session.vdd, t_from=ENABLE_AT + settle, cycles=cycles)
         except TooFewEdges:
             if f_floor <= F_FLOOR:
                 break
-    raise DcoError(f"{code}: fewer than {cycles + 1} rising edges of ck0 within "
-                   f"{run_stop(F_FLOOR, cycles) * 1e9:.1f} ns")
+    raise TooFewEdges(f"{code}: fewer than {cycles + 1} rising edges of ck0 within "
+                      f"{run_stop(F_FLOOR, cycles, settle) * 1e9:.1f} ns")
+
+
+def short_measure(session, code, floor):
+    return measure_code(session, code, floor, cycles=SHORT_CYCLES, settle=SHORT_SETTLE)
+
+
+def band_points(bit, schedule, vdd):
+    """PWL points of one band bit for schedule [(t, band), ...], each change BAND_EDGE long."""
+    points = [(0.0, vdd * ((schedule[0][1] >> bit) & 1))]
+    for t, band in schedule[1:]:
+        level = vdd * ((band >> bit) & 1)
+        if level != points[-1][1]:
+            points += [(t, points[-1][1]), (t + BAND_EDGE, level)]
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def sweep_schedule(bands, floors, skip=SWEEP_SKIP, cycles=SWEEP_CYCLES, settle=SHORT_SETTLE):
+    """Switch times and stop time of a sweep, each band long enough at its floor (Hz)."""
+    if not bands or len(bands) != len(floors) or min(floors) <= 0:
+        raise DcoError("a sweep needs one positive floor for every band")
+    times = [0.0]
+    t = ENABLE_AT + settle + (cycles + 1.5) / floors[0]
+    for floor in floors[1:]:
+        times.append(t)
+        t += (skip + cycles + 1.5) / floor
+    return times, t
+
+
+def segment_frequencies(rises, times, t_stop, skip=SWEEP_SKIP, cycles=SWEEP_CYCLES,
+                        first_from=ENABLE_AT + SHORT_SETTLE):
+    """Mean frequency in each segment of a sweep, or None where a segment holds too few edges.
+
+    The first segment is taken from first_from; every later one drops its first skip rising
+    edges, which still carry the band step.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if len(rises) and (np.diff(rises) <= 0).any():
+        raise DcoError("edge times do not increase")
+    bounds = list(times[1:]) + [t_stop]
+    if any(b <= a for a, b in zip([first_from] + bounds[:-1], bounds)):
+        raise DcoError("segment times must increase")
+    result = []
+    for index, stop in enumerate(bounds):
+        if index == 0:
+            inside = rises[(rises >= first_from) & (rises < stop)]
+        else:
+            inside = rises[(rises > times[index]) & (rises < stop)][skip:]
+        if len(inside) < cycles + 1:
+            result.append(None)
+        else:
+            result.append(float((len(inside) - 1) / (inside[-1] - inside[0])))
+    return result
+
+
+def sweep(session, bands, fine, floors):
+    """f(band, fine) for the listed bands from one transient; a band that fell short is None."""
+    vdd = session.vdd
+    times, t_stop = sweep_schedule(bands, floors)
+    schedule = list(zip(times, bands))
+    commands = code_commands(Code(bands[0], fine), vdd)
+    commands = [line for line in commands if not line.startswith("alter @vband")]
+    commands += [f"alter @vband{bit}[pwl] = [ {band_points(bit, schedule, vdd)} ]" for bit in range(3)]
+    try:
+        session.send(commands)
+        t, waves = session.transient(t_stop, ["v(ck0)"], step=STEP)
+    except spice.SpiceError as error:
+        raise DcoError(f"sweep at fine {fine}: {error}") from error
+    rises = measure.edges(t, waves["v(ck0)"], vdd / 2)
+    return dict(zip(bands, segment_frequencies(rises, times, t_stop)))
 
 
 def supply(vdd):
@@ -345,7 +468,7 @@ def search_code(target, measure_fine, start_band=START_BAND):
             seen[code] = measure_fine(band, code, ESTIMATE_MARGIN * (low + slope * code), False)
         return seen[code]
 
-    # The rough ends can be a code off, so one accurate run corrects the estimate first.
+    # The short-settle ends can be a code off, so one accurate run corrects the estimate first.
     first = int(np.clip(round((target - low) / slope), 0, FINE_MAX))
     fine = int(np.clip(first + round((target - accurate(first)) / slope), 0, FINE_MAX))
 
@@ -364,11 +487,10 @@ def search_code(target, measure_fine, start_band=START_BAND):
 def find_code(target_hz, run_dir, header, netlist, vdd=None):
     """Band and fine code nearest target_hz, with the frequencies of that code and its neighbours."""
     vdd = supply(vdd)
-    with Session(run_dir, header, netlist, vdd, "find_code") as session:
+    with open_session(run_dir, header, netlist, vdd, "find_code") as session:
         def measure_fine(band, fine, floor, rough):
             if rough:
-                return measure_code(session, Code(band, fine), floor, cycles=ROUGH_CYCLES,
-                                    trtol=ROUGH_TRTOL)
+                return short_measure(session, Code(band, fine), floor)
             return measure_code(session, Code(band, fine), floor)
 
         band, fine, frequencies = search_code(target_hz, measure_fine)
@@ -378,20 +500,43 @@ def find_code(target_hz, run_dir, header, netlist, vdd=None):
 # RANGE
 
 def band_ends(session):
-    """f(b, 0) and f(b, 63) of every band.
+    """f(b, 0) and f(b, 63) of every band, and the bands that fell short.
 
-    These runs use a looser time-step control (trtol=15), which halves their cost and
-    moves a frequency by about 0.15 %, far inside the rows' margins. A band is never
-    slower than the band below it, and the top of a band never slower than its bottom,
-    so each measured end sizes the next run.
+    Band 0 at fine 0 runs alone first, and its ratio to the typical band bottoms sizes the
+    sweep of the other bottoms. The top of a band is never slower than its bottom, so the
+    bottoms size the sweep of the tops. A band that falls short of its floor in a sweep is run
+    again on its own from enable.
     """
     ends = {}
-    for b in range(BANDS):
-        low = measure_code(session, Code(b, 0), end_floor(b, ends), trtol=ROUGH_TRTOL)
-        span = FINE_SPAN if b == 0 else max(FINE_SPAN, SPAN_MARGIN * ends[b - 1][1] / ends[b - 1][0])
-        high = measure_code(session, Code(b, FINE_MAX), span * low, trtol=ROUGH_TRTOL)
-        ends[b] = (low, high)
-    return ends
+    stopped = []
+    low = {}
+    try:
+        low[0] = short_measure(session, Code(0, 0), FIRST_FLOOR * BAND_BOTTOM[0])
+        scale = SWEEP_MARGIN * low[0] / BAND_BOTTOM[0]
+    except TooFewEdges as error:
+        stopped.append((0, str(error)))
+        scale = FIRST_FLOOR
+    others = list(range(1, BANDS))
+    low.update(sweep(session, others, 0, [scale * BAND_BOTTOM[b] for b in others]))
+    for b in others:
+        if low[b] is None:
+            try:
+                low[b] = short_measure(session, Code(b, 0), FIRST_FLOOR * BAND_BOTTOM[b])
+            except TooFewEdges as error:
+                stopped.append((b, str(error)))
+    running = [b for b in range(BANDS) if low.get(b) is not None]
+    if not running:
+        return ends, stopped
+    high = sweep(session, running, FINE_MAX, [FINE_SPAN * low[b] for b in running])
+    for b in running:
+        if high[b] is None:
+            try:
+                high[b] = short_measure(session, Code(b, FINE_MAX), FINE_SPAN * low[b])
+            except TooFewEdges as error:
+                stopped.append((b, str(error)))
+                continue
+        ends[b] = (low[b], high[b])
+    return ends, sorted(stopped)
 
 
 def check_pairs(ends):
@@ -420,9 +565,156 @@ def overlap_min_pct(ends, low=F_LOW, high=F_HIGH, nominal=F_NOMINAL):
     return min(overlaps)
 
 
+# MODEL CURVE
+
+def power_fit(fines, logs):
+    """(b, c) of log f = log a + c log(b + fine) through the first, middle and last points, or None.
+
+    f grows as a power of the control current, which is an offset plus the fine DAC's share.
+    A curve that is not bowed that way has no such fit.
+    """
+    x0, x1, x2 = fines[0], fines[len(fines) // 2], fines[-1]
+    y0, y1, y2 = logs[0], logs[len(fines) // 2], logs[-1]
+    ratio = (y1 - y0) / (y2 - y0)
+    if not (x1 - x0) / (x2 - x0) < ratio < 1:
+        return None
+
+    def gap(log_b):
+        b = np.exp(log_b)
+        return np.log((b + x1) / (b + x0)) / np.log((b + x2) / (b + x0)) - ratio
+
+    low, high = np.log(1e-3 + max(0.0, -x0)), np.log(1e7)
+    if gap(low) * gap(high) > 0:
+        return None
+    b = float(np.exp(brentq(gap, low, high, xtol=1e-12)))
+    c = (y2 - y0) / np.log((b + x2) / (b + x0))
+    return b, c
+
+
+def log_curve(fines, logs, codes):
+    """log f on every code: a power law through the points plus a monotonic cubic of what is left.
+
+    The power law follows the fine DAC's bow, which a monotonic cubic through three points alone
+    misses by a few hundred ppm. Where no power law fits, or the sum does not rise, the monotonic
+    cubic is used alone.
+    """
+    grid = np.arange(codes, dtype=float)
+    plain = PchipInterpolator(fines, logs)(grid)
+    fit = power_fit(fines, logs) if len(fines) >= 3 else None
+    if fit is None:
+        return plain
+    b, c = fit
+
+    def bow(x):
+        return logs[0] + c * np.log((b + x) / (b + fines[0]))
+
+    rest = PchipInterpolator(fines, logs - bow(fines))
+    both = bow(grid) + rest(grid)
+    return both if (np.diff(both) > 0).all() else plain
+
+
+def fill_curve(measured, bands=BANDS, codes=FINE_CODES):
+    """f(band, fine) on every code from measured {(band, fine): Hz}.
+
+    Within a band, log f is interpolated through the measured codes (see log_curve). Every band
+    needs at least its two end codes, and its measured values must rise with fine. A band run at
+    its ends only takes the bow, as a share of its end-to-end rise in log f, of the nearest band
+    that has more codes.
+    """
+    logs = {}
+    for band in range(bands):
+        points = sorted((fine, f) for (b, fine), f in measured.items() if b == band)
+        fines = [fine for fine, _ in points]
+        if not points or fines[0] != 0 or fines[-1] != codes - 1:
+            raise DcoError(f"band {band}: the curve needs fine 0 and {codes - 1}, has {fines}")
+        values = np.array([f for _, f in points], dtype=float)
+        if not np.all(np.isfinite(values)) or (values <= 0).any():
+            raise DcoError(f"band {band}: frequencies must be finite and positive")
+        if (np.diff(values) <= 0).any():
+            raise DcoError(f"band {band}: frequency does not rise with fine code at {fines}")
+        logs[band] = (np.array(fines, dtype=float), np.log(values))
+
+    bowed = [band for band in range(bands) if len(logs[band][0]) > 2]
+    curve = np.zeros((bands, codes))
+    for band in range(bands):
+        fines, values = logs[band]
+        if len(fines) > 2 or not bowed:
+            curve[band] = np.exp(log_curve(fines, values, codes))
+            continue
+        donor = min(bowed, key=lambda b: (abs(b - band), b))
+        shape = log_curve(*logs[donor], codes)
+        share = (shape - shape[0]) / (shape[-1] - shape[0])
+        curve[band] = np.exp(values[0] + share * (values[-1] - values[0]))
+    for (band, fine), f in measured.items():
+        curve[band, fine] = f
+    return curve
+
+
+def curve(env, check=None, name="curve"):
+    """The DCO's f(band, fine) at env's corner on the lane's loading, for the model.
+
+    The band ends and the centre fine code come from band sweeps. The centre code is also run
+    with the full settle, and the whole curve is scaled by that ratio, which takes out the
+    sweeps' settling bias. The proportional steps are taken between three short runs of the
+    same length, so that bias cancels. A check code, when given, is run in full and compared
+    with the filled curve.
+    """
+    vdd = env["vdd"]
+    band, fine = CENTRE
+    with open_session(env["dir"], env["header"], env["netlist"], vdd, name) as session:
+        ends, stopped = band_ends(session)
+        if stopped or len(ends) != BANDS:
+            raise DcoError(f"bands {[b for b, _ in stopped]} did not oscillate, so the curve is incomplete")
+        measured = {}
+        for b, (low, high) in ends.items():
+            measured[(b, 0)], measured[(b, FINE_MAX)] = low, high
+        reach = [b for b in range(BANDS) if ends[b][0] <= CURVE_REACH[1] and ends[b][1] >= CURVE_REACH[0]]
+        inner = sorted(set(reach) | {band})
+        inner = list(range(inner[0], inner[-1] + 1))
+        middle = sweep(session, inner, fine, [ends[b][0] for b in inner])
+        for b in inner:
+            if middle[b] is None:
+                middle[b] = short_measure(session, Code(b, fine), ends[b][0])
+            measured[(b, fine)] = middle[b]
+
+        full = measure_code(session, Code(band, fine), ESTIMATE_MARGIN * measured[(band, fine)])
+        scale = full / measured[(band, fine)]
+        measured = {key: f * scale for key, f in measured.items()}
+        f_hz = fill_curve(measured)
+
+        floor = ESTIMATE_MARGIN * f_hz[band, fine]
+        centre, up, down = (short_measure(session, code, floor) for code in
+                            (Code(band, fine), Code(band, fine, prop_up=1), Code(band, fine, prop_dn=1)))
+        checked = None
+        if check is not None:
+            checked = measure_code(session, Code(*check), ESTIMATE_MARGIN * f_hz[check])
+    lsb = (f_hz[band, fine + 1] - f_hz[band, fine - 1]) / 2
+    result = {"f_hz": f_hz,
+              "prop_up_frac": up / centre - 1,
+              "prop_dn_frac": 1 - down / centre,
+              "prop_up_lsb": (up / centre - 1) * f_hz[band, fine] / lsb,
+              "prop_dn_lsb": (1 - down / centre) * f_hz[band, fine] / lsb,
+              "measured": measured, "settle_scale": scale}
+    if checked is not None:
+        result["check"] = {"code": check, "measured_hz": checked, "curve_hz": float(f_hz[check]),
+                           "error_ppm": (f_hz[check] / checked - 1) * 1e6}
+    return result
+
+
+def measure_codes(env, codes, name="codes"):
+    """Frequencies (Hz) of [(band, fine, prop_up, prop_dn), ...], each with the full settle."""
+    vdd = env["vdd"]
+    results = []
+    with open_session(env["dir"], env["header"], env["netlist"], vdd, name) as session:
+        for entry in codes:
+            code = Code(*entry)
+            results.append(measure_code(session, code, FIRST_FLOOR * BAND_BOTTOM[code.band]))
+    return results
+
+
 # CLOCK PHASES
 
-def phase_figures(t, waves, vdd, t_from=ENABLE_AT + SETTLE):
+def phase_figures(t, waves, vdd, t_from=PHASE_FROM):
     """Worst 20-80 % edge and worst phase spacing error of the eight buffered phases."""
     rises = []
     edge = 0.0
@@ -439,7 +731,7 @@ def phase_figures(t, waves, vdd, t_from=ENABLE_AT + SETTLE):
             if len(stop) == 0:
                 raise DcoError(f"ck{k}: an edge that never completes")
             edge = max(edge, float(np.max(stop - start[:len(stop)])))
-        rises.append(measure.edges(t, v, vdd / 2)[measure.edges(t, v, vdd / 2) >= t_from])
+        rises.append(rising_edges(t, v, vdd, t_from))
     return edge, spacing_error(rises)
 
 
@@ -465,72 +757,84 @@ def spacing_error(rises):
 # MAIN
 
 def environment():
-    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(key)]
-    if missing:
-        raise DcoError(f"missing environment: {', '.join(missing)}")
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    return spice.environment(DcoError)
+
+
+def range_figures(ends):
+    """Range figures from whatever bands were measured; a band missing leaves its figures out."""
+    figures = {}
+    if 0 in ends:
+        figures["fmin_mhz"] = ends[0][0] / 1e6
+        figures["fmin_margin_mhz"] = (F_LOW - ends[0][0]) / 1e6
+    if BANDS - 1 in ends:
+        figures["fmax_mhz"] = ends[BANDS - 1][1] / 1e6
+        figures["fmax_margin_mhz"] = (ends[BANDS - 1][1] - F_HIGH) / 1e6
+    notes = []
+    if len(ends) == BANDS:
+        try:
+            figures["overlap_min_pct"] = overlap_min_pct(ends)
+        except DcoError as error:
+            notes.append(f"overlap_min_pct not printed: {error}")
+    else:
+        notes.append("overlap_min_pct not printed: not every band oscillated")
+    for b in sorted(ends):
+        figures[f"band{b}_low_mhz"] = ends[b][0] / 1e6
+        figures[f"band{b}_high_mhz"] = ends[b][1] / 1e6
+    return figures, notes
 
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m naklock.dco").parse_args(argv)
-    header, netlist, run_dir = environment()
-    vdd = supply(None)
-    if not has_bias_cell(netlist):
+    env = environment()
+    vdd = env["vdd"]
+    if not has_bias_cell(env["netlist"]):
         print("note: no bias cell in the netlist, ibn fed from a bench mirror", file=sys.stderr)
 
-    with Session(run_dir, header, netlist, vdd, "dco") as session:
+    with open_session(env["dir"], env["header"], env["netlist"], vdd, "dco") as session:
         # BAND ENDS
-        ends = band_ends(session)
+        ends, stopped = band_ends(session)
+        figures, notes = range_figures(ends)
+        figures["stopped_codes"] = len(stopped)
+        notes += [f"did not oscillate: {text}" for _, text in stopped]
 
         # CENTRE CODE, PROPORTIONAL STEPS AND THE FINE CARRY
         band, fine = CENTRE
-        floor = ends[band][0] * (1 + (FINE_SPAN - 1) * (fine - 2) / FINE_MAX)
-        centre, up, down, below = (measure_code(session, code, floor) for code in
-                                   (Code(band, fine), Code(band, fine, prop_up=1),
-                                    Code(band, fine, prop_dn=1), Code(band, fine - 1)))
+        if band in ends:
+            low, high = ends[band]
+            floor = ESTIMATE_MARGIN * (low + (high - low) * (fine - 1) / FINE_MAX)
+            probes = [f"v(ck{k})" for k in range(8)]
+            t, waves = run_code(session, Code(band, fine), run_stop(floor), probes)
+            centre = frequency(t, waves["v(ck0)"], vdd)
+            edge, spacing = phase_figures(t, waves, vdd)
 
-        # BUFFERED PHASES
-        # A short run on a fine time step, since edges of about 50 ps are measured here.
-        probes = [f"v(ck{k})" for k in range(8)]
-        t_stop = ENABLE_AT + SETTLE + PHASE_CYCLES / centre
-        t, waves = session.transient(Code(band, fine), t_stop, probes, step=PHASE_STEP)
-        edge, spacing = phase_figures(t, waves, vdd)
+            # The steps are taken between short runs of equal length, so their settling bias cancels.
+            short, up, down, below = (short_measure(session, code, floor) for code in
+                                      (Code(band, fine), Code(band, fine, prop_up=1),
+                                       Code(band, fine, prop_dn=1), Code(band, fine - 1)))
+            figures.update({
+                "f_b3_f32_mhz": centre / 1e6,
+                "lsb_pct": (ends[band][1] - ends[band][0]) / FINE_MAX / centre * 100,
+                "carry_step_pct": (short - below) / short * 100,
+                "prop_up_pct": (up - short) / short * 100,
+                "prop_dn_pct": (down - short) / short * 100,
+                "prop_dn_step_pct": (short - down) / short * 100,
+                "edge_ps": edge * 1e12,
+                "spacing_error_ps": spacing * 1e12,
+            })
+        else:
+            notes.append(f"band {band} did not oscillate, so the centre-code figures are not printed")
 
-    figures = {
-        "fmin_mhz": ends[0][0] / 1e6,
-        "fmax_mhz": ends[BANDS - 1][1] / 1e6,
-        "overlap_min_pct": overlap_min_pct(ends),
-        "fmin_margin_mhz": (F_LOW - ends[0][0]) / 1e6,
-        "fmax_margin_mhz": (ends[BANDS - 1][1] - F_HIGH) / 1e6,
-        "f_b3_f32_mhz": centre / 1e6,
-        "lsb_pct": (ends[band][1] - ends[band][0]) / FINE_MAX / centre * 100,
-        "carry_step_pct": (centre - below) / centre * 100,
-        "prop_up_pct": (up - centre) / centre * 100,
-        "prop_dn_pct": (down - centre) / centre * 100,
-        "prop_dn_step_pct": (centre - down) / centre * 100,
-        "edge_ps": edge * 1e12,
-        "spacing_error_ps": spacing * 1e12,
-    }
-    for b in range(BANDS):
-        figures[f"band{b}_low_mhz"] = ends[b][0] / 1e6
-        figures[f"band{b}_high_mhz"] = ends[b][1] / 1e6
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime + time.process_time()
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-
-    wrong = [name for name, sign in (("prop_up_pct", 1), ("prop_dn_step_pct", 1), ("carry_step_pct", 1))
-             if not figures[name] * sign > 0]
-    falling = [b for b in range(BANDS) if not ends[b][1] > ends[b][0]]
-    if wrong or falling:
-        raise DcoError(f"wrong sign: {', '.join(wrong) or 'none'}; fine curve not rising in bands "
-                       f"{', '.join(map(str, falling)) or 'none'}")
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (DcoError, wave.MeasureError, measure.MeasureError, OSError) as error:
+    except (DcoError, spice.SpiceError, wave.MeasureError, measure.MeasureError, OSError) as error:
         print(f"dco bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,8 +8,10 @@ from naklock import wave
 # SIMULATOR ACCURACY
 # One option set for every deck that makes or uses the DCO's curve (dco bench, the model's block
 # runs, the lane). Device bypass stays off: on its own it moved the DCO by about 0.46 %.
+# The step is capped at 7 ps because at 50 ps the DCO ran 3,250 ppm slow at band 7 fine 63 and
+# 1,150 ppm slow at band 0 fine 0 against trtol 1 with a 5 ps step (make accuracy).
 TRTOL = 7
-MAX_STEP = 50e-12
+MAX_STEP = 7e-12
 OPTIONS = f".options klu trtol={TRTOL} bypass=0"
 
 ERROR_LINE = re.compile(r"\b(error|fatal|aborted)\b|timestep too small|could not find|unknown subckt"

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 import pytest
 
-from naklock import dco
+from naklock import accuracy, dco
 
 
 VDD = 1.8
@@ -49,9 +49,9 @@ def test_frequency_known(f):
 
 def test_frequency_ignores_startup():
     # a slow first cycle before the settling time must not bias the mean
-    t, v = square(625e6, t_stop=30e-9)
+    t, v = square(625e6, t_stop=40e-9)
     early = t < dco.ENABLE_AT + dco.SETTLE - 0.5e-9
-    v[early] = square(200e6, t_stop=30e-9)[1][early]
+    v[early] = square(200e6, t_stop=40e-9)[1][early]
     assert dco.frequency(t, v, VDD) == pytest.approx(625e6, rel=1e-4)
 
 
@@ -235,6 +235,240 @@ def test_phase_figures_known():
     assert spacing == pytest.approx(0.0, abs=2e-12)
 
 
+
+# JITTER AND WINDOWS
+
+def test_jitter_known():
+    period = 1.6e-9
+    wobble = np.array([0, 1, -1, 1, -1, 1, -1, 1, -1, 0]) * 1e-12  # edge offsets
+    rises = np.arange(10) * period + wobble
+    period_rms, cycle_rms = dco.jitter(rises)
+    periods = np.diff(rises)
+    assert period_rms == pytest.approx(np.std(periods))
+    assert period_rms == pytest.approx(np.sqrt((2 * 1e-12 ** 2 + 7 * 4e-24) / 9
+                                               - (np.mean(periods) - period) ** 2), rel=1e-6)
+    # alternate periods of +2 and -2 ps step by 4 ps, so the cycle-to-cycle figure is 4/sqrt(2) ps
+    assert cycle_rms == pytest.approx(np.sqrt(np.mean(np.diff(periods) ** 2) / 2))
+    assert 2.5e-12 < cycle_rms < 2.9e-12
+
+
+def test_jitter_clean_clock():
+    assert dco.jitter(np.arange(12) * 1.6e-9) == pytest.approx((0.0, 0.0), abs=1e-18)
+
+
+def test_jitter_scales_with_error():
+    rng = np.random.default_rng(3)
+    base = np.arange(200) * 1.6e-9
+    small = dco.jitter(base + rng.normal(0, 1e-12, 200))
+    large = dco.jitter(base + rng.normal(0, 2e-12, 200))
+    assert large[0] / small[0] == pytest.approx(2, rel=0.25)
+
+
+@pytest.mark.parametrize("rises", [[], [1e-9, 2e-9, 3e-9], [1e-9, 2e-9, 2e-9, 3e-9, 4e-9],
+                                   [1e-9, float("nan"), 3e-9, 4e-9, 5e-9], [[1e-9, 2e-9]] * 3])
+def test_jitter_garbled(rises):
+    with pytest.raises(dco.DcoError):
+        dco.jitter(rises)
+
+
+def test_window_periods_known():
+    # 1.6 ns for the first 20 ns, then 1.5 ns
+    first = np.arange(0, 20e-9, 1.6e-9)
+    rises = np.concatenate([first, first[-1] + np.arange(1, 20) * 1.5e-9])
+    means = dco.window_periods(rises, 10e-9, 0.0)
+    assert means[0] == pytest.approx(1.6e-9)
+    assert means[-1] == pytest.approx(1.5e-9)
+    assert len(means) == int((rises[-1] - 0.0) // 10e-9)
+
+
+@pytest.mark.parametrize("rises, window", [([0, 1e-9, 2e-9], 10e-9), (np.arange(50) * 1e-9, 0.0),
+                                           ([0, 2e-9, 1e-9, 3e-9], 1e-9), (np.arange(3) * 10e-9, 10e-9)])
+def test_window_periods_garbled(rises, window):
+    with pytest.raises(dco.DcoError):
+        dco.window_periods(rises, window, 0.0)
+
+
+# MODEL CURVE
+
+def bowed(band, fine):
+    """A fine curve that bows like the DAC's: f grows more slowly than the control current."""
+    return 480e6 * 1.07 ** band * ((150 + fine) / 150) ** 0.6
+
+
+def test_fill_curve_keeps_measured_and_bows():
+    fines = (0, 31, 63)
+    measured = {(b, f): bowed(b, f) for b in range(8) for f in fines}
+    curve = dco.fill_curve(measured)
+    assert curve.shape == (8, 64)
+    for (b, f), value in measured.items():
+        assert curve[b, f] == value
+    assert (np.diff(curve, axis=1) > 0).all()
+    # at a code between the measured ones the curve follows the bow, not the straight line
+    truth = bowed(3, 16)
+    straight = bowed(3, 0) + (bowed(3, 31) - bowed(3, 0)) * 16 / 31
+    assert abs(curve[3, 16] / truth - 1) < 1e-6
+    assert abs(straight / truth - 1) > 1e-3
+
+
+def test_fill_curve_other_bow():
+    # a bow that is no power law: the fill still lands far closer than the straight line
+    def other(fine):
+        return 600e6 * (1 + 0.14 * fine / 63 - 0.02 * (fine / 63) ** 2)
+
+    measured = {(b, f): other(f) * 1.07 ** b for b in range(8) for f in (0, 31, 63)}
+    curve = dco.fill_curve(measured)
+    for fine in (10, 16, 45, 55):
+        truth = other(fine) * 1.07 ** 2
+        error = abs(curve[2, fine] / truth - 1)
+        low, high = (0, 31) if fine < 31 else (31, 63)
+        straight = other(low) + (other(high) - other(low)) * (fine - low) / (high - low)
+        assert error < 3e-4 and error < abs(straight * 1.07 ** 2 / truth - 1)
+
+
+def test_power_fit_known():
+    fines = np.array([0.0, 31.0, 63.0])
+    b, c = dco.power_fit(fines, np.log(7e8 * (220 + fines) ** 0.7))
+    assert (b, c) == (pytest.approx(220, rel=1e-6), pytest.approx(0.7, rel=1e-6))
+    # a straight or upward-bent log curve has no such fit
+    assert dco.power_fit(fines, 1e-3 * fines) is None
+    assert dco.power_fit(fines, 1e-5 * fines ** 2) is None
+
+
+def test_fill_curve_borrows_bow():
+    measured = {(b, f): bowed(b, f) for b in range(8) for f in (0, 63)}
+    measured.update({(b, 32): bowed(b, 32) for b in (2, 3, 4)})
+    curve = dco.fill_curve(measured)
+    # bowed() has one shape in every band, so a borrowed bow lands on it
+    assert curve[7, 16] == pytest.approx(bowed(7, 16), rel=1e-6)
+    assert curve[0, 45] == pytest.approx(bowed(0, 45), rel=1e-6)
+    assert (np.diff(curve, axis=1) > 0).all()
+
+
+def test_fill_curve_ends_only_is_monotonic():
+    measured = {(b, f): bowed(b, f) for b in range(8) for f in (0, 63)}
+    curve = dco.fill_curve(measured)
+    assert (np.diff(curve, axis=1) > 0).all()
+    assert curve[5, 0] == bowed(5, 0) and curve[5, 63] == bowed(5, 63)
+
+
+@pytest.mark.parametrize("change", ["missing_end", "missing_band", "falling", "nan", "negative"])
+def test_fill_curve_garbled(change):
+    measured = {(b, f): bowed(b, f) for b in range(8) for f in (0, 31, 63)}
+    if change == "missing_end":
+        del measured[(2, 63)]
+    elif change == "missing_band":
+        for f in (0, 31, 63):
+            del measured[(6, f)]
+    elif change == "falling":
+        measured[(4, 31)] = measured[(4, 63)] * 1.001
+    elif change == "nan":
+        measured[(1, 31)] = float("nan")
+    else:
+        measured[(0, 0)] = -1.0
+    with pytest.raises(dco.DcoError):
+        dco.fill_curve(measured)
+
+
+class CurveSession:
+    """Stands in for an ngspice session."""
+
+    def __init__(self):
+        self.runs, self.vdd = [], VDD
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+
+def test_curve_scales_and_checks(monkeypatch):
+    bias = 1.0004  # sweeps and short runs read 400 ppm fast
+    session = CurveSession()
+    monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: session)
+
+    def truth(code):
+        return bowed(code.band, code.fine) * (1 + 0.002 * code.prop_up - 0.002 * code.prop_dn)
+
+    def fake_sweep(session, bands, fine, floors):
+        session.runs.append(("sweep", fine, tuple(bands)))
+        return {b: bowed(b, fine) * bias for b in bands}
+
+    def fake_measure(session, code, floor, cycles=dco.CYCLES, settle=dco.SETTLE):
+        session.runs.append(("full" if settle == dco.SETTLE else "short", code.key()))
+        return truth(code) * (bias if settle == dco.SHORT_SETTLE else 1.0)
+
+    monkeypatch.setattr(dco, "sweep", fake_sweep)
+    monkeypatch.setattr(dco, "measure_code", fake_measure)
+    env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n"}
+    result = dco.curve(env, check=dco.CURVE_CHECK)
+    assert result["settle_scale"] == pytest.approx(1 / bias, rel=1e-12)
+    assert result["f_hz"][3, 32] == pytest.approx(bowed(3, 32), rel=1e-9)
+    assert result["f_hz"][6, 0] == pytest.approx(bowed(6, 0), rel=1e-9)
+    assert abs(result["check"]["error_ppm"]) < 20
+    lsb = (bowed(3, 33) - bowed(3, 31)) / 2
+    assert result["prop_up_frac"] == pytest.approx(0.002, rel=1e-3)
+    assert result["prop_dn_frac"] == pytest.approx(0.002, rel=1e-3)
+    assert result["prop_up_lsb"] == pytest.approx(0.002 * bowed(3, 32) / lsb, rel=1e-3)
+    assert result["prop_dn_lsb"] == pytest.approx(0.002 * bowed(3, 32) / lsb, rel=1e-3)
+    sweeps = [run for run in session.runs if run[0] == "sweep"]
+    assert [run[1] for run in sweeps] == [0, 63, 32]
+    assert ("full", (3, 16, 0, 0)) in session.runs
+    session.runs.clear()
+    assert "check" not in dco.curve(env)
+    assert ("full", (3, 16, 0, 0)) not in session.runs
+    # bands 0..7 of bowed() span about 480 to 950 MHz, and those near the lane's rate get the centre code
+    reach = [b for b in range(8) if bowed(b, 0) <= 1.1 * 690e6 and bowed(b, 63) >= 0.9 * 560e6]
+    assert sweeps[2][2] == tuple(range(min(reach), max(reach) + 1)) and 3 in sweeps[2][2]
+    assert result["measured"][(7, 63)] == pytest.approx(bowed(7, 63), rel=1e-9)
+
+
+def test_curve_incomplete(monkeypatch):
+    monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: CurveSession())
+    ends = {b: (bowed(b, 0), bowed(b, 63)) for b in range(7)}
+    monkeypatch.setattr(dco, "band_ends", lambda session: (ends, [(7, "no edges")]))
+    with pytest.raises(dco.DcoError, match="did not oscillate"):
+        dco.curve({"vdd": VDD, "dir": None, "header": "h", "netlist": "n"})
+
+
+def test_measure_codes_order(monkeypatch):
+    session = CurveSession()
+    monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: session)
+    monkeypatch.setattr(dco, "measure_code", lambda session, code, floor, **kw: bowed(code.band, code.fine))
+    env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n"}
+    assert dco.measure_codes(env, [(3, 40, 0, 0), (2, 5, 0, 0)]) == [bowed(3, 40), bowed(2, 5)]
+    with pytest.raises(dco.DcoError):
+        dco.measure_codes(env, [(3, 64, 0, 0)])
+
+
+# RANGE FIGURES
+
+def test_range_figures_full():
+    ends = linear_ends()
+    figures, notes = dco.range_figures(ends)
+    assert figures["fmin_mhz"] == pytest.approx(450)
+    assert figures["fmax_margin_mhz"] == pytest.approx(ends[7][1] / 1e6 - 690)
+    assert figures["overlap_min_pct"] == pytest.approx(dco.overlap_min_pct(ends))
+    assert not notes
+
+
+def test_range_figures_miss_is_a_figure():
+    # every band above the window, as at ff hot: the range figures still print
+    ends = linear_ends(low=723e6)
+    figures, notes = dco.range_figures(ends)
+    assert figures["fmin_mhz"] == pytest.approx(723)
+    assert figures["fmin_margin_mhz"] == pytest.approx(560 - 723)
+    assert "overlap_min_pct" not in figures and "overlap_min_pct" in notes[0]
+
+
+def test_range_figures_missing_band():
+    ends = linear_ends()
+    del ends[7]
+    figures, notes = dco.range_figures(ends)
+    assert "fmax_mhz" not in figures and "overlap_min_pct" not in figures and notes
+    assert figures["fmin_mhz"] == pytest.approx(450)
+
+
 # NETLIST AND DECK
 
 def test_bias_cell_detection(tmp_path):
@@ -248,30 +482,56 @@ def test_bias_cell_detection(tmp_path):
         dco.has_bias_cell(tmp_path / "missing.spice")
 
 
-def test_deck_and_commands():
+def test_deck_lumped_loads():
     text = dco.dco_deck("/h.spice", "/n.spice", VDD, "t", True)
     assert ".include /h.spice" in text and ".include /n.spice" in text
-    assert text.count("clock_buffer") == 8 and "Xbias" in text and "tran" not in text
-    lines = dco.transient_commands(dco.Code(6, 1, prop_dn=1), VDD, 20e-9, "t_0.txt", ["v(ck0)"])
-    assert "alter vband1 dc = 1.8" in lines and "alter vband0 dc = 0.0" in lines
-    assert "alter vprop_dn dc = 1.8" in lines and "alter vfine0 dc = 1.8" in lines
-    assert "alter vfine1 dc = 0.0" in lines and "option trtol=7" in lines
-    assert lines.index("tran 4.000e-11 2.00000e-08") < lines.index("wrdata t_0.txt v(ck0)")
+    assert text.count(" clock_buffer") == 8 and "Xbias" in text and "tran" not in text
+    assert dco.spice.OPTIONS in text and "bypass=1" not in text
+    for k in range(8):
+        assert f"Cw_ck{k} ck{k} 0 30f" in text
+        assert f"Cload{k} ck{k} 0 {dco.PIN_LOAD[k] * 1e15:.4g}f" in text
+    # the pins of ck0 and ck4 carry four demuxes each, the odd phases only the two muxes
+    assert dco.PIN_LOAD[0] > 3 * dco.PIN_LOAD[5] and dco.PIN_LOAD[4] > 3 * dco.PIN_LOAD[7]
+
+
+def test_deck_cell_loads():
+    text = dco.dco_deck("/h.spice", "/n.spice", VDD, "t", True, loads="cells")
+    for k in range(8):
+        assert f"Vsense{k} ck{k} ckl{k} 0" in text
+    fast = {"ckl0": 0, "ckl4": 0}
+    for line in text.splitlines():
+        if line.startswith("Xdm_"):
+            fast[line.split()[2]] += 1
+    assert fast == {"ckl0": 4, "ckl4": 4}
+    assert text.count(" sampler") == 4 and text.count(" det_flop") == 4
+    assert text.count(" phase_mux") == 2 and "Xdiv ckl2 " in text
+    with pytest.raises(dco.DcoError):
+        dco.dco_deck("/h.spice", "/n.spice", VDD, "t", True, loads="ideal")
+
+
+def test_code_commands():
+    lines = dco.code_commands(dco.Code(6, 1, prop_dn=1), VDD)
+    assert "alter @vband1[pwl] = [ 0 1.8000 ]" in lines and "alter @vband0[pwl] = [ 0 0.0000 ]" in lines
+    assert "alter @vprop_dn[pwl] = [ 0 1.8000 ]" in lines and "alter @vfine0[pwl] = [ 0 1.8000 ]" in lines
+    assert "alter @vfine1[pwl] = [ 0 0.0000 ]" in lines and len(lines) == 11
 
 
 class FakeSession:
     def __init__(self, run_dir, files):
-        self.run_dir, self.files, self.vdd, self.stops = run_dir, list(files), VDD, []
+        self.run_dir, self.files, self.vdd, self.stops, self.sent = run_dir, list(files), VDD, [], []
 
-    def transient(self, code, t_stop, probes=("v(ck0)",), step=dco.STEP, trtol=dco.TRTOL):
+    def send(self, commands):
+        self.sent.append(commands)
+
+    def transient(self, t_stop, probes, step=dco.STEP, **kwargs):
         self.stops.append(t_stop)
         path = self.run_dir / f"fake_{len(self.stops)}.txt"
         if self.files:
             path.write_text(self.files.pop(0))
         try:
-            return dco.wave.read_wrdata(path, list(probes), t_stop=t_stop - 1.5 * step)
+            return dco.wave.read_wrdata(path, list(probes), t_stop=t_stop * (1 - 1e-6))
         except dco.wave.MeasureError as error:
-            raise dco.DcoError(str(error)) from error
+            raise dco.spice.SpiceError(str(error)) from error
 
 
 def wrdata_text(f, t_stop):
@@ -283,6 +543,15 @@ def test_measure_code_reads_output(tmp_path):
     t_stop = dco.run_stop(550e6)
     session = FakeSession(tmp_path, [wrdata_text(600e6, t_stop + 1e-10)])
     assert dco.measure_code(session, dco.Code(3, 32), 550e6) == pytest.approx(600e6, rel=1e-3)
+    assert session.stops == [pytest.approx(t_stop)]
+    assert "alter @vfine5[pwl] = [ 0 1.8000 ]" in session.sent[0]
+
+
+def test_measure_code_short_settle(tmp_path):
+    t_stop = dco.run_stop(550e6, dco.SHORT_CYCLES, dco.SHORT_SETTLE)
+    assert t_stop < dco.run_stop(550e6)
+    session = FakeSession(tmp_path, [wrdata_text(600e6, t_stop + 1e-10)])
+    assert dco.short_measure(session, dco.Code(3, 32), 550e6) == pytest.approx(600e6, rel=1e-3)
     assert session.stops == [pytest.approx(t_stop)]
 
 
@@ -307,10 +576,128 @@ def test_measure_code_missing_output(tmp_path):
 
 
 def test_measure_code_stopped_ring(tmp_path):
-    t = np.arange(0, 60e-9, 10e-12)
+    t = np.arange(0, 80e-9, 10e-12)
     flat = "time v(ck0)\n" + "\n".join(f"{a:.6e} 0" for a in t) + "\n"
-    with pytest.raises(dco.DcoError, match="rising edges"):
+    with pytest.raises(dco.TooFewEdges, match="rising edges"):
         dco.measure_code(FakeSession(tmp_path, [flat, flat]), dco.Code(3, 32), 600e6)
+
+
+def test_band_ends_from_sweeps(monkeypatch):
+    ends = linear_ends(fine_range=0.126)
+    calls = []
+
+    def fake_sweep(session, bands, fine, floors):
+        calls.append((fine, list(bands), list(floors)))
+        # band 5 falls short at fine 0, band 1 at fine 63
+        short = 5 if fine == 0 else 1
+        return {b: None if b == short else ends[b][0] + (ends[b][1] - ends[b][0]) * fine / 63 for b in bands}
+
+    def fake_short(session, code, floor):
+        calls.append(("single", code.key()))
+        if code.band == 1:
+            raise dco.TooFewEdges("no edges")
+        low, high = ends[code.band]
+        return low + (high - low) * code.fine / 63
+
+    monkeypatch.setattr(dco, "sweep", fake_sweep)
+    monkeypatch.setattr(dco, "short_measure", fake_short)
+    measured, stopped = dco.band_ends(None)
+    assert sorted(measured) == [0, 2, 3, 4, 5, 6, 7] and [b for b, _ in stopped] == [1]
+    assert measured[5] == pytest.approx(ends[5]) and measured[4] == pytest.approx(ends[4])
+    assert calls[0] == ("single", (0, 0, 0, 0))
+    assert ("single", (5, 0, 0, 0)) in calls and ("single", (1, 63, 0, 0)) in calls
+    # the bottom sweep is sized by band 0, the top sweep by the measured bottoms
+    bottom = [call for call in calls if call[0] == 0][0]
+    scale = dco.SWEEP_MARGIN * ends[0][0] / dco.BAND_BOTTOM[0]
+    assert bottom[1] == list(range(1, 8))
+    assert bottom[2] == [pytest.approx(scale * dco.BAND_BOTTOM[b]) for b in range(1, 8)]
+    top = [call for call in calls if call[0] == 63][0]
+    assert top[2] == [pytest.approx(dco.FINE_SPAN * ends[b][0]) for b in range(8)]
+
+
+def test_band_ends_band0_stopped(monkeypatch):
+    def fake_short(session, code, floor):
+        raise dco.TooFewEdges("no edges")
+
+    monkeypatch.setattr(dco, "short_measure", fake_short)
+    monkeypatch.setattr(dco, "sweep", lambda session, bands, fine, floors: {b: 600e6 + fine * 1e6 for b in bands})
+    measured, stopped = dco.band_ends(None)
+    assert [b for b, _ in stopped] == [0] and sorted(measured) == list(range(1, 8))
+
+
+# BAND SWEEPS
+
+def test_sweep_schedule_lengths():
+    floors = [500e6, 550e6, 600e6]
+    times, stop = dco.sweep_schedule([0, 1, 2], floors)
+    first = dco.ENABLE_AT + dco.SHORT_SETTLE + (dco.SWEEP_CYCLES + 1.5) / 500e6
+    assert times[0] == 0.0 and times[1] == pytest.approx(first)
+    assert times[2] - times[1] == pytest.approx((dco.SWEEP_SKIP + dco.SWEEP_CYCLES + 1.5) / 550e6)
+    assert stop - times[2] == pytest.approx((dco.SWEEP_SKIP + dco.SWEEP_CYCLES + 1.5) / 600e6)
+    with pytest.raises(dco.DcoError):
+        dco.sweep_schedule([0, 1], [500e6])
+    with pytest.raises(dco.DcoError):
+        dco.sweep_schedule([0], [0.0])
+
+
+def segment_edges(frequencies, times, stop, glitch=0.0):
+    """Rising edges of a clock that runs each segment at its own frequency from the switch time."""
+    rises = []
+    bounds = list(times[1:]) + [stop]
+    t = 0.3e-9
+    for index, f in enumerate(frequencies):
+        first = True
+        while t < bounds[index]:
+            rises.append(t)
+            t += 1 / f + (glitch if first and index else 0.0)
+            first = False
+    return np.array(rises)
+
+
+def test_segment_frequencies_known():
+    frequencies = [500e6, 560e6, 610e6, 700e6]
+    times, stop = dco.sweep_schedule([0, 1, 2, 3], [f * 0.95 for f in frequencies])
+    rises = segment_edges(frequencies, times, stop)
+    found = dco.segment_frequencies(rises, times, stop)
+    assert found == [pytest.approx(f, rel=2e-3) for f in frequencies]
+
+
+def test_segment_frequencies_skips_step():
+    # the first period after each switch is 5 % long; the skipped edges keep it out
+    frequencies = [600e6, 640e6, 680e6]
+    times, stop = dco.sweep_schedule([0, 1, 2], [f * 0.95 for f in frequencies])
+    rises = segment_edges(frequencies, times, stop, glitch=0.05 / 640e6)
+    found = dco.segment_frequencies(rises, times, stop)
+    assert found[1] == pytest.approx(640e6, rel=2e-3) and found[2] == pytest.approx(680e6, rel=2e-3)
+    unskipped = dco.segment_frequencies(rises, times, stop, skip=0)
+    assert abs(unskipped[1] / 640e6 - 1) > 5e-3
+
+
+def test_segment_frequencies_short_segment():
+    frequencies = [600e6, 400e6, 680e6]  # the second band runs far below its floor
+    times, stop = dco.sweep_schedule([0, 1, 2], [570e6, 610e6, 650e6])
+    rises = segment_edges(frequencies, times, stop)
+    found = dco.segment_frequencies(rises, times, stop)
+    assert found[1] is None and found[0] == pytest.approx(600e6, rel=2e-3)
+
+
+def test_segment_frequencies_garbled():
+    times, stop = dco.sweep_schedule([0, 1], [600e6, 650e6])
+    with pytest.raises(dco.DcoError):
+        dco.segment_frequencies([3e-9, 2e-9, 4e-9], times, stop)
+    with pytest.raises(dco.DcoError):
+        dco.segment_frequencies([1e-9, 2e-9], [0.0, 30e-9, 20e-9], stop)
+    assert dco.segment_frequencies([], times, stop) == [None, None]
+
+
+def test_band_points():
+    schedule = [(0.0, 0), (20e-9, 1), (30e-9, 2), (40e-9, 3)]
+    bit0 = dco.band_points(0, schedule, VDD).split()
+    assert bit0[:2] == ["0.000000e+00", "0.0000"]
+    assert bit0[2:6] == ["2.000000e-08", "0.0000", f"{20e-9 + dco.BAND_EDGE:.6e}", "1.8000"]
+    assert bit0[6:8] == ["3.000000e-08", "1.8000"] and bit0[-1] == "1.8000" and len(bit0) == 14
+    bit2 = dco.band_points(2, schedule, VDD).split()
+    assert bit2 == ["0.000000e+00", "0.0000"]
 
 
 # NGSPICE SESSION
@@ -335,54 +722,49 @@ for line in sys.stdin:
 
 def test_session_runs_commands(tmp_path):
     command, netlist = fake_ngspice(tmp_path, ECHO)
-    with dco.Session(tmp_path, "h", netlist, VDD, "s", command=command) as session:
+    with dco.open_session(tmp_path, "h", netlist, VDD, "s", command=command) as session:
         session.send(["tran 1n 2n"])
     assert (tmp_path / "s.sp").is_file() and "naklock_mark_2" in (tmp_path / "s.log").read_text()
 
 
 @pytest.mark.parametrize("reply", ["Error: no such vector v(ck9)", "tran: simulation(s) aborted",
-                                   "bogus: no such command available in ngspice",
                                    "doAnalyses: TRAN:  Timestep too small"])
 def test_session_error_line(tmp_path, reply):
     body = ECHO.replace('    elif line == "quit":', f'    elif line.startswith("tran"):\n        print({reply!r}, flush=True)\n    elif line == "quit":')
     command, netlist = fake_ngspice(tmp_path, body)
-    with dco.Session(tmp_path, "h", netlist, VDD, "s", command=command) as session:
+    with dco.open_session(tmp_path, "h", netlist, VDD, "s", command=command) as session:
         with pytest.raises(dco.DcoError, match="ngspice reported"):
-            session.send(["tran 1n 2n"])
+            dco.run_code(session, dco.Code(3, 32), 20e-9)
 
 
 def test_session_crash(tmp_path):
     body = ECHO.replace('    elif line == "quit":', '    elif line.startswith("tran"):\n        sys.exit(3)\n    elif line == "quit":')
     command, netlist = fake_ngspice(tmp_path, body)
-    with dco.Session(tmp_path, "h", netlist, VDD, "s", command=command) as session:
+    with dco.open_session(tmp_path, "h", netlist, VDD, "s", command=command) as session:
         with pytest.raises(dco.DcoError, match="status 3"):
-            session.send(["tran 1n 2n"])
+            dco.run_code(session, dco.Code(3, 32), 20e-9)
 
 
 def test_session_missing_output(tmp_path):
     command, netlist = fake_ngspice(tmp_path, ECHO)
-    with dco.Session(tmp_path, "h", netlist, VDD, "s", command=command) as session:
+    with dco.open_session(tmp_path, "h", netlist, VDD, "s", command=command) as session:
         with pytest.raises(dco.DcoError, match="no such file"):
-            session.transient(dco.Code(3, 32), 20e-9)
+            dco.run_code(session, dco.Code(3, 32), 20e-9)
+
+
+def test_session_missing_simulator(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("")
+    with pytest.raises(dco.DcoError, match="cannot start"):
+        dco.open_session(tmp_path, "h", netlist, VDD, "s", command=[str(tmp_path / "no_ngspice")])
 
 
 def test_find_code_known(tmp_path, monkeypatch):
     ends = linear_ends(fine_range=0.126)
-
-    class Quiet:
-        def __init__(self, *args, **kwargs):
-            pass
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *exc):
-            pass
-
-    monkeypatch.setattr(dco, "Session", Quiet)
+    monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: CurveSession())
     model = fine_model(ends)
-    monkeypatch.setattr(dco, "measure_code", lambda session, code, floor, cycles=dco.CYCLES, trtol=dco.TRTOL:
-                        model(code.band, code.fine, floor, trtol != dco.TRTOL))
+    monkeypatch.setattr(dco, "measure_code", lambda session, code, floor, cycles=dco.CYCLES, settle=dco.SETTLE:
+                        model(code.band, code.fine, floor, settle != dco.SETTLE))
     code = dco.find_code(625e6, tmp_path, "h", "n", vdd=VDD)
     band = dco.choose_band(ends, 625e6)
     fine = round((625e6 - ends[band][0]) / (ends[band][1] - ends[band][0]) * 63)
@@ -390,3 +772,140 @@ def test_find_code_known(tmp_path, monkeypatch):
     assert sorted(code["frequencies"]) == [fine - 1, fine, fine + 1]
     assert code["frequency"] == pytest.approx(model(band, fine, 0, False))
     assert abs(code["frequency"] - 625e6) <= (ends[band][1] - ends[band][0]) / 63 / 2
+
+
+# ACCURACY RUNS
+
+def test_charge_per_cycle_capacitor():
+    # a 100 fF load charged to 1.8 V once a cycle takes 180 fC, whatever the edge shape
+    f = 625e6
+    t, v = square(f, t_stop=20e-9, step=1e-12, edge=60e-12)
+    i = 100e-15 * np.gradient(v, t)
+    rises = dco.measure.edges(t, v, VDD / 2)
+    assert accuracy.charge_per_cycle(t, i, rises) == pytest.approx(180e-15, rel=0.01)
+    assert accuracy.charge_per_cycle(t, 2 * i, rises) == pytest.approx(360e-15, rel=0.01)
+    # current flowing back into the clock is not counted
+    assert accuracy.charge_per_cycle(t, -np.abs(i), rises) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("change", ["short", "outside", "nan", "falling", "length"])
+def test_charge_per_cycle_garbled(change):
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.ones_like(t) * 1e-6
+    rises = np.array([1e-9, 2.6e-9, 4.2e-9])
+    if change == "short":
+        rises = rises[:1]
+    elif change == "outside":
+        rises = np.array([1e-9, 12e-9])
+    elif change == "nan":
+        i[5] = np.nan
+    elif change == "falling":
+        rises = rises[::-1]
+    else:
+        i = i[:-1]
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.charge_per_cycle(t, i, rises)
+
+
+@pytest.mark.parametrize("periods, expected", [([1.60e-9, 1.61e-9, 1.60e-9], 0.6237),
+                                               ([1.61e-9, 1.60e-9, 1.60e-9], 0.6237),
+                                               ([1.60e-9, 1.601e-9, 1.604e-9], 0.1873)])
+def test_window_change_pct(periods, expected):
+    assert accuracy.window_change_pct(periods) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("periods", [[1.6e-9], [1.6e-9, float("nan")], [1.6e-9, -1.6e-9]])
+def test_window_change_pct_garbled(periods):
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.window_change_pct(periods)
+
+
+def test_lane_idle_deck_options(monkeypatch):
+    env = {"vdd": VDD, "header": "/h.spice", "netlist": "/n.spice", "corner": "typical"}
+    text = accuracy.lane_idle_deck(env, 3, 32, 4, "t")
+    assert dco.spice.OPTIONS in text and "bypass=1" not in text and "trtol=20" not in text
+    assert f"PWL(0 {accuracy.lane.DRIVER_VCM})" in text
+    monkeypatch.setattr(accuracy.lane, "lane_deck", lambda *args: "naklock lane\n.options klu bypass=1\n.end\n")
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.lane_idle_deck(env, 3, 32, 4, "t")
+
+
+def test_edge_capacitance_known():
+    t, v = square(625e6, t_stop=12e-9, step=1e-12, edge=60e-12)
+    i = 80e-15 * np.gradient(v, t)
+    assert accuracy.edge_capacitance(t, v, i, VDD) == pytest.approx(80e-15, rel=0.01)
+    # current after the edge, as a load's inner nodes settle, is not counted
+    late = np.roll(i, 200)
+    assert accuracy.edge_capacitance(t, v, late, VDD) < 1e-15
+    assert accuracy.edge_capacitance(t, v, 2 * i, VDD) == pytest.approx(160e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("change", ["flat", "nan", "length"])
+def test_edge_capacitance_garbled(change):
+    t, v = square(625e6, t_stop=12e-9, step=1e-12)
+    i = np.gradient(v, t) * 1e-14
+    if change == "flat":
+        v = np.zeros_like(v)
+    elif change == "nan":
+        i[100] = np.nan
+    else:
+        i = i[1:]
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.edge_capacitance(t, v, i, VDD)
+
+
+# BENCH FIGURES
+
+def fake_bench(monkeypatch, ends):
+    f_centre = ends[3][0] + (ends[3][1] - ends[3][0]) * 32 / 63
+    env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n"}
+    monkeypatch.setattr(dco, "environment", lambda: env)
+    monkeypatch.setattr(dco, "has_bias_cell", lambda netlist: True)
+    monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: CurveSession())
+    monkeypatch.setattr(dco, "band_ends", lambda session: (ends, []))
+
+    def fake_run(session, code, t_stop, probes=("v(ck0)",)):
+        waves = {}
+        t = None
+        for k in range(8):
+            t, waves[f"v(ck{k})"] = square(f_centre, t_stop=t_stop, step=2e-12, delay=k / (8 * f_centre))
+        return t, waves
+
+    def fake_short(session, code, floor):
+        return f_centre * 1.0006 * (1 + 0.002 * code.prop_up - 0.002 * code.prop_dn
+                                    - 0.0015 * (code.fine != 32))
+
+    monkeypatch.setattr(dco, "run_code", fake_run)
+    monkeypatch.setattr(dco, "short_measure", fake_short)
+    return f_centre
+
+
+def printed(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_main_figures(monkeypatch, capsys):
+    ends = linear_ends(fine_range=0.126)
+    f_centre = fake_bench(monkeypatch, ends)
+    dco.main([])
+    figures = printed(capsys)
+    assert figures["fmin_mhz"] == pytest.approx(450, abs=1e-3)
+    assert figures["overlap_min_pct"] == pytest.approx(dco.overlap_min_pct(ends), abs=1e-3)
+    assert figures["f_b3_f32_mhz"] == pytest.approx(f_centre / 1e6, rel=1e-4)
+    # steps come from the short runs alone, so their common 600 ppm bias drops out
+    assert figures["prop_up_pct"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["prop_dn_step_pct"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["carry_step_pct"] == pytest.approx(0.15, abs=1e-3)
+    assert figures["spacing_error_ps"] < 3 and figures["stopped_codes"] == 0
+
+
+def test_main_range_miss_is_no_crash(monkeypatch, capsys):
+    # every band above 690 MHz, as at ff hot: figures print, overlap is left out, no exception
+    ends = linear_ends(low=723e6, fine_range=0.126)
+    fake_bench(monkeypatch, ends)
+    dco.main([])
+    captured = capsys.readouterr()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines()}
+    assert figures["fmin_mhz"] == pytest.approx(723, abs=1e-3) and "overlap_min_pct" not in figures
+    assert "overlap_min_pct not printed" in captured.err
