@@ -274,6 +274,26 @@ Logic
   ('_vhdl_sources'). The runner that built the model must also run it, so cosim.build returns
   its runner.
 
+Model
+-----
+
+- **Slow tail of the pulse.** The nominal channel-plus-CTLE pulse stays above 0.1 % of its peak
+  for 73 ns (about 90 UI), because the skin-effect loss keeps falling at low frequency. A direct
+  sum over that pulse cost about 90 terms a sample and 2 ms a word. The step response is now
+  split: its first 12 UI take the jittered edge times, and the tail is convolved once on the
+  jitter-free bit grid.
+- **Crossings on a coarse grid.** Zero crossings interpolated on a 25 ps grid moved by up to a
+  grid step with an ideal (one-tap) pulse, and near a quadrant boundary the DET states toggled,
+  giving 3 false down pulses in 300 words at 1 % slow. Crossings are now bisected on the signal
+  itself to 0.2 ps.
+- **Bathtub centre.** Half a UI after the step's 50 % point lay about 0.08 UI from the eye centre
+  of the nominal pulse, so the bathtub was lopsided. The bathtub is now centred on the middle of
+  the error-free run of a sampler with no offset.
+- **Error count lost its alignment.** The first BER runs at slow reported half of the 10^6 bits
+  wrong while the RTL's checker counted none: the alignment search (512 bits either way) was
+  shorter than the lag that a training from 10 % below the rate builds up. Errors are now counted
+  against the sent bit under each sampling instant, which the model knows, with no search.
+
 Measurements
 ------------
 

@@ -1,0 +1,731 @@
+from dataclasses import dataclass, field
+from typing import NamedTuple
+
+import numpy as np
+
+from naklock import detector, measure, prbs
+
+UI = 800e-12
+BIT_RATE = 1.0 / UI
+F_TARGET = BIT_RATE / 2
+FINE_CODES = 64
+SCAN_FULL_SCALE_V = 0.18
+SCAN_CODES = 63
+SAMPLERS = ("d0", "e90", "d180", "e270", "scan")
+PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "idle", "noise")
+CHUNK_BITS = 2048
+NOISE_POINTS_PER_UI = 4
+NOISE_RMS_V = 0.1
+GRID_PER_UI = 8
+GRID_S = UI / GRID_PER_UI
+CROSSING_BISECTIONS = 9
+EVALUATION_BLOCK = 65536
+TRIM_LEVEL = 1e-3
+
+
+class ModelError(ValueError):
+    pass
+
+
+# PARAMETERS
+
+@dataclass
+class Params:
+    pulse_v: np.ndarray          # slicer-input response to one bit of 1 UI, volts
+    pulse_step_s: float
+    la_delay_s: float            # zero crossing to DET flop clock
+    instant_s: float             # clock edge to effective sampling instant
+    offsets_v: dict              # input-referred, per sampler in SAMPLERS
+    f_hz: np.ndarray             # bands x 64, fine code 0 first
+    prop_up_frac: float
+    prop_dn_frac: float
+    band_width: int = 3
+    provenance: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        pulse = np.asarray(self.pulse_v, dtype=float)
+        if pulse.ndim != 1 or len(pulse) == 0:
+            raise ModelError("pulse_v must be a non-empty list of volts")
+        if not np.isfinite(pulse).all():
+            raise ModelError("pulse_v holds NaN or infinite values")
+        if not np.any(pulse):
+            raise ModelError("pulse_v is zero everywhere")
+        self.pulse_v = pulse
+        for name in ("pulse_step_s", "la_delay_s", "instant_s", "prop_up_frac", "prop_dn_frac"):
+            value = getattr(self, name)
+            try:
+                value = float(value)
+            except (TypeError, ValueError):
+                raise ModelError(f"{name} {value!r} is not a number") from None
+            if not np.isfinite(value):
+                raise ModelError(f"{name} is not finite")
+            setattr(self, name, value)
+        if self.pulse_step_s <= 0:
+            raise ModelError(f"pulse_step_s {self.pulse_step_s!r} must be positive")
+        if not (0 <= self.prop_up_frac < 0.1 and 0 <= self.prop_dn_frac < 0.1):
+            raise ModelError("proportional steps must lie between 0 and 10 %")
+
+        if self.band_width not in (3, 4):
+            raise ModelError(f"band_width {self.band_width!r} must be 3 or 4")
+        f_hz = np.asarray(self.f_hz, dtype=float)
+        bands = 1 << self.band_width
+        if f_hz.shape != (bands, FINE_CODES):
+            raise ModelError(f"f_hz has shape {f_hz.shape}, need ({bands}, {FINE_CODES})")
+        if not (np.isfinite(f_hz).all() and (f_hz > 0).all()):
+            raise ModelError("f_hz must hold positive finite frequencies")
+        self.f_hz = f_hz
+
+        missing = [name for name in SAMPLERS if name not in self.offsets_v]
+        if missing:
+            raise ModelError(f"offsets_v misses {', '.join(missing)}")
+        offsets = {}
+        for name in SAMPLERS:
+            try:
+                value = float(self.offsets_v[name])
+            except (TypeError, ValueError):
+                raise ModelError(f"offset of {name} {self.offsets_v[name]!r} is not a number") from None
+            if not np.isfinite(value):
+                raise ModelError(f"offset of {name} is not finite")
+            offsets[name] = value
+        self.offsets_v = offsets
+
+    @property
+    def bands(self):
+        return 1 << self.band_width
+
+    @classmethod
+    def nominal(cls, band_width=3):
+        """Block parameters typed from the plan and the first lane, not from a run."""
+        if band_width == 3:
+            bottom, band_step, fine_range = 480e6, 1.072, 0.126
+        elif band_width == 4:
+            bottom, band_step, fine_range = 430e6, 1.06, 0.10
+        else:
+            raise ModelError(f"band_width {band_width!r} must be 3 or 4")
+        bands = np.arange(1 << band_width)
+        fine = np.arange(FINE_CODES)
+        f_hz = bottom * band_step ** bands[:, None] * (1 + fine_range * fine[None, :] / (FINE_CODES - 1))
+        step = 5e-12
+        pulse = nominal_pulse(step)
+        return cls(
+            pulse_v=pulse, pulse_step_s=step, la_delay_s=100e-12, instant_s=30e-12,
+            offsets_v={name: 0.0 for name in SAMPLERS}, f_hz=f_hz,
+            prop_up_frac=0.002, prop_dn_frac=0.002, band_width=band_width,
+            provenance={
+                "pulse": "nominal: channel S21 (board capacitors shorted) through a CTLE of one zero and "
+                         "two poles, 10.4 dB of peaking at 625 MHz and 0.81 of DC gain, 800 mVppd launched",
+                "f_hz": f"nominal: {1 << band_width} bands from {bottom / 1e6:.0f} MHz, band step "
+                        f"{(band_step - 1) * 100:.1f} %, fine range {fine_range * 100:.1f} %, linear in the code",
+                "prop": "nominal: 0.2 % up and down",
+                "offsets": "nominal: zero",
+                "instant": "nominal: 30 ps after the clock edge",
+                "la_delay": "nominal: 100 ps",
+            })
+
+
+# Nominal CTLE: zero at 170 MHz, poles at 1.2 and 3 GHz, which peaks 10.4 dB at 625 MHz.
+# The gain puts the eye near the first transistor lane's 396 mV at typical.
+CTLE_ZERO_HZ = 170e6
+CTLE_POLES_HZ = (1.2e9, 3.0e9)
+CTLE_DC_GAIN = 0.81
+LAUNCH_V = 0.4
+
+
+def ctle_response(frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    poles = np.prod([1 + s / (2 * np.pi * pole) for pole in CTLE_POLES_HZ], axis=0)
+    return CTLE_DC_GAIN * (1 + s / (2 * np.pi * CTLE_ZERO_HZ)) / poles
+
+
+def nominal_pulse(step=5e-12, points=16384):
+    """Slicer-input pulse of one bit through the channel and the nominal CTLE.
+
+    The board capacitors are shorted because their 10 us time constant would
+    never let the pulse settle inside the transform window.
+    """
+    from naklock import channel
+
+    time = np.arange(points) * step
+    bit = np.where(time < UI, LAUNCH_V, 0.0)
+    frequency = np.fft.rfftfreq(points, step)
+    frequency[0] = 1.0
+    response = channel.s21(frequency, coupling=False) * ctle_response(frequency)
+    pulse = np.fft.irfft(np.fft.rfft(bit) * response, points)
+    return trim(pulse)
+
+
+def trim(pulse, level=TRIM_LEVEL, guard=8):
+    """Drop the leading and trailing samples below level times the peak."""
+    pulse = np.asarray(pulse, dtype=float)
+    above = np.flatnonzero(np.abs(pulse) > level * np.max(np.abs(pulse)))
+    first = max(above[0] - guard, 0)
+    last = min(above[-1] + guard, len(pulse) - 1)
+    return pulse[first:last + 1]
+
+
+# STEP RESPONSE
+# The lane works from the step response s(t), with s(t) - s(t - UI) = p(t), so
+# that jitter can move every data edge on its own.  With r(t) = s(t) - s_final
+# the slicer input is
+#   v(t) = s_final b(t) + sum over k of (b[k] - b[k-1]) r(t - t[k])
+# where b(t) is the bit on the line at t.  The first HEAD_UI of r take the
+# jittered edge times.  The slow tail beyond them is convolved once on a grid
+# of the jitter-free bit times, because a few ps of jitter do not move it.
+
+HEAD_UI = 12
+TAIL_POINTS_PER_UI = 16
+
+
+class StepResponse:
+    def __init__(self, pulse_v, pulse_step_s):
+        pulse = np.asarray(pulse_v, dtype=float)
+        peak = np.max(np.abs(pulse))
+        # leading samples are pure delay, and dropping them shifts every bit alike
+        first = int(np.flatnonzero(np.abs(pulse) > TRIM_LEVEL * peak)[0])
+        first = max(first - 2, 0)
+        pulse = pulse[first:]
+
+        # s(t) = sum over m >= 0 of p(t - m UI).  Sample j stands for the middle of
+        # [j, j + 1) steps, linear in between and held to the ends, so that one
+        # sample of 1 UI is a clean NRZ bit.
+        length = len(pulse) * pulse_step_s
+        centres = (np.arange(len(pulse)) + 0.5) * pulse_step_s
+        self.step_s = min(pulse_step_s, UI / 64)
+        self.length_s = length + UI
+        grid = np.arange(int(np.ceil(self.length_s / self.step_s)) + 1) * self.step_s
+        total = np.zeros_like(grid)
+        for m in range(int(np.ceil(length / UI)) + 2):
+            shifted = grid - m * UI
+            inside = (shifted >= 0) & (shifted < length - 1e-6 * pulse_step_s)
+            total[inside] += np.interp(shifted[inside], centres, pulse)
+        self.values = total
+        self.final = float(np.mean(total[grid >= grid[-1] - UI]))
+        if abs(self.final) <= 0:
+            raise ModelError("the pulse has no area, so the step response never settles")
+        self.residual = total - self.final
+        self.residual[-1] = 0.0
+        self.head_s = min(HEAD_UI * UI, grid[-1])
+        self.head = self.residual[:int(np.ceil(self.head_s / self.step_s)) + 2]
+        self.head_slope = np.diff(self.head, append=self.head[-1])
+        self.head_last = len(self.head) - 1.000001
+
+        # 50 % point of the step and the eye centre half a UI after it
+        crossing = np.flatnonzero(np.sign(self.final) * total >= 0.5 * abs(self.final))
+        self.crossing_s = float(grid[crossing[0]])
+        self.centre_s = self.crossing_s + UI / 2
+
+    def r(self, t, head=True):
+        """r(t) on its first head_s (head) or beyond it (not head), zero elsewhere."""
+        position = np.asarray(t, dtype=float) / self.step_s
+        index = np.clip(np.floor(position).astype(int), 0, len(self.values) - 2)
+        fraction = position - index
+        value = self.residual[index] + fraction * (self.residual[index + 1] - self.residual[index])
+        if head:
+            inside = (position >= 0) & (position < self.head_s / self.step_s)
+        else:
+            inside = (position >= self.head_s / self.step_s) & (index < len(self.values) - 2)
+        return np.where(inside, value, 0.0)
+
+
+# WORDS
+
+SAMPLE_POSITIONS = np.array([slot + quarter for slot in range(4) for quarter in (0.0, 0.25, 0.5, 0.75)]
+                            + [0.0, 1.0, 2.0, 3.0])
+SCAN_SLOTS = np.array([0.0] * 16 + [1.0] * 4)
+DATA_INDEX = np.array([0, 2, 4, 6, 8, 10, 12, 14])
+E90_INDEX = np.array([1, 5, 9, 13])
+E270_INDEX = np.array([3, 7, 11, 15])
+RETIME_POSITIONS = np.arange(8) / 2
+POWERS = 1 << np.arange(16)
+STATE_WEIGHTS = 4 ** np.arange(8)
+EDGE_WEIGHTS = np.zeros(20, dtype=np.int64)
+EDGE_WEIGHTS[E90_INDEX] = 1 << (2 * np.arange(4) + 1)
+EDGE_WEIGHTS[E270_INDEX[:3]] = 1 << (2 * np.arange(1, 4))
+SCAN_WEIGHTS = np.concatenate((np.zeros(16, dtype=np.int64), 1 << np.arange(4)))
+
+
+def state_codes():
+    """s0 + 2 s1 of the DET flops for an edge in each eighth of the DCO cycle (detector.phase_samples)."""
+    middle = (np.arange(8) + 0.5) / 8
+    pairs = detector.lane_states(*detector.phase_samples(middle, 1.0))
+    return np.array([s0 + 2 * s1 for s0, s1 in pairs])
+
+
+STATE_CODES = state_codes()
+SPAN_INDEX = np.arange(256)[None, :]
+
+
+def interpolate(values, position):
+    """Linear interpolation of a uniformly sampled array at fractional indices."""
+    position = np.minimum(np.maximum(position, 0.0), len(values) - 1.000001)
+    index = position.astype(np.intp)
+    low = values[index]
+    return low + (position - index) * (values[index + 1] - low)
+
+
+class Word(NamedTuple):
+    data: int
+    edge: int
+    state: int
+    scan: int
+
+
+def unpack(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+# LANE
+
+class LaneModel:
+    def __init__(self, params, pattern="prbs7", ppm=0.0, sj_uipp=0.0, sj_hz=2e6, rj_ui_rms=0.0,
+                 seed=1, start_phase_ui=0.0):
+        if not isinstance(params, Params):
+            raise ModelError("params must be a Params")
+        if pattern not in PATTERNS:
+            raise ModelError(f"unknown pattern {pattern!r}, use one of {', '.join(PATTERNS)}")
+        for name, value in (("ppm", ppm), ("sj_uipp", sj_uipp), ("sj_hz", sj_hz),
+                            ("rj_ui_rms", rj_ui_rms), ("start_phase_ui", start_phase_ui)):
+            if not np.isfinite(value):
+                raise ModelError(f"{name} {value!r} is not finite")
+        if sj_uipp < 0 or rj_ui_rms < 0 or sj_hz <= 0:
+            raise ModelError("jitter amplitudes must not be negative and sj_hz must be positive")
+        self.params = params
+        self.pattern = pattern
+        self.ui = UI / (1 + ppm * 1e-6)
+        self.sj_amplitude_s = sj_uipp / 2 * UI
+        self.sj_hz = sj_hz
+        self.rj_s = rj_ui_rms * UI
+        self.step = StepResponse(params.pulse_v, params.pulse_step_s)
+        self.jitter_rng = np.random.default_rng([seed, 1])
+        self.noise_rng = np.random.default_rng([seed, 2])
+        self.sj_phase = float(np.random.default_rng([seed, 3]).uniform(0, 2 * np.pi))
+
+        # bits start early enough that the channel is full at t = 0
+        self.history_bits = int(np.ceil(self.step.head_s / self.ui)) + 2
+        self.t_first = start_phase_ui * UI - self.history_bits * self.ui
+        self.levels = np.zeros(0)
+        self.changes = np.zeros(0)
+        self.edge_times = np.zeros(0)
+        self.tail = np.zeros(0)
+        self.tail_spacing = self.ui / TAIL_POINTS_PER_UI
+        self.prbs_seed = None
+        self.sent = []
+        self.noise_values = np.zeros(0)
+
+        # zero crossings of the slicer input, searched on a coarse grid
+        self.grid_time = -2 * UI
+        self.crossings = np.zeros(0)
+
+        self.time_s = 0.0
+        self.received = []
+        self.sampled = []                       # sent-bit index under each received bit
+        self.pending = Word(0, 0, 0, 0)
+        offsets = params.offsets_v
+        self.thresholds = np.array([offsets["d0"], offsets["e90"], offsets["d180"], offsets["e270"]] * 4
+                                   + [offsets["scan"]] * 4)
+        self.last_e270 = 0
+        self.last_state = 0                     # s0 + 2 s1
+
+    # SLICER INPUT
+
+    def _pattern_bits(self, count):
+        if self.pattern in ("prbs7", "prbs31"):
+            order = 7 if self.pattern == "prbs7" else 31
+            bits = prbs.prbs(order, count, self.prbs_seed)
+            self.prbs_seed = sum(bit << k for k, bit in enumerate(reversed(bits[-order:])))
+            return bits
+        return [1 if self.pattern == "ones" else 0] * count
+
+    def _add_bits(self):
+        start = len(self.edge_times)
+        bits = self._pattern_bits(CHUNK_BITS)
+        self.sent.extend(bits)
+        nominal = self.t_first + np.arange(start, start + CHUNK_BITS) * self.ui
+        times = nominal + self.sj_amplitude_s * np.sin(2 * np.pi * self.sj_hz * nominal + self.sj_phase)
+        if self.rj_s > 0:
+            times = times + self.jitter_rng.normal(0.0, self.rj_s, CHUNK_BITS)
+        self.levels = np.concatenate((self.levels, 2.0 * np.asarray(bits) - 1.0))
+        self.changes = np.diff(self.levels, prepend=self.levels[0])
+        self.edge_times = np.concatenate((self.edge_times, times))
+        self._extend_tail()
+
+    def _extend_tail(self):
+        """Tail of r convolved with the bit changes on the jitter-free grid, one polyphase branch a point."""
+        points = TAIL_POINTS_PER_UI
+        done = len(self.tail) // points
+        count = len(self.levels)
+        kernel = self.step.r(np.arange(int(np.ceil(self.step.length_s / self.tail_spacing)) + points)
+                             * self.tail_spacing, head=False)
+        taps = int(np.ceil(len(kernel) / points))
+        kernel = np.concatenate((kernel, np.zeros(taps * points - len(kernel)))).reshape(taps, points)
+        first = max(done - taps, 0)
+        changes = self.changes[first:count]
+        block = np.empty((count - done, points))
+        for phase in range(points):
+            block[:, phase] = np.convolve(changes, kernel[:, phase])[done - first:count - first]
+        self.tail = np.concatenate((self.tail, block.ravel()))
+
+    def evaluate(self, t):
+        """Slicer input at times t from the bits, with no grid in between."""
+        t = np.atleast_1d(np.asarray(t, dtype=float))
+        if self.pattern == "idle":
+            return np.zeros_like(t)
+        if self.pattern == "noise":
+            while len(self.noise_values) * UI / NOISE_POINTS_PER_UI < t.max() + UI:
+                self.noise_values = np.concatenate(
+                    (self.noise_values, self.noise_rng.normal(0.0, NOISE_RMS_V, CHUNK_BITS * NOISE_POINTS_PER_UI)))
+            return interpolate(self.noise_values, t / (UI / NOISE_POINTS_PER_UI))
+        while len(self.edge_times) == 0 or self.edge_times[-1] < t.max() + 2 * self.ui:
+            self._add_bits()
+
+        step = self.step
+        latest = np.searchsorted(self.edge_times, t, side="right")
+        recent = np.searchsorted(self.edge_times, t - step.head_s, side="right")
+        level = self.levels[np.maximum(latest - 1, 0)] * step.final
+        span = int((latest - recent).max())
+        block = max(EVALUATION_BLOCK // max(span, 1), 1)
+        for first in range(0, len(t), block):
+            # edges past t read r at a negative delay, which interpolate holds at r(0); their change is masked
+            part = slice(first, first + block)
+            index = recent[part, None] + SPAN_INDEX[:, :span]
+            valid = index < latest[part, None]
+            index[~valid] = 0
+            delay = (t[part, None] - self.edge_times[index]) / step.step_s
+            level[part] += (self.changes[index] * valid * interpolate(step.head, delay)).sum(axis=1)
+        return level + interpolate(self.tail, (t - self.t_first) / self.tail_spacing)
+
+    def _extend(self, t_until):
+        """Find the zero crossings of the slicer input up to past t_until, a chunk at a time."""
+        while self.grid_time < t_until:
+            times = self.grid_time + np.arange(CHUNK_BITS * GRID_PER_UI + 1) * GRID_S
+            values = self.evaluate(times)
+            self.grid_time = times[-1]
+
+            # the limiting amplifier flips where the signal crosses zero, found by bisection
+            # on the signal itself because a grid step is too coarse for an ideal pulse
+            high = values > 0
+            where = np.flatnonzero(high[:-1] != high[1:])
+            low_t, high_t = times[where], times[where + 1]
+            rising = high[where + 1]
+            for _ in range(CROSSING_BISECTIONS if len(where) else 0):
+                middle = 0.5 * (low_t + high_t)
+                after = (self.evaluate(middle) > 0) == rising
+                high_t = np.where(after, middle, high_t)
+                low_t = np.where(after, low_t, middle)
+            found = 0.5 * (low_t + high_t) + self.params.la_delay_s
+            kept = self.crossings[np.searchsorted(self.crossings, self.time_s - 4 * UI):]
+            self.crossings = np.concatenate((kept, found))
+
+    def _samples(self, t):
+        """evaluate() for the few sample times of one word, once the bits reach past them.
+
+        Index 0 stands in for the edges past t: its change is zero by construction.
+        """
+        step = self.step
+        edges = self.edge_times
+        latest = edges.searchsorted(t, side="right")
+        recent = edges.searchsorted(t - step.head_s, side="right")
+        index = recent[:, None] + SPAN_INDEX[:, :int((latest - recent).max())]
+        index[index >= latest[:, None]] = 0
+        position = np.minimum((t[:, None] - edges[index]) / step.step_s, step.head_last)
+        base = position.astype(np.intp)
+        head = step.head[base] + (position - base) * step.head_slope[base]
+        position = (t - self.t_first) / self.tail_spacing
+        base = position.astype(np.intp)
+        tail = self.tail[base] + (position - base) * (self.tail[base + 1] - self.tail[base])
+        return self.levels[latest - 1] * step.final + (self.changes[index] * head).sum(axis=1) + tail
+
+    # DCO
+
+    def frequency_hz(self, band, fine, prop_up=0, prop_dn=0):
+        params = self.params
+        if not (0 <= int(band) < params.bands and 0 <= int(fine) < FINE_CODES):
+            raise ModelError(f"band {band} fine {fine} is outside the DCO's codes")
+        if prop_up not in (0, 1) or prop_dn not in (0, 1):
+            raise ModelError("prop_up and prop_dn must be 0 or 1")
+        return float(params.f_hz[int(band), int(fine)]
+                     * (1 + prop_up * params.prop_up_frac - prop_dn * params.prop_dn_frac))
+
+    # WORD
+
+    def word(self, band, fine, prop_up=0, prop_dn=0, scan_sel=0, scan_offset=0, scan_offsign=0):
+        if not (0 <= scan_sel < 8 and 0 <= scan_offset <= SCAN_CODES and scan_offsign in (0, 1)):
+            raise ModelError(f"scan code {scan_sel}, {scan_offset}, {scan_offsign} is out of range")
+        period = 1.0 / self.frequency_hz(band, fine, prop_up, prop_dn)
+        start = self.time_s
+        end = start + 4 * period
+
+        # samplers: D0, E90, D180, E270 of each slot, then the scan sampler
+        positions = SAMPLE_POSITIONS + SCAN_SLOTS * (scan_sel / 8)
+        self._extend(end + self.params.instant_s + GRID_S)
+        times = start + self.params.instant_s + positions * period
+        if self.pattern in ("idle", "noise"):
+            values = self.evaluate(times)
+        else:
+            values = self._samples(times)
+        self.thresholds[16:] = self.params.offsets_v["scan"] + (
+            -1 if scan_offsign else 1) * SCAN_FULL_SCALE_V * scan_offset / SCAN_CODES
+        decided = (values > self.thresholds).astype(np.int64)
+        data = decided[DATA_INDEX]
+        edge = int(decided @ EDGE_WEIGHTS) | self.last_e270
+        self.last_e270 = int(decided[E270_INDEX[3]])
+
+        # DET flops on every crossing in this word, retimed on ck0 and ck4
+        first, last = self.crossings.searchsorted([start, end])
+        if last > first:
+            crossings = self.crossings[first:last]
+            eighth = (np.floor((crossings - start) / period * 8).astype(np.intp)) % 8
+            codes = STATE_CODES[eighth]
+            latest = crossings.searchsorted(start + RETIME_POSITIONS * period) - 1
+            retimed = np.where(latest >= 0, codes[latest], self.last_state)
+            self.last_state = int(codes[-1])
+        else:
+            retimed = np.full(8, self.last_state)
+
+        sampled = Word(int(data @ POWERS[:8]), edge, int(retimed @ STATE_WEIGHTS), int(decided @ SCAN_WEIGHTS))
+        self.received.extend(data.tolist())
+        position = (times[DATA_INDEX] - self.t_first - self.step.crossing_s) / self.ui
+        self.sampled.extend(np.floor(position).astype(np.intp).tolist())
+        self.time_s = end
+        returned, self.pending = self.pending, sampled
+        return returned
+
+    def bit_errors(self, first, count):
+        """Received bits first to first + count that differ from the sent bit each one sampled.
+
+        A received bit belongs to the sent bit whose jitter-free interval, delayed to the
+        step's 50 % point, holds its sampling instant, so a slip of the recovered clock
+        is counted where it happens and no alignment search is needed.
+        """
+        if not (0 <= first and count > 0 and first + count <= len(self.received)):
+            raise ModelError(f"bits {first} to {first + count} lie outside the {len(self.received)} received")
+        index = np.asarray(self.sampled[first:first + count])
+        if self.pattern not in ("prbs7", "prbs31", "zeros", "ones") or index.min() < 0 \
+                or index.max() >= len(self.sent):
+            raise ModelError("the received bits have no sent bits to compare with")
+        sent = np.asarray(self.sent)[index]
+        return int(np.count_nonzero(np.asarray(self.received[first:first + count]) != sent))
+
+    @property
+    def sent_bits(self):
+        return list(self.sent)
+
+    @property
+    def received_bits(self):
+        return list(self.received)
+
+    def states_of(self, word):
+        bits = unpack(word.state, 16)
+        return [(bits[2 * k], bits[2 * k + 1]) for k in range(8)]
+
+
+# EYE
+
+EYE_PERIODS = 3
+
+
+def eye(params, pattern="prbs7", mask_mv=120, bins=64):
+    """Slicer-input eye of the model, folded on the bit clock as the lane bench folds its own.
+
+    The waveform carries no jitter, no frequency offset and no sampler offset,
+    and the first period of the pattern fills the channel before the fold.
+    """
+    lane = LaneModel(params, pattern=pattern)
+    period = 127 if pattern == "prbs7" else 1024
+    first = lane.history_bits + period
+    count = EYE_PERIODS * period
+    step = UI / bins / 4
+    t_start = lane.t_first + lane.history_bits * UI
+    t = t_start + np.arange(int((first + count + 2 - lane.history_bits) * UI / step)) * step
+    v = lane.evaluate(t)
+    bits = lane.sent[lane.history_bits:first + count]
+    delay = measure.estimate_delay(t, v, UI, t_start, bits, max_delay_ui=HEAD_UI)
+    t_from = t_start + (first - lane.history_bits) * UI + delay
+    t_to = t_from + (count - 8) * UI
+    return measure.eye(t, v, UI, t_start + delay, bits, t_from, t_to, mask_mv=mask_mv, bins=bins)
+
+
+# FREQUENCY ACQUISITION
+# One behavioural loop for both rotational detectors: a band search on the
+# sign of the net count, then the fine code integrated on the net count, with
+# the band moved by one at a fine-code rail.  Acquisition ends once the DCO
+# stays within ACQUIRED_FRACTION of the data rate for SETTLED_WINDOWS windows.
+
+WINDOW_WORDS = 320
+ACQUIRE_GAIN = 0.04          # fine codes a net pulse: about half of a dead-beat step on the four-state count
+ACQUIRED_FRACTION = 0.002
+SETTLED_WINDOWS = 3
+ACQUIRE_MAX_S = 200e-6
+DETECTORS = {"four_state": detector.four_state, "two_state": detector.two_state}
+
+
+class Acquisition(NamedTuple):
+    time_s: float            # the time-out when not acquired
+    acquired: bool
+    trace: list              # (time_s, band, fine, net) at the end of each window
+
+
+def acquire(params, detector_name, start_band, start_fine, ppm=0.0, seed=1, gain=ACQUIRE_GAIN,
+            window_words=WINDOW_WORDS, max_s=ACQUIRE_MAX_S, pattern="prbs7"):
+    if detector_name not in DETECTORS:
+        raise ModelError(f"unknown detector {detector_name!r}, use one of {', '.join(DETECTORS)}")
+    count = DETECTORS[detector_name]
+    lane = LaneModel(params, pattern=pattern, ppm=ppm, seed=seed)
+    target = F_TARGET * (1 + ppm * 1e-6)
+    band, integrator = int(start_band), float(start_fine)
+    searching, direction = True, 0
+    states = []
+    trace = []
+    settled_since = None
+    lane.word(band, int(start_fine))
+    while lane.time_s < max_s:
+        fine = int(np.clip(round(integrator), 0, FINE_CODES - 1))
+        for _ in range(window_words):
+            states += lane.states_of(lane.word(band, fine))
+        net = count(states)[2]
+        states = states[-1:]
+        trace.append((lane.time_s, band, fine, net))
+
+        error = lane.frequency_hz(band, fine) / target - 1
+        if abs(error) < ACQUIRED_FRACTION:
+            if settled_since is None:
+                settled_since = lane.time_s - window_words * 4 / lane.frequency_hz(band, fine)
+            if len(trace) >= SETTLED_WINDOWS and all(
+                    abs(lane.frequency_hz(b, f) / target - 1) < ACQUIRED_FRACTION
+                    for _, b, f, _ in trace[-SETTLED_WINDOWS:]):
+                return Acquisition(settled_since, True, trace)
+        else:
+            settled_since = None
+
+        if searching:
+            sign = int(np.sign(net))
+            if direction == 0:
+                direction = sign
+            if sign == 0 or sign != direction or not 0 <= band + direction < params.bands:
+                searching = False
+            else:
+                band += direction
+                continue
+        integrator += gain * net
+        if integrator > FINE_CODES - 1 and band + 1 < params.bands:
+            band, integrator = band + 1, FINE_CODES / 2
+        elif integrator < 0 and band > 0:
+            band, integrator = band - 1, FINE_CODES / 2
+        integrator = float(np.clip(integrator, 0, FINE_CODES - 1))
+    return Acquisition(max_s, False, trace)
+
+
+def nearest_code(params, frequency_hz):
+    """(band, fine) whose frequency is nearest the given one."""
+    index = int(np.argmin(np.abs(params.f_hz - frequency_hz)))
+    return divmod(index, FINE_CODES)
+
+
+# NET COUNT AGAINST OFFSET
+
+SWEEP_WORDS = 160
+SWEEP_FINE = (0, 16, 32, 48, 63)
+SWEEP_DEAD_ZONE = 0.005      # offsets this close to the rate are not judged
+SWEEP_RANGE = 0.30
+
+
+class SweepPoint(NamedTuple):
+    band: int
+    fine: int
+    offset: float            # DCO frequency over half the data rate, minus 1
+    net: int
+
+
+def count_sweep(params, ppm=0.0, fine_codes=SWEEP_FINE, words=SWEEP_WORDS, seed=1,
+                detector_name="four_state", span=SWEEP_RANGE):
+    """Net count of one window at each code whose offset lies within span."""
+    target = F_TARGET * (1 + ppm * 1e-6)
+    points = []
+    for band in range(params.bands):
+        for fine in fine_codes:
+            offset = params.f_hz[band, fine] / target - 1
+            if abs(offset) > span:
+                continue
+            lane = LaneModel(params, ppm=ppm, seed=seed)
+            lane.word(band, fine)
+            states = []
+            for _ in range(words):
+                states += lane.states_of(lane.word(band, fine))
+            points.append(SweepPoint(band, fine, float(offset), DETECTORS[detector_name](states)[2]))
+    return points
+
+
+def sweep_margin(points, dead_zone=SWEEP_DEAD_ZONE):
+    """The judged point with the least count in the right direction, and whether all are right.
+
+    A slow DCO (offset below zero) must count up and a fast one down.
+    """
+    judged = [point for point in points if abs(point.offset) >= dead_zone]
+    if not judged:
+        raise ModelError("no sweep point lies outside the dead zone")
+    worst = min(judged, key=lambda point: -np.sign(point.offset) * point.net)
+    return worst, bool(-np.sign(worst.offset) * worst.net > 0)
+
+
+# BATHTUB
+# BER against the sampling phase, estimated from the pulse: every bit of one
+# PRBS7 period is sampled with the whole waveform moved by the jitter, the sum
+# of a Gaussian (random jitter) and the arcsine density of a sinusoid (the
+# sinusoidal jitter's peak).  The sampler's offset shifts the threshold.  No
+# amplitude noise and no wander of the recovered clock are included.
+
+BATHTUB_PHASES = 64
+JITTER_POINTS_PER_UI = 512
+
+
+def jitter_density(rj_ui_rms, sj_uipp, spacing=1 / JITTER_POINTS_PER_UI, sigmas=12):
+    """Offsets in UI and their probabilities for random plus sinusoidal jitter."""
+    half = sj_uipp / 2
+    reach = half + sigmas * rj_ui_rms + spacing
+    offsets = np.arange(-np.ceil(reach / spacing), np.ceil(reach / spacing) + 1) * spacing
+    if half > 0:
+        phase = (np.arange(1024) + 0.5) / 1024 * 2 * np.pi
+        sinusoid = np.histogram(half * np.sin(phase), bins=len(offsets),
+                                range=(offsets[0] - spacing / 2, offsets[-1] + spacing / 2))[0].astype(float)
+    else:
+        sinusoid = (np.abs(offsets) < spacing / 2).astype(float)
+    sinusoid /= sinusoid.sum()
+    if rj_ui_rms > 0:
+        gaussian = np.exp(-0.5 * (offsets / rj_ui_rms) ** 2)
+        density = np.convolve(sinusoid, gaussian / gaussian.sum(), mode="same")
+    else:
+        density = sinusoid
+    return offsets, density / density.sum()
+
+
+def bathtub(params, rj_ui_rms=0.02, sj_uipp=0.2, phases=BATHTUB_PHASES, samplers=("d0", "d180")):
+    """(phase in UI from the eye centre, {sampler: BER}) over one PRBS7 period.
+
+    One UI of phases is taken, so it can be rotated.  The centre is the middle
+    of the run of phases at which a sampler without offset has its least BER
+    (within a factor of ten, or below 1e-12).
+    """
+    lane = LaneModel(params, pattern="prbs7")
+    first = lane.history_bits + 127
+    lane.evaluate([lane.t_first + (first + 130) * UI])
+    bits = np.asarray(lane.sent[first:first + 127])
+    jitter, weight = jitter_density(rj_ui_rms, sj_uipp)
+    phase = (np.arange(phases) + 0.5) / phases - 0.5
+    centre = lane.t_first + np.arange(first, first + 127) * UI + lane.step.centre_s
+    times = centre[:, None, None] + (phase[None, :, None] + jitter[None, None, :]) * UI
+    values = lane.evaluate(times.ravel()).reshape(times.shape)
+
+    def error_rate(threshold):
+        wrong = np.where(bits[:, None, None] == 1, values <= threshold, values > threshold)
+        return (wrong * weight[None, None, :]).sum(axis=2).mean(axis=0)
+
+    reference = error_rate(0.0)
+    good = reference <= max(10 * reference.min(), 1e-12)
+    best = int(np.argmin(reference))
+    before = after = 0
+    while not good.all() and good[(best - before - 1) % phases]:
+        before += 1
+    while not good.all() and good[(best + after + 1) % phases]:
+        after += 1
+    shift = int(round((phases - 1) / 2 - (best + (after - before) / 2)))
+    return phase, {name: np.roll(error_rate(params.offsets_v[name]), shift) for name in samplers}

@@ -1,0 +1,521 @@
+import argparse
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from naklock import model
+
+ROOT = Path(__file__).resolve().parent.parent
+START_LOW_HZ = 562.5e6
+START_HIGH_HZ = 687.5e6
+LOCK_WINDOWS = 60             # training windows before the bench calls it a time-out
+BER_BITS = 1_000_000
+BER_PPM = (300.0, -300.0)
+SJ_UIPP = 0.2
+SJ_HZ = 2e6
+RJ_UI_RMS = 0.02
+BER_PATTERN = "prbs31"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_s():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def note(text):
+    print(f"note: {text}", file=sys.stderr)
+
+
+# PARAMETERS FROM THE BLOCK RUNS
+
+def block_function(module, name):
+    function = getattr(module, name, None)
+    if function is None:
+        raise BenchError(f"naklock.{module.__name__.split('.')[-1]} has no {name}(), so the model has no "
+                         "block parameters at this corner")
+    return function
+
+
+def measured_params(env, figures):
+    """Params from the block decks at env's corner."""
+    from naklock import blocks, dco
+
+    pulse, step, la_delay = block_function(blocks, "pulse_response")(env, figures)
+    offsets = block_function(blocks, "sampler_offsets")(env, figures)
+    instant = block_function(blocks, "sampling_instant")(env, figures)
+    curve = block_function(dco, "curve")(env)
+    f_hz = np.asarray(curve["f_hz"], dtype=float)
+    band_width = int(round(math.log2(f_hz.shape[0]))) if f_hz.ndim == 2 and f_hz.shape[0] > 0 else 0
+    corner = env.get("corner", "unknown")
+    return model.Params(
+        pulse_v=pulse, pulse_step_s=step, la_delay_s=la_delay, instant_s=instant, offsets_v=offsets,
+        f_hz=f_hz, prop_up_frac=curve["prop_up_frac"], prop_dn_frac=curve["prop_dn_frac"],
+        band_width=band_width,
+        provenance={
+            "pulse": f"transistor run of termination and CTLE behind the channel, corner {corner}",
+            "la_delay": f"limiting amplifier in the same run, corner {corner}",
+            "offsets": f"mismatch run of the five samplers, fixed seed, corner {corner}",
+            "instant": f"sampler decision instant against its clock pin, corner {corner}",
+            "f_hz": f"DCO curve with lane loading, corner {corner}",
+            "prop": f"DCO proportional steps, corner {corner}",
+        })
+
+
+def environment(nominal):
+    """signoff's environment, or with --nominal and no signoff a folder under build/."""
+    from naklock import spice
+
+    if not nominal or os.environ.get("SIGNOFF_DIR"):
+        return spice.environment(BenchError)
+    run_dir = ROOT / "build" / "model_nominal"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return {"dir": run_dir, "corner": "nominal"}
+
+
+# RTL TRAINING
+
+def start_codes(params):
+    return {"low": model.nearest_code(params, START_LOW_HZ), "high": model.nearest_code(params, START_HIGH_HZ)}
+
+
+def phase_error_peak_ui(params, band_sequence, fine_sequence, up_sequence, down_sequence, ppm=0.0):
+    """Peak sampling-phase excursion over a code sequence, in UI, about its mean.
+
+    Each word lasts four DCO cycles and carries eight bits of the data, so the
+    phase moves by 4/f of time less eight bit times a word.
+    """
+    lane = model.LaneModel(params, ppm=ppm)
+    if not (len(band_sequence) == len(fine_sequence) == len(up_sequence) == len(down_sequence) > 1):
+        raise BenchError("code sequences of unequal or too short length")
+    duration = np.array([4 / lane.frequency_hz(*code) for code in
+                         zip(band_sequence, fine_sequence, up_sequence, down_sequence)])
+    phase = np.concatenate(([0.0], np.cumsum(duration / lane.ui - 8)))
+    return float(np.max(np.abs(phase - phase.mean())))
+
+
+def rtl_requests(params):
+    starts = start_codes(params)
+    requests = []
+    for name in ("low", "high"):
+        band, fine = starts[name]
+        requests.append({"name": f"lock_{name}", "pattern": "prbs7", "seed": 1, "start_band": band,
+                         "start_fine": fine, "max_windows": LOCK_WINDOWS})
+    band, fine = starts["low"]
+    for ppm in BER_PPM:
+        requests.append({"name": f"ber_{ppm:+.0f}", "pattern": BER_PATTERN, "ppm": ppm, "sj_uipp": SJ_UIPP,
+                         "sj_hz": SJ_HZ, "rj_ui_rms": RJ_UI_RMS, "seed": 2, "start_band": band,
+                         "start_fine": fine, "max_windows": LOCK_WINDOWS, "ber_bits": BER_BITS,
+                         "prbs31": BER_PATTERN == "prbs31"})
+    return requests
+
+
+def run_rtl(params, run_dir, requests):
+    """Train (and run BER on) the RTL for each request in one simulation; one result a request.
+
+    Each result has the keys of cosim.Harness.train, and with ber_bits a "ber" dict from
+    cosim.Harness.ber to which lane_errors (LaneModel.bit_errors over the same bits) is added.
+    """
+    keys = set(LANE_ARGUMENTS) | {"start_band", "start_fine", "max_windows", "ber_bits", "prbs31"}
+    plain = [{key: value for key, value in request.items() if key in keys} for request in requests]
+    results = run_job(params, Path(run_dir) / "rtl_model", "requested_runs", {"requests": plain})
+    if len(results) != len(requests):
+        raise BenchError(f"{len(results)} results for {len(requests)} requests")
+    return results
+
+
+def lock_time_us(result):
+    """The lock time, or the time the training ran when it never locked."""
+    if result.get("locked"):
+        return float(result["lock_time_us"])
+    return float(result["elapsed_us"])
+
+
+def lock_figures(low, high):
+    """Lock times of both starts and the longer one, which the row holds."""
+    figures = {"lock_time_low_us": lock_time_us(low), "lock_time_high_us": lock_time_us(high),
+               "locked_low": int(bool(low.get("locked"))), "locked_high": int(bool(high.get("locked")))}
+    figures["lock_time_us"] = max(figures["lock_time_low_us"], figures["lock_time_high_us"])
+    return figures
+
+
+def ber_figures(runs):
+    """Errors and bits of the BER runs ({ppm: cosim result}), summed errors over the shorter run.
+
+    A run that never locked counts all of its bits as errors.
+    """
+    if not runs:
+        raise BenchError("no BER run")
+    figures = {}
+    errors, bits = 0, None
+    for ppm, result in runs.items():
+        tag = f"{'plus' if ppm > 0 else 'minus'}{abs(ppm):.0f}"
+        if result.get("locked") and "ber" in result:
+            run = result["ber"]
+            run_errors, run_bits = int(run["lane_errors"]), int(run["bits"])
+            figures[f"ber_checker_errors_{tag}"] = run["rtl_errors"]
+            figures[f"ber_unlocked_cycles_{tag}"] = run["unlocked_cycles"]
+        else:
+            run_errors, run_bits = BER_BITS, BER_BITS
+        figures[f"ber_errors_{tag}"] = run_errors
+        figures[f"ber_bits_{tag}"] = run_bits
+        errors += run_errors
+        bits = run_bits if bits is None else min(bits, run_bits)
+    figures["ber_errors"] = errors
+    figures["ber_bits"] = bits
+    return figures
+
+
+def train(source, start="low", run_dir=None):
+    """Train the RTL on the model as the model bench does, for the lane bench.
+
+    source is a Params or an environment dict (block runs at its corner).
+    Returns params, the band, the fine codes (window_fine, also as sequence) and
+    proportional bits of the last lock window, the mean fine code, the model's
+    mean frequency over that window, the model eye height and the sampling
+    instant.
+    """
+    if isinstance(source, model.Params):
+        params = source
+        run_dir = Path(run_dir or ROOT / "build" / "model_train")
+    else:
+        params = measured_params(source, {})
+        run_dir = Path(run_dir or source["dir"])
+    run_dir.mkdir(parents=True, exist_ok=True)
+    band, fine = start_codes(params)[start]
+    result = run_rtl(params, run_dir, [{"pattern": "prbs7", "seed": 1, "start_band": band,
+                                        "start_fine": fine, "max_windows": LOCK_WINDOWS}])[0]
+    if not result.get("locked"):
+        raise BenchError(f"training from the {start} start did not lock in {result['elapsed_us']:.1f} us "
+                         f"(step {result.get('step')}, cause {result.get('cause')})")
+    trained = {
+        "params": params,
+        "band": result["band"],
+        "window_fine": result["window_fine"],
+        "sequence": result["window_fine"],
+        "window_prop_up": result["window_prop_up"],
+        "window_prop_dn": result["window_prop_dn"],
+        "fine_mean": result["window_fine_mean"],
+        "frequency_hz": result["window_frequency_hz"],
+        "eye_height_mv": model.eye(params).height_mv,
+        "lock_time_us": result["lock_time_us"],
+        "instant_s": params.instant_s,
+    }
+    if not isinstance(source, model.Params):
+        trained.update(measure_landing(source, params, trained))
+    return trained
+
+
+def measure_landing(env, params, trained):
+    """Frequencies of the landing code and the next one from the DCO deck, and the window's mean
+    frequency interpolated between them, so the lane does not rest on the curve's fill."""
+    from naklock import dco
+
+    band = trained["band"]
+    low = int(min(max(np.floor(trained["fine_mean"]), 0), model.FINE_CODES - 2))
+    measured = dco.measure_codes(env, [(band, low, 0, 0), (band, low + 1, 0, 0)], name="landing")
+    fraction = trained["fine_mean"] - low
+    proportional = (np.mean(trained["window_prop_up"]) * params.prop_up_frac
+                    - np.mean(trained["window_prop_dn"]) * params.prop_dn_frac)
+    mean = (measured[0] + fraction * (measured[1] - measured[0])) * (1 + proportional)
+    return {"landing_hz": {(band, low): measured[0], (band, low + 1): measured[1]},
+            "frequency_measured_hz": float(mean),
+            "curve_error_ppm": float((trained["frequency_hz"] / mean - 1) * 1e6)}
+
+
+# TRAINING TRACE
+# The RTL trains on the model through cosim's harness. The lane is wrapped so that
+# every word also records the codes and the lock flag, and the net count of each
+# training window is taken from the state words that the RTL received.
+
+class RecordingLane:
+    def __init__(self, lane):
+        self.lane = lane
+        self.harness = None
+        self.rows = []
+
+    def word(self, band, fine, prop_up=0, prop_dn=0, *scan):
+        word = self.lane.word(band, fine, prop_up, prop_dn, *scan)
+        self.rows.append((self.lane.time_s, band, fine, self.harness.lock if self.harness else 0, word.state))
+        return word
+
+    def __getattr__(self, name):
+        return getattr(self.lane, name)
+
+
+def window_trace(rows, params, window):
+    """(time_s, band, fine, net, lock) at the end of each window of recorded words."""
+    from naklock import detector
+
+    trace = []
+    previous = None
+    for first in range(0, len(rows) - window + 1, window):
+        chunk = rows[first:first + window]
+        states = [] if previous is None else [previous]
+        for row in chunk:
+            bits = model.unpack(row[4], 16)
+            states += [(bits[2 * k], bits[2 * k + 1]) for k in range(8)]
+        previous = states[-1]
+        time_s, band, fine, lock, _ = chunk[-1]
+        trace.append((time_s, band, fine, detector.four_state(states)[2], lock))
+    return trace
+
+
+JOB_ENV = "NAKLOCK_MODEL_JOB"
+LANE_ARGUMENTS = ("pattern", "ppm", "sj_uipp", "sj_hz", "rj_ui_rms", "seed", "start_phase_ui")
+
+
+def run_job(params, build_dir, testcase, job):
+    """Build the RTL and run one of the cocotb tests below on a pickled job; returns its result."""
+    import pickle
+
+    from naklock import cosim
+
+    build_dir = Path(build_dir).resolve()
+    runner = cosim.build(build_dir, band_width=params.band_width)
+    job_path = build_dir / f"{testcase}_job.pkl"
+    result_path = build_dir / f"{testcase}_result.pkl"
+    result_path.unlink(missing_ok=True)
+    with open(job_path, "wb") as handle:
+        pickle.dump({**job, "params": params, "results": str(result_path)}, handle)
+    python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
+    runner.test(test_module="naklock.model_bench", hdl_toplevel=cosim.TOPLEVEL, build_dir=build_dir,
+                test_dir=build_dir, testcase=testcase, timescale=("1ps", "1ps"),
+                extra_env={JOB_ENV: str(job_path), "PYTHONPATH": python_path},
+                results_xml=f"{testcase}.xml", log_file=build_dir / f"{testcase}.log")
+    if not result_path.exists():
+        raise BenchError(f"the {testcase} run wrote no results, see {build_dir / f'{testcase}.log'}")
+    with open(result_path, "rb") as handle:
+        return pickle.load(handle)
+
+
+def rtl_trace(params, run_dir, start_band, start_fine):
+    from naklock import cosim
+
+    rows, result = run_job(params, Path(run_dir) / "rtl_trace", "training_trace",
+                           {"start": (start_band, start_fine)})
+    return window_trace(rows, params, cosim.WINDOW), result
+
+
+try:
+    import cocotb
+except ImportError:          # the bench itself runs without cocotb until it builds the RTL
+    cocotb = None
+
+if cocotb is not None:
+    def load_job():
+        import pickle
+
+        with open(os.environ[JOB_ENV], "rb") as handle:
+            return pickle.load(handle)
+
+    def save_result(job, result):
+        import pickle
+
+        with open(job["results"], "wb") as handle:
+            pickle.dump(result, handle)
+
+    @cocotb.test()
+    async def training_trace(dut):
+        from naklock import cosim
+
+        job = load_job()
+        lane = RecordingLane(model.LaneModel(job["params"]))
+        harness = cosim.Harness(dut, lane)
+        lane.harness = harness
+        await harness.reset()
+        result = await harness.train(*job["start"], max_windows=LOCK_WINDOWS)
+        save_result(job, (lane.rows, {key: value for key, value in result.items()
+                                      if not key.startswith("window_")}))
+
+    @cocotb.test()
+    async def requested_runs(dut):
+        from naklock import cosim
+
+        job = load_job()
+        results = []
+        for request in job["requests"]:
+            lane = model.LaneModel(job["params"], **{key: request[key] for key in LANE_ARGUMENTS
+                                                     if key in request})
+            harness = cosim.Harness(dut, lane)
+            await harness.reset()
+            result = await harness.train(request.get("start_band"), request.get("start_fine"),
+                                         request.get("max_windows", LOCK_WINDOWS))
+            if request.get("ber_bits") and result["locked"]:
+                run = await harness.ber(request["ber_bits"], bool(request.get("prbs31")))
+                run["lane_errors"] = lane.bit_errors(len(lane.received) - run["bits"], run["bits"])
+                result["ber"] = run
+            results.append(result)
+        save_result(job, results)
+
+
+# PLOTS
+
+def write_plots(params, directory, label, figures, run_dir, use_rtl=True):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+
+    # TRAINING TRACE
+    band, fine = start_codes(params)["low"]
+    if use_rtl:
+        trace, _ = rtl_trace(params, run_dir, band, fine)
+        source, flag = "RTL trained on the model", "lock"
+    else:
+        result = model.acquire(params, "four_state", band, fine)
+        trace = [(time, band, fine, net, int(result.acquired and time >= result.time_s))
+                 for time, band, fine, net in result.trace]
+        source, flag = "behavioural loop of the model", "acquired"
+    trace = np.array(trace, dtype=float)
+    figure = Figure(figsize=(7, 6), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.subplots(4, 1, sharex=True)
+    time_us = trace[:, 0] * 1e6
+    for axis, column, name in zip(axes, (1, 2, 3, 4), ("band", "fine code", "net count", flag)):
+        axis.step(time_us, trace[:, column], where="post")
+        axis.set_ylabel(name)
+        axis.grid(True, linewidth=0.3)
+    axes[3].set_xlabel("time (us), one point a training window")
+    figure.suptitle(f"Training from {params.f_hz[band, fine] / 1e6:.1f} MHz, {source} "
+                    f"({label} parameters)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(directory / "training_trace.png", metadata={"Software": None})
+
+    # BATHTUB
+    phase, ber = model.bathtub(params, RJ_UI_RMS, SJ_UIPP)
+    figure = Figure(figsize=(6, 4), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for name, values in ber.items():
+        axes.plot(phase, np.log10(np.maximum(values, 1e-30)), label=name.upper())
+    axes.axhline(-12, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.set_ylim(-30, 0)
+    axes.set_xlabel("sampling phase from the eye centre (UI)")
+    axes.set_ylabel("log10 BER (estimate)")
+    axes.set_title(f"Bathtub from the pulse, {RJ_UI_RMS} UI rms RJ, {SJ_UIPP} UIpp SJ, offsets "
+                   f"({label} parameters)", fontsize=8)
+    axes.legend()
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(directory / "bathtub.png", metadata={"Software": None})
+    centre = int(np.argmin(np.abs(phase)))
+    figures["bathtub_centre_log10_ber"] = float(np.log10(max(max(values[centre] for values in ber.values()),
+                                                             1e-30)))
+
+
+# MAIN
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m naklock.model_bench")
+    parser.add_argument("--nominal", action="store_true",
+                        help="use the nominal parameters instead of the block runs")
+    parser.add_argument("--plots", metavar="DIR", help="write training_trace.png and bathtub.png here")
+    parser.add_argument("--no-rtl", action="store_true",
+                        help="skip the RTL training and BER runs (model figures only)")
+    args = parser.parse_args(argv)
+    env = environment(args.nominal)
+    figures = {}
+
+    # PARAMETERS
+    if args.nominal:
+        params = model.Params.nominal()
+        label = "nominal"
+        note("nominal parameters typed from the plan, not from block runs: the figures are nominal")
+    else:
+        params = measured_params(env, figures)
+        label = f"measured, {env.get('corner', 'unknown')}"
+    figures["model_bands"] = params.bands
+
+    # EYE
+    eye = model.eye(params)
+    figures["eye_height_mv"] = eye.height_mv
+    figures["eye_width_ui"] = eye.width_ui
+
+    # NET COUNT AGAINST OFFSET
+    points = model.count_sweep(params)
+    worst, right = model.sweep_margin(points)
+    figures["net_count_sign_ok"] = int(right)
+    figures["net_count_points"] = len(points)
+    figures["net_count_worst_offset_pct"] = worst.offset * 100
+    figures["net_count_worst_net"] = worst.net
+    print(f"net count worst at band {worst.band} fine {worst.fine}: {worst.offset * 100:+.2f} %, "
+          f"net {worst.net}", file=sys.stderr)
+
+    # ACQUISITION, FOUR-STATE AGAINST TWO-STATE
+    starts = start_codes(params)
+    times = {}
+    for name in ("four_state", "two_state"):
+        total = 0.0
+        for start in ("low", "high"):
+            result = model.acquire(params, name, *starts[start])
+            figures[f"acquisition_{name}_{start}_us"] = result.time_s * 1e6
+            total += result.time_s
+        times[name] = total
+    figures["acquisition_speedup"] = times["two_state"] / times["four_state"]
+
+    # RTL ON THE MODEL
+    for name in ("low", "high"):
+        band, fine = starts[name]
+        figures[f"start_{name}_mhz"] = params.f_hz[band, fine] / 1e6
+    if args.no_rtl:
+        note("RTL runs skipped (--no-rtl): no lock time, BER or phase error")
+    else:
+        requests = rtl_requests(params)
+        results = dict(zip([request["name"] for request in requests], run_rtl(params, env["dir"], requests)))
+        low, high = results["lock_low"], results["lock_high"]
+        figures.update(lock_figures(low, high))
+        for name, result in (("low", low), ("high", high)):
+            if not result.get("locked"):
+                note(f"training from the {name} start did not lock: step {result.get('step')}, "
+                     f"cause {result.get('cause')}; its lock time is the time it ran")
+
+        # phase error in lock, no jitter
+        if low.get("locked"):
+            figures["phase_error_peak_ui"] = phase_error_peak_ui(
+                params, low["window_band"], low["window_fine"], low["window_prop_up"], low["window_prop_dn"])
+        else:
+            figures["phase_error_peak_ui"] = 0.5
+            note("no lock window from the low start, so the phase error is printed as 0.5 UI")
+
+        # errors with offset and jitter
+        runs = {ppm: results[f"ber_{ppm:+.0f}"] for ppm in BER_PPM}
+        figures.update(ber_figures(runs))
+        for ppm, result in runs.items():
+            if not (result.get("locked") and "ber" in result):
+                note(f"the {ppm:+.0f} ppm run did not lock, so all of its {BER_BITS} bits count as errors")
+        note(f"ber_errors is an estimate from the bit-by-bit model ({label} parameters). It assumes "
+             f"{BER_PATTERN} at +300 and -300 ppm, {SJ_UIPP} UIpp sinusoidal jitter at {SJ_HZ / 1e6:.0f} MHz "
+             f"and {RJ_UI_RMS} UI rms random jitter on the data edges, sampler offsets "
+             f"({params.provenance.get('offsets', 'of unknown origin')}), and no noise of the samplers, "
+             "the DCO or the supply. ber_errors adds the errors of both runs against the sent bits, "
+             "and ber_bits is the shorter run")
+
+    if args.plots:
+        write_plots(params, args.plots, label, figures, env["dir"], use_rtl=not args.no_rtl)
+
+    figures["cpu_s"] = cpu_s()
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:         # a block run, the RTL build or a simulation that fails
+        print(f"model_bench: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,521 @@
+import numpy as np
+import pytest
+
+from naklock import detector, model
+from naklock.model import F_TARGET, UI, LaneModel, ModelError, Params
+
+AMPLITUDE = 0.3
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return Params.nominal()
+
+
+def ideal(ratio=1.0, amplitude=AMPLITUDE, offsets=None, band_width=3):
+    """One-tap pulse of exactly 1 UI and every code at ratio times half the bit rate."""
+    return Params(pulse_v=[amplitude], pulse_step_s=UI, la_delay_s=0.0, instant_s=30e-12,
+                  offsets_v=offsets or {name: 0.0 for name in model.SAMPLERS},
+                  f_hz=np.full((1 << band_width, 64), F_TARGET * ratio),
+                  prop_up_frac=0.002, prop_dn_frac=0.002, band_width=band_width)
+
+
+def centred(params, **arguments):
+    """A lane whose D0 samples fall in the middle of the bits."""
+    return LaneModel(params, start_phase_ui=params.instant_s / UI - 0.5, **arguments)
+
+
+def run(lane, words, band=0, fine=0):
+    return [lane.word(band, fine) for _ in range(words)]
+
+
+def net_count(params, words=300, name="four_state"):
+    lane = LaneModel(params)
+    returned = run(lane, words)
+    states = [pair for word in returned[4:] for pair in lane.states_of(word)]
+    return model.DETECTORS[name](states)
+
+
+# BIT PATH
+
+def test_one_tap_pulse_gives_sent_bits():
+    lane = centred(ideal())
+    run(lane, 100)
+    received = lane.received_bits
+    assert len(received) == 800
+    assert received == lane.sent_bits[lane.history_bits:lane.history_bits + 800]
+
+
+def test_word_order_and_demux_latency():
+    lane = centred(ideal())
+    first = lane.word(0, 0)
+    second = lane.word(0, 0)
+    assert first == model.Word(0, 0, 0, 0)
+    assert model.unpack(second.data, 8) == lane.received_bits[:8]
+
+
+@pytest.mark.parametrize("shift, before", [(0.1, True), (-0.1, False)])
+def test_edge_sample_lies_just_before_its_data_bit(shift, before):
+    # data 0.1 UI late leaves every edge sample in the bit before the edge, 0.1 UI early in the bit after
+    params = ideal()
+    lane = LaneModel(params, start_phase_ui=params.instant_s / UI - 0.5 + shift)
+    words = run(lane, 40)[2:]
+    data = [bit for word in words for bit in model.unpack(word.data, 8)]
+    edges = [bit for word in words for bit in model.unpack(word.edge, 8)]
+    assert edges[1:] == (data[:-1] if before else data[1:])
+    early, late = detector.alexander(data, edges[1:])
+    assert (early > 100 and late == 0) if before else (late > 100 and early == 0)
+
+
+def test_offset_larger_than_the_signal_flips_a_bit():
+    offsets = {name: 0.0 for name in model.SAMPLERS}
+    offsets["d0"] = 2 * AMPLITUDE
+    lane = centred(ideal(offsets=offsets))
+    run(lane, 50)
+    received = lane.received_bits
+    assert not any(received[0::2])
+    assert received[1::2] == lane.sent_bits[lane.history_bits + 1:lane.history_bits + 400:2]
+
+    offsets["d0"] = -2 * AMPLITUDE
+    lane = centred(ideal(offsets=offsets))
+    run(lane, 50)
+    assert all(lane.received_bits[0::2])
+
+
+def test_idle_reads_the_offsets():
+    offsets = {name: 0.0 for name in model.SAMPLERS}
+    offsets.update(d0=-0.005, d180=0.005)
+    lane = LaneModel(ideal(offsets=offsets), pattern="idle")
+    run(lane, 10)
+    assert lane.received_bits == [1, 0] * 40
+    assert lane.sent_bits == []
+
+
+def test_constant_patterns():
+    lane = centred(ideal(), pattern="ones")
+    run(lane, 10)
+    assert set(lane.received_bits) == {1}
+    lane = centred(ideal(), pattern="zeros")
+    run(lane, 10)
+    assert set(lane.received_bits) == {0}
+
+
+def last_scan(lane, **codes):
+    return [lane.word(0, 0, **codes) for _ in range(3)][-1].scan
+
+
+def test_scan_sampler_threshold_and_sign():
+    ones = centred(ideal(amplitude=0.1), pattern="ones")
+    assert last_scan(ones, scan_offset=0) == 0b1111
+    assert last_scan(ones, scan_offset=63, scan_offsign=0) == 0b0000
+    assert last_scan(ones, scan_offset=63, scan_offsign=1) == 0b1111
+    zeros = centred(ideal(amplitude=0.1), pattern="zeros")
+    assert last_scan(zeros, scan_offset=0) == 0b0000
+    assert last_scan(zeros, scan_offset=63, scan_offsign=1) == 0b1111
+    assert last_scan(zeros, scan_offset=31, scan_offsign=1) == 0b0000
+
+
+@pytest.mark.parametrize("select, slot_bit", [(0, 0), (4, 1)])
+def test_scan_phase_follows_the_select(select, slot_bit):
+    lane = centred(ideal())
+    words = [lane.word(0, 0, scan_sel=select) for _ in range(30)][2:]
+    for word in words:
+        data = model.unpack(word.data, 8)
+        assert model.unpack(word.scan, 4) == [data[2 * i + slot_bit] for i in range(4)]
+
+
+def test_noise_is_seeded_and_toggles_half_the_samples():
+    def d0_stream(seed):
+        lane = LaneModel(ideal(), pattern="noise", seed=seed)
+        run(lane, 200)
+        return np.array(lane.received_bits[0::2])
+
+    first = d0_stream(1)
+    assert np.array_equal(first, d0_stream(1))
+    assert not np.array_equal(first, d0_stream(2))
+    assert 0.4 < np.mean(first[1:] != first[:-1]) < 0.6
+
+
+def test_noise_gives_opposite_state_jumps():
+    lane = LaneModel(ideal(), pattern="noise")
+    returned = run(lane, 300)
+    states = [pair for word in returned[2:] for pair in lane.states_of(word)]
+    jumps = sum(1 for a, b in zip(states, states[1:]) if a[0] != b[0] and a[1] != b[1])
+    # 2.3 us of noise gives about one opposite jump in six retimed states, PRBS at the rate none
+    assert 250 < jumps < 800
+    lane = LaneModel(ideal(), start_phase_ui=0.1)
+    returned = run(lane, 300)
+    states = [pair for word in returned[2:] for pair in lane.states_of(word)]
+    assert sum(1 for a, b in zip(states, states[1:]) if a[0] != b[0] and a[1] != b[1]) == 0
+
+
+def test_idle_has_no_crossings():
+    lane = LaneModel(ideal(), pattern="idle")
+    returned = run(lane, 50)
+    assert len(lane.crossings) == 0
+    assert {word.state for word in returned} == {0}
+
+
+def test_prbs31_is_sent():
+    lane = centred(ideal(), pattern="prbs31")
+    run(lane, 20)
+    assert lane.sent_bits[:200] == model.prbs.prbs31(200)
+
+
+# DCO
+
+def test_frequency_with_proportional_steps():
+    params = Params.nominal()
+    lane = LaneModel(params)
+    f = params.f_hz[3, 32]
+    assert lane.frequency_hz(3, 32) == pytest.approx(f)
+    assert lane.frequency_hz(3, 32, 1, 0) == pytest.approx(f * 1.002)
+    assert lane.frequency_hz(3, 32, 0, 1) == pytest.approx(f * 0.998)
+    lane.word(3, 32)
+    lane.word(3, 32, 1, 0)
+    assert lane.time_s == pytest.approx(4 / f + 4 / (f * 1.002))
+    with pytest.raises(ModelError):
+        lane.frequency_hz(8, 0)
+    with pytest.raises(ModelError):
+        lane.frequency_hz(0, 64)
+
+
+def test_nominal_curve():
+    params = Params.nominal()
+    assert params.f_hz.shape == (8, 64)
+    assert params.f_hz[0, 0] == pytest.approx(480e6)
+    assert params.f_hz[1, 0] / params.f_hz[0, 0] == pytest.approx(1.072)
+    assert params.f_hz[0, 63] / params.f_hz[0, 0] == pytest.approx(1.126)
+    assert Params.nominal(band_width=4).f_hz.shape == (16, 64)
+    assert set(params.provenance) >= {"pulse", "f_hz", "prop", "offsets", "instant", "la_delay"}
+
+
+# ROTATION DETECTOR INPUT
+
+def test_dco_at_rate_gives_no_state_change_and_no_pulses():
+    lane = LaneModel(ideal(), start_phase_ui=0.1)
+    returned = run(lane, 200)
+    states = [pair for word in returned[4:] for pair in lane.states_of(word)]
+    assert len(set(states)) == 1
+    assert detector.four_state(states) == (0, 0, 0)
+
+
+def test_slow_dco_counts_up_and_fast_counts_down():
+    # 300 words at 1 % slip 24 UI, four pulses each
+    up = net_count(ideal(0.99))
+    down = net_count(ideal(1.01))
+    assert 70 < up[2] < 120 and up[1] == 0
+    assert -120 < down[2] < -70 and down[0] == 0
+
+
+def test_slow_dco_counts_up_on_the_channel(nominal):
+    curve = np.full_like(nominal.f_hz, F_TARGET * 0.99)
+    slow = Params(**{**nominal.__dict__, "f_hz": curve})
+    assert net_count(slow)[2] > 50
+    fast = Params(**{**nominal.__dict__, "f_hz": curve * 1.02})
+    assert net_count(fast)[2] < -50
+
+
+def test_two_state_gives_fewer_pulses_than_four_state():
+    params = ideal(0.99)
+    four = net_count(params)
+    two = net_count(params, name="two_state")
+    assert 0 < two[0] + two[1] < (four[0] + four[1]) / 2
+    assert two[2] > 0
+
+
+def test_ppm_makes_the_data_faster():
+    lane = LaneModel(ideal(), ppm=1000.0)
+    assert lane.ui == pytest.approx(UI / 1.001)
+
+
+# EYE
+
+def test_nominal_ctle_peaking():
+    gain = np.abs(model.ctle_response([1e3, 625e6]))
+    assert 20 * np.log10(gain[1] / gain[0]) == pytest.approx(10.4, abs=0.1)
+
+
+
+def test_eye_height_doubles_with_the_pulse(nominal):
+    double = Params(**{**nominal.__dict__, "pulse_v": 2 * nominal.pulse_v})
+    single = model.eye(nominal).height_mv
+    assert model.eye(double).height_mv == pytest.approx(2 * single, rel=0.01)
+
+
+def test_eye_of_one_tap_pulse_is_twice_the_amplitude():
+    result = model.eye(ideal())
+    assert result.height_mv == pytest.approx(2 * AMPLITUDE * 1e3, rel=0.01)
+
+
+# SWEEP
+
+def test_sweep_margin_picks_the_worst_point_in_either_order():
+    points = [model.SweepPoint(0, 0, -0.2, 300), model.SweepPoint(0, 63, -0.01, 12),
+              model.SweepPoint(1, 0, 0.05, -40), model.SweepPoint(1, 8, 0.001, 3)]
+    for ordered in (points, list(reversed(points))):
+        worst, right = model.sweep_margin(ordered)
+        assert worst.offset == -0.01 and right
+
+
+def test_sweep_margin_flags_a_wrong_sign():
+    points = [model.SweepPoint(0, 0, -0.2, 300), model.SweepPoint(1, 0, 0.25, 7)]
+    worst, right = model.sweep_margin(points)
+    assert worst.offset == 0.25 and not right
+    with pytest.raises(ModelError):
+        model.sweep_margin([model.SweepPoint(1, 8, 0.001, 3)])
+
+
+# ACQUISITION
+
+def test_acquisition_settles_from_a_low_start(nominal):
+    band, fine = model.nearest_code(nominal, 562.5e6)
+    result = model.acquire(nominal, "four_state", band, fine)
+    assert result.acquired and result.time_s < 40e-6
+    assert abs(nominal.f_hz[result.trace[-1][1], result.trace[-1][2]] / F_TARGET - 1) < 0.002
+
+
+def test_acquisition_times_out_on_idle(nominal):
+    result = model.acquire(nominal, "four_state", 0, 0, pattern="idle", max_s=10e-6)
+    assert not result.acquired and result.time_s == 10e-6
+
+
+def test_nearest_code(nominal):
+    band, fine = model.nearest_code(nominal, nominal.f_hz[5, 17] * 1.0001)
+    assert (band, fine) == (5, 17)
+
+
+# BATHTUB
+
+def test_jitter_density_is_normalised_and_centred():
+    offsets, weight = model.jitter_density(0.02, 0.2)
+    assert weight.sum() == pytest.approx(1.0)
+    assert np.sum(offsets * weight) == pytest.approx(0.0, abs=1e-6)
+    spread = np.sqrt(np.sum(offsets ** 2 * weight))
+    # a sinusoid of 0.1 UI peak has 0.0707 UI rms
+    assert spread == pytest.approx(np.hypot(0.02, 0.1 / np.sqrt(2)), rel=0.05)
+
+
+def test_bathtub_of_one_tap_pulse():
+    from scipy.stats import norm
+
+    sigma = 0.02
+    phase, ber = model.bathtub(ideal(), rj_ui_rms=sigma, sj_uipp=0.0)
+    assert ber["d0"][np.argmin(np.abs(phase))] < 1e-15
+    # Near the late edge an error needs the jitter to reach the next bit and the next bit to
+    # differ. The jitter bins of 1/512 UI move the edge by up to half a bin, hence 25 %.
+    late = np.argmin(np.abs(phase - 0.45))
+    expected = norm.sf((0.5 - phase[late]) / sigma) * 64 / 127
+    assert ber["d0"][late] == pytest.approx(expected, rel=0.25)
+    early = np.argmin(np.abs(phase + 0.45))
+    assert ber["d0"][early] == pytest.approx(norm.sf((0.5 + phase[early]) / sigma) * 64 / 127, rel=0.25)
+
+
+def test_bathtub_offset_closes_one_sampler():
+    offsets = {name: 0.0 for name in model.SAMPLERS}
+    offsets["d180"] = 2 * AMPLITUDE
+    phase, ber = model.bathtub(ideal(offsets=offsets), rj_ui_rms=0.02, sj_uipp=0.2)
+    centre = np.argmin(np.abs(phase))
+    assert ber["d0"][centre] < 1e-15
+    assert ber["d180"][centre] == pytest.approx(64 / 127, rel=0.01)
+
+
+# BAD INPUTS
+
+def test_bad_parameters_fail(nominal):
+    base = dict(nominal.__dict__)
+    with pytest.raises(ModelError):
+        Params(**{**base, "pulse_v": []})
+    with pytest.raises(ModelError):
+        Params(**{**base, "pulse_v": [0.1, np.nan, 0.2]})
+    with pytest.raises(ModelError):
+        Params(**{**base, "pulse_v": [0.0, 0.0]})
+    with pytest.raises(ModelError):
+        Params(**{**base, "f_hz": np.ones((8, 63)) * 6e8})
+    with pytest.raises(ModelError):
+        Params(**{**base, "f_hz": np.ones((16, 64)) * 6e8})
+    with pytest.raises(ModelError):
+        Params(**{**base, "offsets_v": {"d0": 0.0}})
+    with pytest.raises(ModelError):
+        Params(**{**base, "pulse_step_s": 0.0})
+    with pytest.raises(ModelError):
+        Params(**{**base, "prop_up_frac": 1.02})       # a step in fine LSBs, not a share of f
+    with pytest.raises(ModelError):
+        Params(**{**base, "offsets_v": {**nominal.offsets_v, "e90": "x"}})
+
+
+def test_unknown_pattern_and_bad_jitter_fail(nominal):
+    with pytest.raises(ModelError):
+        LaneModel(nominal, pattern="prbs15")
+    with pytest.raises(ModelError):
+        LaneModel(nominal, rj_ui_rms=-0.01)
+    with pytest.raises(ModelError):
+        LaneModel(nominal, ppm=float("nan"))
+    with pytest.raises(ModelError):
+        model.acquire(nominal, "three_state", 3, 32)
+    with pytest.raises(ModelError):
+        LaneModel(nominal).word(3, 32, scan_sel=8)
+
+
+# MODEL BENCH MEASUREMENTS
+
+def test_phase_error_of_a_limit_cycle():
+    from naklock import model_bench
+
+    # Every code at the rate, proportional steps of 0.2 %: two words up then two down swing the
+    # phase by 8 * 0.002 UI a word, a triangle of 0.016 UI peak about its mean. The up step is
+    # a little shorter than the down step (1/1.002 against 1/0.998), so ten periods add a drift
+    # of 0.0013 UI, half of which shows at the ends.
+    params = ideal()
+    up = [1, 1, 0, 0] * 10
+    down = [0, 0, 1, 1] * 10
+    peak = model_bench.phase_error_peak_ui(params, [0] * 40, [0] * 40, up, down)
+    assert peak == pytest.approx(0.016 + 0.00064, rel=0.03)
+    assert model_bench.phase_error_peak_ui(params, [0] * 40, [0] * 40, down, up) == pytest.approx(peak, rel=0.05)
+
+
+def test_phase_error_grows_with_a_frequency_error():
+    from naklock import model_bench
+
+    # 0.1 % fast for 100 words slips 0.8 UI, 0.4 UI either side of the mean
+    params = ideal(1.001)
+    peak = model_bench.phase_error_peak_ui(params, [0] * 100, [0] * 100, [0] * 100, [0] * 100)
+    assert peak == pytest.approx(0.4, rel=0.02)
+
+
+def test_phase_error_rejects_bad_sequences():
+    from naklock import model_bench
+
+    with pytest.raises(model_bench.BenchError):
+        model_bench.phase_error_peak_ui(ideal(), [0] * 5, [0] * 4, [0] * 5, [0] * 5)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.phase_error_peak_ui(ideal(), [0], [0], [0], [0])
+    with pytest.raises(ModelError):
+        model_bench.phase_error_peak_ui(ideal(), [0, 9], [0, 0], [0, 0], [0, 0])
+
+
+def test_lock_time_is_the_time_out_when_not_locked():
+    from naklock import model_bench
+
+    assert model_bench.lock_time_us({"locked": True, "lock_time_us": 21.5, "elapsed_us": 21.5}) == 21.5
+    assert model_bench.lock_time_us({"locked": False, "lock_time_us": float("nan"), "elapsed_us": 123.0}) == 123.0
+
+
+def test_start_codes_bracket_the_rate(nominal):
+    from naklock import model_bench
+
+    starts = model_bench.start_codes(nominal)
+    low = nominal.f_hz[starts["low"]]
+    high = nominal.f_hz[starts["high"]]
+    assert low == pytest.approx(562.5e6, rel=0.002)
+    assert high == pytest.approx(687.5e6, rel=0.002)
+
+
+def test_missing_block_function_fails():
+    import types
+
+    from naklock import model_bench
+
+    with pytest.raises(model_bench.BenchError):
+        model_bench.block_function(types.ModuleType("naklock.nokit"), "curve")
+
+
+def test_state_codes_follow_the_detector_helpers():
+    # an edge in successive eighths of the DCO cycle gives s0 s1 = 10, 11, 01, 00, twice a cycle
+    assert list(model.STATE_CODES) == [1, 3, 2, 0, 1, 3, 2, 0]
+
+
+def test_landing_frequency_between_the_measured_codes(monkeypatch):
+    from naklock import dco, model_bench
+
+    asked = []
+
+    def measure_codes(env, codes, name="codes"):
+        asked.extend(codes)
+        return [600e6, 601.2e6]
+
+    monkeypatch.setattr(dco, "measure_codes", measure_codes)
+    trained = {"band": 3, "fine_mean": 28.25, "window_prop_up": [1, 0, 0, 0], "window_prop_dn": [0, 0, 0, 0],
+               "frequency_hz": 600.6e6}
+    result = model_bench.measure_landing({}, Params.nominal(), trained)
+    assert asked == [(3, 28, 0, 0), (3, 29, 0, 0)]
+    expected = 600.3e6 * (1 + 0.25 * 0.002)
+    assert result["frequency_measured_hz"] == pytest.approx(expected, rel=1e-9)
+    assert result["curve_error_ppm"] == pytest.approx((600.6e6 / expected - 1) * 1e6, rel=1e-6)
+
+
+def test_lock_figures_take_the_longer_start_in_either_order():
+    from naklock import model_bench
+
+    fast = {"locked": True, "lock_time_us": 20.0, "elapsed_us": 20.0}
+    slow = {"locked": False, "lock_time_us": float("nan"), "elapsed_us": 120.0}
+    for low, high in ((fast, slow), (slow, fast)):
+        figures = model_bench.lock_figures(low, high)
+        assert figures["lock_time_us"] == 120.0
+    assert model_bench.lock_figures(fast, slow)["locked_high"] == 0
+
+
+def ber_result(errors, bits):
+    return {"locked": True, "ber": {"lane_errors": errors, "model_errors": 0, "bits": bits, "rtl_errors": 0,
+                                    "unlocked_cycles": 0}}
+
+
+def test_ber_figures_add_errors_and_keep_the_shorter_run():
+    from naklock import model_bench
+
+    for runs in ({300.0: ber_result(2, 1_000_000), -300.0: ber_result(1, 999_992)},
+                 {-300.0: ber_result(1, 999_992), 300.0: ber_result(2, 1_000_000)}):
+        figures = model_bench.ber_figures(runs)
+        assert figures["ber_errors"] == 3 and figures["ber_bits"] == 999_992
+        assert figures["ber_errors_plus300"] == 2 and figures["ber_errors_minus300"] == 1
+
+
+def test_ber_run_without_lock_counts_every_bit():
+    from naklock import model_bench
+
+    figures = model_bench.ber_figures({300.0: ber_result(0, 1_000_000), -300.0: {"locked": False}})
+    assert figures["ber_errors"] == model_bench.BER_BITS
+    with pytest.raises(model_bench.BenchError):
+        model_bench.ber_figures({})
+
+
+# ERROR COUNT
+
+def test_bit_errors_without_alignment():
+    lane = centred(ideal(), pattern="prbs31")
+    run(lane, 100)
+    assert lane.bit_errors(0, 800) == 0
+    assert lane.bit_errors(400, 400) == 0
+
+
+def test_bit_errors_count_a_stuck_sampler():
+    offsets = {name: 0.0 for name in model.SAMPLERS}
+    offsets["d0"] = 2 * AMPLITUDE
+    lane = centred(ideal(offsets=offsets), pattern="prbs31")
+    run(lane, 100)
+    sent = lane.sent_bits[lane.history_bits:lane.history_bits + 800]
+    assert lane.bit_errors(0, 800) == sum(sent[0::2])
+
+
+def test_bit_errors_follow_a_slow_clock():
+    # 0.5 % slow for 100 words: the 800 samples span 804 bits, so four bits are never sampled,
+    # and each received bit is held against the bit that was on the line at its instant
+    params = ideal(0.995)
+    lane = LaneModel(params, start_phase_ui=params.instant_s / UI - 0.5 + 0.01, pattern="prbs31")
+    run(lane, 100)
+    assert len(set(lane.sampled)) == 800
+    assert lane.sampled[-1] - lane.sampled[0] == 803
+    assert lane.bit_errors(0, 800) == 0
+
+
+def test_bit_errors_reject_bad_ranges():
+    lane = centred(ideal())
+    run(lane, 10)
+    with pytest.raises(ModelError):
+        lane.bit_errors(60, 40)
+    with pytest.raises(ModelError):
+        lane.bit_errors(0, 0)
+    idle = LaneModel(ideal(), pattern="idle")
+    run(idle, 10)
+    with pytest.raises(ModelError):
+        idle.bit_errors(0, 80)
