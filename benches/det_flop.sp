@@ -1,4 +1,4 @@
-det_flop clock-to-q and metastability bench
+det_flop clock-to-q, input loads and resolution at the balance point
 
 Vdd vdd 0 {vdd}
 
@@ -10,8 +10,6 @@ Vd1 d1_src 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0 2.475n 0 2.525n {vdd} 4.475n {vdd
 Xdrv1 d1_src 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_8
 Cd1 d1 0 30f
 Xdut1 d1 ck1 q1 vdd 0 det_flop
-Xload1 q1 0 0 0 vdd vdd x1 sky130_fd_sc_hd__xor2_1
-Cq1 q1 0 10f
 
 * INPUT CAPACITANCE INSTANCE
 * ck3 is held high and d3 is driven through 100 ohm, so the charge into d3 over one edge gives its load.
@@ -19,90 +17,192 @@ Vck3 ck3 0 {vdd}
 Vd3 d3_src 0 PULSE(0 {vdd} 1n 50p 50p 1n 2n)
 Rd3 d3_src d3 100
 Xdut3 d3 ck3 q3 vdd 0 det_flop
-Xload3 q3 0 0 0 vdd vdd x3 sky130_fd_sc_hd__xor2_1
-Cq3 q3 0 10f
 
-* METASTABILITY INSTANCE
-* d2 moves 2 ps later against ck2 at every edge, sweeping the d edge through the ck edge.
-Vck2 ck2_src 0 PULSE(0 {vdd} 0.95n 100p 100p 0.9n 2n)
-Rck2 ck2_src ck2 100
-Vd2 d2_src 0 PULSE(0 {vdd} 0.88n 50p 50p 0.952n 2.004n)
-Xdrv2 d2_src 0 0 vdd vdd d2 sky130_fd_sc_hd__inv_8
-Cd2 d2 0 30f
-Xdut2 d2 ck2 q2 vdd 0 det_flop
-Xload2 q2 0 0 0 vdd vdd x2 sky130_fd_sc_hd__xor2_1
-Cq2 q2 0 10f
+* ENCODER LOAD
+Xload1 q1 q3 0 0 vdd 0 s0a s1a s0b s1b vdd 0 state_encoder
+Cw_q1 q1 0 10f $ wire estimate
+Cw_q3 q3 0 10f $ wire estimate
+
+* RESOLUTION INSTANCES
+* One flop for each pair of data and tap directions. A data edge at 1.0 ns sets q to the level that
+* the tap takes at its critical edge, and the critical data edge at 2.0 ns meets a tap edge that
+* the control section moves, so q moves only when the data edge comes first.
+Vckrr ckrr_src 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd})
+Vckrf ckrf_src 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd})
+Vckfr ckfr_src 0 PWL(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0)
+Vckff ckff_src 0 PWL(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0)
+Rckrr ckrr_src ckrr 100
+Rckrf ckrf_src ckrf 100
+Rckfr ckfr_src ckfr 100
+Rckff ckff_src ckff 100
+Vdrr drr_src 0 PWL(0 0 1.375n 0 1.425n {vdd} 1.975n {vdd} 2.025n 0)
+Vdrf drf_src 0 PWL(0 {vdd} 1.375n {vdd} 1.425n 0 1.975n 0 2.025n {vdd})
+Vdfr dfr_src 0 PWL(0 0 1.375n 0 1.425n {vdd} 1.975n {vdd} 2.025n 0)
+Vdff dff_src 0 PWL(0 {vdd} 1.375n {vdd} 1.425n 0 1.975n 0 2.025n {vdd})
+Xdrvrr drr_src 0 0 vdd vdd drr sky130_fd_sc_hd__inv_8
+Xdrvrf drf_src 0 0 vdd vdd drf sky130_fd_sc_hd__inv_8
+Xdrvfr dfr_src 0 0 vdd vdd dfr sky130_fd_sc_hd__inv_8
+Xdrvff dff_src 0 0 vdd vdd dff sky130_fd_sc_hd__inv_8
+Cdrr drr 0 30f $ clock tap wire estimate
+Cdrf drf 0 30f $ clock tap wire estimate
+Cdfr dfr 0 30f $ clock tap wire estimate
+Cdff dff 0 30f $ clock tap wire estimate
+Xrr drr ckrr qrr vdd 0 det_flop
+Xrf drf ckrf qrf vdd 0 det_flop
+Xfr dfr ckfr qfr vdd 0 det_flop
+Xff dff ckff qff vdd 0 det_flop
+Xload2 qrr qrf qfr qff vdd 0 s0c s1c s0d s1d vdd 0 state_encoder
+Cw_qrr qrr 0 10f $ wire estimate
+Cw_qrf qrf 0 10f $ wire estimate
+Cw_qfr qfr 0 10f $ wire estimate
+Cw_qff qff 0 10f $ wire estimate
 
 .control
 set num_threads=1
-tran 1p 63n
 
-meas tran vsup find v(vdd) at=1n
-let half = vsup/2
+* Vectors made before the first run stay in the constant plot and outlive every later run.
+let vsup = 0
+let rail = 0
+let low = vector(4) * 0 - 300e-12
+let high = vector(4) * 0
+let mid = vector(4) * 0
+let shift = vector(4) * 0
+let early = vector(4) * 0
+let ends = vector(4) * 0
+let found = 1
+let step = 0
+let resolve = 0
+let balance_offset = 0
 
 * CLOCK-TO-Q
-meas tran t_rise_up trig v(ck1) val=$&half td=1.5n rise=1 targ v(q1) val=$&half td=1.5n rise=1
-meas tran t_fall_down trig v(ck1) val=$&half td=1.5n fall=1 targ v(q1) val=$&half td=1.5n fall=1
-meas tran t_fall_up trig v(ck1) val=$&half td=1.5n fall=2 targ v(q1) val=$&half td=1.5n rise=2
-meas tran t_rise_down trig v(ck1) val=$&half td=1.5n rise=3 targ v(q1) val=$&half td=1.5n fall=2
-let tcq = t_rise_up
-if t_fall_down > tcq
-  let tcq = t_fall_down
-end
-if t_fall_up > tcq
-  let tcq = t_fall_up
-end
-if t_rise_down > tcq
-  let tcq = t_rise_down
-end
+tran 10p 6.5n
+meas tran supply find v(vdd) at=1n
+let vsup = supply
+let rail = 0.1 * vsup
+let half = vsup / 2
+set half = "$&half"
+meas tran t_rise_up trig v(ck1) val=$half td=1.5n rise=1 targ v(q1) val=$half td=1.5n rise=1
+meas tran t_fall_down trig v(ck1) val=$half td=1.5n fall=1 targ v(q1) val=$half td=1.5n fall=1
+meas tran t_fall_up trig v(ck1) val=$half td=1.5n fall=2 targ v(q1) val=$half td=1.5n rise=2
+meas tran t_rise_down trig v(ck1) val=$half td=1.5n rise=3 targ v(q1) val=$half td=1.5n fall=2
+let tcq = max(max(t_rise_up, t_fall_down), max(t_fall_up, t_rise_down))
+let tcq_min = min(min(t_rise_up, t_fall_down), min(t_fall_up, t_rise_down))
 let tcq_ps = tcq * 1e12
+let tcq_min_ps = tcq_min * 1e12
+echo "tcq_ps = $&tcq_ps"
+echo "tcq_min_ps = $&tcq_min_ps"
 
 * INPUT LOADS
 meas tran charge_d integ i(Vd3) from=0.95n to=1.6n
 meas tran charge_ck integ i(Vck1) from=1.9n to=2.6n
 let cin_d_ff = abs(charge_d) / vsup * 1e15
 let cin_ck_ff = abs(charge_ck) / vsup * 1e15
-
-* RESOLUTION NEAR THE EDGE
-let tv = time
-let qv = v(q2)
-let rail = 0.1 * vsup
-let checked = 0
-let resolve_ok = 1
-let resolve_worst = 0
-let k = 1
-while k <= 61
-  meas tran tck when v(ck2)=$&half cross=$&k
-  meas tran tdd when v(d2)=$&half cross=$&k
-  let offset = tdd - tck
-  if abs(offset) <= 5e-12
-    let checked = checked + 1
-    let tend = tck + 950e-12
-    meas tran qf find v(q2) at=$&tend
-    if (qf gt rail) & (qf lt vsup - rail)
-      let resolve_ok = 0
-    end
-    let moving = (tv gt tck) * (tv lt tend) * (abs(qv - qf) gt rail)
-    let settle = vecmax(tv * moving) - tck
-    if settle > resolve_worst
-      let resolve_worst = settle
-    end
-    if settle > 400e-12
-      let resolve_ok = 0
-    end
-  end
-  let k = k + 1
-end
-if checked < 2
-  let resolve_ok = 0
-end
-let resolve_worst_ps = resolve_worst * 1e12
-
-echo "tcq_ps = $&tcq_ps"
 echo "cin_d_ff = $&cin_d_ff"
 echo "cin_ck_ff = $&cin_ck_ff"
-echo "resolve_edges = $&checked"
-echo "resolve_worst_ps = $&resolve_worst_ps"
-echo "resolve_ok = $&resolve_ok"
+
+* BALANCE POINT
+* Each shift is bisected on the level that q settles to. The tap edge must lead the data edge by
+* 100 to 190 ps at the pins to balance the flop, so the bracket runs from -300 to 0 ps. Its ends
+* must settle to opposite rails, or the search has no balance point to find.
+while step < 12
+  let mid = (low + high) / 2
+  if step = 0
+    let mid = low
+  end
+  if step = 1
+    let mid = high
+  end
+  let shift = mid
+  let early_edge = 2e-9 + shift - 25e-12
+  let late_edge = 2e-9 + shift + 25e-12
+  let a0 = early_edge[0]
+  let a1 = early_edge[1]
+  let a2 = early_edge[2]
+  let a3 = early_edge[3]
+  let b0 = late_edge[0]
+  let b1 = late_edge[1]
+  let b2 = late_edge[2]
+  let b3 = late_edge[3]
+  alter @vdrr[pwl] = [ 0 0 1.375n 0 1.425n $&vsup $&a0 $&vsup $&b0 0 ]
+  alter @vdrf[pwl] = [ 0 $&vsup 1.375n $&vsup 1.425n 0 $&a1 0 $&b1 $&vsup ]
+  alter @vdfr[pwl] = [ 0 0 1.375n 0 1.425n $&vsup $&a2 $&vsup $&b2 0 ]
+  alter @vdff[pwl] = [ 0 $&vsup 1.375n $&vsup 1.425n 0 $&a3 0 $&b3 $&vsup ]
+  tran 20p 2.6n
+  let last = length(time) - 1
+  let ends[0] = v(qrr)[last] gt $half
+  let ends[1] = v(qrf)[last] gt $half
+  let ends[2] = v(qfr)[last] gt $half
+  let ends[3] = v(qff)[last] gt $half
+  if step = 0
+    let early = ends
+  end
+  if step = 1
+    let found = vecmin(abs(ends - early)) gt 0.5
+  end
+  if step > 1
+    let moved = abs(ends - early) gt 0.5
+    let high = moved * mid + (1 - moved) * high
+    let low = moved * low + (1 - moved) * mid
+  end
+  let step = step + 1
+end
+
+* RESOLUTION
+* The four flops run again with the tap edge 1 ps either side of its balance point. Settling is
+* the last time that q is more than 10 % of the supply from its final level, taken from the data
+* edge at ck and interpolated between time points.
+foreach side -1 1
+  let shift = (low + high) / 2 + $side * 1e-12
+  let early_edge = 2e-9 + shift - 25e-12
+  let late_edge = 2e-9 + shift + 25e-12
+  let a0 = early_edge[0]
+  let a1 = early_edge[1]
+  let a2 = early_edge[2]
+  let a3 = early_edge[3]
+  let b0 = late_edge[0]
+  let b1 = late_edge[1]
+  let b2 = late_edge[2]
+  let b3 = late_edge[3]
+  alter @vdrr[pwl] = [ 0 0 1.375n 0 1.425n $&vsup $&a0 $&vsup $&b0 0 ]
+  alter @vdrf[pwl] = [ 0 $&vsup 1.375n $&vsup 1.425n 0 $&a1 0 $&b1 $&vsup ]
+  alter @vdfr[pwl] = [ 0 0 1.375n 0 1.425n $&vsup $&a2 $&vsup $&b2 0 ]
+  alter @vdff[pwl] = [ 0 $&vsup 1.375n $&vsup 1.425n 0 $&a3 0 $&b3 $&vsup ]
+  tran 20p 3.2n
+  let tv = time
+  let last = length(tv) - 1
+  foreach case rr rf fr ff
+    meas tran tdata when v(ck$case)=$half cross=2
+    meas tran ttap when v(d$case)=$half cross=2
+    let qv = v(q$case)
+    let qend = qv[last]
+    let settled = (qend lt rail) | (qend gt vsup - rail)
+    let away = abs(qv - qend)
+    let moving = (tv gt tdata) * (away gt rail)
+    let settle = -1
+    if vecmax(moving) > 0
+      let index = vecmax(moving * vector(length(tv)))
+      let before = away[index]
+      let after = away[index + 1]
+      let settle = tv[index] + (tv[index + 1] - tv[index]) * (before - rail) / (before - after) - tdata
+    end
+    if settled = 0
+      let settle = tv[last] - tdata
+    end
+    let resolve = max(resolve, settle)
+    let balance_offset = max(balance_offset, abs(ttap - tdata))
+  end
+end
+if found = 0
+  let resolve = 1e-6
+end
+let resolve_ps = resolve * 1e12
+let balance_offset_ps = balance_offset * 1e12
+let centre = (low + high) / 2
+let balance_skew_ps = (vecmax(centre) - vecmin(centre)) * 1e12
+
+echo "balance_found = $&found"
+echo "balance_offset_ps = $&balance_offset_ps"
+echo "balance_skew_ps = $&balance_skew_ps"
+echo "resolve_ps = $&resolve_ps"
 .endc
 .end

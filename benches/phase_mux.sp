@@ -41,8 +41,18 @@ Xs2 s2 0 0 vdd vdd sel2 sky130_fd_sc_hd__inv_1
 Xdut ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 out vdd 0 phase_mux
 
 * SCAN SAMPLER CLOCK PIN AND WIRE
-Cpin out 0 15f
-Cwire out 0 20f
+* A sampler stands for the scan sampler, whose clock pin is the same. Its inputs sit 20 mV apart at
+* 1.2 V behind poly resistors standing for the CTLE output.
+Vinp sp 0 1.21
+Vinn sn 0 1.19
+XRinp sp inp sky130_fd_pr__res_generic_po w=1 l=14.5
+XRinn sn inn sky130_fd_pr__res_generic_po w=1 l=14.5
+Cw_inp inp 0 40f $ CTLE output wire estimate
+Cw_inn inn 0 40f $ CTLE output wire estimate
+Xsampler inp inn out q qb vdd 0 sampler
+Cw_q q 0 10f $ wire estimate
+Cw_qb qb 0 10f $ wire estimate
+Cwire out 0 20f $ wire estimate
 
 .control
 set num_threads=1
@@ -54,7 +64,7 @@ while k < 8
   let b2 = floor(k / 4)
   let b1 = floor(k / 2) - 2 * b2
   let b0 = k - 2 * floor(k / 2)
-  tran 1p 7n
+  tran 10p 7n
   meas tran vsup find v(vdd) at=1n
   let half = vsup / 2
   let lo = 0.2 * vsup

@@ -40,11 +40,65 @@ Cw1r s1r 0 10f
 Cw0f s0f 0 10f
 Cw1f s1f 0 10f
 
+* RETIMER SETUP AND HOLD PROBES
+* Four more encoders see one q0 edge each near the second ck_i rise (about 2.6 ns), with the other
+* inputs low so that s0 follows q0. Setup probes move q0 to the opposite of its level at the first
+* rise before the edge. Hold probes move it there well before the edge and back after it. The
+* control section places those edges. The probe clocks stop after two periods to save time.
+Vpcki pcki_src 0 PWL(0 {vdd} 0.975n {vdd} 1.025n 0 1.775n 0 1.825n {vdd} 2.575n {vdd} 2.625n 0 3.375n 0 3.425n {vdd})
+Vpckib pckib_src 0 PWL(0 0 0.975n 0 1.025n {vdd} 1.775n {vdd} 1.825n 0 2.575n 0 2.625n {vdd} 3.375n {vdd} 3.425n 0)
+Xpdrvi pcki_src 0 0 vdd vdd pck_i sky130_fd_sc_hd__inv_4
+Xpdrvib pckib_src 0 0 vdd vdd pck_ib sky130_fd_sc_hd__inv_4
+Cpwi pck_i 0 20f
+Cpwib pck_ib 0 20f
+Vsur sur_src 0 PWL(0 {vdd} 2.475n {vdd} 2.525n 0)
+Vsuf suf_src 0 PWL(0 0 2.475n 0 2.525n {vdd})
+Vhor hor_src 0 PWL(0 {vdd} 1.775n {vdd} 1.825n 0 2.675n 0 2.725n {vdd})
+Vhof hof_src 0 PWL(0 0 1.775n 0 1.825n {vdd} 2.675n {vdd} 2.725n 0)
+Xpsur sur_src 0 0 vdd vdd sur sky130_fd_sc_hd__inv_2
+Xpsuf suf_src 0 0 vdd vdd suf sky130_fd_sc_hd__inv_2
+Xphor hor_src 0 0 vdd vdd hor sky130_fd_sc_hd__inv_2
+Xphof hof_src 0 0 vdd vdd hof sky130_fd_sc_hd__inv_2
+Cpsur sur 0 10f
+Cpsuf suf 0 10f
+Cphor hor 0 10f
+Cphof hof 0 10f
+Xencsur sur 0 0 0 pck_i pck_ib psur nc1 nc2 nc3 vdd 0 state_encoder
+Xencsuf suf 0 0 0 pck_i pck_ib psuf nc4 nc5 nc6 vdd 0 state_encoder
+Xenchor hor 0 0 0 pck_i pck_ib phor nc7 nc8 nc9 vdd 0 state_encoder
+Xenchof hof 0 0 0 pck_i pck_ib phof nc10 nc11 nc12 vdd 0 state_encoder
+Xlsur psur 0 0 vdd vdd npsur sky130_fd_sc_hd__inv_1
+Xlsuf psuf 0 0 vdd vdd npsuf sky130_fd_sc_hd__inv_1
+Xlhor phor 0 0 vdd vdd nphor sky130_fd_sc_hd__inv_1
+Xlhof phof 0 0 vdd vdd nphof sky130_fd_sc_hd__inv_1
+Cpl1 psur 0 10f
+Cpl2 psuf 0 10f
+Cpl3 phor 0 10f
+Cpl4 phof 0 10f
+
 .control
 set num_threads=1
-tran 1p 34n
 
-meas tran vsup find v(vdd) at=1n
+* Vectors made before the first run stay in the constant plot and outlive every later run.
+let vsup = 0
+let low = vector(4) * 0 - 150e-12
+let low[2] = -200e-12
+let low[3] = -200e-12
+let high = vector(4) * 0 + 300e-12
+let high[2] = 200e-12
+let high[3] = 200e-12
+let mid = vector(4) * 0
+let step = 0
+let stuck = 0
+let gap = vector(4) * 0
+let setup_ps = 0
+let hold_ps = 0
+let seen = vector(4) * 0
+
+tran 10p 18n
+
+meas tran supply find v(vdd) at=1n
+let vsup = supply
 let half = vsup/2
 let rail = 0.1 * vsup
 let tv = time
@@ -56,7 +110,7 @@ let tcq = 0
 let last0 = -1
 let last1 = -1
 let k = 1
-while k <= 20
+while k <= 10
   meas tran tk when v(ck_i)=$&half rise=$&k
   meas tran a0 find v(q0) at=$&tk
   meas tran a45 find v(q45) at=$&tk
@@ -64,6 +118,8 @@ while k <= 20
   meas tran a135 find v(q135) at=$&tk
   let want0 = (a0 gt half) ne (a90 gt half)
   let want1 = (a45 gt half) ne (a135 gt half)
+  let quadrant = 2 * want0 + want1
+  let seen[quadrant] = 1
   let tlook = tk + 0.7e-9
   meas tran got0 find v(s0r) at=$&tlook
   meas tran got1 find v(s1r) at=$&tlook
@@ -98,7 +154,7 @@ end
 let last0 = -1
 let last1 = -1
 let k = 1
-while k <= 20
+while k <= 10
   meas tran tk when v(ck_ib)=$&half rise=$&k
   meas tran a0 find v(q0) at=$&tk
   meas tran a45 find v(q45) at=$&tk
@@ -106,6 +162,8 @@ while k <= 20
   meas tran a135 find v(q135) at=$&tk
   let want0 = (a0 gt half) ne (a90 gt half)
   let want1 = (a45 gt half) ne (a135 gt half)
+  let quadrant = 2 * want0 + want1
+  let seen[quadrant] = 1
   let tlook = tk + 0.7e-9
   meas tran got0 find v(s0f) at=$&tlook
   meas tran got1 find v(s1f) at=$&tlook
@@ -139,6 +197,87 @@ end
 let tcq_ps = tcq * 1e12
 echo "checks = $&checks"
 echo "errors = $&errors"
+let quadrants = seen[0] + seen[1] + seen[2] + seen[3]
+echo "quadrants = $&quadrants"
 echo "tcq_ps = $&tcq_ps"
+set half = "$&half"
+
+* SETUP AND HOLD
+* mid holds how far each probe's q0 edge sits from 2.6 ns at the source, before the edge for the
+* setup probes and after it for the hold probes. A setup probe passes when s0r takes the new
+* level, and a hold probe when s0r takes the level held before its edge.
+while step < 10
+  let mid = (low + high) / 2
+  let e0 = 2.6e-9 - mid[0] - 25e-12
+  let f0 = 2.6e-9 - mid[0] + 25e-12
+  let e1 = 2.6e-9 - mid[1] - 25e-12
+  let f1 = 2.6e-9 - mid[1] + 25e-12
+  let e2 = 2.6e-9 + mid[2] - 25e-12
+  let f2 = 2.6e-9 + mid[2] + 25e-12
+  let e3 = 2.6e-9 + mid[3] - 25e-12
+  let f3 = 2.6e-9 + mid[3] + 25e-12
+  alter @vsur[pwl] = [ 0 $&vsup $&e0 $&vsup $&f0 0 ]
+  alter @vsuf[pwl] = [ 0 0 $&e1 0 $&f1 $&vsup ]
+  alter @vhor[pwl] = [ 0 $&vsup 1.775n $&vsup 1.825n 0 $&e2 0 $&f2 $&vsup ]
+  alter @vhof[pwl] = [ 0 0 1.775n 0 1.825n $&vsup $&e3 $&vsup $&f3 0 ]
+  tran 10p 3.4n
+  meas tran out_sur find v(psur) at=3.3n
+  meas tran out_suf find v(psuf) at=3.3n
+  meas tran out_hor find v(phor) at=3.3n
+  meas tran out_hof find v(phof) at=3.3n
+  let pass = vector(4) * 0
+  let pass[0] = out_sur gt $half
+  let pass[1] = out_suf lt $half
+  let pass[2] = out_hor gt $half
+  let pass[3] = out_hof lt $half
+  let high = pass * mid + (1 - pass) * high
+  let low = pass * low + (1 - pass) * mid
+  meas tran tclk when v(pck_i)=$half rise=2
+  meas tran t_sur when v(sur)=$half cross=1
+  meas tran t_suf when v(suf)=$half cross=1
+  meas tran t_hor when v(hor)=$half cross=2
+  meas tran t_hof when v(hof)=$half cross=2
+  let gap[0] = tclk - t_sur
+  let gap[1] = tclk - t_suf
+  let gap[2] = t_hor - tclk
+  let gap[3] = t_hof - tclk
+  let step = step + 1
+end
+
+* Pin offsets come from the last run, which sits within 0.4 ps of each probe's boundary.
+let setup_ps = max(gap[0], gap[1]) * 1e12
+let hold_ps = max(gap[2], gap[3]) * 1e12
+
+* RESOLUTION
+* Every probe runs again 1 ps either side of its boundary, and s0r is read 0.7 ns after the edge.
+foreach side -1 1
+  let mid = (low + high) / 2 + $side * 1e-12
+  let e0 = 2.6e-9 - mid[0] - 25e-12
+  let f0 = 2.6e-9 - mid[0] + 25e-12
+  let e1 = 2.6e-9 - mid[1] - 25e-12
+  let f1 = 2.6e-9 - mid[1] + 25e-12
+  let e2 = 2.6e-9 + mid[2] - 25e-12
+  let f2 = 2.6e-9 + mid[2] + 25e-12
+  let e3 = 2.6e-9 + mid[3] - 25e-12
+  let f3 = 2.6e-9 + mid[3] + 25e-12
+  alter @vsur[pwl] = [ 0 $&vsup $&e0 $&vsup $&f0 0 ]
+  alter @vsuf[pwl] = [ 0 0 $&e1 0 $&f1 $&vsup ]
+  alter @vhor[pwl] = [ 0 $&vsup 1.775n $&vsup 1.825n 0 $&e2 0 $&f2 $&vsup ]
+  alter @vhof[pwl] = [ 0 0 1.775n 0 1.825n $&vsup $&e3 $&vsup $&f3 0 ]
+  tran 10p 3.4n
+  meas tran out_sur find v(psur) at=3.3n
+  meas tran out_suf find v(psuf) at=3.3n
+  meas tran out_hor find v(phor) at=3.3n
+  meas tran out_hof find v(phof) at=3.3n
+  let stuck = max(stuck, max(min(out_sur, vsup - out_sur), min(out_suf, vsup - out_suf)))
+  let stuck = max(stuck, max(min(out_hor, vsup - out_hor), min(out_hof, vsup - out_hof)))
+end
+let bracket_ok = (low[0] gt -149e-12) * (low[1] gt -149e-12) * (high[0] lt 299e-12) * (high[1] lt 299e-12)
+let bracket_ok = bracket_ok * (low[2] gt -199e-12) * (low[3] gt -199e-12) * (high[2] lt 199e-12) * (high[3] lt 199e-12)
+echo "setup_ps = $&setup_ps"
+echo "hold_ps = $&hold_ps"
+echo "bracket_ok = $&bracket_ok"
+let unresolved_mv = stuck * 1e3
+echo "unresolved_mv = $&unresolved_mv"
 .endc
 .end

@@ -197,6 +197,44 @@ Detector flops, encoder and phase mux
   a low-threshold first buffer stage give 289 ps at typical and 375 ps at slow with 38 devices.
 - **Weak bench driver.** The first det_flop bench drove d from an inv_2, whose weak high-threshold
   pull-up made rising and falling d edges arrive 60 ps apart. An inv_8 driver fixed the bench.
+- **DET flop bench missed the balance point.** The first det_flop bench stepped the tap edge
+  through +-5 ps of the data edge at the pins and took that as the metastable case. The flop's
+  balance point lies 100 to 180 ps away (the tap must lead the data edge by that much), so the
+  bench never saw a metastable decision, and its worst figure (154 ps at typical) sat below the
+  flop's own clock-to-q (162 ps). The bench now bisects the tap edge to the balance point for each
+  pair of data and tap directions and times q 1 ps either side of it.
+- **Slow DET flop regeneration.** At 1 ps from the balance point the flop settled in 476 ps at
+  slow (ss, 1.71 V, 125 C) against 400 ps, with its input inverter already widened to 1.2/2.4 um.
+  Its latch loops ran through clocked keepers of 0.42 um and through the latch inverters, which
+  also drove the 4.5 um mux stacks. Larger keepers alone made it slower at typical, because they
+  loaded the same nodes. The mux stacks now hang on their own inverters and the keepers are
+  1/2 um, which gives 309 ps at slow on the same measure (326 ps interpolated, 255 ps at
+  typical). At ss, -40 C, 1.71 V it still takes 470 ps (open).
+- **Unequal balance points (open).** The four pairs of data and tap directions balance 54 to 95 ps
+  apart over the corners. A rising input reaches the closing latch through its PMOS pass device,
+  which ck turns off, and a falling one through the NMOS device, which waits for ckb, so the two
+  directions close one inverter delay apart. The quadrant boundaries therefore move with the edge
+  directions by up to 0.12 UI. The flop was not changed for this.
+- **Encoder bench without timing.** The first state_encoder bench moved its inputs midway between
+  the retiming edges, so it checked the logic but no setup or hold time. Probe encoders now move
+  one input edge against ck_i by bisection, which gives a setup time of 146 ps and a hold time of
+  -34 ps at typical.
+- **Dynamic retimers do not resolve (open).** The encoder's inputs move at any time against ck_I
+  (a DET flop changes state when the phasor crosses its boundary). A dynamic TSPC retimer that
+  captures near the edge of its window has no feedback to finish the decision, so 1 ps from the
+  window's edge its output still sits 403 mV from a rail 0.7 ns later at typical. A static
+  master-slave retimer with clocked keepers was tried on its own (not in the lane).
+- **Bench cost.** The det_flop and phase_mux benches ran at a 1 ps maximum step and took 115 s and
+  71 s. A 10 ps step moves the mux delays by less than 0.2 ps and cuts that bench to 17 s. In the
+  bisections ngspice's alterparam and reset cost about 2.3 s a step, so the decks move their PWL
+  sources with alter, which needs no reset.
+- **Lost vectors in bench loops.** Vectors made with let after a transient belong to that
+  transient's plot and vanish from view after the next one, so a bisection loop lost its brackets
+  and a later echo lost its figure. Every vector that a loop keeps is now made before the first
+  transient.
+- **Settling on the time grid.** The first resolution figure took the last time point at which q
+  was away from its final level, so it moved in steps of the simulator's time step (about 20 ps
+  at slow). It is now interpolated between time points.
 
 Divider and demux
 -----------------
