@@ -1,19 +1,24 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/naklock.toml
+CONFIGS := signoff/naklock.toml signoff/dco.toml signoff/crossings.toml
 
-.PHONY: check test signoff lane lane-offset directions channel clean
+.PHONY: check test signoff lane model lane-offset directions channel clean rtl rtl-lint crossings-supply crossings-clocking accuracy dco-crossings
 
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even when one fails, and the target fails if any did.
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner typical
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner typical
 
 channel:
 	$(PYTHON) -m naklock.channel
@@ -26,3 +31,66 @@ lane-offset:
 
 directions:
 	$(SIGNOFF) sim $(CONFIG) directions --corner typical
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module naklock_logic rtl/*.sv
+	verilator --lint-only -Wall -GBAND_WIDTH=4 --top-module naklock_logic rtl/*.sv
+	mkdir -p build/rtl_lint
+	iverilog -g2012 -s naklock_logic -o build/rtl_lint/naklock_logic.vvp rtl/*.sv
+	yosys -q -l build/rtl_lint/yosys.log -p "read_slang rtl/*.sv --top naklock_logic; synth -top naklock_logic"
+
+rtl:
+	$(PYTHON) -m naklock.rtl_bench --dir build/rtl
+
+# The accuracy runs need every cell, so they get a configuration of their own under build/.
+ACCURACY_CELLS := "termination", "bias", "ctle", "sampler", "scan_sampler", "phase_mux", "dco", \
+	"clock_buffer", "limiting_amp", "det_flop", "state_encoder", "divider", "demux"
+
+accuracy:
+	mkdir -p build
+	{ echo 'include = "signoff/naklock.limits.toml"'; \
+	  echo '[library]'; \
+	  echo 'cells = [$(ACCURACY_CELLS)]'; \
+	  echo 'schematic = "analog/{cell}.spice"'; \
+	  for what in settings loads modulation curve; do \
+	    echo '[[bench]]'; echo "name = \"$$what\""; \
+	    echo "command = \"python3 -m naklock.accuracy $$what\""; \
+	    echo 'cell = [$(ACCURACY_CELLS)]'; echo 'minutes = 40'; \
+	  done; } > build/accuracy.toml
+	$(SIGNOFF) sim build/accuracy.toml settings loads modulation curve --corner typical -j 2 \
+		--out build/accuracy
+
+# Rows missed at a crossing make signoff sim exit non-zero; the table is kept either way.
+dco-crossings:
+	$(SIGNOFF) sim $(CONFIG) dco --corner slow,fast --at temp=-40,125 --at vdd=1.71,1.89 -j 2 \
+		--out build/dco_crossings; status=$$?; \
+	cp build/dco_crossings/spec/table.md build/dco_crossings.md && exit $$status
+
+# Front-end benches at ss cold and ff hot at both supply ends, recorded in build/crossings_supply.txt
+FRONT_END_BENCHES := termination bias ctle limiting_amp
+
+crossings-supply:
+	mkdir -p build
+	status=0; \
+	$(SIGNOFF) sim -j 2 --out build/signoff/crossings_supply_slow $(CONFIG) $(FRONT_END_BENCHES) \
+		--corner slow --at temp=-40 --at vdd=1.71,1.89 > build/crossings_supply.txt 2>&1 || status=1; \
+	$(SIGNOFF) sim -j 2 --out build/signoff/crossings_supply_fast $(CONFIG) $(FRONT_END_BENCHES) \
+		--corner fast --at temp=125 --at vdd=1.71,1.89 >> build/crossings_supply.txt 2>&1 || status=1; \
+	cat build/crossings_supply.txt; exit $$status
+
+# Supply crossings of the clocking blocks (ss cold, ff hot), recorded in build/crossings_clocking.txt
+CLOCKING_BENCHES := det_flop state_encoder phase_mux divider demux
+
+crossings-clocking:
+	mkdir -p build
+	: > build/crossings_clocking.txt
+	status=0; for bench in $(CLOCKING_BENCHES); do \
+	  for setting in slow:-40 fast:125; do \
+	    corner=$${setting%%:*}; temp=$${setting#*:}; \
+	    /usr/bin/time -f "$$bench $$corner: %U CPU s" -a -o build/crossings_clocking.txt \
+	      $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at temp=$$temp --at vdd=1.71,1.89 \
+	      --samples 0 -j 1 --out build/crossings_clocking/$$bench-$$corner \
+	      >> build/crossings_clocking.txt 2>&1 || status=1; \
+	  done; \
+	done; \
+	cat build/crossings_clocking.txt; exit $$status

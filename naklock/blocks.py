@@ -166,6 +166,38 @@ def crossing_delays(t, slicer, output, level, t_from, inverting=False, quiet=2 *
     return np.array(rising), np.array(falling)
 
 
+def correlated_delay(t, slicer, output, level, t_from, max_delay=2 * UI, step=1e-12, least=0.75):
+    """Lag at which the output's logic level best agrees with the slicer input's sign.
+
+    This stands in for crossing_delays where a small eye leaves crossings unanswered, so a
+    closed eye still gives a delay. Returns (delay, agreement), agreement being the share of
+    time the two agree at that lag; below least the output does not follow the input and the
+    measurement fails.
+    """
+    t, slicer = measure._series(t, slicer, "slicer")
+    t, output = measure._series(t, output, "output")
+    if not (max_delay > 0 and step > 0) or t_from + max_delay >= t[-1]:
+        raise MeasureError(f"no room for lags up to {max_delay:.3g} s after {t_from:.6g} s")
+    grid = np.arange(t_from, t[-1] - max_delay, step)
+    if len(grid) < 100:
+        raise MeasureError("too short a waveform for the correlation")
+    sign = np.interp(grid, t, slicer) > 0
+    lags = np.arange(0.0, max_delay, step)
+    agreement = np.array([np.mean(sign == (np.interp(grid + lag, t, output) > level)) for lag in lags])
+    best = int(np.argmax(agreement))
+    if agreement[best] < least:
+        raise MeasureError(f"the output agrees with the slicer input {agreement[best]:.2f} of the time at best")
+
+    # unequal rise and fall delays give a flat top between them, whose middle is their mean
+    top = agreement >= agreement[best] - 2e-3
+    first = last = best
+    while first > 0 and top[first - 1]:
+        first -= 1
+    while last < len(lags) - 1 and top[last + 1]:
+        last += 1
+    return float(0.5 * (lags[first] + lags[last])), float(agreement[best])
+
+
 # OFFSET
 
 def ramp_offset(t, q, level, start=RAMP_START, span=RAMP_TIME, turn=RAMP_TURN, ramp_mv=RAMP_MV):
@@ -328,17 +360,25 @@ def pulse_response(env, figures=None):
     slicer = waves["v(eqp)"] - waves["v(eqn)"]
 
     fit = fit_pulse(t, slicer, bits, FIRST_BIT)
-    rising, falling = crossing_delays(t, slicer, waves["v(lad)"], env["vdd"] / 2,
-                                      FIRST_BIT + LA_FROM_UI * UI)
-    la_delay = 0.5 * (float(np.mean(rising)) + float(np.mean(falling)))
+    la_from = FIRST_BIT + LA_FROM_UI * UI
+    try:
+        rising, falling = crossing_delays(t, slicer, waves["v(lad)"], env["vdd"] / 2, la_from)
+        la_delay = 0.5 * (float(np.mean(rising)) + float(np.mean(falling)))
+        figures.update(la_delay_rise_ps=float(np.mean(rising)) * 1e12,
+                       la_delay_fall_ps=float(np.mean(falling)) * 1e12,
+                       la_delay_spread_ps=float(np.ptp(np.concatenate([rising, falling]))) * 1e12)
+    except MeasureError as error:
+        # A nearly closed eye leaves slicer crossings that the limiting amplifier never answers.
+        # The model still needs a delay, so it comes from the lag of best agreement.
+        la_delay, agreement = correlated_delay(t, slicer, waves["v(lad)"], env["vdd"] / 2, la_from)
+        print(f"note: limiting amplifier delay from correlation ({agreement:.2f} agreement), "
+              f"because {error}", file=sys.stderr)
+        figures.update(la_delay_correlated_ps=la_delay * 1e12, la_delay_agreement=agreement)
 
     figures.update(termination_trim=trim[0], termination_ohm=trim[1],
                    pulse_peak_mv=fit.peak * 1e3, pulse_peak_ps=fit.peak_time * 1e12,
                    pulse_offset_mv=fit.offset * 1e3, pulse_residual_rms_mv=fit.residual_rms * 1e3,
                    pulse_residual_max_mv=fit.residual_max * 1e3,
-                   la_delay_rise_ps=float(np.mean(rising)) * 1e12,
-                   la_delay_fall_ps=float(np.mean(falling)) * 1e12,
-                   la_delay_spread_ps=float(np.ptp(np.concatenate([rising, falling]))) * 1e12,
                    ctle_cm_v=float(0.5 * (waves["v(eqp)"][0] + waves["v(eqn)"][0])),
                    pulse_cpu_s=_cpu() - began)
     return fit.pulse, fit.step, la_delay

@@ -1,14 +1,13 @@
 import argparse
-import os
 import resource
-import subprocess
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
 
-from naklock import dco, detector, driver, measure, prbs, wave
+from naklock import dco, detector, driver, measure, prbs, spice, termination
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 800e-12
@@ -16,20 +15,28 @@ BIT_RATE = 1.0 / UI
 FILL_BITS = 24
 COMPARED_BITS = 127
 TAIL_BITS = 2
-PRERUN_STOP = 24e-9
-PRERUN_FIRST_BIT = 0.5e-9
-PRERUN_BITS = 29
+FIRST_BIT = 2e-9
 MAX_DELAY_UI = 8
-FIRST_BIT_MIN = 1e-9
 STEP = 10e-12
-MAX_STEP = 50e-12
-PERIOD_FROM = 10e-9
-CODE_SWITCH = 4e-9
-READOUT = 12e-9
+READOUT = 9e-9
 PEAK_CODE = 0
+BAND_BITS = 3
+WORD_CYCLES = 4            # DCO cycles a ck_div4 word
+
+# PRE-RUN TIMING
+# The DCO runs the lower code of the replayed pair, then the upper one. The main run repeats
+# the first part exactly, so the phase taken there carries over.
+SWITCH_AT = 18e-9
+MEASURE_FIRST = (10e-9, SWITCH_AT - 0.2e-9)
+SETTLE_AFTER_SWITCH = 3e-9
+MEASURE_LENGTH = 8e-9
+PRERUN_BITS = 34
+
 DIRECTION_BITS = 48
 DIRECTION_LSB = 20
 DIRECTION_SHIFT_UI = 0.2
+DIRECTION_PRERUN_STOP = 24e-9
+DIRECTION_PERIOD_FROM = 10e-9
 DRIVER_VCM = 0.9
 
 
@@ -85,6 +92,59 @@ def sigma_delta(fraction, count):
     return out
 
 
+# REPLAYED CODES
+
+def code_pair(sequence):
+    """The two adjacent fine codes that a locked sigma-delta sequence dithers between."""
+    counts = Counter(int(code) for code in sequence)
+    if not counts:
+        raise LaneError("empty fine-code sequence")
+    codes = sorted(counts)
+    if len(codes) == 1:
+        low = codes[0]
+        return low, low
+    if len(codes) > 2 or codes[1] - codes[0] != 1:
+        raise LaneError(f"the fine-code sequence holds codes {codes}, not one adjacent pair")
+    return codes[0], codes[1]
+
+
+def replay_window(sequence, words):
+    """The last words of the sequence, enough to cover the main run."""
+    sequence = [int(code) for code in sequence]
+    if len(sequence) < words:
+        raise LaneError(f"the lock window holds {len(sequence)} words, the run needs {words}")
+    return sequence[-words:]
+
+
+def mean_frequency(sequence, low, f_low, f_high):
+    """Mean DCO frequency of a sequence of the codes low and low + 1, weighted by the time each
+    code lasts (a word is four DCO cycles, so a faster code lasts less)."""
+    periods = [1.0 / (f_high if code > low else f_low) for code in sequence]
+    return WORD_CYCLES * len(sequence) / sum(WORD_CYCLES * period for period in periods)
+
+
+def replay_schedule(sequence, t_from, f_low, f_high, low):
+    """(t, code) points for the sequence, each word lasting four periods of its code."""
+    schedule, t = [], t_from
+    for code in sequence:
+        schedule.append((t, code))
+        t += WORD_CYCLES / (f_high if code > low else f_low)
+    return schedule, t
+
+
+def ppm_between(f_test, f_reference):
+    if not (f_test > 0 and f_reference > 0):
+        raise LaneError(f"frequencies {f_test!r} and {f_reference!r} must be positive")
+    return (f_test - f_reference) / f_reference * 1e6
+
+
+def agreement_pct(model_mv, lane_mv):
+    """Model eye height against the transistor eye height, as a share of the transistor's."""
+    if not (np.isfinite(model_mv) and np.isfinite(lane_mv)) or lane_mv <= 0:
+        raise LaneError(f"eye heights {model_mv!r} (model) and {lane_mv!r} (lane) cannot be compared")
+    return abs(model_mv - lane_mv) / lane_mv * 100
+
+
 # DECK
 
 OUTPUTS = ([f"data{k}" for k in range(8)] + [f"edge{k}" for k in range(8)]
@@ -99,7 +159,7 @@ def pwl_points(text):
     return " ".join(line.strip().lstrip("+") for line in text.splitlines())
 
 
-def lane_deck(env, band, fine, pwl, title):
+def lane_deck(env, band, schedule, trim, pwl, title):
     vdd = env["vdd"]
     lines = [f"naklock lane, {title}, corner {env['corner']}",
              f".include {env['header']}",
@@ -118,94 +178,64 @@ def lane_deck(env, band, fine, pwl, title):
              "Xchannel txp txn rxp rxn channel",
              "",
              "* CONTROLS"]
-    lines += static_sources("band", bits_of(band, 3), vdd)
-    lines += stepped_sources("fine", 6, [(0.0, fine)], vdd)
+    lines += static_sources("band", bits_of(band, BAND_BITS), vdd)
+    lines += stepped_sources("fine", 6, schedule, vdd)
     lines += static_sources("prop", [0, 0], vdd)
     lines += static_sources("peak", bits_of(PEAK_CODE, 3), vdd)
+    lines += static_sources("trim", bits_of(trim, 3), vdd)
     lines += static_sources("sel", [0, 0, 0, 0], vdd)
     lines += static_sources("off", [0] * 7, vdd)
     lines += [f"Venable enable_src 0 PWL(0 0 1n 0 1.1n {vdd})", "Renable enable_src enable 1k",
               f"Vrst rst_src 0 PWL(0 0 4n 0 4.1n {vdd})", "Rrst rst_src rst_n 1k"]
     outputs = " ".join(OUTPUTS)
+    bands = " ".join(f"band{k}" for k in range(BAND_BITS))
     lines += ["",
               "* LANE",
-              "Xlane rxp rxn band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 prop0 prop1 enable",
-              "+ peak0 peak1 peak2 sel0 sel1 sel2 sel3 off0 off1 off2 off3 off4 off5 off6 rst_n",
+              f"Xlane rxp rxn {bands} fine0 fine1 fine2 fine3 fine4 fine5 prop0 prop1 enable",
+              "+ peak0 peak1 peak2 trim0 trim1 trim2 sel0 sel1 sel2 sel3",
+              "+ off0 off1 off2 off3 off4 off5 off6 rst_n",
               f"+ {outputs} ck_div4 ck_div8 vdd 0 rx_lane",
               "",
               "* LOGIC LOAD"]
     lines += [f"Cload_{name} {name} 0 10f" for name in OUTPUTS + ["ck_div8"]]
-    # Device bypass and a time-step tolerance of 20 (from 7) cut the run time about fourfold.
-    # The pre-run measures the period with the same settings, so the data stays aligned.
-    lines += ["Cload_ck_div4 ck_div4 0 30f", "", ".options klu trtol=20 bypass=1", ".end"]
+    lines += ["Cload_ck_div4 ck_div4 0 30f", "", spice.OPTIONS, ".end"]
     return "\n".join(lines) + "\n"
 
 
-class Session:
-    """One ngspice process in pipe mode, so the netlist is expanded once for both runs."""
-
-    FAILURES = ("timestep too small", "simulation(s) aborted", "error:", "could not find",
-                "unknown subckt", "fatal")
-
-    def __init__(self, deck_text, run_dir):
-        self.run_dir = run_dir
-        (run_dir / "lane.sp").write_text(deck_text)
-        self.log = open(run_dir / "lane.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=run_dir, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, bufsize=1)
-        self.marks = 0
-        self.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "source lane.sp"])
-
-    def run(self, commands):
-        self.marks += 1
-        mark = f"naklock_done_{self.marks}"
-        for command in commands + [f"echo {mark}"]:
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.flush()
-        for line in self.process.stdout:
-            self.log.write(line)
-            text = line.strip()
-            if text == mark:
-                self.log.flush()
-                return
-            lowered = text.lower()
-            if any(word in lowered for word in self.FAILURES):
-                self.close()
-                raise LaneError(f"ngspice: {text} (see {self.run_dir / 'lane.log'})")
-        self.close()
-        raise LaneError(f"ngspice ended before {mark} (see {self.run_dir / 'lane.log'})")
-
-    def transient(self, t_stop, probes, name):
-        self.run([f"tran {STEP:.3e} {t_stop:.9e} 0 {MAX_STEP:.3e}",
-                  f"wrdata {name}.txt {' '.join(probes)}"])
-        return self.run_dir / f"{name}.txt"
-
-    def alter_pwl(self, source, points):
-        self.run([f"alter @{source}[pwl] = [ {points} ]"])
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-            except BrokenPipeError:
-                pass
-            self.process.wait(timeout=60)
-        self.log.close()
+def transient(session, t_stop, probes, name):
+    try:
+        return session.transient(t_stop, probes, step=STEP, name=name)
+    except spice.SpiceError as error:
+        raise LaneError(str(error)) from error
 
 
 # PRE-RUN
 
-def pre_run(session, half, bits, name):
-    """DCO period and last ck2 edge after start-up, and the delay from driver to slicer."""
-    t, waves = wave.read_wrdata(session.transient(PRERUN_STOP, PROBES, name), PROBES,
-                                t_stop=PRERUN_STOP)
-    period = measure.period(t, waves["v(xlane.ck2)"], half, t_from=PERIOD_FROM)
-    t_ref = measure.edges(t, waves["v(xlane.ck2)"], half)[-1]
+def first_code_phase(t, waves, half):
+    """Period of the first code and the last ck2 edge before the switch."""
+    ck2 = waves["v(xlane.ck2)"]
+    period = measure.period_fit(t, ck2, half, *MEASURE_FIRST)
+    rises = measure.edges(t, ck2, half)
+    before = rises[rises < SWITCH_AT]
+    if len(before) == 0:
+        raise LaneError("no ck2 edge before the code switch")
+    return period, float(before[-1])
+
+
+def second_code_period(t, waves, half):
+    start = SWITCH_AT + SETTLE_AFTER_SWITCH
+    return measure.period_fit(t, waves["v(xlane.ck2)"], half, start, start + MEASURE_LENGTH)
+
+
+def pre_run(session, half, bits):
+    """Both codes' periods, the phase reference and the delay from driver to slicer."""
+    t_stop = SWITCH_AT + SETTLE_AFTER_SWITCH + MEASURE_LENGTH + 0.5e-9
+    t, waves = transient(session, t_stop, PROBES, "prerun")
+    period_low, t_ref = first_code_phase(t, waves, half)
+    period_high = second_code_period(t, waves, half)
     delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI,
-                                   PRERUN_FIRST_BIT, bits, max_delay_ui=MAX_DELAY_UI)
-    return period, t_ref, delay
+                                   FIRST_BIT, bits, max_delay_ui=MAX_DELAY_UI)
+    return period_low, period_high, t_ref, delay
 
 
 # STREAMS
@@ -243,20 +273,19 @@ def votes(streams, count):
 # MAIN
 
 def environment():
-    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(key)]
-    if missing:
-        raise LaneError(f"missing environment: {', '.join(missing)}")
-    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown")}
+    return spice.environment(LaneError)
+
+
+def trained_codes(env):
+    """Band, replayed fine sequence, the model's frequency and eye, from training on the model."""
+    from naklock import model_bench
+    return model_bench.train(env)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m naklock.lane")
     parser.add_argument("--code-offset", type=int, default=0,
-                        help="run open loop this many fine LSBs from the nearest code, with no sigma-delta")
-    parser.add_argument("--code", help="BAND,FINE instead of the DCO sweep, run with no sigma-delta")
+                        help="run open loop this many fine LSBs above the trained mean code")
     parser.add_argument("--directions", action="store_true",
                         help="run the detector direction cases instead of the PRBS lane")
     args = parser.parse_args(argv)
@@ -268,86 +297,77 @@ def main(argv=None):
     vdd = env["vdd"]
     half = vdd / 2
 
-    # DCO CODE
-    if args.code:
-        band, fine = (int(part) for part in args.code.split(","))
-        sweep = None
-    else:
-        code = dco.find_code(BIT_RATE / 2, run_dir, env["header"], env["netlist"])
-        band, fine = code["band"], code["fine"]
-        sweep = code["frequencies"]
-    print(f"dco_band = {band}")
-    print(f"dco_fine = {fine}")
+    # TERMINATION TRIM
+    try:
+        trim, ohms = termination.choose_trim(env)
+    except termination.TrimError as error:
+        raise LaneError(f"termination trim: {error}") from error
+    print(f"trim_code = {trim}")
+    print(f"termination_ohm = {ohms:.2f}")
 
-    # PRE-RUN
+    # CODES FROM THE LOGIC ON THE MODEL
+    trained = trained_codes(env)
+    band = int(trained["band"])
     sent = prbs.prbs7(FILL_BITS + COMPARED_BITS + TAIL_BITS)
-    pre_bits = sent[:PRERUN_BITS]
-    pwl, _ = driver.driver_pwl(pre_bits, PRERUN_FIRST_BIT, vcm=DRIVER_VCM)
-    session = Session(lane_deck(env, band, fine + args.code_offset, pwl, "pre-run and run"),
-                      run_dir)
-    period, t_ref, delay = pre_run(session, half, pre_bits, "prerun")
-    f_lane = 1.0 / period
-
-    # FINE CODE SEQUENCE
-    # The lane loads the DCO more than the code search does, so the pre-run frequency moves the
-    # code. The step is taken from the search's neighbours, scaled to the lane.
-    target = BIT_RATE / 2
-    start_code = fine + args.code_offset
-    pre_runs = 1
-    if args.code_offset or sweep is None:
-        fraction = 0.0
-        low = start_code
-        schedule = [(0.0, low)]
-        f_mean = f_lane
+    run_words = int(np.ceil((SWITCH_AT + (len(sent) + MAX_DELAY_UI) * UI + READOUT) / (WORD_CYCLES * UI * 2)))
+    if args.code_offset:
+        code = int(round(trained["fine_mean"])) + args.code_offset
+        sequence = [code] * run_words
     else:
-        scale = f_lane / sweep[fine]
-        neighbours = sorted(sweep)
-        step = (sweep[neighbours[-1]] - sweep[neighbours[0]]) / (neighbours[-1] - neighbours[0])
-        step *= scale
-        low = int(np.floor(fine + (target - f_lane) / step))
-        if low != fine:
-            # A second pre-run at the code below the target measures it directly, so only a
-            # fraction of one step rests on the search's slope.
-            if not 0 <= low < 63:
-                raise LaneError(f"fine code {low} is outside band {band}")
-            # The DCO starts on the searched code and moves once running: at fast it fails to
-            # start from enable on some codes (band 1 fine 35).
-            opening = [(0.0, fine), (CODE_SWITCH, low)]
-            for bit in range(6):
-                session.alter_pwl(f"vfine{bit}", code_points(bit, opening, vdd))
-            period, t_ref, delay = pre_run(session, half, pre_bits, "prerun_code")
-            pre_runs += 1
-            f_lane = 1.0 / period
-            start_code = low
-        position = start_code + (target - f_lane) / step
-        low = int(np.floor(position))
-        if not 0 <= low < 63:
-            raise LaneError(f"fine code {position:.2f} is outside band {band}")
-        fraction = position - low
-        word = 4 * period
-        count = int(200e-9 / word) + 1
-        pattern = sigma_delta(fraction, count)
-        schedule = [(0.0, fine), (CODE_SWITCH, start_code)] + [
-            (PRERUN_STOP + k * word, low + bit) for k, bit in enumerate(pattern)]
-        f_mean = f_lane + (position - start_code) * step
-    ppm = measure.frequency_error_ppm(1.0 / f_mean, UI)
-    print(f"dco_prerun_code = {start_code}")
-    print(f"dco_lane_mhz = {f_lane / 1e6:.4f}")
+        sequence = replay_window(trained["sequence"], run_words)
+    low, high = code_pair(sequence)
+    if high == low:
+        high = min(low + 1, 63)
+    print(f"dco_band = {band}")
     print(f"dco_fine_low = {low}")
-    print(f"dco_fraction = {fraction:.4f}")
+    print(f"dco_fine_mean = {np.mean(sequence):.4f}")
+    print(f"model_eye_height_mv = {trained['eye_height_mv']:.2f}")
+    print(f"instant_ps = {trained['instant_s'] * 1e12:.2f}")
+
+    # PRE-RUN ON BOTH CODES
+    pre_bits = sent[:PRERUN_BITS]
+    pwl, _ = driver.driver_pwl(pre_bits, FIRST_BIT, vcm=DRIVER_VCM)
+    opening = [(0.0, low), (SWITCH_AT, high)]
+    try:
+        session = spice.Session(run_dir, lane_deck(env, band, opening, trim, pwl, "pre-run and run"),
+                                "lane")
+    except spice.SpiceError as error:
+        raise LaneError(str(error)) from error
+    period_low, period_high, t_ref, delay = pre_run(session, half, pre_bits)
+    f_low, f_high = 1.0 / period_low, 1.0 / period_high
+    f_lane = mean_frequency(sequence, low, f_low, f_high)
+    params = trained["params"]
+    f_model = mean_frequency(sequence, low, params.f_hz[band, low], params.f_hz[band, high])
+    for name, value in trained.get("figures", {}).items():
+        if name.startswith("curve_error"):
+            print(f"{name} = {value:.1f}")
+    print(f"dco_low_mhz = {f_low / 1e6:.4f}")
+    print(f"dco_high_mhz = {f_high / 1e6:.4f}")
+    print(f"dco_lane_mhz = {f_lane / 1e6:.4f}")
+    print(f"dco_model_mhz = {f_model / 1e6:.4f}")
+    print(f"prerun_model_ppm = {ppm_between(f_lane, f_model):.1f}")
+    ppm = measure.frequency_error_ppm(1.0 / f_lane, UI)
     print(f"dco_error_ppm = {ppm:.1f}")
     print(f"drift_predicted_ui = {measure.predicted_drift_ui(ppm, COMPARED_BITS):.4f}")
 
+    # CODE SCHEDULE
+    # The main run holds the lower code until the switch, as the pre-run did, then replays.
+    schedule, t_end = replay_schedule(sequence, SWITCH_AT, f_low, f_high, low)
+    schedule = [(0.0, low)] + schedule
+
     # DATA ALIGNMENT
-    # Put an edge-sampler clock on the transition in the middle of the compared bits, so the
-    # residual drift spreads evenly to both sides.
+    # Put the edge samplers' decision instant on the transition in the middle of the compared
+    # bits, so the residual drift spreads evenly to both sides.
     middle = FILL_BITS + COMPARED_BITS // 2
-    half_period = 0.5 / f_mean
-    earliest = FIRST_BIT_MIN + middle * UI + delay
-    n = int(np.ceil((earliest - t_ref) / half_period))
-    t_start = t_ref + n * half_period - middle * UI - delay
+    half_period = 0.5 / f_lane
+    instant = trained["instant_s"]
+    earliest = FIRST_BIT + middle * UI + delay
+    n = int(np.ceil((earliest - instant - t_ref) / half_period))
+    t_start = t_ref + n * half_period + instant - middle * UI - delay
     pwl, _ = driver.driver_pwl(sent, t_start, vcm=DRIVER_VCM)
     t_stop = t_start + len(sent) * UI + delay + READOUT
+    if t_stop > t_end:
+        raise LaneError(f"the replayed codes end at {t_end * 1e9:.2f} ns, before the run at {t_stop * 1e9:.2f} ns")
     print(f"first_bit_ns = {t_start * 1e9:.4f}")
     print(f"channel_delay_ns = {delay * 1e9:.4f}")
 
@@ -357,9 +377,8 @@ def main(argv=None):
     session.alter_pwl("vtxn", pwl_points(pwl[1]))
     for bit in range(6):
         session.alter_pwl(f"vfine{bit}", code_points(bit, schedule, vdd))
-    path = session.transient(t_stop, probes, "lane")
+    t, waves = transient(session, t_stop, probes, "lane")
     session.close()
-    t, waves = wave.read_wrdata(path, probes, t_stop=t_stop)
 
     # WORDS
     streams, count = words(t, waves, half)
@@ -378,6 +397,7 @@ def main(argv=None):
                            window_from, window_to)
     print(f"eye_height_mv = {eye.height_mv:.2f}")
     print(f"eye_width_ui = {eye.width_ui:.4f}")
+    print(f"eye_agreement_pct = {agreement_pct(trained['eye_height_mv'], eye.height_mv):.2f}")
 
     # SUPPLY
     energy = measure.energy_per_bit_pj(t, waves["i(vdd)"], vdd, window_from, window_to,
@@ -388,8 +408,14 @@ def main(argv=None):
     print(f"ctle_input_mean_mv = {mean * 1e3:.3f}")
 
     # DCO AS RUN
-    period_run = measure.period(t, waves["v(xlane.ck2)"], half, t_from=window_from)
+    # The lane's frequency is taken over the compared bits, with data running, because the
+    # DCO's loads move with the detector flops' activity.
+    period_run = measure.period_fit(t, waves["v(xlane.ck2)"], half, window_from, window_to)
     ppm_run = measure.frequency_error_ppm(period_run, UI)
+    replayed = [code for time, code in schedule if window_from <= time <= window_to]
+    f_model_run = mean_frequency(replayed, low, params.f_hz[band, low], params.f_hz[band, high])
+    print(f"dco_run_mhz = {1e-6 / period_run:.4f}")
+    print(f"lane_model_ppm = {ppm_between(1.0 / period_run, f_model_run):.1f}")
     print(f"dco_run_error_ppm = {ppm_run:.1f}")
     print(f"drift_run_ui = {measure.predicted_drift_ui(ppm_run, COMPARED_BITS):.4f}")
 
@@ -403,8 +429,10 @@ def main(argv=None):
 
     # COST
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bits_simulated = {len(sent) + pre_runs * len(pre_bits)}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    cpu = usage.ru_utime + usage.ru_stime + time.process_time()
+    simulated = len(sent) + len(pre_bits)
+    print(f"bits_simulated = {simulated}")
+    print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - began:.1f}")
     return 0
 
@@ -423,13 +451,28 @@ def directions(env):
     run_dir = env["dir"]
     vdd = env["vdd"]
     half = vdd / 2
+    try:
+        trim, _ = termination.choose_trim(env)
+    except termination.TrimError as error:
+        raise LaneError(f"termination trim: {error}") from error
     code = dco.find_code(BIT_RATE / 2, run_dir, env["header"], env["netlist"])
     band, fine = code["band"], code["fine"]
     sent = prbs.prbs7(DIRECTION_BITS)
-    pwl, _ = driver.driver_pwl(sent[:PRERUN_BITS], PRERUN_FIRST_BIT, vcm=DRIVER_VCM)
-    session = Session(lane_deck(env, band, fine, pwl, "direction runs"), run_dir)
+    pre_bits = sent[:PRERUN_BITS // 2]
+    pwl, _ = driver.driver_pwl(pre_bits, FIRST_BIT, vcm=DRIVER_VCM)
+    try:
+        session = spice.Session(run_dir, lane_deck(env, band, [(0.0, fine)], trim, pwl, "direction runs"),
+                                "directions")
+    except spice.SpiceError as error:
+        raise LaneError(str(error)) from error
 
-    period, t_ref, delay = pre_run(session, half, sent[:PRERUN_BITS], "prerun")
+    # PRE-RUN
+    t, waves = transient(session, DIRECTION_PRERUN_STOP, PROBES, "prerun")
+    ck2 = waves["v(xlane.ck2)"]
+    period = measure.period_fit(t, ck2, half, DIRECTION_PERIOD_FROM, DIRECTION_PRERUN_STOP)
+    t_ref = float(measure.edges(t, ck2, half)[-1])
+    delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI, FIRST_BIT,
+                                   pre_bits, max_delay_ui=MAX_DELAY_UI)
     probes = PROBES + [f"v({name})" for name in OUTPUTS]
 
     def run(name, fine_code, t_start):
@@ -438,15 +481,15 @@ def directions(env):
         session.alter_pwl("vtxn", pwl_points(pwl[1]))
         static_fine(session, fine_code, vdd)
         t_stop = t_start + len(sent) * UI + delay + READOUT
-        t, waves = wave.read_wrdata(session.transient(t_stop, probes, name), probes, t_stop=t_stop)
+        t, waves = transient(session, t_stop, probes, name)
         streams, count = words(t, waves, half)
-        frequency = 1.0 / measure.period(t, waves["v(xlane.ck2)"], half, t_from=PERIOD_FROM)
+        frequency = 1.0 / measure.period_fit(t, waves["v(xlane.ck2)"], half, DIRECTION_PERIOD_FROM, t_stop)
         return streams, count, frequency
 
     # FREQUENCY DETECTOR
     for name, step in (("slow", -DIRECTION_LSB), ("fast", DIRECTION_LSB)):
         fine_code = min(max(fine + step, 0), 63)
-        streams, count, frequency = run(f"dco_{name}", fine_code, FIRST_BIT_MIN)
+        streams, count, frequency = run(f"dco_{name}", fine_code, FIRST_BIT)
         up, down, net = detector.four_state(lane_states(streams, count))
         print(f"dco_{name}_mhz = {frequency / 1e6:.3f}")
         print(f"rotation_up_dco_{name} = {up}")
@@ -461,7 +504,7 @@ def directions(env):
     # the new bit and vote late.
     middle = DIRECTION_BITS // 2
     for name, shift in (("early", -DIRECTION_SHIFT_UI), ("late", DIRECTION_SHIFT_UI)):
-        earliest = FIRST_BIT_MIN + middle * UI + delay
+        earliest = FIRST_BIT + middle * UI + delay
         n = int(np.ceil((earliest - t_ref) / (period / 2)))
         t_start = t_ref + n * period / 2 - middle * UI - delay + shift * UI
         streams, count, _ = run(f"data_{name}", fine, t_start)
@@ -475,7 +518,7 @@ def directions(env):
     session.close()
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bits_simulated = {4 * len(sent) + PRERUN_BITS}")
+    print(f"bits_simulated = {4 * len(sent) + len(pre_bits)}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
@@ -483,6 +526,6 @@ def directions(env):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, wave.MeasureError, dco.DcoError) as error:
-        print(f"lane: {error}", file=sys.stderr)
+    except Exception as error:         # a block run, the training or a simulation that fails
+        print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import resource
@@ -174,61 +175,116 @@ def ber_figures(runs):
     return figures
 
 
+def train_once(params, run_dir, start="low"):
+    """One training of the RTL on the model from a start code; the cosim result."""
+    band, fine = start_codes(params)[start]
+    return run_rtl(params, run_dir, [{"pattern": "prbs7", "seed": 1, "start_band": band,
+                                      "start_fine": fine, "max_windows": LOCK_WINDOWS}])[0]
+
+
+def landing_codes(result):
+    """The codes of a lock window and the code above the lowest, which the anchor measures."""
+    bands = set(result["window_band"])
+    if len(bands) != 1:
+        raise BenchError(f"the lock window moves between bands {sorted(bands)}")
+    band = bands.pop()
+    low = int(min(min(result["window_fine"]), model.FINE_CODES - 2))
+    return sorted({(band, fine) for fine in result["window_fine"]} | {(band, low), (band, low + 1)})
+
+
+def anchor_curve(params, measured):
+    """Params whose curve passes through the measured codes.
+
+    Each band that holds a measured code is scaled by the mean ratio of measured to curve
+    frequency, and the measured codes are then set exactly, so the model's frequency at the
+    codes it hands over is the DCO deck's own (E1).
+    """
+    f_hz = params.f_hz.copy()
+    for band in sorted({band for band, _ in measured}):
+        ratios = [f / params.f_hz[b, fine] for (b, fine), f in measured.items() if b == band]
+        f_hz[band] *= float(np.mean(ratios))
+        for (b, fine), f in measured.items():
+            if b == band:
+                f_hz[b, fine] = f
+        if not (np.diff(f_hz[band]) > 0).all():
+            raise BenchError(f"band {band} is not monotonic once anchored at the measured codes")
+    codes = ", ".join(f"band {band} fine {fine}" for band, fine in sorted(measured))
+    provenance = dict(params.provenance)
+    provenance["f_hz"] = provenance.get("f_hz", "DCO curve") + f"; anchored on DCO deck runs at {codes}"
+    return dataclasses.replace(params, f_hz=f_hz, provenance=provenance)
+
+
+def anchored_params(env, params, run_dir, figures, rounds=3):
+    """Train, measure the landing codes on the DCO deck, anchor the curve there and train again,
+    until the lock window holds only measured codes."""
+    from naklock import dco
+
+    measured = {}
+    for _ in range(rounds):
+        result = train_once(params, run_dir)
+        if not result.get("locked"):
+            return params, result, measured
+        needed = [code for code in landing_codes(result) if code not in measured]
+        if not needed:
+            break
+        frequencies = dco.measure_codes(env, [(band, fine, 0, 0) for band, fine in needed],
+                                        name=f"landing{len(measured)}")
+        for code, f in zip(needed, frequencies):
+            figures[f"curve_error_b{code[0]}_f{code[1]}_ppm"] = (params.f_hz[code] / f - 1) * 1e6
+        measured.update(zip(needed, frequencies))
+        params = anchor_curve(params, measured)
+    else:
+        result = train_once(params, run_dir)
+    return params, result, measured
+
+
+def window_frequency(params, band, sequence):
+    """Mean DCO frequency of a fine-code sequence with the proportional path off, each word four
+    cycles of its own code."""
+    periods = [4.0 / params.f_hz[band, int(fine)] for fine in sequence]
+    return 4.0 * len(periods) / sum(periods)
+
+
 def train(source, start="low", run_dir=None):
     """Train the RTL on the model as the model bench does, for the lane bench.
 
-    source is a Params or an environment dict (block runs at its corner).
-    Returns params, the band, the fine codes (window_fine, also as sequence) and
-    proportional bits of the last lock window, the mean fine code, the model's
-    mean frequency over that window, the model eye height and the sampling
-    instant.
+    source is a Params or an environment dict (block runs at its corner, then the curve is
+    anchored at the landing codes). Returns params, the band, the fine codes (window_fine, also
+    as sequence) and proportional bits of the last lock window, the mean fine code, the model's
+    frequency over that window with the proportional path off, the model eye height and the
+    sampling instant.
     """
+    figures = {}
     if isinstance(source, model.Params):
         params = source
         run_dir = Path(run_dir or ROOT / "build" / "model_train")
+        run_dir.mkdir(parents=True, exist_ok=True)
+        result = train_once(params, run_dir, start)
+        measured = {}
     else:
-        params = measured_params(source, {})
         run_dir = Path(run_dir or source["dir"])
-    run_dir.mkdir(parents=True, exist_ok=True)
-    band, fine = start_codes(params)[start]
-    result = run_rtl(params, run_dir, [{"pattern": "prbs7", "seed": 1, "start_band": band,
-                                        "start_fine": fine, "max_windows": LOCK_WINDOWS}])[0]
+        params = measured_params(source, figures)
+        params, result, measured = anchored_params(source, params, run_dir, figures)
     if not result.get("locked"):
         raise BenchError(f"training from the {start} start did not lock in {result['elapsed_us']:.1f} us "
                          f"(step {result.get('step')}, cause {result.get('cause')})")
-    trained = {
+    band = landing_codes(result)[0][0]
+    return {
         "params": params,
-        "band": result["band"],
+        "band": band,
         "window_fine": result["window_fine"],
         "sequence": result["window_fine"],
         "window_prop_up": result["window_prop_up"],
         "window_prop_dn": result["window_prop_dn"],
         "fine_mean": result["window_fine_mean"],
-        "frequency_hz": result["window_frequency_hz"],
+        "frequency_hz": window_frequency(params, band, result["window_fine"]),
+        "frequency_with_prop_hz": result["window_frequency_hz"],
         "eye_height_mv": model.eye(params).height_mv,
         "lock_time_us": result["lock_time_us"],
         "instant_s": params.instant_s,
+        "measured_hz": measured,
+        "figures": figures,
     }
-    if not isinstance(source, model.Params):
-        trained.update(measure_landing(source, params, trained))
-    return trained
-
-
-def measure_landing(env, params, trained):
-    """Frequencies of the landing code and the next one from the DCO deck, and the window's mean
-    frequency interpolated between them, so the lane does not rest on the curve's fill."""
-    from naklock import dco
-
-    band = trained["band"]
-    low = int(min(max(np.floor(trained["fine_mean"]), 0), model.FINE_CODES - 2))
-    measured = dco.measure_codes(env, [(band, low, 0, 0), (band, low + 1, 0, 0)], name="landing")
-    fraction = trained["fine_mean"] - low
-    proportional = (np.mean(trained["window_prop_up"]) * params.prop_up_frac
-                    - np.mean(trained["window_prop_dn"]) * params.prop_dn_frac)
-    mean = (measured[0] + fraction * (measured[1] - measured[0])) * (1 + proportional)
-    return {"landing_hz": {(band, low): measured[0], (band, low + 1): measured[1]},
-            "frequency_measured_hz": float(mean),
-            "curve_error_ppm": float((trained["frequency_hz"] / mean - 1) * 1e6)}
 
 
 # TRAINING TRACE
@@ -438,6 +494,9 @@ def main(argv=None):
         note("nominal parameters typed from the plan, not from block runs: the figures are nominal")
     else:
         params = measured_params(env, figures)
+        if not args.no_rtl:
+            params, _, measured = anchored_params(env, params, env["dir"], figures)
+            figures["anchor_codes"] = len(measured)
         label = f"measured, {env.get('corner', 'unknown')}"
     figures["model_bands"] = params.bands
 

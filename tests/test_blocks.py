@@ -308,3 +308,32 @@ def test_instant_step_is_the_slicer_swing():
         differential = np.array(sides[0]) - np.array(sides[1])
         assert differential[0] == pytest.approx(start * blocks.INSTANT_SWING / 2)
         assert differential[-1] == pytest.approx(-start * blocks.INSTANT_SWING / 2)
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(100e-12, 140e-12), (140e-12, 100e-12)])
+def test_correlated_delay_finds_the_mean_delay(rise_delay, fall_delay):
+    bits = prbs7(60)
+    t, slicer, crossings = nrz_crossings(bits)
+    output = delayed_output(t, crossings, rise_delay, fall_delay)
+    delay, agreement = blocks.correlated_delay(t, slicer, output, 0.9, 0.0)
+    assert delay == pytest.approx(0.5 * (rise_delay + fall_delay), abs=3e-12)
+    assert agreement > 0.95
+
+
+def test_correlated_delay_survives_missing_edges():
+    bits = prbs7(60)
+    t, slicer, crossings = nrz_crossings(bits)
+    output = delayed_output(t, crossings[:10] + crossings[12:], 100e-12, 100e-12)
+    delay, agreement = blocks.correlated_delay(t, slicer, output, 0.9, 0.0)
+    assert delay == pytest.approx(100e-12, abs=3e-12)
+
+
+def test_correlated_delay_fails_without_a_following_output():
+    bits = prbs7(60)
+    t, slicer, crossings = nrz_crossings(bits)
+    output = delayed_output(t, crossings, 100e-12, 100e-12, inverting=True)
+    with pytest.raises(MeasureError, match="agrees"):
+        blocks.correlated_delay(t, slicer, output, 0.9, 0.0)
+    with pytest.raises(MeasureError):
+        blocks.correlated_delay(t, slicer, output[:-3], 0.9, 0.0)
+

@@ -74,3 +74,54 @@ def test_environment_missing_fails(monkeypatch):
         monkeypatch.delenv(key, raising=False)
     with pytest.raises(lane.LaneError):
         lane.environment()
+
+
+# REPLAYED CODES
+
+def test_code_pair_of_a_dithered_sequence():
+    assert lane.code_pair([31, 32, 31, 31, 32]) == (31, 32)
+    assert lane.code_pair([32, 31, 31]) == (31, 32)
+    assert lane.code_pair([40, 40]) == (40, 40)
+
+
+@pytest.mark.parametrize("sequence", [[], [30, 32], [30, 31, 32]])
+def test_code_pair_rejects_other_sequences(sequence):
+    with pytest.raises(lane.LaneError):
+        lane.code_pair(sequence)
+
+
+def test_replay_window_takes_the_last_words():
+    assert lane.replay_window([1, 2, 3, 4, 5], 3) == [3, 4, 5]
+    with pytest.raises(lane.LaneError, match="holds 2 words"):
+        lane.replay_window([1, 2], 3)
+
+
+def test_mean_frequency_weights_by_time():
+    # one word at 600 MHz and one at 650 MHz: 8 cycles in 4/600M + 4/650M seconds
+    f = lane.mean_frequency([10, 11], 10, 600e6, 650e6)
+    assert f == pytest.approx(8 / (4 / 600e6 + 4 / 650e6))
+    assert lane.mean_frequency([10, 10], 10, 600e6, 650e6) == pytest.approx(600e6)
+    assert lane.mean_frequency([11, 11], 10, 600e6, 650e6) == pytest.approx(650e6)
+
+
+def test_replay_schedule_steps_a_word_at_a_time():
+    schedule, t_end = lane.replay_schedule([10, 11, 10], 1e-9, 500e6, 1e9, 10)
+    assert schedule == [(1e-9, 10), (pytest.approx(9e-9), 11), (pytest.approx(13e-9), 10)]
+    assert t_end == pytest.approx(21e-9)
+
+
+def test_ppm_between_sign():
+    assert lane.ppm_between(625.0625e6, 625e6) == pytest.approx(100.0)
+    assert lane.ppm_between(624.9375e6, 625e6) == pytest.approx(-100.0)
+    with pytest.raises(lane.LaneError):
+        lane.ppm_between(0.0, 625e6)
+
+
+def test_agreement_is_a_share_of_the_transistor_eye():
+    assert lane.agreement_pct(360.0, 400.0) == pytest.approx(10.0)
+    assert lane.agreement_pct(440.0, 400.0) == pytest.approx(10.0)
+    assert lane.agreement_pct(400.0, 200.0) == pytest.approx(100.0)
+    with pytest.raises(lane.LaneError):
+        lane.agreement_pct(300.0, 0.0)
+    with pytest.raises(lane.LaneError):
+        lane.agreement_pct(float("nan"), 300.0)
