@@ -24,15 +24,18 @@ in ``signoff/pending``.
      - high
      - The state encoder retimes s0 and s1 on both edges of ck_I (ck0 and ck4), and four state
        streams are demultiplexed. The count keeps its sign from -33 % to +100 %.
-     - The lane deck carries both retimed pairs (state[15:0]). The model's sweep of the net count
-       against offset at each corner comes with the model.
+     - The model bench sweeps the four-state net count over every code within -30 % to +30 %
+       of the rate on the corner's DCO curve and prints net_count_sign_ok (row net_count_sign,
+       every corner). The cocotb case calibration_out_of_reach drives data 40 % slow, where the
+       count aliases beyond about +50 % DCO offset, and the logic must end in a time-out.
    * - R2
      - Idle judged from detector pulses. Once frequency lock converges the residual offset gives
        0 to 9 pulses a window, so live PRBS raises the failure flag in about 40 % of runs.
      - high
      - Idle is judged from data transitions in the data words, never from detector pulses.
-     - Comes with the logic (cocotb cases at 0 ppm to 0.5 % offset and all-ones and all-zeros
-       streams).
+     - cocotb cases prbs7_small_offsets_lock (DCO 0, 0.01, 0.05 and 0.5 % from the rate, all
+       lock with no failure flag) and idle_constant_bits (zeros and ones fail with cause idle), in
+       the rtl bench (rows logic_failures and logic_cases).
    * - R3
      - The open-loop lane on a snapshot code drifts up to 0.7 UI over 187 bits, past the half
        eye at slow.
@@ -43,10 +46,12 @@ in ``signoff/pending``.
        first-order sigma-delta then runs between the two fine codes around the target, and the
        data is centred on the edge samplers in the middle of the compared bits after 24 bits of
        fill.
-     - The lane bench prints the frequency error in ppm and the drift it predicts, and the drift
-       measured in the run (row lane_drift, at most 0.1 UI). One recorded run at typical with the
-       code one LSB off and no sigma-delta (bench lane_code_offset, schematic) predicted 0.383 UI
-       of drift and measured 0.448 UI, with no error in the 127 bits.
+     - The lane's codes now come from the logic trained on the model (D8, E1). The lane replays
+       the band and the fine-code sequence of the last lock window, measures both codes of the
+       pair in a pre-run of the same deck and centres the data on the edge samplers' decision
+       instant in the middle of the compared bits. It prints the drift predicted from the
+       pre-run and the drift from the period measured over the compared bits (row lane_drift, at
+       most 0.1 UI), and the frequency against the model's (row lane_model_frequency).
    * - R4
      - A driver idling on a bit charges the board capacitors to half the swing, an offset that
        lasts the whole run.
@@ -67,15 +72,19 @@ in ``signoff/pending``.
      - medium
      - A proportional cell in the DCO (prop_up, prop_dn) driven straight from the vote, at most
        two ck_div4 cycles after the demux.
-     - The dco bench measures both proportional steps and their signs (C3). The model's limit
-       cycle and the 10^6-bit run come with the model.
+     - The proportional path answers one ck_div4 cycle after the word reaches the logic (cocotb
+       case proportional_path_latency). The model bench prints the peak phase excursion in lock
+       with jitter off (row lock_phase_error, at most 0.045 UI) and the 10^6-bit runs with jitter
+       (row ber_errors).
    * - R7
      - Training always began at band 3 fine 32, about 3 % from the rate, so lock time never saw
        a 10 % start.
      - medium
      - Start band and fine code are registers, and the model bench starts from the codes
        nearest 562.5 and 687.5 MHz.
-     - Comes with the logic and the model.
+     - cocotb cases first_window_on_start_codes and lock_from_ten_percent_starts. The model
+       bench loads the codes nearest 562.5 and 687.5 MHz on the corner's own curve, prints both
+       start frequencies and holds the longer lock (row lock_time).
    * - R8
      - Eight separate scan decks cost about 2,000 CPU seconds.
      - medium
@@ -97,15 +106,16 @@ in ``signoff/pending``.
      - high
      - Transitions are counted within the D0 words and within the D180 words separately, and
        both must pass the threshold.
-     - Comes with the logic (idle cases with opposite sampler offsets and with noise).
+     - cocotb case idle_opposite_offsets (offsets of +10 mV on D0 and -10 mV on D180 read
+       0101... on an idle input and fail with cause idle), and noise_never_locks (E5).
    * - C3
      - The proportional step's sign and size were only assumed. Swapped prop_up and prop_dn
        give positive feedback, and a step of 600 ppm cannot follow 0.2 UIpp at 2 MHz.
      - high
      - The dco bench measures f with prop_up, prop_dn and neither at every corner and fails on
        a wrong sign.
-     - dco bench rows on the schematic at every corner. The model takes the measured step when
-       it is built.
+     - dco bench rows dco_prop_up and dco_prop_dn on the schematic at every corner, with the
+       lane's clock loads. The model takes both steps as a share of f from the DCO curve run.
    * - C4
      - With no defined input delay, demux words that change 0.15 ns after ck_div4 can race a
        0.3 ns clock tree in the logic while hold slack reads positive.
@@ -113,3 +123,156 @@ in ``signoff/pending``.
      - The demux bench measures its minimum and maximum output delay from the ck_div4 pin at
        each corner. The flow takes them as input delays.
      - demux bench at every corner. The flow comes with the logic.
+
+Review of the first lane
+------------------------
+
+The landed transistor lane was reviewed before the logic and the model were planned in detail.
+The cases below were fixed in the plan and are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The DCO misses 625 MHz at the crossings that the specification's ranges allow: at ff,
+       125 C the lowest code runs at 723 to 791 MHz, at ss, -40 C the highest reaches 562 to
+       635 MHz.
+     - high
+     - The DCO's control current gets its own temperature-compensated mirror and four band bits.
+       This comes with the DCO's re-budget and layout.
+     - Rows dco_low_fast_hot, dco_high_slow_cold and dco_overlap_fast_hot (and their
+       counterparts) run the dco bench at ss, -40 C and ff, 125 C in CI, and stay on the pending
+       list with their figures until the re-budget. ``make dco-crossings`` runs both temperature
+       ends at both supply ends.
+   * - D2
+     - The latched state ph_k = ph_(k+4) is stable at every corner, and nothing clocked from the
+       DCO can recover it.
+     - high
+     - Make the latched state unstable. This comes with the DCO's re-budget.
+     - Not covered yet: the start-up bench from both latched polarities comes with the re-budget
+       (pending item dco_startup).
+   * - D3
+     - The lane's trtol of 20 with bypass gave the DCO 6.7 ps rms of cycle jitter, and the period
+       modulation blamed on the shared bias was numerical.
+     - high
+     - One option set for every deck that makes or uses the DCO curve: trtol 7, a 7 ps maximum
+       step and no bypass (``naklock/spice.py``).
+     - ``make accuracy`` (recorded run, typical, DCO deck with the lane's loads): within 109 ppm
+       of trtol 1 with a 5 ps step at band 3 fine 32, band 7 fine 63 and band 0 fine 0, at most
+       0.16 ps of period jitter. The 50 ps step was 3,249 ppm off at band 7 fine 63. With PRBS
+       on the lane the period moves 0.0046 % from one 10 ns window to the next (0.0047 % without
+       data), so the 0.2 % of the first lane was numerical.
+   * - D4
+     - The samplers decide after their clock pin, so the centred lane voted 2 early against 78
+       late.
+     - medium
+     - Measure the effective sampling instant at each corner; the model and the lane's alignment
+       use it.
+     - The sampler bench prints instant_ps at every corner and both temperature ends (row
+       sampler_instant). ``naklock.blocks.sampling_instant`` gives the model the same figure with
+       the lane's clock buffer, and the lane centres the data on clock edge plus that instant and
+       prints its early and late votes.
+   * - D5
+     - At slow the CTLE tail had 53 mV above Vdsat and the limiting amplifier's second tail sat in
+       triode.
+     - medium
+     - lvt input pair and a wider tail in the CTLE; lvt pairs in limiting-amplifier stages two
+       and three, tails at l = 0.3 um and low current density.
+     - Rows ctle_tail_headroom and la_tail1_headroom to la_tail3_headroom (at least 100 mV) at
+       every corner, both temperature ends and both passive crossings; ``make crossings-supply``.
+   * - D6
+     - The sampler and offset benches drove 1.2 V of common mode at every corner, 0.3 V away from
+       the CTLE's output at fast.
+     - medium
+     - The benches hold a termination, bias and CTLE whose operating point sets the sampler's
+       input common mode.
+     - Rows sampler_resolve and sampler_offset at the CTLE's common mode (1.37 V typical,
+       1.19 V slow, 1.52 V fast).
+   * - D7
+     - The termination read 128 ohm at slow and 79 ohm at fast.
+     - medium
+     - 65 ohm base legs and three switched differential legs driven by term_trim, the code chosen
+       by the termination bench from the measured resistance.
+     - Rows termination_resistance (1 kHz) and termination_resistance_625 at every corner, both
+       temperature ends and both passive crossings.
+   * - D8
+     - The model's DCO curve came from a bench loading each phase with 100 fF, and the lane at
+       the same code ran about 3,000 ppm away.
+     - high
+     - The DCO bench loads every phase with the lane's wire estimate and the measured pin loads
+       of the lane's cells.
+     - A recorded run (``make accuracy``, bench loads) lands 56 ppm from a fixture of the real
+       cells. The lane prints its frequency over the compared bits against the model's (row
+       lane_model_frequency, at most 500 ppm).
+   * - D9
+     - Seven block benches had no row, so CI never ran them.
+     - medium
+     - A project row for each budget of the plan.
+     - Rows on ctle peaking and common mode, limiting-amplifier gain, bandwidth and duty cycle,
+       bias currents and headroom, det_flop resolution, state_encoder timing and resolution,
+       phase_mux spread (also under mismatch), divider ratios, alignment and delay, at every
+       corner and both temperature ends. det_flop_resolve (ss cold) and state_encoder_resolution
+       are missed and on the pending list.
+
+Review of the next pieces of work
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The model's codes do not carry over to the lane: bypass alone moved the DCO by 0.46 %, and
+       a curve drawn from the band ends was 2,190 ppm off at fine 31.
+     - high
+     - One option set in every deck that makes or uses the curve. The curve adds the centre
+       code of each band that reaches the rate. After a first training the landing codes are
+       measured on the DCO deck, the curve is anchored there and the logic is trained again, so
+       the codes handed to the lane are measured ones.
+     - The lane prints lane_model_ppm over the compared bits (row lane_model_frequency) and the
+       curve's error at the landing codes before anchoring (curve_error_*). A recorded check of
+       the curve at a code it does not use: 284 ppm at band 3 fine 16 (typical).
+   * - E2
+     - Temperature compensation alone cannot cover 560 to 690 MHz, because process spreads the
+       ring 1.8 times at one temperature.
+     - high
+     - Four band bits and a span of about 2.6, with BAND_WIDTH a parameter of the logic, the
+       model and the registers.
+     - The logic and the model take BAND_WIDTH 3 or 4 (Verilator lint at both widths, a recorded
+       cosim run at 4). The DCO's re-budget comes next, and its crossing rows stay pending.
+   * - E3
+     - A fault in the DCO's fine bits stops reaching the model once the DCO is drawn, and a
+       crash of the model bench is no catch.
+     - medium
+     - The model-moving fault goes into a block that stays schematic, and a failed training or a
+       closed eye comes out as figures.
+     - Fault ctle_degeneration_cap (the CTLE capacitor a hundred times too small) fails row
+       ber_errors. A training that does not lock prints its time-out as the lock time and counts
+       every bit of its error run as an error, and the limiting amplifier's delay falls back to a
+       correlation when a small eye leaves crossings unanswered.
+   * - E4
+     - At the quoted accuracy the lane, directions, scan and crossing runs add up to about
+       15,000 CPU s.
+     - medium
+     - The supply crossings and the full start-up grid are make targets whose results are
+       recorded; CI runs the two worst DCO crossings.
+     - ``make crossings-supply``, ``make crossings-clocking`` and ``make dco-crossings``, recorded
+       in the notes. CI's wall time is in the README.
+   * - E5
+     - Noise passes the transition test, and its net count ends frequency lock for 12 to 40 % of
+       seeds.
+     - medium
+     - Opposite-state jumps are counted; frequency lock ends and lock is flagged only while they
+       are few, and many jumps a window after the band search count as no data.
+     - cocotb case noise_never_locks: 20 seeds, none locks, all fail with cause noise.

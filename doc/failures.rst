@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first lane was built, with its cause and the fix. Figures are
+Each entry is a failure met while the lane, its blocks, the logic and the model were built, with its cause and the fix. Figures are
 from schematic simulations at the corner named, made with the block's own bench in ``benches/``
 (run by ``signoff sim``) or, in the lane section, with the lane bench.
 
@@ -331,6 +331,29 @@ Model
   wrong while the RTL's checker counted none: the alignment search (512 bits either way) was
   shorter than the lag that a training from 10 % below the rate builds up. Errors are now counted
   against the sent bit under each sampling instant, which the model knows, with no search.
+
+Co-simulation
+-------------
+
+- **Alignment window too short.** The error cross-check of the model bench aligned the received
+  bits on the sent stream by searching 512 bits either side of the received index. After a
+  training from the 10 % low start the receiver lags the sent stream by more than that, so a slow
+  run reported 499,004 errors per million while the RTL checker counted none. The probe of 256
+  received bits is now matched against the whole sent stream by one FFT correlation, and the
+  best position nearest the received index is kept.
+- **Relative work folder.** ``cosim.run`` passed the request file to the simulator as a path
+  relative to the caller's folder, but the simulator runs in the build folder, so it found no
+  request and wrote no result. The build folder is now resolved first.
+- **Arrays copied on every chunk.** The lane model concatenated its bit, edge and tail arrays and
+  recomputed the whole change array for every chunk of 2048 bits, and kept every tail point
+  (16 a bit). Over a run of 10^6 bits the tail alone reaches 128 MB, and the copies add up to
+  about 30 GB (estimated from the array sizes). The arrays now grow in place and are trimmed to
+  64 UI behind the word every 8192 UI.
+- **Harness overhead.** Two timer waits, two clock writes and nine ``int(handle.value)``
+  conversions a cycle cost about 0.11 ms, more than a third of the model's own word. The clocks
+  now come from cocotb's clock in the simulator, a cycle waits once on the falling edge of
+  ck_div4, and the outputs are read through the simulator's integer read, which Verilator allows
+  because it holds no X or Z.
 
 Measurements
 ------------

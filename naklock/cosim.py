@@ -6,7 +6,8 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import Timer
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
 from cocotb_tools.runner import get_runner
 
 from naklock import model
@@ -19,7 +20,6 @@ PERIOD_PS = 6400              # any fixed period: the model keeps its own time
 HALF_PS = PERIOD_PS // 2
 READ_SETTLE_PS = 10
 REQUESTS_ENV = "NAKLOCK_COSIM_REQUESTS"
-ALIGN_SEARCH_BITS = 512
 ALIGN_PROBE_BITS = 256
 
 # REGISTER MAP
@@ -79,12 +79,24 @@ def signed16(value):
 
 # ERROR COUNT CROSS-CHECK
 
-def count_errors(sent, received, start, count, search=ALIGN_SEARCH_BITS, probe=ALIGN_PROBE_BITS):
+def probe_mismatches(sent, probe):
+    """Mismatches between probe and sent[p:p + len(probe)] for every p, by FFT correlation."""
+    length = len(sent) + len(probe)
+    size = 1 << int(np.ceil(np.log2(length)))
+    polar_sent = 1.0 - 2.0 * sent
+    polar_probe = 1.0 - 2.0 * probe[::-1]
+    correlation = np.fft.irfft(np.fft.rfft(polar_sent, size) * np.fft.rfft(polar_probe, size), size)
+    agree = np.rint(correlation[len(probe) - 1:len(sent)]).astype(np.int64)
+    return (len(probe) - agree) // 2
+
+
+def count_errors(sent, received, start, count, search=None, probe=ALIGN_PROBE_BITS):
     """Bit errors in received[start:start + count] against the sent bits.
 
-    The received segment is aligned on the sent stream by its first `probe` bits, searching
-    sent positions within `search` bits of `start` either way. Returns (errors, offset), where
-    received bit k matches sent bit k + offset.
+    The received segment is aligned on the sent stream by its first `probe` bits, at the
+    sent position with the fewest mismatches over the whole stream (or within `search`
+    bits of `start` either way), the one nearest `start` among equals. Returns
+    (errors, offset), where received bit k matches sent bit k + offset.
     """
     sent = np.asarray(sent)
     received = np.asarray(received)
@@ -94,26 +106,73 @@ def count_errors(sent, received, start, count, search=ALIGN_SEARCH_BITS, probe=A
         raise CosimError("sent and received must hold only 0 and 1")
     if count <= 0 or start < 0 or start + count > len(received):
         raise CosimError(f"segment {start}..{start + count} lies outside {len(received)} received bits")
-    segment = received[start:start + count]
-    probe = min(probe, count)
-    first = max(0, start - search)
-    last = min(len(sent) - count, start + search)
-    if last < first:
+    if len(sent) < count:
         raise CosimError(f"{len(sent)} sent bits are too few to align {count} received bits")
-    best = None
-    for position in range(first, last + 1):
-        mismatches = int(np.count_nonzero(sent[position:position + probe] != segment[:probe]))
-        if best is None or mismatches < best[0]:
-            best = (mismatches, position)
-    position = best[1]
+    sent = sent.astype(np.int64)
+    segment = received[start:start + count].astype(np.int64)
+    probe = min(probe, count)
+
+    first, last = 0, len(sent) - count
+    if search is not None:
+        first, last = max(first, start - search), min(last, start + search)
+        if last < first:
+            raise CosimError(f"no sent position within {search} bits of {start} holds {count} bits")
+    mismatches = probe_mismatches(sent[first:last + probe], segment[:probe])[:last - first + 1]
+    candidates = first + np.flatnonzero(mismatches == mismatches.min())
+    position = int(candidates[np.argmin(np.abs(candidates - start))])
     errors = int(np.count_nonzero(sent[position:position + count] != segment))
     return errors, position - start
 
 
 # HARNESS (runs inside cocotb)
 
+RUNNING_CLOCKS = []
+
+
+def stop_clocks():
+    while RUNNING_CLOCKS:
+        RUNNING_CLOCKS.pop().stop()
+
+
+def integer_reader(handle):
+    """A call that returns the signal as an integer.
+
+    Verilator holds no X or Z, so its raw integer read replaces int(handle.value), which
+    builds a LogicArray and costs about ten times as much.
+    """
+    raw = getattr(handle, "_handle", None)
+    if cocotb.SIM_NAME and cocotb.SIM_NAME.lower().startswith("verilator") \
+            and hasattr(raw, "get_signal_val_long"):
+        return raw.get_signal_val_long
+    return lambda: int(handle.value)
+
+
+def integer_writer(handle):
+    """A call that deposits an integer on the signal.
+
+    Under Verilator the raw write (action 0, cocotb's deposit) takes effect at once rather
+    than at the next read-write phase. The harness drives the data inputs only under reset
+    or at falling edges of ck_div4, where nothing samples them, so both give the same cycle.
+    """
+    raw = getattr(handle, "_handle", None)
+    if cocotb.SIM_NAME and cocotb.SIM_NAME.lower().startswith("verilator") \
+            and hasattr(raw, "set_signal_val_int"):
+        return lambda value: raw.set_signal_val_int(0, value)
+
+    def write(value):
+        handle.value = value
+    return write
+
+
 class Harness:
-    """Clocks the RTL and feeds it from a LaneModel, or from a directed word source."""
+    """Clocks the RTL and feeds it from a LaneModel, or from a directed word source.
+
+    ck_div4 and ck_div8 come from cocotb's clock in the simulator, which reset() starts, so
+    reset() must come before any cycle. Every cycle ends at the falling edge of ck_div4,
+    where the outputs are read and the next inputs driven, so writes never meet a rising
+    edge. The clocks run on their own: a caller that waits on its own timer for more than
+    a few picoseconds lets cycles pass uncounted.
+    """
 
     def __init__(self, dut, lane=None, source=None):
         self.dut = dut
@@ -124,16 +183,24 @@ class Harness:
         self.lock = 0
         self.fail = 0
         self.observers = []
+        self.falling = FallingEdge(dut.ck_div4)
+        self.outputs = [integer_reader(getattr(dut, name)) for name in
+                        ("band", "fine", "prop_up", "prop_dn", "lock", "fail", "scan_sel", "scan_offset",
+                         "scan_offsign")]
+        self.inputs = [integer_writer(getattr(dut, name)) for name in
+                       ("data_in", "edge_in", "state_in", "scan_in")]
 
     def drive(self, word):
+        data_in, edge_in, state_in, scan_in = self.inputs
         data, edge, state, scan = word
-        self.dut.data_in.value = data
-        self.dut.edge_in.value = edge
-        self.dut.state_in.value = state
-        self.dut.scan_in.value = scan
+        data_in(data)
+        edge_in(edge)
+        state_in(state)
+        scan_in(scan)
 
     async def reset(self, cycles=8):
         dut = self.dut
+        stop_clocks()
         dut.rst_n.value = 0
         dut.ck_div4.value = 0
         dut.ck_div8.value = 0
@@ -142,36 +209,31 @@ class Harness:
         dut.reg_write.value = 0
         self.drive((0, 0, 0, 0))
         await Timer(HALF_PS, "ps")
+
+        # ck_div8 rises with the rising edges of ck_div4 in cycles of even count
+        for signal, period, high in ((dut.ck_div4, PERIOD_PS, True),
+                                     (dut.ck_div8, 2 * PERIOD_PS, self.cycles % 2 == 0)):
+            clock = Clock(signal, period, "ps", impl="gpi")
+            clock.start(start_high=high)
+            RUNNING_CLOCKS.append(clock)
         await self.cycle(cycles)
         dut.rst_n.value = 1
         await self.cycle(cycles)
 
     async def cycle(self, count=1):
-        dut = self.dut
+        band, fine, prop_up, prop_dn, lock, fail, scan_sel, scan_offset, scan_offsign = self.outputs
+        lane = self.lane
         for _ in range(count):
-            # ck_div8 rises with every second rising edge of ck_div4
-            dut.ck_div4.value = 1
-            dut.ck_div8.value = 1 if self.cycles % 2 == 0 else 0
-            await Timer(HALF_PS, "ps")
-
-            band = int(dut.band.value)
-            fine = int(dut.fine.value)
-            prop_up = int(dut.prop_up.value)
-            prop_dn = int(dut.prop_dn.value)
-            self.codes = (band, fine, prop_up, prop_dn)
-            self.lock = int(dut.lock.value)
-            self.fail = int(dut.fail.value)
-            if self.lane is not None:
-                word = self.lane.word(band, fine, prop_up, prop_dn, int(dut.scan_sel.value),
-                                      int(dut.scan_offset.value), int(dut.scan_offsign.value))
-                self.drive((word.data, word.edge, word.state, word.scan))
+            await self.falling
+            self.codes = codes = (band(), fine(), prop_up(), prop_dn())
+            self.lock = lock()
+            self.fail = fail()
+            if lane is not None:
+                self.drive(lane.word(*codes, scan_sel(), scan_offset(), scan_offsign()))
             elif self.source is not None:
                 self.drive(self.source(self.cycles))
             for observer in self.observers:
                 observer(self)
-
-            dut.ck_div4.value = 0
-            await Timer(HALF_PS, "ps")
             self.cycles += 1
 
     async def write(self, address, value):
@@ -282,7 +344,7 @@ class Harness:
 def build(build_dir, band_width=3, simulator="verilator"):
     """Build the RTL once; the returned runner serves any number of run() calls."""
     runner = get_runner(simulator)
-    build_dir = Path(build_dir)
+    build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
     runner.build(sources=rtl_sources(), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
                  parameters={"BAND_WIDTH": band_width}, timescale=("1ps", "1ps"),
@@ -299,7 +361,8 @@ def run(runner, build_dir, params, requests):
     and settings ({register: value}). Returns one dict a request, with the keys of
     Harness.train and, when ber_bits is given, of Harness.ber under "ber".
     """
-    build_dir = Path(build_dir)
+    # the simulator runs in build_dir, so a relative path would not reach it
+    build_dir = Path(build_dir).resolve()
     request_path = build_dir / "cosim_requests.pkl"
     result_path = build_dir / "cosim_results.pkl"
     result_path.unlink(missing_ok=True)

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from typing import NamedTuple
 
@@ -20,6 +21,8 @@ GRID_PER_UI = 8
 GRID_S = UI / GRID_PER_UI
 CROSSING_BISECTIONS = 9
 EVALUATION_BLOCK = 65536
+TRIM_EVERY_UI = 4 * CHUNK_BITS
+TRIM_MARGIN_UI = 64
 TRIM_LEVEL = 1e-3
 
 
@@ -242,6 +245,11 @@ EDGE_WEIGHTS = np.zeros(20, dtype=np.int64)
 EDGE_WEIGHTS[E90_INDEX] = 1 << (2 * np.arange(4) + 1)
 EDGE_WEIGHTS[E270_INDEX[:3]] = 1 << (2 * np.arange(1, 4))
 SCAN_WEIGHTS = np.concatenate((np.zeros(16, dtype=np.int64), 1 << np.arange(4)))
+LAST_E270_WEIGHTS = np.zeros(20, dtype=np.int64)
+LAST_E270_WEIGHTS[E270_INDEX[3]] = 1
+PACK_WEIGHTS = np.stack((np.zeros(20, dtype=np.int64), EDGE_WEIGHTS, SCAN_WEIGHTS, LAST_E270_WEIGHTS), axis=1)
+PACK_WEIGHTS[DATA_INDEX, 0] = POWERS[:8]
+DATA_BITS = [[(value >> k) & 1 for k in range(8)] for value in range(256)]
 
 
 def state_codes():
@@ -252,6 +260,8 @@ def state_codes():
 
 
 STATE_CODES = state_codes()
+STATE_CODE_LIST = STATE_CODES.tolist()
+HELD_STATE_WORDS = [int(np.full(8, code) @ STATE_WEIGHTS) for code in range(4)]
 SPAN_INDEX = np.arange(256)[None, :]
 
 
@@ -272,6 +282,42 @@ class Word(NamedTuple):
 
 def unpack(value, width):
     return [(value >> k) & 1 for k in range(width)]
+
+
+class GrowingArray:
+    """A 1-D array appended to in chunks and dropped from the front; view is the filled part."""
+
+    def __init__(self):
+        self.store = np.zeros(4096)
+        self.size = 0
+        self.view = self.store[:0]
+
+    def append(self, values):
+        end = self.size + len(values)
+        if end > len(self.store):
+            store = np.zeros(max(end, 2 * len(self.store)))
+            store[:self.size] = self.store[:self.size]
+            self.store = store
+        self.store[self.size:end] = values
+        self.size = end
+        self.view = self.store[:end]
+        return self.view
+
+    def drop(self, first, count):
+        """Remove entries first to first + count - 1."""
+        self.store[first:self.size - count] = self.store[first + count:self.size]
+        self.size -= count
+        self.view = self.store[:self.size]
+        return self.view
+
+
+class Geometry(NamedTuple):
+    period: float
+    duration: float              # four DCO cycles
+    offsets: np.ndarray          # sample instants after the word start, SAMPLE_POSITIONS order
+    tail_offsets: np.ndarray     # the same in tail points
+    data_offsets: np.ndarray
+    retime_offsets: list
 
 
 # LANE
@@ -303,14 +349,31 @@ class LaneModel:
         # bits start early enough that the channel is full at t = 0
         self.history_bits = int(np.ceil(self.step.head_s / self.ui)) + 2
         self.t_first = start_phase_ui * UI - self.history_bits * self.ui
-        self.levels = np.zeros(0)
-        self.changes = np.zeros(0)
-        self.edge_times = np.zeros(0)
-        self.tail = np.zeros(0)
+        self.bit_count = 0
+        self.last_level = None
+        self.last_edge_s = -np.inf
+        self.change_history = np.zeros(0)
         self.tail_spacing = self.ui / TAIL_POINTS_PER_UI
+        self.tail_kernel = None
+        self.tail_store = GrowingArray()
+        self.tail = self.tail_store.view
+        self.tail_dropped = 0                   # tail points before tail[0]
+        self.tail_index = np.zeros(0)
         self.prbs_seed = None
         self.sent = []
-        self.noise_values = np.zeros(0)
+        self.noise_store = GrowingArray()
+
+        # Bits that differ from the one before. Entry 0 stands before them all, with no
+        # change and the level before the first kept transition.
+        self.transition_time_store = GrowingArray()
+        self.transition_change_store = GrowingArray()
+        self.transition_level_store = GrowingArray()
+        self.transition_times = self.transition_time_store.view
+        self.transition_levels = self.transition_level_store.view
+        self.shortest_gap_s = np.inf
+        self.window = SPAN_INDEX[:, :1]
+        self.kept_from_s = -np.inf              # evaluate() holds no bits before this
+        self.next_trim_s = TRIM_EVERY_UI * UI
 
         # zero crossings of the slicer input, searched on a coarse grid
         self.grid_time = -2 * UI
@@ -318,11 +381,14 @@ class LaneModel:
 
         self.time_s = 0.0
         self.received = []
-        self.sampled = []                       # sent-bit index under each received bit
+        self.sampled_list = []
+        self.pending_bases = []                 # (start + instant, data offsets) of words not in sampled_list
         self.pending = Word(0, 0, 0, 0)
         offsets = params.offsets_v
         self.thresholds = np.array([offsets["d0"], offsets["e90"], offsets["d180"], offsets["e270"]] * 4
                                    + [offsets["scan"]] * 4)
+        self.scan_code = (0, 0)
+        self.geometries = {}
         self.last_e270 = 0
         self.last_state = 0                     # s0 + 2 s1
 
@@ -337,68 +403,186 @@ class LaneModel:
         return [1 if self.pattern == "ones" else 0] * count
 
     def _add_bits(self):
-        start = len(self.edge_times)
+        start = self.bit_count
         bits = self._pattern_bits(CHUNK_BITS)
         self.sent.extend(bits)
         nominal = self.t_first + np.arange(start, start + CHUNK_BITS) * self.ui
         times = nominal + self.sj_amplitude_s * np.sin(2 * np.pi * self.sj_hz * nominal + self.sj_phase)
         if self.rj_s > 0:
             times = times + self.jitter_rng.normal(0.0, self.rj_s, CHUNK_BITS)
-        self.levels = np.concatenate((self.levels, 2.0 * np.asarray(bits) - 1.0))
-        self.changes = np.diff(self.levels, prepend=self.levels[0])
-        self.edge_times = np.concatenate((self.edge_times, times))
-        self._extend_tail()
+        levels = 2.0 * np.asarray(bits) - 1.0
+        if start == 0:
+            self.last_level = levels[0]
+            self.transition_times = self.transition_time_store.append([-np.inf])
+            self.transition_change_store.append([0.0])
+            self.transition_levels = self.transition_level_store.append(levels[:1])
+        changes = np.diff(levels, prepend=self.last_level)
+        self.bit_count += CHUNK_BITS
+        self.last_level = levels[-1]
+        self.last_edge_s = times[-1]
 
-    def _extend_tail(self):
+        moved = np.flatnonzero(changes)
+        if len(moved):
+            previous = self.transition_times[-1]
+            gaps = np.diff(times[moved], prepend=previous)
+            self.shortest_gap_s = min(self.shortest_gap_s, float(gaps.min()))
+            if self.shortest_gap_s <= 0:
+                raise ModelError("the random jitter puts a data edge before the one it follows")
+            # most transitions one head can hold, so a fixed window of them covers every sample
+            width = int(self.step.head_s / self.shortest_gap_s) + 2
+            if width > SPAN_INDEX.shape[1]:
+                raise ModelError(f"the random jitter crowds {width} data edges into one step response")
+            self.window = SPAN_INDEX[:, :width]
+        self.transition_times = self.transition_time_store.append(times[moved])
+        self.transition_change_store.append(changes[moved])
+        self.transition_levels = self.transition_level_store.append(levels[moved])
+        self._extend_tail(changes)
+
+    def _extend_tail(self, changes):
         """Tail of r convolved with the bit changes on the jitter-free grid, one polyphase branch a point."""
         points = TAIL_POINTS_PER_UI
-        done = len(self.tail) // points
-        count = len(self.levels)
-        kernel = self.step.r(np.arange(int(np.ceil(self.step.length_s / self.tail_spacing)) + points)
-                             * self.tail_spacing, head=False)
-        taps = int(np.ceil(len(kernel) / points))
-        kernel = np.concatenate((kernel, np.zeros(taps * points - len(kernel)))).reshape(taps, points)
-        first = max(done - taps, 0)
-        changes = self.changes[first:count]
-        block = np.empty((count - done, points))
+        if self.tail_kernel is None:
+            kernel = self.step.r(np.arange(int(np.ceil(self.step.length_s / self.tail_spacing)) + points)
+                                 * self.tail_spacing, head=False)
+            taps = int(np.ceil(len(kernel) / points))
+            kernel = np.concatenate((kernel, np.zeros(taps * points - len(kernel))))
+            self.tail_kernel = kernel.reshape(taps, points)
+        kernel = self.tail_kernel
+        history = self.change_history[-len(kernel):]
+        changes = np.concatenate((history, changes))
+        self.change_history = changes
+        block = np.empty((len(changes) - len(history), points))
         for phase in range(points):
-            block[:, phase] = np.convolve(changes, kernel[:, phase])[done - first:count - first]
-        self.tail = np.concatenate((self.tail, block.ravel()))
+            block[:, phase] = np.convolve(changes, kernel[:, phase])[len(history):len(changes)]
+        self.tail = self.tail_store.append(block.ravel())
+        if len(self.tail_index) < len(self.tail):
+            self.tail_index = np.arange(2 * len(self.tail), dtype=float)
+
+    def _trim(self, before_s):
+        """Drop the transitions and tail points that no time from before_s on can reach."""
+        step = self.step
+        old = int(self.transition_times.searchsorted(before_s - step.head_s - TRIM_MARGIN_UI * UI)) - 1
+        if old > 0:
+            level = self.transition_levels[old]
+            for store in (self.transition_time_store, self.transition_change_store,
+                          self.transition_level_store):
+                store.drop(1, old)
+            self.transition_level_store.store[0] = level
+            self.transition_times = self.transition_time_store.view
+            self.transition_levels = self.transition_level_store.view
+        kept_from = before_s - TRIM_MARGIN_UI * UI
+        points = int((kept_from - self.t_first) / self.tail_spacing) - 1 - self.tail_dropped
+        if points > 0:
+            self.tail = self.tail_store.drop(0, points)
+            self.tail_dropped += points
+        self.kept_from_s = kept_from
 
     def evaluate(self, t):
         """Slicer input at times t from the bits, with no grid in between."""
         t = np.atleast_1d(np.asarray(t, dtype=float))
+        if len(t) and t.min() < self.kept_from_s:
+            raise ModelError(f"the lane has dropped the bits before {self.kept_from_s * 1e9:.3f} ns")
         if self.pattern == "idle":
             return np.zeros_like(t)
         if self.pattern == "noise":
-            while len(self.noise_values) * UI / NOISE_POINTS_PER_UI < t.max() + UI:
-                self.noise_values = np.concatenate(
-                    (self.noise_values, self.noise_rng.normal(0.0, NOISE_RMS_V, CHUNK_BITS * NOISE_POINTS_PER_UI)))
-            return interpolate(self.noise_values, t / (UI / NOISE_POINTS_PER_UI))
-        while len(self.edge_times) == 0 or self.edge_times[-1] < t.max() + 2 * self.ui:
+            while self.noise_store.size * UI / NOISE_POINTS_PER_UI < t.max() + UI:
+                self.noise_store.append(
+                    self.noise_rng.normal(0.0, NOISE_RMS_V, CHUNK_BITS * NOISE_POINTS_PER_UI))
+            return interpolate(self.noise_store.view, t / (UI / NOISE_POINTS_PER_UI))
+        while self.last_edge_s < t.max() + 2 * self.ui:
+            self._add_bits()
+
+        # Only the transitions are summed. Entry 0 (no change) stands in for those past t.
+        step = self.step
+        times = self.transition_times
+        latest = times.searchsorted(t, side="right")
+        recent = times.searchsorted(t - step.head_s, side="right")
+        level = self.transition_levels[latest - 1] * step.final
+        span = int((latest - recent).max()) if len(t) else 0
+        block = max(EVALUATION_BLOCK // max(span, 1), 1)
+        for first in range(0, len(t) if span else 0, block):
+            part = slice(first, first + block)
+            index = recent[part, None] + SPAN_INDEX[:, :span]
+            index[index >= latest[part, None]] = 0
+            position = np.minimum((t[part, None] - times[index]) / step.step_s, step.head_last)
+            base = position.astype(np.intp)
+            head = step.head[base] + (position - base) * step.head_slope[base]
+            level[part] += (self.transition_change_store.view[index] * head).sum(axis=1)
+        position = (t - self.t_first) / self.tail_spacing - self.tail_dropped
+        return level + interpolate(self.tail, position)
+
+    def _grid_values(self, t):
+        """evaluate() at sorted times, such as the crossing search's grid.
+
+        Each transition adds its head to the times it reaches, which costs about half as
+        much as gathering the transitions of every time.
+        """
+        if self.pattern in ("idle", "noise"):
+            return self.evaluate(t)
+        if t[0] < self.kept_from_s:
+            raise ModelError(f"the lane has dropped the bits before {self.kept_from_s * 1e9:.3f} ns")
+        while self.last_edge_s < t[-1] + 2 * self.ui:
             self._add_bits()
 
         step = self.step
-        latest = np.searchsorted(self.edge_times, t, side="right")
-        recent = np.searchsorted(self.edge_times, t - step.head_s, side="right")
-        level = self.levels[np.maximum(latest - 1, 0)] * step.final
-        span = int((latest - recent).max())
-        block = max(EVALUATION_BLOCK // max(span, 1), 1)
-        for first in range(0, len(t), block):
-            # edges past t read r at a negative delay, which interpolate holds at r(0); their change is masked
-            part = slice(first, first + block)
-            index = recent[part, None] + SPAN_INDEX[:, :span]
-            valid = index < latest[part, None]
-            index[~valid] = 0
-            delay = (t[part, None] - self.edge_times[index]) / step.step_s
-            level[part] += (self.changes[index] * valid * interpolate(step.head, delay)).sum(axis=1)
-        return level + interpolate(self.tail, (t - self.t_first) / self.tail_spacing)
+        times = self.transition_times
+        first = times.searchsorted(t[0] - step.head_s, side="right")
+        last = times.searchsorted(t[-1], side="right")
+        edges = times[first:last]
+        lows = t.searchsorted(edges)
+        highs = (t - step.head_s).searchsorted(edges)
+        reach = SPAN_INDEX[:, :int((highs - lows).max())] if len(edges) else SPAN_INDEX[:, :0]
+        index = lows[:, None] + reach
+        inside = index < highs[:, None]
+        index = np.minimum(index, highs[:, None] - 1)
+        position = np.minimum((t[index] - edges[:, None]) / step.step_s, step.head_last)
+        base = position.astype(np.intp)
+        head = step.head[base] + (position - base) * step.head_slope[base]
+        weights = head * (self.transition_change_store.view[first:last, None] * inside)
+        total = np.bincount(index.ravel(), weights.ravel(), minlength=len(t))
+        level = self.transition_levels[times.searchsorted(t, side="right") - 1] * step.final + total
+        return level + interpolate(self.tail, (t - self.t_first) / self.tail_spacing - self.tail_dropped)
+
+    def _bisect(self, low_t, high_t, rising):
+        """Narrow each interval that holds a crossing, CROSSING_BISECTIONS times."""
+        if self.pattern in ("idle", "noise"):
+            for _ in range(CROSSING_BISECTIONS):
+                middle = 0.5 * (low_t + high_t)
+                after = (self.evaluate(middle) > 0) == rising
+                high_t = np.where(after, middle, high_t)
+                low_t = np.where(after, low_t, middle)
+            return low_t, high_t
+
+        # every transition that one interval can reach, gathered once for all the steps
+        step = self.step
+        times = self.transition_times
+        first = times.searchsorted(low_t - step.head_s, side="right")
+        count = times.searchsorted(high_t, side="right") - first
+        reach = SPAN_INDEX[:, :int(count.max())]
+        index = np.minimum(first[:, None] + reach, (first + count - 1)[:, None])
+        edges = times[index]
+        changes = self.transition_change_store.view[index] * (reach < count[:, None])
+        before = self.transition_levels[first - 1]
+        for _ in range(CROSSING_BISECTIONS):
+            middle = 0.5 * (low_t + high_t)
+            passed = edges <= middle[:, None]
+            live = passed & (edges > (middle - step.head_s)[:, None])
+            position = np.minimum((middle[:, None] - edges) / step.step_s, step.head_last)
+            base = position.astype(np.intp)
+            head = step.head[base] + (position - base) * step.head_slope[base]
+            level = (before + (changes * passed).sum(axis=1)) * step.final
+            tail = np.interp((middle - self.t_first) / self.tail_spacing - self.tail_dropped,
+                             self.tail_index[:len(self.tail)], self.tail)
+            after = (level + (changes * live * head).sum(axis=1) + tail > 0) == rising
+            high_t = np.where(after, middle, high_t)
+            low_t = np.where(after, low_t, middle)
+        return low_t, high_t
 
     def _extend(self, t_until):
         """Find the zero crossings of the slicer input up to past t_until, a chunk at a time."""
         while self.grid_time < t_until:
             times = self.grid_time + np.arange(CHUNK_BITS * GRID_PER_UI + 1) * GRID_S
-            values = self.evaluate(times)
+            values = self._grid_values(times)
             self.grid_time = times[-1]
 
             # the limiting amplifier flips where the signal crosses zero, found by bisection
@@ -407,33 +591,25 @@ class LaneModel:
             where = np.flatnonzero(high[:-1] != high[1:])
             low_t, high_t = times[where], times[where + 1]
             rising = high[where + 1]
-            for _ in range(CROSSING_BISECTIONS if len(where) else 0):
-                middle = 0.5 * (low_t + high_t)
-                after = (self.evaluate(middle) > 0) == rising
-                high_t = np.where(after, middle, high_t)
-                low_t = np.where(after, low_t, middle)
+            if len(where):
+                low_t, high_t = self._bisect(low_t, high_t, rising)
             found = 0.5 * (low_t + high_t) + self.params.la_delay_s
             kept = self.crossings[np.searchsorted(self.crossings, self.time_s - 4 * UI):]
             self.crossings = np.concatenate((kept, found))
 
-    def _samples(self, t):
-        """evaluate() for the few sample times of one word, once the bits reach past them.
-
-        Index 0 stands in for the edges past t: its change is zero by construction.
-        """
+    def _samples(self, t, tail_position):
+        """evaluate() for the few sample times of one word, once the bits reach past them."""
         step = self.step
-        edges = self.edge_times
-        latest = edges.searchsorted(t, side="right")
-        recent = edges.searchsorted(t - step.head_s, side="right")
-        index = recent[:, None] + SPAN_INDEX[:, :int((latest - recent).max())]
+        times = self.transition_times
+        latest = times.searchsorted(t, side="right")
+        index = times.searchsorted(t - step.head_s, side="right")[:, None] + self.window
         index[index >= latest[:, None]] = 0
-        position = np.minimum((t[:, None] - edges[index]) / step.step_s, step.head_last)
+        position = np.minimum((t[:, None] - times[index]) / step.step_s, step.head_last)
         base = position.astype(np.intp)
         head = step.head[base] + (position - base) * step.head_slope[base]
-        position = (t - self.t_first) / self.tail_spacing
-        base = position.astype(np.intp)
-        tail = self.tail[base] + (position - base) * (self.tail[base + 1] - self.tail[base])
-        return self.levels[latest - 1] * step.final + (self.changes[index] * head).sum(axis=1) + tail
+        tail = np.interp(tail_position, self.tail_index[:len(self.tail)], self.tail)
+        return (self.transition_levels[latest - 1] * step.final
+                + np.vecdot(self.transition_change_store.view[index], head) + tail)
 
     # DCO
 
@@ -446,49 +622,85 @@ class LaneModel:
         return float(params.f_hz[int(band), int(fine)]
                      * (1 + prop_up * params.prop_up_frac - prop_dn * params.prop_dn_frac))
 
+    def _geometry(self, band, fine, prop_up, prop_dn, scan_sel):
+        period = 1.0 / self.frequency_hz(band, fine, prop_up, prop_dn)
+        offsets = (SAMPLE_POSITIONS + SCAN_SLOTS * (scan_sel / 8)) * period
+        geometry = Geometry(period, 4 * period, offsets, offsets / self.tail_spacing, offsets[DATA_INDEX],
+                            (RETIME_POSITIONS * period).tolist())
+        self.geometries[band, fine, prop_up, prop_dn, scan_sel] = geometry
+        return geometry
+
     # WORD
 
     def word(self, band, fine, prop_up=0, prop_dn=0, scan_sel=0, scan_offset=0, scan_offsign=0):
         if not (0 <= scan_sel < 8 and 0 <= scan_offset <= SCAN_CODES and scan_offsign in (0, 1)):
             raise ModelError(f"scan code {scan_sel}, {scan_offset}, {scan_offsign} is out of range")
-        period = 1.0 / self.frequency_hz(band, fine, prop_up, prop_dn)
+        geometry = self.geometries.get((band, fine, prop_up, prop_dn, scan_sel))
+        if geometry is None:
+            geometry = self._geometry(band, fine, prop_up, prop_dn, scan_sel)
+        period = geometry.period
         start = self.time_s
-        end = start + 4 * period
+        end = start + geometry.duration
+        if start > self.next_trim_s:
+            self._trim(start)
+            self.next_trim_s = start + TRIM_EVERY_UI * UI
 
         # samplers: D0, E90, D180, E270 of each slot, then the scan sampler
-        positions = SAMPLE_POSITIONS + SCAN_SLOTS * (scan_sel / 8)
-        self._extend(end + self.params.instant_s + GRID_S)
-        times = start + self.params.instant_s + positions * period
+        instant = self.params.instant_s
+        if self.grid_time < end + instant + GRID_S:
+            self._extend(end + instant + GRID_S)
+        base = start + instant
+        times = base + geometry.offsets
         if self.pattern in ("idle", "noise"):
             values = self.evaluate(times)
         else:
-            values = self._samples(times)
-        self.thresholds[16:] = self.params.offsets_v["scan"] + (
-            -1 if scan_offsign else 1) * SCAN_FULL_SCALE_V * scan_offset / SCAN_CODES
-        decided = (values > self.thresholds).astype(np.int64)
-        data = decided[DATA_INDEX]
-        edge = int(decided @ EDGE_WEIGHTS) | self.last_e270
-        self.last_e270 = int(decided[E270_INDEX[3]])
+            values = self._samples(times, geometry.tail_offsets + ((base - self.t_first) / self.tail_spacing
+                                                                   - self.tail_dropped))
+        if (scan_offset, scan_offsign) != self.scan_code:
+            self.scan_code = (scan_offset, scan_offsign)
+            self.thresholds[16:] = self.params.offsets_v["scan"] + (
+                -1 if scan_offsign else 1) * SCAN_FULL_SCALE_V * scan_offset / SCAN_CODES
+        data, edge, scan, last_e270 = ((values > self.thresholds) @ PACK_WEIGHTS).tolist()
+        edge |= self.last_e270
+        self.last_e270 = last_e270
 
         # DET flops on every crossing in this word, retimed on ck0 and ck4
-        first, last = self.crossings.searchsorted([start, end])
+        crossings = self.crossings
+        first = crossings.searchsorted(start)
+        last = crossings.searchsorted(end)
         if last > first:
-            crossings = self.crossings[first:last]
-            eighth = (np.floor((crossings - start) / period * 8).astype(np.intp)) % 8
-            codes = STATE_CODES[eighth]
-            latest = crossings.searchsorted(start + RETIME_POSITIONS * period) - 1
-            retimed = np.where(latest >= 0, codes[latest], self.last_state)
-            self.last_state = int(codes[-1])
+            state = self.last_state
+            found = crossings[first:last].tolist()
+            count = len(found)
+            next_crossing = 0
+            retimed = 0
+            for slot, offset in enumerate(geometry.retime_offsets):
+                retime_s = start + offset
+                while next_crossing < count and found[next_crossing] < retime_s:
+                    state = STATE_CODE_LIST[math.floor((found[next_crossing] - start) / period * 8) % 8]
+                    next_crossing += 1
+                retimed |= state << (2 * slot)
+            self.last_state = STATE_CODE_LIST[math.floor((found[-1] - start) / period * 8) % 8]
         else:
-            retimed = np.full(8, self.last_state)
+            retimed = HELD_STATE_WORDS[self.last_state]
 
-        sampled = Word(int(data @ POWERS[:8]), edge, int(retimed @ STATE_WEIGHTS), int(decided @ SCAN_WEIGHTS))
-        self.received.extend(data.tolist())
-        position = (times[DATA_INDEX] - self.t_first - self.step.crossing_s) / self.ui
-        self.sampled.extend(np.floor(position).astype(np.intp).tolist())
+        self.received.extend(DATA_BITS[data])
+        self.pending_bases.append((base, geometry.data_offsets))
         self.time_s = end
-        returned, self.pending = self.pending, sampled
+        returned, self.pending = self.pending, Word(data, edge, retimed, scan)
         return returned
+
+    @property
+    def sampled(self):
+        """Sent-bit index under each received bit."""
+        if self.pending_bases:
+            bases = np.array([base for base, _ in self.pending_bases])
+            offsets = np.array([offsets for _, offsets in self.pending_bases])
+            times = bases[:, None] + offsets
+            position = (times - self.t_first - self.step.crossing_s) / self.ui
+            self.sampled_list.extend(np.floor(position).astype(np.intp).ravel().tolist())
+            self.pending_bases = []
+        return self.sampled_list
 
     def bit_errors(self, first, count):
         """Received bits first to first + count that differ from the sent bit each one sampled.

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -425,23 +427,46 @@ def test_state_codes_follow_the_detector_helpers():
     assert list(model.STATE_CODES) == [1, 3, 2, 0, 1, 3, 2, 0]
 
 
-def test_landing_frequency_between_the_measured_codes(monkeypatch):
-    from naklock import dco, model_bench
+def test_anchor_puts_the_curve_through_the_measured_codes():
+    from naklock import model_bench
 
-    asked = []
+    params = Params.nominal()
+    measured = {(3, 28): params.f_hz[3, 28] * 1.001, (3, 29): params.f_hz[3, 29] * 1.003}
+    anchored = model_bench.anchor_curve(params, measured)
+    assert anchored.f_hz[3, 28] == measured[(3, 28)]
+    assert anchored.f_hz[3, 29] == measured[(3, 29)]
+    assert anchored.f_hz[3, 10] == pytest.approx(params.f_hz[3, 10] * 1.002, rel=1e-12)
+    assert (anchored.f_hz[2] == params.f_hz[2]).all()
+    assert "anchored" in anchored.provenance["f_hz"]
 
-    def measure_codes(env, codes, name="codes"):
-        asked.extend(codes)
-        return [600e6, 601.2e6]
 
-    monkeypatch.setattr(dco, "measure_codes", measure_codes)
-    trained = {"band": 3, "fine_mean": 28.25, "window_prop_up": [1, 0, 0, 0], "window_prop_dn": [0, 0, 0, 0],
-               "frequency_hz": 600.6e6}
-    result = model_bench.measure_landing({}, Params.nominal(), trained)
-    assert asked == [(3, 28, 0, 0), (3, 29, 0, 0)]
-    expected = 600.3e6 * (1 + 0.25 * 0.002)
-    assert result["frequency_measured_hz"] == pytest.approx(expected, rel=1e-9)
-    assert result["curve_error_ppm"] == pytest.approx((600.6e6 / expected - 1) * 1e6, rel=1e-6)
+def test_anchor_refuses_a_curve_that_turns_back():
+    from naklock import model_bench
+
+    params = Params.nominal()
+    measured = {(3, 28): params.f_hz[3, 29] * 1.01, (3, 29): params.f_hz[3, 29]}
+    with pytest.raises(model_bench.BenchError, match="monotonic"):
+        model_bench.anchor_curve(params, measured)
+
+
+def test_landing_codes_of_a_window():
+    from naklock import model_bench
+
+    result = {"window_band": [3, 3, 3], "window_fine": [29, 28, 29]}
+    assert model_bench.landing_codes(result) == [(3, 28), (3, 29)]
+    result = {"window_band": [3, 3], "window_fine": [40, 40]}
+    assert model_bench.landing_codes(result) == [(3, 40), (3, 41)]
+    with pytest.raises(model_bench.BenchError, match="bands"):
+        model_bench.landing_codes({"window_band": [3, 4], "window_fine": [63, 0]})
+
+
+def test_window_frequency_weights_each_code_by_its_time():
+    from naklock import model_bench
+
+    params = Params.nominal()
+    f28, f29 = params.f_hz[3, 28], params.f_hz[3, 29]
+    assert model_bench.window_frequency(params, 3, [28, 29]) == pytest.approx(2 / (1 / f28 + 1 / f29))
+    assert model_bench.window_frequency(params, 3, [28, 28]) == pytest.approx(f28)
 
 
 def test_lock_figures_take_the_longer_start_in_either_order():
@@ -519,3 +544,96 @@ def test_bit_errors_reject_bad_ranges():
     run(idle, 10)
     with pytest.raises(ModelError):
         idle.bit_errors(0, 80)
+
+
+# FAST PATHS
+
+def sample_times(lane, code, scan_sel=0):
+    period = 1 / lane.frequency_hz(*code)
+    positions = model.SAMPLE_POSITIONS + model.SCAN_SLOTS * scan_sel / 8
+    return lane.time_s + lane.params.instant_s + positions * period
+
+
+def test_word_samples_match_evaluate(nominal):
+    # the word reads the slicer input through its own path; evaluate() is the reference
+    lane = LaneModel(nominal, ppm=300.0, sj_uipp=0.2, rj_ui_rms=0.02, seed=2)
+    band, fine = model.nearest_code(nominal, F_TARGET)
+    rng = np.random.default_rng(4)
+    for count in range(1500):
+        code = (band, fine + int(rng.integers(-2, 3)), int(rng.integers(0, 2)), 0)
+        scan_sel = int(rng.integers(0, 8))
+        times = sample_times(lane, code, scan_sel)
+        lane.word(*code, scan_sel=scan_sel)
+        word = lane.word(*code, scan_sel=scan_sel)
+        if count % 50 == 0:
+            tail_position = (times - lane.t_first) / lane.tail_spacing - lane.tail_dropped
+            assert np.allclose(lane._samples(times, tail_position), lane.evaluate(times), rtol=0, atol=1e-12)
+        decided = (lane.evaluate(times) > lane.thresholds).astype(int)
+        assert model.unpack(word.data, 8) == decided[model.DATA_INDEX].tolist()
+        assert model.unpack(word.scan, 4) == decided[16:].tolist()
+
+
+def test_long_run_drops_old_bits(nominal):
+    # every code at the rate and the D0 instants in the middle of the bits, so no bit is lost
+    params = dataclasses.replace(nominal, f_hz=np.full(nominal.f_hz.shape, F_TARGET))
+    crossing_s = LaneModel(params).step.crossing_s
+    lane = LaneModel(params, pattern="prbs31", rj_ui_rms=0.02,
+                     start_phase_ui=(params.instant_s - crossing_s) / UI - 0.5)
+    band, fine = 3, 32
+    first = lane.time_s + UI
+    lane.evaluate([first])
+    sizes = []
+    for _ in range(12):
+        for _ in range(1000):
+            lane.word(band, fine)
+        sizes.append((len(lane.tail), len(lane.transition_times)))
+    # 12,000 words hold 96,000 bits, far more than the lane keeps
+    assert max(size for size, _ in sizes) < 20 * model.TRIM_EVERY_UI * model.TAIL_POINTS_PER_UI // 8
+    assert max(count for _, count in sizes) < 2 * model.TRIM_EVERY_UI
+    assert len(lane.sent) >= 96000 and len(lane.received) == 96000
+    with pytest.raises(ModelError, match="dropped"):
+        lane.evaluate([first])
+    assert lane.bit_errors(90000, 6000) == 0
+
+
+def test_evaluate_keeps_its_values_across_a_trim(nominal):
+    band, fine = model.nearest_code(nominal, F_TARGET)
+    kept = LaneModel(nominal, rj_ui_rms=0.02, seed=5)
+    trimmed = LaneModel(nominal, rj_ui_rms=0.02, seed=5)
+    later = 40000 * UI + np.arange(50) * UI / 7
+    reference = kept.evaluate(later)
+    for _ in range(4000):
+        trimmed.word(band, fine)
+    assert trimmed.kept_from_s > 0
+    assert np.allclose(trimmed.evaluate(later), reference, rtol=0, atol=1e-12)
+
+
+def test_reordered_edges_fail(nominal):
+    lane = LaneModel(nominal, rj_ui_rms=0.6)
+    with pytest.raises(ModelError, match="edge"):
+        lane.word(3, 32)
+
+
+def test_growing_array_append_and_drop():
+    array = model.GrowingArray()
+    for start in range(0, 6000, 1000):
+        view = array.append(np.arange(start, start + 1000, dtype=float))
+    assert view.tolist() == list(range(6000))
+    view = array.drop(1, 2499)
+    assert view.tolist() == [0] + list(range(2500, 6000))
+
+
+def test_grid_values_and_crossings_match_evaluate(nominal):
+    lane = LaneModel(nominal, ppm=-300.0, sj_uipp=0.2, rj_ui_rms=0.02, seed=3)
+    grid = 500 * UI + np.arange(4000) * model.GRID_S
+    reference = lane.evaluate(grid)
+    assert np.allclose(lane._grid_values(grid), reference, rtol=0, atol=1e-12)
+
+    lane._extend(grid[-1])
+    found = lane.crossings - nominal.la_delay_s
+    found = found[(found > grid[0]) & (found < grid[-1])]
+    changes = np.flatnonzero((reference[:-1] > 0) != (reference[1:] > 0))
+    assert len(found) == len(changes) > 200
+    resolution = model.GRID_S / 2 ** model.CROSSING_BISECTIONS
+    before, after = lane.evaluate(found - resolution), lane.evaluate(found + resolution)
+    assert ((before > 0) != (after > 0)).all()

@@ -1,5 +1,6 @@
 import ast
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -176,6 +177,51 @@ def test_count_errors_finds_offsets_both_ways(shift):
     assert (errors, offset) == (0, shift)
 
 
+@pytest.mark.parametrize("shift", [-6000, 4321, 9000])
+def test_count_errors_finds_long_lags_both_ways(shift):
+    # a training from 10 % low leaves the received bits thousands of bits behind the sent ones
+    sent = prbs.prbs31(30000)
+    flips = (40, 1234, 1235, 7000)
+    received = received_from(sent, shift, 14000, flips)
+    errors, offset = cosim.count_errors(sent, received, 8000, 3000)
+    assert offset == shift
+    assert errors == 0
+    start = max(1000, 500 - shift)
+    errors, offset = cosim.count_errors(sent, received, start, 6000)
+    assert (errors, offset) == (sum(1 for flip in flips if start <= flip < start + 6000), shift)
+    assert errors > 0
+
+
+def test_count_errors_takes_the_better_of_two_copies_in_either_order():
+    sent = np.array(prbs.prbs31(12000))
+    segment = sent[500:1500].copy()
+    for clean, damaged in ((3000, 8000), (8000, 3000)):
+        stream = sent.copy()
+        stream[clean:clean + 1000] = segment
+        stream[damaged:damaged + 1000] = segment
+        stream[damaged + 10] ^= 1
+        stream[damaged + 20] ^= 1
+        received = np.concatenate((np.zeros(5000, dtype=int), segment))
+        errors, offset = cosim.count_errors(stream, received, 5000, 1000)
+        assert (errors, offset) == (0, clean - 5000)
+
+
+def test_count_errors_on_a_periodic_stream_takes_the_nearest_period():
+    sent = prbs.prbs7(3000)
+    received = received_from(sent, 300, 2000)
+    errors, offset = cosim.count_errors(sent, received, 1000, 800)
+    assert errors == 0
+    assert offset % 127 == 300 % 127 and abs(offset) <= 63
+
+
+def test_probe_mismatches_known_answer():
+    sent = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1])
+    probe = np.array([1, 0, 1])
+    expected = [int(np.count_nonzero(sent[p:p + 3] != probe)) for p in range(8)]
+    assert cosim.probe_mismatches(sent, probe).tolist() == expected
+    assert expected == [2, 2, 0, 3, 1, 2, 1, 2]
+
+
 def test_count_errors_outside_the_search_is_not_found():
     sent = prbs.prbs31(4000)
     received = received_from(sent, 900, 2000)
@@ -202,6 +248,10 @@ def test_count_errors_garbled_bits_fail():
     with pytest.raises(cosim.CosimError):
         cosim.count_errors(sent, [0, 1, 2] * 50, 0, 100)
     with pytest.raises(cosim.CosimError):
+        cosim.count_errors(sent, [0.5, 1.0] * 75, 0, 100)
+    with pytest.raises(cosim.CosimError):
+        cosim.count_errors(sent[:-1] + [-1], sent, 0, 100)
+    with pytest.raises(cosim.CosimError):
         cosim.count_errors(np.zeros((2, 150)), sent, 0, 100)
     with pytest.raises(cosim.CosimError, match="too few"):
         cosim.count_errors(sent[:50], sent, 0, 100)
@@ -211,3 +261,45 @@ def test_signed16():
     assert cosim.signed16(0x0005) == 5
     assert cosim.signed16(0xFFFB) == -5
     assert cosim.signed16(0x8000) == -32768
+
+
+# RUNS
+
+class RecordingRunner:
+    """Stands in for the cocotb runner: reads the job as the simulator would, from its own folder."""
+
+    def __init__(self):
+        self.calls = []
+
+    def test(self, **arguments):
+        self.calls.append(arguments)
+        import pickle
+
+        folder = Path(arguments["test_dir"])
+        request_path = folder / arguments["extra_env"][cosim.REQUESTS_ENV]
+        with open(request_path, "rb") as handle:
+            job = pickle.load(handle)
+        with open(folder / job["results"], "wb") as handle:
+            pickle.dump([{"request": request} for request in job["requests"]], handle)
+
+
+def test_run_resolves_a_relative_build_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "work").mkdir()
+    runner = RecordingRunner()
+    requests = [{"pattern": "prbs7", "seed": 3}]
+    results = cosim.run(runner, "work", None, requests)
+    assert results == [{"request": requests[0]}]
+    arguments = runner.calls[0]
+    assert Path(arguments["build_dir"]).is_absolute()
+    assert Path(arguments["extra_env"][cosim.REQUESTS_ENV]).is_absolute()
+    assert Path(arguments["build_dir"]) == tmp_path / "work"
+
+
+def test_run_without_results_fails(tmp_path):
+    class SilentRunner:
+        def test(self, **arguments):
+            pass
+
+    with pytest.raises(cosim.CosimError, match="no results"):
+        cosim.run(SilentRunner(), tmp_path, None, [{}])
