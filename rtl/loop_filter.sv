@@ -9,8 +9,11 @@ module loop_filter (
   input  logic [2:0]         freq_shift,    // frequency gain 2^-freq_shift LSB a pulse
   input  logic               phase_enable,  // integrate the votes
   input  logic               prop_enable,
-  input  logic               early,
+  input  logic [2:0]         prop_ramp,     // votes of one sign at half rate, 0 for none
+  input  logic               early,         // registered vote, one cycle after the word
   input  logic               late,
+  input  logic               early_next,    // vote of the word at the demux pins
+  input  logic               late_next,
   input  logic [7:0]         ki,            // integral step in 2^-12 LSB a vote
   output logic [5:0]         fine,
   output logic               prop_up,
@@ -74,14 +77,57 @@ module loop_filter (
   end
 
   // PROPORTIONAL
-  // Registered once after the vote, two ck_div4 cycles after the demux word in all.
+  // The cell is registered straight from the vote of the word at the demux pins, so a sample
+  // reaches the DCO one ck_div4 cycle after the demux. The first prop_ramp votes of one sign fire
+  // on alternate votes (a new sign fires at once) and later ones on every vote. That halves the
+  // step inside the limit cycle and keeps the full slew on long runs.
+  logic       last_late;     // sign of the last vote but one
+  logic [2:0] run_length;    // votes of that sign, saturating at prop_ramp
+  logic       sign_late;     // sign of the last vote
+  logic [2:0] run_now;       // votes of that sign
+  logic [2:0] run_step;
+  logic       skip_kept;
+  logic       skip_stepped;
+  logic       skip_now;      // the next vote of sign_late waits
+  logic       fire_up;
+  logic       fire_dn;
+
+  // The run is brought up to date from the registered vote, and every candidate is formed from
+  // flops before that choice, so the new vote passes one gate to the prop flops.
+  assign run_step     = run_length >= prop_ramp ? run_length : run_length + 3'd1;
+  assign skip_kept    = run_length[0] && run_length < prop_ramp;
+  assign skip_stepped = !run_length[0] && run_length + 3'd1 < prop_ramp;
+
+  always_comb begin
+    sign_late = last_late;
+    run_now   = run_length;
+    skip_now  = skip_kept;
+    if (late || early) begin
+      sign_late = late;
+      if (late == last_late) begin
+        run_now  = run_step;
+        skip_now = skip_stepped;
+      end else begin
+        run_now  = 3'd1;
+        skip_now = prop_ramp > 3'd1;
+      end
+    end
+  end
+
+  assign fire_up = !sign_late || !skip_now;
+  assign fire_dn = sign_late || !skip_now;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      prop_up <= 1'b0;
-      prop_dn <= 1'b0;
+      last_late  <= 1'b0;
+      run_length <= '0;
+      prop_up    <= 1'b0;
+      prop_dn    <= 1'b0;
     end else begin
-      prop_up <= prop_enable & late;
-      prop_dn <= prop_enable & early;
+      last_late  <= sign_late;
+      run_length <= run_now;
+      prop_up    <= prop_enable & fire_up & late_next;
+      prop_dn    <= prop_enable & fire_dn & early_next;
     end
   end
 

@@ -33,11 +33,12 @@ module naklock_logic #(
   logic rst8_n;
 
   logic [7:0]  data_q;
-  logic [7:0]  edge_q;
   logic [15:0] state_q;
 
   logic                  early;
   logic                  late;
+  logic                  early_next;
+  logic                  late_next;
   logic signed [15:0]    net_count;
   logic [15:0]           jump_count;
   logic [15:0]           up_count;
@@ -73,6 +74,7 @@ module naklock_logic #(
   logic [BAND_WIDTH-1:0] band_max;
   logic [7:0]            ki;
   logic [2:0]            freq_shift;
+  logic [2:0]            prop_ramp;
   logic [7:0]            net_limit;
   logic                  prbs_locked;
   logic [15:0]           error_count;
@@ -105,18 +107,18 @@ module naklock_logic #(
   always_ff @(posedge ck_div4 or negedge rst4_n) begin
     if (!rst4_n) begin
       data_q  <= '0;
-      edge_q  <= '0;
       state_q <= '0;
     end else begin
       data_q  <= data_in;
-      edge_q  <= edge_in;
       state_q <= state_in;
     end
   end
 
   // DEMUX CLOCK DOMAIN
+  // The votes take the word at the pins, a cycle ahead of data_q, for the proportional path.
   bang_bang votes (
-    .clk(ck_div4), .rst_n(rst4_n), .data(data_q), .edges(edge_q), .early(early), .late(late)
+    .clk(ck_div4), .rst_n(rst4_n), .data(data_in), .edges(edge_in),
+    .early_next(early_next), .late_next(late_next), .early(early), .late(late)
   );
 
   rotation_detector rotation (
@@ -144,7 +146,8 @@ module naklock_logic #(
   loop_filter filter (
     .clk(ck_div4), .rst_n(rst4_n), .load(load), .load_fine(load_fine),
     .freq_update(freq_update), .net_count(net_count), .freq_shift(freq_shift),
-    .phase_enable(phase_enable), .prop_enable(prop_enable), .early(early), .late(late), .ki(ki),
+    .phase_enable(phase_enable), .prop_enable(prop_enable), .prop_ramp(prop_ramp),
+    .early(early), .late(late), .early_next(early_next), .late_next(late_next), .ki(ki),
     .fine(fine), .prop_up(prop_up), .prop_dn(prop_dn), .rail_high(rail_high), .rail_low(rail_low),
     .integrator(integrator)
   );
@@ -205,7 +208,8 @@ module naklock_logic #(
     .read_data(reg_rdata),
     .restart(restart), .error_clear(error_clear), .kp_enable(kp_enable), .prbs31(prbs31),
     .start_band(start_band), .start_fine(start_fine), .band_min(band_min), .band_max(band_max),
-    .term_trim(term_trim), .peak(peak), .ki(ki), .freq_shift(freq_shift), .net_limit(net_limit),
+    .term_trim(term_trim), .peak(peak), .ki(ki), .freq_shift(freq_shift), .prop_ramp(prop_ramp),
+    .net_limit(net_limit),
     .scan_sel(scan_sel), .scan_offset(scan_offset), .scan_offsign(scan_offsign),
     .lock(lock), .fail(fail), .step(step_q), .fail_cause(fail_cause_q), .prbs_locked(prbs_locked),
     .band(band_q), .fine(fine_q), .error_count(error_count), .net_count(net_q), .jump_count(jump_q),

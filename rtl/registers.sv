@@ -24,6 +24,7 @@ module registers #(
   output logic [2:0]            peak,
   output logic [7:0]            ki,
   output logic [2:0]            freq_shift,
+  output logic [2:0]            prop_ramp,     // votes of one sign at half rate
   output logic [7:0]            net_limit,
   output logic [2:0]            scan_sel,
   output logic [5:0]            scan_offset,
@@ -63,6 +64,7 @@ module registers #(
   localparam logic [4:0] NET_LIMIT   = 5'h09;
   localparam logic [4:0] SCAN_SEL    = 5'h0a;
   localparam logic [4:0] SCAN_OFFSET = 5'h0b;
+  localparam logic [4:0] PROP        = 5'h0c;
   localparam logic [4:0] STATUS      = 5'h10;
   localparam logic [4:0] CODES       = 5'h11;
   localparam logic [4:0] ERRORS      = 5'h12;
@@ -96,6 +98,7 @@ module registers #(
       peak         <= 3'd0;
       ki           <= 8'd16;
       freq_shift   <= 3'd5;
+      prop_ramp    <= 3'd6;
       net_limit    <= 8'd12;
       scan_sel     <= 3'd0;
       scan_offset  <= 6'd0;
@@ -117,6 +120,7 @@ module registers #(
           PEAK:               peak       <= write_data[2:0];
           KI:                 ki         <= write_data[7:0];
           FREQ_SHIFT:         freq_shift <= write_data[2:0];
+          PROP:               prop_ramp  <= write_data[2:0];
           NET_LIMIT:          net_limit  <= write_data[7:0];
           SCAN_SEL:           scan_sel   <= write_data[2:0];
           SCAN_OFFSET: begin
@@ -143,6 +147,7 @@ module registers #(
       PEAK:               read_data = {13'd0, peak};
       KI:                 read_data = {8'd0, ki};
       FREQ_SHIFT:         read_data = {13'd0, freq_shift};
+      PROP:               read_data = {13'd0, prop_ramp};
       NET_LIMIT:          read_data = {8'd0, net_limit};
       SCAN_SEL:           read_data = {13'd0, scan_sel};
       SCAN_OFFSET:        read_data = {9'd0, scan_offsign, scan_offset};

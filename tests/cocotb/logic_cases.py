@@ -293,7 +293,7 @@ async def proportional_path_latency(dut):
     await harness.cycle(8 * cosim.WINDOW)
     status = await harness.status()
 
-    # Words from cycle `probe` on vote late, the one before early
+    # Words from cycle `probe` on vote late, the ten before early
     probe = harness.cycles + 10
     stream.vote = lambda cycle: "late" if cycle >= probe else "early"
     seen = {}
@@ -301,12 +301,29 @@ async def proportional_path_latency(dut):
     await harness.cycle(20)
     harness.observers = []
     latency = next((cycle - probe for cycle in sorted(seen) if cycle >= probe and seen[cycle] == (1, 0)), None)
-    before = seen.get(probe + 1)
+    before = seen.get(probe)
+    run = [seen.get(probe + 1 + k) for k in range(8)]
     note("proportional_path_latency", step=status["step"], latency_cycles=latency,
-         prop_before=before)
+         prop_before=before, prop_run=run)
     assert status["step"] in ("phase lock", "locked"), status
     assert before == (0, 1), f"an early word gave prop_up, prop_dn = {before}"
-    assert latency is not None and latency <= 2, f"prop_up {latency} cycles after the word"
+    assert latency == 1, f"prop_up {latency} cycles after the word"
+
+    # The first six votes of a new sign fire alternately, later ones every word
+    fired, idle = (1, 0), (0, 0)
+    assert run == [fired, idle] * 3 + [fired] * 2, f"prop_up, prop_dn over the late run {run}"
+
+    # With PROP cleared every vote fires
+    await harness.write(cosim.PROP, 0)
+    second = harness.cycles + 10
+    stream.vote = lambda cycle: "early" if cycle >= second else "late"
+    seen.clear()
+    harness.observers = [lambda h: seen.__setitem__(h.cycles, h.codes[2:])]
+    await harness.cycle(20)
+    harness.observers = []
+    full = [seen.get(second + 1 + k) for k in range(8)]
+    note("proportional_path_latency", prop_full_run=full)
+    assert full == [(0, 1)] * 8, f"prop_up, prop_dn over the early run at full gain {full}"
 
 
 @cocotb.test()
