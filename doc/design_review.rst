@@ -70,8 +70,9 @@ in ``signoff/pending``.
      - One fine LSB of proportional step through 4 to 5 cycles of latency gives a limit cycle of
        about 0.09 UI.
      - medium
-     - A proportional cell in the DCO (prop_up, prop_dn) driven straight from the vote, at most
-       two ck_div4 cycles after the demux.
+     - A proportional cell in the DCO (prop_up, prop_dn) registered straight from the vote, one
+       ck_div4 cycle after the demux, and driven on alternate votes for the first four votes of
+       each sign (register PROP).
      - The proportional path answers one ck_div4 cycle after the word reaches the logic (cocotb
        case proportional_path_latency). The model bench prints the peak phase excursion in lock
        with jitter off (row lock_phase_error, at most 0.045 UI) and the 10^6-bit runs with jitter

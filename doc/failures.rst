@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the lane, its blocks, the logic and the model were built, with its cause and the fix. Figures are
-from schematic simulations at the corner named, made with the block's own bench in ``benches/``
-(run by ``signoff sim``) or, in the lane section, with the lane bench.
+Each entry is a failure met while the lane, its blocks, the logic and the model were built, with its
+cause and the fix. Figures are from schematic simulations at the corner named, made with the block's
+own bench in ``benches/`` (run by ``signoff sim``) or, in the lane section, with the lane bench.
 
 Channel
 -------
@@ -270,11 +270,11 @@ Lane
 - **Narrow multi-finger PMOS.** pfet_01v8 with w = 6.72, nf = 16, l = 0.5 (0.42 um fingers) lands
   on a model bin with a negative mobility, and ngspice aborts. The scan DAC sources now use w = 0.42
   with m = 16 instead.
-- **Data-dependent DCO period (open).** With data running, the DCO period moved by 0.3 % from one
-  10 ns window to the next, because the clocked samplers kick the shared bias lines. MIM
-  decoupling on the bias mirror gate, the DCO's reference and stage bias lines and the scan DAC's
-  bias brings it to about 0.2 %, which still limits the 14 ns pre-run measurement to several
-  hundred ppm (drift 0.003 to 0.077 UI over the compared bits in CI).
+- **Data-dependent DCO period, numerical.** With data running, the DCO period moved by 0.3 % from
+  one 10 ns window to the next at trtol 20 with bypass, which was blamed on the samplers kicking
+  the shared bias lines, and MIM decoupling brought it to about 0.2 %. At trtol 7 with a 7 ps step
+  and no bypass the same lane moves by 0.0046 % from window to window (``make accuracy``), so the
+  figure was numerical.
 - **Pre-run window.** The DCO settles for about 10 ns after enable, and the first pre-run took
   the period from 6 ns, so it read the DCO 0.13 % fast. The pre-run now runs to 24 ns and takes the
   period from 10 ns.
@@ -290,6 +290,19 @@ Lane
 - **PWL continuation marks.** The first lane script stripped every plus sign from the driver's PWL
   text, which broke the exponents (1e+00 became 1e 00), and ngspice read non-increasing times. Only
   the leading continuation marks are now removed.
+- **Model's codes off the lane.** In the first run on the logic's codes at typical, the logic
+  locked on the model at band 3 fine 21.44 and the lane ran 936 ppm fast, 0.119 UI over the
+  compared bits. The model's curve sat about 370 ppm below the DCO deck at the landing codes, and
+  the lane's pre-run read 500 to 620 ppm above the DCO deck while its DCO was still settling. The
+  curve is now anchored at the landing codes measured on the DCO deck and the logic is trained
+  again, and the lane's frequency is taken over the compared bits with data running.
+- **DCO frequency moves with input activity (open).** The DCO's phases drive the DET flops' data
+  inputs, whose load depends on what the limiting amplifier does. With the input idle the lane's
+  DCO ran at 629.8 MHz at band 3 fine 21, and with PRBS7 at about 624.9 MHz, where the DCO bench
+  reads 624.6 MHz. The model's curve comes from the DCO bench, so the lane is measured with data.
+- **Lane cut off by its time limit.** At the accuracy settings the first lane on the logic's codes
+  was still in its main run after 25 minutes and signoff stopped it. The lane and direction
+  benches now have 60 minutes.
 
 Logic
 -----
@@ -311,6 +324,26 @@ Logic
 - **Runner without its build.** A second runner object from get_runner() fails in test()
   ('_vhdl_sources'). The runner that built the model must also run it, so cosim.build returns
   its runner.
+- **Two cycles of proportional latency.** The vote was formed from the registered demux word and
+  then registered into prop_up and prop_dn, so a sample reached the DCO three words later and the
+  proportional output held one sign for about five words on average: 0.078 UI of peak phase error on
+  nominal parameters against 0.045 UI. The vote now takes the word at the demux pins and is
+  registered once, which gave 0.057 UI.
+- **One cycle was not enough.** With two words from a sample to its effect, the limit cycle still
+  overshot by about two proportional steps (0.016 UI each) plus the sigma-delta's dither. A vote
+  margin cut it to 0.044 UI but let 0.2 UIpp of sinusoidal jitter at 2 MHz through to 0.096 UI, and
+  a flat half gain is slew-limited at that jitter. The first votes of each sign now drive the cell
+  on alternate votes and later ones on every vote (0.028 UI nominal with four such votes).
+- **Ramp tuned on nominal parameters.** Four half-rate votes left 0.043 UI at fast once the DCO
+  curve was refined, with 0.0016 UI of margin. Six give 0.038 UI at fast and the same figures at
+  typical and slow, so the length is a register field with a reset of 6.
+- **Ramp state behind the vote.** Deciding the ramp's run length from the new vote put three gates
+  after it (-0.38 ns on a shallow vote at ss_100C_1v60). The run is now brought up to date from the
+  registered vote, so only one AND gate follows the new vote.
+- **Majority too deep for one cycle.** Two popcounts and a compare mapped to 5.8 ns at ss_100C_1v60
+  and a tree of signed slot votes to 4.5 ns against 3.2 ns (quick synthesis, no placement). Not
+  fixed: the specification asks for a majority vote, and the unanimous vote (2.9 ns) is the measured
+  fallback.
 
 Model
 -----
