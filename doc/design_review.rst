@@ -71,7 +71,7 @@ in ``signoff/pending``.
        about 0.09 UI.
      - medium
      - A proportional cell in the DCO (prop_up, prop_dn) registered straight from the vote, one
-       ck_div4 cycle after the demux, and driven on alternate votes for the first four votes of
+       ck_div4 cycle after the demux, and driven on alternate votes for the first six votes of
        each sign (register PROP).
      - The proportional path answers one ck_div4 cycle after the word reaches the logic (cocotb
        case proportional_path_latency). The model bench prints the peak phase excursion in lock

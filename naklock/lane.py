@@ -30,6 +30,7 @@ SWITCH_AT = 18e-9
 MEASURE_FIRST = (10e-9, SWITCH_AT - 0.2e-9)
 SETTLE_AFTER_SWITCH = 3e-9
 MEASURE_LENGTH = 8e-9
+SEGMENT = SETTLE_AFTER_SWITCH + MEASURE_LENGTH
 PRERUN_BITS = 34
 
 DIRECTION_BITS = 48
@@ -132,6 +133,21 @@ def replay_schedule(sequence, t_from, f_low, f_high, low):
     return schedule, t
 
 
+def retrained_sequence(result, band, measured, words):
+    """The replayed tail of a second training, or None when it did not lock in one band on an
+    adjacent pair of measured codes."""
+    if not result.get("locked") or set(result.get("window_band", [])) != {band}:
+        return None
+    try:
+        sequence = replay_window(result["window_fine"], words)
+        low, high = code_pair(sequence)
+    except (LaneError, KeyError):
+        return None
+    if (band, low) not in measured or (high != low and (band, high) not in measured):
+        return None
+    return sequence
+
+
 def ppm_between(f_test, f_reference):
     if not (f_test > 0 and f_reference > 0):
         raise LaneError(f"frequencies {f_test!r} and {f_reference!r} must be positive")
@@ -211,31 +227,30 @@ def transient(session, t_stop, probes, name):
 
 # PRE-RUN
 
-def first_code_phase(t, waves, half):
-    """Period of the first code and the last ck2 edge before the switch."""
+def prerun_schedule(codes):
+    """(t, code) points: the first code until the switch, then each further code for a segment."""
+    schedule = [(0.0, codes[0])]
+    for index, code in enumerate(codes[1:]):
+        schedule.append((SWITCH_AT + index * SEGMENT, code))
+    return schedule
+
+
+def pre_run(session, half, bits, count):
+    """Each code's period, the phase reference in the first code and the delay to the slicer."""
+    t_stop = SWITCH_AT + (count - 1) * SEGMENT + 0.5e-9
+    t, waves = transient(session, t_stop, PROBES, "prerun")
     ck2 = waves["v(xlane.ck2)"]
-    period = measure.period_fit(t, ck2, half, *MEASURE_FIRST)
+    periods = [measure.period_fit(t, ck2, half, *MEASURE_FIRST)]
+    for index in range(count - 1):
+        start = SWITCH_AT + index * SEGMENT + SETTLE_AFTER_SWITCH
+        periods.append(measure.period_fit(t, ck2, half, start, start + MEASURE_LENGTH))
     rises = measure.edges(t, ck2, half)
     before = rises[rises < SWITCH_AT]
     if len(before) == 0:
         raise LaneError("no ck2 edge before the code switch")
-    return period, float(before[-1])
-
-
-def second_code_period(t, waves, half):
-    start = SWITCH_AT + SETTLE_AFTER_SWITCH
-    return measure.period_fit(t, waves["v(xlane.ck2)"], half, start, start + MEASURE_LENGTH)
-
-
-def pre_run(session, half, bits):
-    """Both codes' periods, the phase reference and the delay from driver to slicer."""
-    t_stop = SWITCH_AT + SETTLE_AFTER_SWITCH + MEASURE_LENGTH + 0.5e-9
-    t, waves = transient(session, t_stop, PROBES, "prerun")
-    period_low, t_ref = first_code_phase(t, waves, half)
-    period_high = second_code_period(t, waves, half)
     delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI,
                                    FIRST_BIT, bits, max_delay_ui=MAX_DELAY_UI)
-    return period_low, period_high, t_ref, delay
+    return periods, float(before[-1]), delay
 
 
 # STREAMS
@@ -324,28 +339,47 @@ def main(argv=None):
     print(f"model_eye_height_mv = {trained['eye_height_mv']:.2f}")
     print(f"instant_ps = {trained['instant_s'] * 1e12:.2f}")
 
-    # PRE-RUN ON BOTH CODES
+    # PRE-RUN ON THE PAIR AND THE CODE BELOW
+    # Each code is measured on this deck with data running, so that the model can be anchored
+    # on the lane's own clock loads before the logic is trained again.
+    codes = [low, high] + ([low - 1] if low > 0 else [])
     pre_bits = sent[:PRERUN_BITS]
     pwl, _ = driver.driver_pwl(pre_bits, FIRST_BIT, vcm=DRIVER_VCM)
-    opening = [(0.0, low), (SWITCH_AT, high)]
     try:
-        session = spice.Session(run_dir, lane_deck(env, band, opening, trim, pwl, "pre-run and run"),
-                                "lane")
+        session = spice.Session(run_dir, lane_deck(env, band, prerun_schedule(codes), trim, pwl,
+                                                   "pre-run and run"), "lane")
     except spice.SpiceError as error:
         raise LaneError(str(error)) from error
-    period_low, period_high, t_ref, delay = pre_run(session, half, pre_bits)
-    f_low, f_high = 1.0 / period_low, 1.0 / period_high
-    f_lane = mean_frequency(sequence, low, f_low, f_high)
+    periods, t_ref, delay = pre_run(session, half, pre_bits, len(codes))
+    lane_hz = {(band, code): 1.0 / period for code, period in zip(codes, periods)}
     params = trained["params"]
-    f_model = mean_frequency(sequence, low, params.f_hz[band, low], params.f_hz[band, high])
     for name, value in trained.get("figures", {}).items():
         if name.startswith("curve_error"):
             print(f"{name} = {value:.1f}")
-    print(f"dco_low_mhz = {f_low / 1e6:.4f}")
-    print(f"dco_high_mhz = {f_high / 1e6:.4f}")
+    for (_, code), f in sorted(lane_hz.items()):
+        print(f"dco_fine{code}_mhz = {f / 1e6:.4f}")
+        print(f"dco_fine{code}_bench_ppm = {ppm_between(f, params.f_hz[band, code]):.1f}")
+
+    # TRAINING ON THE LANE'S OWN CODES
+    # The DCO bench's lumped loads leave the lane some hundred ppm away, which the drift over
+    # the compared bits would show, so the logic trains once more on a curve anchored here.
+    from naklock import model_bench
+    lane_params = model_bench.anchor_curve(params, lane_hz)
+    retrained = {} if args.code_offset else model_bench.train_once(lane_params, run_dir)
+    accepted = retrained_sequence(retrained, band, lane_hz, run_words)
+    if accepted is not None:
+        sequence = accepted
+        print("retrained = 1")
+    else:
+        print("note: the training on the lane's codes did not lock inside the measured codes, so the "
+              "first training's codes are replayed", file=sys.stderr)
+        print("retrained = 0")
+    low, high = code_pair(sequence)
+    f_low = lane_hz[(band, low)]
+    f_high = lane_hz.get((band, high), f_low)
+    f_lane = mean_frequency(sequence, low, f_low, f_high)
+    print(f"dco_fine_replayed_mean = {np.mean(sequence):.4f}")
     print(f"dco_lane_mhz = {f_lane / 1e6:.4f}")
-    print(f"dco_model_mhz = {f_model / 1e6:.4f}")
-    print(f"prerun_model_ppm = {ppm_between(f_lane, f_model):.1f}")
     ppm = measure.frequency_error_ppm(1.0 / f_lane, UI)
     print(f"dco_error_ppm = {ppm:.1f}")
     print(f"drift_predicted_ui = {measure.predicted_drift_ui(ppm, COMPARED_BITS):.4f}")
@@ -353,7 +387,7 @@ def main(argv=None):
     # CODE SCHEDULE
     # The main run holds the lower code until the switch, as the pre-run did, then replays.
     schedule, t_end = replay_schedule(sequence, SWITCH_AT, f_low, f_high, low)
-    schedule = [(0.0, low)] + schedule
+    schedule = [(0.0, codes[0])] + schedule
 
     # DATA ALIGNMENT
     # Put the edge samplers' decision instant on the transition in the middle of the compared
@@ -414,8 +448,10 @@ def main(argv=None):
     ppm_run = measure.frequency_error_ppm(period_run, UI)
     replayed = [code for time, code in schedule if window_from <= time <= window_to]
     f_model_run = mean_frequency(replayed, low, params.f_hz[band, low], params.f_hz[band, high])
+    f_anchor_run = mean_frequency(replayed, low, f_low, f_high)
     print(f"dco_run_mhz = {1e-6 / period_run:.4f}")
     print(f"lane_model_ppm = {ppm_between(1.0 / period_run, f_model_run):.1f}")
+    print(f"lane_prerun_ppm = {ppm_between(1.0 / period_run, f_anchor_run):.1f}")
     print(f"dco_run_error_ppm = {ppm_run:.1f}")
     print(f"drift_run_ui = {measure.predicted_drift_ui(ppm_run, COMPARED_BITS):.4f}")
 
