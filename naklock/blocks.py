@@ -414,6 +414,17 @@ def mismatch_header(env):
     return path
 
 
+def common_mode_lines(loaded):
+    """Termination, bias and CTLE that set the samplers' input common mode, the named bias
+    outputs sunk into their consumers' diodes."""
+    # the trim legs carry no DC current, so the code does not move the common mode
+    lines = ["* CTLE FOR THE COMMON MODE",
+             "Xterm rxp rxn vcm 0 0 0 vdd 0 termination",
+             "Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd 0 bias"]
+    lines += [f"XMload_{name} ibn_{name} ibn_{name} vdd vdd {BIAS_LOAD}" for name in loaded]
+    return lines + ["Xctle rxp rxn eqp eqn 0 0 0 ibn_ctle vdd 0 ctle"]
+
+
 def offset_deck(env, header):
     vdd = env["vdd"]
     lines = [f"naklock blocks, sampler offsets, corner {env['corner']}",
@@ -422,14 +433,7 @@ def offset_deck(env, header):
              "",
              "* SUPPLY",
              f"Vdd vdd 0 {vdd}",
-             "",
-             "* CTLE FOR THE COMMON MODE",
-             # the trim legs carry no DC current, so the code does not move the common mode
-             "Xterm rxp rxn vcm 0 0 0 vdd 0 termination",
-             "Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd 0 bias",
-             f"XMload_la ibn_la ibn_la vdd vdd {BIAS_LOAD}",
-             f"XMload_dco ibn_dco ibn_dco vdd vdd {BIAS_LOAD}",
-             "Xctle rxp rxn eqp eqn 0 0 0 ibn_ctle vdd 0 ctle",
+             ""] + common_mode_lines(("la", "dco")) + [
              "",
              "* CLOCK",
              f"Vck cksrc 0 pulse(0 {vdd} {CLOCK_FIRST:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
@@ -530,15 +534,7 @@ def instant_deck(env):
         "",
         "* SUPPLY",
         f"Vdd vdd 0 {vdd}",
-        "",
-        "* CTLE FOR THE COMMON MODE",
-        # the trim legs carry no DC current, so the code does not move the common mode
-        "Xterm rxp rxn vcm 0 0 0 vdd 0 termination",
-        "Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd 0 bias",
-        f"XMload_la ibn_la ibn_la vdd vdd {BIAS_LOAD}",
-        f"XMload_dco ibn_dco ibn_dco vdd vdd {BIAS_LOAD}",
-        f"XMload_scan ibn_scan ibn_scan vdd vdd {BIAS_LOAD}",
-        "Xctle rxp rxn eqp eqn 0 0 0 ibn_ctle vdd 0 ctle",
+        ""] + common_mode_lines(("la", "dco", "scan")) + [
         "",
         "* SAMPLERS, ONE FOR EACH DATA DIRECTION",
         "Vcm cm 0 1.2"]
