@@ -15,7 +15,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 lane:
-	$(SIGNOFF) sim $(CONFIG) lane --corner typical
+	$(SIGNOFF) sim $(CONFIG) lane_run --corner typical
 
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner typical

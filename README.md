@@ -54,8 +54,8 @@ codes of the pair and the phase of the clock.
 Every figure below is from a schematic simulation (ngspice, kit models) or from the model: no
 block is drawn yet, so nothing is extracted. The lane figures at typical come from one recorded run
 of the lane bench on the logic's codes (`make lane`, this release, one pre-run code fewer and no
-second training, which the bench has since gained); the model figures from the model bench run at
-each corner (`signoff sim signoff/naklock.toml model`); the block figures from the block benches
+second training, which the bench has since gained); the model figures from the model bench in CI's
+sign-off of this release (`make check` on a fresh clone); the block figures from the block benches
 at each corner. CI's sign-off (`make check`) runs every row at every corner and writes its report
 to `build/signoff/naklock/report.json`; the slow and fast lane columns are taken from there.
 
@@ -71,7 +71,7 @@ to `build/signoff/naklock/report.json`; the slow and fast lane columns are taken
 | Lock from a 10 % start (longer of the two) | at most 100 us | 22.70 us | 29.11 us | 22.75 us | model | model |
 | Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model | model |
 | Peak phase error in lock, jitter off | at most 0.045 UI | 0.029 UI | 0.026 UI | 0.038 UI | model | model |
-| Four-state over two-state acquisition time (stretch) | at least 3 | 3.43 | 3.53 | 3.86 | model | model |
+| Four-state over two-state acquisition time (stretch) | at least 3 | 3.32 | 3.53 | 3.98 | model | model |
 | Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 16, 0 | | | RTL | rtl |
 | Termination at the trimmed code | 90 to 110 ohm | 100.1 ohm (code 3) | 99.9 ohm (code 7) | 103.3 ohm (code 0) | schematic | termination |
 | Sampler resolves 20 mV | at most 300 ps at slow | | 215 ps at -40 C, 222 ps at 125 C | | schematic | sampler |
@@ -99,7 +99,7 @@ device bypass, which a recorded run (`make accuracy`, typical) holds within 109 
 with a 5 ps step and under 0.2 ps of period jitter. At these settings the lane deck costs about
 7.6 CPU s per simulated ns. The recorded lane run at typical cost 1,922 CPU s for 187 simulated
 bits, about 10.3 CPU s a bit including its block runs, the DCO curve and the training, against the
-plan's 900 CPU s a corner. The model bench costs 532 to 566 CPU s a corner (plan: 300 s), most of
+plan's 900 CPU s a corner. The model bench costs 591 to 623 CPU s a corner (plan: 300 s), most of
 it in the block decks and the DCO curve at the accuracy settings, and the logic bench about 70 CPU
 s. These budgets are on the pending list. The lane at the fast corner is the critical path of CI.
 
@@ -112,7 +112,7 @@ that every failing item is on the open list in `signoff/pending`, which CI print
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the transistor lane on the logic's codes at the typical corner from a fresh clone |
+| `make lane` | runs the transistor lane on the logic's codes at the typical corner from a fresh clone and prints its figures; it fails only when a simulation does, and `make check` judges the rows |
 | `make check` | runs the tests and the whole sign-off (`signoff/naklock.toml`, `signoff/dco.toml`, `signoff/crossings.toml`) |
 | `make model` | the model bench at typical: block runs, training on the model, lock time, error runs |
 | `make rtl` | the logic bench: cocotb cases on Verilator against the nominal model, Icarus reset test |
