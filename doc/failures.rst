@@ -300,6 +300,14 @@ Lane
   inputs, whose load depends on what the limiting amplifier does. With the input idle the lane's
   DCO ran at 629.8 MHz at band 3 fine 21, and with PRBS7 at about 624.9 MHz, where the DCO bench
   reads 624.6 MHz. The model's curve comes from the DCO bench, so the lane is measured with data.
+- **Second training on the lane's pre-run.** Anchoring the model on the lane's own pre-run and
+  training the logic again brought the lane within 95 ppm of the model's curve at typical and slow,
+  but the pre-run, still settling in its first 40 ns, read the codes 500 to 2,500 ppm above the
+  compared bits, and the replayed codes then ran 1,328 ppm slow at slow (0.169 UI of drift). The
+  lane replays the codes of the first training again. A dithered fine code does not run at the
+  mean of its two static frequencies: at typical the sequence dithering 28 % of the time between
+  fine 21 and 22 ran 721 ppm above the interpolation, where fine 21 alone ran 95 ppm below the
+  DCO bench (open, row lane_model_frequency).
 - **Lane cut off by its time limit.** At the accuracy settings the first lane on the logic's codes
   was still in its main run after 25 minutes and signoff stopped it. The lane and direction
   benches now have 60 minutes.

@@ -133,21 +133,6 @@ def replay_schedule(sequence, t_from, f_low, f_high, low):
     return schedule, t
 
 
-def retrained_sequence(result, band, measured, words):
-    """The replayed tail of a second training, or None when it did not lock in one band on an
-    adjacent pair of measured codes."""
-    if not result.get("locked") or set(result.get("window_band", [])) != {band}:
-        return None
-    try:
-        sequence = replay_window(result["window_fine"], words)
-        low, high = code_pair(sequence)
-    except (LaneError, KeyError):
-        return None
-    if (band, low) not in measured or (high != low and (band, high) not in measured):
-        return None
-    return sequence
-
-
 def ppm_between(f_test, f_reference):
     if not (f_test > 0 and f_reference > 0):
         raise LaneError(f"frequencies {f_test!r} and {f_reference!r} must be positive")
@@ -339,10 +324,11 @@ def main(argv=None):
     print(f"model_eye_height_mv = {trained['eye_height_mv']:.2f}")
     print(f"instant_ps = {trained['instant_s'] * 1e12:.2f}")
 
-    # PRE-RUN ON THE PAIR AND THE CODE BELOW
-    # Each code is measured on this deck with data running, so that the model can be anchored
-    # on the lane's own clock loads before the logic is trained again.
-    codes = [low, high] + ([low - 1] if low > 0 else [])
+    # PRE-RUN ON THE PAIR
+    # Both codes are measured on this deck with data running. The frequency is taken again over
+    # the compared bits, because the DCO is still settling in the pre-run and a dithered code
+    # does not run at the mean of its two static frequencies.
+    codes = [low, high]
     pre_bits = sent[:PRERUN_BITS]
     pwl, _ = driver.driver_pwl(pre_bits, FIRST_BIT, vcm=DRIVER_VCM)
     try:
@@ -351,34 +337,15 @@ def main(argv=None):
     except spice.SpiceError as error:
         raise LaneError(str(error)) from error
     periods, t_ref, delay = pre_run(session, half, pre_bits, len(codes))
-    lane_hz = {(band, code): 1.0 / period for code, period in zip(codes, periods)}
+    f_low, f_high = 1.0 / periods[0], 1.0 / periods[1]
     params = trained["params"]
     for name, value in trained.get("figures", {}).items():
         if name.startswith("curve_error"):
             print(f"{name} = {value:.1f}")
-    for (_, code), f in sorted(lane_hz.items()):
+    for code, f in zip(codes, (f_low, f_high)):
         print(f"dco_fine{code}_mhz = {f / 1e6:.4f}")
         print(f"dco_fine{code}_bench_ppm = {ppm_between(f, params.f_hz[band, code]):.1f}")
-
-    # TRAINING ON THE LANE'S OWN CODES
-    # The DCO bench's lumped loads leave the lane some hundred ppm away, which the drift over
-    # the compared bits would show, so the logic trains once more on a curve anchored here.
-    from naklock import model_bench
-    lane_params = model_bench.anchor_curve(params, lane_hz)
-    retrained = {} if args.code_offset else model_bench.train_once(lane_params, run_dir)
-    accepted = retrained_sequence(retrained, band, lane_hz, run_words)
-    if accepted is not None:
-        sequence = accepted
-        print("retrained = 1")
-    else:
-        print("note: the training on the lane's codes did not lock inside the measured codes, so the "
-              "first training's codes are replayed", file=sys.stderr)
-        print("retrained = 0")
-    low, high = code_pair(sequence)
-    f_low = lane_hz[(band, low)]
-    f_high = lane_hz.get((band, high), f_low)
     f_lane = mean_frequency(sequence, low, f_low, f_high)
-    print(f"dco_fine_replayed_mean = {np.mean(sequence):.4f}")
     print(f"dco_lane_mhz = {f_lane / 1e6:.4f}")
     ppm = measure.frequency_error_ppm(1.0 / f_lane, UI)
     print(f"dco_error_ppm = {ppm:.1f}")

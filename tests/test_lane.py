@@ -126,23 +126,3 @@ def test_agreement_is_a_share_of_the_transistor_eye():
     with pytest.raises(lane.LaneError):
         lane.agreement_pct(float("nan"), 300.0)
 
-
-# SECOND TRAINING
-
-def test_retrained_sequence_taken_inside_the_measured_codes():
-    measured = {(3, 20): 624e6, (3, 21): 625e6, (3, 22): 626e6}
-    result = {"locked": True, "window_band": [3] * 6, "window_fine": [22, 21, 20, 21, 20, 21]}
-    assert lane.retrained_sequence(result, 3, measured, 4) == [20, 21, 20, 21]
-
-
-@pytest.mark.parametrize("result", [
-    {"locked": False, "window_band": [3, 3], "window_fine": [20, 21]},
-    {"locked": True, "window_band": [3, 4], "window_fine": [20, 21]},
-    {"locked": True, "window_band": [3, 3, 3], "window_fine": [19, 20, 19]},
-    {"locked": True, "window_band": [3, 3, 3], "window_fine": [20, 22, 20]},
-    {"locked": True, "window_band": [3], "window_fine": [20]},
-    {"locked": True},
-])
-def test_retrained_sequence_refused(result):
-    measured = {(3, 20): 624e6, (3, 21): 625e6, (3, 22): 626e6}
-    assert lane.retrained_sequence(result, 3, measured, 2) is None

@@ -53,21 +53,22 @@ codes of the pair and the phase of the clock.
 
 Every figure below is from a schematic simulation (ngspice, kit models) or from the model: no
 block is drawn yet, so nothing is extracted. The lane figures at typical come from one recorded run
-of the lane bench on the logic's codes (`make lane`, this release, one pre-run code fewer and no
-second training, which the bench has since gained); the model figures from the model bench in CI's
-sign-off of this release (`make check` on a fresh clone); the block figures from the block benches
-at each corner. CI's sign-off (`make check`) runs every row at every corner and writes its report
-to `build/signoff/naklock/report.json`; the slow and fast lane columns are taken from there.
+of the lane bench on the logic's codes (`signoff sim signoff/naklock.toml lane --corner typical`,
+this release). The lane at slow and fast was last run in a clean-clone CI run of this release with a
+second training on the lane's own pre-run, which was then removed (see `doc/failures.rst`), so its
+figures there are not quoted; CI's sign-off (`make check`) runs every row at every corner and
+writes its report to `build/signoff/naklock/report.json`. The model figures come from the model
+bench in that CI run, and the block figures from the block benches at each corner.
 
 | Row | Limit | typical | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 in at least 127 | 0 of 127 | CI | CI | schematic | lane |
-| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 364.7 mV x 0.67 UI | CI | CI | schematic | lane |
+| PRBS7 errors, bits compared | 0 in at least 127 | 0 of 127 | | | schematic | lane |
+| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 364.7 mV x 0.67 UI | | | schematic | lane |
 | Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 11.1 pJ/bit | | | schematic | lane |
-| Model against transistor eye height | within 20 % | 0.35 % (365.9 against 364.7 mV) | CI | CI | model and schematic | lane |
-| Lane DCO against the model's curve | within 500 ppm | 721 ppm (missed) | CI | CI | schematic | lane |
-| Drift over the compared bits | at most 0.1 UI | 0.088 UI | CI | CI | schematic | lane |
-| Mean differential at the CTLE input | within 5 mV | 0.50 mV | CI | CI | schematic | lane |
+| Model against transistor eye height | within 20 % | 0.35 % (365.9 against 364.7 mV) | | | model and schematic | lane |
+| Lane DCO against the model's curve | within 500 ppm | 721 ppm (missed) | | | schematic | lane |
+| Drift over the compared bits | at most 0.1 UI | 0.088 UI | | | schematic | lane |
+| Mean differential at the CTLE input | within 5 mV | 0.50 mV | | | schematic | lane |
 | Lock from a 10 % start (longer of the two) | at most 100 us | 22.70 us | 29.11 us | 22.75 us | model | model |
 | Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model | model |
 | Peak phase error in lock, jitter off | at most 0.045 UI | 0.029 UI | 0.026 UI | 0.038 UI | model | model |
