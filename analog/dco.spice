@@ -1,16 +1,18 @@
-.subckt dco band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * REFERENCE MIRRORS
 * Every current-setting device is a w=1 l=1 unit, so the fine step keeps its share of the
 * control current over the corners.
 XMref ibn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the 50 uA sink, 9 units so each mirror unit takes 5.6 uA
-XMrefm vbn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 uA to the coarse reference
-XMreff vbf ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6.25 uA to the fine reference
+XMrefm vbn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 44 uA to the coarse reference
+XMreff vbf ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5.6 uA to the fine reference
 XMnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ coarse reference diode
-XMnreff vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine reference diode, one unit carries the fine step
+XMnreff vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine reference diode, one unit carries the fine step
 
 * CONTROL CURRENT
-XMbase vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed 150 uA, about 340 fine steps
+XMbase vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed 280 uA, about 100 fine steps
+* At ff, -40 C the control current reaches about 580 uA at fine 63. At about 620 uA the ring
+* stopped after enable there, so base and fine must not grow.
 XMfine0 fd0 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine weight 1
 XMfsw0 vcp fine0 fd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fine switch
 XMfine1 fd1 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fine weight 2
@@ -27,10 +29,12 @@ XMfsw5 vcp fine5 fd5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 * PROPORTIONAL PATH
 XMup upd vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one fine step
 XMupsw vcp prop_up upd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on with prop_up
-* The step removed by prop_dn flows while prop_dn is low, so its switch is a pfet driven
-* straight from the port.
+* The step removed by prop_dn flows while prop_dn is low. Its switch is an nfet behind a local
+* inverter because a pfet from vcp barely conducted at ss, -40 C, 1.71 V.
+XMdnip prop_dnb prop_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ prop_dn inverter
+XMdnin prop_dnb prop_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ prop_dn inverter
 XMdn dnd vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one fine step
-XMdnsw dnd prop_dn vcp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with prop_dn
+XMdnsw vcp prop_dnb dnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with prop_dn
 
 * STAGE BIAS
 XMvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=3 ad=3.8667 as=3.8667 pd=27.8267 ps=27.8267 $ header diode, low overdrive for headroom
@@ -113,44 +117,56 @@ XMln_ph3 lsn_ph3 vcn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2
 * Channel capacitors with source and drain on the ring node. A band bit at 0 drives the shared
 * gate to vdd and adds the channel, a bit at 1 drives it to vss so only the overlap remains.
 * A floating gate here pumped charge from the ring and drifted the frequency by 0.3 % over 200 ns.
+* l = 1 keeps the overlap and junction capacitance that a band left off still puts on the node
+* small, which sets the fastest band at ss cold. Multi-finger banks of this device at l = 0.5, or
+* at l = 1 under 2.4 um a finger, hit a kit bin that stops ngspice (Pclm not positive).
 XMgp0 bg0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, weight 1 bank
 XMgn0 bg0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 1 bank
 XMgp1 bg1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, weight 2 bank
 XMgn1 bg1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 2 bank
 XMgp2 bg2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, weight 4 bank
 XMgn2 bg2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 4 bank
-XMbc0_ph0 ph0 bg0 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
-XMbc1_ph0 ph0 bg1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
-XMbc2_ph0 ph0 bg2 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
-XMbc0_ph1 ph1 bg0 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
-XMbc1_ph1 ph1 bg1 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
-XMbc2_ph1 ph1 bg2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
-XMbc0_ph2 ph2 bg0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
-XMbc1_ph2 ph2 bg1 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
-XMbc2_ph2 ph2 bg2 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
-XMbc0_ph3 ph3 bg0 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
-XMbc1_ph3 ph3 bg1 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
-XMbc2_ph3 ph3 bg2 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
-XMbc0_ph4 ph4 bg0 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
-XMbc1_ph4 ph4 bg1 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
-XMbc2_ph4 ph4 bg2 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
-XMbc0_ph5 ph5 bg0 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
-XMbc1_ph5 ph5 bg1 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
-XMbc2_ph5 ph5 bg2 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
-XMbc0_ph6 ph6 bg0 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
-XMbc1_ph6 ph6 bg1 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
-XMbc2_ph6 ph6 bg2 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
-XMbc0_ph7 ph7 bg0 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weight 1
-XMbc1_ph7 ph7 bg1 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weight 2
-XMbc2_ph7 ph7 bg2 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ weight 4
+XMgp3 bg3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate drive, weight 8 bank
+XMgn3 bg3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static gate drive, weight 8 bank
+XMbc0_ph0 ph0 bg0 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weight 1
+XMbc1_ph0 ph0 bg1 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weight 2
+XMbc2_ph0 ph0 bg2 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ weight 4
+XMbc3_ph0 ph0 bg3 ph0 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ weight 8
+XMbc0_ph1 ph1 bg0 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weight 1
+XMbc1_ph1 ph1 bg1 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weight 2
+XMbc2_ph1 ph1 bg2 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ weight 4
+XMbc3_ph1 ph1 bg3 ph1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ weight 8
+XMbc0_ph2 ph2 bg0 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weight 1
+XMbc1_ph2 ph2 bg1 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weight 2
+XMbc2_ph2 ph2 bg2 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ weight 4
+XMbc3_ph2 ph2 bg3 ph2 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ weight 8
+XMbc0_ph3 ph3 bg0 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weight 1
+XMbc1_ph3 ph3 bg1 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weight 2
+XMbc2_ph3 ph3 bg2 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ weight 4
+XMbc3_ph3 ph3 bg3 ph3 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ weight 8
+XMbc0_ph4 ph4 bg0 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weight 1
+XMbc1_ph4 ph4 bg1 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weight 2
+XMbc2_ph4 ph4 bg2 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ weight 4
+XMbc3_ph4 ph4 bg3 ph4 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ weight 8
+XMbc0_ph5 ph5 bg0 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weight 1
+XMbc1_ph5 ph5 bg1 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weight 2
+XMbc2_ph5 ph5 bg2 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ weight 4
+XMbc3_ph5 ph5 bg3 ph5 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ weight 8
+XMbc0_ph6 ph6 bg0 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weight 1
+XMbc1_ph6 ph6 bg1 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weight 2
+XMbc2_ph6 ph6 bg2 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ weight 4
+XMbc3_ph6 ph6 bg3 ph6 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ weight 8
+XMbc0_ph7 ph7 bg0 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weight 1
+XMbc1_ph7 ph7 bg1 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ weight 2
+XMbc2_ph7 ph7 bg2 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ weight 4
+XMbc3_ph7 ph7 bg3 ph7 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=1 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14 $ weight 8
 
 * STOP
 * While enable is low, ph0 is held low and ph4 high against the starved first stage, so the ring
-* waits in its differential state and cannot fall into the latched state where ph_k = ph_(k+4).
+* waits in its differential state. The same two devices pull the ring out of the latched state
+* where ph_k = ph_(k+4), which the starved cross-coupled pairs cannot leave on their own.
 * Every other ring node carries the same two devices, switched off, for equal phase loads.
-XMenp enb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable inverter
-XMenn enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable inverter
-XMstn_ph0 ph0 enb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds ph0 low, beats the header at ff
+XMstn_ph0 ph0 stop0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds ph0 low, beats the header at ff
 XMstp_ph0 ph0 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
 XMstn_ph1 ph1 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
 XMstp_ph1 ph1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
@@ -159,7 +175,7 @@ XMstp_ph2 ph2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.7
 XMstn_ph3 ph3 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
 XMstp_ph3 ph3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
 XMstn_ph4 ph4 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
-XMstp_ph4 ph4 enable vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds ph4 high, beats the footer at ff
+XMstp_ph4 ph4 stop4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds ph4 high, beats the footer at ff
 XMstn_ph5 ph5 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
 XMstp_ph5 ph5 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
 XMstn_ph6 ph6 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
@@ -167,15 +183,63 @@ XMstp_ph6 ph6 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.7
 XMstn_ph7 ph7 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ equal load
 XMstp_ph7 ph7 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal load
 
+* LATCH DETECT
+* All four even phases, or all four odd ones, are high together only in the latched state. In
+* oscillation ph_k and ph_(k+4) agree only near their crossing, while ph_(k+2) and ph_(k+6) sit
+* at opposite rails, so neither NAND4 ever pulls low. Each phase drives one minimum nfet and pfet
+* gate placed beside its own stage, because every femtofarad on a ring node costs about 1.6 % of f.
+XMevn0 all_even_b ph0 even_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the ring node
+XMevn1 even_n1 ph4 even_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the ring node
+XMevn2 even_n2 ph2 even_n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the ring node
+XMevn3 even_n3 ph6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the ring node
+XMevp0 all_even_b ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, static output needs no drive
+XMevp1 all_even_b ph4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, static output needs no drive
+XMevp2 all_even_b ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, static output needs no drive
+XMevp3 all_even_b ph6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, static output needs no drive
+XModn0 all_odd_b ph5 odd_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the ring node
+XModn1 odd_n1 ph1 odd_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the ring node
+XModn2 odd_n2 ph7 odd_n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the ring node
+XModn3 odd_n3 ph3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the ring node
+XModp0 all_odd_b ph5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, static output needs no drive
+XModp1 all_odd_b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, static output needs no drive
+XModp2 all_odd_b ph7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, static output needs no drive
+XModp3 all_odd_b ph3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, static output needs no drive
+* stop0 = NAND(enable, all_even_b): ph0 is pulled low while enable is low or the even phases are all high
+XMs0n1 stop0 enable stop0_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate
+XMs0n2 stop0_n all_even_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate
+XMs0p1 stop0 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate
+XMs0p2 stop0 all_even_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate
+* stop4 = AND(enable, all_odd_b): ph4 is pulled high while enable is low or the odd phases are all high
+XMs4n1 stop4_b enable stop4_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate
+XMs4n2 stop4_n all_odd_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate
+XMs4p1 stop4_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate
+XMs4p2 stop4_b all_odd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static gate
+XMs4p stop4 stop4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the w=6 stop gate
+XMs4n stop4 stop4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the w=6 stop gate
+Cw_det_ph0 ph0 vss 0.5f $ wire estimate, stub to the detect gates beside the stage
+Cw_det_ph1 ph1 vss 0.5f $ wire estimate, stub to the detect gates beside the stage
+Cw_det_ph2 ph2 vss 0.5f $ wire estimate, stub to the detect gates beside the stage
+Cw_det_ph3 ph3 vss 0.5f $ wire estimate, stub to the detect gates beside the stage
+Cw_det_ph4 ph4 vss 0.5f $ wire estimate, stub to the detect gates beside the stage
+Cw_det_ph5 ph5 vss 0.5f $ wire estimate, stub to the detect gates beside the stage
+Cw_det_ph6 ph6 vss 0.5f $ wire estimate, stub to the detect gates beside the stage
+Cw_det_ph7 ph7 vss 0.5f $ wire estimate, stub to the detect gates beside the stage
+Cw_all_even_b all_even_b vss 10f $ wire estimate, between the stages of ph0 and ph2
+Cw_even_n2 even_n2 vss 10f $ wire estimate, between the stages of ph0 and ph2
+Cw_all_odd_b all_odd_b vss 10f $ wire estimate, between the stages of ph5 and ph7
+Cw_odd_n2 odd_n2 vss 10f $ wire estimate, between the stages of ph5 and ph7
+Cw_stop0 stop0 vss 10f $ wire estimate, to the ph0 stage
+Cw_stop4 stop4 vss 10f $ wire estimate, to the ph4 stage
+
 * WIRES
-Cw_ph0 ph0 vss 5f $ wire estimate
-Cw_ph1 ph1 vss 5f $ wire estimate
-Cw_ph2 ph2 vss 5f $ wire estimate
-Cw_ph3 ph3 vss 5f $ wire estimate
-Cw_ph4 ph4 vss 5f $ wire estimate
-Cw_ph5 ph5 vss 5f $ wire estimate
-Cw_ph6 ph6 vss 5f $ wire estimate
-Cw_ph7 ph7 vss 5f $ wire estimate
+Cw_ph0 ph0 vss 20f $ wire estimate, matched local routing of one phase
+Cw_ph1 ph1 vss 20f $ wire estimate, matched local routing of one phase
+Cw_ph2 ph2 vss 20f $ wire estimate, matched local routing of one phase
+Cw_ph3 ph3 vss 20f $ wire estimate, matched local routing of one phase
+Cw_ph4 ph4 vss 20f $ wire estimate, matched local routing of one phase
+Cw_ph5 ph5 vss 20f $ wire estimate, matched local routing of one phase
+Cw_ph6 ph6 vss 20f $ wire estimate, matched local routing of one phase
+Cw_ph7 ph7 vss 20f $ wire estimate, matched local routing of one phase
 Cw_vcp vcp vss 20f $ wire estimate
 Cw_vcn vcn vss 20f $ wire estimate
 
@@ -189,4 +253,5 @@ XCvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF on the footer 
 Cw_bg0 bg0 vss 20f $ wire estimate, band gate line to eight stages
 Cw_bg1 bg1 vss 20f $ wire estimate
 Cw_bg2 bg2 vss 20f $ wire estimate
+Cw_bg3 bg3 vss 20f $ wire estimate
 .ends dco

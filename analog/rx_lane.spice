@@ -1,5 +1,5 @@
 .subckt rx_lane inp inn
-+ band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable
++ band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable
 + peak0 peak1 peak2 term_trim0 term_trim1 term_trim2
 + scan_sel0 scan_sel1 scan_sel2 scan_cap off0 off1 off2 off3 off4 off5 offsign
 + rst_n
@@ -30,7 +30,7 @@ Cw_e270 e270 vss 10f $ wire estimate
 Cw_scan scan vss 10f $ wire estimate
 
 * CLOCKS
-Xdco band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn_dco
+Xdco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn_dco
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss dco
 Xcb0 ph0 ck0 vdd vss clock_buffer
 Xcb1 ph1 ck1 vdd vss clock_buffer

@@ -30,6 +30,8 @@ meas tran vsupply find v(vdd) at=4u
 meas tran vout find v(ibn_ctle) at=4u
 let settled = 0.9 * i1
 meas tran tsettle when i(Vm1)=$&settled rise=1
+let settled_dco = 0.9 * i3
+meas tran tsettle_dco when i(Vm3)=$&settled_dco rise=1
 let ictle = i1 * 1e6
 let ila = i2 * 1e6
 let idco = i3 * 1e6
@@ -37,6 +39,7 @@ let iscan = i4 * 1e6
 let core = (-isup - i1 - i2 - i3 - i4) * vsupply * 1e3
 let total = -isup * vsupply * 1e3
 let ts = tsettle * 1e9
+let ts_dco = tsettle_dco * 1e9
 echo "ibn_ctle_ua = $&ictle"
 echo "ibn_la_ua = $&ila"
 echo "ibn_dco_ua = $&idco"
@@ -44,6 +47,7 @@ echo "ibn_scan_ua = $&iscan"
 echo "power_mw = $&core"
 echo "power_with_loads_mw = $&total"
 echo "startup_ns = $&ts"
+echo "startup_dco_ns = $&ts_dco"
 echo "ibn_ctle_v = $&vout"
 
 * MIRROR HEADROOM AT THE OPERATING POINT
@@ -59,6 +63,10 @@ compose mirrors values $&mo1 $&mo2 $&mo3 $&mo4
 let mirror = vecmin(mirrors) * 1e3
 let core_n = core2 * 1e3
 let core_p = core1 * 1e3
+let dco4 = @m.xbias.xmd4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbias.xmd4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let dco1 = @m.xbias.xmd1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xbias.xmd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let dco_n = dco4 * 1e3
+let dco_p = dco1 * 1e3
 let c1 = i(Vm1)
 let c2 = i(Vm2)
 let c3 = i(Vm3)
@@ -69,6 +77,8 @@ let imax = vecmax(currents) * 1e6
 echo "mirror_vds_margin_mv = $&mirror"
 echo "core_n_vds_margin_mv = $&core_n"
 echo "core_p_vds_margin_mv = $&core_p"
+echo "dco_core_n_vds_margin_mv = $&dco_n"
+echo "dco_core_p_vds_margin_mv = $&dco_p"
 echo "ibn_min_ua = $&imin"
 echo "ibn_max_ua = $&imax"
 .endc

@@ -8,7 +8,7 @@ import numpy as np
 
 from naklock import dco, driver, lane, measure, prbs, spice, termination, wave
 
-ACCEPT_CODES = [(3, 32), (7, 63), (0, 0)]
+ACCEPT_CODES = [(10, 32), (15, 63), (0, 0)]
 ACCEPT_STOP = 40e-9
 REFERENCE_TRTOL = 1
 REFERENCE_MAX_STEP = 5e-12
@@ -16,9 +16,9 @@ ACCEPT_PPM = 200
 ACCEPT_JITTER = 2e-12
 
 LOAD_STOP = 40e-9
-LOAD_CODE = (3, 32)
+LOAD_CODE = (10, 32)
 
-LANE_CODE = (3, 32)
+LANE_CODE = (10, 32)
 IDLE_STOP = 45e-9
 DATA_BITS = 92
 DATA_FIRST_BIT = 1e-9
@@ -205,6 +205,10 @@ def modulation(env):
     show("lane_data_mhz", 1e-6 / data)
     show("idle_window_change_pct", window_change_pct(idle_periods))
     show("data_window_change_pct", window_change_pct(data_periods))
+    for name, rises in (("idle", idle_rises), ("data", data_rises)):
+        period_rms, cycle_rms = dco.jitter(rises)
+        show(f"{name}_period_jitter_ps", period_rms * 1e12, 3)
+        show(f"{name}_cycle_jitter_ps", cycle_rms * 1e12, 3)
     show("data_windows", len(data_periods), 0)
     for k, period in enumerate(data_periods):
         show(f"data_window{k}_mhz", 1e-6 / period)

@@ -15,13 +15,17 @@ from naklock import measure, spice, wave
 F_NOMINAL = 625e6
 F_LOW = 560e6
 F_HIGH = 690e6
-BANDS = 8
+F_CEILING = 1.25e9  # the logic is timed for this, and the detector aliases above it
+BAND_BITS = 4
+BANDS = 1 << BAND_BITS
 FINE_MAX = 63
 FINE_CODES = FINE_MAX + 1
-CENTRE = (3, 32)
-F_FLOOR = 350e6
-BAND_BOTTOM = [480e6, 509e6, 544e6, 581e6, 627e6, 674e6, 734e6, 800e6]  # typical, fine 0
+CENTRE = (10, 32)
+F_FLOOR = 250e6
+BAND_BOTTOM = [340e6, 356e6, 373e6, 390e6, 409e6, 428e6, 452e6, 477e6, 506e6, 537e6, 576e6, 618e6, 672e6,
+               730e6, 804e6, 890e6]  # typical, fine 0, bands 1 to 4 interpolated
 FINE_SPAN = 1.06  # f(b, 63) / f(b, 0) is at least this at every corner
+TOP_SPAN_MAX = 1.25  # and at most this
 
 # RUN TIMING
 # The DCO's bias lines settle with a time constant of about 2 ns after enable, from a start
@@ -33,9 +37,9 @@ SHORT_SETTLE = 7e-9
 CYCLES = 8
 SHORT_CYCLES = 4
 STEP = 10e-12  # print step; the time step is bounded by spice.MAX_STEP
-START_BAND = 3
-FIRST_FLOOR = 0.75  # share of BAND_BOTTOM below which no corner runs
-BAND_STEP = 1.072  # typical f(b + 1, 0) / f(b, 0)
+START_BAND = CENTRE[0]
+FIRST_FLOOR = 0.65  # share of BAND_BOTTOM below which no corner runs
+BAND_STEP = 1.066  # typical f(b + 1, 0) / f(b, 0), geometric mean over the bands
 BAND_STEP_MAX = 1.15
 ESTIMATE_MARGIN = 0.99  # interpolated fine curve against the accurate runs
 PHASE_FROM = 6e-9  # edges and spacing hardly move while the bias settles
@@ -45,7 +49,8 @@ PHASE_FROM = 6e-9  # edges and spacing hardly move while the bias settles
 # within two periods and one transient can run every band at one fine code.
 SWEEP_SKIP = 2
 SWEEP_CYCLES = 3
-SWEEP_MARGIN = 0.9  # floors of a sweep against the typical band bottoms scaled by band 0
+SWEEP_MARGIN = 0.85  # floors of a sweep against the typical band bottoms scaled by band 0
+RANGE_CYCLES = 2  # the range figures need 0.1 %, not the model's 200 ppm
 BAND_EDGE = 50e-12
 
 # CLOCK LOADS
@@ -66,7 +71,7 @@ MIRROR = "sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 # Every band is swept at fine 0 and 63, and the bands near the lane's rate at the centre fine
 # code as well. The other bands borrow the bow of the nearest band run at the centre code.
 CURVE_REACH = (0.9 * F_LOW, 1.1 * F_HIGH)
-CURVE_CHECK = (3, 16)  # a code left out of the curve, run to record the interpolation error
+CURVE_CHECK = (10, 16)  # a code left out of the curve, run to record the interpolation error
 
 
 class DcoError(RuntimeError):
@@ -87,14 +92,14 @@ def bits_of(value, width):
 
 class Code:
     def __init__(self, band, fine, prop_up=0, prop_dn=0):
-        bits_of(band, 3)
+        bits_of(band, BAND_BITS)
         bits_of(fine, 6)
         if prop_up not in (0, 1) or prop_dn not in (0, 1):
             raise DcoError(f"prop_up {prop_up!r} and prop_dn {prop_dn!r} must be 0 or 1")
         self.band, self.fine, self.prop_up, self.prop_dn = band, fine, prop_up, prop_dn
 
     def levels(self, vdd):
-        bits = {f"band{k}": b for k, b in enumerate(bits_of(self.band, 3))}
+        bits = {f"band{k}": b for k, b in enumerate(bits_of(self.band, BAND_BITS))}
         bits.update({f"fine{k}": b for k, b in enumerate(bits_of(self.fine, 6))})
         bits.update(prop_up=self.prop_up, prop_dn=self.prop_dn)
         return {name: vdd * bit for name, bit in bits.items()}
@@ -194,7 +199,7 @@ def dco_deck(header, netlist, vdd, name, use_bias_cell, loads="lumped"):
               "Renable enable_src enable 1k",
               "",
               "* DCO AND CLOCK BUFFERS",
-              "Xdco band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn_dco",
+              "Xdco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn_dco",
               "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 dco"]
     lines += [f"Xbuf{k} ph{k} ck{k} vdd 0 clock_buffer" for k in range(8)]
     lines += ["", "* CLOCK LOADS"]
@@ -359,21 +364,21 @@ def segment_frequencies(rises, times, t_stop, skip=SWEEP_SKIP, cycles=SWEEP_CYCL
     return result
 
 
-def sweep(session, bands, fine, floors):
+def sweep(session, bands, fine, floors, cycles=SWEEP_CYCLES):
     """f(band, fine) for the listed bands from one transient; a band that fell short is None."""
     vdd = session.vdd
-    times, t_stop = sweep_schedule(bands, floors)
+    times, t_stop = sweep_schedule(bands, floors, cycles=cycles)
     schedule = list(zip(times, bands))
     commands = code_commands(Code(bands[0], fine), vdd)
     commands = [line for line in commands if not line.startswith("alter @vband")]
-    commands += [f"alter @vband{bit}[pwl] = [ {band_points(bit, schedule, vdd)} ]" for bit in range(3)]
+    commands += [f"alter @vband{bit}[pwl] = [ {band_points(bit, schedule, vdd)} ]" for bit in range(BAND_BITS)]
     try:
         session.send(commands)
         t, waves = session.transient(t_stop, ["v(ck0)"], step=STEP)
     except spice.SpiceError as error:
         raise DcoError(f"sweep at fine {fine}: {error}") from error
     rises = measure.edges(t, waves["v(ck0)"], vdd / 2)
-    return dict(zip(bands, segment_frequencies(rises, times, t_stop)))
+    return dict(zip(bands, segment_frequencies(rises, times, t_stop, cycles=cycles)))
 
 
 def supply(vdd):
@@ -499,35 +504,40 @@ def find_code(target_hz, run_dir, header, netlist, vdd=None):
 
 # RANGE
 
-def band_ends(session):
-    """f(b, 0) and f(b, 63) of every band, and the bands that fell short.
+def band_ends(session, bands=None, first=None, cycles=SWEEP_CYCLES):
+    """f(b, 0) and f(b, 63) of every band (or of the listed ones), and the bands that fell short.
 
-    Band 0 at fine 0 runs alone first, and its ratio to the typical band bottoms sizes the
-    sweep of the other bottoms. The top of a band is never slower than its bottom, so the
-    bottoms size the sweep of the tops. A band that falls short of its floor in a sweep is run
-    again on its own from enable.
+    Band 0 at fine 0 runs alone first (unless first gives it), and its ratio to the typical band
+    bottoms sizes the sweep of the other bottoms. The top of a band is never slower than its
+    bottom, so the bottoms size the sweep of the tops. A band that falls short of its floor in a
+    sweep is run again on its own from enable.
     """
     ends = {}
     stopped = []
     low = {}
-    try:
-        low[0] = short_measure(session, Code(0, 0), FIRST_FLOOR * BAND_BOTTOM[0])
-        scale = SWEEP_MARGIN * low[0] / BAND_BOTTOM[0]
-    except TooFewEdges as error:
-        stopped.append((0, str(error)))
-        scale = FIRST_FLOOR
-    others = list(range(1, BANDS))
-    low.update(sweep(session, others, 0, [scale * BAND_BOTTOM[b] for b in others]))
+    if first is not None:
+        low[0] = first
+        scale = SWEEP_MARGIN * first / BAND_BOTTOM[0]
+    else:
+        try:
+            low[0] = short_measure(session, Code(0, 0), FIRST_FLOOR * BAND_BOTTOM[0])
+            scale = SWEEP_MARGIN * low[0] / BAND_BOTTOM[0]
+        except TooFewEdges as error:
+            stopped.append((0, str(error)))
+            scale = FIRST_FLOOR
+    others = [b for b in (range(1, BANDS) if bands is None else sorted(bands)) if b != 0]
+    if others:
+        low.update(sweep(session, others, 0, [scale * BAND_BOTTOM[b] for b in others], cycles))
     for b in others:
         if low[b] is None:
             try:
                 low[b] = short_measure(session, Code(b, 0), FIRST_FLOOR * BAND_BOTTOM[b])
             except TooFewEdges as error:
                 stopped.append((b, str(error)))
-    running = [b for b in range(BANDS) if low.get(b) is not None]
+    running = [b for b in range(BANDS) if low.get(b) is not None and (bands is None or b in bands)]
     if not running:
         return ends, stopped
-    high = sweep(session, running, FINE_MAX, [FINE_SPAN * low[b] for b in running])
+    high = sweep(session, running, FINE_MAX, [FINE_SPAN * low[b] for b in running], cycles)
     for b in running:
         if high[b] is None:
             try:
@@ -537,6 +547,36 @@ def band_ends(session):
                 continue
         ends[b] = (low[b], high[b])
     return ends, sorted(stopped)
+
+
+def range_ends(session, low=F_LOW):
+    """Band ends for the range figures, the bands that fell short and the bands skipped.
+
+    The typical band bottoms, scaled by band 0, give the lowest band whose fine 63 may reach
+    low. The bands from the one below it up are run. The bands under that one run below low at
+    every code, so they join no pair in the window and are skipped, which keeps the slow
+    corner's transients short. Where the measured ends show otherwise, every band is run.
+    """
+    try:
+        first = short_measure(session, Code(0, 0), FIRST_FLOOR * BAND_BOTTOM[0])
+    except TooFewEdges:
+        ends, stopped = band_ends(session, cycles=RANGE_CYCLES)
+        return ends, stopped, []
+    predicted = [first * f / BAND_BOTTOM[0] for f in BAND_BOTTOM]
+    lowest = min([BANDS - 1] + [b for b in range(1, BANDS) if predicted[b] * TOP_SPAN_MAX >= low])
+    start = max(1, lowest - 1)
+    ends, stopped = band_ends(session, [0] + list(range(start, BANDS)), first=first, cycles=RANGE_CYCLES)
+    skipped = list(range(1, start))
+    if skipped and not skipped_below(ends, skipped, low):
+        ends, stopped = band_ends(session, cycles=RANGE_CYCLES)
+        skipped = []
+    return ends, stopped, skipped
+
+
+def skipped_below(ends, skipped, low=F_LOW):
+    """True where the band just above the skipped ones was measured and runs under low at fine 63."""
+    guard = max(skipped) + 1
+    return guard in ends and ends[guard][1] < low
 
 
 def check_pairs(ends):
@@ -553,11 +593,25 @@ def check_ends(ends):
     check_pairs(ends)
 
 
-def overlap_min_pct(ends, low=F_LOW, high=F_HIGH, nominal=F_NOMINAL):
-    """Least overlap of adjacent bands whose joint range reaches into [low, high], as % of nominal."""
-    check_ends(ends)
+def overlap_min_pct(ends, low=F_LOW, high=F_HIGH, nominal=F_NOMINAL, skipped=()):
+    """Least overlap of adjacent bands whose joint range reaches into [low, high], as % of nominal.
+
+    Bands in skipped were not run, and the measured band just above them must run under low.
+    """
+    skipped = sorted(skipped)
+    if skipped:
+        check_pairs(ends)
+        if sorted(set(ends) | set(skipped)) != list(range(BANDS)) or set(ends) & set(skipped):
+            raise DcoError(f"band ends for bands {sorted(ends)} and skipped bands {skipped} "
+                           f"do not make 0..{BANDS - 1}")
+        if not skipped_below(ends, skipped, low):
+            raise DcoError(f"skipped bands {skipped} lie under a band that reaches {low / 1e6:g} MHz")
+    else:
+        check_ends(ends)
     overlaps = []
     for b in range(BANDS - 1):
+        if b in skipped or b + 1 in skipped:
+            continue
         if ends[b][0] <= high and ends[b + 1][1] >= low:
             overlaps.append((ends[b][1] - ends[b + 1][0]) / nominal * 100)
     if not overlaps:
@@ -760,7 +814,7 @@ def environment():
     return spice.environment(DcoError)
 
 
-def range_figures(ends):
+def range_figures(ends, skipped=()):
     """Range figures from whatever bands were measured; a band missing leaves its figures out."""
     figures = {}
     if 0 in ends:
@@ -770,16 +824,43 @@ def range_figures(ends):
         figures["fmax_mhz"] = ends[BANDS - 1][1] / 1e6
         figures["fmax_margin_mhz"] = (ends[BANDS - 1][1] - F_HIGH) / 1e6
     notes = []
-    if len(ends) == BANDS:
+    if len(ends) + len(skipped) == BANDS:
         try:
-            figures["overlap_min_pct"] = overlap_min_pct(ends)
+            figures["overlap_min_pct"] = overlap_min_pct(ends, skipped=skipped)
         except DcoError as error:
             notes.append(f"overlap_min_pct not printed: {error}")
     else:
         notes.append("overlap_min_pct not printed: not every band oscillated")
+    limits, limit_notes = band_limits(ends)
+    figures.update(limits)
+    notes += limit_notes
     for b in sorted(ends):
         figures[f"band{b}_low_mhz"] = ends[b][0] / 1e6
         figures[f"band{b}_high_mhz"] = ends[b][1] / 1e6
+    return figures, notes
+
+
+def band_limits(ends, low=F_LOW, ceiling=F_CEILING):
+    """Bands that bound the training's search at this corner.
+
+    band_low_reach is the highest band whose fine 0 runs at or below low, so a band_min up to it
+    still reaches low. band_ceiling is the highest band whose fine 63 stays under ceiling, so a
+    band_max up to it keeps the DCO there. Bands rise with their number, so slow bands left out
+    below a measured one change neither figure.
+    """
+    check_pairs(ends)
+    figures, notes = {}, []
+    measured = sorted(ends)
+    reach = [b for b in measured if ends[b][0] <= low]
+    if reach:
+        figures["band_low_reach"] = max(reach)
+    else:
+        notes.append(f"band_low_reach not printed: no band reaches {low / 1e6:g} MHz at fine 0")
+    under = [b for b in measured if ends[b][1] < ceiling]
+    if under:
+        figures["band_ceiling"] = max(under)
+    else:
+        notes.append(f"band_ceiling not printed: no band stays under {ceiling / 1e6:g} MHz at fine {FINE_MAX}")
     return figures, notes
 
 
@@ -792,14 +873,17 @@ def main(argv=None):
 
     with open_session(env["dir"], env["header"], env["netlist"], vdd, "dco") as session:
         # BAND ENDS
-        ends, stopped = band_ends(session)
-        figures, notes = range_figures(ends)
+        ends, stopped, skipped = range_ends(session)
+        figures, notes = range_figures(ends, skipped)
         figures["stopped_codes"] = len(stopped)
+        figures["skipped_bands"] = len(skipped)
         notes += [f"did not oscillate: {text}" for _, text in stopped]
 
         # CENTRE CODE, PROPORTIONAL STEPS AND THE FINE CARRY
-        band, fine = CENTRE
-        if band in ends:
+        # The steps are taken in the band that holds 625 MHz nearest its middle at this corner,
+        # where the loop runs.
+        band, fine = (choose_band(ends, F_NOMINAL) if ends else None), CENTRE[1]
+        if band is not None:
             low, high = ends[band]
             floor = ESTIMATE_MARGIN * (low + (high - low) * (fine - 1) / FINE_MAX)
             probes = [f"v(ck{k})" for k in range(8)]
@@ -812,7 +896,8 @@ def main(argv=None):
                                       (Code(band, fine), Code(band, fine, prop_up=1),
                                        Code(band, fine, prop_dn=1), Code(band, fine - 1)))
             figures.update({
-                "f_b3_f32_mhz": centre / 1e6,
+                "centre_band": band,
+                "f_centre_mhz": centre / 1e6,
                 "lsb_pct": (ends[band][1] - ends[band][0]) / FINE_MAX / centre * 100,
                 "carry_step_pct": (short - below) / short * 100,
                 "prop_up_pct": (up - short) / short * 100,
@@ -822,7 +907,7 @@ def main(argv=None):
                 "spacing_error_ps": spacing * 1e12,
             })
         else:
-            notes.append(f"band {band} did not oscillate, so the centre-code figures are not printed")
+            notes.append("no band oscillated, so the centre-code figures are not printed")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime + time.process_time()

@@ -20,7 +20,7 @@ MAX_DELAY_UI = 8
 STEP = 10e-12
 READOUT = 9e-9
 PEAK_CODE = 0
-BAND_BITS = 3
+BAND_BITS = 4
 WORD_CYCLES = 4            # DCO cycles a ck_div4 word
 
 # PRE-RUN TIMING
@@ -48,6 +48,8 @@ class LaneError(RuntimeError):
 # CONTROL WORDS
 
 def bits_of(value, width):
+    if not 0 <= value < (1 << width):
+        raise LaneError(f"code {value} does not fit {width} bits")
     return [(value >> k) & 1 for k in range(width)]
 
 

@@ -20,19 +20,24 @@ def square(f, t_stop=30e-9, step=5e-12, delay=0.0, edge=40e-12):
 
 
 def linear_ends(low=450e6, ratio=1.08, fine_range=0.12):
-    return {b: (low * ratio ** b, low * ratio ** b * (1 + fine_range)) for b in range(8)}
+    return {b: (low * ratio ** b, low * ratio ** b * (1 + fine_range)) for b in range(dco.BANDS)}
 
 
 # CODES
 
 def test_code_levels():
     levels = dco.Code(5, 33, prop_up=1).levels(VDD)
-    assert [levels[f"band{k}"] for k in range(3)] == [VDD, 0.0, VDD]
+    assert [levels[f"band{k}"] for k in range(4)] == [VDD, 0.0, VDD, 0.0]
     assert [levels[f"fine{k}"] for k in range(6)] == [VDD, 0, 0, 0, 0, VDD]
     assert levels["prop_up"] == VDD and levels["prop_dn"] == 0
 
 
-@pytest.mark.parametrize("band, fine, up, down", [(8, 0, 0, 0), (0, 64, 0, 0), (-1, 0, 0, 0),
+def test_code_levels_top_band_bit():
+    levels = dco.Code(12, 0).levels(VDD)
+    assert [levels[f"band{k}"] for k in range(4)] == [0.0, 0.0, VDD, VDD]
+
+
+@pytest.mark.parametrize("band, fine, up, down", [(16, 0, 0, 0), (0, 64, 0, 0), (-1, 0, 0, 0),
                                                   (0, 0, 2, 0), (0, 0, 0, -1)])
 def test_code_out_of_range(band, fine, up, down):
     with pytest.raises(dco.DcoError):
@@ -92,6 +97,60 @@ def test_overlap_skips_pairs_outside_window():
     assert dco.overlap_min_pct(ends) == pytest.approx(dco.overlap_min_pct(linear_ends()))
 
 
+def test_overlap_with_skipped_bands():
+    ends = linear_ends(low=300e6)
+    # bands 0..4 run under 560 MHz (top of band 4: 300 * 1.08^4 * 1.12 = 457 MHz)
+    full = dco.overlap_min_pct(ends)
+    partial = {b: pair for b, pair in ends.items() if b == 0 or b >= 4}
+    assert dco.overlap_min_pct(partial, skipped=[1, 2, 3]) == pytest.approx(full)
+    assert full == pytest.approx(300e6 * 1.08 ** 6 * 0.04 / 625e6 * 100)
+
+
+@pytest.mark.parametrize("skipped, dropped", [
+    ([1, 2, 3, 4, 5, 6, 7], [1, 2, 3, 4, 5, 6, 7]),  # band 8 reaches 560 MHz, so band 7 may too
+    ([1, 2, 3], [1, 2]),  # band 3 neither measured nor listed
+    ([1, 2, 3], [1, 2, 3, 5]),
+])
+def test_overlap_skipped_garbled(skipped, dropped):
+    ends = {b: pair for b, pair in linear_ends(low=300e6).items() if b not in dropped}
+    with pytest.raises(dco.DcoError):
+        dco.overlap_min_pct(ends, skipped=skipped)
+
+
+def test_range_ends_skips_slow_bands(monkeypatch):
+    calls = []
+    slow = 0.7  # the corner runs 30 % under the typical band bottoms
+    monkeypatch.setattr(dco, "short_measure", lambda session, code, floor: slow * dco.BAND_BOTTOM[0])
+
+    def fake_ends(session, bands=None, first=None, cycles=None):
+        assert cycles == dco.RANGE_CYCLES
+        calls.append((None if bands is None else list(bands), first))
+        run = range(dco.BANDS) if bands is None else bands
+        return {b: (slow * dco.BAND_BOTTOM[b], slow * dco.BAND_BOTTOM[b] * 1.12) for b in run}, []
+
+    monkeypatch.setattr(dco, "band_ends", fake_ends)
+    ends, stopped, skipped = dco.range_ends(None)
+    lowest = min(b for b in range(1, 16) if slow * dco.BAND_BOTTOM[b] * dco.TOP_SPAN_MAX >= 560e6)
+    assert lowest > 2 and skipped == list(range(1, lowest - 1))
+    assert calls == [([0] + list(range(lowest - 1, 16)), slow * dco.BAND_BOTTOM[0])]
+    assert dco.range_figures(ends, skipped)[0]["overlap_min_pct"] > 0
+
+
+def test_range_ends_runs_every_band_when_the_guess_is_wrong(monkeypatch):
+    calls = []
+    monkeypatch.setattr(dco, "short_measure", lambda session, code, floor: 0.7 * dco.BAND_BOTTOM[0])
+
+    def fake_ends(session, bands=None, first=None, cycles=None):
+        calls.append(None if bands is None else list(bands))
+        run = range(dco.BANDS) if bands is None else bands
+        # every band runs 20 % faster than band 0 implies, so the guard band reaches 560 MHz
+        return {b: (1.2 * 0.7 * dco.BAND_BOTTOM[b], 1.2 * 0.7 * dco.BAND_BOTTOM[b] * 1.12) for b in run}, []
+
+    monkeypatch.setattr(dco, "band_ends", fake_ends)
+    ends, stopped, skipped = dco.range_ends(None)
+    assert calls[-1] is None and len(calls) == 2 and skipped == [] and sorted(ends) == list(range(16))
+
+
 def test_overlap_no_pair_in_window():
     ends = linear_ends(low=800e6)
     with pytest.raises(dco.DcoError):
@@ -119,7 +178,7 @@ def test_choose_band_nearest_middle():
     best = 3 if abs(np.log(625e6 / centre3)) < abs(np.log(625e6 / centre4)) else 4
     assert dco.choose_band(ends, 625e6) == best
     assert dco.choose_band(ends, 100e6) == 0
-    assert dco.choose_band(ends, 5e9) == 7
+    assert dco.choose_band(ends, 5e9) == 15
 
 
 def fine_model(ends, bias=1.0):
@@ -141,7 +200,8 @@ def test_search_code_known(target, bias):
         calls.append((band, fine, rough))
         return model(band, fine, floor, rough)
 
-    band, fine, seen = dco.search_code(target, measure_fine)
+    # these ends put 625 MHz in band 3 or 4, so the search starts there, as it does on the DCO
+    band, fine, seen = dco.search_code(target, measure_fine, start_band=3)
     # the band is chosen on the rough ends, as a full sweep of them would choose it
     rough = {b: (low * bias, high * bias) for b, (low, high) in ends.items()}
     assert band == dco.choose_band(rough, target)
@@ -159,7 +219,7 @@ def test_search_code_known(target, bias):
 def test_search_code_outside_range(target, fine):
     ends = linear_ends(fine_range=0.126)
     band, found, seen = dco.search_code(target, fine_model(ends))
-    assert (band, found) == ((0, 0) if fine == 0 else (7, 63))
+    assert (band, found) == ((0, 0) if fine == 0 else (15, 63))
     assert sorted(seen) == ([0, 1] if fine == 0 else [62, 63])
 
 
@@ -186,7 +246,7 @@ def test_search_code_floors_are_lower_bounds():
     ({3: (580e6, 660e6)}, 655e6, 4),
     ({3: (580e6, 660e6)}, 583e6, 2),
     ({3: (655e6, 755e6)}, 625e6, 1),
-    ({3: (580e6, 660e6)}, 900e6, 7),
+    ({3: (580e6, 660e6)}, 900e6, 9),
     ({1: (570e6, 658e6), 3: (655e6, 755e6)}, 662e6, 2),
     ({2: (611e6, 640e6), 3: (650e6, 755e6)}, 645e6, None),
 ])
@@ -297,9 +357,9 @@ def bowed(band, fine):
 
 def test_fill_curve_keeps_measured_and_bows():
     fines = (0, 31, 63)
-    measured = {(b, f): bowed(b, f) for b in range(8) for f in fines}
+    measured = {(b, f): bowed(b, f) for b in range(dco.BANDS) for f in fines}
     curve = dco.fill_curve(measured)
-    assert curve.shape == (8, 64)
+    assert curve.shape == (16, 64)
     for (b, f), value in measured.items():
         assert curve[b, f] == value
     assert (np.diff(curve, axis=1) > 0).all()
@@ -315,7 +375,7 @@ def test_fill_curve_other_bow():
     def other(fine):
         return 600e6 * (1 + 0.14 * fine / 63 - 0.02 * (fine / 63) ** 2)
 
-    measured = {(b, f): other(f) * 1.07 ** b for b in range(8) for f in (0, 31, 63)}
+    measured = {(b, f): other(f) * 1.07 ** b for b in range(dco.BANDS) for f in (0, 31, 63)}
     curve = dco.fill_curve(measured)
     for fine in (10, 16, 45, 55):
         truth = other(fine) * 1.07 ** 2
@@ -335,17 +395,17 @@ def test_power_fit_known():
 
 
 def test_fill_curve_borrows_bow():
-    measured = {(b, f): bowed(b, f) for b in range(8) for f in (0, 63)}
+    measured = {(b, f): bowed(b, f) for b in range(dco.BANDS) for f in (0, 63)}
     measured.update({(b, 32): bowed(b, 32) for b in (2, 3, 4)})
     curve = dco.fill_curve(measured)
     # bowed() has one shape in every band, so a borrowed bow lands on it
-    assert curve[7, 16] == pytest.approx(bowed(7, 16), rel=1e-6)
+    assert curve[15, 16] == pytest.approx(bowed(15, 16), rel=1e-6)
     assert curve[0, 45] == pytest.approx(bowed(0, 45), rel=1e-6)
     assert (np.diff(curve, axis=1) > 0).all()
 
 
 def test_fill_curve_ends_only_is_monotonic():
-    measured = {(b, f): bowed(b, f) for b in range(8) for f in (0, 63)}
+    measured = {(b, f): bowed(b, f) for b in range(dco.BANDS) for f in (0, 63)}
     curve = dco.fill_curve(measured)
     assert (np.diff(curve, axis=1) > 0).all()
     assert curve[5, 0] == bowed(5, 0) and curve[5, 63] == bowed(5, 63)
@@ -353,7 +413,7 @@ def test_fill_curve_ends_only_is_monotonic():
 
 @pytest.mark.parametrize("change", ["missing_end", "missing_band", "falling", "nan", "negative"])
 def test_fill_curve_garbled(change):
-    measured = {(b, f): bowed(b, f) for b in range(8) for f in (0, 31, 63)}
+    measured = {(b, f): bowed(b, f) for b in range(dco.BANDS) for f in (0, 31, 63)}
     if change == "missing_end":
         del measured[(2, 63)]
     elif change == "missing_band":
@@ -390,7 +450,7 @@ def test_curve_scales_and_checks(monkeypatch):
     def truth(code):
         return bowed(code.band, code.fine) * (1 + 0.002 * code.prop_up - 0.002 * code.prop_dn)
 
-    def fake_sweep(session, bands, fine, floors):
+    def fake_sweep(session, bands, fine, floors, cycles=dco.SWEEP_CYCLES):
         session.runs.append(("sweep", fine, tuple(bands)))
         return {b: bowed(b, fine) * bias for b in bands}
 
@@ -403,30 +463,32 @@ def test_curve_scales_and_checks(monkeypatch):
     env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n"}
     result = dco.curve(env, check=dco.CURVE_CHECK)
     assert result["settle_scale"] == pytest.approx(1 / bias, rel=1e-12)
-    assert result["f_hz"][3, 32] == pytest.approx(bowed(3, 32), rel=1e-9)
+    band, fine = dco.CENTRE
+    assert result["f_hz"][band, fine] == pytest.approx(bowed(band, fine), rel=1e-9)
     assert result["f_hz"][6, 0] == pytest.approx(bowed(6, 0), rel=1e-9)
     assert abs(result["check"]["error_ppm"]) < 20
-    lsb = (bowed(3, 33) - bowed(3, 31)) / 2
+    lsb = (bowed(band, fine + 1) - bowed(band, fine - 1)) / 2
     assert result["prop_up_frac"] == pytest.approx(0.002, rel=1e-3)
     assert result["prop_dn_frac"] == pytest.approx(0.002, rel=1e-3)
-    assert result["prop_up_lsb"] == pytest.approx(0.002 * bowed(3, 32) / lsb, rel=1e-3)
-    assert result["prop_dn_lsb"] == pytest.approx(0.002 * bowed(3, 32) / lsb, rel=1e-3)
+    assert result["prop_up_lsb"] == pytest.approx(0.002 * bowed(band, fine) / lsb, rel=1e-3)
+    assert result["prop_dn_lsb"] == pytest.approx(0.002 * bowed(band, fine) / lsb, rel=1e-3)
     sweeps = [run for run in session.runs if run[0] == "sweep"]
     assert [run[1] for run in sweeps] == [0, 63, 32]
-    assert ("full", (3, 16, 0, 0)) in session.runs
+    assert ("full", (*dco.CURVE_CHECK, 0, 0)) in session.runs
     session.runs.clear()
     assert "check" not in dco.curve(env)
-    assert ("full", (3, 16, 0, 0)) not in session.runs
-    # bands 0..7 of bowed() span about 480 to 950 MHz, and those near the lane's rate get the centre code
-    reach = [b for b in range(8) if bowed(b, 0) <= 1.1 * 690e6 and bowed(b, 63) >= 0.9 * 560e6]
-    assert sweeps[2][2] == tuple(range(min(reach), max(reach) + 1)) and 3 in sweeps[2][2]
-    assert result["measured"][(7, 63)] == pytest.approx(bowed(7, 63), rel=1e-9)
+    assert ("full", (*dco.CURVE_CHECK, 0, 0)) not in session.runs
+    # bands 0..15 of bowed() span about 480 to 1,500 MHz, and those near the lane's rate get the centre code
+    reach = [b for b in range(16) if bowed(b, 0) <= 1.1 * 690e6 and bowed(b, 63) >= 0.9 * 560e6]
+    assert reach == [0, 1, 2, 3, 4, 5, 6]
+    assert sweeps[2][2] == tuple(range(min(reach + [band]), max(reach + [band]) + 1))
+    assert result["measured"][(15, 63)] == pytest.approx(bowed(15, 63), rel=1e-9)
 
 
 def test_curve_incomplete(monkeypatch):
     monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: CurveSession())
-    ends = {b: (bowed(b, 0), bowed(b, 63)) for b in range(7)}
-    monkeypatch.setattr(dco, "band_ends", lambda session: (ends, [(7, "no edges")]))
+    ends = {b: (bowed(b, 0), bowed(b, 63)) for b in range(15)}
+    monkeypatch.setattr(dco, "band_ends", lambda session: (ends, [(15, "no edges")]))
     with pytest.raises(dco.DcoError, match="did not oscillate"):
         dco.curve({"vdd": VDD, "dir": None, "header": "h", "netlist": "n"})
 
@@ -447,7 +509,7 @@ def test_range_figures_full():
     ends = linear_ends()
     figures, notes = dco.range_figures(ends)
     assert figures["fmin_mhz"] == pytest.approx(450)
-    assert figures["fmax_margin_mhz"] == pytest.approx(ends[7][1] / 1e6 - 690)
+    assert figures["fmax_margin_mhz"] == pytest.approx(ends[15][1] / 1e6 - 690)
     assert figures["overlap_min_pct"] == pytest.approx(dco.overlap_min_pct(ends))
     assert not notes
 
@@ -463,10 +525,43 @@ def test_range_figures_miss_is_a_figure():
 
 def test_range_figures_missing_band():
     ends = linear_ends()
-    del ends[7]
+    del ends[15]
     figures, notes = dco.range_figures(ends)
     assert "fmax_mhz" not in figures and "overlap_min_pct" not in figures and notes
     assert figures["fmin_mhz"] == pytest.approx(450)
+
+
+def test_band_limits_known():
+    # bottoms 300 MHz * 1.07^b and tops 13 % higher: band 9 starts at 552 MHz and band 10 at
+    # 590 MHz, and the top of band 15 is 935 MHz
+    ends = {b: (300e6 * 1.07 ** b, 300e6 * 1.07 ** b * 1.13) for b in range(16)}
+    figures, notes = dco.band_limits(ends)
+    assert figures == {"band_low_reach": 9, "band_ceiling": 15} and not notes
+    # from 600 MHz the top of band 9 is 1,247 MHz and that of band 10 is 1,334 MHz
+    fast = {b: (600e6 * 1.07 ** b, 600e6 * 1.07 ** b * 1.13) for b in range(16)}
+    figures, notes = dco.band_limits(fast)
+    assert figures == {"band_ceiling": 9} and "band_low_reach" in notes[0]
+
+
+def test_band_limits_at_the_limits():
+    # a top exactly at the ceiling is out, a bottom exactly at 560 MHz is in
+    ends = {b: (450e6 * 1.07 ** b, 450e6 * 1.07 ** b * 1.13) for b in range(16)}
+    ends[3] = (560e6, ends[3][1])
+    ends[4] = (560.01e6, ends[4][1])
+    ends[13] = (ends[13][0], 1.2499e9)
+    ends[14] = (ends[14][0], 1.25e9)
+    figures, _ = dco.band_limits(ends)
+    assert figures == {"band_low_reach": 3, "band_ceiling": 13}
+
+
+def test_band_limits_skipped_bands():
+    ends = {b: (300e6 * 1.07 ** b, 300e6 * 1.07 ** b * 1.13) for b in range(16)}
+    for b in (1, 2, 3, 4):  # skipped slow bands change nothing
+        del ends[b]
+    figures, notes = dco.band_limits(ends)
+    assert figures == {"band_low_reach": 9, "band_ceiling": 15}
+    with pytest.raises(dco.DcoError):
+        dco.band_limits({0: (5e8, float("nan"))})
 
 
 # NETLIST AND DECK
@@ -510,10 +605,11 @@ def test_deck_cell_loads():
 
 
 def test_code_commands():
-    lines = dco.code_commands(dco.Code(6, 1, prop_dn=1), VDD)
+    lines = dco.code_commands(dco.Code(14, 1, prop_dn=1), VDD)
     assert "alter @vband1[pwl] = [ 0 1.8000 ]" in lines and "alter @vband0[pwl] = [ 0 0.0000 ]" in lines
+    assert "alter @vband3[pwl] = [ 0 1.8000 ]" in lines
     assert "alter @vprop_dn[pwl] = [ 0 1.8000 ]" in lines and "alter @vfine0[pwl] = [ 0 1.8000 ]" in lines
-    assert "alter @vfine1[pwl] = [ 0 0.0000 ]" in lines and len(lines) == 11
+    assert "alter @vfine1[pwl] = [ 0 0.0000 ]" in lines and len(lines) == 12
 
 
 class FakeSession:
@@ -586,7 +682,7 @@ def test_band_ends_from_sweeps(monkeypatch):
     ends = linear_ends(fine_range=0.126)
     calls = []
 
-    def fake_sweep(session, bands, fine, floors):
+    def fake_sweep(session, bands, fine, floors, cycles=dco.SWEEP_CYCLES):
         calls.append((fine, list(bands), list(floors)))
         # band 5 falls short at fine 0, band 1 at fine 63
         short = 5 if fine == 0 else 1
@@ -602,17 +698,17 @@ def test_band_ends_from_sweeps(monkeypatch):
     monkeypatch.setattr(dco, "sweep", fake_sweep)
     monkeypatch.setattr(dco, "short_measure", fake_short)
     measured, stopped = dco.band_ends(None)
-    assert sorted(measured) == [0, 2, 3, 4, 5, 6, 7] and [b for b, _ in stopped] == [1]
+    assert sorted(measured) == [0] + list(range(2, 16)) and [b for b, _ in stopped] == [1]
     assert measured[5] == pytest.approx(ends[5]) and measured[4] == pytest.approx(ends[4])
     assert calls[0] == ("single", (0, 0, 0, 0))
     assert ("single", (5, 0, 0, 0)) in calls and ("single", (1, 63, 0, 0)) in calls
     # the bottom sweep is sized by band 0, the top sweep by the measured bottoms
     bottom = [call for call in calls if call[0] == 0][0]
     scale = dco.SWEEP_MARGIN * ends[0][0] / dco.BAND_BOTTOM[0]
-    assert bottom[1] == list(range(1, 8))
-    assert bottom[2] == [pytest.approx(scale * dco.BAND_BOTTOM[b]) for b in range(1, 8)]
+    assert bottom[1] == list(range(1, 16))
+    assert bottom[2] == [pytest.approx(scale * dco.BAND_BOTTOM[b]) for b in range(1, 16)]
     top = [call for call in calls if call[0] == 63][0]
-    assert top[2] == [pytest.approx(dco.FINE_SPAN * ends[b][0]) for b in range(8)]
+    assert top[2] == [pytest.approx(dco.FINE_SPAN * ends[b][0]) for b in range(16)]
 
 
 def test_band_ends_band0_stopped(monkeypatch):
@@ -620,9 +716,9 @@ def test_band_ends_band0_stopped(monkeypatch):
         raise dco.TooFewEdges("no edges")
 
     monkeypatch.setattr(dco, "short_measure", fake_short)
-    monkeypatch.setattr(dco, "sweep", lambda session, bands, fine, floors: {b: 600e6 + fine * 1e6 for b in bands})
+    monkeypatch.setattr(dco, "sweep", lambda session, bands, fine, floors, cycles: {b: 600e6 + fine * 1e6 for b in bands})
     measured, stopped = dco.band_ends(None)
-    assert [b for b, _ in stopped] == [0] and sorted(measured) == list(range(1, 8))
+    assert [b for b, _ in stopped] == [0] and sorted(measured) == list(range(1, 16))
 
 
 # BAND SWEEPS
@@ -857,12 +953,13 @@ def test_edge_capacitance_garbled(change):
 # BENCH FIGURES
 
 def fake_bench(monkeypatch, ends):
-    f_centre = ends[3][0] + (ends[3][1] - ends[3][0]) * 32 / 63
+    band = dco.choose_band(ends, 625e6)
+    f_centre = ends[band][0] + (ends[band][1] - ends[band][0]) * 32 / 63
     env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n"}
     monkeypatch.setattr(dco, "environment", lambda: env)
     monkeypatch.setattr(dco, "has_bias_cell", lambda netlist: True)
     monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: CurveSession())
-    monkeypatch.setattr(dco, "band_ends", lambda session: (ends, []))
+    monkeypatch.setattr(dco, "range_ends", lambda session: (ends, [], []))
 
     def fake_run(session, code, t_stop, probes=("v(ck0)",)):
         waves = {}
@@ -892,7 +989,7 @@ def test_main_figures(monkeypatch, capsys):
     figures = printed(capsys)
     assert figures["fmin_mhz"] == pytest.approx(450, abs=1e-3)
     assert figures["overlap_min_pct"] == pytest.approx(dco.overlap_min_pct(ends), abs=1e-3)
-    assert figures["f_b3_f32_mhz"] == pytest.approx(f_centre / 1e6, rel=1e-4)
+    assert figures["f_centre_mhz"] == pytest.approx(f_centre / 1e6, rel=1e-4)
     # steps come from the short runs alone, so their common 600 ppm bias drops out
     assert figures["prop_up_pct"] == pytest.approx(0.2, abs=1e-3)
     assert figures["prop_dn_step_pct"] == pytest.approx(0.2, abs=1e-3)
