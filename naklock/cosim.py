@@ -19,6 +19,7 @@ WINDOW = 320                  # ck_div4 cycles in a training window
 PERIOD_PS = 6400              # any fixed period: the model keeps its own time
 HALF_PS = PERIOD_PS // 2
 READ_SETTLE_PS = 10
+MAX_WINDOWS = 56              # above the sum of the three step time-outs of training
 REQUESTS_ENV = "NAKLOCK_COSIM_REQUESTS"
 ALIGN_PROBE_BITS = 256
 
@@ -257,7 +258,7 @@ class Harness:
         return {"lock": value & 1, "fail": (value >> 1) & 1, "step": STEPS.get((value >> 2) & 7, "unknown"),
                 "cause": CAUSES.get((value >> 5) & 7, "unknown"), "prbs_lock": (value >> 8) & 1}
 
-    async def train(self, start_band=None, start_fine=None, max_windows=48, kp_enable=True,
+    async def train(self, start_band=None, start_fine=None, max_windows=MAX_WINDOWS, kp_enable=True,
                     lock_window=True, settings=None):
         """Restart training and run until lock or failure, at most max_windows windows."""
         if self.lane is None:
@@ -298,6 +299,8 @@ class Harness:
         codes = await self.read(CODES)
         result["band"] = (codes >> 8) & 0xF
         result["fine"] = codes & 0x3F
+        result["band_min"] = await self.read(BAND_MIN)
+        result["band_max"] = await self.read(BAND_MAX)
         if locked and lock_window:
             sequence = []
             self.observers = [lambda harness: sequence.append(harness.codes)]
@@ -342,13 +345,25 @@ class Harness:
 
 # RUNS FOR OTHER BENCHES
 
-def build(build_dir, band_width=3, simulator="verilator"):
+EIGHT_BAND_RESETS = {"START_BAND": 3, "BAND_MAX": 7}   # the band resets that went with the eight-band DCO
+
+
+def build_parameters(band_width):
+    if band_width == 4:
+        return {"BAND_WIDTH": 4}
+    if band_width == 3:
+        return {"BAND_WIDTH": 3, **EIGHT_BAND_RESETS}
+    raise CosimError(f"band_width {band_width!r} must be 3 or 4")
+
+
+def build(build_dir, band_width=4, simulator="verilator"):
     """Build the RTL once; the returned runner serves any number of run() calls."""
+    parameters = build_parameters(band_width)
     runner = get_runner(simulator)
     build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
     runner.build(sources=rtl_sources(), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
-                 parameters={"BAND_WIDTH": band_width}, timescale=("1ps", "1ps"),
+                 parameters=parameters, timescale=("1ps", "1ps"),
                  build_args=["-Wno-fatal"] if simulator == "verilator" else [],
                  log_file=build_dir / "build.log")
     return runner
@@ -393,7 +408,7 @@ async def run_request(dut, params, request):
     harness = Harness(dut, lane)
     await harness.reset()
     result = await harness.train(request.get("start_band"), request.get("start_fine"),
-                                 request.get("max_windows", 48), settings=request.get("settings"))
+                                 request.get("max_windows", MAX_WINDOWS), settings=request.get("settings"))
     if request.get("ber_bits") and result["locked"]:
         result["ber"] = await harness.ber(request["ber_bits"], bool(request.get("prbs31")))
     return result

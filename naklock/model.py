@@ -42,7 +42,7 @@ class Params:
     f_hz: np.ndarray             # bands x 64, fine code 0 first
     prop_up_frac: float
     prop_dn_frac: float
-    band_width: int = 3
+    band_width: int = 4
     provenance: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -97,12 +97,13 @@ class Params:
         return 1 << self.band_width
 
     @classmethod
-    def nominal(cls, band_width=3):
+    def nominal(cls, band_width=4):
         """Block parameters typed from the plan and the first lane, not from a run."""
         if band_width == 3:
             bottom, band_step, fine_range = 480e6, 1.072, 0.126
         elif band_width == 4:
-            bottom, band_step, fine_range = 430e6, 1.06, 0.10
+            # band 8 starts where band 3 of the eight-band DCO did at typical
+            bottom, band_step, fine_range = 596.38e6 / 1.06 ** 8, 1.06, 0.10
         else:
             raise ModelError(f"band_width {band_width!r} must be 3 or 4")
         bands = np.arange(1 << band_width)
@@ -831,6 +832,29 @@ def nearest_code(params, frequency_hz):
     """(band, fine) whose frequency is nearest the given one."""
     index = int(np.argmin(np.abs(params.f_hz - frequency_hz)))
     return divmod(index, FINE_CODES)
+
+
+def read_curve(path):
+    """f(band, fine) in Hz from a text file of one band a row, commas between codes, # comments."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read the curve {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        try:
+            rows.append([float(value) for value in line.split(",")])
+        except ValueError:
+            raise ModelError(f"line {number} of {path} is not a list of numbers") from None
+    if len(rows) not in (8, 16) or any(len(row) != FINE_CODES for row in rows):
+        raise ModelError(f"{path} must hold 8 or 16 rows of {FINE_CODES} codes")
+    f_hz = np.array(rows)
+    if not (np.isfinite(f_hz).all() and (f_hz > 0).all()):
+        raise ModelError(f"{path} holds a frequency that is not positive and finite")
+    return f_hz
 
 
 # NET COUNT AGAINST OFFSET

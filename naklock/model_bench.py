@@ -539,6 +539,10 @@ def main(argv=None):
         low, high = results["lock_low"], results["lock_high"]
         figures.update(lock_figures(low, high))
         for name, result in (("low", low), ("high", high)):
+            band = starts[name][0]
+            if not result["band_min"] <= band <= result["band_max"]:
+                note(f"the {name} start code lies in band {band}, outside the reset limits "
+                     f"{result['band_min']} to {result['band_max']}, so training started from the nearer limit")
             if not result.get("locked"):
                 note(f"training from the {name} start did not lock: step {result.get('step')}, "
                      f"cause {result.get('cause')}; its lock time is the time it ran")

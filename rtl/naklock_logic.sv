@@ -1,8 +1,9 @@
 // Logic of the naklock receiver slice: deserialiser, loops, training, PRBS checker and registers.
 module naklock_logic #(
-  parameter int BAND_WIDTH = 3,
-  parameter int START_BAND = 3,
-  parameter int BAND_MAX   = (1 << BAND_WIDTH) - 1   // keep the DCO below the rate the logic is timed for
+  parameter int BAND_WIDTH = 4,
+  parameter int START_BAND = 8,    // reset of start_band
+  parameter int BAND_MIN   = 3,    // reset of band_min, at or under 560 MHz at fine 0 at every corner
+  parameter int BAND_MAX   = 13    // reset of band_max, the highest band under 1.25 GHz at fast
 ) (
   input  logic                  ck_div4,
   input  logic                  ck_div8,
@@ -98,6 +99,11 @@ module naklock_logic #(
   // The scan sampler's bits wait for the eye-scan counters
   logic unused_scan;
   assign unused_scan = ^{scan_in, integrator[1:0]};
+
+  // The DCO runs on the reset start band until training first clamps it, so the resets must nest
+  if (BAND_MAX >= (1 << BAND_WIDTH) || BAND_MIN > START_BAND || START_BAND > BAND_MAX) begin : band_reset_check
+    $error("band resets must satisfy BAND_MIN <= START_BAND <= BAND_MAX < 2**BAND_WIDTH");
+  end
 
   // RESETS
   reset_sync reset_div4 (.clk(ck_div4), .rst_n(rst_n), .rst_n_sync(rst4_n));
@@ -203,7 +209,9 @@ module naklock_logic #(
     end
   end
 
-  registers #(.BAND_WIDTH(BAND_WIDTH), .START_BAND(START_BAND), .BAND_MAX(BAND_MAX)) control (
+  registers #(
+    .BAND_WIDTH(BAND_WIDTH), .START_BAND(START_BAND), .BAND_MIN(BAND_MIN), .BAND_MAX(BAND_MAX)
+  ) control (
     .clk(ck_div8), .rst_n(rst8_n), .address(reg_addr), .write_data(reg_wdata), .write(reg_write),
     .read_data(reg_rdata),
     .restart(restart), .error_clear(error_clear), .kp_enable(kp_enable), .prbs31(prbs31),

@@ -1,8 +1,9 @@
 // Control and status registers on the word clock.
 module registers #(
-  parameter int BAND_WIDTH = 3,
-  parameter int START_BAND = 3,
-  parameter int BAND_MAX   = (1 << BAND_WIDTH) - 1
+  parameter int BAND_WIDTH = 4,
+  parameter int START_BAND = 8,
+  parameter int BAND_MIN   = 0,
+  parameter int BAND_MAX   = 15
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -55,7 +56,7 @@ module registers #(
   localparam logic [4:0] CONTROL     = 5'h00;
   localparam logic [4:0] START_BAND_ADDRESS = 5'h01;
   localparam logic [4:0] START_FINE  = 5'h02;
-  localparam logic [4:0] BAND_MIN    = 5'h03;
+  localparam logic [4:0] BAND_MIN_ADDRESS = 5'h03;
   localparam logic [4:0] BAND_MAX_ADDRESS = 5'h04;
   localparam logic [4:0] TERM_TRIM   = 5'h05;
   localparam logic [4:0] PEAK        = 5'h06;
@@ -92,7 +93,7 @@ module registers #(
       prbs31       <= 1'b0;
       start_band   <= BAND_WIDTH'(START_BAND);
       start_fine   <= 6'd32;
-      band_min     <= '0;
+      band_min     <= BAND_WIDTH'(BAND_MIN);
       band_max     <= BAND_WIDTH'(BAND_MAX);
       term_trim    <= 3'd0;
       peak         <= 3'd0;
@@ -114,7 +115,7 @@ module registers #(
           end
           START_BAND_ADDRESS: start_band <= write_data[BAND_WIDTH-1:0];
           START_FINE:         start_fine <= write_data[5:0];
-          BAND_MIN:           band_min   <= write_data[BAND_WIDTH-1:0];
+          BAND_MIN_ADDRESS:   band_min   <= write_data[BAND_WIDTH-1:0];
           BAND_MAX_ADDRESS:   band_max   <= write_data[BAND_WIDTH-1:0];
           TERM_TRIM:          term_trim  <= write_data[2:0];
           PEAK:               peak       <= write_data[2:0];
@@ -141,7 +142,7 @@ module registers #(
       CONTROL:            read_data = {12'd0, 1'b0, prbs31, kp_enable, 1'b0};
       START_BAND_ADDRESS: read_data = 16'(start_band);
       START_FINE:         read_data = {10'd0, start_fine};
-      BAND_MIN:           read_data = 16'(band_min);
+      BAND_MIN_ADDRESS:   read_data = 16'(band_min);
       BAND_MAX_ADDRESS:   read_data = 16'(band_max);
       TERM_TRIM:          read_data = {13'd0, term_trim};
       PEAK:               read_data = {13'd0, peak};

@@ -1,13 +1,13 @@
 // Band search, frequency lock and hand-over to phase lock, with time-outs and the lock and failure flags.
 module training #(
-  parameter int BAND_WIDTH    = 3,
-  parameter int START_BAND    = 3,     // reset value of the start band register
+  parameter int BAND_WIDTH    = 4,
+  parameter int START_BAND    = 8,     // reset value of the start band register
   parameter int WINDOW        = 320,   // ck_div4 cycles, 2.048 us at 156.25 MHz
   parameter int IDLE_LIMIT    = 64,    // transitions a window in D0 and in D180
   parameter int JUMP_LIMIT    = 64,    // opposite-state jumps a window
   parameter int NOISE_LIMIT   = 320,   // jumps a window that mean no data once past the band search
   parameter int MIN_VOTES     = 16,
-  parameter int BAND_WINDOWS  = 8,
+  parameter int BAND_WINDOWS  = 1 << BAND_WIDTH,   // room to cross every band once
   parameter int FREQ_WINDOWS  = 24,
   parameter int PHASE_WINDOWS = 8
 ) (

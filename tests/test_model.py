@@ -1,4 +1,6 @@
 import dataclasses
+import importlib.util
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +9,7 @@ from naklock import detector, model
 from naklock.model import F_TARGET, UI, LaneModel, ModelError, Params
 
 AMPLITUDE = 0.3
+CURVE_DIR = Path(__file__).resolve().parent / "cases" / "dco_curve"
 
 
 @pytest.fixture(scope="module")
@@ -14,7 +17,7 @@ def nominal():
     return Params.nominal()
 
 
-def ideal(ratio=1.0, amplitude=AMPLITUDE, offsets=None, band_width=3):
+def ideal(ratio=1.0, amplitude=AMPLITUDE, offsets=None, band_width=4):
     """One-tap pulse of exactly 1 UI and every code at ratio times half the bit rate."""
     return Params(pulse_v=[amplitude], pulse_step_s=UI, la_delay_s=0.0, instant_s=30e-12,
                   offsets_v=offsets or {name: 0.0 for name in model.SAMPLERS},
@@ -177,19 +180,79 @@ def test_frequency_with_proportional_steps():
     lane.word(3, 32, 1, 0)
     assert lane.time_s == pytest.approx(4 / f + 4 / (f * 1.002))
     with pytest.raises(ModelError):
-        lane.frequency_hz(8, 0)
+        lane.frequency_hz(16, 0)
     with pytest.raises(ModelError):
         lane.frequency_hz(0, 64)
 
 
 def test_nominal_curve():
     params = Params.nominal()
-    assert params.f_hz.shape == (8, 64)
-    assert params.f_hz[0, 0] == pytest.approx(480e6)
-    assert params.f_hz[1, 0] / params.f_hz[0, 0] == pytest.approx(1.072)
-    assert params.f_hz[0, 63] / params.f_hz[0, 0] == pytest.approx(1.126)
-    assert Params.nominal(band_width=4).f_hz.shape == (16, 64)
+    assert params.band_width == 4 and params.f_hz.shape == (16, 64)
+    assert params.f_hz[8, 0] == pytest.approx(596.38e6)
+    assert params.f_hz[9, 0] / params.f_hz[8, 0] == pytest.approx(1.06)
+    assert params.f_hz[0, 63] / params.f_hz[0, 0] == pytest.approx(1.10)
     assert set(params.provenance) >= {"pulse", "f_hz", "prop", "offsets", "instant", "la_delay"}
+
+    eight = Params.nominal(band_width=3)
+    assert eight.f_hz.shape == (8, 64)
+    assert eight.f_hz[0, 0] == pytest.approx(480e6)
+    assert eight.f_hz[1, 0] / eight.f_hz[0, 0] == pytest.approx(1.072)
+    assert eight.f_hz[0, 63] / eight.f_hz[0, 0] == pytest.approx(1.126)
+
+
+# CURVE FILES
+
+def test_case_curve_known_answer():
+    f_hz = model.read_curve(CURVE_DIR / "typical16.csv")
+    assert f_hz.shape == (16, 64)
+    assert f_hz[8, 0] == pytest.approx(596.38e6, abs=0.1)
+    assert f_hz[1:, 0] / f_hz[:-1, 0] == pytest.approx(np.full(15, 1.06), rel=1e-9)
+    assert f_hz[:, 63] / f_hz[:, 0] == pytest.approx(np.full(16, 1.10), rel=1e-9)
+
+    # bowed above the straight line by 1.1 % of the range at fine 16, never below it
+    straight = f_hz[:, :1] + (f_hz[:, 63:] - f_hz[:, :1]) * np.arange(64) / 63
+    bow = (f_hz - straight) / (f_hz[:, 63:] - f_hz[:, :1])
+    assert bow[:, 16] == pytest.approx(np.full(16, 0.011), rel=0.01)
+    assert (bow >= -1e-9).all()
+    assert (np.diff(f_hz, axis=1) > 0).all()
+    assert model.nearest_code(Params.nominal(), F_TARGET)[0] == 8
+    assert divmod(int(np.argmin(np.abs(f_hz - F_TARGET))), 64) == (8, 29)
+
+
+def test_case_curve_matches_its_generator():
+    spec = importlib.util.spec_from_file_location("make_typical16", CURVE_DIR / "make_typical16.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (CURVE_DIR / "typical16.csv").read_text() == generator.text()
+
+
+def test_read_curve_eight_bands(tmp_path):
+    path = tmp_path / "curve.csv"
+    rows = np.outer(np.arange(1, 9), np.arange(1, 65)) * 1e6
+    path.write_text("# eight bands\n\n" + "\n".join(",".join(str(value) for value in row) for row in rows))
+    f_hz = model.read_curve(path)
+    assert f_hz.shape == (8, 64)
+    assert f_hz[7, 0] == 8e6 and f_hz[0, 63] == 64e6
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1,2,x\n", "not a list"),
+    ("\n".join([",".join(["6e8"] * 64)] * 15), "rows"),
+    ("\n".join([",".join(["6e8"] * 63)] * 16), "rows"),
+    ("\n".join([",".join(["6e8"] * 64)] * 15 + [",".join(["-6e8"] * 64)]), "positive"),
+    ("\n".join([",".join(["6e8"] * 64)] * 15 + [",".join(["nan"] * 64)]), "positive"),
+    ("# only a comment\n", "rows"),
+])
+def test_read_curve_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "curve.csv"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model.read_curve(path)
+
+
+def test_read_curve_missing_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        model.read_curve(tmp_path / "absent.csv")
 
 
 # ROTATION DETECTOR INPUT
@@ -335,7 +398,9 @@ def test_bad_parameters_fail(nominal):
     with pytest.raises(ModelError):
         Params(**{**base, "f_hz": np.ones((8, 63)) * 6e8})
     with pytest.raises(ModelError):
-        Params(**{**base, "f_hz": np.ones((16, 64)) * 6e8})
+        Params(**{**base, "f_hz": np.ones((8, 64)) * 6e8})
+    with pytest.raises(ModelError):
+        Params(**{**base, "f_hz": np.ones((16, 64)) * 6e8, "band_width": 5})
     with pytest.raises(ModelError):
         Params(**{**base, "offsets_v": {"d0": 0.0}})
     with pytest.raises(ModelError):
@@ -393,7 +458,7 @@ def test_phase_error_rejects_bad_sequences():
     with pytest.raises(model_bench.BenchError):
         model_bench.phase_error_peak_ui(ideal(), [0], [0], [0], [0])
     with pytest.raises(ModelError):
-        model_bench.phase_error_peak_ui(ideal(), [0, 9], [0, 0], [0, 0], [0, 0])
+        model_bench.phase_error_peak_ui(ideal(), [0, 16], [0, 0], [0, 0], [0, 0])
 
 
 def test_lock_time_is_the_time_out_when_not_locked():
@@ -447,6 +512,31 @@ def test_anchor_refuses_a_curve_that_turns_back():
     measured = {(3, 28): params.f_hz[3, 29] * 1.01, (3, 29): params.f_hz[3, 29]}
     with pytest.raises(model_bench.BenchError, match="monotonic"):
         model_bench.anchor_curve(params, measured)
+
+
+def test_anchoring_measures_landing_codes_in_the_upper_bands(monkeypatch):
+    from naklock import dco, model_bench
+
+    # Training lands in band 9, which needs band[3]; the deck runs 0.2 % above the curve
+    params = Params.nominal()
+    window = {"locked": True, "window_band": [9] * 4, "window_fine": [20, 21, 20, 21]}
+    asked = []
+
+    def measure_codes(env, codes, name):
+        asked.append(list(codes))
+        return [params.f_hz[band, fine] * 1.002 for band, fine, _, _ in codes]
+
+    monkeypatch.setattr(model_bench, "train_once", lambda params, run_dir: window)
+    monkeypatch.setattr(dco, "measure_codes", measure_codes)
+    figures = {}
+    anchored, result, measured = model_bench.anchored_params({}, params, "unused", figures)
+    assert asked == [[(9, 20, 0, 0), (9, 21, 0, 0)]]
+    assert sorted(measured) == [(9, 20), (9, 21)]
+    assert anchored.f_hz[9, 20] == pytest.approx(params.f_hz[9, 20] * 1.002, rel=1e-12)
+    assert anchored.f_hz[9, 40] == pytest.approx(params.f_hz[9, 40] * 1.002, rel=1e-12)
+    assert (anchored.f_hz[8] == params.f_hz[8]).all()
+    assert figures["curve_error_b9_f21_ppm"] == pytest.approx(-1996.0, abs=0.1)
+    assert anchored.band_width == 4
 
 
 def test_landing_codes_of_a_window():

@@ -257,6 +257,14 @@ def test_count_errors_garbled_bits_fail():
         cosim.count_errors(sent[:50], sent, 0, 100)
 
 
+def test_build_parameters_by_band_width():
+    assert cosim.build_parameters(4) == {"BAND_WIDTH": 4}
+    assert cosim.build_parameters(3) == {"BAND_WIDTH": 3, "START_BAND": 3, "BAND_MAX": 7}
+    for width in (2, 5, None):
+        with pytest.raises(cosim.CosimError, match="band_width"):
+            cosim.build_parameters(width)
+
+
 def test_signed16():
     assert cosim.signed16(0x0005) == 5
     assert cosim.signed16(0xFFFB) == -5

@@ -1,7 +1,7 @@
 import dataclasses
 import json
-import math
 import os
+from pathlib import Path
 
 import cocotb
 import numpy as np
@@ -10,8 +10,9 @@ from naklock import cosim, model, prbs
 from naklock.cosim import Harness
 
 NOTES_ENV = "NAKLOCK_RTL_NOTES"
+CURVE = Path(__file__).resolve().parent.parent / "cases" / "dco_curve" / "typical16.csv"
 LOCK_LIMIT_US = 100.0
-MAX_WINDOWS = 48              # above the sum of the three step time-outs
+MAX_WINDOWS = cosim.MAX_WINDOWS
 NOISE_SEEDS = 20
 CLOCKWISE = [(0, 0), (0, 1), (1, 1), (1, 0)]    # quadrant order of a slow DCO, Freq_Up
 
@@ -25,7 +26,7 @@ def note(case, **values):
 
 
 def nominal():
-    return model.Params.nominal(band_width=3)
+    return dataclasses.replace(model.Params.nominal(band_width=4), f_hz=model.read_curve(CURVE))
 
 
 def state_word(states):
@@ -152,7 +153,7 @@ async def noise_never_locks(dut):
 @cocotb.test()
 async def prbs7_small_offsets_lock(dut):
     params = nominal()
-    band, fine = 3, 32
+    band, fine = 8, 32
     misses = []
     for offset in (0.0, 1e-4, 5e-4, 5e-3):
         ppm = ppm_for_offset(params, band, fine, offset)
@@ -167,12 +168,54 @@ async def prbs7_small_offsets_lock(dut):
 
 @cocotb.test()
 async def calibration_out_of_reach(dut):
-    _, result = await train_on(dut, nominal(), pattern="prbs7", ppm=-400000.0)
-    note("calibration_out_of_reach", ppm=-400000, locked=result["locked"], failed=result["failed"],
+    # Half the data rate sits 10 % below the lowest code of the curve
+    params = nominal()
+    ppm = round((2 * 0.9 * params.f_hz.min() * model.UI - 1) * 1e6)
+    _, result = await train_on(dut, params, pattern="prbs7", ppm=ppm)
+    note("calibration_out_of_reach", ppm=ppm, locked=result["locked"], failed=result["failed"],
          cause=result["cause"], band=result["band"], fine=result["fine"],
          elapsed_us=round(result["elapsed_us"], 2))
     assert not result["locked"] and result["failed"], result
     assert result["cause"].endswith("time-out"), result["cause"]
+
+
+class BandRecord:
+    """A lane that lists the band of every word."""
+
+    def __init__(self, lane):
+        self.lane = lane
+        self.bands = []
+
+    def word(self, band, *rest):
+        self.bands.append(band)
+        return self.lane.word(band, *rest)
+
+    def __getattr__(self, name):
+        return getattr(self.lane, name)
+
+
+@cocotb.test()
+async def band_limits_stop_search(dut):
+    # The rate lies in band 8, above a band_max of 5 and below a band_min of 11
+    params = nominal()
+    misses = []
+    for name, start_band, limit in (("band_max", 3, 5), ("band_min", 13, 11)):
+        address = cosim.BAND_MAX if name == "band_max" else cosim.BAND_MIN
+        lane = BandRecord(model.LaneModel(params, pattern="prbs7"))
+        harness = Harness(dut, lane)
+        await harness.reset()
+        result = await harness.train(start_band, 32, MAX_WINDOWS, lock_window=False, settings={address: limit})
+
+        # The reset band holds until training loads the start band
+        trained = lane.bands[lane.bands.index(start_band):] if start_band in lane.bands else []
+        seen = (min(trained), max(trained)) if trained else None
+        note("band_limits_stop_search", limit=name, value=limit, start_band=start_band, bands_seen=seen,
+             locked=result["locked"], failed=result["failed"], cause=result["cause"], band=result["band"],
+             fine=result["fine"], elapsed_us=round(result["elapsed_us"], 2))
+        beyond = seen is None or (seen[1] > limit if name == "band_max" else seen[0] < limit)
+        if result["locked"] or not result["failed"] or beyond or result["band"] != limit:
+            misses.append((name, seen, result["band"], result["cause"]))
+    assert not misses, misses
 
 
 @cocotb.test()
@@ -188,6 +231,24 @@ async def lock_from_ten_percent_starts(dut):
              band=result["band"], fine=result["fine"])
         if not result["locked"] or not result["lock_time_us"] <= LOCK_LIMIT_US:
             misses.append((name, result["locked"], result["lock_time_us"]))
+    assert not misses, misses
+
+
+@cocotb.test()
+async def search_from_reset_codes(dut):
+    # Curves 25 % slower and 35 % faster put the rate five bands above and below the reset band
+    misses = []
+    for scale in (0.75, 1.35):
+        base = nominal()
+        params = dataclasses.replace(base, f_hz=base.f_hz * scale)
+        target = nearest_code(params, model.F_TARGET)
+        _, result = await train_on(dut, params, pattern="prbs7")
+        note("search_from_reset_codes", scale=scale, target=list(target), locked=result["locked"],
+             cause=result["cause"], band=result["band"], fine=result["fine"],
+             lock_time_us=round(result["lock_time_us"], 2) if result["locked"] else None)
+        if not result["locked"] or not result["lock_time_us"] <= LOCK_LIMIT_US \
+                or abs(result["band"] - target[0]) > 1:
+            misses.append((scale, result["locked"], result["band"], result["cause"]))
     assert not misses, misses
 
 
@@ -331,9 +392,11 @@ async def fine_rail_moves_band(dut):
     stream = DirectedStream()
     stream.vote = lambda cycle: "early" if cycle % 2 else "late"
     harness = Harness(dut, source=stream)
-    # Up below band 4 and down from band 4, so the fine code rails in both bands
-    stream.states = lambda cycle: state_word((CLOCKWISE if harness.codes[0] < 4 else CLOCKWISE[::-1]) * 2)
     await harness.reset()
+    start = await harness.read(cosim.START_BAND)
+
+    # Up below the band above the start and down from it, so the fine code rails in both bands
+    stream.states = lambda cycle: state_word((CLOCKWISE if harness.codes[0] <= start else CLOCKWISE[::-1]) * 2)
     codes = []
     harness.observers = [lambda h: codes.append(h.codes[:2])]
     await harness.write(cosim.CONTROL, cosim.KP_ENABLE | cosim.RESTART)
@@ -342,7 +405,7 @@ async def fine_rail_moves_band(dut):
     moves = [(before, after) for before, after in zip(codes[:-1], codes[1:]) if before[0] != after[0]]
     late_moves = moves[1:]
     note("fine_rail_moves_band", moves=moves[:8])
-    assert moves and moves[0][0][0] == 3 and moves[0][1][0] == 4, moves[:2]
+    assert moves and moves[0][0][0] == start and moves[0][1][0] == start + 1, moves[:2]
     assert len(late_moves) >= 2, f"only {len(late_moves)} band moves after the band search"
     for before, after in late_moves:
         assert abs(after[0] - before[0]) == 1, (before, after)
