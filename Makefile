@@ -3,7 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/naklock.toml
 CONFIGS := signoff/naklock.toml signoff/dco.toml signoff/crossings.toml
 
-.PHONY: check test signoff lane model lane-offset directions channel clean rtl rtl-lint crossings-supply crossings-clocking accuracy dco-crossings
+.PHONY: check test signoff lane model lane-offset directions channel clean rtl rtl-lint crossings-supply crossings-clocking accuracy dco-crossings \
+	layout layout-plot dco-startup-grid
 
 check: test signoff
 
@@ -11,13 +12,24 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when one fails, and the target fails if any did.
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-lane:
+lane: layout
 	$(SIGNOFF) sim $(CONFIG) lane_run --corner typical
 
-model:
+# Magic exits 0 when its script fails, so the GDS, which the script deletes first, is the test.
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dco.tcl \
+		< /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/dco.gds || { tail -20 build/layout/magic.log; exit 1; }
+	grep -v '^Cw_' analog/dco.spice > build/layout/dco_lvs.spice
+
+layout-plot: layout
+	$(PYTHON_EXE) -m naklock.layout_plot
+
+model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner typical
 
 channel:
@@ -26,15 +38,15 @@ channel:
 clean:
 	rm -rf build
 
-lane-offset:
+lane-offset: layout
 	$(SIGNOFF) sim $(CONFIG) lane_code_offset --corner typical
 
-directions:
+directions: layout
 	$(SIGNOFF) sim $(CONFIG) directions --corner typical
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module naklock_logic rtl/*.sv
-	verilator --lint-only -Wall -GBAND_WIDTH=4 --top-module naklock_logic rtl/*.sv
+	verilator --lint-only -Wall -GBAND_WIDTH=3 -GSTART_BAND=3 -GBAND_MAX=7 --top-module naklock_logic rtl/*.sv
 	mkdir -p build/rtl_lint
 	iverilog -g2012 -s naklock_logic -o build/rtl_lint/naklock_logic.vvp rtl/*.sv
 	yosys -q -l build/rtl_lint/yosys.log -p "read_slang rtl/*.sv --top naklock_logic; synth -top naklock_logic"
@@ -61,7 +73,7 @@ accuracy:
 		--out build/accuracy
 
 # Rows missed at a crossing make signoff sim exit non-zero; the table is kept either way.
-dco-crossings:
+dco-crossings: layout
 	$(SIGNOFF) sim $(CONFIG) dco --corner slow,fast --at temp=-40,125 --at vdd=1.71,1.89 -j 2 \
 		--out build/dco_crossings; status=$$?; \
 	cp build/dco_crossings/spec/table.md build/dco_crossings.md && exit $$status
@@ -94,3 +106,10 @@ crossings-clocking:
 	  done; \
 	done; \
 	cat build/crossings_clocking.txt; exit $$status
+
+# Start-up from both latched polarities and from enable at every corner, both temperature ends and
+# both supply ends; a missed row makes signoff sim exit non-zero, and the table is kept either way.
+dco-startup-grid: layout
+	$(SIGNOFF) sim $(CONFIG) startup --corner typical,slow,fast --at temp=-40,125 --at vdd=1.71,1.89 -j 2 \
+		--out build/dco_startup_grid; status=$$?; \
+	cp build/dco_startup_grid/spec/table.md build/dco_startup_grid.md && exit $$status
