@@ -179,18 +179,22 @@ def cell_load_lines(vdd):
     return lines
 
 
+def deck_head(title, header, netlist, vdd):
+    return [title,
+            f".include {header}",
+            f".include {netlist}",
+            "",
+            spice.OPTIONS,
+            "",
+            "* SUPPLY",
+            f"Vdd vdd 0 {vdd}",
+            "",
+            "* BIAS"]
+
+
 def dco_deck(header, netlist, vdd, name, use_bias_cell, loads="lumped"):
     """The bench circuit; every code pin is a PWL behind 1 kohm, set before each transient."""
-    lines = [f"naklock dco, {name}",
-             f".include {header}",
-             f".include {netlist}",
-             "",
-             spice.OPTIONS,
-             "",
-             "* SUPPLY",
-             f"Vdd vdd 0 {vdd}",
-             "",
-             "* BIAS"]
+    lines = deck_head(f"naklock dco, {name}", header, netlist, vdd)
     lines += bias_lines(use_bias_cell)
     lines += ["", "* CODE"]
     for pin in Code(0, 0).levels(vdd):

@@ -106,16 +106,7 @@ def deck(header, netlist, vdd, ports):
     """The dco bench circuit with every dco port wired by name and the ring nodes under .ic."""
     band_bits, fine_bits = check_ports(ports)
     nets = {"ibn": "ibn_dco", "vss": "0"}
-    lines = ["naklock dco start-up",
-             f".include {header}",
-             f".include {netlist}",
-             "",
-             spice.OPTIONS,
-             "",
-             "* SUPPLY",
-             f"Vdd vdd 0 {vdd}",
-             "",
-             "* BIAS"]
+    lines = dco.deck_head("naklock dco start-up", header, netlist, vdd)
     lines += dco.bias_lines(dco.has_bias_cell(netlist))
     lines += ["", "* CODE AND ENABLE"]
     for pin in list(code_levels(0, 0, band_bits, fine_bits, vdd)) + ["prop_up", "prop_dn"]:
