@@ -61,11 +61,18 @@ def read_wrdata(path, required=(), t_stop=None):
         raise MeasureError(f"{path}:{number}: NaN or infinite value")
 
     # TIME AXIS
+    # Steps shorter than the printed resolution, taken at a source's breakpoint, print as equal
+    # times. The last row of each such run is kept.
     t = table[:, 0]
     step = np.diff(t)
-    if (step <= 0).any():
-        number = int(np.argmax(step <= 0)) + 3
+    if (step < 0).any():
+        number = int(np.argmax(step < 0)) + 3
         raise MeasureError(f"{path}:{number}: time does not increase")
+    keep = np.append(step > 0, True)
+    if keep.sum() < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    table = table[keep]
+    t = table[:, 0]
     if t_stop is not None and t[-1] < t_stop * (1 - 1e-9) - 1e-18:
         raise MeasureError(f"{path}: ends at {t[-1]:.6g} s, before t_stop {t_stop:.6g} s (run cut short?)")
 

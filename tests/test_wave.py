@@ -45,6 +45,7 @@ def test_short_table_without_t_stop_is_read():
     ("short_row.txt", [], None, "3 fields"),
     ("cut_line.txt", [], None, "2 fields"),
     ("time_back.txt", [], None, "time does not increase"),
+    ("time_single.txt", [], None, "fewer than two distinct times"),
     ("truncated.txt", [], 20e-9, "before t_stop"),
     ("rc_pulse.txt", [], 25e-9, "before t_stop"),
     ("no_singlescale.txt", [], None, "repeated column"),
@@ -60,3 +61,9 @@ def test_line_number_in_message():
         read_wrdata(CASES / "nonnumeric.txt")
     with pytest.raises(MeasureError, match=r"nan.txt:21:"):
         read_wrdata(CASES / "nan.txt")
+
+
+def test_repeated_print_times_keep_the_last_row():
+    t, columns = read_wrdata(CASES / "time_repeated.txt", required=["v(out)"])
+    assert list(t) == [0.0, 1e-9, 2.497459e-9, 3e-9]
+    assert list(columns["v(out)"]) == [0.0, 0.1, 0.4, 0.5]
