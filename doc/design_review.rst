@@ -145,19 +145,28 @@ The cases below were fixed in the plan and are covered as follows.
        125 C the lowest code runs at 723 to 791 MHz, at ss, -40 C the highest reaches 562 to
        635 MHz.
      - high
-     - The DCO's control current gets its own temperature-compensated mirror and four band bits.
-       This comes with the DCO's re-budget and layout.
-     - Rows dco_low_fast_hot, dco_high_slow_cold and dco_overlap_fast_hot (and their
-       counterparts) run the dco bench at ss, -40 C and ff, 125 C in CI, and stay on the pending
-       list with their figures until the re-budget. ``make dco-crossings`` runs both temperature
-       ends at both supply ends.
+     - The DCO takes its current from a core of its own in the bias block (I = Vgs/R on
+       res_high_po), whose current falls with temperature where the ring at a fixed current
+       speeds up by about 12 % from -40 to 125 C, through its own diode and RC filter. Sixteen
+       bands of binary capacitors (steps of about 4 % at band 0 to 10 % at band 15) and a fine
+       range of 14 to 20 % cover what process spreads.
+     - Rows dco_low, dco_high, dco_overlap, dco_prop_up and dco_prop_dn at every corner, at
+       both temperature ends of each (``*_slow_cold``, ``*_fast_hot``, ``*_typical_ends``) and
+       at both passive crossings (``signoff/crossings.toml``), on the schematic DCO. The drawn
+       DCO is judged by dco_overlap_extracted in ``signoff/dco.toml``, which it misses (its phases
+       carry 54 fF of wire against the 20 fF estimate). ``make dco-crossings`` runs both supply
+       ends.
    * - D2
      - The latched state ph_k = ph_(k+4) is stable at every corner, and nothing clocked from the
        DCO can recover it.
      - high
-     - Make the latched state unstable. This comes with the DCO's re-budget.
-     - Not covered yet: the start-up bench from both latched polarities comes with the re-budget
-       (pending item dco_startup).
+     - Two NAND4 gates detect all even or all odd phases high, which happens only in the
+       latched state, and assert the stop devices of ph0 and ph4 until the ring leaves it. The
+       gates cost about 2.3 % of f at the centre code.
+     - The startup bench starts the ring from both latched polarities at the lowest and highest
+       codes and from enable at both fine ends of every band, and counts failed starts (row
+       dco_startup at every corner, dco_startup_slow_cold and dco_startup_fast_hot in CI,
+       ``make dco-startup-grid`` at both temperature and supply ends of every corner).
    * - D3
      - The lane's trtol of 20 with bypass gave the DCO 6.7 ps rms of cycle jitter, and the period
        modulation blamed on the shared bias was numerical.
@@ -168,7 +177,10 @@ The cases below were fixed in the plan and are covered as follows.
        of trtol 1 with a 5 ps step at band 3 fine 32, band 7 fine 63 and band 0 fine 0, at most
        0.16 ps of period jitter. The 50 ps step was 3,249 ppm off at band 7 fine 63. With PRBS
        on the lane the period moves 0.0046 % from one 10 ns window to the next (0.0047 % without
-       data), so the 0.2 % of the first lane was numerical.
+       data), so the 0.2 % of the first lane was numerical. On the sixteen-band DCO with its own
+       bias core, band 10 fine 32 moves 0.0101 % from window to window with PRBS on the lane and
+       has 0.157 ps rms of period jitter (0.135 ps idle), against the 2 ps budget (``naklock.accuracy
+       modulation``, typical, schematic, one recorded run).
    * - D4
      - The samplers decide after their clock pin, so the centred lane voted 2 early against 78
        late.
@@ -248,10 +260,12 @@ Review of the next pieces of work
      - Temperature compensation alone cannot cover 560 to 690 MHz, because process spreads the
        ring 1.8 times at one temperature.
      - high
-     - Four band bits and a span of about 2.6, with BAND_WIDTH a parameter of the logic, the
-       model and the registers.
-     - The logic and the model take BAND_WIDTH 3 or 4 (Verilator lint at both widths, a recorded
-       cosim run at 4). The DCO's re-budget comes next, and its crossing rows stay pending.
+     - Four band bits and a span of 2.9 to 3.4 (schematic, typical, slow and fast), with BAND_WIDTH a
+       parameter of the logic, the model and the registers, and band_min and band_max resets of
+       3 and 13: band 3 reaches below 560 MHz at fine 0 at every corner run, and band 13 is the
+       highest band under 1.25 GHz at fine 63 at fast.
+     - The DCO rows of D1. The logic bench runs on a sixteen-band curve and has a case where
+       band_max stops the search short of the rate.
    * - E3
      - A fault in the DCO's fine bits stops reaching the model once the DCO is drawn, and a
        crash of the model bench is no catch.

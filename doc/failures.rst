@@ -177,8 +177,129 @@ DCO and clock buffer
   at band 3 fine 16 at typical, because frequency grows more slowly than the fine current. The
   model's curve now adds the centre code and follows a power law between the three codes, 284 ppm
   off there (0.14 LSB, mostly the DAC's own step at that code).
-- **Proportional step down at ss cold (open).** At ss, -40 C and 1.71 V the prop_dn step is
-  0.011 % against 0.226 % up, because the prop_dn PMOS switch barely conducts at that corner.
+- **Band current steps settle too slowly to sweep.** A first four-bit DCO let every band bit add
+  reference current as well as remove capacitance, which held the band steps near 6 % from the
+  slowest band to the fastest. A band step then moves the control current, and the stage bias
+  lines (vcp, vcn: about 2.8 pF of header and footer gates and decoupling on each) settle with a
+  time constant of about 3.4 ns at typical: 1.5 ns after a band 7 to band 8 step the period was
+  still 2.7 % off. The band sweeps of the dco bench and of the model's curve wait two periods, so
+  they would read each band a few per cent toward the one before it. The bands are capacitance
+  only again, and the fine range is sized for the largest band step plus overlap.
+- **Kit bins of lvt band capacitors.** Some multi-finger nfet_01v8_lvt band capacitors stop
+  ngspice at the operating point with "Pclm is not positive": w = 6.08 and w = 6 with l = 0.5 in
+  four fingers, and w = 4.8 with l = 1 in two, three or four fingers, while one finger of the
+  same total width runs. Each band capacitor size in the DCO was loaded at tt, ss and ff before
+  use.
+- **Ring out of current limit at high control current.** Raising the control current from 310 to
+  380 uA moved the fastest band at ss, -40 C by under 4 %, and the fine range fell from 13 % to
+  7 %: the header diode's overdrive reached about 0.5 V (vcp at 0.65 V on 1.71 V), so the
+  headers left saturation over much of the swing. Doubling the stage bias diodes and every stage
+  header and footer stopped the ring at fine 63 (ss, -40 C and ff, -40 C: no edge within 42 ns of
+  enable), with or without the latch headers doubled too, so the widths were left as they were.
+  The band capacitors were made narrower and longer instead (l = 1), which takes overlap and
+  junction capacitance off every ring node.
+- **DCO core follower in triode at ss cold.** In the DCO's own bias core the follower XMD4 sat
+  31 mV below Vdsat at ss, -40 C, 1.71 V, with its mirror XMD1 6 mV below. A wider lvt follower
+  (w = 40) and wider mirror pfets (w = 60) leave 26 and 56 mV, and the resistor was lengthened
+  from 68.5 to 70 um to put the output current back inside 40 to 65 uA at the locked corners.
+- **prop_dn switch shut at ss cold.** The pfet that switched the prop_dn step from vcp conducted
+  barely at ss, -40 C, 1.71 V (a step of 0.011 %). It is now an nfet driven from a local inverter
+  of prop_dn, like the fine and prop_up switches.
+- **Ring stops at high control current (open).** With 66 base units and the fine reference at
+  three units (about 620 uA at fine 63 at ff, -40 C, 1.89 V) the ring did not start after enable
+  at fine 63 in any band (ck0 flat over a 115 ns sweep), while about 580 uA ran. The final sizes
+  stay at about 580 uA there. The cause was not isolated, and the margin is about 7 %.
+- **Latched ring.** The eight main inverters form one loop of eight inversions, which can rest with
+  ph_k = ph_(k+4). The starved cross-coupled pairs run at 0.29 of the stage current and cannot
+  pull a node off its rail against the header. Started from that state with enable high, the ring
+  stayed there at every corner run, and with sixteen bands the start from enable at fast band 3
+  fine 0 fell into it as well (startup bench: 4 of 36 starts failed at typical and slow, 5 at
+  fast). Two NAND4 gates now detect all even or all odd phases high, which happens only in that
+  state, and assert the stop devices of ph0 and ph4 until the ring leaves it.
+- **Agreement stacks slowed the ring.** A first mend put series nfet and pfet stacks on every ring
+  node, gated by ph_k and ph_(k+4). They broke the latched state but conducted at every crossing,
+  and band 3 fine 32 at typical fell from 644 to 473 MHz. Gated by ph_(k+2) and ph_(k+6) instead,
+  with half the width, they still cost 12 %. Static gates that never switch in oscillation
+  replaced them.
+- **Wire on the ring nodes.** Each femtofarad on a ring node costs about 1.6 % of f, so a 2 fF wire
+  estimate to a central detector took band 3 fine 32 from -1.4 % to -4.6 %. The detector's
+  transistors are placed beside the stage that drives them, so only static nets and one stack node
+  run between stages (0.5 fF a ring node, -2.3 %).
+- **Start window too short for the lowest band.** The start-up bench first allowed 6 nominal
+  periods for two full-swing cycles. With sixteen bands, band 0 runs near 280 MHz at slow, and a
+  good start from the latched state took 8.9 ns of the 9.6 ns. The window is now 8 periods.
+- **Limit cycle of the larger fine step.** With the fine LSB at 0.26 to 0.34 % and a proportional
+  step of one fine unit, the model's peak phase error in lock rose to 0.041 to 0.055 UI against
+  0.045 UI (model bench, typical, slow and fast). The proportional cells now take about half a
+  fine unit (l = 2), which gave 0.035 UI at typical and 0.041 UI at fast.
+- **Repeated print times.** At a band switch in the curve's sweep ngspice took steps shorter than
+  the 0.01 ps that seven printed digits resolve, so wrdata wrote equal times and the reader
+  stopped the model bench at slow. The reader keeps the last row of such a run and still fails on
+  time that runs backwards.
+
+DCO layout
+----------
+
+- **Generator width is per finger.** The kit's Magic transistor generator takes ``w`` as the width
+  of one finger, so the first layout drew every multi-finger device nf times too wide (the header
+  had seven 49 um fingers). DRC showed it as m1 spacing errors, because the gate straps were placed
+  for the intended finger. The script now passes w/nf to the generator.
+- **Placeholders lost in a Tcl list.** The half-stage table wrote the phase placeholders as
+  ``{out}``, ``{in}`` and ``{cross}``. Inside a braced Tcl list the braces are quoting, so the
+  nets came out as the literal names out, in and cross, and LVS reported ibn shorted to the rails.
+  The placeholders are now ``@out``, ``@in`` and ``@cross``.
+- **Proc named like a Magic command.** A helper called ``snap`` replaced Magic's own command, which
+  the kit's generators call to save and restore the grid. Every device call failed with a wrong
+  argument count. The helper is now ``on_grid``.
+- **Via pads too close on short gates.** On an nf = 1 device with l = 0.15 the source and drain
+  columns are 0.44 um apart, and the usual via1 pad (0.36 um wide in m1) left 0.08 um of m1
+  spacing. Those two vias now take their extra m1 enclosure along the column.
+- **Unused gate contacts under the m1 area rule.** The generator puts a gate contact above and
+  below every finger. The bottom ones carried a lone 0.067 um² m1 pad, under the 0.083 um² rule.
+  They are now joined by an m1 bar, which also ties every finger's gate from both ends.
+- **Same-net stubs too close.** Two m3 stubs of one net (sn_ph*, from the inverter above and the
+  footer below) met their track 0.66 um apart. DRC checks spacing regardless of the net, so stubs
+  of one net must now share a lane exactly or sit a full lane (0.8 um) apart.
+- **Lane test on floating point.** Two lanes exactly 0.8 um apart compared as closer than 0.8 um,
+  which pushed the ph0 stop device sideways. The test now allows 10 nm.
+- **Magic exits 0 on a script error.** A failed build left the previous GDS in place and signoff
+  checked that instead. The script deletes the old GDS first, and the make target fails when no
+  new one is written.
+- **Phase wiring far above the estimate.** The first extraction gave 109 fF of wiring on each
+  phase against the schematic's 5 fF. Most of it was coupling between neighbouring phase tracks
+  over a 370 um bus and fifteen stubs a phase, each crossing the whole bus. Narrower phase tracks
+  (0.34 um), tracks that stop at the last pin, one pin for each band capacitor's joined source
+  and drain, m2 collectors that gather a phase within a row so only six stubs a phase reach the
+  bus, a 3 um track pitch, and shared wells for neighbouring pfets (a 24 um column instead of 44
+  um) brought it to 60.1 fF, with 0.16 fF between the phases.
+- **Extracted ring latched at the fastest code.** On the re-budgeted netlist at typical, band 15
+  fine 0, the extracted layout settled into ph_k = ph_(k+4) after enable, where the schematic ran
+  at 1,002 MHz. With the latch detect gates drawn, the extracted ring ran at band 15 fine 63 at
+  slow (one run); the startup bench has not been run on the extracted netlist.
+
+- **Phase wiring set by local routing, not the bus.** Cutting the m4 phase bus from 214 um to
+  153 um (a better column order) only took the extracted phase wiring from 65 to 59 fF. About
+  two thirds of it sat in the stubs, collectors and band crossings of each half-stage and in
+  the li and m1 of the generator cells. Replacing the bus and anchors by three spines a
+  half-stage and short matched links, and shortening the stubs, brought it to 50.9 fF, and
+  54.1 fF once the latch detect pair was added to every node. The 20 fF estimate of the
+  schematic needs a compact redrawn half-stage and is not met.
+- **Closer phase tracks raised the wiring.** Halving the phase track pitch to 1.5 um shortened
+  every band crossing, but the added coupling between long parallel m4 tracks outweighed it
+  (57.2 to 58.3 fF). The pitch stays at 3 um.
+- **Links over the device rows.** Moving the phase links into m4 over the device rows, to keep
+  the spines short, forced the spines far sideways to find free m3 lanes. Links grew and the
+  phases spread by 14 %, so the links stay in their own band.
+- **Fault broke the build instead of LVS.** The spine code read both collectors of a role
+  without checking them. The planted fault moves the cross-coupled pfet's gate to another role,
+  which left one collector empty, and Magic stopped on a Tcl error instead of writing a layout
+  that fails LVS. The spine now takes the collectors that exist.
+- **Extracted ring too slow (open).** With 54 fF of wire on every phase the extracted DCO runs at
+  about 0.62 of the schematic's frequency: band 15 fine 63 at slow (ss, 1.71 V, 125 C) gave
+  488 MHz on the extracted netlist against 791 MHz on the schematic with its 20 fF estimate, so
+  the drawn DCO misses 690 MHz. The layout passes DRC and LVS and stays in ``signoff/dco.toml``,
+  while the lane, the model and the DCO rows run the schematic until the ring is re-sized for
+  the drawn load or the half-stage is drawn compactly.
 
 Detector flops, encoder and phase mux
 -------------------------------------
@@ -352,6 +473,15 @@ Logic
   and a tree of signed slot votes to 4.5 ns against 3.2 ns (quick synthesis, no placement). Not
   fixed: the specification asks for a majority vote, and the unanimous vote (2.9 ns) is the measured
   fallback.
+- **Band limit reads as noise.** With band_max holding the DCO about 16 % below the rate, the
+  first frequency-lock window saw 320 or more opposite-state jumps, and training failed with cause
+  noise rather than a time-out. The failure flag is right, but the cause points at the input. A
+  cause of its own would need the net count's sign over several windows, because noise and a far
+  DCO both give many jumps. Not changed.
+- **Reset band before the clamp.** The DCO runs on the reset start band during reset and for two
+  ck_div4 cycles after it, before training clamps the band to band_min..band_max. A BAND_MAX reset
+  below START_BAND would let the DCO start above the limit, so elaboration stops on that
+  combination. Found by reading the code.
 
 Model
 -----

@@ -6,12 +6,17 @@ DCO recovers the clock, and a four-state rotational frequency detector gives a f
 every quadrant step of the data-to-clock phasor, so the DCO is pulled in without a reference. PRBS
 checking and a two-dimensional eye scan are built in.
 
-This release holds the transistor lane, the logic and the bit-by-bit model. The logic trains on
-the model: it searches the band on the detector's net count, locks the frequency, hands over to
-the bang-bang phase loop and flags lock. The codes that it finds at each corner are replayed on
-the transistor lane, which carries PRBS7 from the bench driver through the channel to the
-demultiplexed words. The DCO layout, the OpenROAD flow, the eye-scan sequencer and the datasheet
-come next. Everything not built or not met yet is listed, with its reason, in `signoff/pending`.
+This release holds the transistor lane, the logic, the bit-by-bit model and the drawn DCO. The
+logic trains on the model: it searches the sixteen DCO bands on the detector's net count, locks
+the frequency, hands over to the bang-bang phase loop and flags lock. The codes that it finds at
+each corner are replayed on the transistor lane, which carries PRBS7 from the bench driver through
+the channel to the demultiplexed words. The DCO takes its current from a temperature-compensated
+core of its own, and two gates that see all even or all odd phases high pull the ring out of its
+latched state. The DCO is drawn in Magic by `layout/dco.tcl` and passes DRC and LVS, but its
+extracted phases carry 54 fF of wire against the schematic's 20 fF estimate, and the extracted
+ring misses the DCO's range, so the lane and the model still run the schematic DCO. The OpenROAD
+flow, the eye-scan sequencer and the datasheet come next. Everything not built or not met yet is
+listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -30,7 +35,7 @@ bench driver -- package -- 60 cm stripline -- package -- pads (200 fF each)
         +------------- demux 1:4 of 9 streams, 36 bits at ck_div4 --------+
                                      |
    dco (8 phases) -- clock_buffer x8 -- samplers, det taps, phase_mux x2, divider (from ck2)
-      ^ band[2:0] fine[5:0] prop_up prop_dn
+      ^ band[3:0] fine[5:0] prop_up prop_dn
       +----------------- logic (rtl/naklock_logic.sv): word[15:0] at ck_div8, registers
 ```
 
@@ -51,35 +56,39 @@ codes of the pair and the phase of the clock.
 
 ## Results
 
-Every figure below is from a schematic simulation (ngspice, kit models) or from the model: no
-block is drawn yet, so nothing is extracted. The lane figures at typical come from one recorded run
-of the lane bench on the logic's codes (`signoff sim signoff/naklock.toml lane --corner typical`,
-this release). The lane at slow and fast was last run in a clean-clone CI run of this release with a
-second training on the lane's own pre-run, which was then removed (see `doc/failures.rst`), so its
-figures there are not quoted; CI's sign-off (`make check`) runs every row at every corner and
-writes its report to `build/signoff/naklock/report.json`. The model figures come from the model
-bench in that CI run, and the block figures from the block benches at each corner.
+Every figure below names its view. The lane, the model and the DCO rows run the schematic DCO,
+whose phases carry a 20 fF wire estimate; the drawn DCO is judged on its own in
+`signoff/dco.toml` and misses its range (see below). The lane figures at typical come from one
+recorded run of the lane bench on the logic's codes (`signoff sim signoff/naklock.toml lane_run
+--corner typical`, this release, before the proportional step was halved). The model figures
+come from one recorded run of the model bench at each corner (`signoff sim signoff/naklock.toml
+model`, this release), and the block figures from the block benches at each corner. CI's sign-off
+(`make check`) runs every row at every corner and writes its report to
+`build/signoff/naklock/report.json`.
 
 | Row | Limit | typical | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 in at least 127 | 0 of 127 | | | schematic | lane |
-| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 364.7 mV x 0.67 UI | | | schematic | lane |
-| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 11.1 pJ/bit | | | schematic | lane |
-| Model against transistor eye height | within 20 % | 0.35 % (365.9 against 364.7 mV) | | | model and schematic | lane |
-| Lane DCO against the model's curve | within 500 ppm | 721 ppm (missed) | | | schematic | lane |
-| Drift over the compared bits | at most 0.1 UI | 0.088 UI | | | schematic | lane |
+| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 364.6 mV x 0.67 UI | | | schematic | lane |
+| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 12.2 pJ/bit | | | schematic | lane |
+| Model against transistor eye height | within 20 % | 0.38 % (366.0 against 364.6 mV) | | | model and schematic | lane |
+| Lane DCO against the model's curve | within 500 ppm | 531 ppm (missed) | | | schematic | lane |
+| Drift over the compared bits | at most 0.1 UI | 0.064 UI | | | schematic | lane |
 | Mean differential at the CTLE input | within 5 mV | 0.50 mV | | | schematic | lane |
-| Lock from a 10 % start (longer of the two) | at most 100 us | 22.70 us | 29.11 us | 22.75 us | model | model |
-| Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model | model |
-| Peak phase error in lock, jitter off | at most 0.045 UI | 0.029 UI | 0.026 UI | 0.038 UI | model | model |
-| Four-state over two-state acquisition time (stretch) | at least 3 | 3.32 | 3.53 | 3.98 | model | model |
-| Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 16, 0 | | | RTL | rtl |
+| Lock from a 10 % start (longer of the two) | at most 100 us | 20.29 us | (in CI) | 22.36 us | model | model |
+| Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | (in CI) | 0 and 0 | model | model |
+| Peak phase error in lock, jitter off | at most 0.045 UI | 0.035 UI | (in CI) | 0.041 UI | model | model |
+| Four-state over two-state acquisition time (stretch) | at least 3 | 2.62 | (in CI) | 1.00 | model | model |
+| Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL | rtl |
 | Termination at the trimmed code | 90 to 110 ohm | 100.1 ohm (code 3) | 99.9 ohm (code 7) | 103.3 ohm (code 0) | schematic | termination |
 | Sampler resolves 20 mV | at most 300 ps at slow | | 215 ps at -40 C, 222 ps at 125 C | | schematic | sampler |
 | Sampler offset, sigma of 30 mismatch samples | at most 10 mV | 6.85 mV | | | schematic | offset |
-| DCO lowest, highest frequency | at most 560, at least 690 MHz | 489, 966 MHz | 471, 881 MHz | 541, 1112 MHz | schematic | dco |
-| Least band overlap inside 560 to 690 MHz | at least 1 % | 5.24 % | 1.91 % | 7.33 % | schematic | dco |
-| Proportional step up, down | both at least 0.05 % | +0.21 %, -0.21 % | +0.17 %, -0.17 % | +0.23 %, -0.23 % | schematic | dco |
+| DCO lowest, highest frequency | at most 560, at least 690 MHz | 340, 1068 MHz | 267, 777 MHz (262, 805 MHz at -40 C) | 446, 1496 MHz | schematic | dco |
+| Least band overlap inside 560 to 690 MHz | at least 1 % | 11.7 % | 7.9 % (11.2 % at -40 C) | 14.4 % | schematic | dco |
+| DCO fine LSB, share of f | plan: about 0.16 % | 0.30 % | 0.26 % (0.32 % at -40 C) | 0.34 % | schematic | dco |
+| Failed DCO starts (both latched polarities, every band's end codes) | 0 | 0 of 36 (also at -40 and 125 C) | 0 of 36 (also at -40 C) | 0 of 36 (also at 125 C) | schematic | startup |
+| DCO period jitter with PRBS on the lane, band 10 fine 32 | under 2 ps rms | 0.157 ps (0.0101 % window to window) | | | schematic | accuracy modulation |
+| DCO area, wiring capacitance | | 68,857 um², 3,211 fF (54.1 fF a phase, spread 1.5 %) | | | extracted | dco.toml, layout |
 | Four-state net count, DCO 20 LSB slow, fast | up, down | +6, -6 | | | schematic | directions |
 | Bang-bang votes, data 0.2 UI early, late | late, early | 26 late against 5, 23 early more than late | | | schematic | directions |
 
@@ -111,7 +120,7 @@ slow that the removal mends. The plan's aim is 30 minutes.
 ## Tools
 
 The project needs ngspice, Python 3 with numpy, scipy, matplotlib, pytest and cocotb 2.1,
-Verilator, Icarus Verilog and Yosys, and the sign-off command `signoff`, which judges every row of
+Verilator, Icarus Verilog, Yosys, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of
 the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the open list in `signoff/pending`, which CI prints.
 
@@ -121,7 +130,10 @@ that every failing item is on the open list in `signoff/pending`, which CI print
 | `make check` | runs the tests and the whole sign-off (`signoff/naklock.toml`, `signoff/dco.toml`, `signoff/crossings.toml`) |
 | `make model` | the model bench at typical: block runs, training on the model, lock time, error runs |
 | `make rtl` | the logic bench: cocotb cases on Verilator against the nominal model, Icarus reset test |
-| `make rtl-lint` | lints the logic with Verilator (BAND_WIDTH 3 and 4), compiles it with Icarus and synthesises it with Yosys |
+| `make rtl-lint` | lints the logic with Verilator (four band bits, and the eight-band build), compiles it with Icarus and synthesises it with Yosys |
+| `make layout` | draws the DCO in Magic from `layout/dco.tcl` into `build/layout/dco.gds` (every sign-off target builds it first) |
+| `make layout-plot` | draws `doc/dco_layout.png` from the built GDS with the klayout module (`$PYTHON_EXE`) |
+| `make dco-startup-grid` | the startup bench at every corner, both temperature ends and both supply ends |
 | `make directions` | the detector direction runs on the transistor lane |
 | `make lane-offset` | the recorded lane run with the DCO one fine LSB above the trained code |
 | `make accuracy` | the simulator-accuracy runs at typical (options, clock loads, period with and without data, the model's curve) |
