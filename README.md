@@ -75,10 +75,10 @@ model`, this release), and the block figures from the block benches at each corn
 | Lane DCO against the model's curve | within 500 ppm | 531 ppm (missed) | | | schematic | lane |
 | Drift over the compared bits | at most 0.1 UI | 0.064 UI | | | schematic | lane |
 | Mean differential at the CTLE input | within 5 mV | 0.50 mV | | | schematic | lane |
-| Lock from a 10 % start (longer of the two) | at most 100 us | 20.29 us | (in CI) | 22.36 us | model | model |
-| Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | (in CI) | 0 and 0 | model | model |
-| Peak phase error in lock, jitter off | at most 0.045 UI | 0.035 UI | (in CI) | 0.041 UI | model | model |
-| Four-state over two-state acquisition time (stretch) | at least 3 | 2.62 | (in CI) | 1.00 | model | model |
+| Lock from a 10 % start (longer of the two) | at most 100 us | 20.29 us | 20.89 us | 22.36 us | model | model |
+| Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model | model |
+| Peak phase error in lock, jitter off | at most 0.045 UI | 0.035 UI | 0.029 UI | 0.041 UI | model | model |
+| Four-state over two-state acquisition time (stretch) | at least 3 | 2.62 | 2.66 | 1.00 | model | model |
 | Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL | rtl |
 | Termination at the trimmed code | 90 to 110 ohm | 100.1 ohm (code 3) | 99.9 ohm (code 7) | 103.3 ohm (code 0) | schematic | termination |
 | Sampler resolves 20 mV | at most 300 ps at slow | | 215 ps at -40 C, 222 ps at 125 C | | schematic | sampler |
@@ -93,7 +93,9 @@ model`, this release), and the block figures from the block benches at each corn
 | Bang-bang votes, data 0.2 UI early, late | late, early | 26 late against 5, 23 early more than late | | | schematic | directions |
 
 The model's acquisition speed-up, lock times and error counts were taken with the RTL in the loop
-(Verilator through cocotb). The error counts are an estimate: they assume PRBS31 at +300 and
+(Verilator through cocotb). With sixteen narrow bands the band search does most of the pull-in
+for both detectors, so the acquisition speed-up of the four-state detector (a stretch row) fell
+from 3.3 to 4.0 on the eight-band DCO to 1.0 to 2.7. The error counts are an estimate: they assume PRBS31 at +300 and
 -300 ppm with the jitter above on the data edges, the sampler offsets of one fixed-seed mismatch
 run, and no noise of the samplers, the DCO or the supply. ngspice's devices are silent in
 transient, so a lane run of 127 bits shows the eye and the bit path, not an error rate. The eye at
