@@ -113,11 +113,10 @@ with a 5 ps step and under 0.2 ps of period jitter. At these settings the lane d
 bits, about 10.3 CPU s a bit including its block runs, the DCO curve and the training, against the
 plan's 900 CPU s a corner. The model bench costs 591 to 623 CPU s a corner (plan: 300 s), most of
 it in the block decks and the DCO curve at the accuracy settings, and the logic bench about 70 CPU
-s. These budgets are on the pending list. One clean-clone run of CI (`.ci/run`,
-tests and the three sign-off configurations, faults included) took 62 min 56 s of wall time on
-eight cores, with the lanes as its critical path (about 35 min each); that run still had the
-second training in the lane, which was then removed, and its SIGNOFF FAIL came from the drift at
-slow that the removal mends. The plan's aim is 30 minutes.
+s. These budgets are on the pending list. In the clean-clone run of CI of this release (`.ci/run` with an empty HOME, on eight cores), the
+tests and `signoff/naklock.toml`, faults included, took 64 min 17 s of wall time, with the lanes
+as the critical path; `signoff/dco.toml` and `signoff/crossings.toml` follow it, and that run
+was not timed to its end. The plan's aim is 30 minutes.
 
 ## Tools
 
