@@ -114,9 +114,10 @@ bits, about 10.3 CPU s a bit including its block runs, the DCO curve and the tra
 plan's 900 CPU s a corner. The model bench costs 591 to 623 CPU s a corner (plan: 300 s), most of
 it in the block decks and the DCO curve at the accuracy settings, and the logic bench about 70 CPU
 s. These budgets are on the pending list. In the clean-clone run of CI of this release (`.ci/run` with an empty HOME, on eight cores), the
-tests and `signoff/naklock.toml`, faults included, took 64 min 17 s of wall time, with the lanes
-as the critical path; `signoff/dco.toml` and `signoff/crossings.toml` follow it, and that run
-was not timed to its end. The plan's aim is 30 minutes.
+whole run took 83 min 30 s of wall time, of which the tests and `signoff/naklock.toml`, faults
+included, took 64 min 17 s with the lanes as the critical path. That run ended red only because
+the pending list lacked the extracted DCO's row as signoff names it while the clock buffers and
+bias are not drawn; the row was added after it. The plan's aim is 30 minutes.
 
 ## Tools
 
