@@ -24,7 +24,6 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dco.tcl \
 		< /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/dco.gds || { tail -20 build/layout/magic.log; exit 1; }
-	grep -v '^Cw_' analog/dco.spice > build/layout/dco_lvs.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) -m naklock.layout_plot

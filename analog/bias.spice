@@ -22,8 +22,10 @@ Cw_vgn vgn vss 20f  $ wire estimate
 Cw_vgp vgp vss 10f  $ wire estimate
 
 * DCO CORE
-* The ring speeds up by about 12 % from -40 to 125 C at a fixed current, so the DCO gets
+* The first-cut ring sped up by about 12 % from -40 to 125 C at a fixed current, so the DCO gets
 * I = Vgs/R, which falls with temperature, instead of the constant-gm current, which doubles.
+* The drawn ring at a fixed current moved under 1 % between -40 and 125 C at ss, band 15 fine 63
+* (one run at each end), so the fast corner's cold end now runs fastest and sets the lowest code.
 XMD1 dco_gate dco_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  $ wide for a low Vsg, keeps XMD4 out of triode
 XMD2 dco_pg dco_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  $ equal to XMD1
 XMD3 dco_gate dco_res vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ its Vgs sets the current

@@ -146,23 +146,28 @@ The cases below were fixed in the plan and are covered as follows.
        635 MHz.
      - high
      - The DCO takes its current from a core of its own in the bias block (I = Vgs/R on
-       res_high_po), whose current falls with temperature where the ring at a fixed current
-       speeds up by about 12 % from -40 to 125 C, through its own diode and RC filter. Sixteen
-       bands of binary capacitors (steps of about 4 % at band 0 to 10 % at band 15) and a fine
-       range of 14 to 20 % cover what process spreads.
+       res_high_po) through its own diode and RC filter; the current falls with temperature,
+       which matched the first-cut ring (12 % faster from -40 to 125 C at a fixed current).
+       Sixteen bands of binary capacitors and a fine range of 14 to 20 % cover what process
+       spreads. The drawn ring carries about 67 fF of wire a phase, so the ring, its bias and
+       current are 2.25 to 2.5 times the first cut and the band bank 1.6 times; the drawn ring
+       is nearly flat in temperature at a fixed current, so the fast corner's cold end sets the
+       lowest code.
      - Rows dco_low, dco_high, dco_overlap, dco_prop_up and dco_prop_dn at every corner, at
        both temperature ends of each (``*_slow_cold``, ``*_fast_hot``, ``*_typical_ends``) and
-       at both passive crossings (``signoff/crossings.toml``), on the schematic DCO. The drawn
-       DCO is judged by dco_overlap_extracted in ``signoff/dco.toml``, which it misses (its phases
-       carry 54 fF of wire against the 20 fF estimate). ``make dco-crossings`` runs both supply
-       ends.
+       at both passive crossings (``signoff/crossings.toml``), on the extracted DCO with the
+       schematic clock buffers and bias. ``signoff/dco.toml`` holds dco_overlap_extracted with
+       DRC, LVS and the layout fault. ``make dco-crossings`` runs both supply ends.
    * - D2
      - The latched state ph_k = ph_(k+4) is stable at every corner, and nothing clocked from the
        DCO can recover it.
      - high
      - Two NAND4 gates detect all even or all odd phases high, which happens only in the
        latched state, and assert the stop devices of ph0 and ph4 until the ring leaves it. The
-       gates cost about 2.3 % of f at the centre code.
+       gates cost about 2.3 % of f at the centre code on the first-cut ring. The stop must let go
+       in well under one lap of the ring, or the single edge it launched runs round and the ring
+       lands in the opposite latched state; on the extracted ring at ff minimum gates held it
+       that long, so the detect and stop gates are 1 to 5 um wide.
      - The startup bench starts the ring from both latched polarities at the lowest and highest
        codes and from enable at both fine ends of every band, and counts failed starts (row
        dco_startup at every corner, dco_startup_slow_cold and dco_startup_fast_hot in CI,
@@ -260,10 +265,10 @@ Review of the next pieces of work
      - Temperature compensation alone cannot cover 560 to 690 MHz, because process spreads the
        ring 1.8 times at one temperature.
      - high
-     - Four band bits and a span of 2.9 to 3.4 (schematic, typical, slow and fast), with BAND_WIDTH a
-       parameter of the logic, the model and the registers, and band_min and band_max resets of
-       3 and 13: band 3 reaches below 560 MHz at fine 0 at every corner run, and band 13 is the
-       highest band under 1.25 GHz at fine 63 at fast.
+     - Four band bits, with BAND_WIDTH a parameter of the logic, the model and the registers,
+       and band_min and band_max resets of 3 and 13: band 3 at fine 0 runs under 625 MHz at
+       every corner, and band 13 stays under 1.25 GHz at fine 63 at fast (the dco bench prints
+       band_low_reach and band_ceiling at every corner).
      - The DCO rows of D1. The logic bench runs on a sixteen-band curve and has a case where
        band_max stops the search short of the rate.
    * - E3

@@ -294,12 +294,44 @@ DCO layout
   without checking them. The planted fault moves the cross-coupled pfet's gate to another role,
   which left one collector empty, and Magic stopped on a Tcl error instead of writing a layout
   that fails LVS. The spine now takes the collectors that exist.
-- **Extracted ring too slow (open).** With 54 fF of wire on every phase the extracted DCO runs at
+- **Extracted ring too slow.** With 54 fF of wire on every phase the extracted DCO ran at
   about 0.62 of the schematic's frequency: band 15 fine 63 at slow (ss, 1.71 V, 125 C) gave
   488 MHz on the extracted netlist against 791 MHz on the schematic with its 20 fF estimate, so
-  the drawn DCO misses 690 MHz. The layout passes DRC and LVS and stays in ``signoff/dco.toml``,
-  while the lane, the model and the DCO rows run the schematic until the ring is re-sized for
-  the drawn load or the half-stage is drawn compactly.
+  the drawn DCO missed 690 MHz. A schematic with 65 fF on each phase ran within 1 % of the
+  extraction at slow and 3 % at fast (one code each), so sizes were tried on that proxy and
+  checked on the extraction (uncommitted experiment decks, one run a code, lumped clock loads
+  and a fixed 50 uA reference).
+  1.5 times the control current with headers and footers to match bought only 15 % at slow
+  (513 to 586 MHz): at ss the stage is no longer limited by its header alone, so the core must
+  grow too. On the proxy a core 3 times the first cut ran no faster than one 2.5 times. The ring
+  is now 2.5 times the first cut in its core, cross-coupled pair and stop devices, and 2.25
+  times in its headers, footers, bias diodes and current (a reference diode of 4 units instead
+  of 9). Drawn at these sizes a phase carries about 65 fF.
+- **Range set by the fast corner's cold end.** With the band bank 1.25 times the first cut the
+  dco bench on the extraction gave 349.6 to 743.8 MHz at slow but 586 MHz at band 0 fine 0 at
+  fast (ff, 1.89 V, -40 C), over 560 MHz. The drawn ring at a fixed current hardly moves with
+  temperature (band 15 fine 63 at ss: 779 MHz at 125 C, 777 MHz at -40 C, one run each with a
+  fixed 50 uA reference), so the DCO core's current, which falls with temperature to match the
+  first-cut ring, now makes the cold end of fast the fastest. A larger bank (1.6 times, which
+  also cost about 6 % at the top of slow) widened the span, and 11 % more current put the range
+  back between the corners: the dco bench gave 539.6 to 1368 MHz at fast and 317.8 to 717.2 MHz
+  at slow on that netlist.
+- **More DCO current from the bias block broke its own row.** The 11 % first came from a 12 %
+  shorter resistor in the DCO's core in the bias block, which took the largest bias output at
+  fast to 72.8 uA against 65 uA (row bias_current_high). The resistor is back, and the DCO's own
+  reference diode is narrower instead (four units of w = 0.88 against the mirrors' w = 1).
+- **Stop device lost to a larger footer.** With the footers 1.5 times the first cut, the ring
+  started latched at ss, -40 C, band 15 fine 63 (all odd phases high) and stayed there: the w = 6
+  stop pfet pulled ph4 only to 0.37 V against its footer. The stop devices (and their equal-load
+  copies on every phase) now scale with the headers and footers they must overpower.
+- **Stop held too long: one latched state into the other.** On the extraction at ff the startup
+  bench failed all four starts from a latched state (4 of 36). Pulling ph0 low launches one edge,
+  and a single edge round an eight-inverter loop only turns one latched state into the other. The
+  stop let go only after the minimum detect gates had charged their extracted wire, about 1 ns
+  and more than one lap of the ring, so the edge went all the way round. Detect pull-ups of
+  w = 2, pull-downs of w = 1 and stop gates of 1 to 5 um now let go within a few stage delays, and
+  the second edge that starts at ph0 keeps the ring running (0 of 36 at fast, at -40 and 125 C, and
+  at slow, at both ends, in recorded startup runs).
 
 Detector flops, encoder and phase mux
 -------------------------------------

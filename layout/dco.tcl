@@ -3,22 +3,22 @@
 # @out is ph_k, @in is ph_(k+3), @cross is ph_(k+4), @loc is the stage suffix.
 # dp and dn are the latch detect inputs, @det the NAND4 output, @dtop and @dbot the chain.
 set stage_devices {
-    hp  pfet_01v8_lvt 49   0.5  7 top    sp_@loc  vcp    vdd      vdd
-    lp  pfet_01v8_lvt 14   0.5  2 top    lsp_@loc vcp    vdd      vdd
-    ip  pfet_01v8     8    0.15 2 upper  @out     @in    sp_@loc  vdd
-    cp  pfet_01v8     0.9  0.15 1 upper  @out     @cross lsp_@loc vdd
-    stp pfet_01v8     6    0.15 1 upper  @out     @stpg  vdd      vdd
-    in  nfet_01v8     4    0.15 1 lower  @out     @in    sn_@loc  vss
-    cn  nfet_01v8     0.55 0.15 1 lower  @out     @cross lsn_@loc vss
-    stn nfet_01v8     3    0.15 1 lower  @out     @stng  vss      vss
-    dp  pfet_01v8     0.42 0.15 1 upper  @det     @out   vdd      vdd
-    dn  nfet_01v8     0.42 0.15 1 lower  @dtop    @out   @dbot    vss
-    bc0 nfet_01v8_lvt 1.2  1    1 lower  @out     bg0    @out     vss
-    bc1 nfet_01v8_lvt 2.4  1    1 upper  @out     bg1    @out     vss
-    bc2 nfet_01v8_lvt 4.8  1    1 upper  @out     bg2    @out     vss
-    bc3 nfet_01v8_lvt 9.6  1    4 lower  @out     bg3    @out     vss
-    hn  nfet_01v8     24.6 0.5  4 bottom sn_@loc  vcn    vss      vss
-    ln  nfet_01v8     7    0.5  1 bottom lsn_@loc vcn    vss      vss
+    hp  pfet_01v8_lvt 110.25 0.5 7 top    sp_@loc  vcp    vdd      vdd
+    lp  pfet_01v8_lvt 31.5 0.5  2 top    lsp_@loc vcp    vdd      vdd
+    ip  pfet_01v8     20   0.15 2 upper  @out     @in    sp_@loc  vdd
+    cp  pfet_01v8     2.25 0.15 1 upper  @out     @cross lsp_@loc vdd
+    stp pfet_01v8     15   0.15 1 upper  @out     @stpg  vdd      vdd
+    in  nfet_01v8     10   0.15 1 lower  @out     @in    sn_@loc  vss
+    cn  nfet_01v8     1.375 0.15 1 lower  @out     @cross lsn_@loc vss
+    stn nfet_01v8     7.5  0.15 1 lower  @out     @stng  vss      vss
+    dp  pfet_01v8     2    0.15 1 upper  @det     @out   vdd      vdd
+    dn  nfet_01v8     1    0.15 1 lower  @dtop    @out   @dbot    vss
+    bc0 nfet_01v8_lvt 1.92 1    1 lower  @out     bg0    @out     vss
+    bc1 nfet_01v8_lvt 3.84 1    1 upper  @out     bg1    @out     vss
+    bc2 nfet_01v8_lvt 7.68 1    1 upper  @out     bg2    @out     vss
+    bc3 nfet_01v8_lvt 15.36 1   4 lower  @out     bg3    @out     vss
+    hn  nfet_01v8     55.35 0.5 4 bottom sn_@loc  vcn    vss      vss
+    ln  nfet_01v8     15.75 0.5 1 bottom lsn_@loc vcn    vss      vss
 }
 
 # BIAS DEVICES
@@ -44,31 +44,31 @@ set bias_devices {
     dn    nfet_01v8     1    2    1  bias_n dnd      vbf      vss vss
     dnsw  nfet_01v8     0.42 0.15 1  bias_n vcp      prop_dnb dnd vss
     dnin  nfet_01v8     0.42 0.15 1  bias_n prop_dnb prop_dn  vss vss
-    vcn   nfet_01v8     10   0.5  2  bias_n vcn      vcn      vss vss
+    vcn   nfet_01v8     22.5 0.5  2  bias_n vcn      vcn      vss vss
     gn0   nfet_01v8     0.5  0.15 1  bias_n bg0      band0    vss vss
     gn1   nfet_01v8     0.5  0.15 1  bias_n bg1      band1    vss vss
     gn2   nfet_01v8     0.5  0.15 1  bias_n bg2      band2    vss vss
     gn3   nfet_01v8     0.5  0.15 1  bias_n bg3      band3    vss vss
-    s0n1  nfet_01v8     0.42 0.15 1  bias_n stop0    enable   stop0_n vss
-    s0n2  nfet_01v8     0.42 0.15 1  bias_n stop0_n  all_even_b vss  vss
-    s4n1  nfet_01v8     0.42 0.15 1  bias_n stop4_b  enable   stop4_n vss
-    s4n2  nfet_01v8     0.42 0.15 1  bias_n stop4_n  all_odd_b vss   vss
-    s4n   nfet_01v8     0.42 0.15 1  bias_n stop4    stop4_b  vss vss
-    ref   pfet_01v8_lvt 9    1    9  bias_p ibn      ibn      vdd vdd
+    s0n1  nfet_01v8     3    0.15 1  bias_n stop0    enable   stop0_n vss
+    s0n2  nfet_01v8     3    0.15 1  bias_n stop0_n  all_even_b vss  vss
+    s4n1  nfet_01v8     3    0.15 1  bias_n stop4_b  enable   stop4_n vss
+    s4n2  nfet_01v8     3    0.15 1  bias_n stop4_n  all_odd_b vss   vss
+    s4n   nfet_01v8     2.52 0.15 1  bias_n stop4    stop4_b  vss vss
+    ref   pfet_01v8_lvt 3.52 1    4  bias_p ibn      ibn      vdd vdd
     refm  pfet_01v8_lvt 8    1    8  bias_p vbn      ibn      vdd vdd
     reff  pfet_01v8_lvt 1    1    1  bias_p vbf      ibn      vdd vdd
-    vcp   pfet_01v8_lvt 20   0.5  3  bias_p vcp      vcp      vdd vdd
-    vcnm  pfet_01v8_lvt 20   0.5  3  bias_p vcn      vcp      vdd vdd
+    vcp   pfet_01v8_lvt 45   0.5  3  bias_p vcp      vcp      vdd vdd
+    vcnm  pfet_01v8_lvt 45   0.5  3  bias_p vcn      vcp      vdd vdd
     dnip  pfet_01v8     0.84 0.15 1  bias_p prop_dnb prop_dn  vdd vdd
     gp0   pfet_01v8     1    0.15 1  bias_p bg0      band0    vdd vdd
     gp1   pfet_01v8     1    0.15 1  bias_p bg1      band1    vdd vdd
     gp2   pfet_01v8     1    0.15 1  bias_p bg2      band2    vdd vdd
     gp3   pfet_01v8     1    0.15 1  bias_p bg3      band3    vdd vdd
-    s0p1  pfet_01v8     0.42 0.15 1  bias_p stop0    enable   vdd vdd
-    s0p2  pfet_01v8     0.42 0.15 1  bias_p stop0    all_even_b vdd vdd
-    s4p1  pfet_01v8     0.42 0.15 1  bias_p stop4_b  enable   vdd vdd
-    s4p2  pfet_01v8     0.42 0.15 1  bias_p stop4_b  all_odd_b vdd vdd
-    s4p   pfet_01v8     0.84 0.15 1  bias_p stop4    stop4_b  vdd vdd
+    s0p1  pfet_01v8     1    0.15 1  bias_p stop0    enable   vdd vdd
+    s0p2  pfet_01v8     1    0.15 1  bias_p stop0    all_even_b vdd vdd
+    s4p1  pfet_01v8     1    0.15 1  bias_p stop4_b  enable   vdd vdd
+    s4p2  pfet_01v8     1    0.15 1  bias_p stop4_b  all_odd_b vdd vdd
+    s4p   pfet_01v8     5.04 0.15 1  bias_p stop4    stop4_b  vdd vdd
 }
 
 # DECOUPLING CAPACITORS

@@ -2,7 +2,7 @@
 module naklock_logic #(
   parameter int BAND_WIDTH = 4,
   parameter int START_BAND = 8,    // reset of start_band
-  parameter int BAND_MIN   = 3,    // reset of band_min, at or under 560 MHz at fine 0 at every corner
+  parameter int BAND_MIN   = 3,    // reset of band_min, under 625 MHz at fine 0 at every corner
   parameter int BAND_MAX   = 13    // reset of band_max, the highest band under 1.25 GHz at fast
 ) (
   input  logic                  ck_div4,

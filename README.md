@@ -12,9 +12,9 @@ the frequency, hands over to the bang-bang phase loop and flags lock. The codes 
 each corner are replayed on the transistor lane, which carries PRBS7 from the bench driver through
 the channel to the demultiplexed words. The DCO takes its current from a temperature-compensated
 core of its own, and two gates that see all even or all odd phases high pull the ring out of its
-latched state. The DCO is drawn in Magic by `layout/dco.tcl` and passes DRC and LVS, but its
-extracted phases carry 54 fF of wire against the schematic's 20 fF estimate, and the extracted
-ring misses the DCO's range, so the lane and the model still run the schematic DCO. The OpenROAD
+latched state. The DCO is drawn in Magic by `layout/dco.tcl`, passes DRC and LVS, and its
+extraction (about 67 fF of wire a phase) is what the DCO rows, the model's DCO curve, the
+start-up bench and the lane simulate; the ring was re-sized for that wire. The OpenROAD
 flow, the eye-scan sequencer and the datasheet come next. Everything not built or not met yet is
 listed, with its reason, in `signoff/pending`.
 
@@ -56,9 +56,10 @@ codes of the pair and the phase of the clock.
 
 ## Results
 
-Every figure below names its view. The lane, the model and the DCO rows run the schematic DCO,
-whose phases carry a 20 fF wire estimate; the drawn DCO is judged on its own in
-`signoff/dco.toml` and misses its range (see below). The lane figures at typical come from one
+Every figure below names its view. The rows marked schematic that involve the DCO were taken on
+the first-cut DCO with a 20 fF wire estimate a phase, before the ring was re-sized for its drawn
+wire; CI's sign-off now runs them on the extracted DCO, and its figures replace these once its
+clean-clone run is recorded. The lane figures at typical come from one
 recorded run of the lane bench on the logic's codes (`signoff sim signoff/naklock.toml lane_run
 --corner typical`, this release, before the proportional step was halved). The model figures
 come from one recorded run of the model bench at each corner (`signoff sim signoff/naklock.toml
