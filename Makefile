@@ -11,9 +11,16 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when one fails, and the target fails if any did.
+# Every configuration runs even when one fails, and the target fails if any did. The three run side
+# by side, each into its own log (build/check/), which is printed whole in the order of CONFIGS.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/check; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || { echo "$$config: exit $$(cat build/check/$$name.status 2>/dev/null)"; status=1; }; \
+	done; exit $$status
 
 lane: layout
 	$(SIGNOFF) sim $(CONFIG) lane_run --corner typical
