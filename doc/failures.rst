@@ -315,7 +315,8 @@ DCO layout
   first-cut ring, now makes the cold end of fast the fastest. A larger bank (1.6 times, which
   also cost about 6 % at the top of slow) widened the span, and 11 % more current put the range
   back between the corners: the dco bench gave 539.6 to 1368 MHz at fast and 317.8 to 717.2 MHz
-  at slow on that netlist.
+  at slow on that netlist, and 536.8 to 1354.9 MHz and 316.8 to 711.5 MHz on the final one (the
+  clean-clone CI run of the re-sized DCO).
 - **More DCO current from the bias block broke its own row.** The 11 % first came from a 12 %
   shorter resistor in the DCO's core in the bias block, which took the largest bias output at
   fast to 72.8 uA against 65 uA (row bias_current_high). The resistor is back, and the DCO's own
@@ -324,6 +325,12 @@ DCO layout
   started latched at ss, -40 C, band 15 fine 63 (all odd phases high) and stayed there: the w = 6
   stop pfet pulled ph4 only to 0.37 V against its footer. The stop devices (and their equal-load
   copies on every phase) now scale with the headers and footers they must overpower.
+- **Peak phase error in lock at fast (open).** On the extracted DCO's curve the model's peak
+  phase error in lock reached 0.0469 UI at fast against 0.045 UI (0.0413 at typical, 0.0317 at
+  slow; clean-clone CI run of the re-sized DCO). The proportional cells of about half a fine unit
+  step the DCO by 0.21 % of f at fast, against 0.19 % at typical and 0.17 % at slow, and the
+  bang-bang limit cycle grows with the step. A smaller step (proportional cells at l = 2.5) is the
+  next attempt; the error counts at +-300 ppm must hold with it.
 - **Stop held too long: one latched state into the other.** On the extraction at ff the startup
   bench failed all four starts from a latched state (4 of 36). Pulling ph0 low launches one edge,
   and a single edge round an eight-inverter loop only turns one latched state into the other. The
