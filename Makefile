@@ -4,7 +4,7 @@ CONFIG := signoff/naklock.toml
 CONFIGS := signoff/naklock.toml signoff/dco.toml signoff/crossings.toml
 
 .PHONY: check test signoff lane model lane-offset directions channel clean rtl rtl-lint crossings-supply crossings-clocking accuracy dco-crossings \
-	layout layout-plot dco-startup-grid
+	layout pex layout-plot dco-startup-grid
 
 check: test signoff
 
@@ -13,7 +13,7 @@ test:
 
 # Every configuration runs even when one fails, and the target fails if any did. The three run side
 # by side, each into its own log (build/check/), which is printed whole in the order of CONFIGS.
-signoff: layout
+signoff: pex
 	@mkdir -p build/check; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
@@ -22,7 +22,7 @@ signoff: layout
 		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || { echo "$$config: exit $$(cat build/check/$$name.status 2>/dev/null)"; status=1; }; \
 	done; exit $$status
 
-lane: layout
+lane: pex
 	$(SIGNOFF) sim $(CONFIG) lane_run --corner typical
 
 # Magic exits 0 when its script fails, so the GDS, which the script deletes first, is the test.
@@ -32,10 +32,17 @@ layout:
 		< /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/dco.gds || { tail -20 build/layout/magic.log; exit 1; }
 
+# The netlist that every bench simulates: Magic's flat extraction with parallel fingers merged.
+pex: layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dco_extract.tcl \
+		< /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/dco_flat.spice || { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) -m naklock.pex
+
 layout-plot: layout
 	$(PYTHON_EXE) -m naklock.layout_plot
 
-model: layout
+model: pex
 	$(SIGNOFF) sim $(CONFIG) model --corner typical
 
 channel:
@@ -44,10 +51,10 @@ channel:
 clean:
 	rm -rf build
 
-lane-offset: layout
+lane-offset: pex
 	$(SIGNOFF) sim $(CONFIG) lane_code_offset --corner typical
 
-directions: layout
+directions: pex
 	$(SIGNOFF) sim $(CONFIG) directions --corner typical
 
 rtl-lint:
@@ -79,7 +86,7 @@ accuracy:
 		--out build/accuracy
 
 # Rows missed at a crossing make signoff sim exit non-zero; the table is kept either way.
-dco-crossings: layout
+dco-crossings: pex
 	$(SIGNOFF) sim $(CONFIG) dco --corner slow,fast --at temp=-40,125 --at vdd=1.71,1.89 -j 2 \
 		--out build/dco_crossings; status=$$?; \
 	cp build/dco_crossings/spec/table.md build/dco_crossings.md && exit $$status
@@ -115,7 +122,7 @@ crossings-clocking:
 
 # Start-up from both latched polarities and from enable at every corner, both temperature ends and
 # both supply ends; a missed row makes signoff sim exit non-zero, and the table is kept either way.
-dco-startup-grid: layout
+dco-startup-grid: pex
 	$(SIGNOFF) sim $(CONFIG) startup --corner typical,slow,fast --at temp=-40,125 --at vdd=1.71,1.89 -j 2 \
 		--out build/dco_startup_grid; status=$$?; \
 	cp build/dco_startup_grid/spec/table.md build/dco_startup_grid.md && exit $$status

@@ -29,13 +29,13 @@ XMfine5 fd5 vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 m=32 ad=0.29 as=0.2
 XMfsw5 vcp fine5 fd5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fine switch
 
 * PROPORTIONAL PATH
-XMup upd vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about half a fine step, keeps the limit cycle near the plan
+XMup upd vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under half a fine step: a wider step widened the limit cycle past the phase-error row at fast
 XMupsw vcp prop_up upd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on with prop_up
 * The step removed by prop_dn flows while prop_dn is low. Its switch is an nfet behind a local
 * inverter because a pfet from vcp barely conducted at ss, -40 C, 1.71 V.
 XMdnip prop_dnb prop_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ prop_dn inverter
 XMdnin prop_dnb prop_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ prop_dn inverter
-XMdn dnd vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about half a fine step, keeps the limit cycle near the plan
+XMdn dnd vbf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMup, so the two steps match
 XMdnsw vcp prop_dnb dnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with prop_dn
 
 * STAGE BIAS

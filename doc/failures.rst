@@ -325,12 +325,28 @@ DCO layout
   started latched at ss, -40 C, band 15 fine 63 (all odd phases high) and stayed there: the w = 6
   stop pfet pulled ph4 only to 0.37 V against its footer. The stop devices (and their equal-load
   copies on every phase) now scale with the headers and footers they must overpower.
-- **Peak phase error in lock at fast (open).** On the extracted DCO's curve the model's peak
-  phase error in lock reached 0.0469 UI at fast against 0.045 UI (0.0413 at typical, 0.0317 at
-  slow; clean-clone CI run of the re-sized DCO). The proportional cells of about half a fine unit
-  step the DCO by 0.21 % of f at fast, against 0.19 % at typical and 0.17 % at slow, and the
-  bang-bang limit cycle grows with the step. A smaller step (proportional cells at l = 2.5) is the
-  next attempt; the error counts at +-300 ppm must hold with it.
+- **Peak phase error in lock at fast.** On the extracted DCO's curve the model's peak phase
+  error in lock reached 0.0469 UI at fast against 0.045 UI (0.0413 at typical, 0.0317 at slow;
+  clean-clone CI run of the re-sized DCO). The proportional cells of about half a fine unit
+  stepped the DCO by 0.21 % of f at fast, against 0.19 % at typical and 0.17 % at slow, and the
+  bang-bang limit cycle grows with the step. The proportional cells are now l = 2.5 instead of
+  2: the model bench at fast (signoff sim, one run) gave 0.0377 UI with 0 errors at +300 and
+  -300 ppm and lock in 26.5 us, and the dco bench at typical a step of 0.153 % (0.138 % at
+  125 C).
+- **CI past its time limit on the extracted DCO.** The clean-clone CI run of the sign-off commit
+  of the re-sized DCO did not finish within CI's 7,200 s: the spec check of
+  ``signoff/naklock.toml`` alone took 5,024 s, and the planted CTLE fault then runs the model
+  bench again at every corner. Magic extracts each finger of a multi-finger device as a device
+  of its own, so the drawn DCO simulated as 417 transistors against the schematic's 173, and
+  every deck that holds it (the dco, startup, model and lane benches) paid for that: one code
+  at fast cost 220 CPU s on signoff's extraction. ``make pex`` now extracts the layout with the
+  same Magic settings and ``naklock.pex`` merges parallel fingers into devices of m fingers
+  that keep each junction's area and its perimeter beyond the gate edge, which is what the
+  kit's models use. The same code ran in 99 CPU s, 81 and 201 ppm below signoff's extraction at
+  band 3 fine 0 and band 12 fine 40 at fast (one run each). A first merge that averaged the
+  perimeters ran 640 to 880 ppm fast, because the models drop the gate edge from each finger.
+  Every configuration now simulates the merged netlist (``extracted``), which signoff matches
+  against the schematic.
 - **Stop held too long: one latched state into the other.** On the extraction at ff the startup
   bench failed all four starts from a latched state (4 of 36). Pulling ph0 low launches one edge,
   and a single edge round an eight-inverter loop only turns one latched state into the other. The

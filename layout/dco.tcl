@@ -39,9 +39,9 @@ set bias_devices {
     fsw4  nfet_01v8     0.84 0.15 1  bias_n vcp      fine4    fd4 vss
     fine5 nfet_01v8     32   1    32 bias_n fd5      vbf      vss vss
     fsw5  nfet_01v8     0.84 0.15 1  bias_n vcp      fine5    fd5 vss
-    up    nfet_01v8     1    2    1  bias_n upd      vbf      vss vss
+    up    nfet_01v8     1    2.5  1  bias_n upd      vbf      vss vss
     upsw  nfet_01v8     0.42 0.15 1  bias_n vcp      prop_up  upd vss
-    dn    nfet_01v8     1    2    1  bias_n dnd      vbf      vss vss
+    dn    nfet_01v8     1    2.5  1  bias_n dnd      vbf      vss vss
     dnsw  nfet_01v8     0.42 0.15 1  bias_n vcp      prop_dnb dnd vss
     dnin  nfet_01v8     0.42 0.15 1  bias_n prop_dnb prop_dn  vss vss
     vcn   nfet_01v8     22.5 0.5  2  bias_n vcn      vcn      vss vss

@@ -13,8 +13,9 @@ each corner are replayed on the transistor lane, which carries PRBS7 from the be
 the channel to the demultiplexed words. The DCO takes its current from a temperature-compensated
 core of its own, and two gates that see all even or all odd phases high pull the ring out of its
 latched state. The DCO is drawn in Magic by `layout/dco.tcl`, passes DRC and LVS, and its
-extraction (about 67 fF of wire a phase) is what the DCO rows, the model's DCO curve, the
-start-up bench and the lane simulate; the ring was re-sized for that wire. The OpenROAD
+extraction (about 67 fF of wire a phase, with the fingers of each device merged for
+simulation) is what the DCO rows, the model's DCO curve, the start-up bench and the lane
+simulate; the ring was re-sized for that wire. The OpenROAD
 flow, the eye-scan sequencer and the datasheet come next. Everything not built or not met yet is
 listed, with its reason, in `signoff/pending`.
 
@@ -129,7 +130,8 @@ that every failing item is on the open list in `signoff/pending`, which CI print
 | `make model` | the model bench at typical: block runs, training on the model, lock time, error runs |
 | `make rtl` | the logic bench: cocotb cases on Verilator against the nominal model, Icarus reset test |
 | `make rtl-lint` | lints the logic with Verilator (four band bits, and the eight-band build), compiles it with Icarus and synthesises it with Yosys |
-| `make layout` | draws the DCO in Magic from `layout/dco.tcl` into `build/layout/dco.gds` (every sign-off target builds it first) |
+| `make layout` | draws the DCO in Magic from `layout/dco.tcl` into `build/layout/dco.gds` |
+| `make pex` | extracts that layout in Magic (`layout/dco_extract.tcl`, capacitance only) and merges the parallel fingers of each device (`naklock.pex`) into `build/layout/dco_pex.spice`, the netlist that every configuration simulates (every sign-off target builds it first) |
 | `make layout-plot` | draws `doc/dco_layout.png` from the built GDS with the klayout module (`$PYTHON_EXE`) |
 | `make dco-startup-grid` | the startup bench at every corner, both temperature ends and both supply ends |
 | `make directions` | the detector direction runs on the transistor lane |
