@@ -4,7 +4,7 @@ CONFIG := signoff/naklock.toml
 CONFIGS := signoff/naklock.toml signoff/dco.toml signoff/crossings.toml
 
 .PHONY: check test signoff lane model lane-offset directions channel clean rtl rtl-lint crossings-supply crossings-clocking accuracy dco-crossings \
-	layout pex layout-plot dco-startup-grid
+	layout pex layout-plot dco-startup-grid flow
 
 check: test signoff
 
@@ -47,6 +47,11 @@ model: pex
 
 channel:
 	$(PYTHON) -m naklock.channel
+
+# The logic through the stock OpenROAD flow (sky130hd, slow and fast Liberty) into build/flow/orfs.
+# It prints the flow's figures and fails only when the flow or a report does.
+flow:
+	$(PYTHON) -m naklock.flow_bench --dir build/flow
 
 clean:
 	rm -rf build

@@ -325,14 +325,17 @@ DCO layout
   started latched at ss, -40 C, band 15 fine 63 (all odd phases high) and stayed there: the w = 6
   stop pfet pulled ph4 only to 0.37 V against its footer. The stop devices (and their equal-load
   copies on every phase) now scale with the headers and footers they must overpower.
-- **Peak phase error in lock at fast.** On the extracted DCO's curve the model's peak phase
-  error in lock reached 0.0469 UI at fast against 0.045 UI (0.0413 at typical, 0.0317 at slow;
-  clean-clone CI run of the re-sized DCO). The proportional cells of about half a fine unit
-  stepped the DCO by 0.21 % of f at fast, against 0.19 % at typical and 0.17 % at slow, and the
-  bang-bang limit cycle grows with the step. The proportional cells are now l = 2.5 instead of
-  2: the model bench at fast (signoff sim, one run) gave 0.0377 UI with 0 errors at +300 and
-  -300 ppm and lock in 26.5 us, and the dco bench at typical a step of 0.153 % (0.138 % at
-  125 C).
+- **Peak phase error in lock at fast (open).** On the extracted DCO's curve the model's peak
+  phase error in lock reached 0.0469 UI at fast against 0.045 UI (0.0413 at typical, 0.0317 at
+  slow; clean-clone CI run of the re-sized DCO). The proportional cells of about half a fine unit
+  stepped the DCO by 0.21 % of f at fast, against 0.19 % at typical and 0.17 % at slow, so a
+  smaller step looked like the cure. With the cells at l = 2.5 instead of 2 a single model run at
+  fast gave 0.0377 UI, but that run used a first finger merge that ran the DCO 700 ppm fast, and
+  the clean-clone CI run of the merged extraction gave 0.0504 UI at fast (0.0414 at typical, 0.0275
+  at slow, 0 errors at +300 and -300 ppm). The peak does not follow the proportional step: the
+  integral path's sigma-delta dithers the fine code by one LSB, 0.26 to 0.35 % of f, which is
+  twice the proportional step, and a single peak over a window moves with the landing code. A
+  finer fine LSB is the next attempt; the row stays on the pending list.
 - **CI past its time limit on the extracted DCO.** The clean-clone CI run of the sign-off commit
   of the re-sized DCO did not finish within CI's 7,200 s: the spec check of
   ``signoff/naklock.toml`` alone took 5,024 s, and the planted CTLE fault then runs the model
@@ -557,6 +560,70 @@ Model
   wrong while the RTL's checker counted none: the alignment search (512 bits either way) was
   shorter than the lag that a training from 10 % below the rate builds up. Errors are now counted
   against the sent bit under each sampling instant, which the model knows, with no search.
+
+Logic flow
+----------
+
+- **Crash in the repair after global routing.** With about 470 failing endpoints, OpenROAD stopped
+  with signal 11 in the timing repair that follows global routing, after 11 minutes in that step
+  and 19 minutes of flow. The flow now repairs timing after floorplan and after the clock tree
+  only (SKIP_INCREMENTAL_REPAIR).
+- **Adders mapped to full-adder cells.** The stock sky130hd synthesis maps every adder onto the
+  kit's ha and fa cells as ripple chains, which ABC cannot restructure. At ss_100C_1v60 one fa_1
+  costs 1.1 to 1.2 ns, so the PRBS checker's seeding run reached -44.9 ns of slack and the vote
+  into prop_up -5.0 ns (synthesised netlist, slow Liberty, 5 % derate, no wires). Synthesised
+  without the adder map, the same endpoints read -15.3 and -2.4 ns. Not changed yet, because the
+  routed run was made with the stock map.
+- **Counts formed by serial increments.** The PRBS checker, the rotation detector, the activity
+  monitor and the training sequencer count bits of a word in a loop of conditional increments,
+  which synthesis keeps as a row of adders. After global routing, at ss_100C_1v60 with the 5 %
+  derate, the checker's seeding run had -34.4 ns of slack against the word clock's 6.4 ns, and
+  the detector's window sums -11.2 ns and the activity sums -8.8 ns against 3.2 ns. Not fixed
+  yet: balanced popcounts, and a priority encoder for the checker's run.
+- **Majority vote into prop_up at the slow Liberty.** Placed, with the clock tree and the 5 %
+  derate, the vote from the demux pins reached the prop_up flop at 9.26 ns against a required
+  4.41 ns after global routing (the tree's latency is 1.54 ns at slow), 4.85 ns late, where the
+  quick synthesis had shown 1.25 ns. Not fixed yet.
+- **Pin access dominates the run.** On two threads and 14,652 instances, pin access took 522 s in
+  global routing, 503 s again in detailed routing and 539 s a third time in the detailed routing
+  that follows the repair of a single antenna violation. The first detailed-route iteration left
+  4,509 violations (2,083 of them met1 shorts) at a 40 % core utilisation and a placement density
+  of 0.60. The whole flow took 68 minutes of wall time and 6,702 CPU s, on a machine loaded with
+  other runs, so the flow is not yet in CI.
+
+Eye scan
+--------
+
+- **Scan phases 6 and 7 a slot apart in the model.** The model samples every scan phase k/8 of a
+  period after D0 of the same slot, but the logic has the lane's capture mux retime phases 6 and 7
+  on ck4 (on ck0 phase 7 would be retimed 0.2 ns after its sample and phase 6 0.4 ns), which takes
+  their bits from the slot before. Compared as the lane delivers them, the model's bits left the known eye open at
+  phases 0 and 1 only (0.5 UI of a 1 UI eye). The logic follows the lane, and the model now takes
+  phases 6 and 7 from the slot before as well.
+- **Stale scan status after a start.** Read at once after the start write, the scan status still
+  showed done and the previous scan's 24 points, because the start reaches the sequencer on
+  ck_div4 after the write and the status is registered again on ck_div8. The status is valid one
+  word-clock cycle after the write, and the register table says so.
+- **Open steps over two bits.** The eight phase steps of scan_sel span a DCO period, which is two
+  UI, so counting every open step at 0.25 UI read a 0.75 UI eye as 1.5 UI. Steps k and k + 4 sit
+  at the same place in the UI, on the even and the odd bit, so the scan bench folds them, and a
+  place is open only when both of its steps are free of mismatches.
+- **Signed width error against a lone maximum.** The scan row has a maximum only, and sign-off fails
+  a figure that meets a lone maximum only by being negative, so a scanned eye narrower than the
+  lane's would have failed the row at any distance. width_error_ui is the magnitude of the
+  difference, and the signed difference is printed as width_difference_ui.
+- **Scan select glitches.** When scan_sel and scan_cap move, the phase mux and the capture mux can
+  give the scan demux an extra or a missing edge, which moves every bit loaded before it in that
+  word by one slot. scan_sel moves half a word after a predicted ck_div4 load, and the word that
+  holds the change is dropped.
+- **Variable repeat count.** In the scan_offset deck, ``repeat $rounds`` inside a ``foreach`` read
+  the count when the loop was parsed, before the variable was set, so ngspice reported an undefined
+  number and ran one trial a search. The narrow and the full searches now have fixed counts.
+- **Scan DAC sweep time.** A bisection of twelve decisions at each of the 128 settings, each from a
+  fresh operating point with the CTLE in the deck, would take about 15 CPU minutes. Each search but
+  the first on a sign now starts in an 8 mV window next to the last threshold (five decisions,
+  0.25 mV), falls back to the full range when the threshold lies outside, and the clock edge moved
+  from 0.4 to 0.1 ns so each transient is 0.8 ns.
 
 Co-simulation
 -------------

@@ -4,6 +4,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -708,44 +709,102 @@ def fill_curve(measured, bands=BANDS, codes=FINE_CODES):
     return curve
 
 
+def own_session(env, name):
+    """A DCO session in a run folder of its own under env's, so that sessions can run side by side."""
+    folder = Path(env["dir"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return open_session(folder, env["header"], env["netlist"], env["vdd"], name)
+
+
+def side_by_side(jobs):
+    """The results of the callables in jobs, each run in a thread of its own, in their order.
+
+    Each job drives its own ngspice process, so the threads only wait on pipes. The first error
+    of a job is raised once every job has ended.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def curve_bands(floors, band):
+    """Bands whose fine range may reach CURVE_REACH, from the sweep floors, and band itself.
+
+    A floor is SWEEP_MARGIN of the band bottom that band 0 predicts, and a top lies at most
+    TOP_SPAN_MAX above its bottom; 10 % either way covers the corners' other band ratios.
+    """
+    bottoms = [floor / SWEEP_MARGIN for floor in floors]
+    reach = [b for b, bottom in enumerate(bottoms)
+             if 0.9 * bottom <= CURVE_REACH[1] and 1.1 * TOP_SPAN_MAX * bottom >= CURVE_REACH[0]]
+    inner = sorted(set(reach) | {band})
+    return list(range(inner[0], inner[-1] + 1))
+
+
+def swept_job(env, name, bands, fine, floors):
+    """A job that sweeps bands at fine in a session of its own, running again alone any band that
+    fell short of its floor."""
+    def job():
+        with own_session(env, name) as session:
+            result = sweep(session, bands, fine, floors)
+            for b, floor in zip(bands, floors):
+                if result[b] is None:
+                    try:
+                        result[b] = short_measure(session, Code(b, fine), floor)
+                    except TooFewEdges as error:
+                        raise DcoError(f"band {b} did not oscillate at fine {fine}, so the curve is "
+                                       f"incomplete: {error}") from error
+            return result
+    return job
+
+
+def code_job(env, name, code, floor, short=False):
+    def job():
+        with own_session(env, name) as session:
+            return (short_measure if short else measure_code)(session, code, floor)
+    return job
+
+
 def curve(env, check=None, name="curve"):
     """The DCO's f(band, fine) at env's corner on the lane's loading, for the model.
 
-    The band ends and the centre fine code come from band sweeps. The centre code is also run
-    with the full settle, and the whole curve is scaled by that ratio, which takes out the
-    sweeps' settling bias. The proportional steps are taken between three short runs of the
-    same length, so that bias cancels. A check code, when given, is run in full and compared
-    with the filled curve.
+    Band 0 at fine 0 runs first, and its ratio to the typical band bottoms sizes three band
+    sweeps that run side by side: every band at fine 0 and at fine 63, and the bands near the
+    lane's rate at the centre fine code. The centre code is also run with the full settle, and
+    the whole curve is scaled by that ratio, which takes out the sweeps' settling bias. The
+    proportional steps are taken between three short runs of the same length, so that bias
+    cancels. A check code, when given, is run in full and compared with the filled curve.
     """
-    vdd = env["vdd"]
     band, fine = CENTRE
-    with open_session(env["dir"], env["header"], env["netlist"], vdd, name) as session:
-        ends, stopped = band_ends(session)
-        if stopped or len(ends) != BANDS:
-            raise DcoError(f"bands {[b for b, _ in stopped]} did not oscillate, so the curve is incomplete")
-        measured = {}
-        for b, (low, high) in ends.items():
-            measured[(b, 0)], measured[(b, FINE_MAX)] = low, high
-        reach = [b for b in range(BANDS) if ends[b][0] <= CURVE_REACH[1] and ends[b][1] >= CURVE_REACH[0]]
-        inner = sorted(set(reach) | {band})
-        inner = list(range(inner[0], inner[-1] + 1))
-        middle = sweep(session, inner, fine, [ends[b][0] for b in inner])
-        for b in inner:
-            if middle[b] is None:
-                middle[b] = short_measure(session, Code(b, fine), ends[b][0])
-            measured[(b, fine)] = middle[b]
+    try:
+        low0 = code_job(env, f"{name}_band0", Code(0, 0), FIRST_FLOOR * BAND_BOTTOM[0], short=True)()
+    except TooFewEdges as error:
+        raise DcoError(f"band 0 did not oscillate, so the curve is incomplete: {error}") from error
+    floors = [SWEEP_MARGIN * low0 / BAND_BOTTOM[0] * BAND_BOTTOM[b] for b in range(BANDS)]
+    inner = curve_bands(floors, band)
+    everyone = list(range(BANDS))
+    lows, highs, middle = side_by_side([
+        swept_job(env, f"{name}_low", everyone[1:], 0, floors[1:]),
+        swept_job(env, f"{name}_high", everyone, FINE_MAX, [FINE_SPAN * f for f in floors]),
+        swept_job(env, f"{name}_middle", inner, fine, [floors[b] for b in inner])])
+    lows[0] = low0
+    measured = {}
+    for b in everyone:
+        measured[(b, 0)], measured[(b, FINE_MAX)] = lows[b], highs[b]
+    for b in inner:
+        measured[(b, fine)] = middle[b]
 
-        full = measure_code(session, Code(band, fine), ESTIMATE_MARGIN * measured[(band, fine)])
-        scale = full / measured[(band, fine)]
-        measured = {key: f * scale for key, f in measured.items()}
-        f_hz = fill_curve(measured)
-
-        floor = ESTIMATE_MARGIN * f_hz[band, fine]
-        centre, up, down = (short_measure(session, code, floor) for code in
-                            (Code(band, fine), Code(band, fine, prop_up=1), Code(band, fine, prop_dn=1)))
-        checked = None
-        if check is not None:
-            checked = measure_code(session, Code(*check), ESTIMATE_MARGIN * f_hz[check])
+    floor = ESTIMATE_MARGIN * measured[(band, fine)]
+    full, centre, up, down = side_by_side([
+        code_job(env, f"{name}_full", Code(band, fine), floor),
+        code_job(env, f"{name}_centre", Code(band, fine), floor, short=True),
+        code_job(env, f"{name}_up", Code(band, fine, prop_up=1), floor, short=True),
+        code_job(env, f"{name}_down", Code(band, fine, prop_dn=1), floor, short=True)])
+    scale = full / measured[(band, fine)]
+    measured = {key: f * scale for key, f in measured.items()}
+    f_hz = fill_curve(measured)
+    checked = None
+    if check is not None:
+        checked = code_job(env, f"{name}_check", Code(*check), ESTIMATE_MARGIN * f_hz[check])()
     lsb = (f_hz[band, fine + 1] - f_hz[band, fine - 1]) / 2
     result = {"f_hz": f_hz,
               "prop_up_frac": up / centre - 1,
@@ -760,14 +819,12 @@ def curve(env, check=None, name="curve"):
 
 
 def measure_codes(env, codes, name="codes"):
-    """Frequencies (Hz) of [(band, fine, prop_up, prop_dn), ...], each with the full settle."""
-    vdd = env["vdd"]
-    results = []
-    with open_session(env["dir"], env["header"], env["netlist"], vdd, name) as session:
-        for entry in codes:
-            code = Code(*entry)
-            results.append(measure_code(session, code, FIRST_FLOOR * BAND_BOTTOM[code.band]))
-    return results
+    """Frequencies (Hz) of [(band, fine, prop_up, prop_dn), ...], each with the full settle, side by side."""
+    jobs = []
+    for index, entry in enumerate(codes):
+        code = Code(*entry)
+        jobs.append(code_job(env, f"{name}_{index}", code, FIRST_FLOOR * BAND_BOTTOM[code.band]))
+    return side_by_side(jobs)
 
 
 # CLOCK PHASES

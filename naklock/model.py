@@ -236,6 +236,8 @@ class StepResponse:
 SAMPLE_POSITIONS = np.array([slot + quarter for slot in range(4) for quarter in (0.0, 0.25, 0.5, 0.75)]
                             + [0.0, 1.0, 2.0, 3.0])
 SCAN_SLOTS = np.array([0.0] * 16 + [1.0] * 4)
+# The capture mux retimes scan phases 6 and 7 on ck4, which takes them from the slot before
+SCAN_POSITIONS = np.arange(8) / 8 - (np.arange(8) >= 6)
 DATA_INDEX = np.array([0, 2, 4, 6, 8, 10, 12, 14])
 E90_INDEX = np.array([1, 5, 9, 13])
 E270_INDEX = np.array([3, 7, 11, 15])
@@ -625,7 +627,7 @@ class LaneModel:
 
     def _geometry(self, band, fine, prop_up, prop_dn, scan_sel):
         period = 1.0 / self.frequency_hz(band, fine, prop_up, prop_dn)
-        offsets = (SAMPLE_POSITIONS + SCAN_SLOTS * (scan_sel / 8)) * period
+        offsets = (SAMPLE_POSITIONS + SCAN_SLOTS * SCAN_POSITIONS[scan_sel]) * period
         geometry = Geometry(period, 4 * period, offsets, offsets / self.tail_spacing, offsets[DATA_INDEX],
                             (RETIME_POSITIONS * period).tolist())
         self.geometries[band, fine, prop_up, prop_dn, scan_sel] = geometry

@@ -4,6 +4,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,10 +51,13 @@ def measured_params(env, figures):
     """Params from the block decks at env's corner."""
     from naklock import blocks, dco
 
-    pulse, step, la_delay = block_function(blocks, "pulse_response")(env, figures)
-    offsets = block_function(blocks, "sampler_offsets")(env, figures)
-    instant = block_function(blocks, "sampling_instant")(env, figures)
-    curve = block_function(dco, "curve")(env)
+    # The DCO curve, the longest of these runs, goes on beside the other block runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        curve_run = pool.submit(block_function(dco, "curve"), env)
+        pulse, step, la_delay = block_function(blocks, "pulse_response")(env, figures)
+        offsets = block_function(blocks, "sampler_offsets")(env, figures)
+        instant = block_function(blocks, "sampling_instant")(env, figures)
+        curve = curve_run.result()
     f_hz = np.asarray(curve["f_hz"], dtype=float)
     band_width = int(round(math.log2(f_hz.shape[0]))) if f_hz.ndim == 2 and f_hz.shape[0] > 0 else 0
     corner = env.get("corner", "unknown")

@@ -31,6 +31,8 @@ CASES = (
     "first_bit_in_word_zero",
     "proportional_path_latency",
     "fine_rail_moves_band",
+    "eye_scan_known_eye",
+    "eye_scan_directed_counts",
 )
 
 

@@ -1,4 +1,4 @@
-// Logic of the naklock receiver slice: deserialiser, loops, training, PRBS checker and registers.
+// Logic of the naklock receiver slice: deserialiser, loops, training, PRBS checker, eye scan and registers.
 module naklock_logic #(
   parameter int BAND_WIDTH = 4,
   parameter int START_BAND = 8,    // reset of start_band
@@ -21,6 +21,7 @@ module naklock_logic #(
   output logic [2:0]            scan_sel,
   output logic [5:0]            scan_offset,
   output logic                  scan_offsign,
+  output logic                  scan_cap,
   output logic [15:0]           word,
   output logic                  lock,
   output logic                  fail,
@@ -35,6 +36,7 @@ module naklock_logic #(
 
   logic [7:0]  data_q;
   logic [15:0] state_q;
+  logic [3:0]  scan_q;
 
   logic                  early;
   logic                  late;
@@ -96,9 +98,29 @@ module naklock_logic #(
   logic [15:0]           d0_d180_q;
   logic [15:0]           d180_d0_q;
 
-  // The scan sampler's bits wait for the eye-scan counters
-  logic unused_scan;
-  assign unused_scan = ^{scan_in, integrator[1:0]};
+  logic [2:0]            manual_sel;
+  logic [5:0]            manual_offset;
+  logic                  manual_offsign;
+  logic                  scan_start;
+  logic                  scan_stop;
+  logic [15:0]           scan_words;
+  logic [6:0]            scan_first;
+  logic [3:0]            scan_step;
+  logic [3:0]            scan_last;
+  logic [6:0]            scan_point;
+  logic                  scan_active;
+  logic                  scan_done;
+  logic [7:0]            scan_position;
+  logic [7:0]            scan_count;
+  logic [2:0]            sweep_sel;
+  logic [5:0]            sweep_offset;
+  logic                  sweep_offsign;
+  logic                  scan_active_q;
+  logic                  scan_done_q;
+  logic [7:0]            scan_position_q;
+
+  logic unused_integrator;
+  assign unused_integrator = ^integrator[1:0];
 
   // The DCO runs on the reset start band until training first clamps it, so the resets must nest
   if (BAND_MAX >= (1 << BAND_WIDTH) || BAND_MIN > START_BAND || START_BAND > BAND_MAX) begin : band_reset_check
@@ -114,9 +136,11 @@ module naklock_logic #(
     if (!rst4_n) begin
       data_q  <= '0;
       state_q <= '0;
+      scan_q  <= '0;
     end else begin
       data_q  <= data_in;
       state_q <= state_in;
+      scan_q  <= scan_in;
     end
   end
 
@@ -158,6 +182,24 @@ module naklock_logic #(
     .integrator(integrator)
   );
 
+  eye_scan sweep (
+    .clk(ck_div4), .rst_n(rst4_n), .start(scan_start), .stop(scan_stop), .words(scan_words),
+    .first_code(scan_first), .code_step(scan_step), .last_index(scan_last),
+    .data(data_q), .scan(scan_q), .read_point(scan_point), .read_count(scan_count),
+    .active(scan_active), .done(scan_done), .point(scan_position),
+    .scan_sel(sweep_sel), .scan_offset(sweep_offset), .scan_offsign(sweep_offsign)
+  );
+
+  // SCAN CONTROLS
+  // The sequencer owns the scan sampler while it runs, and the registers set it otherwise.
+  assign scan_sel     = scan_active ? sweep_sel : manual_sel;
+  assign scan_offset  = scan_active ? sweep_offset : manual_offset;
+  assign scan_offsign = scan_active ? sweep_offsign : manual_offsign;
+
+  // The capture mux retimes the scan bit on ck4 for phases 6, 7, 0 and 1 and on ck0 for the
+  // rest, which keeps the retiming 0.6 to 1.2 ns behind the sample at 625 MHz.
+  assign scan_cap = scan_sel[2] == scan_sel[1];
+
   // WORD CLOCK DOMAIN
   // ck_div8 rises with ck_div4, so the crossings below are timed as synchronous paths.
   deserialiser deserialise (
@@ -188,6 +230,9 @@ module naklock_logic #(
       down_q       <= '0;
       d0_d180_q       <= '0;
       d180_d0_q       <= '0;
+      scan_active_q   <= 1'b0;
+      scan_done_q     <= 1'b0;
+      scan_position_q <= '0;
     end else begin
       lock         <= train_lock;
       fail         <= train_fail;
@@ -206,6 +251,9 @@ module naklock_logic #(
       down_q       <= down_count;
       d0_d180_q       <= d0_d180_count;
       d180_d0_q       <= d180_d0_count;
+      scan_active_q   <= scan_active;
+      scan_done_q     <= scan_done;
+      scan_position_q <= scan_position;
     end
   end
 
@@ -218,12 +266,16 @@ module naklock_logic #(
     .start_band(start_band), .start_fine(start_fine), .band_min(band_min), .band_max(band_max),
     .term_trim(term_trim), .peak(peak), .ki(ki), .freq_shift(freq_shift), .prop_ramp(prop_ramp),
     .net_limit(net_limit),
-    .scan_sel(scan_sel), .scan_offset(scan_offset), .scan_offsign(scan_offsign),
+    .scan_sel(manual_sel), .scan_offset(manual_offset), .scan_offsign(manual_offsign),
+    .scan_start(scan_start), .scan_stop(scan_stop), .scan_words(scan_words), .scan_first(scan_first),
+    .scan_step(scan_step), .scan_last(scan_last), .scan_point(scan_point),
     .lock(lock), .fail(fail), .step(step_q), .fail_cause(fail_cause_q), .prbs_locked(prbs_locked),
     .band(band_q), .fine(fine_q), .error_count(error_count), .net_count(net_q), .jump_count(jump_q),
     .early_count(early_q), .late_count(late_q), .d0_count(d0_q), .d180_count(d180_q),
     .integrator(integrator_q), .up_count(up_q), .down_count(down_q),
-    .d0_d180_count(d0_d180_q), .d180_d0_count(d180_d0_q)
+    .d0_d180_count(d0_d180_q), .d180_d0_count(d180_d0_q),
+    .scan_active(scan_active_q), .scan_done(scan_done_q), .scan_position(scan_position_q),
+    .scan_count(16'(scan_count))
   );
 
 endmodule

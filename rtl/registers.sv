@@ -30,6 +30,13 @@ module registers #(
   output logic [2:0]            scan_sel,
   output logic [5:0]            scan_offset,
   output logic                  scan_offsign,
+  output logic                  scan_start,    // one word-clock cycle
+  output logic                  scan_stop,     // one word-clock cycle
+  output logic [15:0]           scan_words,
+  output logic [6:0]            scan_first,
+  output logic [3:0]            scan_step,
+  output logic [3:0]            scan_last,
+  output logic [6:0]            scan_point,
 
   // STATUS
   input  logic                  lock,
@@ -50,7 +57,11 @@ module registers #(
   input  logic [15:0]           up_count,
   input  logic [15:0]           down_count,
   input  logic [15:0]           d0_d180_count,
-  input  logic [15:0]           d180_d0_count
+  input  logic [15:0]           d180_d0_count,
+  input  logic                  scan_active,
+  input  logic                  scan_done,
+  input  logic [7:0]            scan_position,
+  input  logic [15:0]           scan_count
 );
 
   localparam logic [4:0] CONTROL     = 5'h00;
@@ -66,6 +77,9 @@ module registers #(
   localparam logic [4:0] SCAN_SEL    = 5'h0a;
   localparam logic [4:0] SCAN_OFFSET = 5'h0b;
   localparam logic [4:0] PROP        = 5'h0c;
+  localparam logic [4:0] SCAN_WORDS  = 5'h0d;
+  localparam logic [4:0] SCAN_RANGE  = 5'h0e;
+  localparam logic [4:0] SCAN_POINT  = 5'h0f;
   localparam logic [4:0] STATUS      = 5'h10;
   localparam logic [4:0] CODES       = 5'h11;
   localparam logic [4:0] ERRORS      = 5'h12;
@@ -80,9 +94,8 @@ module registers #(
   localparam logic [4:0] DOWN        = 5'h1b;
   localparam logic [4:0] D0_D180     = 5'h1c;
   localparam logic [4:0] D180_D0     = 5'h1d;
-
-  logic unused_write;
-  assign unused_write = ^write_data[15:8];
+  localparam logic [4:0] SCAN_STATUS = 5'h1e;
+  localparam logic [4:0] SCAN_COUNT  = 5'h1f;
 
   // WRITE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -104,9 +117,18 @@ module registers #(
       scan_sel     <= 3'd0;
       scan_offset  <= 6'd0;
       scan_offsign <= 1'b0;
+      scan_start   <= 1'b0;
+      scan_stop    <= 1'b0;
+      scan_words   <= 16'd64;
+      scan_first   <= -7'sd60;
+      scan_step    <= 4'd8;
+      scan_last    <= 4'd15;
+      scan_point   <= '0;
     end else begin
       restart     <= write && address == CONTROL && write_data[0];
       error_clear <= write && address == CONTROL && write_data[3];
+      scan_start  <= write && address == CONTROL && write_data[4];
+      scan_stop   <= write && address == CONTROL && write_data[5];
       if (write) begin
         case (address)
           CONTROL: begin
@@ -128,6 +150,13 @@ module registers #(
             scan_offset  <= write_data[5:0];
             scan_offsign <= write_data[6];
           end
+          SCAN_WORDS: scan_words <= write_data;
+          SCAN_RANGE: begin
+            scan_first <= write_data[6:0];
+            scan_step  <= write_data[11:8];
+            scan_last  <= write_data[15:12];
+          end
+          SCAN_POINT: scan_point <= write_data[6:0];
           default: ;
         endcase
       end
@@ -152,6 +181,9 @@ module registers #(
       NET_LIMIT:          read_data = {8'd0, net_limit};
       SCAN_SEL:           read_data = {13'd0, scan_sel};
       SCAN_OFFSET:        read_data = {9'd0, scan_offsign, scan_offset};
+      SCAN_WORDS:         read_data = scan_words;
+      SCAN_RANGE:         read_data = {scan_last, scan_step, 1'b0, scan_first};
+      SCAN_POINT:         read_data = {9'd0, scan_point};
       STATUS:             read_data = {7'd0, prbs_locked, fail_cause, step, fail, lock};
       CODES:              read_data = {4'd0, 4'(band), 2'd0, fine};
       ERRORS:             read_data = error_count;
@@ -166,6 +198,8 @@ module registers #(
       DOWN:               read_data = down_count;
       D0_D180:            read_data = d0_d180_count;
       D180_D0:            read_data = d180_d0_count;
+      SCAN_STATUS:        read_data = {scan_position, 6'd0, scan_done, scan_active};
+      SCAN_COUNT:         read_data = scan_count;
       default:            read_data = '0;
     endcase
   end

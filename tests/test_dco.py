@@ -442,7 +442,7 @@ class CurveSession:
         pass
 
 
-def test_curve_scales_and_checks(monkeypatch):
+def test_curve_scales_and_checks(monkeypatch, tmp_path):
     bias = 1.0004  # sweeps and short runs read 400 ppm fast
     session = CurveSession()
     monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: session)
@@ -460,7 +460,7 @@ def test_curve_scales_and_checks(monkeypatch):
 
     monkeypatch.setattr(dco, "sweep", fake_sweep)
     monkeypatch.setattr(dco, "measure_code", fake_measure)
-    env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n"}
+    env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
     result = dco.curve(env, check=dco.CURVE_CHECK)
     assert result["settle_scale"] == pytest.approx(1 / bias, rel=1e-12)
     band, fine = dco.CENTRE
@@ -472,8 +472,9 @@ def test_curve_scales_and_checks(monkeypatch):
     assert result["prop_dn_frac"] == pytest.approx(0.002, rel=1e-3)
     assert result["prop_up_lsb"] == pytest.approx(0.002 * bowed(band, fine) / lsb, rel=1e-3)
     assert result["prop_dn_lsb"] == pytest.approx(0.002 * bowed(band, fine) / lsb, rel=1e-3)
-    sweeps = [run for run in session.runs if run[0] == "sweep"]
-    assert [run[1] for run in sweeps] == [0, 63, 32]
+    sweeps = {run[1]: run[2] for run in session.runs if run[0] == "sweep"}
+    assert sorted(sweeps) == [0, 32, 63]
+    assert sweeps[0] == tuple(range(1, 16)) and sweeps[63] == tuple(range(16))
     assert ("full", (*dco.CURVE_CHECK, 0, 0)) in session.runs
     session.runs.clear()
     assert "check" not in dco.curve(env)
@@ -481,23 +482,42 @@ def test_curve_scales_and_checks(monkeypatch):
     # bands 0..15 of bowed() span about 480 to 1,500 MHz, and those near the lane's rate get the centre code
     reach = [b for b in range(16) if bowed(b, 0) <= 1.1 * 690e6 and bowed(b, 63) >= 0.9 * 560e6]
     assert reach == [0, 1, 2, 3, 4, 5, 6]
-    assert sweeps[2][2] == tuple(range(min(reach + [band]), max(reach + [band]) + 1))
+    middle = sweeps[32]
+    assert set(reach) | {band} <= set(middle)
+    assert middle == tuple(range(middle[0], middle[-1] + 1))
     assert result["measured"][(15, 63)] == pytest.approx(bowed(15, 63), rel=1e-9)
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "curve_band0", "curve_centre", "curve_check", "curve_down", "curve_full", "curve_high",
+        "curve_low", "curve_middle", "curve_up"]
 
 
-def test_curve_incomplete(monkeypatch):
+def test_curve_incomplete(monkeypatch, tmp_path):
     monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: CurveSession())
-    ends = {b: (bowed(b, 0), bowed(b, 63)) for b in range(15)}
-    monkeypatch.setattr(dco, "band_ends", lambda session: (ends, [(15, "no edges")]))
-    with pytest.raises(dco.DcoError, match="did not oscillate"):
-        dco.curve({"vdd": VDD, "dir": None, "header": "h", "netlist": "n"})
+    monkeypatch.setattr(dco, "sweep", lambda session, bands, fine, floors, cycles=3:
+                        {b: None if b == 15 else bowed(b, fine) for b in bands})
+
+    def measure(session, code, floor, cycles=dco.CYCLES, settle=dco.SETTLE):
+        if code.band == 15:
+            raise dco.TooFewEdges("no edges")
+        return bowed(code.band, code.fine)
+
+    monkeypatch.setattr(dco, "measure_code", measure)
+    env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
+    with pytest.raises(dco.DcoError, match="band 15 did not oscillate"):
+        dco.curve(env)
+    def silent(*args, **kwargs):
+        raise dco.TooFewEdges("no edges")
+
+    monkeypatch.setattr(dco, "measure_code", silent)
+    with pytest.raises(dco.DcoError, match="band 0 did not oscillate"):
+        dco.curve(env)
 
 
-def test_measure_codes_order(monkeypatch):
+def test_measure_codes_order(monkeypatch, tmp_path):
     session = CurveSession()
     monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: session)
     monkeypatch.setattr(dco, "measure_code", lambda session, code, floor, **kw: bowed(code.band, code.fine))
-    env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n"}
+    env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
     assert dco.measure_codes(env, [(3, 40, 0, 0), (2, 5, 0, 0)]) == [bowed(3, 40), bowed(2, 5)]
     with pytest.raises(dco.DcoError):
         dco.measure_codes(env, [(3, 64, 0, 0)])

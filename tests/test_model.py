@@ -640,7 +640,7 @@ def test_bit_errors_reject_bad_ranges():
 
 def sample_times(lane, code, scan_sel=0):
     period = 1 / lane.frequency_hz(*code)
-    positions = model.SAMPLE_POSITIONS + model.SCAN_SLOTS * scan_sel / 8
+    positions = model.SAMPLE_POSITIONS + model.SCAN_SLOTS * model.SCAN_POSITIONS[scan_sel]
     return lane.time_s + lane.params.instant_s + positions * period
 
 

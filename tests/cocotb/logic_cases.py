@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from naklock import cosim, model, prbs
+from naklock import cosim, eye_scan, model, prbs
 from naklock.cosim import Harness
 
 NOTES_ENV = "NAKLOCK_RTL_NOTES"
@@ -410,3 +410,178 @@ async def fine_rail_moves_band(dut):
     for before, after in late_moves:
         assert abs(after[0] - before[0]) == 1, (before, after)
         assert before[1] in (0, 63), f"band moved from fine {before[1]}, not at a rail"
+
+
+# EYE SCAN
+
+EYE_LEVEL_V = 0.09
+EYE_RAMP_UI = 0.5
+SCAN_OFFSET_V = 0.032          # between two codes, so no code sits on an eye edge
+SCAN_WORDS_A_POINT = 32
+SCAN_DEADLINE_WORDS = 16       # settling and polling allowance a point
+
+
+def known_eye():
+    """Clean NRZ of +-90 mV with edges that ramp linearly over half a UI.
+
+    Its eye is 1 UI wide at zero threshold and flat over 180 mV (63 offset codes) at the
+    data phases. The scan sampler sits 32 mV high, so the eye centre is 11.2 codes down.
+    """
+    base = nominal()
+    step = model.UI / 64
+    time = (np.arange(3 * 64) + 0.5) * step
+
+    def rise(t):
+        return EYE_LEVEL_V * np.clip(t / (EYE_RAMP_UI * model.UI), 0.0, 1.0)
+
+    offsets = {name: 0.0 for name in model.SAMPLERS}
+    offsets["scan"] = SCAN_OFFSET_V
+    return dataclasses.replace(base, pulse_v=rise(time) - rise(time - model.UI), pulse_step_s=step,
+                               offsets_v=offsets)
+
+
+async def scan_status(harness):
+    value = await harness.read(eye_scan.SCAN_STATUS)
+    return {"active": value & 1, "done": (value >> 1) & 1, "point": value >> 8}
+
+
+async def run_scan(harness, first, step, points, words, control=cosim.KP_ENABLE):
+    """Run one scan to its end and read its count map, one row an offset code."""
+    await harness.write(eye_scan.SCAN_WORDS, words)
+    await harness.write(eye_scan.SCAN_RANGE, eye_scan.range_word(first, step, points))
+    await harness.write(cosim.CONTROL, control | eye_scan.SCAN_START)
+    deadline = harness.cycles + eye_scan.PHASES * points * (words + SCAN_DEADLINE_WORDS)
+
+    # the status shows the start a word-clock cycle after the write
+    await harness.cycle(2)
+    status = await scan_status(harness)
+    while not status["done"]:
+        if harness.cycles > deadline:
+            raise AssertionError(f"the scan had not finished after {deadline} cycles: {status}")
+        await harness.cycle(16)
+        status = await scan_status(harness)
+    assert not status["active"] and status["point"] == eye_scan.PHASES * points, status
+
+    counts = []
+    for index in range(points):
+        row = []
+        for phase in range(eye_scan.PHASES):
+            await harness.write(eye_scan.SCAN_POINT, eye_scan.PHASES * index + phase)
+            row.append(await harness.read(eye_scan.SCAN_COUNT))
+        counts.append(row)
+    return counts, eye_scan.offset_codes(first, step, points)
+
+
+@cocotb.test()
+async def eye_scan_known_eye(dut):
+    params = known_eye()
+    band, fine = 8, 32
+    lane = model.LaneModel(params, pattern="prbs7", ppm=ppm_for_offset(params, band, fine, 0.0))
+    harness = Harness(dut, lane)
+    await harness.reset()
+    result = await harness.train(band, fine, MAX_WINDOWS, lock_window=False)
+    assert result["locked"], result
+
+    # five scans of sixteen codes cover -48 to 31 in single codes
+    counts, codes = [], []
+    for first in range(-48, 32, 16):
+        part, part_codes = await run_scan(harness, first, 1, eye_scan.OFFSET_POINTS, SCAN_WORDS_A_POINT)
+        counts += part
+        codes += part_codes
+    eyes = {name: eye_scan.scan_eye(counts, codes, name) for name in ("d0", "d180")}
+    expected_height = 2 * EYE_LEVEL_V * 1e3 / eye_scan.OFFSET_LSB_MV
+    expected_centre = -SCAN_OFFSET_V * 1e3 / eye_scan.OFFSET_LSB_MV
+    note("eye_scan_known_eye", bits_a_point=4 * SCAN_WORDS_A_POINT, still_locked=bool(harness.lock),
+         expected_height_codes=round(expected_height, 1), expected_centre_code=round(expected_centre, 1),
+         expected_width_ui=1.0, **{f"{name}_{key}": value for name, eye in eyes.items()
+                                   for key, value in eye._asdict().items() if key != "eye"})
+
+    misses = []
+    for name, eye in eyes.items():
+        if abs(eye.width_ui - 1.0) > eye_scan.STEP_UI:
+            misses.append(f"{name} width {eye.width_ui} UI")
+        if abs(eye.height_codes - expected_height) > 3:
+            misses.append(f"{name} height {eye.height_codes} codes")
+        if abs(eye.centre_code - expected_centre) > 3:
+            misses.append(f"{name} centre code {eye.centre_code}")
+    if eyes["d0"].open_phases != (7, 0, 1) or eyes["d180"].open_phases != (3, 4, 5):
+        misses.append(f"open phases {eyes['d0'].open_phases} and {eyes['d180'].open_phases}")
+    assert not misses, misses
+
+
+class ScanSource:
+    """Random data with scan bits that disagree with their data bits a set number of times a word."""
+
+    def __init__(self, dut):
+        self.rng = np.random.default_rng(11)
+        self.scan_sel = dut.scan_sel
+        self.scan_offset = dut.scan_offset
+        self.scan_offsign = dut.scan_offsign
+
+    @staticmethod
+    def wrong(scan_sel, code):
+        return (scan_sel + code // 4) % 5
+
+    def __call__(self, cycle):
+        data = int(self.rng.integers(0, 256))
+        scan_sel = int(self.scan_sel.value)
+        code = -int(self.scan_offset.value) if int(self.scan_offsign.value) else int(self.scan_offset.value)
+        wrong = self.wrong(scan_sel, code)
+        scan = 0
+        for slot in range(4):
+            bit = (data >> eye_scan.compared_bit(scan_sel, slot)) & 1
+            scan |= (bit ^ (slot < wrong)) << slot
+        return data, 0, 0, scan
+
+
+@cocotb.test()
+async def eye_scan_directed_counts(dut):
+    source = ScanSource(dut)
+    harness = Harness(dut, source=source)
+    await harness.reset()
+    await harness.write(cosim.SCAN_SEL, 5)
+    await harness.write(cosim.SCAN_OFFSET, 0x40 | 17)
+    seen = set()
+    harness.observers = [lambda h: seen.add((int(h.dut.scan_sel.value), int(h.dut.scan_cap.value),
+                                             int(h.dut.scan_offset.value), int(h.dut.scan_offsign.value)))]
+    misses = []
+
+    # counts, the compared bits and the code steps, clamped at -63
+    words = 20
+    counts, codes = await run_scan(harness, -64, 15, 3, words)
+    expected = [[min(ScanSource.wrong(phase, code) * words, eye_scan.COUNT_FULL) for phase in range(8)]
+                for code in codes]
+    note("eye_scan_directed_counts", codes=codes, counts=counts)
+    if codes != [-63, -48, -33] or counts != expected:
+        misses.append(f"counts {counts} at codes {codes}, expected {expected}")
+
+    # saturation and the positive end
+    counts, codes = await run_scan(harness, 60, 15, 2, 100)
+    expected = [[min(ScanSource.wrong(phase, code) * 100, eye_scan.COUNT_FULL) for phase in range(8)]
+                for code in codes]
+    if codes != [60, 63] or counts != expected:
+        misses.append(f"saturated counts {counts} at codes {codes}, expected {expected}")
+
+    swept = {(entry[0], entry[1]) for entry in seen}
+    offsets = {-entry[2] if entry[3] else entry[2] for entry in seen}
+    if swept != {(phase, int(eye_scan.captured_on_ck4(phase))) for phase in range(8)}:
+        misses.append(f"phases and capture selects seen {sorted(swept)}")
+    if offsets != {-63, -48, -33, 60, 63, -17}:
+        misses.append(f"offset codes seen {sorted(offsets)}")
+
+    # manual codes come back after a scan and after a stop
+    manual = (int(dut.scan_sel.value), int(dut.scan_offset.value), int(dut.scan_offsign.value))
+    if manual != (5, 17, 1):
+        misses.append(f"manual codes {manual} after the scan")
+    await harness.write(eye_scan.SCAN_WORDS, 1000)
+    await harness.write(cosim.CONTROL, cosim.KP_ENABLE | eye_scan.SCAN_START)
+    await harness.cycle(200)
+    running = await scan_status(harness)
+    await harness.write(cosim.CONTROL, cosim.KP_ENABLE | eye_scan.SCAN_STOP)
+    await harness.cycle(4)
+    stopped = await scan_status(harness)
+    manual = (int(dut.scan_sel.value), int(dut.scan_offset.value), int(dut.scan_offsign.value))
+    note("eye_scan_directed_counts", running=running, stopped=stopped, manual_after_stop=manual)
+    if not running["active"] or stopped["active"] or stopped["done"] or manual != (5, 17, 1):
+        misses.append(f"stop: running {running}, stopped {stopped}, manual {manual}")
+    assert not misses, misses

@@ -7,7 +7,7 @@ from cocotb.triggers import Timer
 RESULT_ENV = "NAKLOCK_RESET_RESULT"
 HALF_PS = 3200
 OUTPUTS = ("band", "fine", "prop_up", "prop_dn", "peak", "term_trim", "scan_sel", "scan_offset",
-           "scan_offsign", "word", "lock", "fail", "reg_rdata")
+           "scan_offsign", "scan_cap", "word", "lock", "fail", "reg_rdata")
 INPUTS = ("data_in", "edge_in", "state_in", "scan_in", "reg_addr", "reg_wdata", "reg_write")
 
 

@@ -1,0 +1,149 @@
+from typing import NamedTuple
+
+import numpy as np
+
+PHASES = 8
+STEP_UI = 0.25
+OFFSET_CODES = 63
+OFFSET_LSB_MV = 180.0 / OFFSET_CODES
+OFFSET_POINTS = 16
+COUNT_FULL = 255
+
+# REGISTERS
+
+SCAN_WORDS = 0x0D
+SCAN_RANGE = 0x0E
+SCAN_POINT = 0x0F
+SCAN_STATUS = 0x1E
+SCAN_COUNT = 0x1F
+SCAN_START = 1 << 4
+SCAN_STOP = 1 << 5
+
+# LANE ALIGNMENT
+# Sample of scan[j] against data[2j] in UI, with phases 6 and 7 retimed on ck4
+SCAN_POSITION_UI = {0: 0.0, 1: 0.25, 2: 0.5, 3: 0.75, 4: 1.0, 5: 1.25, 6: -0.5, 7: -0.25}
+EYE_PHASES = {"d0": (6, 7, 0, 1, 2), "d180": (3, 4, 5)}    # in the order of their samples
+EYE_CENTRES = {"d0": 0, "d180": 4}
+
+
+class EyeScanError(ValueError):
+    pass
+
+
+def captured_on_ck4(scan_sel):
+    """The capture mux's select (scan_cap) for a phase."""
+    return scan_sel in (6, 7, 0, 1)
+
+
+def compared_bit(scan_sel, slot):
+    """Index in data[7:0] of the bit that scan[slot] is compared with."""
+    if scan_sel not in range(PHASES) or slot not in range(4):
+        raise EyeScanError(f"phase {scan_sel!r} or slot {slot!r} is out of range")
+    return 2 * slot + (1 if scan_sel in EYE_PHASES["d180"] else 0)
+
+
+def range_word(first, step, points):
+    """SCAN_RANGE value for offset codes first, first + step, ... over `points` codes."""
+    if not (-64 <= first <= 63 and 0 <= step <= 15 and 1 <= points <= OFFSET_POINTS):
+        raise EyeScanError(f"offset range {first}, {step}, {points} cannot be set")
+    return ((points - 1) << 12) | (step << 8) | (first & 0x7F)
+
+
+def offset_codes(first, step, points):
+    """Offset codes that the sequencer steps through, held at the DAC's ends."""
+    range_word(first, step, points)
+    codes = []
+    code = max(first, -OFFSET_CODES)
+    for _ in range(points):
+        codes.append(code)
+        code = min(code + step, OFFSET_CODES)
+    return codes
+
+
+# COUNT MAP
+
+class Eye(NamedTuple):
+    eye: str
+    centre_phase: int
+    low_code: int
+    high_code: int
+    height_codes: int
+    height_mv: float
+    centre_code: float
+    row_code: int
+    open_phases: tuple
+    width_steps: int
+    width_ui: float
+
+
+def check_map(counts, codes):
+    counts = np.asarray(counts)
+    codes = np.asarray(codes)
+    if counts.ndim != 2 or counts.shape[1] != PHASES:
+        raise EyeScanError(f"the count map has shape {counts.shape}, need (offsets, {PHASES})")
+    if codes.ndim != 1 or len(codes) != counts.shape[0] or len(codes) == 0:
+        raise EyeScanError(f"{len(np.atleast_1d(codes))} offset codes for {counts.shape[0]} rows")
+    for name, values in (("counts", counts), ("codes", codes)):
+        if values.dtype.kind not in "iu":
+            if values.dtype.kind != "f" or not np.isfinite(values).all() or (values != np.round(values)).any():
+                raise EyeScanError(f"{name} must be whole numbers")
+    counts = counts.astype(np.int64)
+    codes = codes.astype(np.int64)
+    if (counts < 0).any() or (counts > COUNT_FULL).any():
+        raise EyeScanError(f"counts must lie between 0 and {COUNT_FULL}")
+    if (np.abs(codes) > OFFSET_CODES).any():
+        raise EyeScanError(f"offset codes must lie within +-{OFFSET_CODES}")
+    steps = np.diff(codes)
+    if len(codes) > 1 and (steps[0] <= 0 or (steps != steps[0]).any()):
+        raise EyeScanError("offset codes must rise in equal steps")
+    return counts, codes
+
+
+def longest_run(flags):
+    """First index and length of the longest run of True, the earliest among equals."""
+    best = (0, 0)
+    start = None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best[1]:
+                best = (start, index - start)
+            start = None
+    return best
+
+
+def scan_eye(counts, codes, eye="d0", limit=0):
+    """Height at the tallest phase of one eye and width at that column's middle code.
+
+    A point is open when its count is at most `limit`. The height is the longest run of
+    open codes in the column, each code standing for one code step. The width is the
+    longest run of open phases, in the order of their samples, at the offset code nearest
+    the middle of that run.
+    """
+    counts, codes = check_map(counts, codes)
+    if eye not in EYE_PHASES:
+        raise EyeScanError(f"eye {eye!r} must be one of {', '.join(EYE_PHASES)}")
+    if limit < 0 or limit >= COUNT_FULL:
+        raise EyeScanError(f"limit {limit} must lie between 0 and {COUNT_FULL - 1}")
+    code_step = int(codes[1] - codes[0]) if len(codes) > 1 else 1
+    phases = EYE_PHASES[eye]
+    open_points = counts <= limit
+
+    # tallest column, the data phase among equals
+    runs = {phase: longest_run(open_points[:, phase]) for phase in phases}
+    tallest = max(run[1] for run in runs.values())
+    candidates = [phase for phase in phases if runs[phase][1] == tallest]
+    centre_phase = EYE_CENTRES[eye] if EYE_CENTRES[eye] in candidates else candidates[0]
+    first, length = runs[centre_phase]
+    if length == 0:
+        return Eye(eye, centre_phase, 0, 0, 0, 0.0, float("nan"), 0, (), 0, 0.0)
+    low, high = int(codes[first]), int(codes[first + length - 1])
+    height_codes = high - low + code_step
+    centre_code = (low + high) / 2
+
+    row = first + (length - 1) // 2
+    row_open = [bool(open_points[row, phase]) for phase in phases]
+    start, width = longest_run(row_open)
+    return Eye(eye, centre_phase, low, high, height_codes, height_codes * OFFSET_LSB_MV, centre_code,
+               int(codes[row]), tuple(phases[start:start + width]), width, width * STEP_UI)

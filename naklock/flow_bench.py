@@ -1,0 +1,262 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN_SCRIPT = ROOT / "flow" / "run.sh"
+STAGE_PATH = Path("sky130hd") / "naklock" / "base"
+CORNERS = ("slow", "fast")
+CHECKS = ("setup", "hold")
+CLOCKS = {"div4": "ck_div4", "div8": "ck_div8"}
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"no report {path}")
+    return path.read_text(errors="replace")
+
+
+def number(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise FlowError(f"{where}: '{text}' is not a number") from None
+
+
+# ROUTING
+VIOLATION_COUNT = re.compile(r"Number of violations = (\S+?)\.?$", re.M)
+VIOLATION_ENTRY = re.compile(r"^\s*violation type:", re.M)
+
+
+def route_violations(log_text, drc_text):
+    """Violations left by detailed routing: the last count of its log, or more if its report lists more."""
+    counts = VIOLATION_COUNT.findall(log_text)
+    if not counts:
+        raise FlowError("the detailed-route log holds no violation count")
+    if not counts[-1].isdigit():
+        raise FlowError(f"the detailed-route log's last violation count '{counts[-1]}' is garbled")
+    return max(int(counts[-1]), len(VIOLATION_ENTRY.findall(drc_text)))
+
+
+# SLACK
+SECTION = re.compile(r"^=== corner (\S+) (\S+)[ \t]*$", re.M)
+SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
+
+
+def corner_slacks(text):
+    """Worst slack of each corner and check, {(corner, check): ns}, from the corner report."""
+    parts = SECTION.split(text)
+    found = {}
+    for index in range(1, len(parts), 3):
+        corner, check, body = parts[index:index + 3]
+        key = (corner, check)
+        where = f"corner report, {corner} {check}"
+        if key in found:
+            raise FlowError(f"{where}: the section appears twice")
+        slack_lines = [line for line in body.splitlines() if "slack (" in line]
+        values = []
+        for match in SLACK.finditer(body):
+            value = number(match.group(1), where)
+            if (value < 0) != (match.group(2) == "VIOLATED"):
+                raise FlowError(f"{where}: slack {value} disagrees with its verdict {match.group(2)}")
+            values.append(value)
+        if not values:
+            raise FlowError(f"{where}: no slack")
+        if len(values) != len(slack_lines):
+            raise FlowError(f"{where}: a slack line can't be read")
+        found[key] = min(values)
+    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in found]
+    if missing:
+        raise FlowError("corner report has no section for " + ", ".join(missing))
+    return found
+
+
+# CONSTRAINTS AS WRITTEN
+def sdc_lines(text, command):
+    """Token lists of every command of one name, with continuation lines joined."""
+    joined = re.sub(r"\\\n", " ", text)
+    return [line.split() for line in joined.splitlines() if line.split()[:1] == [command]]
+
+
+DERATE_FLAGS = {"-early", "-late", "-cell_delay", "-net_delay", "-cell_check", "-data", "-clock", "-rise", "-fall"}
+
+
+def derate_pct(text):
+    """Smallest early and late derate on cell and net delays, in percent, from the flow's final SDC."""
+    factors = {}
+    for tokens in sdc_lines(text, "set_timing_derate"):
+        flags = {token for token in tokens[1:] if token.startswith("-")}
+        values = [token for token in tokens[1:] if not token.startswith("-")]
+        sides = [side for side in ("early", "late") if f"-{side}" in flags]
+        if len(values) != 1 or len(sides) != 1 or not flags <= DERATE_FLAGS:
+            raise FlowError(f"final SDC: can't read '{' '.join(tokens)}'")
+        factor = number(values[0], "final SDC derate")
+
+        # A derate written without a type, edge or path holds for all of them, and a later one wins
+        kinds = [kind for kind in ("cell", "net") if f"-{kind}_delay" in flags]
+        if not flags & {"-cell_delay", "-net_delay", "-cell_check"}:
+            kinds = ["cell", "net"]
+        edges = [edge for edge in ("rise", "fall") if f"-{edge}" in flags] or ["rise", "fall"]
+        paths = [path for path in ("data", "clock") if f"-{path}" in flags] or ["data", "clock"]
+        for kind in kinds:
+            for edge in edges:
+                for path in paths:
+                    factors[kind, sides[0], edge, path] = factor
+
+    pcts = []
+    for kind in ("cell", "net"):
+        for side, sign in (("early", -1), ("late", 1)):
+            for edge in ("rise", "fall"):
+                for path in ("data", "clock"):
+                    if (kind, side, edge, path) not in factors:
+                        raise FlowError(f"final SDC has no {side} derate on {kind} delays of {edge} {path} edges")
+                    pcts.append(100 * sign * (factors[kind, side, edge, path] - 1))
+
+    # Rounded, so that 1.05 reads as 5 % and not a hair under it
+    return round(min(pcts), 6)
+
+
+def clock_periods(text):
+    """Period of each clock, {name: ns}, from the flow's final SDC."""
+    periods = {}
+    for tokens in sdc_lines(text, "create_clock"):
+        try:
+            name = tokens[tokens.index("-name") + 1]
+            period = tokens[tokens.index("-period") + 1]
+        except (ValueError, IndexError):
+            raise FlowError(f"final SDC: can't read '{' '.join(tokens)}'") from None
+        if name in periods:
+            raise FlowError(f"final SDC defines clock {name} twice")
+        periods[name] = number(period, f"final SDC, clock {name}")
+    return periods
+
+
+# COST
+ELAPSED = re.compile(r"^Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) ", re.M)
+
+
+def step_seconds(log_texts):
+    """Summed wall and CPU seconds of the flow's steps, from the time line that ends each step log."""
+    wall = cpu = 0.0
+    for name, text in log_texts.items():
+        matches = ELAPSED.findall(text)
+        if len(matches) != 1:
+            raise FlowError(f"step log {name} holds {len(matches)} time lines, not one")
+        elapsed, user, system = matches[0]
+        fields = elapsed.split(":")
+        if not 2 <= len(fields) <= 3:
+            raise FlowError(f"step log {name}: elapsed time '{elapsed}' is garbled")
+        seconds = 0.0
+        for field in fields:
+            seconds = 60 * seconds + number(field, f"step log {name}")
+        wall += seconds
+        cpu += number(user, f"step log {name}") + number(system, f"step log {name}")
+    if not log_texts:
+        raise FlowError("no step logs")
+    return wall, cpu
+
+
+USAGE_ROW = re.compile(r"^\s+(\S.*?)\s+(\S+)\s+(\S+)\s*$")
+PHYSICAL_ONLY = ("Tap cell", "Fill cell", "Endcap cell")
+
+
+def design_size(log_text):
+    """Cells and their area (um2), without tap, fill and end cells, from the last cell usage table of a log."""
+    start = log_text.rfind("Cell type report:")
+    if start < 0:
+        raise FlowError("the final report log holds no cell usage table")
+    rows = {}
+    for line in log_text[start:].splitlines()[1:]:
+        match = USAGE_ROW.match(line)
+        if not match:
+            break
+        label, count, area = match.groups()
+        if not count.isdigit():
+            raise FlowError(f"cell usage table: can't read '{line.strip()}'")
+        rows[label] = (int(count), number(area, f"cell usage table, {label}"))
+        if label == "Total":
+            break
+    if "Total" not in rows:
+        raise FlowError("the cell usage table has no total")
+    cells, area = rows["Total"]
+    for label in PHYSICAL_ONLY:
+        if label in rows:
+            cells -= rows[label][0]
+            area -= rows[label][1]
+    return cells, round(area, 2)
+
+
+# RUN
+def figures(work):
+    """Every figure of a finished run under the flow's work folder."""
+    logs = Path(work) / "logs" / STAGE_PATH
+    reports = Path(work) / "reports" / STAGE_PATH
+    results = Path(work) / "results" / STAGE_PATH
+
+    result = {}
+    result["route_violations"] = route_violations(
+        read_text(logs / "5_2_route.log"), read_text(reports / "5_route_drc.rpt"))
+    slacks = corner_slacks(read_text(reports / "6_corners.rpt"))
+    for corner in CORNERS:
+        for check in CHECKS:
+            result[f"{check}_slack_{corner}_ns"] = slacks[corner, check]
+    final_sdc = read_text(results / "6_final.sdc")
+    result["derate_pct"] = derate_pct(final_sdc)
+    periods = clock_periods(final_sdc)
+    for short, name in CLOCKS.items():
+        if name not in periods:
+            raise FlowError(f"final SDC has no clock {name}")
+        result[f"period_{short}_ns"] = periods[name]
+    result["cells"], result["area_um2"] = design_size(read_text(logs / "6_report.log"))
+    step_logs = {path.name: path.read_text(errors="replace") for path in sorted(logs.glob("[1-6]_*.log"))}
+    result["wall_s"], result["cpu_s"] = step_seconds(step_logs)
+    return result
+
+
+def run_flow(work, rtl=None):
+    environment = dict(os.environ)
+    if rtl:
+        environment["NAKLOCK_RTL_DIR"] = str(Path(rtl).resolve())
+    log = Path(work).parent / "flow.log"
+    with open(log, "w") as output:
+        status = subprocess.run([str(RUN_SCRIPT), str(work)], stdout=output, stderr=subprocess.STDOUT,
+                                env=environment, cwd=ROOT).returncode
+    if status != 0:
+        raise FlowError(f"the flow stopped with exit status {status}, see {log}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The logic through the stock OpenROAD flow, and its figures")
+    parser.add_argument("--dir", help="work folder (default $SIGNOFF_DIR); the flow runs in its orfs folder")
+    parser.add_argument("--report-only", action="store_true", help="read the run already in the work folder")
+    parser.add_argument("--rtl", help="folder of SystemVerilog to run in place of rtl/")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    work = Path(folder).resolve() / "orfs"
+
+    try:
+        if not args.report_only:
+            work.parent.mkdir(parents=True, exist_ok=True)
+            run_flow(work, args.rtl)
+        result = figures(work)
+    except FlowError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+include = "signoff/top.limits.toml"
+
+[[cell]]
+name = "dco"
+layout = "build/dco.gds"
+
+[[bench]]
+name = "amp"
+command = "python3 -m amp"
+cell = ["amp", "dco"]
+
+[[spec]]
+name = "delay"
+about = "delay"
+figure = "amp.delay_ps"
+max = 300
+unit = "ps"
+stretch = true

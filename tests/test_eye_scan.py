@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from naklock import eye_scan
+from naklock.eye_scan import EyeScanError
+
+CLOSED = 60
+
+
+def known_map(codes=range(-20, 21)):
+    """D0 eye open at phase 0 from -12 to 6 and at 7 and 1 from -5 to 3, D180 eye at 4 from -8 to 8
+    and at 3 and 5 from -2 to 2, edges closed."""
+    codes = list(codes)
+    counts = np.full((len(codes), 8), CLOSED)
+    for row, code in enumerate(codes):
+        for phase, low, high in ((0, -12, 6), (7, -5, 3), (1, -5, 3), (4, -8, 8), (3, -2, 2), (5, -2, 2)):
+            if low <= code <= high:
+                counts[row, phase] = 0
+    return counts, codes
+
+
+# ALIGNMENT
+
+def test_compared_bits_follow_the_nearest_data_sample():
+    assert [eye_scan.compared_bit(phase, 0) for phase in range(8)] == [0, 0, 0, 1, 1, 1, 0, 0]
+    assert [eye_scan.compared_bit(phase, 3) for phase in range(8)] == [6, 6, 6, 7, 7, 7, 6, 6]
+    for phase in range(8):
+        nearest = min((0.0, 1.0), key=lambda data: abs(eye_scan.SCAN_POSITION_UI[phase] - data))
+        if abs(abs(eye_scan.SCAN_POSITION_UI[phase]) - 0.5) > 1e-9:
+            assert eye_scan.compared_bit(phase, 0) == int(nearest)
+
+
+def test_capture_select_matches_the_rtl_rule():
+    # scan_cap is scan_sel[2] == scan_sel[1] in the logic
+    assert [int(eye_scan.captured_on_ck4(phase)) for phase in range(8)] == \
+        [int(((phase >> 2) & 1) == ((phase >> 1) & 1)) for phase in range(8)]
+    assert [phase for phase in range(8) if eye_scan.captured_on_ck4(phase)] == [0, 1, 6, 7]
+
+
+def test_compared_bit_out_of_range_fails():
+    for phase, slot in ((8, 0), (-1, 0), (0, 4)):
+        with pytest.raises(EyeScanError):
+            eye_scan.compared_bit(phase, slot)
+
+
+def test_range_word_and_codes():
+    assert eye_scan.range_word(-60, 8, 16) == 0xF844
+    assert eye_scan.offset_codes(-60, 8, 16) == list(range(-60, 61, 8))
+    assert eye_scan.offset_codes(60, 15, 3) == [60, 63, 63]
+    assert eye_scan.offset_codes(-64, 1, 2) == [-63, -62]
+    for arguments in ((-65, 1, 1), (64, 1, 1), (0, 16, 1), (0, 1, 0), (0, 1, 17)):
+        with pytest.raises(EyeScanError):
+            eye_scan.range_word(*arguments)
+
+
+# WIDTH AND HEIGHT
+
+def test_known_eyes():
+    counts, codes = known_map()
+    d0 = eye_scan.scan_eye(counts, codes, "d0")
+    assert (d0.centre_phase, d0.low_code, d0.high_code, d0.height_codes) == (0, -12, 6, 19)
+    assert d0.centre_code == -3.0 and d0.row_code == -3
+    assert d0.height_mv == pytest.approx(19 * 180 / 63)
+    assert d0.open_phases == (7, 0, 1) and d0.width_steps == 3 and d0.width_ui == 0.75
+    d180 = eye_scan.scan_eye(counts, codes, "d180")
+    assert (d180.centre_phase, d180.low_code, d180.high_code, d180.height_codes) == (4, -8, 8, 17)
+    assert d180.open_phases == (3, 4, 5) and d180.width_ui == 0.75
+
+
+def test_mirrored_map_moves_the_centre_sign():
+    counts, codes = known_map()
+    d0 = eye_scan.scan_eye(counts[::-1], [-code for code in codes[::-1]], "d0")
+    assert (d0.low_code, d0.high_code, d0.centre_code) == (-6, 12, 3.0)
+
+
+def test_coarse_codes_count_their_step():
+    counts, codes = known_map(range(-20, 21, 4))
+    d0 = eye_scan.scan_eye(counts, codes, "d0")
+    assert (d0.low_code, d0.high_code, d0.height_codes) == (-12, 4, 20)
+
+
+def test_tallest_column_in_either_order():
+    counts, codes = known_map()
+    counts[:, 0] = CLOSED
+    for taller, shorter in ((1, 7), (7, 1)):
+        changed = counts.copy()
+        changed[[row for row, code in enumerate(codes) if -9 <= code <= 9], taller] = 0
+        eye = eye_scan.scan_eye(changed, codes, "d0")
+        assert eye.centre_phase == taller and eye.height_codes == 19 and eye.width_steps == 1
+    assert eye_scan.scan_eye(counts, codes, "d0").centre_phase == 7
+
+
+def test_limit_opens_points_with_few_errors():
+    counts, codes = known_map()
+    counts[counts == 0] = 2
+    assert eye_scan.scan_eye(counts, codes, "d0").height_codes == 0
+    assert eye_scan.scan_eye(counts, codes, "d0", limit=2).height_codes == 19
+
+
+def test_closed_eye_gives_zero():
+    eye = eye_scan.scan_eye(np.full((5, 8), 255), [-2, -1, 0, 1, 2], "d180")
+    assert eye.height_codes == 0 and eye.width_steps == 0 and np.isnan(eye.centre_code)
+
+
+def test_garbled_maps_fail():
+    counts, codes = known_map()
+    bad = [
+        (counts[:, :7], codes),
+        (counts, codes[:-1]),
+        (counts[:0], []),
+        (np.where(counts == 0, -1, counts), codes),
+        (np.where(counts == 0, 256, counts), codes),
+        (np.where(counts == 0, np.nan, counts), codes),
+        (counts + 0.5, codes),
+        (counts, codes[::-1]),
+        (counts, [code * 2 if code > 0 else code for code in codes]),
+        (counts, [code + 50 for code in codes]),
+        (counts.ravel(), codes),
+    ]
+    for map_counts, map_codes in bad:
+        with pytest.raises(EyeScanError):
+            eye_scan.scan_eye(map_counts, map_codes)
+    with pytest.raises(EyeScanError):
+        eye_scan.scan_eye(counts, codes, "e90")
+    with pytest.raises(EyeScanError):
+        eye_scan.scan_eye(counts, codes, limit=-1)

@@ -1,0 +1,240 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from naklock import flow_bench
+from naklock.flow_bench import FlowError
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# ROUTING
+
+def test_route_violations_clean_run():
+    assert flow_bench.route_violations(case("route.log"), "") == 0
+
+
+def test_route_violations_left_over():
+    assert flow_bench.route_violations(case("route_left.log"), case("route_drc.rpt")) == 3
+
+
+def test_route_violations_take_the_larger_count():
+    assert flow_bench.route_violations(case("route_left.log"), "") == 3
+    assert flow_bench.route_violations(case("route.log"), case("route_drc.rpt")) == 3
+
+
+def test_route_violations_need_a_count():
+    text = case("route.log").replace("Number of violations", "Number of shapes")
+    with pytest.raises(FlowError, match="no violation count"):
+        flow_bench.route_violations(text, "")
+
+
+def test_route_violations_garbled_count():
+    text = case("route.log")
+    last = text.rindex("Number of violations = 0")
+    garbled = text[:last] + "Number of violations = O." + text[last + len("Number of violations = 0."):]
+    with pytest.raises(FlowError, match="garbled"):
+        flow_bench.route_violations(garbled, "")
+
+
+# SLACK
+
+def test_corner_slacks_known_answer():
+    slacks = flow_bench.corner_slacks(case("corners.rpt"))
+    assert slacks == {
+        ("slow", "setup"): -30.6209,     # worst path last
+        ("slow", "hold"): 0.1585,        # worst path last
+        ("fast", "setup"): -6.6039,      # worst path first
+        ("fast", "hold"): 0.0174,        # worst path first
+    }
+
+
+def test_corner_slacks_keep_the_sign():
+    text = case("corners.rpt").replace("-9.7022   slack (VIOLATED)", "9.7022   slack (MET)")
+    text = text.replace("-30.6209   slack (VIOLATED)", "30.6209   slack (MET)")
+    assert flow_bench.corner_slacks(text)["slow", "setup"] == 1.3944
+
+
+def test_corner_slacks_sign_against_verdict():
+    text = case("corners.rpt").replace("-9.7022   slack (VIOLATED)", "9.7022   slack (VIOLATED)")
+    with pytest.raises(FlowError, match="disagrees"):
+        flow_bench.corner_slacks(text)
+
+
+def test_corner_slacks_missing_section():
+    text = case("corners.rpt").replace("=== corner fast hold", "=== corner fast holds")
+    with pytest.raises(FlowError, match="fast hold"):
+        flow_bench.corner_slacks(text)
+
+
+def test_corner_slacks_section_without_slack():
+    text = case("corners.rpt")
+    start = text.index("=== corner slow hold")
+    end = text.index("=== corner fast setup")
+    text = text[:start] + "=== corner slow hold\nNo paths found.\n\n" + text[end:]
+    with pytest.raises(FlowError, match="slow hold: no slack"):
+        flow_bench.corner_slacks(text)
+
+
+def test_corner_slacks_garbled_value():
+    text = case("corners.rpt").replace("0.6019   slack (MET)", "0.60l9   slack (MET)")
+    with pytest.raises(FlowError, match="not a number"):
+        flow_bench.corner_slacks(text)
+
+
+def test_corner_slacks_unreadable_slack_line():
+    text = case("corners.rpt").replace("0.6019   slack (MET)", "0.6019 ns  slack (MET)")
+    with pytest.raises(FlowError, match="can't be read"):
+        flow_bench.corner_slacks(text)
+
+
+def test_corner_slacks_section_twice():
+    text = case("corners.rpt").replace("=== corner fast hold", "=== corner fast setup")
+    with pytest.raises(FlowError, match="twice"):
+        flow_bench.corner_slacks(text)
+
+
+# CONSTRAINTS AS WRITTEN
+
+def test_derate_without_type():
+    assert flow_bench.derate_pct(case("final.sdc")) == 5
+
+
+def test_derate_by_type_and_path():
+    assert flow_bench.derate_pct(case("final_split.sdc")) == 3
+
+
+def test_derate_later_line_wins():
+    text = case("final_split.sdc") + "set_timing_derate -net_delay -late -clock 1.0800\n"
+    assert flow_bench.derate_pct(text) == 4
+
+
+def test_derate_missing_side():
+    text = case("final.sdc").replace("set_timing_derate -late 1.0500\n", "")
+    with pytest.raises(FlowError, match="no late derate"):
+        flow_bench.derate_pct(text)
+
+
+def test_derate_missing_on_nets():
+    text = "\n".join(line for line in case("final_split.sdc").splitlines() if "-net_delay" not in line)
+    with pytest.raises(FlowError, match="on net delays"):
+        flow_bench.derate_pct(text)
+
+
+def test_derate_garbled():
+    text = case("final.sdc").replace("-late 1.0500", "-late 1,0500")
+    with pytest.raises(FlowError, match="not a number"):
+        flow_bench.derate_pct(text)
+    text = case("final.sdc").replace("-late 1.0500", "-later 1.0500")
+    with pytest.raises(FlowError, match="can't read"):
+        flow_bench.derate_pct(text)
+
+
+def test_clock_periods_known_answer():
+    assert flow_bench.clock_periods(case("final.sdc")) == {"ck_div4": 3.2, "ck_div8": 6.4}
+    assert flow_bench.clock_periods(case("final_split.sdc")) == {"ck_div4": 3.1, "ck_div8": 6.2}
+
+
+def test_clock_periods_garbled():
+    text = case("final.sdc").replace("-period 6.4000", "-period")
+    with pytest.raises(FlowError, match="can't read|not a number"):
+        flow_bench.clock_periods(text)
+
+
+# COST AND SIZE
+
+def test_step_seconds_known_answer():
+    wall, cpu = flow_bench.step_seconds({"place": case("step_place.log"), "route": case("step_route.log")})
+    assert wall == pytest.approx(93.5 + 3723.25)
+    assert cpu == pytest.approx(123.3 + 7012.5)
+
+
+def test_step_seconds_unfinished_step():
+    with pytest.raises(FlowError, match="0 time lines"):
+        flow_bench.step_seconds({"place": case("step_place.log"), "route": "[INFO DRT-0195] Start\n"})
+    with pytest.raises(FlowError, match="no step logs"):
+        flow_bench.step_seconds({})
+
+
+def test_design_size_known_answer():
+    assert flow_bench.design_size(case("final_report.log")) == (9137, 108572.79)
+
+
+def test_design_size_takes_the_last_table():
+    text = case("final_report.log").replace("Total                                17389", "Total                                17390")
+    assert flow_bench.design_size(case("final_report.log") + text)[0] == 9138
+
+
+def test_design_size_garbled():
+    with pytest.raises(FlowError, match="no cell usage table"):
+        flow_bench.design_size(case("step_place.log"))
+    text = case("final_report.log").replace("  Total ", "  Totals ")
+    with pytest.raises(FlowError, match="no total"):
+        flow_bench.design_size(text)
+    text = case("final_report.log").replace("5120   17034.70", "5l20   17034.70")
+    with pytest.raises(FlowError, match="can't read"):
+        flow_bench.design_size(text)
+
+
+# WHOLE RUN
+
+def fake_run(tmp_path):
+    stage = Path("sky130hd") / "naklock" / "base"
+    logs, reports, results = (tmp_path / "orfs" / kind / stage for kind in ("logs", "reports", "results"))
+    for folder in (logs, reports, results):
+        folder.mkdir(parents=True)
+    shutil.copy(CASES / "route.log", logs / "5_2_route.log")
+    shutil.copy(CASES / "step_place.log", logs / "3_3_place_gp.log")
+    shutil.copy(CASES / "final_report.log", logs / "6_report.log")
+    (reports / "5_route_drc.rpt").write_text("")
+    shutil.copy(CASES / "corners.rpt", reports / "6_corners.rpt")
+    shutil.copy(CASES / "final.sdc", results / "6_final.sdc")
+    return tmp_path
+
+
+def test_report_only_prints_every_figure(tmp_path, capsys):
+    work = fake_run(tmp_path)
+    assert flow_bench.main(["--dir", str(work), "--report-only"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["route_violations"]) == 0
+    assert float(printed["setup_slack_slow_ns"]) == -30.6209
+    assert float(printed["hold_slack_slow_ns"]) == 0.1585
+    assert float(printed["setup_slack_fast_ns"]) == -6.6039
+    assert float(printed["hold_slack_fast_ns"]) == 0.0174
+    assert float(printed["derate_pct"]) == 5
+    assert float(printed["period_div4_ns"]) == 3.2
+    assert float(printed["period_div8_ns"]) == 6.4
+    assert int(printed["cells"]) == 9137
+    assert float(printed["area_um2"]) == 108572.79
+    assert float(printed["wall_s"]) == pytest.approx(1531.4 + 93.5 + 130.52, abs=1e-3)
+    assert float(printed["cpu_s"]) == pytest.approx(2910.3 + 123.3 + 152.43, abs=1e-3)
+
+
+@pytest.mark.parametrize("missing", ["logs/5_2_route.log", "reports/5_route_drc.rpt", "reports/6_corners.rpt",
+                                     "results/6_final.sdc", "logs/6_report.log"])
+def test_report_only_fails_on_a_missing_report(tmp_path, capsys, missing):
+    work = fake_run(tmp_path)
+    kind, name = missing.split("/")
+    (work / "orfs" / kind / "sky130hd" / "naklock" / "base" / name).unlink()
+    assert flow_bench.main(["--dir", str(work), "--report-only"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_report_only_fails_on_a_missing_clock(tmp_path, capsys):
+    work = fake_run(tmp_path)
+    sdc = work / "orfs" / "results" / "sky130hd" / "naklock" / "base" / "6_final.sdc"
+    sdc.write_text(sdc.read_text().replace("-name ck_div8", "-name ck_word"))
+    assert flow_bench.main(["--dir", str(work), "--report-only"]) == 1
+    assert "no clock ck_div8" in capsys.readouterr().err
+
+
+def test_flow_that_cannot_start_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert flow_bench.main(["--dir", str(tmp_path)]) == 1
+    assert "exit status" in capsys.readouterr().err
+    assert "FLOW_HOME" in (tmp_path / "flow.log").read_text()

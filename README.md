@@ -15,8 +15,9 @@ core of its own, and two gates that see all even or all odd phases high pull the
 latched state. The DCO is drawn in Magic by `layout/dco.tcl`, passes DRC and LVS, and its
 extraction (about 67 fF of wire a phase, with the fingers of each device merged for
 simulation) is what the DCO rows, the model's DCO curve, the start-up bench and the lane
-simulate; the ring was re-sized for that wire. The OpenROAD
-flow, the eye-scan sequencer and the datasheet come next. Everything not built or not met yet is
+simulate; the ring was re-sized for that wire. The logic holds an
+eye-scan sequencer, and a first OpenROAD flow and datasheet are in `flow/` and
+`doc/datasheet.rst`. Everything not built or not met yet is
 listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
@@ -129,6 +130,7 @@ that every failing item is on the open list in `signoff/pending`, which CI print
 | `make check` | runs the tests and the whole sign-off (`signoff/naklock.toml`, `signoff/dco.toml`, `signoff/crossings.toml`) |
 | `make model` | the model bench at typical: block runs, training on the model, lock time, error runs |
 | `make rtl` | the logic bench: cocotb cases on Verilator against the nominal model, Icarus reset test |
+| `make flow` | takes the logic through the kit's stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) into `build/flow` and prints its slacks and route violations; not yet in CI (see `signoff/pending`) |
 | `make rtl-lint` | lints the logic with Verilator (four band bits, and the eight-band build), compiles it with Icarus and synthesises it with Yosys |
 | `make layout` | draws the DCO in Magic from `layout/dco.tcl` into `build/layout/dco.gds` |
 | `make pex` | extracts that layout in Magic (`layout/dco_extract.tcl`, capacitance only) and merges the parallel fingers of each device (`naklock.pex`) into `build/layout/dco_pex.spice`, the netlist that every configuration simulates (every sign-off target builds it first) |
