@@ -90,7 +90,10 @@ in ``signoff/pending``.
      - Eight separate scan decks cost about 2,000 CPU seconds.
      - medium
      - One scan deck with one fill and 32 bits at each of eight phase steps.
-     - Comes with the eye-scan sequencer. The CI wall time is recorded in the README.
+     - The scan bench (``naklock.scan_bench``) runs one transistor deck with 24 bits of fill
+       and 32 UI at each of the eight phase steps, a dropped word after each change, and prints
+       its bits and CPU seconds. It is written and its measurements are tested, but it has not
+       yet run end to end in CI. The CI wall time is recorded in the README.
    * - C1
      - A swapped pair of state bits, or edge words that slip one DCO cycle against the data
        words, passes every data-only check while the detector turns the wrong way.
@@ -123,7 +126,10 @@ in ``signoff/pending``.
      - medium
      - The demux bench measures its minimum and maximum output delay from the ck_div4 pin at
        each corner. The flow takes them as input delays.
-     - demux bench at every corner. The flow comes with the logic.
+     - demux bench at every corner. The flow's constraints take the latest output delay
+       (245.5 ps at slow, -40 C) as the maximum and the earliest (110.1 ps at fast, -40 C) as the
+       minimum input delay of every demux word (``flow/constraint.sdc``); the recorded flow run
+       met hold at both corners (0.241 and 0.070 ns).
 
 Review of the first lane
 ------------------------

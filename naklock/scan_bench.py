@@ -21,14 +21,15 @@ LAG_SEARCH = range(-3, 4)
 
 # SCAN ALIGNMENT
 # Scan bit n of the interleaved scan stream is compared with data bit 2n + DATA_LAG[phase] of the
-# interleaved data stream. The scan sampler fires on ph_k, k/4 UI after D0 of its cycle, and is
-# compared with the nearest data sample: D0 of its cycle for k = 0, 1, 2, D180 for k = 3, 4, 5 and
-# D0 of the next cycle for k = 6, 7. The edge phases k = 2 and 6 both go with D0, as in the logic.
+# interleaved data stream, the data sample nearest the scan sample. The phase mux delays ck_scan by
+# about 290 ps (0.36 UI) at typical, so ph_k samples about k/4 + 0.36 UI after D0 of its cycle:
+# D0 of that cycle for k = 0, D180 for k = 1 to 4 and D0 of the next cycle for k = 5 to 7. Without
+# that delay, phases 1, 2 and 5 had 7 to 10 mismatches in 16 against 0 on the neighbouring bit.
 # CAPTURE[k] is scan_cap: 1 retimes the scan bit on ck4, 0 on ck0, the first of the two at least
 # 0.6 ns after the sample. Phases 6 and 7 are retimed on ck4 of the next cycle, the edge that also
 # takes the D0 of that cycle into its demux, so both land in the same slot of a word.
 CAPTURE = (1, 1, 0, 0, 0, 0, 1, 1)
-DATA_LAG = (0, 0, 0, 1, 1, 1, 0, 0)
+DATA_LAG = (0, 1, 1, 1, 1, 2, 0, 0)
 
 
 class ScanError(RuntimeError):
@@ -79,7 +80,12 @@ def step_mismatches(scan, data, phase, first, count, lag=None):
 
 
 def best_lag(scan, data, phase, first, count, lags=LAG_SEARCH):
-    """The lag with the fewest mismatches, the earlier one on a tie, and its count."""
+    """The lag with the fewest mismatches, the earlier one on a tie, and its count, over the lags
+    that the streams cover."""
+    length = len(_bit_array(data, "data bits"))
+    lags = [lag for lag in lags if 2 * first + lag >= 0 and 2 * (first + count - 1) + lag < length]
+    if not lags:
+        raise ScanError(f"no lag fits scan bits {first} to {first + count - 1} in the data bits")
     counts = [(step_mismatches(scan, data, phase, first, count, lag), lag) for lag in lags]
     errors, lag = min(counts)
     return lag, errors

@@ -158,3 +158,10 @@ def test_deck_puts_scan_select_on_pwl_sources(tmp_path):
     assert "Vsel1 sel1_src 0 PWL(0.00000e+00 1.8000)" in lines
     assert "Vsel3 sel3_src 0 PWL(0.00000e+00 1.8000)" in lines
     assert "Rsel3 sel3_src sel3 1k" in lines
+
+
+def test_best_lag_keeps_to_the_streams():
+    scan = scan_from(DATA, 7, 100)
+    assert scan_bench.best_lag(scan, DATA, 7, 84, 16) == (0, 0)
+    with pytest.raises(ScanError):
+        scan_bench.best_lag(scan, DATA, 7, 84, 16, lags=[20])
