@@ -331,8 +331,9 @@ DCO layout
   stepped the DCO by 0.21 % of f at fast, against 0.19 % at typical and 0.17 % at slow, so a
   smaller step looked like the cure. With the cells at l = 2.5 instead of 2 a single model run at
   fast gave 0.0377 UI, but that run used a first finger merge that ran the DCO 700 ppm fast, and
-  the clean-clone CI run of the merged extraction gave 0.0504 UI at fast (0.0414 at typical, 0.0275
-  at slow, 0 errors at +300 and -300 ppm). The peak does not follow the proportional step: the
+  the clean-clone CI runs of the merged extraction gave 0.0504 UI at fast (0.0414 at typical, 0.0275
+  at slow, 0 errors at +300 and -300 ppm) and, with the curve's sweeps side by side, 0.0558 UI
+  (0.0345 and 0.0285). The peak does not follow the proportional step: the
   integral path's sigma-delta dithers the fine code by one LSB, 0.26 to 0.35 % of f, which is
   twice the proportional step, and a single peak over a window moves with the landing code. A
   finer fine LSB is the next attempt; the row stays on the pending list.
@@ -350,6 +351,11 @@ DCO layout
   perimeters ran 640 to 880 ppm fast, because the models drop the gate edge from each finger.
   Every configuration now simulates the merged netlist (``extracted``), which signoff matches
   against the schematic.
+- **Short time-outs under a loaded machine.** With the DCO curve's three sweeps running side by
+  side in every model and lane bench, a clean-clone CI run held about 25 processes on eight
+  cores, and the limiting amplifier's deck at ff with high passives (``signoff/crossings.toml``),
+  a run of about a minute alone, passed its three-minute time-out and gave no figures. The
+  termination and limiting-amplifier benches now have 20 minutes and the scan DAC sweep 60.
 - **Stop held too long: one latched state into the other.** On the extraction at ff the startup
   bench failed all four starts from a latched state (4 of 36). Pulling ph0 low launches one edge,
   and a single edge round an eight-inverter loop only turns one latched state into the other. The

@@ -1,0 +1,391 @@
+naklock datasheet
+=================
+
+naklock is a reference-less 1.25 Gb/s NRZ receiver slice on SKY130 for an accelerator's host
+link. It takes a differential input from the pads to a 16-bit word at 78.125 MHz. The clock is
+recovered from the data alone: a four-state rotational frequency detector pulls an eight-phase
+ring DCO onto the data rate, and a bang-bang phase loop then holds it. PRBS7 and PRBS31 checking
+and a two-dimensional eye scan are built in. All clocking is half rate, so the DCO runs at
+625 MHz and each of its eight phases is 0.25 UI from the next.
+
+The analog blocks are hand-written SPICE on the kit's devices, the DCO is drawn in Magic and
+simulated from its extraction, and the logic is synthesisable SystemVerilog. Every figure below
+names the run that made it and its view: model, RTL, schematic, or the extracted DCO with the
+other blocks as schematics.
+
+Block diagram
+-------------
+
+::
+
+   pads -- termination (term_trim) -- CTLE (peak) --+-- samplers D0, E90, D180, E270 (ck0, ck2, ck4, ck6)
+                                                     +-- scan sampler (phase mux, offset DAC)
+                                                     +-- limiting amplifier -- 4 DET flops -- state encoder
+                                                                              |
+                               demux 1:4 of data, edge, state and scan at ck_div4 (156.25 MHz)
+                                                                              |
+      logic: deserialiser, bang-bang vote, PI filter, four-state detector, training,
+             PRBS checker, eye-scan sequencer, registers -- word[15:0] at ck_div8
+                                                                              |
+      band[3:0], fine[5:0], prop_up, prop_dn --> DCO (8 phases) --> 8 clock buffers
+
+The four samplers take data at 0 and 180 degrees and edges at 90 and 270 degrees of the DCO
+period. The limiting amplifier drives four double-edge flip-flops that sample the 0, 45, 90 and
+135 degree taps on every data edge, and their XOR pairs form the two-bit phase state that the
+four-state detector reads. A fifth sampler with its own 8:1 phase mux and offset DAC scans the
+eye in phase and threshold.
+
+Operation
+---------
+
+After reset the logic trains the lane by itself:
+
+1. The band search steps from the start band toward the sign of the detector's net pulse count
+   over 2 us windows until the sign flips, then bisects between the last two bands.
+2. Frequency lock integrates the fine code on the net count until it stays below NET_LIMIT for
+   three windows. At a fine-code rail the band moves by one.
+3. Phase lock hands the fine code to the proportional-integral loop. The proportional path drives
+   prop_up and prop_dn straight from the three-level majority of eight bang-bang votes.
+4. Lock is flagged when early and late votes balance and the net count stays small.
+
+Every step has a time-out. An input with too few transitions within the D0 or the D180 words,
+or with many opposite-state jumps (noise), raises the failure flag with its cause.
+
+The eye scan runs in lock. A start steps scan_sel through the eight phases at each offset code
+of SCAN_RANGE and counts scan-to-data mismatches over SCAN_WORDS words a point into a map of 128
+counts. Each scan bit is compared with the data bit whose sample is nearest, so the map holds the
+D0 eye from edge to edge (phases 6, 7, 0, 1, 2) and the middle of the D180 eye (3, 4, 5).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply vdd
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 125 C
+   * - Data rate
+     - 1.25 Gb/s, +-300 ppm against the DCO's trained code
+   * - Input
+     - 800 mVppd from 50 ohm a side with 100 ps edges, through 60 cm of narrow FR-4 stripline and
+       two packages (15 dB at 625 MHz), 200 fF of pad and ESD capacitance at each end
+   * - Data
+     - PRBS7 or PRBS31 for the checker, any DC-balanced stream with at least 64 transitions a
+       2 us window within D0 and within D180 for training
+
+The corners are typical (tt, 1.80 V, 27 C), slow (ss, 1.71 V, 125 C, resistors and capacitors
+high) and fast (ff, 1.89 V, -40 C, low). Block rows are also run at both temperature ends of
+each corner and at the passive crossings (ss with low and ff with high resistors and
+capacitors).
+
+Pins
+----
+
+Analog slice (``rx_lane``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - differential data from the pads
+   * - band[3:0], fine[5:0]
+     - in
+     - DCO band and fine codes
+   * - prop_up, prop_dn
+     - in
+     - DCO proportional steps, up while prop_up is high, down while prop_dn is high
+   * - enable
+     - in
+     - DCO enable
+   * - peak[2:0], term_trim[2:0]
+     - in
+     - CTLE peaking code and termination trim
+   * - scan_sel[2:0], scan_cap
+     - in
+     - scan phase and the capture clock of the scan bit (ck4 when high)
+   * - off[5:0], offsign
+     - in
+     - scan sampler offset code and sign
+   * - rst_n
+     - in
+     - divider reset, active low
+   * - data[7:0], edge[7:0], state[15:0], scan[3:0]
+     - out
+     - demultiplexed samples at ck_div4
+   * - ck_div4, ck_div8
+     - out
+     - 156.25 MHz and 78.125 MHz clocks
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Logic (``naklock_logic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Clock
+     - Description
+   * - ck_div4, ck_div8, rst_n
+     - in
+     -
+     - clocks from the slice and the asynchronous reset, synchronised in each domain
+   * - data_in[7:0], edge_in[7:0], state_in[15:0], scan_in[3:0]
+     - in
+     - ck_div4
+     - the slice's demultiplexed samples
+   * - band[3:0], fine[5:0], prop_up, prop_dn
+     - out
+     - ck_div4
+     - DCO codes
+   * - peak[2:0], term_trim[2:0]
+     - out
+     - ck_div8
+     - front-end codes from the registers
+   * - scan_sel[2:0], scan_offset[5:0], scan_offsign, scan_cap
+     - out
+     - ck_div4 during a scan
+     - scan sampler controls, from the registers outside a scan
+   * - word[15:0]
+     - out
+     - ck_div8
+     - received word, the first bit received in word[0]
+   * - lock, fail
+     - out
+     - ck_div8
+     - training status
+   * - reg_addr[4:0], reg_wdata[15:0], reg_write, reg_rdata[15:0]
+     - in, out
+     - ck_div8
+     - register port, read data combinational from the address
+
+Registers
+---------
+
+All registers are 16 bits wide on the register port in the ck_div8 domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CONTROL
+     - W, R
+     - [0] restart training (strobe), [1] kp_enable, [2] prbs31, [3] error clear (strobe),
+       [4] scan start (strobe), [5] scan stop (strobe)
+     - kp_enable 1
+   * - 0x01
+     - START_BAND
+     - R/W
+     - [3:0] band at which training starts
+     - 8
+   * - 0x02
+     - START_FINE
+     - R/W
+     - [5:0] fine code at which training starts
+     - 32
+   * - 0x03, 0x04
+     - BAND_MIN, BAND_MAX
+     - R/W
+     - [3:0] limits of the band search
+     - 3, 13
+   * - 0x05
+     - TERM_TRIM
+     - R/W
+     - [2:0] termination trim
+     - 0
+   * - 0x06
+     - PEAK
+     - R/W
+     - [2:0] CTLE peaking code
+     - 0
+   * - 0x07
+     - KI
+     - R/W
+     - [7:0] integral gain
+     - 16
+   * - 0x08
+     - FREQ_SHIFT
+     - R/W
+     - [2:0] frequency-lock gain shift
+     - 5
+   * - 0x09
+     - NET_LIMIT
+     - R/W
+     - [7:0] net count under which frequency lock ends
+     - 12
+   * - 0x0a, 0x0b
+     - SCAN_SEL, SCAN_OFFSET
+     - R/W
+     - manual scan phase [2:0]; offset [5:0] and sign [6], used while no scan runs
+     - 0
+   * - 0x0c
+     - PROP
+     - R/W
+     - [2:0] votes of one sign that fire the proportional step only on alternate votes (0 for none)
+     - 6
+   * - 0x0d
+     - SCAN_WORDS
+     - R/W
+     - [15:0] words a scan point, 4 scan bits each (0 counts 65,536)
+     - 64
+   * - 0x0e
+     - SCAN_RANGE
+     - R/W
+     - [6:0] first offset code (two's complement), [11:8] step, [15:12] points minus one
+     - -60, 8, 15
+   * - 0x0f
+     - SCAN_POINT
+     - R/W
+     - [6:0] map entry read by SCAN_COUNT, offset index in [6:3] and phase in [2:0]
+     - 0
+   * - 0x10
+     - STATUS
+     - R
+     - [0] lock, [1] fail, [4:2] training step, [7:5] failure cause, [8] PRBS checker locked
+     -
+   * - 0x11
+     - CODES
+     - R
+     - [5:0] fine, [11:8] band
+     -
+   * - 0x12
+     - ERRORS
+     - R
+     - PRBS errors, saturating
+     -
+   * - 0x13 to 0x1d
+     - NET, JUMPS, EARLY, LATE, D0, D180, INTEGRATOR, UP, DOWN, D0_D180, D180_D0
+     - R
+     - detector and vote counts of the last window, the integrator (6.10 fixed point)
+     -
+   * - 0x1e
+     - SCAN_STATUS
+     - R
+     - [0] running, [1] done, [15:8] point being counted (the number of points once done)
+     - 0
+   * - 0x1f
+     - SCAN_COUNT
+     - R
+     - [7:0] mismatches at SCAN_POINT, saturating at 255
+     - 0
+
+A scan start shows in SCAN_STATUS one word-clock cycle after its write, so software should wait
+that long before it polls for done.
+
+Performance
+-----------
+
+The table holds every row of the three sign-off configurations (``naklock`` for the lane, the
+model and the blocks, ``dco`` for the drawn DCO, ``crossings`` for the passive crossings) with
+its figure at each corner and temperature end where it ran, from the clean-clone CI run named in
+the table's first line. Rows that are missed or not measured are on the open list in
+``signoff/pending`` with their reasons, and the main ones are summed up under Known limits. Rates
+from the model are estimates: they assume PRBS31 at +300 and -300 ppm, 0.2 UIpp of sinusoidal
+jitter at 2 MHz and 0.02 UI rms of random jitter on the data edges, the sampler offsets of one
+fixed-seed mismatch run, and no noise of the samplers, the DCO or the supply. A transistor run of
+127 bits shows the eye and the bit path, not an error rate.
+
+.. include:: datasheet_rows.rst
+
+Power
+-----
+
+At typical the lane draws 16.6 pJ/bit from vdd over the compared bits, 20.8 mW at 1.25 Gb/s,
+with the DCO, its clock buffers and the whole data path included (lane bench, extracted DCO,
+clean-clone CI run of this release). The front end's own benches give its share (schematic, same
+run, typical process and supply at both temperature ends):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - -40 C
+     - 125 C
+   * - CTLE
+     - 2.71 mW
+     - 4.38 mW
+   * - Limiting amplifier
+     - 2.66 mW
+     - 4.18 mW
+   * - Bias core (27 C)
+     - 0.38 mW, 0.74 mW with its output mirrors
+     -
+
+The DCO with its buffers, the samplers, the clocking and the logic are not yet measured one by
+one. The logic's power needs the flow's netlist, which does not close timing yet.
+
+Plots
+-----
+
+.. figure:: channel_loss.png
+
+   Channel loss, the project's RLGC model of 60 cm of stripline with two packages.
+
+.. figure:: eye_typical.png
+
+   Slicer-input eye at typical over the compared bits (written by the lane bench, extracted DCO).
+
+.. figure:: eye_slow.png
+
+   The same at slow.
+
+.. figure:: eye_fast.png
+
+   The same at fast.
+
+.. figure:: bathtub.png
+
+   Bathtub of the model at nominal parameters.
+
+.. figure:: training_trace.png
+
+   Training trace of the RTL on the model: band search, frequency lock and phase lock.
+
+.. figure:: dco_layout.png
+
+   The DCO as drawn by its Magic script.
+
+Known limits
+------------
+
+The open list in ``signoff/pending`` holds every row that is missed or not yet measured, with
+its figure and reason. The ones that bear on a user are these.
+
+- The peak phase error in lock at fast exceeds its 0.045 UI limit on the model (figure in the
+  table). The fine DAC's LSB of 0.26 to 0.35 % of f is about twice the plan's, and the integral
+  path's dither of one LSB sets the limit cycle. Errors at +-300 ppm with jitter stay at zero.
+- The DET flop settles in 470 ps at ss, -40 C, 1.71 V against 400 ps, and the state encoder's
+  dynamic retimers leave a bit up to 634 mV from a rail 0.7 ns after capture. The four-state
+  detector's direction was right in every transistor run, but these margins are open.
+- The logic's first OpenROAD run routed without violations and met hold at both corners, but
+  setup misses by 32.6 ns at ss_100C_1v60 and 7.5 ns at ff_n40C_1v95. Serial bit counts in the
+  PRBS checker, the detector and the training sequencer and the majority vote into prop_up are
+  the long paths. The flow is not yet in CI.
+- The eye-scan sequencer compares each scan phase at its nominal place, while the phase mux
+  delays the scan clock by about 0.36 UI, so on silicon the sequencer's map would be shifted by
+  that much. The transistor scan bench, which accounts for the delay, has run once at typical
+  and is not yet in CI.
+- The scan DAC is monotonic at every corner but uneven, with a step of 0.375 mV from code 3 to 4
+  at fast and 15 to 26 mV at the carry into bit 5. Its range is about +-230 mV, not +-180 mV.
+- The four-state detector's acquisition speed-up over two-state (a stretch row) is below 3 at
+  every corner on the sixteen-band DCO, because the band search does most of the pull-in.
+- The CTLE's three peaking bits span only about 3 dB of the plan's 10 to 16 dB.
+- The lane, model, DCO and scan benches cost several times the plan's CPU, so CI runs for over an
+  hour against the plan's 30 minutes.
+- The DCO is the only drawn block. The clock buffers, the bias and every other block are
+  schematics with estimated wire loads.

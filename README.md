@@ -59,8 +59,8 @@ codes of the pair and the phase of the clock.
 ## Results
 
 Every figure below names its view. The lane, model, DCO and start-up figures come from the
-clean-clone CI run of this release (`.ci/run`, `signoff/naklock.toml` on the extracted DCO with
-schematic clock buffers and bias; the lane on the codes of its own search, the model with the RTL
+clean-clone CI run of this release (`.ci/run`, `signoff/naklock.toml` on the extracted DCO, its
+parallel fingers merged, with schematic clock buffers and bias; the lane on the codes of its own search, the model with the RTL
 in the loop); the figures marked first cut were taken on the DCO before it was re-sized for its
 drawn wire and are not yet rerun. The block figures come from the block benches at each corner.
 CI's sign-off (`make check`) runs every row at every corner and writes its report to
@@ -69,34 +69,35 @@ CI's sign-off (`make check`) runs every row at every corner and writes its repor
 | Row | Limit | typical | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 in at least 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted DCO | lane |
-| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 363.9 mV x 0.67 UI | 398.9 mV x 0.63 UI | 344.1 mV x 0.70 UI | extracted DCO | lane |
+| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 363.8 mV x 0.67 UI | 398.9 mV x 0.63 UI | 344.4 mV x 0.72 UI | extracted DCO | lane |
 | Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 16.6 pJ/bit | 14.6 pJ/bit | 19.1 pJ/bit | extracted DCO | lane |
-| Model against transistor eye height | within 20 % | 0.57 % | 0.40 % | 1.49 % | model and extracted DCO | lane |
-| Lane DCO against the model's curve | within 500 ppm | -41 ppm | 105 ppm | 107 ppm | extracted DCO | lane |
-| Lock from a 10 % start (longer of the two) | at most 100 us | 22.96 us | 23.23 us | 26.48 us | model, extracted DCO curve | model |
+| Model against transistor eye height | within 20 % | 0.60 % | 0.40 % | 1.40 % | model and extracted DCO | lane |
+| Lane DCO against the model's curve | within 500 ppm | -14 ppm | -67 ppm | -106 ppm | extracted DCO | lane |
+| Lock from a 10 % start (longer of the two) | at most 100 us | 22.96 us | 23.24 us | 21.92 us | model, extracted DCO curve | model |
 | Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model, extracted DCO curve | model |
-| Peak phase error in lock, jitter off | at most 0.045 UI | 0.0413 UI | 0.0317 UI | 0.0469 UI (missed) | model, extracted DCO curve | model |
-| Four-state over two-state acquisition time (stretch) | at least 3 | 0.14 (four-state from high: no lock in 200 us) | 2.66 | 0.49 | model, extracted DCO curve | model |
-| Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 18, 0 | | | RTL | rtl |
+| Peak phase error in lock, jitter off | at most 0.045 UI | 0.0345 UI | 0.0285 UI | 0.0558 UI (missed) | model, extracted DCO curve | model |
+| Four-state over two-state acquisition time (stretch) | at least 3 | 2.55 | 2.33 | 0.11 | model, extracted DCO curve | model |
+| Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 20, 0 | | | RTL | rtl |
 | Termination at the trimmed code | 90 to 110 ohm | 100.1 ohm (code 3) | 99.9 ohm (code 7) | 103.3 ohm (code 0) | schematic | termination |
 | Sampler resolves 20 mV | at most 300 ps at slow | | 215 ps at -40 C, 222 ps at 125 C | | schematic | sampler |
 | Sampler offset, sigma of 30 mismatch samples | at most 10 mV | 6.85 mV | | | schematic | offset |
-| DCO lowest, highest frequency | at most 560, at least 690 MHz | 402.0, 955.6 MHz (404.6, 988.9 at -40 C; 390.7, 909.3 at 125 C) | 316.8, 711.5 MHz (310.4, 731.6 at -40 C) | 536.8, 1354.9 MHz (477.0, 1131.6 at 125 C) | extracted | dco |
-| Least band overlap inside 560 to 690 MHz | at least 1 % | 13.4 % (15.1 % at -40 C, 11.4 % at 125 C) | 10.2 % (13.0 % at -40 C) | 18.8 % (11.9 % at 125 C) | extracted | dco |
+| DCO lowest, highest frequency | at most 560, at least 690 MHz | 401.8, 955.2 MHz (404.3, 988.4 at -40 C; 390.5, 908.9 at 125 C) | 316.6, 711.2 MHz (310.1, 731.2 at -40 C) | 536.5, 1354.2 MHz (476.8, 1131.1 at 125 C) | extracted | dco |
+| Least band overlap inside 560 to 690 MHz | at least 1 % | 13.5 % (15.1 % at -40 C, 10.2 % at 125 C) | 10.2 % (13.0 % at -40 C) | 18.8 % (12.0 % at 125 C) | extracted | dco |
 | DCO fine LSB, share of f | plan: about 0.16 % | 0.31 % | 0.26 % (0.33 % at -40 C) | 0.35 % (0.27 % at 125 C) | extracted | dco |
+| DCO proportional step, up and down | at least 0.05 % | 0.154 %, 0.154 % | 0.139 %, 0.139 % | 0.170 %, 0.170 % | extracted | dco |
 | DCO frequency, extracted over schematic without wire (lowest, highest code) | | 0.78, 0.56 | 0.77, 0.56 | 0.78, 0.55 | extracted and schematic | dco, dco --schematic |
 | Failed DCO starts (both latched polarities, every band's end codes) | 0 | 0 of 36 | 0 of 36 (also at -40 C) | 0 of 36 (also at 125 C) | extracted | startup |
 | DCO period jitter with PRBS on the lane, band 10 fine 32 | under 2 ps rms | 0.157 ps (0.0101 % window to window) | | | schematic, first cut | accuracy modulation |
-| DCO area, wiring capacitance | | 82,882 um², 3,956 fF (66.8 fF a phase, spread 1.2 %) | | | extracted | dco.toml, layout |
-| Four-state net count, DCO 20 LSB slow (574.6 MHz), fast (660.2 MHz) | up, down | +11, -8 | | | extracted DCO | directions |
-| Bang-bang votes, data 0.2 UI early, late | late, early | 22 late against 1, 23 early against 2 | | | extracted DCO | directions |
+| DCO area, wiring capacitance | | 83,160 um², 3,960 fF | | | extracted | dco.toml |
+| Four-state net count, DCO 20 LSB slow (574.3 MHz), fast (659.9 MHz) | up, down | +11, -8 | | | extracted DCO | directions |
+| Bang-bang votes, data 0.2 UI early, late | late, early | 23 late against 4, 26 early against 5 | | | extracted DCO | directions |
 
 The model's acquisition speed-up, lock times and error counts were taken with the RTL in the loop
 (Verilator through cocotb). With sixteen narrow bands the band search does most of the pull-in
 for both detectors, so the acquisition speed-up of the four-state detector (a stretch row) fell
-from 3.3 to 4.0 on the eight-band DCO to 1.0 to 2.7 on the first-cut sixteen-band DCO, and on the
-extracted DCO's curve the four-state detector started from above the rate did not lock within the
-model's 200 us at typical (0.14); that stretch row is printed, not gated. The error counts are an estimate: they assume PRBS31 at +300 and
+from 3.3 to 4.0 on the eight-band DCO to 0.11 to 2.55 on the extracted sixteen-band DCO (at fast,
+0.11, the four-state detector acquired about nine times more slowly than the two-state one on
+that curve, which was not investigated); that stretch row is printed, not gated. The error counts are an estimate: they assume PRBS31 at +300 and
 -300 ppm with the jitter above on the data edges, the sampler offsets of one fixed-seed mismatch
 run, and no noise of the samplers, the DCO or the supply. ngspice's devices are silent in
 transient, so a lane run of 127 bits shows the eye and the bit path, not an error rate. The eye at
@@ -109,13 +110,16 @@ parameters, written by `python3 -m naklock.model_bench --nominal --plots doc`) i
 
 Every deck that makes or uses the DCO's curve runs at trtol 7 with a 7 ps maximum step and no
 device bypass, which a recorded run (`make accuracy`, typical, first-cut DCO) held within 109 ppm
-of trtol 1 with a 5 ps step and under 0.2 ps of period jitter. The extracted DCO adds about 850
-capacitors to every deck that holds it. In the clean-clone CI run of this release the lane bench
-cost 3,151 to 3,529 CPU s a corner (plan: 900 s), the model bench 1,657 to 1,849 CPU s (plan:
-300 s), the dco bench 629 to 872 CPU s a run and the startup bench 897 to 1,037 CPU s a run; the
-logic bench costs about 70 CPU s. These budgets are on the pending list. That run's
-`signoff/naklock.toml` spec check took 71 min of wall time on eight cores, with the lanes as the
-critical path, against the plan's aim of 30 minutes for the whole of CI.
+of trtol 1 with a 5 ps step and under 0.2 ps of period jitter. Magic extracts every finger of the
+drawn DCO as a device of its own (417 transistors against the schematic's 173), so `make pex`
+merges parallel fingers, which halved the cost of a DCO code (220 to 99 CPU s at fast, one run
+each). The DCO curve's band sweeps run side by side, each in an ngspice process of its own. In
+the clean-clone CI run of this release the lane bench cost 2,741 to 2,788 CPU s a corner (plan:
+900 s), the model bench 1,141 to 1,314 CPU s (plan: 300 s), the dco bench 366 to 503 CPU s a run,
+the startup bench 398 to 525 CPU s a run and the logic bench 82 CPU s. These budgets are on the
+pending list. That run took 80 min (4,791 s) of wall time on eight cores from the clone to the last
+verdict, with the lanes and then the directions bench as the critical path, against the plan's
+aim of 30 minutes.
 
 ## Tools
 
