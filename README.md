@@ -100,8 +100,9 @@ from 3.3 to 4.0 on the eight-band DCO to 0.11 to 2.55 on the extracted sixteen-b
 that curve, which was not investigated); that stretch row is printed, not gated. The error counts are an estimate: they assume PRBS31 at +300 and
 -300 ppm with the jitter above on the data edges, the sampler offsets of one fixed-seed mismatch
 run, and no noise of the samplers, the DCO or the supply. ngspice's devices are silent in
-transient, so a lane run of 127 bits shows the eye and the bit path, not an error rate. The eye at
-typical (written by the lane bench over the compared bits) is in `doc/eye_typical.png`, the
+transient, so a lane run of 127 bits shows the eye and the bit path, not an error rate. The eyes at
+typical, slow and fast (written by the lane bench over the compared bits in that CI run) are in
+`doc/eye_typical.png`, `doc/eye_slow.png` and `doc/eye_fast.png`, the
 channel's loss in `doc/channel_loss.png`, and the training trace and the bathtub (model, nominal
 parameters, written by `python3 -m naklock.model_bench --nominal --plots doc`) in
 `doc/training_trace.png` and `doc/bathtub.png`.
