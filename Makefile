@@ -4,7 +4,7 @@ CONFIG := signoff/naklock.toml
 CONFIGS := signoff/naklock.toml signoff/dco.toml signoff/crossings.toml
 
 .PHONY: check test signoff lane model lane-offset directions channel clean rtl rtl-lint crossings-supply crossings-clocking accuracy dco-crossings \
-	layout pex layout-plot dco-startup-grid flow
+	layout pex layout-plot dco-startup-grid flow rtl-timing
 
 check: test signoff
 
@@ -13,10 +13,17 @@ test:
 
 # Every configuration runs even when one fails, and the target fails if any did. The three run side
 # by side, each into its own log (build/check/), which is printed whole in the order of CONFIGS.
+# Each gets its share of the eight cores, because three runs on all eight each loaded the machine
+# to 23 and cost the lane half as much CPU again.
+JOBS_naklock := 6
+JOBS_dco := 1
+JOBS_crossings := 2
+
 signoff: pex
 	@mkdir -p build/check; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+		case $$name in naklock) jobs=$(JOBS_naklock);; dco) jobs=$(JOBS_dco);; *) jobs=$(JOBS_crossings);; esac; \
+		( $(SIGNOFF) run -j $$jobs $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
 	done; wait; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/check/$$name.log; \
 		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || { echo "$$config: exit $$(cat build/check/$$name.status 2>/dev/null)"; status=1; }; \
@@ -52,6 +59,19 @@ channel:
 # It prints the flow's figures and fails only when the flow or a report does.
 flow:
 	$(PYTHON) -m naklock.flow_bench --dir build/flow
+
+# The logic synthesised against the slow Liberty and timed with the flow's SDC on ideal clocks,
+# a quick check of logic depth before the flow.
+SLOW_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+RTL_TIMING_DIR ?= build/rtl_timing
+rtl-timing:
+	mkdir -p $(RTL_TIMING_DIR)
+	SLOW_LIB=$(SLOW_LIB) OUT_DIR=$(RTL_TIMING_DIR) yosys -q -l $(RTL_TIMING_DIR)/yosys.log -c flow/synth_ss.tcl
+	SLOW_LIB=$(SLOW_LIB) OUT_DIR=$(RTL_TIMING_DIR) openroad -no_init -no_splash -exit flow/synth_ss_sta.tcl \
+		> $(RTL_TIMING_DIR)/sta.log 2>&1
+	@grep -E "Chip area|cells$$" $(RTL_TIMING_DIR)/cells.rpt | head -3
+	@grep -E "^worst_|^Warning|^Error" $(RTL_TIMING_DIR)/sta.log
+	@sed -n '/=== group/,/=== worst setup path$$/p' $(RTL_TIMING_DIR)/sta.log | grep -E '===|VIOLATED|MET' | sed -E 's/^(.{60}).*(\(sky130[^)]*\)) (.*)/\1... \3/' | head -40
 
 clean:
 	rm -rf build

@@ -52,9 +52,11 @@ Every step has a time-out. An input with too few transitions within the D0 or th
 or with many opposite-state jumps (noise), raises the failure flag with its cause.
 
 The eye scan runs in lock. A start steps scan_sel through the eight phases at each offset code
-of SCAN_RANGE and counts scan-to-data mismatches over SCAN_WORDS words a point into a map of 128
-counts. Each scan bit is compared with the data bit whose sample is nearest, so the map holds the
-D0 eye from edge to edge (phases 6, 7, 0, 1, 2) and the middle of the D180 eye (3, 4, 5).
+of SCAN_RANGE and counts scan-to-data mismatches over SCAN_WORDS demux words a point. The
+sequencer runs on ck_div8 and takes two demux words a cycle. It holds each point's count until
+software has read it, so the scan needs no map. Each scan bit is compared with the data bit whose
+sample is nearest, so the counts hold the D0 eye from edge to edge (phases 6, 7, 0, 1, 2) and the
+middle of the D180 eye (3, 4, 5).
 
 Operating conditions
 --------------------
@@ -154,8 +156,8 @@ Logic (``naklock_logic``):
      - front-end codes from the registers
    * - scan_sel[2:0], scan_offset[5:0], scan_offsign, scan_cap
      - out
-     - ck_div4 during a scan
-     - scan sampler controls, from the registers outside a scan
+     - ck_div8
+     - scan sampler controls, from the sequencer during a scan and from the registers outside one
    * - word[15:0]
      - out
      - ck_div8
@@ -167,7 +169,7 @@ Logic (``naklock_logic``):
    * - reg_addr[4:0], reg_wdata[15:0], reg_write, reg_rdata[15:0]
      - in, out
      - ck_div8
-     - register port, read data combinational from the address
+     - register port, read data two ck_div8 cycles after the address
 
 Registers
 ---------
@@ -248,11 +250,6 @@ All registers are 16 bits wide on the register port in the ck_div8 domain.
      - R/W
      - [6:0] first offset code (two's complement), [11:8] step, [15:12] points minus one
      - -60, 8, 15
-   * - 0x0f
-     - SCAN_POINT
-     - R/W
-     - [6:0] map entry read by SCAN_COUNT, offset index in [6:3] and phase in [2:0]
-     - 0
    * - 0x10
      - STATUS
      - R
@@ -276,16 +273,24 @@ All registers are 16 bits wide on the register port in the ck_div8 domain.
    * - 0x1e
      - SCAN_STATUS
      - R
-     - [0] running, [1] done, [15:8] point being counted (the number of points once done)
+     - [0] running, [1] done, [2] ready (the point's count is held), [15:8] point being counted,
+       offset index in [14:11] and phase in [10:8] (the number of points once done)
      - 0
    * - 0x1f
      - SCAN_COUNT
-     - R
-     - [7:0] mismatches at SCAN_POINT, saturating at 255
+     - R/W
+     - [7:0] mismatches of the held point, saturating at 255; a write releases the sequencer to
+       the next point
      - 0
 
-A scan start shows in SCAN_STATUS one word-clock cycle after its write, so software should wait
-that long before it polls for done.
+The register port is registered on both sides. A write takes effect one word-clock cycle after
+its strobe, and read data appears two word-clock cycles after the address is set. Address 0x0f
+is unused.
+
+The sequencer keeps no count map. At the end of each point it holds the scan sampler, sets
+ready and waits, so software polls SCAN_STATUS for ready, reads SCAN_COUNT and the point index,
+and writes SCAN_COUNT to move on. A scan start shows in SCAN_STATUS within two word-clock cycles
+of its write, so software should wait that long before it polls for done.
 
 Performance
 -----------
@@ -377,7 +382,7 @@ its figure and reason. The ones that bear on a user are these.
   PRBS checker, the detector and the training sequencer and the majority vote into prop_up are
   the long paths. The flow is not yet in CI.
 - The eye-scan sequencer compares each scan phase at its nominal place, while the phase mux
-  delays the scan clock by about 0.36 UI, so on silicon the sequencer's map would be shifted by
+  delays the scan clock by about 0.36 UI, so on silicon the sequencer's counts would be shifted by
   that much. The transistor scan bench, which accounts for the delay, has run once at typical
   and is not yet in CI.
 - The scan DAC is monotonic at every corner but uneven, with a step of 0.375 mV from code 3 to 4

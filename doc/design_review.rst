@@ -302,3 +302,156 @@ Review of the next pieces of work
      - Opposite-state jumps are counted; frequency lock ends and lock is flagged only while they
        are few, and many jumps a window after the band search count as no data.
      - cocotb case noise_never_locks: 20 seeds, none locks, all fail with cause noise.
+
+Review of the logic, the drawn DCO and the first flow
+-----------------------------------------------------
+
+This review synthesised the logic against the slow Liberty, ran four block benches at ss cold,
+analysed the lane's waveforms from a clean-clone CI run and reran the model's acquisition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The logic was written as serial loops and 16-bit sums in one ck_div4 cycle. At
+       ss_100C_1v60 the PRBS checker's seeding run was 142 cells deep (-45.6 ns), the detector,
+       activity and training sums -7.5 to -11.7 ns, the loop filter's shift into the integrator
+       -10.7 ns and the vote into prop_up -4.7 ns.
+     - high
+     - Word-parallel logic. The PRBS word is predicted from a fixed matrix and its errors counted
+       by a popcount tree; every per-word count is registered before it is added to a 12-bit
+       window sum; once-a-window arithmetic and training's judgements take registered cycles; the
+       slot votes are registered and the majority follows a cycle later, so prop_up and prop_dn
+       leave their flops two ck_div4 cycles after the demux word; the register port is
+       registered; no adder map in the flow.
+     - ``make rtl-timing`` (synthesis at the slow Liberty before the flow) and the flow bench's
+       rows flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast in CI. The cocotb
+       case proportional_path_latency checks the two-cycle latency and the ramp.
+   * - F2
+     - The eye scan stored a 128 x 8 count map (1,069 of 1,929 flops), and the flow took 68
+       minutes on two threads.
+     - high
+     - One count register. The sequencer holds each point until software reads its count and
+       writes SCAN_COUNT.
+     - The flow bench prints the placed cell count and its wall and CPU seconds. The cocotb cases
+       eye_scan_known_eye and eye_scan_directed_counts read every point through the handshake.
+   * - F3
+     - scan_cap was unconstrained, the scan controls were timed on the wrong clock, the register
+       read passed combinationally from port to port, and repair after global routing was
+       skipped.
+     - medium
+     - The scan controls are constrained on their clock with a multicycle of two, the read is
+       registered, repair after global routing is on, four threads are fixed, utilisation is
+       near 50 % and the vote's pins are placed together.
+     - The flow bench prints the unconstrained endpoints from check_setup and the repair steps it
+       ran, and fails on a missing report.
+   * - F4
+     - The acquisition speed-up compared whole trainings that share a sign-only band search, on a
+       loop unlike the RTL's, and counted a 200 us time-out as an acquisition time.
+     - high
+     - The fine pull-in on one band from 1 %, 3 % and the band's edge, both detectors at the same
+       gain a pulse (a window gain of 0.1), timed by the fitted time constant of the frequency
+       error and by the first entry within 0.2 %, with a time-out of 1,000 windows. A start that
+       does not acquire makes the figure 0. The band search is timed apart.
+     - The model bench prints acquisition_speedup with each start's times, flags and the gain at
+       every corner. The cocotb case rotation_counts_match_model checks that the model's
+       four-state counts equal the RTL's on the same state words.
+   * - F5
+     - lock_phase_error was one landing's sample, and the fine LSB of 0.26 to 0.35 % dithers the
+       phase by 0.028 UI a word.
+     - medium
+     - The row is judged on the worst of five landings. The band steps and the fine LSB come with
+       the DCO's redraw.
+     - The model bench prints each landing's phase error and the worst (row lock_phase_error).
+       The fine step is pending as dco_fine_lsb.
+   * - F6
+     - The DET flop's latch regenerates with a 94 to 111 ps time constant at ss, -40 °C.
+     - medium
+     - Low-threshold latch devices or a StrongARM pair.
+     - Comes with the detector front end's redesign; pending as det_flop_resolve.
+   * - F7
+     - The state encoder's TSPC retimers never regenerate at ss cold.
+     - medium
+     - StrongARM and SR latch retimers budgeted on 0.4 ns.
+     - Comes with the detector front end's redesign; pending as state_encoder_resolution.
+   * - F8
+     - The scan DAC's bits are set by junction and switch sizes (DNL up to +5.7 LSB).
+     - medium
+     - Identical unit cells steered to an integrating node or a dump node.
+     - Comes with the scan DAC's redesign; pending as scan_dac_linearity and scan_dac_min_step.
+   * - F9
+     - Benches load blocks with stand-ins for their neighbours.
+     - medium
+     - Each bench drives and loads its block with the real neighbours.
+     - Comes with the detector front end's and the scan DAC's redesign.
+   * - F10
+     - The lane's centred run votes mostly late: the PRBS rows are met away from the loop's own
+       phase.
+     - medium
+     - Align on the median crossing against the edge samplers' decision over the compared bits.
+     - Comes with the lane's alignment rework; the lane prints its votes today.
+   * - F11
+     - dco_overlap_extracted was never measured, because its bench holds undrawn cells.
+     - medium
+     - A bench on the DCO alone, fed and loaded through real impedances.
+     - Comes with the drawn DCO's own bench; pending as dco:spec:dco_overlap_extracted.
+   * - F12
+     - CI took 51 to 80 minutes, with the configurations each on all eight cores and the
+       directions decks one after another.
+     - high
+     - The configurations share the cores, and the four direction decks run side by side.
+     - ``signoff run -j`` in ``make signoff`` and the directions bench as built. CI's wall time
+       is in the README; the CPU table by bench comes with the budget rework (pending
+       cpu_budget).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A pipelined vote adds a cycle of latency, about 0.015 UI of limit cycle, and different
+       seeds give one landing because the row runs with jitter off.
+     - high
+     - The vote stays in one cycle only where it closes at the slow Liberty. Landings differ by
+       a curve shift of -0.2 to +0.2 % in 0.1 % steps. A rerun forced by the latency is recorded
+       as its cost, not as an attempt.
+     - lock_phase_error as the worst of five landings at every corner, with the latency as
+       built; the cost is recorded in ``signoff/pending``.
+   * - G2
+     - 45 minutes of CI holds about 19,000 CPU s, and the flow and the scan must still fit.
+     - high
+     - A CPU budget of 19,000 CPU s in CI with at least 5,000 CPU s cut.
+     - Comes with the budget rework; pending as cpu_budget.
+   * - G3
+     - The scan's two CPU caps exclude each other.
+     - medium
+     - A one-dimensional transistor scan at offset code 0; the two-dimensional plot from the
+       model.
+     - Comes with the transistor scan in CI; pending as eye_scan_sequencer and scan_cpu.
+   * - G4
+     - At the RTL's gain the four-state loop settles in one window, so the figure counts windows,
+       not pulse rates.
+     - medium
+     - A window gain near 0.1, the comparison's own time-out, fitted time constants and first
+       entries, and the gain printed.
+     - acquisition_speedup with each start's times, flags and gain (model bench, every corner).
+   * - G5
+     - The band_min and band_max resets were fitted to the uneven bands and would be wrong on
+       even steps.
+     - medium
+     - Resets derived from the redrawn curve at every corner and crossing.
+     - Comes with the DCO's redraw; the dco bench prints the frequencies at both resets.

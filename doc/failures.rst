@@ -572,30 +572,54 @@ Logic flow
 
 - **Crash in the repair after global routing.** With about 470 failing endpoints, OpenROAD stopped
   with signal 11 in the timing repair that follows global routing, after 11 minutes in that step
-  and 19 minutes of flow. The flow now repairs timing after floorplan and after the clock tree
-  only (SKIP_INCREMENTAL_REPAIR).
+  and 19 minutes of flow. That repair was skipped for one run (SKIP_INCREMENTAL_REPAIR), which left
+  70 ps of hold slack at fast against routed parasitics. On the word-parallel logic the repair
+  runs again without a crash.
 - **Adders mapped to full-adder cells.** The stock sky130hd synthesis maps every adder onto the
   kit's ha and fa cells as ripple chains, which ABC cannot restructure. At ss_100C_1v60 one fa_1
   costs 1.1 to 1.2 ns, so the PRBS checker's seeding run reached -44.9 ns of slack and the vote
-  into prop_up -5.0 ns (synthesised netlist, slow Liberty, 5 % derate, no wires). Synthesised
-  without the adder map, the same endpoints read -15.3 and -2.4 ns. Not changed yet, because the
-  routed run was made with the stock map.
+  into prop_up -5.0 ns (synthesised netlist, slow Liberty, 5 % derate, no wires). The flow now
+  runs without the adder map (ADDER_MAP_FILE empty), and the remaining sums take the flow's
+  Kogge-Stone carry map.
 - **Counts formed by serial increments.** The PRBS checker, the rotation detector, the activity
-  monitor and the training sequencer count bits of a word in a loop of conditional increments,
+  monitor and the training sequencer counted bits of a word in a loop of conditional increments,
   which synthesis keeps as a row of adders. After global routing, at ss_100C_1v60 with the 5 %
   derate, the checker's seeding run had -34.4 ns of slack against the word clock's 6.4 ns, and
-  the detector's window sums -11.2 ns and the activity sums -8.8 ns against 3.2 ns. Not fixed
-  yet: balanced popcounts, and a priority encoder for the checker's run.
+  the detector's window sums -11.2 ns and the activity sums -8.8 ns against 3.2 ns. The checker
+  now predicts the word from a fixed XOR matrix of the last 31 bits, counts its errors with a
+  popcount tree and seeds on four clean words, and every per-word count is a registered popcount.
+- **Two cycles were not enough for the window arithmetic.** A first word-parallel version
+  registered each word's counts, kept 12-bit window sums and gave training's judgements and the
+  integral update two or three registered cycles, and still missed ck_div4 by 4.7 ns in a quick
+  synthesis at the slow Liberty with the Kogge-Stone map and repair_timing. At ss_100C_1v60 a
+  dfrtp_1 takes 0.76 ns from clock to output and a maj3 stage about 0.7 ns, so a cycle holds about
+  three gates or one full adder. The window sums are now kept in carry-save form and settle over
+  11 cycles after the window's end, net and its magnitude settle over 13 more, training compares
+  2-bit chunks over two stages and registers each outcome ahead, and the integrator is nine
+  base-4 digits with registered carries. Training now decides 38 ck_div4 cycles after the
+  window's end instead of 5, within the 320-cycle window. The quick synthesis then met ck_div4 by
+  21 ps.
 - **Majority vote into prop_up at the slow Liberty.** Placed, with the clock tree and the 5 %
   derate, the vote from the demux pins reached the prop_up flop at 9.26 ns against a required
-  4.41 ns after global routing (the tree's latency is 1.54 ns at slow), 4.85 ns late, where the
-  quick synthesis had shown 1.25 ns. Not fixed yet.
+  4.41 ns after global routing (the tree's latency is 1.54 ns at slow), 4.85 ns late. A one-cycle
+  vote built from slot, pair and quad thermometers still missed by 2.0 ns in the quick synthesis.
+  The quad counts are now registered at the pins and the majority formed in the next cycle, so
+  prop_up and prop_dn leave their flops two ck_div4 cycles after the demux word.
+- **Register port decoded from the pins.** Decoding the address straight from the port into the
+  read mux failed at ss_100C_1v60 by 0.6 to 1.0 ns. The port is registered, so a write takes
+  effect a word-clock cycle after its strobe and read data appears two cycles after the address.
+- **Eye scan at ck_div4.** The sequencer's count and word counter missed ck_div4 by 4.3 ns. It now
+  runs on ck_div8 and compares two demux words a cycle.
+- **Duplicated flops merged.** Copies of a high-fanout flop (clear, load) with the same input were
+  merged back into one by Yosys, even with a keep attribute. The copies now differ in their reset,
+  so synthesis keeps them apart.
 - **Pin access dominates the run.** On two threads and 14,652 instances, pin access took 522 s in
   global routing, 503 s again in detailed routing and 539 s a third time in the detailed routing
   that follows the repair of a single antenna violation. The first detailed-route iteration left
   4,509 violations (2,083 of them met1 shorts) at a 40 % core utilisation and a placement density
   of 0.60. The whole flow took 68 minutes of wall time and 6,702 CPU s, on a machine loaded with
-  other runs, so the flow is not yet in CI.
+  other runs. Without the count map the logic places as about 5,800 cells, and the flow runs on
+  four threads.
 
 Eye scan
 --------

@@ -16,6 +16,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # The SDC's first period would reach ABC as 3.2 ps
 export ABC_CLOCK_PERIOD_IN_PS = 3200
 
+# The stock adder map turns every sum into a ripple chain of fa and ha cells.
+export ADDER_MAP_FILE :=
+
 # CORNERS
 # The stock flow repairs only the corners that it loads, so both ends are given.
 export CORNERS = slow fast
@@ -23,17 +26,17 @@ export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# OpenROAD crashed (signal 11) in the repair after global routing, after 11 minutes on 474
-# failing endpoints, so timing is repaired at floorplan and after the clock tree only.
-export SKIP_INCREMENTAL_REPAIR = 1
-
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.65
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+
+# ROUTING
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # RUN
 # Set, not taken from the machine, so that routing repeats from one machine to the next
-export NUM_CORES = 2
+export NUM_CORES = 4
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl

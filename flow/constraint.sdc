@@ -29,25 +29,33 @@ set_input_delay -clock ck_div4 -min 0.1101 $demux_inputs
 # only its edge is given. 0.15 ns is the ss Liberty edge of inv_1 at 10 fF.
 set_input_transition 0.15 $demux_inputs
 
-# PROPORTIONAL PATH
-# The loop allows prop_up and prop_dn to reach the DCO two ck_div4 cycles after the demux. Their
-# flops take the vote one cycle after the demux, so the output path has one period, less 0.8 ns
-# assumed (not measured) for the wire across the lane and the DCO's proportional switch and
-# current node to settle.
-set_output_delay -clock ck_div4 -max 0.8 [get_ports {prop_up prop_dn}]
-set_output_delay -clock ck_div4 -min 0.0 [get_ports {prop_up prop_dn}]
-set_load 0.02 [get_ports {prop_up prop_dn}]
-
-# DCO CODES
-set_output_delay -clock ck_div4 -max 1.0 [get_ports {band[*] fine[*]}]
-set_output_delay -clock ck_div4 -min 0.0 [get_ports {band[*] fine[*]}]
-set_load 0.02 [get_ports {band[*] fine[*]}]
+# PROPORTIONAL PATH AND DCO CODES
+# The DCO samples none of these outputs, and each is changed next by its own flop one period after
+# its launch, so the clock tree's latency cancels. Each must settle within that period less 0.8 ns
+# for prop_up and prop_dn and 1.0 ns for band and fine, assumed (not measured) for the wire across
+# the lane and the DCO's switches and current nodes. Their flops take the vote two ck_div4 cycles
+# after the demux word.
+set dco_controls [get_ports {prop_up prop_dn band[*] fine[*]}]
+set_max_delay 2.4 -ignore_clock_latency -from [get_clocks ck_div4] -to [get_ports {prop_up prop_dn}]
+set_max_delay 2.2 -ignore_clock_latency -from [get_clocks ck_div4] -to [get_ports {band[*] fine[*]}]
+set_min_delay 0.0 -ignore_clock_latency -from [get_clocks ck_div4] -to $dco_controls
+set_load 0.02 $dco_controls
 
 # FRONT-END CONTROLS
-set front_end_controls [get_ports {peak[*] term_trim[*] scan_sel[*] scan_offset[*] scan_offsign}]
+set front_end_controls [get_ports {peak[*] term_trim[*]}]
 set_output_delay -clock ck_div8 -max 2.0 $front_end_controls
 set_output_delay -clock ck_div8 -min 0.0 $front_end_controls
 set_load 0.02 $front_end_controls
+
+# SCAN CONTROLS
+set scan_controls [get_ports {scan_sel[*] scan_offset[*] scan_offsign scan_cap}]
+set_output_delay -clock ck_div4 -max 2.0 $scan_controls
+set_output_delay -clock ck_div4 -min 0.0 $scan_controls
+set_load 0.02 $scan_controls
+# The sequencer skips eight words after every step before it counts, so a change may take two ck_div4 cycles.
+set_multicycle_path -setup -end 2 -to $scan_controls
+# Hold stays on the launching edge.
+set_multicycle_path -hold -end 1 -to $scan_controls
 
 # WORD AND REGISTER PORT
 set word_outputs [get_ports {word[*] lock fail reg_rdata[*]}]
@@ -64,5 +72,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $register_inputs
 # rst_n is asynchronous to both clocks and reaches only the two reset synchronisers. Its
 # assertion must land within one ck_div4 period, and its release has no hold relation.
 set_max_delay 3.2 -ignore_clock_latency -from [get_ports rst_n]
+# The synchronisers release it, so the port has no hold check.
 set_false_path -hold -from [get_ports rst_n]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
+
+# The synchronised resets are left with the default recovery and removal checks of their own clock
+# in one cycle, so that all of the thousand flops behind each leave reset on the same edge.

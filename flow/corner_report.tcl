@@ -13,3 +13,9 @@ foreach corner $::env(CORNERS) {
             -fields {slew cap fanout} -format full_clock_expanded >> $corner_report
     }
 }
+
+# UNCONSTRAINED ENDPOINTS
+set file [open $corner_report a]
+puts $file "=== unconstrained endpoints"
+close $file
+check_setup -verbose -unconstrained_endpoints >> $corner_report

@@ -18,7 +18,7 @@ TOPLEVEL = "naklock_logic"
 WINDOW = 320                  # ck_div4 cycles in a training window
 PERIOD_PS = 6400              # any fixed period: the model keeps its own time
 HALF_PS = PERIOD_PS // 2
-READ_SETTLE_PS = 10
+READ_EDGES = 5                # rising edges of ck_div8 that a register read waits
 MAX_WINDOWS = 56              # above the sum of the three step time-outs of training
 REQUESTS_ENV = "NAKLOCK_COSIM_REQUESTS"
 ALIGN_PROBE_BITS = 256
@@ -249,8 +249,11 @@ class Harness:
         self.dut.reg_write.value = 0
 
     async def read(self, address):
+        # The port and read_data are registered, and the PRBS error count trails its compare by
+        # four word-clock cycles. Five edges of ck_div8 return a count that holds every word
+        # compared before the call, and any register as it stood after the call.
         self.dut.reg_addr.value = address
-        await Timer(READ_SETTLE_PS, "ps")
+        await self.cycle(2 * READ_EDGES)
         return int(self.dut.reg_rdata.value)
 
     async def status(self):

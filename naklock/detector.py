@@ -58,6 +58,13 @@ def four_state(states):
     return up, down, up - down
 
 
+def opposite_jumps(states):
+    """Steps between opposite states, where both bits change and neither detector can tell the way."""
+    states = _states(states)
+    return sum(1 for present, state in zip(states[:-1], states[1:])
+               if present[0] != state[0] and present[1] != state[1])
+
+
 # CONVENTIONAL DETECTOR
 # Fig. 1 of the same paper: quadrants a, b, c, d run counter-clockwise and a
 # pulse comes only on the b-c crossing (c to b is clockwise, a slow clock).

@@ -13,9 +13,8 @@ COUNT_FULL = 255
 
 SCAN_WORDS = 0x0D
 SCAN_RANGE = 0x0E
-SCAN_POINT = 0x0F
 SCAN_STATUS = 0x1E
-SCAN_COUNT = 0x1F
+SCAN_COUNT = 0x1F              # a write releases the held point
 SCAN_START = 1 << 4
 SCAN_STOP = 1 << 5
 
@@ -49,6 +48,15 @@ def range_word(first, step, points):
     return ((points - 1) << 12) | (step << 8) | (first & 0x7F)
 
 
+def scan_status(value):
+    """Fields of a SCAN_STATUS value."""
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= 0xFFFF:
+        raise EyeScanError(f"SCAN_STATUS value {value!r} is not a 16-bit word")
+    if value & 0xF8:
+        raise EyeScanError(f"SCAN_STATUS value {value:#06x} sets reserved bits")
+    return {"active": value & 1, "done": (value >> 1) & 1, "ready": (value >> 2) & 1, "point": value >> 8}
+
+
 def offset_codes(first, step, points):
     """Offset codes that the sequencer steps through, held at the DAC's ends."""
     range_word(first, step, points)
@@ -61,6 +69,19 @@ def offset_codes(first, step, points):
 
 
 # COUNT MAP
+
+def count_map(sequence, points):
+    """Counts in the order the sequencer holds its points, as one row an offset code."""
+    total = PHASES * points
+    if not 1 <= points <= OFFSET_POINTS:
+        raise EyeScanError(f"{points} offset points cannot be scanned")
+    if len(sequence) != total:
+        raise EyeScanError(f"{len(sequence)} counts for {total} points")
+    for count in sequence:
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or not 0 <= count <= COUNT_FULL:
+            raise EyeScanError(f"count {count!r} must be a whole number from 0 to {COUNT_FULL}")
+    return [[int(count) for count in sequence[row * PHASES:(row + 1) * PHASES]] for row in range(points)]
+
 
 class Eye(NamedTuple):
     eye: str

@@ -47,16 +47,25 @@ def route_violations(log_text, drc_text):
 
 
 # SLACK
-SECTION = re.compile(r"^=== corner (\S+) (\S+)[ \t]*$", re.M)
+SECTION = re.compile(r"^=== (.*?)[ \t]*$", re.M)
+CORNER_SECTION = re.compile(r"corner (\S+) (\S+)")
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
+
+
+def sections(text):
+    """Body of each section of the corner report, in order, as (title, body) pairs."""
+    parts = SECTION.split(text)
+    return [(parts[index], parts[index + 1]) for index in range(1, len(parts), 2)]
 
 
 def corner_slacks(text):
     """Worst slack of each corner and check, {(corner, check): ns}, from the corner report."""
-    parts = SECTION.split(text)
     found = {}
-    for index in range(1, len(parts), 3):
-        corner, check, body = parts[index:index + 3]
+    for title, body in sections(text):
+        match = CORNER_SECTION.fullmatch(title)
+        if not match:
+            continue
+        corner, check = match.groups()
         key = (corner, check)
         where = f"corner report, {corner} {check}"
         if key in found:
@@ -77,6 +86,52 @@ def corner_slacks(text):
     if missing:
         raise FlowError("corner report has no section for " + ", ".join(missing))
     return found
+
+
+# UNCONSTRAINED ENDPOINTS
+UNCONSTRAINED_TITLE = "unconstrained endpoints"
+UNCONSTRAINED_COUNT = re.compile(r"Warning: There (?:is|are) (\d+) unconstrained endpoints?\.")
+
+
+def unconstrained_endpoints(text):
+    """Endpoints that check_setup finds without a constraint, as a list of names, from the corner report."""
+    bodies = [body for title, body in sections(text) if title == UNCONSTRAINED_TITLE]
+    if len(bodies) != 1:
+        raise FlowError(f"corner report holds {len(bodies)} sections of {UNCONSTRAINED_TITLE}, not one")
+    lines = [line for line in bodies[0].splitlines() if line.strip()]
+
+    # check_setup prints nothing when every endpoint is constrained
+    if not lines:
+        return []
+    match = UNCONSTRAINED_COUNT.fullmatch(lines[0].strip())
+    names = [line.strip() for line in lines[1:]]
+    if not match or not all(line.startswith(" ") and len(line.split()) == 1 for line in lines[1:]):
+        raise FlowError(f"corner report: can't read the section of {UNCONSTRAINED_TITLE}")
+    if int(match.group(1)) != len(names):
+        raise FlowError(f"corner report counts {match.group(1)} unconstrained endpoints and lists {len(names)}")
+    return names
+
+
+# REPAIR
+# Each step echoes the repair command that it runs at the start of a line
+REPAIR_STEPS = {
+    "floorplan_timing": ("2_1_floorplan.log", "repair_timing"),
+    "place_design": ("3_4_place_resized.log", "repair_design"),
+    "cts_timing": ("4_1_cts.log", "repair_timing"),
+    "grt_design": ("5_1_grt.log", "repair_design"),
+    "grt_timing": ("5_1_grt.log", "repair_timing"),
+}
+
+
+def repair_steps(log_texts):
+    """Whether each repair step of the flow ran, {step: 0 or 1}, from the step logs by name."""
+    ran = {}
+    for step, (log_name, command) in REPAIR_STEPS.items():
+        if log_name not in log_texts:
+            raise FlowError(f"no step log {log_name}")
+        pattern = re.compile(rf"^{command}( |$)", re.M)
+        ran[step] = int(bool(pattern.search(log_texts[log_name])))
+    return ran
 
 
 # CONSTRAINTS AS WRITTEN
@@ -204,10 +259,15 @@ def figures(work):
     result = {}
     result["route_violations"] = route_violations(
         read_text(logs / "5_2_route.log"), read_text(reports / "5_route_drc.rpt"))
-    slacks = corner_slacks(read_text(reports / "6_corners.rpt"))
+    corner_report = read_text(reports / "6_corners.rpt")
+    slacks = corner_slacks(corner_report)
     for corner in CORNERS:
         for check in CHECKS:
             result[f"{check}_slack_{corner}_ns"] = slacks[corner, check]
+    unconstrained = unconstrained_endpoints(corner_report)
+    for name in unconstrained:
+        print(f"note: unconstrained endpoint {name}", file=sys.stderr)
+    result["unconstrained_endpoints"] = len(unconstrained)
     final_sdc = read_text(results / "6_final.sdc")
     result["derate_pct"] = derate_pct(final_sdc)
     periods = clock_periods(final_sdc)
@@ -217,6 +277,8 @@ def figures(work):
         result[f"period_{short}_ns"] = periods[name]
     result["cells"], result["area_um2"] = design_size(read_text(logs / "6_report.log"))
     step_logs = {path.name: path.read_text(errors="replace") for path in sorted(logs.glob("[1-6]_*.log"))}
+    for step, ran in repair_steps(step_logs).items():
+        result[f"repair_{step}"] = ran
     result["wall_s"], result["cpu_s"] = step_seconds(step_logs)
     return result
 

@@ -3,6 +3,7 @@ import resource
 import sys
 import time
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -479,22 +480,47 @@ def directions(env):
     delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI, FIRST_BIT,
                                    pre_bits, max_delay_ui=MAX_DELAY_UI)
     probes = PROBES + [f"v({name})" for name in OUTPUTS]
+    session.close()
+    deck = lane_deck(env, band, [(0.0, fine)], trim, pwl, "direction runs")
 
+    # The four runs share nothing but the pre-run's figures, so each gets an ngspice of its own
     def run(name, fine_code, t_start):
-        pwl, _ = driver.driver_pwl(sent, t_start, vcm=DRIVER_VCM)
-        session.alter_pwl("vtxp", pwl_points(pwl[0]))
-        session.alter_pwl("vtxn", pwl_points(pwl[1]))
-        static_fine(session, fine_code, vdd)
-        t_stop = t_start + len(sent) * UI + delay + READOUT
-        t, waves = transient(session, t_stop, probes, name)
+        try:
+            own = spice.Session(run_dir, deck, f"directions_{name}")
+        except spice.SpiceError as error:
+            raise LaneError(str(error)) from error
+        try:
+            pwl, _ = driver.driver_pwl(sent, t_start, vcm=DRIVER_VCM)
+            own.alter_pwl("vtxp", pwl_points(pwl[0]))
+            own.alter_pwl("vtxn", pwl_points(pwl[1]))
+            static_fine(own, fine_code, vdd)
+            t_stop = t_start + len(sent) * UI + delay + READOUT
+            t, waves = transient(own, t_stop, probes, name)
+        finally:
+            own.close()
         streams, count = words(t, waves, half)
         frequency = 1.0 / measure.period_fit(t, waves["v(xlane.ck2)"], half, DIRECTION_PERIOD_FROM, t_stop)
         return streams, count, frequency
 
+    # Data early puts the transitions before the edge-sampler clocks, so the edge samples take
+    # the new bit and vote late.
+    middle = DIRECTION_BITS // 2
+    shifted = {}
+    for name, shift in (("early", -DIRECTION_SHIFT_UI), ("late", DIRECTION_SHIFT_UI)):
+        earliest = FIRST_BIT + middle * UI + delay
+        n = int(np.ceil((earliest - t_ref) / (period / 2)))
+        shifted[name] = t_ref + n * period / 2 - middle * UI - delay + shift * UI
+    runs = {"dco_slow": (min(max(fine - DIRECTION_LSB, 0), 63), FIRST_BIT),
+            "dco_fast": (min(max(fine + DIRECTION_LSB, 0), 63), FIRST_BIT),
+            "data_early": (fine, shifted["early"]),
+            "data_late": (fine, shifted["late"])}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        pending = {name: pool.submit(run, name, *arguments) for name, arguments in runs.items()}
+        results = {name: future.result() for name, future in pending.items()}
+
     # FREQUENCY DETECTOR
-    for name, step in (("slow", -DIRECTION_LSB), ("fast", DIRECTION_LSB)):
-        fine_code = min(max(fine + step, 0), 63)
-        streams, count, frequency = run(f"dco_{name}", fine_code, FIRST_BIT)
+    for name in ("slow", "fast"):
+        streams, count, frequency = results[f"dco_{name}"]
         up, down, net = detector.four_state(lane_states(streams, count))
         print(f"dco_{name}_mhz = {frequency / 1e6:.3f}")
         print(f"rotation_up_dco_{name} = {up}")
@@ -505,14 +531,8 @@ def directions(env):
             print(f"rotation_net_down_dco_fast = {-net}")
 
     # PHASE DETECTOR
-    # Data early puts the transitions before the edge-sampler clocks, so the edge samples take
-    # the new bit and vote late.
-    middle = DIRECTION_BITS // 2
-    for name, shift in (("early", -DIRECTION_SHIFT_UI), ("late", DIRECTION_SHIFT_UI)):
-        earliest = FIRST_BIT + middle * UI + delay
-        n = int(np.ceil((earliest - t_ref) / (period / 2)))
-        t_start = t_ref + n * period / 2 - middle * UI - delay + shift * UI
-        streams, count, _ = run(f"data_{name}", fine, t_start)
+    for name in ("early", "late"):
+        streams, count, _ = results[f"data_{name}"]
         early, late = votes(streams, count)
         print(f"bang_bang_early_data_{name} = {early}")
         print(f"bang_bang_late_data_{name} = {late}")
@@ -520,7 +540,6 @@ def directions(env):
             print(f"votes_late_over_early_data_early = {late - early}")
         else:
             print(f"votes_early_over_late_data_late = {early - late}")
-    session.close()
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bits_simulated = {4 * len(sent) + len(pre_bits)}")

@@ -761,73 +761,203 @@ def eye(params, pattern="prbs7", mask_mv=120, bins=64):
 
 
 # FREQUENCY ACQUISITION
-# One behavioural loop for both rotational detectors: a band search on the
-# sign of the net count, then the fine code integrated on the net count, with
-# the band moved by one at a fine-code rail.  Acquisition ends once the DCO
-# stays within ACQUIRED_FRACTION of the data rate for SETTLED_WINDOWS windows.
+# The first-order loop of section III of "A Four State Rotational Frequency
+# Detector for Fast Frequency Acquisition": the fine pull-in on one band from a
+# set offset, both detectors at the same gain a pulse, with no band move and no
+# phase loop.  The fine code is the integrator through a first-order
+# sigma-delta, as in the RTL, so that the error can fall below one fine step.
 
 WINDOW_WORDS = 320
-ACQUIRE_GAIN = 0.04          # fine codes a net pulse: about half of a dead-beat step on the four-state count
+PULSES_PER_WINDOW = 4 * 8 * WINDOW_WORDS      # four-state pulses a window for a unit frequency error
+WINDOW_GAIN = 0.1
+ACQUIRE_WINDOWS = 1000                        # about 2 ms, far past training's time-outs
 ACQUIRED_FRACTION = 0.002
-SETTLED_WINDOWS = 3
-ACQUIRE_MAX_S = 200e-6
+FIT_FROM = 0.8
+FIT_TO = 0.05
+FIT_POINTS = 3
+START_OFFSETS = {"plus1": 0.01, "minus3": -0.03, "plus3": 0.03}
+INTEGRATOR_TOP = FINE_CODES - 1 + 4095 / 4096
+BAND_SEARCH_NET_LIMIT = 12                    # reset value of the RTL's NET_LIMIT
 DETECTORS = {"four_state": detector.four_state, "two_state": detector.two_state}
 
 
-class Acquisition(NamedTuple):
-    time_s: float            # the time-out when not acquired
+def fine_frequency_hz(params, band, code):
+    """Mean frequency of a fractional fine code, linear between codes."""
+    return float(np.interp(code, np.arange(FINE_CODES), params.f_hz[band]))
+
+
+def acquisition_band(params):
+    """The band whose mid fine code lies nearest half the data rate."""
+    return int(np.argmin(np.abs(params.f_hz[:, FINE_CODES // 2] - F_TARGET)))
+
+
+def fine_step(params, band):
+    """Mean fractional frequency step of one fine code across a band."""
+    return float((params.f_hz[band, -1] / params.f_hz[band, 0]) ** (1 / (FINE_CODES - 1)) - 1)
+
+
+def acquisition_gain(params, band, window_gain=WINDOW_GAIN):
+    """Fine codes a net pulse that take window_gain of the frequency error off in one four-state window."""
+    step = fine_step(params, band)
+    if not step > 0:
+        raise ModelError(f"band {band} does not rise with the fine code")
+    return window_gain / (PULSES_PER_WINDOW * step)
+
+
+def acquisition_starts(params, band, offsets=START_OFFSETS):
+    """Start fine codes: the code nearest each offset from the rate, and the band's edge.
+
+    The edge is fine code 0 or 63, whichever lies farther from the rate.
+    """
+    row = params.f_hz[band]
+    starts = {name: int(np.argmin(np.abs(row - F_TARGET * (1 + offset)))) for name, offset in offsets.items()}
+    starts["edge"] = 0 if abs(row[0] / F_TARGET - 1) > abs(row[-1] / F_TARGET - 1) else FINE_CODES - 1
+    return starts
+
+
+def error_trace(times, errors):
+    try:
+        times = np.asarray(times, dtype=float)
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("a trace must hold numbers") from None
+    if times.ndim != 1 or errors.ndim != 1 or len(times) != len(errors) or len(times) < 2:
+        raise ModelError("a trace needs at least two times and as many frequency errors")
+    if not (np.isfinite(times).all() and np.isfinite(errors).all()):
+        raise ModelError("the trace holds a value that is not finite")
+    if (np.diff(times) <= 0).any():
+        raise ModelError("the trace's times do not increase")
+    if errors[0] == 0:
+        raise ModelError("the trace starts with no frequency error")
+    return times, errors
+
+
+def fit_time_constant(times, errors, fit_from=FIT_FROM, fit_to=FIT_TO):
+    """Time constant of a decaying frequency error, in the units of times.
+
+    log |error| is fitted by least squares against time from the first point at or
+    below fit_from of the start error to the first at or below fit_to, both included.
+    """
+    times, errors = error_trace(times, errors)
+    ratio = np.abs(errors) / abs(errors[0])
+    below_from = np.flatnonzero(ratio <= fit_from)
+    below_to = np.flatnonzero(ratio <= fit_to)
+    if not len(below_to):
+        raise ModelError(f"the error never falls to {fit_to:g} of its start")
+    first, last = int(below_from[0]), int(below_to[0])
+    if last - first + 1 < FIT_POINTS:
+        raise ModelError(f"{last - first + 1} points between {fit_from:g} and {fit_to:g} of the start error, "
+                         f"need {FIT_POINTS}")
+    span = ratio[first:last + 1]
+    if not (span > 0).all():
+        raise ModelError("the error passes through zero inside the fit")
+    slope = np.polyfit(times[first:last + 1], np.log(span), 1)[0]
+    if not slope < 0:
+        raise ModelError("the error does not decay over the fit")
+    return float(-1 / slope)
+
+
+def entry_time(times, errors, fraction=ACQUIRED_FRACTION):
+    """First time at which |error| lies within fraction, or None."""
+    times, errors = error_trace(times, errors)
+    inside = np.flatnonzero(np.abs(errors) < fraction)
+    return float(times[inside[0]]) if len(inside) else None
+
+
+class PullIn(NamedTuple):
     acquired: bool
-    trace: list              # (time_s, band, fine, net) at the end of each window
+    time_constant_s: float   # NaN when not acquired
+    entry_s: float           # NaN when not acquired
+    trace: list              # (time_s, integrator, error, net) at each window boundary, start first
 
 
-def acquire(params, detector_name, start_band, start_fine, ppm=0.0, seed=1, gain=ACQUIRE_GAIN,
-            window_words=WINDOW_WORDS, max_s=ACQUIRE_MAX_S, pattern="prbs7"):
+def pull_in(params, detector_name, band, start_fine, gain, ppm=0.0, seed=1, window_words=WINDOW_WORDS,
+            max_windows=ACQUIRE_WINDOWS, pattern="prbs7"):
+    """Fine pull-in on one band; acquired once the error has reached both FIT_TO of its start and
+    ACQUIRED_FRACTION within max_windows."""
     if detector_name not in DETECTORS:
         raise ModelError(f"unknown detector {detector_name!r}, use one of {', '.join(DETECTORS)}")
+    if not (0 <= band < params.bands and 0 <= start_fine < FINE_CODES):
+        raise ModelError(f"band {band} fine {start_fine} is outside the DCO's codes")
     count = DETECTORS[detector_name]
     lane = LaneModel(params, pattern=pattern, ppm=ppm, seed=seed)
     target = F_TARGET * (1 + ppm * 1e-6)
-    band, integrator = int(start_band), float(start_fine)
-    searching, direction = True, 0
-    states = []
-    trace = []
-    settled_since = None
+    integrator = float(start_fine)
+    modulator = 0.0
+    start_error = fine_frequency_hz(params, band, integrator) / target - 1
+    if start_error == 0:
+        raise ModelError("the start code lies on the rate")
+
+    # the first word returned is the lane's empty pipeline
     lane.word(band, int(start_fine))
-    while lane.time_s < max_s:
-        fine = int(np.clip(round(integrator), 0, FINE_CODES - 1))
+    start_s = lane.time_s
+    trace = [(0.0, integrator, start_error, 0)]
+    states = []
+    for _ in range(max_windows):
         for _ in range(window_words):
-            states += lane.states_of(lane.word(band, fine))
+            whole = int(integrator)
+            modulator += integrator - whole
+            carry = int(modulator >= 1)
+            modulator -= carry
+            states += lane.states_of(lane.word(band, min(whole + carry, FINE_CODES - 1)))
         net = count(states)[2]
         states = states[-1:]
-        trace.append((lane.time_s, band, fine, net))
+        integrator = min(max(integrator + gain * net, 0.0), INTEGRATOR_TOP)
+        error = fine_frequency_hz(params, band, integrator) / target - 1
+        trace.append((lane.time_s - start_s, integrator, error, net))
+        if abs(error) <= FIT_TO * abs(start_error) and abs(error) < ACQUIRED_FRACTION:
+            break
 
-        error = lane.frequency_hz(band, fine) / target - 1
-        if abs(error) < ACQUIRED_FRACTION:
-            if settled_since is None:
-                settled_since = lane.time_s - window_words * 4 / lane.frequency_hz(band, fine)
-            if len(trace) >= SETTLED_WINDOWS and all(
-                    abs(lane.frequency_hz(b, f) / target - 1) < ACQUIRED_FRACTION
-                    for _, b, f, _ in trace[-SETTLED_WINDOWS:]):
-                return Acquisition(settled_since, True, trace)
-        else:
-            settled_since = None
+    times = [row[0] for row in trace]
+    errors = [row[2] for row in trace]
+    entry = entry_time(times, errors)
+    if entry is None or not (np.abs(errors) <= FIT_TO * abs(start_error)).any():
+        return PullIn(False, math.nan, math.nan, trace)
+    return PullIn(True, fit_time_constant(times, errors), entry, trace)
 
-        if searching:
-            sign = int(np.sign(net))
-            if direction == 0:
-                direction = sign
-            if sign == 0 or sign != direction or not 0 <= band + direction < params.bands:
-                searching = False
-            else:
-                band += direction
-                continue
-        integrator += gain * net
-        if integrator > FINE_CODES - 1 and band + 1 < params.bands:
-            band, integrator = band + 1, FINE_CODES / 2
-        elif integrator < 0 and band > 0:
-            band, integrator = band - 1, FINE_CODES / 2
-        integrator = float(np.clip(integrator, 0, FINE_CODES - 1))
-    return Acquisition(max_s, False, trace)
+
+class BandSearch(NamedTuple):
+    band: int
+    time_s: float
+    settled: bool            # False when the search ran out of windows
+    trace: list              # (time_s, band, net) at the end of each window
+
+
+def band_search(params, start_band, start_fine, ppm=0.0, seed=1, window_words=WINDOW_WORDS,
+                net_limit=BAND_SEARCH_NET_LIMIT, pattern="prbs7"):
+    """The RTL's band search on the model's four-state count.
+
+    One window a band at the start fine code, then a step towards the rate on the
+    count's sign. The search stops where the count falls below net_limit, where it
+    changes sign (the band of the smaller count is kept) or at a band limit.
+    """
+    lane = LaneModel(params, pattern=pattern, ppm=ppm, seed=seed)
+    band = int(start_band)
+    lane.word(band, int(start_fine))
+    start_s = lane.time_s
+    states = []
+    previous = None
+    trace = []
+    for _ in range(params.bands):
+        for _ in range(window_words):
+            states += lane.states_of(lane.word(band, int(start_fine)))
+        net = detector.four_state(states)[2]
+        states = states[-1:]
+        time_s = lane.time_s - start_s
+        trace.append((time_s, band, net))
+        up = net >= 0
+        if abs(net) < net_limit:
+            return BandSearch(band, time_s, True, trace)
+        if previous is not None and up != previous[1]:
+            if previous[2] < abs(net):
+                band = previous[0]
+            return BandSearch(band, time_s, True, trace)
+        step = 1 if up else -1
+        if not 0 <= band + step < params.bands:
+            return BandSearch(band, time_s, True, trace)
+        previous = (band, up, abs(net))
+        band += step
+    return BandSearch(band, lane.time_s - start_s, False, trace)
 
 
 def nearest_code(params, frequency_hz):

@@ -4,6 +4,7 @@ import math
 import os
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +22,9 @@ SJ_UIPP = 0.2
 SJ_HZ = 2e6
 RJ_UI_RMS = 0.02
 BER_PATTERN = "prbs31"
+LANDING_SHIFTS = (-0.002, -0.001, 0.0, 0.001, 0.002)     # curve shifts of the phase-error landings
+UNLOCKED_PHASE_ERROR_UI = 0.5
+ACQUISITION_STARTS = ("plus1", "minus3", "plus3", "edge")
 
 
 class BenchError(RuntimeError):
@@ -75,13 +79,13 @@ def measured_params(env, figures):
         })
 
 
-def environment(nominal):
+def environment(nominal, run_dir=None):
     """signoff's environment, or with --nominal and no signoff a folder under build/."""
     from naklock import spice
 
     if not nominal or os.environ.get("SIGNOFF_DIR"):
         return spice.environment(BenchError)
-    run_dir = ROOT / "build" / "model_nominal"
+    run_dir = Path(run_dir) if run_dir else ROOT / "build" / "model_nominal"
     run_dir.mkdir(parents=True, exist_ok=True)
     return {"dir": run_dir, "corner": "nominal"}
 
@@ -107,6 +111,20 @@ def phase_error_peak_ui(params, band_sequence, fine_sequence, up_sequence, down_
     return float(np.max(np.abs(phase - phase.mean())))
 
 
+def landing_tag(shift):
+    ppm = round(shift * 1e6)
+    return f"{'minus' if ppm < 0 else 'plus' if ppm > 0 else ''}{abs(ppm)}ppm"
+
+
+def shifted(params, shift):
+    """Params with the whole DCO curve moved by a fraction."""
+    if shift == 0:
+        return params
+    provenance = dict(params.provenance)
+    provenance["f_hz"] = provenance.get("f_hz", "DCO curve") + f"; shifted by {shift * 100:+.2f} %"
+    return dataclasses.replace(params, f_hz=params.f_hz * (1 + shift), provenance=provenance)
+
+
 def rtl_requests(params):
     starts = start_codes(params)
     requests = []
@@ -114,7 +132,15 @@ def rtl_requests(params):
         band, fine = starts[name]
         requests.append({"name": f"lock_{name}", "pattern": "prbs7", "seed": 1, "start_band": band,
                          "start_fine": fine, "max_windows": LOCK_WINDOWS})
+
+    # the unshifted landing is lock_low
     band, fine = starts["low"]
+    for shift in LANDING_SHIFTS:
+        if shift:
+            requests.append({"name": f"landing_{landing_tag(shift)}", "pattern": "prbs7", "seed": 1,
+                             "start_band": band, "start_fine": fine, "max_windows": LOCK_WINDOWS,
+                             "curve_shift": shift})
+
     for ppm in BER_PPM:
         requests.append({"name": f"ber_{ppm:+.0f}", "pattern": BER_PATTERN, "ppm": ppm, "sj_uipp": SJ_UIPP,
                          "sj_hz": SJ_HZ, "rj_ui_rms": RJ_UI_RMS, "seed": 2, "start_band": band,
@@ -126,10 +152,12 @@ def rtl_requests(params):
 def run_rtl(params, run_dir, requests):
     """Train (and run BER on) the RTL for each request in one simulation; one result a request.
 
-    Each result has the keys of cosim.Harness.train, and with ber_bits a "ber" dict from
-    cosim.Harness.ber to which lane_errors (LaneModel.bit_errors over the same bits) is added.
+    Each result has the keys of cosim.Harness.train and cpu_s, the simulator's CPU seconds for the
+    request, and with ber_bits a "ber" dict from cosim.Harness.ber to which lane_errors
+    (LaneModel.bit_errors over the same bits) is added. A request's curve_shift moves the model's
+    DCO curve by that fraction.
     """
-    keys = set(LANE_ARGUMENTS) | {"start_band", "start_fine", "max_windows", "ber_bits", "prbs31"}
+    keys = set(LANE_ARGUMENTS) | {"start_band", "start_fine", "max_windows", "ber_bits", "prbs31", "curve_shift"}
     plain = [{key: value for key, value in request.items() if key in keys} for request in requests]
     results = run_job(params, Path(run_dir) / "rtl_model", "requested_runs", {"requests": plain})
     if len(results) != len(requests):
@@ -177,6 +205,88 @@ def ber_figures(runs):
     figures["ber_errors"] = errors
     figures["ber_bits"] = bits
     return figures
+
+
+def landing_phase_error(params, result):
+    """Peak phase error over one landing's lock window, or UNLOCKED_PHASE_ERROR_UI without a lock."""
+    if not (result.get("locked") and result.get("window_fine")):
+        return UNLOCKED_PHASE_ERROR_UI
+    return phase_error_peak_ui(params, result["window_band"], result["window_fine"], result["window_prop_up"],
+                               result["window_prop_dn"])
+
+
+def phase_error_figures(errors):
+    """Each landing's peak phase error ({curve shift: UI}) and the worst of them."""
+    if len(errors) < len(LANDING_SHIFTS):
+        raise BenchError(f"{len(errors)} landings, the phase error needs {len(LANDING_SHIFTS)}")
+    for shift, value in errors.items():
+        if not (np.isfinite(value) and 0 <= value <= UNLOCKED_PHASE_ERROR_UI):
+            raise BenchError(f"phase error {value!r} of the {shift:+.4f} landing is not a phase in UI")
+    figures = {f"phase_error_shift_{landing_tag(shift)}_ui": value for shift, value in sorted(errors.items())}
+    figures["phase_error_landings"] = len(errors)
+    figures["phase_error_peak_ui"] = max(errors.values())
+    return figures
+
+
+# ACQUISITION, FOUR-STATE AGAINST TWO-STATE
+
+def acquisition_speedup(runs):
+    """Least two-state over four-state time constant over the starts, and the least ratio of
+    first entries, from {start: {detector: model.PullIn}}. Both are 0 when a run did not acquire."""
+    if not runs:
+        raise BenchError("no acquisition run")
+    for start, pair in runs.items():
+        if set(pair) != set(model.DETECTORS):
+            raise BenchError(f"the {start} start has runs of {sorted(pair)}, need {sorted(model.DETECTORS)}")
+    if not all(run.acquired for pair in runs.values() for run in pair.values()):
+        return 0.0, 0.0
+    for start, pair in runs.items():
+        for name, run in pair.items():
+            if not (run.time_constant_s > 0 and run.entry_s > 0):
+                raise BenchError(f"the {name} run from the {start} start has no positive times")
+    speedup = min(pair["two_state"].time_constant_s / pair["four_state"].time_constant_s for pair in runs.values())
+    entry = min(pair["two_state"].entry_s / pair["four_state"].entry_s for pair in runs.values())
+    return speedup, entry
+
+
+def acquisition_figures(params):
+    """The fine pull-in of both detectors from each start, and the band search timed apart."""
+    band = model.acquisition_band(params)
+    gain = model.acquisition_gain(params, band)
+    starts = model.acquisition_starts(params, band)
+    figures = {"acquisition_band": band,
+               "acquisition_band_mid_mhz": params.f_hz[band, model.FINE_CODES // 2] / 1e6,
+               "acquisition_fine_step_pct": model.fine_step(params, band) * 100,
+               "acquisition_gain_codes_per_pulse": gain, "acquisition_window_gain": model.WINDOW_GAIN,
+               "acquisition_timeout_us": model.ACQUIRE_WINDOWS * model.WINDOW_WORDS * 8 * model.UI * 1e6}
+    runs = {}
+    for start in ACQUISITION_STARTS:
+        fine = starts[start]
+        figures[f"acquisition_{start}_fine"] = fine
+        figures[f"acquisition_{start}_offset_pct"] = (params.f_hz[band, fine] / model.F_TARGET - 1) * 100
+        runs[start] = {}
+        for name in model.DETECTORS:
+            run = model.pull_in(params, name, band, fine, gain)
+            runs[start][name] = run
+            figures[f"acquisition_{name}_{start}_acquired"] = int(run.acquired)
+            if run.acquired:
+                figures[f"acquisition_{name}_{start}_tau_us"] = run.time_constant_s * 1e6
+                figures[f"acquisition_{name}_{start}_entry_us"] = run.entry_s * 1e6
+            else:
+                note(f"the {name} pull-in from the {start} start did not acquire within "
+                     f"{figures['acquisition_timeout_us']:.0f} us, so it has no time and acquisition_speedup is 0")
+        four, two = runs[start]["four_state"], runs[start]["two_state"]
+        if four.acquired and two.acquired:
+            figures[f"acquisition_{start}_ratio"] = two.time_constant_s / four.time_constant_s
+    figures["acquisition_speedup"], figures["acquisition_entry_ratio"] = acquisition_speedup(runs)
+
+    # band search from the lock starts, on the model's four-state count
+    for name, (start_band, start_fine) in start_codes(params).items():
+        search = model.band_search(params, start_band, start_fine)
+        figures[f"band_search_{name}_us"] = search.time_s * 1e6
+        figures[f"band_search_{name}_band"] = search.band
+        figures[f"band_search_{name}_settled"] = int(search.settled)
+    return figures, runs
 
 
 def train_once(params, run_dir, start="low"):
@@ -403,8 +513,9 @@ if cocotb is not None:
         job = load_job()
         results = []
         for request in job["requests"]:
-            lane = model.LaneModel(job["params"], **{key: request[key] for key in LANE_ARGUMENTS
-                                                     if key in request})
+            start_cpu = time.process_time()
+            params = shifted(job["params"], request.get("curve_shift", 0.0))
+            lane = model.LaneModel(params, **{key: request[key] for key in LANE_ARGUMENTS if key in request})
             harness = cosim.Harness(dut, lane)
             await harness.reset()
             result = await harness.train(request.get("start_band"), request.get("start_fine"),
@@ -413,6 +524,7 @@ if cocotb is not None:
                 run = await harness.ber(request["ber_bits"], bool(request.get("prbs31")))
                 run["lane_errors"] = lane.bit_errors(len(lane.received) - run["bits"], run["bits"])
                 result["ber"] = run
+            result["cpu_s"] = time.process_time() - start_cpu
             results.append(result)
         save_result(job, results)
 
@@ -432,10 +544,12 @@ def write_plots(params, directory, label, figures, run_dir, use_rtl=True):
         trace, _ = rtl_trace(params, run_dir, band, fine)
         source, flag = "RTL trained on the model", "lock"
     else:
-        result = model.acquire(params, "four_state", band, fine)
-        trace = [(time, band, fine, net, int(result.acquired and time >= result.time_s))
-                 for time, band, fine, net in result.trace]
-        source, flag = "behavioural loop of the model", "acquired"
+        band = model.acquisition_band(params)
+        fine = model.acquisition_starts(params, band)["edge"]
+        result = model.pull_in(params, "four_state", band, fine, model.acquisition_gain(params, band))
+        trace = [(time_s, band, code, net, int(result.acquired and time_s >= result.entry_s))
+                 for time_s, code, _, net in result.trace]
+        source, flag = "fine pull-in of the model", "acquired"
     trace = np.array(trace, dtype=float)
     figure = Figure(figsize=(7, 6), dpi=100)
     FigureCanvasAgg(figure)
@@ -487,8 +601,10 @@ def main(argv=None):
     parser.add_argument("--plots", metavar="DIR", help="write training_trace.png and bathtub.png here")
     parser.add_argument("--no-rtl", action="store_true",
                         help="skip the RTL training and BER runs (model figures only)")
+    parser.add_argument("--dir", help="run folder of a --nominal run outside signoff "
+                                      "(default build/model_nominal)")
     args = parser.parse_args(argv)
-    env = environment(args.nominal)
+    env = environment(args.nominal, args.dir)
     figures = {}
 
     # PARAMETERS
@@ -519,27 +635,25 @@ def main(argv=None):
     print(f"net count worst at band {worst.band} fine {worst.fine}: {worst.offset * 100:+.2f} %, "
           f"net {worst.net}", file=sys.stderr)
 
-    # ACQUISITION, FOUR-STATE AGAINST TWO-STATE
+    # RTL ON THE MODEL AND ACQUISITION
+    # The RTL runs in its own simulator process, so the acquisition runs go on beside it
     starts = start_codes(params)
-    times = {}
-    for name in ("four_state", "two_state"):
-        total = 0.0
-        for start in ("low", "high"):
-            result = model.acquire(params, name, *starts[start])
-            figures[f"acquisition_{name}_{start}_us"] = result.time_s * 1e6
-            total += result.time_s
-        times[name] = total
-    figures["acquisition_speedup"] = times["two_state"] / times["four_state"]
+    requests = [] if args.no_rtl else rtl_requests(params)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        rtl_run = pool.submit(run_rtl, params, env["dir"], requests) if requests else None
+        acquisition_cpu = time.thread_time()
+        acquisition, _ = acquisition_figures(params)
+        figures.update(acquisition)
+        figures["acquisition_cpu_s"] = time.thread_time() - acquisition_cpu
+        rtl_results = rtl_run.result() if rtl_run else None
 
-    # RTL ON THE MODEL
     for name in ("low", "high"):
         band, fine = starts[name]
         figures[f"start_{name}_mhz"] = params.f_hz[band, fine] / 1e6
     if args.no_rtl:
         note("RTL runs skipped (--no-rtl): no lock time, BER or phase error")
     else:
-        requests = rtl_requests(params)
-        results = dict(zip([request["name"] for request in requests], run_rtl(params, env["dir"], requests)))
+        results = dict(zip([request["name"] for request in requests], rtl_results))
         low, high = results["lock_low"], results["lock_high"]
         figures.update(lock_figures(low, high))
         for name, result in (("low", low), ("high", high)):
@@ -551,13 +665,18 @@ def main(argv=None):
                 note(f"training from the {name} start did not lock: step {result.get('step')}, "
                      f"cause {result.get('cause')}; its lock time is the time it ran")
 
-        # phase error in lock, no jitter
-        if low.get("locked"):
-            figures["phase_error_peak_ui"] = phase_error_peak_ui(
-                params, low["window_band"], low["window_fine"], low["window_prop_up"], low["window_prop_dn"])
-        else:
-            figures["phase_error_peak_ui"] = 0.5
-            note("no lock window from the low start, so the phase error is printed as 0.5 UI")
+        # phase error in lock over the landings, no jitter
+        errors = {}
+        landing_cpu = 0.0
+        for shift in LANDING_SHIFTS:
+            result = low if shift == 0 else results[f"landing_{landing_tag(shift)}"]
+            errors[shift] = landing_phase_error(shifted(params, shift), result)
+            landing_cpu += result["cpu_s"]
+            if not result.get("locked"):
+                note(f"no lock window with the curve shifted by {shift * 100:+.1f} %, so that landing's "
+                     f"phase error is {UNLOCKED_PHASE_ERROR_UI} UI")
+        figures.update(phase_error_figures(errors))
+        figures["phase_error_landings_cpu_s"] = landing_cpu
 
         # errors with offset and jitter
         runs = {ppm: results[f"ber_{ppm:+.0f}"] for ppm in BER_PPM}

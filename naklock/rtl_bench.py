@@ -33,6 +33,7 @@ CASES = (
     "fine_rail_moves_band",
     "eye_scan_known_eye",
     "eye_scan_directed_counts",
+    "rotation_counts_match_model",
 )
 
 

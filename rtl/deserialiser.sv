@@ -1,15 +1,17 @@
-// Pairs two demux words into the 16-bit word of the word clock, first bit in word[0].
-module deserialiser (
-  input  logic        ck_div4,
-  input  logic        rst4_n,
-  input  logic        ck_div8,
-  input  logic        rst8_n,
-  input  logic [7:0]  data,
-  output logic [15:0] word
+// Pairs two demux words into one word of the word clock, the first received in the low half.
+module deserialiser #(
+  parameter int WIDTH = 8
+) (
+  input  logic               ck_div4,
+  input  logic               rst4_n,
+  input  logic               ck_div8,
+  input  logic               rst8_n,
+  input  logic [WIDTH-1:0]   data,
+  output logic [2*WIDTH-1:0] word
 );
 
-  logic [7:0] older;
-  logic [7:0] newer;
+  logic [WIDTH-1:0] older;
+  logic [WIDTH-1:0] newer;
 
   // ck_div8 rises with ck_div4, so at its edge newer holds the word that came after older
   always_ff @(posedge ck_div4 or negedge rst4_n) begin

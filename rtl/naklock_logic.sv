@@ -43,6 +43,7 @@ module naklock_logic #(
   logic                  early_next;
   logic                  late_next;
   logic signed [15:0]    net_count;
+  logic [11:0]           net_magnitude;
   logic [15:0]           jump_count;
   logic [15:0]           up_count;
   logic [15:0]           down_count;
@@ -55,12 +56,14 @@ module naklock_logic #(
   logic                  clear;
   logic                  window_end;
   logic                  load;
+  logic                  load_integrator;
   logic [5:0]            load_fine;
   logic                  freq_update;
   logic                  phase_enable;
   logic                  prop_enable;
   logic                  rail_high;
   logic                  rail_low;
+  logic                  freq_done;
   logic [17:0]           integrator;
   logic                  train_lock;
   logic                  train_fail;
@@ -103,21 +106,20 @@ module naklock_logic #(
   logic                  manual_offsign;
   logic                  scan_start;
   logic                  scan_stop;
+  logic                  scan_next;
   logic [15:0]           scan_words;
   logic [6:0]            scan_first;
   logic [3:0]            scan_step;
   logic [3:0]            scan_last;
-  logic [6:0]            scan_point;
   logic                  scan_active;
   logic                  scan_done;
   logic [7:0]            scan_position;
   logic [7:0]            scan_count;
+  logic                  scan_ready;
+  logic [7:0]            scan_word;
   logic [2:0]            sweep_sel;
   logic [5:0]            sweep_offset;
   logic                  sweep_offsign;
-  logic                  scan_active_q;
-  logic                  scan_done_q;
-  logic [7:0]            scan_position_q;
 
   logic unused_integrator;
   assign unused_integrator = ^integrator[1:0];
@@ -146,6 +148,7 @@ module naklock_logic #(
 
   // DEMUX CLOCK DOMAIN
   // The votes take the word at the pins, a cycle ahead of data_q, for the proportional path.
+  // The window counts are 12 bits and the net count 13, extended to 16 for the registers.
   bang_bang votes (
     .clk(ck_div4), .rst_n(rst4_n), .data(data_in), .edges(edge_in),
     .early_next(early_next), .late_next(late_next), .early(early), .late(late)
@@ -153,7 +156,8 @@ module naklock_logic #(
 
   rotation_detector rotation (
     .clk(ck_div4), .rst_n(rst4_n), .clear(clear), .window_end(window_end), .states(state_q),
-    .net_count(net_count), .up_count(up_count), .down_count(down_count), .jump_count(jump_count)
+    .net_count(net_count), .net_magnitude(net_magnitude), .up_count(up_count), .down_count(down_count),
+    .jump_count(jump_count)
   );
 
   activity_monitor activity (
@@ -165,40 +169,26 @@ module naklock_logic #(
     .clk(ck_div4), .rst_n(rst4_n), .restart(restart),
     .start_band(start_band), .start_fine(start_fine), .band_min(band_min), .band_max(band_max),
     .net_limit(net_limit), .kp_enable(kp_enable),
-    .net_count(net_count), .jump_count(jump_count), .d0_count(d0_count), .d180_count(d180_count),
-    .d0_d180_count(d0_d180_count), .d180_d0_count(d180_d0_count), .early(early), .late(late), .rail_high(rail_high), .rail_low(rail_low),
-    .clear(clear), .window_end(window_end), .band(band), .load(load), .load_fine(load_fine),
+    .net_negative(net_count[12]), .net_magnitude(net_magnitude), .jump_count(jump_count[11:0]),
+    .d0_count(d0_count[11:0]),
+    .d180_count(d180_count[11:0]), .d0_d180_count(d0_d180_count[11:0]), .d180_d0_count(d180_d0_count[11:0]),
+    .early(early), .late(late), .rail_high(rail_high), .rail_low(rail_low), .freq_done(freq_done),
+    .clear(clear), .window_end(window_end), .band(band), .load(load),
+    .load_integrator(load_integrator), .load_fine(load_fine),
     .freq_update(freq_update), .phase_enable(phase_enable), .prop_enable(prop_enable),
     .lock(train_lock), .fail(train_fail), .step(step), .fail_cause(fail_cause),
     .early_count(early_count), .late_count(late_count)
   );
 
   loop_filter filter (
-    .clk(ck_div4), .rst_n(rst4_n), .load(load), .load_fine(load_fine),
-    .freq_update(freq_update), .net_count(net_count), .freq_shift(freq_shift),
+    .clk(ck_div4), .rst_n(rst4_n), .load(load), .load_integrator(load_integrator), .load_fine(load_fine),
+    .freq_update(freq_update), .net_negative(net_count[12]), .net_magnitude(net_magnitude),
+    .freq_shift(freq_shift),
     .phase_enable(phase_enable), .prop_enable(prop_enable), .prop_ramp(prop_ramp),
-    .early(early), .late(late), .early_next(early_next), .late_next(late_next), .ki(ki),
+    .early_next(early_next), .late_next(late_next), .ki(ki),
     .fine(fine), .prop_up(prop_up), .prop_dn(prop_dn), .rail_high(rail_high), .rail_low(rail_low),
-    .integrator(integrator)
+    .freq_done(freq_done), .integrator(integrator)
   );
-
-  eye_scan sweep (
-    .clk(ck_div4), .rst_n(rst4_n), .start(scan_start), .stop(scan_stop), .words(scan_words),
-    .first_code(scan_first), .code_step(scan_step), .last_index(scan_last),
-    .data(data_q), .scan(scan_q), .read_point(scan_point), .read_count(scan_count),
-    .active(scan_active), .done(scan_done), .point(scan_position),
-    .scan_sel(sweep_sel), .scan_offset(sweep_offset), .scan_offsign(sweep_offsign)
-  );
-
-  // SCAN CONTROLS
-  // The sequencer owns the scan sampler while it runs, and the registers set it otherwise.
-  assign scan_sel     = scan_active ? sweep_sel : manual_sel;
-  assign scan_offset  = scan_active ? sweep_offset : manual_offset;
-  assign scan_offsign = scan_active ? sweep_offsign : manual_offsign;
-
-  // The capture mux retimes the scan bit on ck4 for phases 6, 7, 0 and 1 and on ck0 for the
-  // rest, which keeps the retiming 0.6 to 1.2 ns behind the sample at 625 MHz.
-  assign scan_cap = scan_sel[2] == scan_sel[1];
 
   // WORD CLOCK DOMAIN
   // ck_div8 rises with ck_div4, so the crossings below are timed as synchronous paths.
@@ -210,6 +200,37 @@ module naklock_logic #(
     .clk(ck_div8), .rst_n(rst8_n), .prbs31(prbs31), .clear(error_clear), .word(word),
     .locked(prbs_locked), .error_count(error_count)
   );
+
+  // EYE SCAN
+  // The scan bits are paired like the data, so the sequencer compares two demux words a cycle.
+  deserialiser #(.WIDTH(4)) scan_pairs (
+    .ck_div4(ck_div4), .rst4_n(rst4_n), .ck_div8(ck_div8), .rst8_n(rst8_n), .data(scan_q), .word(scan_word)
+  );
+
+  eye_scan sweep (
+    .clk(ck_div8), .rst_n(rst8_n), .start(scan_start), .stop(scan_stop), .next(scan_next),
+    .words(scan_words), .first_code(scan_first), .code_step(scan_step), .last_index(scan_last),
+    .data(word), .scan(scan_word), .count(scan_count), .ready(scan_ready),
+    .active(scan_active), .done(scan_done), .point(scan_position),
+    .scan_sel(sweep_sel), .scan_offset(sweep_offset), .scan_offsign(sweep_offsign)
+  );
+
+  // The sequencer owns the scan sampler while it runs, and the registers set it otherwise.
+  // The capture mux retimes the scan bit on ck4 for phases 6, 7, 0 and 1 and on ck0 for the
+  // rest, which keeps the retiming 0.6 to 1.2 ns behind the sample at 625 MHz.
+  always_ff @(posedge ck_div8 or negedge rst8_n) begin
+    if (!rst8_n) begin
+      scan_sel     <= '0;
+      scan_offset  <= '0;
+      scan_offsign <= 1'b0;
+      scan_cap     <= 1'b1;
+    end else begin
+      scan_sel     <= scan_active ? sweep_sel : manual_sel;
+      scan_offset  <= scan_active ? sweep_offset : manual_offset;
+      scan_offsign <= scan_active ? sweep_offsign : manual_offsign;
+      scan_cap     <= scan_active ? sweep_sel[2] == sweep_sel[1] : manual_sel[2] == manual_sel[1];
+    end
+  end
 
   always_ff @(posedge ck_div8 or negedge rst8_n) begin
     if (!rst8_n) begin
@@ -230,9 +251,6 @@ module naklock_logic #(
       down_q       <= '0;
       d0_d180_q       <= '0;
       d180_d0_q       <= '0;
-      scan_active_q   <= 1'b0;
-      scan_done_q     <= 1'b0;
-      scan_position_q <= '0;
     end else begin
       lock         <= train_lock;
       fail         <= train_fail;
@@ -251,9 +269,6 @@ module naklock_logic #(
       down_q       <= down_count;
       d0_d180_q       <= d0_d180_count;
       d180_d0_q       <= d180_d0_count;
-      scan_active_q   <= scan_active;
-      scan_done_q     <= scan_done;
-      scan_position_q <= scan_position;
     end
   end
 
@@ -268,14 +283,14 @@ module naklock_logic #(
     .net_limit(net_limit),
     .scan_sel(manual_sel), .scan_offset(manual_offset), .scan_offsign(manual_offsign),
     .scan_start(scan_start), .scan_stop(scan_stop), .scan_words(scan_words), .scan_first(scan_first),
-    .scan_step(scan_step), .scan_last(scan_last), .scan_point(scan_point),
+    .scan_next(scan_next), .scan_step(scan_step), .scan_last(scan_last),
     .lock(lock), .fail(fail), .step(step_q), .fail_cause(fail_cause_q), .prbs_locked(prbs_locked),
     .band(band_q), .fine(fine_q), .error_count(error_count), .net_count(net_q), .jump_count(jump_q),
     .early_count(early_q), .late_count(late_q), .d0_count(d0_q), .d180_count(d180_q),
     .integrator(integrator_q), .up_count(up_q), .down_count(down_q),
     .d0_d180_count(d0_d180_q), .d180_d0_count(d180_d0_q),
-    .scan_active(scan_active_q), .scan_done(scan_done_q), .scan_position(scan_position_q),
-    .scan_count(16'(scan_count))
+    .scan_active(scan_active), .scan_done(scan_done), .scan_ready(scan_ready),
+    .scan_position(scan_position), .scan_count(scan_count)
   );
 
 endmodule

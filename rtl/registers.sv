@@ -32,11 +32,11 @@ module registers #(
   output logic                  scan_offsign,
   output logic                  scan_start,    // one word-clock cycle
   output logic                  scan_stop,     // one word-clock cycle
+  output logic                  scan_next,     // one word-clock cycle
   output logic [15:0]           scan_words,
   output logic [6:0]            scan_first,
   output logic [3:0]            scan_step,
   output logic [3:0]            scan_last,
-  output logic [6:0]            scan_point,
 
   // STATUS
   input  logic                  lock,
@@ -60,8 +60,9 @@ module registers #(
   input  logic [15:0]           d180_d0_count,
   input  logic                  scan_active,
   input  logic                  scan_done,
+  input  logic                  scan_ready,
   input  logic [7:0]            scan_position,
-  input  logic [15:0]           scan_count
+  input  logic [7:0]            scan_count
 );
 
   localparam logic [4:0] CONTROL     = 5'h00;
@@ -79,7 +80,6 @@ module registers #(
   localparam logic [4:0] PROP        = 5'h0c;
   localparam logic [4:0] SCAN_WORDS  = 5'h0d;
   localparam logic [4:0] SCAN_RANGE  = 5'h0e;
-  localparam logic [4:0] SCAN_POINT  = 5'h0f;
   localparam logic [4:0] STATUS      = 5'h10;
   localparam logic [4:0] CODES       = 5'h11;
   localparam logic [4:0] ERRORS      = 5'h12;
@@ -96,6 +96,29 @@ module registers #(
   localparam logic [4:0] D180_D0     = 5'h1d;
   localparam logic [4:0] SCAN_STATUS = 5'h1e;
   localparam logic [4:0] SCAN_COUNT  = 5'h1f;
+
+  logic [31:0] read_select;         // one-hot read address
+  logic [15:0] write_data_q;
+  logic [31:0] written;             // one-hot write strobe by address
+  logic [15:0] values [32];
+  logic [15:0] selected;
+
+  // PORT
+  // The port is registered with its address decoded, because the decode and the load enables
+  // of every register do not fit behind the port's input delay at the slow corner, so reads
+  // are taken and writes land a cycle later. Only the restart strobe is decoded at the port,
+  // so training restarts within a word clock of the write.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_select  <= '0;
+      write_data_q <= '0;
+      written      <= '0;
+    end else begin
+      read_select  <= 32'(1) << address;
+      write_data_q <= write_data;
+      written      <= write ? 32'(1) << address : '0;
+    end
+  end
 
   // WRITE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -119,89 +142,90 @@ module registers #(
       scan_offsign <= 1'b0;
       scan_start   <= 1'b0;
       scan_stop    <= 1'b0;
+      scan_next    <= 1'b0;
       scan_words   <= 16'd64;
       scan_first   <= -7'sd60;
       scan_step    <= 4'd8;
       scan_last    <= 4'd15;
-      scan_point   <= '0;
     end else begin
       restart     <= write && address == CONTROL && write_data[0];
-      error_clear <= write && address == CONTROL && write_data[3];
-      scan_start  <= write && address == CONTROL && write_data[4];
-      scan_stop   <= write && address == CONTROL && write_data[5];
-      if (write) begin
-        case (address)
-          CONTROL: begin
-            kp_enable <= write_data[1];
-            prbs31    <= write_data[2];
-          end
-          START_BAND_ADDRESS: start_band <= write_data[BAND_WIDTH-1:0];
-          START_FINE:         start_fine <= write_data[5:0];
-          BAND_MIN_ADDRESS:   band_min   <= write_data[BAND_WIDTH-1:0];
-          BAND_MAX_ADDRESS:   band_max   <= write_data[BAND_WIDTH-1:0];
-          TERM_TRIM:          term_trim  <= write_data[2:0];
-          PEAK:               peak       <= write_data[2:0];
-          KI:                 ki         <= write_data[7:0];
-          FREQ_SHIFT:         freq_shift <= write_data[2:0];
-          PROP:               prop_ramp  <= write_data[2:0];
-          NET_LIMIT:          net_limit  <= write_data[7:0];
-          SCAN_SEL:           scan_sel   <= write_data[2:0];
-          SCAN_OFFSET: begin
-            scan_offset  <= write_data[5:0];
-            scan_offsign <= write_data[6];
-          end
-          SCAN_WORDS: scan_words <= write_data;
-          SCAN_RANGE: begin
-            scan_first <= write_data[6:0];
-            scan_step  <= write_data[11:8];
-            scan_last  <= write_data[15:12];
-          end
-          SCAN_POINT: scan_point <= write_data[6:0];
-          default: ;
-        endcase
+      error_clear <= written[CONTROL] && write_data_q[3];
+      scan_start  <= written[CONTROL] && write_data_q[4];
+      scan_stop   <= written[CONTROL] && write_data_q[5];
+      scan_next   <= written[SCAN_COUNT];
+      if (written[CONTROL]) begin
+        kp_enable <= write_data_q[1];
+        prbs31    <= write_data_q[2];
+      end
+      if (written[START_BAND_ADDRESS]) start_band <= write_data_q[BAND_WIDTH-1:0];
+      if (written[START_FINE])         start_fine <= write_data_q[5:0];
+      if (written[BAND_MIN_ADDRESS])   band_min   <= write_data_q[BAND_WIDTH-1:0];
+      if (written[BAND_MAX_ADDRESS])   band_max   <= write_data_q[BAND_WIDTH-1:0];
+      if (written[TERM_TRIM])          term_trim  <= write_data_q[2:0];
+      if (written[PEAK])               peak       <= write_data_q[2:0];
+      if (written[KI])                 ki         <= write_data_q[7:0];
+      if (written[FREQ_SHIFT])         freq_shift <= write_data_q[2:0];
+      if (written[PROP])               prop_ramp  <= write_data_q[2:0];
+      if (written[NET_LIMIT])          net_limit  <= write_data_q[7:0];
+      if (written[SCAN_SEL])           scan_sel   <= write_data_q[2:0];
+      if (written[SCAN_OFFSET]) begin
+        scan_offset  <= write_data_q[5:0];
+        scan_offsign <= write_data_q[6];
+      end
+      if (written[SCAN_WORDS]) scan_words <= write_data_q;
+      if (written[SCAN_RANGE]) begin
+        scan_first <= write_data_q[6:0];
+        scan_step  <= write_data_q[11:8];
+        scan_last  <= write_data_q[15:12];
       end
     end
   end
 
   // READ
-  // Combinational from the address, so read_data follows reg_addr in the same cycle.
+  // The address is decoded at the port, so the read is a one-hot AND-OR of the registers.
   always_comb begin
-    read_data = '0;
-    case (address)
-      CONTROL:            read_data = {12'd0, 1'b0, prbs31, kp_enable, 1'b0};
-      START_BAND_ADDRESS: read_data = 16'(start_band);
-      START_FINE:         read_data = {10'd0, start_fine};
-      BAND_MIN_ADDRESS:   read_data = 16'(band_min);
-      BAND_MAX_ADDRESS:   read_data = 16'(band_max);
-      TERM_TRIM:          read_data = {13'd0, term_trim};
-      PEAK:               read_data = {13'd0, peak};
-      KI:                 read_data = {8'd0, ki};
-      FREQ_SHIFT:         read_data = {13'd0, freq_shift};
-      PROP:               read_data = {13'd0, prop_ramp};
-      NET_LIMIT:          read_data = {8'd0, net_limit};
-      SCAN_SEL:           read_data = {13'd0, scan_sel};
-      SCAN_OFFSET:        read_data = {9'd0, scan_offsign, scan_offset};
-      SCAN_WORDS:         read_data = scan_words;
-      SCAN_RANGE:         read_data = {scan_last, scan_step, 1'b0, scan_first};
-      SCAN_POINT:         read_data = {9'd0, scan_point};
-      STATUS:             read_data = {7'd0, prbs_locked, fail_cause, step, fail, lock};
-      CODES:              read_data = {4'd0, 4'(band), 2'd0, fine};
-      ERRORS:             read_data = error_count;
-      NET:                read_data = net_count;
-      JUMPS:              read_data = jump_count;
-      EARLY:              read_data = early_count;
-      LATE:               read_data = late_count;
-      D0:                 read_data = d0_count;
-      D180:               read_data = d180_count;
-      INTEGRATOR:         read_data = integrator;
-      UP:                 read_data = up_count;
-      DOWN:               read_data = down_count;
-      D0_D180:            read_data = d0_d180_count;
-      D180_D0:            read_data = d180_d0_count;
-      SCAN_STATUS:        read_data = {scan_position, 6'd0, scan_done, scan_active};
-      SCAN_COUNT:         read_data = scan_count;
-      default:            read_data = '0;
-    endcase
+    for (int k = 0; k < 32; k++) values[k] = '0;
+    values[CONTROL]            = {12'd0, 1'b0, prbs31, kp_enable, 1'b0};
+    values[START_BAND_ADDRESS] = 16'(start_band);
+    values[START_FINE]         = {10'd0, start_fine};
+    values[BAND_MIN_ADDRESS]   = 16'(band_min);
+    values[BAND_MAX_ADDRESS]   = 16'(band_max);
+    values[TERM_TRIM]          = {13'd0, term_trim};
+    values[PEAK]               = {13'd0, peak};
+    values[KI]                 = {8'd0, ki};
+    values[FREQ_SHIFT]         = {13'd0, freq_shift};
+    values[PROP]               = {13'd0, prop_ramp};
+    values[NET_LIMIT]          = {8'd0, net_limit};
+    values[SCAN_SEL]           = {13'd0, scan_sel};
+    values[SCAN_OFFSET]        = {9'd0, scan_offsign, scan_offset};
+    values[SCAN_WORDS]         = scan_words;
+    values[SCAN_RANGE]         = {scan_last, scan_step, 1'b0, scan_first};
+    values[STATUS]             = {7'd0, prbs_locked, fail_cause, step, fail, lock};
+    values[CODES]              = {4'd0, 4'(band), 2'd0, fine};
+    values[ERRORS]             = error_count;
+    values[NET]                = net_count;
+    values[JUMPS]              = jump_count;
+    values[EARLY]              = early_count;
+    values[LATE]               = late_count;
+    values[D0]                 = d0_count;
+    values[D180]               = d180_count;
+    values[INTEGRATOR]         = integrator;
+    values[UP]                 = up_count;
+    values[DOWN]               = down_count;
+    values[D0_D180]            = d0_d180_count;
+    values[D180_D0]            = d180_d0_count;
+    values[SCAN_STATUS]        = {scan_position, 5'd0, scan_ready, scan_done, scan_active};
+    values[SCAN_COUNT]         = {8'd0, scan_count};
+  end
+
+  always_comb begin
+    selected = '0;
+    for (int k = 0; k < 32; k++) selected = selected | (values[k] & {16{read_select[k]}});
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) read_data <= '0;
+    else        read_data <= selected;
   end
 
 endmodule

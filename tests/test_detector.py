@@ -34,6 +34,13 @@ def test_every_transition_follows_rotation(present, state):
     assert (up, down) == expected and net == up - down
 
 
+def test_opposite_jumps_count_only_double_changes():
+    assert detector.opposite_jumps([(0, 0), (1, 1), (0, 0), (1, 1)]) == 3
+    assert detector.opposite_jumps([(0, 1), (1, 0), (1, 1), (0, 0), (0, 0)]) == 2
+    assert detector.opposite_jumps(CLOCKWISE * 3) == 0
+    assert detector.opposite_jumps([(1, 0)] * 4) == 0
+
+
 def test_table_disagrees_with_sum_of_products():
     # equation (4) of the paper flags 01 -> 01 as Freq_Up, where the table gives nothing
     assert detector.four_state([(0, 1), (0, 1)]) == (0, 0, 0)
@@ -56,6 +63,8 @@ def test_bad_states_fail(states, message):
         detector.four_state(states)
     with pytest.raises(MeasureError, match=message):
         detector.two_state(states)
+    with pytest.raises(MeasureError, match=message):
+        detector.opposite_jumps(states)
 
 
 # CONVENTIONAL DETECTOR

@@ -124,3 +124,35 @@ def test_garbled_maps_fail():
         eye_scan.scan_eye(counts, codes, "e90")
     with pytest.raises(EyeScanError):
         eye_scan.scan_eye(counts, codes, limit=-1)
+
+
+# REGISTERS
+
+def test_scan_status_fields():
+    assert eye_scan.scan_status(0x2005) == {"active": 1, "done": 0, "ready": 1, "point": 0x20}
+    assert eye_scan.scan_status(0x8002) == {"active": 0, "done": 1, "ready": 0, "point": 0x80}
+    assert eye_scan.scan_status(0x0104) == {"active": 0, "done": 0, "ready": 1, "point": 1}
+
+
+def test_garbled_scan_status_fails():
+    for value in (-1, 0x10000, 0x0008, 0x0080, 1.0, "5", None, True):
+        with pytest.raises(EyeScanError):
+            eye_scan.scan_status(value)
+
+
+def test_count_map_rows_follow_the_sequencer():
+    # points run through the eight phases of one offset code before the next code
+    sequence = [10 * row + phase for row in range(3) for phase in range(8)]
+    counts = eye_scan.count_map(sequence, 3)
+    assert counts[0] == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert counts[2][1] == 21 and counts[1][2] == 12
+    assert eye_scan.count_map([255] * 8, 1) == [[255] * 8]
+
+
+def test_garbled_count_sequences_fail():
+    good = list(range(16))
+    for sequence, points in ((good[:-1], 2), (good + [0], 2), (good, 3), ([], 0), (good * 9, 18),
+                             (good[:15] + [256], 2), (good[:15] + [-1], 2), (good[:15] + [1.5], 2),
+                             (good[:15] + [None], 2), (good[:15] + [True], 2)):
+        with pytest.raises(EyeScanError):
+            eye_scan.count_map(sequence, points)

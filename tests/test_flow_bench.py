@@ -99,6 +99,93 @@ def test_corner_slacks_section_twice():
         flow_bench.corner_slacks(text)
 
 
+def test_corner_slacks_skip_other_sections():
+    text = case("unconstrained.rpt") + case("corners.rpt") + case("unconstrained.rpt").replace("unconstrained", "other")
+    assert flow_bench.corner_slacks(text) == flow_bench.corner_slacks(case("corners.rpt"))
+
+
+# UNCONSTRAINED ENDPOINTS
+
+def test_unconstrained_endpoints_known_answer():
+    assert flow_bench.unconstrained_endpoints(case("corners.rpt") + case("unconstrained.rpt")) == ["scan_cap", "word[3]"]
+
+
+def test_unconstrained_endpoints_one():
+    text = "=== unconstrained endpoints\nWarning: There is 1 unconstrained endpoint.\n  scan_cap\n"
+    assert flow_bench.unconstrained_endpoints(text) == ["scan_cap"]
+
+
+def test_unconstrained_endpoints_none():
+    assert flow_bench.unconstrained_endpoints(case("corners.rpt") + "=== unconstrained endpoints\n\n") == []
+
+
+def test_unconstrained_endpoints_missing_or_twice():
+    with pytest.raises(FlowError, match="0 sections"):
+        flow_bench.unconstrained_endpoints(case("corners.rpt"))
+    with pytest.raises(FlowError, match="2 sections"):
+        flow_bench.unconstrained_endpoints(case("unconstrained.rpt") + case("unconstrained.rpt"))
+
+
+def test_unconstrained_endpoints_count_against_list():
+    text = case("unconstrained.rpt").replace("There are 2", "There are 3")
+    with pytest.raises(FlowError, match="counts 3 unconstrained endpoints and lists 2"):
+        flow_bench.unconstrained_endpoints(text)
+    text = case("unconstrained.rpt").replace("  word[3]\n", "")
+    with pytest.raises(FlowError, match="counts 2 unconstrained endpoints and lists 1"):
+        flow_bench.unconstrained_endpoints(text)
+
+
+def test_unconstrained_endpoints_garbled():
+    text = case("unconstrained.rpt").replace("unconstrained endpoints.", "unconstrained end points.")
+    with pytest.raises(FlowError, match="can't read"):
+        flow_bench.unconstrained_endpoints(text)
+    text = case("unconstrained.rpt").replace("  word[3]", "word[3]")
+    with pytest.raises(FlowError, match="can't read"):
+        flow_bench.unconstrained_endpoints(text)
+    text = case("unconstrained.rpt").replace("  word[3]", "  word [3]")
+    with pytest.raises(FlowError, match="can't read"):
+        flow_bench.unconstrained_endpoints(text)
+
+
+# REPAIR
+
+def repair_logs():
+    return {"2_1_floorplan.log": case("step_floorplan.log"), "3_4_place_resized.log": case("step_resized.log"),
+            "4_1_cts.log": case("step_cts.log"), "5_1_grt.log": case("step_grt.log")}
+
+
+def test_repair_steps_all_ran():
+    assert flow_bench.repair_steps(repair_logs()) == {
+        "floorplan_timing": 1, "place_design": 1, "cts_timing": 1, "grt_design": 1, "grt_timing": 1}
+
+
+def test_repair_steps_skipped_after_global_routing():
+    logs = repair_logs()
+    logs["5_1_grt.log"] = "\n".join(line for line in logs["5_1_grt.log"].splitlines() if not line.startswith("repair_"))
+    ran = flow_bench.repair_steps(logs)
+    assert (ran["grt_design"], ran["grt_timing"], ran["cts_timing"]) == (0, 0, 1)
+
+
+def test_repair_steps_only_the_design_repair():
+    logs = repair_logs()
+    logs["5_1_grt.log"] = logs["5_1_grt.log"].replace("\nrepair_timing ", "\n")
+    ran = flow_bench.repair_steps(logs)
+    assert (ran["grt_design"], ran["grt_timing"]) == (1, 0)
+
+
+def test_repair_steps_need_the_command_at_line_start():
+    logs = repair_logs()
+    logs["4_1_cts.log"] = "Took 15 seconds: repair_timing -verbose\nrepair_timing_helper\n"
+    assert flow_bench.repair_steps(logs)["cts_timing"] == 0
+
+
+def test_repair_steps_missing_log():
+    logs = repair_logs()
+    del logs["4_1_cts.log"]
+    with pytest.raises(FlowError, match="no step log 4_1_cts.log"):
+        flow_bench.repair_steps(logs)
+
+
 # CONSTRAINTS AS WRITTEN
 
 def test_derate_without_type():
@@ -191,8 +278,12 @@ def fake_run(tmp_path):
     shutil.copy(CASES / "route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "step_place.log", logs / "3_3_place_gp.log")
     shutil.copy(CASES / "final_report.log", logs / "6_report.log")
+    shutil.copy(CASES / "step_floorplan.log", logs / "2_1_floorplan.log")
+    shutil.copy(CASES / "step_resized.log", logs / "3_4_place_resized.log")
+    shutil.copy(CASES / "step_cts.log", logs / "4_1_cts.log")
+    shutil.copy(CASES / "step_grt.log", logs / "5_1_grt.log")
     (reports / "5_route_drc.rpt").write_text("")
-    shutil.copy(CASES / "corners.rpt", reports / "6_corners.rpt")
+    (reports / "6_corners.rpt").write_text(case("corners.rpt") + "=== unconstrained endpoints\n")
     shutil.copy(CASES / "final.sdc", results / "6_final.sdc")
     return tmp_path
 
@@ -211,12 +302,28 @@ def test_report_only_prints_every_figure(tmp_path, capsys):
     assert float(printed["period_div8_ns"]) == 6.4
     assert int(printed["cells"]) == 9137
     assert float(printed["area_um2"]) == 108572.79
-    assert float(printed["wall_s"]) == pytest.approx(1531.4 + 93.5 + 130.52, abs=1e-3)
-    assert float(printed["cpu_s"]) == pytest.approx(2910.3 + 123.3 + 152.43, abs=1e-3)
+    assert int(printed["unconstrained_endpoints"]) == 0
+    for step in ("floorplan_timing", "place_design", "cts_timing", "grt_design", "grt_timing"):
+        assert int(printed[f"repair_{step}"]) == 1
+    assert float(printed["wall_s"]) == pytest.approx(1531.4 + 93.5 + 130.52 + 28.64 + 28.08 + 252.4 + 125.0, abs=1e-3)
+    assert float(printed["cpu_s"]) == pytest.approx(
+        2910.3 + 123.3 + 152.43 + 31.10 + 34.48 + 616.9 + 303.0, abs=1e-3)
+
+
+def test_report_only_counts_unconstrained_endpoints(tmp_path, capsys):
+    work = fake_run(tmp_path)
+    (work / "orfs" / "reports" / "sky130hd" / "naklock" / "base" / "6_corners.rpt").write_text(
+        case("corners.rpt") + case("unconstrained.rpt"))
+    assert flow_bench.main(["--dir", str(work), "--report-only"]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert int(printed["unconstrained_endpoints"]) == 2
+    assert "scan_cap" in captured.err and "word[3]" in captured.err
 
 
 @pytest.mark.parametrize("missing", ["logs/5_2_route.log", "reports/5_route_drc.rpt", "reports/6_corners.rpt",
-                                     "results/6_final.sdc", "logs/6_report.log"])
+                                     "results/6_final.sdc", "logs/6_report.log", "logs/5_1_grt.log",
+                                     "logs/2_1_floorplan.log"])
 def test_report_only_fails_on_a_missing_report(tmp_path, capsys, missing):
     work = fake_run(tmp_path)
     kind, name = missing.split("/")

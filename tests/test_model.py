@@ -333,16 +333,128 @@ def test_sweep_margin_flags_a_wrong_sign():
 
 # ACQUISITION
 
-def test_acquisition_settles_from_a_low_start(nominal):
+def decay(tau_s=20e-6, start=0.03, windows=60, window_s=2.048e-6):
+    times = np.arange(windows + 1) * window_s
+    return times, start * np.exp(-times / tau_s)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fit_of_a_known_exponential(sign):
+    times, errors = decay()
+    assert model.fit_time_constant(times, sign * errors) == pytest.approx(20e-6, rel=1e-6)
+
+
+def test_fit_skips_the_start_above_eighty_percent():
+    # five windows held at the start error, then a decay of 10 us
+    times, errors = decay(tau_s=10e-6)
+    errors = np.concatenate((np.full(5, errors[0]), errors))
+    times = np.arange(len(errors)) * 2.048e-6
+    assert model.fit_time_constant(times, errors) == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_fit_stops_at_the_first_point_below_five_percent():
+    # a tail that stops falling at 1 % would bend a fit that ran past 5 %
+    times, errors = decay(tau_s=10e-6, windows=40)
+    errors = np.maximum(errors, 0.01 * errors[0])
+    assert model.fit_time_constant(times, errors) == pytest.approx(10e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("times, errors, message", [
+    ([], [], "at least two"),
+    ([0.0], [0.01], "at least two"),
+    ([0.0, 1.0, 2.0], [0.01, 0.005], "at least two"),
+    ([0.0, 1.0, 2.0], [0.01, float("nan"), 0.0001], "not finite"),
+    ([0.0, 2.0, 1.0], [0.01, 0.005, 0.0001], "do not increase"),
+    ([0.0, 1.0, 2.0], [0.0, 0.005, 0.0001], "no frequency error"),
+    ([0.0, 1.0, 2.0, 3.0], [0.01, 0.009, 0.009, 0.009], "never falls"),
+    ([0.0, 1.0, 2.0], [0.01, 0.005, 0.0001], "need 3"),
+    ("garbled", [0.01, 0.005], "must hold numbers"),
+    ([0.0, 1.0, 2.0], [0.01, "x", 0.0001], "must hold numbers"),
+])
+def test_fit_of_a_bad_trace_fails(times, errors, message):
+    with pytest.raises(ModelError, match=message):
+        model.fit_time_constant(times, errors)
+
+
+def test_entry_time():
+    times, errors = decay(tau_s=10e-6)
+    # 3 % falls below 0.2 % after ln(15) time constants, 27.1 us, so the 14th window at 28.7 us
+    assert model.entry_time(times, errors) == pytest.approx(14 * 2.048e-6)
+    assert model.entry_time(times, -errors) == pytest.approx(14 * 2.048e-6)
+    assert model.entry_time(times[:10], errors[:10]) is None
+
+
+def test_acquisition_band_gain_and_starts(nominal):
+    band = model.acquisition_band(nominal)
+    assert band == 8 and nominal.f_hz[band, 0] < F_TARGET < nominal.f_hz[band, 63]
+    step = model.fine_step(nominal, band)
+    assert step == pytest.approx(1.1 ** (1 / 63) - 1)
+    assert model.acquisition_gain(nominal, band) == pytest.approx(0.1 / (10240 * step))
+    starts = model.acquisition_starts(nominal, band)
+    assert starts["edge"] == 63
+    for name, offset in model.START_OFFSETS.items():
+        assert abs(nominal.f_hz[band, starts[name]] / F_TARGET - 1 - offset) < step
+    slower = dataclasses.replace(nominal, f_hz=nominal.f_hz * 0.97)
+    assert model.acquisition_starts(slower, band)["edge"] == 0
+
+
+def test_four_state_pull_in_has_the_window_gain(nominal):
+    # a window gain of 0.1 gives a time constant of 2.048 us / -ln(0.9) = 19.4 us
+    band = model.acquisition_band(nominal)
+    start = model.acquisition_starts(nominal, band)["plus3"]
+    result = model.pull_in(nominal, "four_state", band, start, model.acquisition_gain(nominal, band))
+    assert result.acquired
+    assert result.time_constant_s == pytest.approx(2.048e-6 / -np.log(0.9), rel=0.05)
+    assert 8 * 2.048e-6 < result.entry_s < 40 * 2.048e-6
+    assert result.trace[0][1] == start and result.trace[-1][3] < 0
+
+
+def test_pull_in_on_idle_never_acquires(nominal):
+    from naklock import model_bench
+
+    band = model.acquisition_band(nominal)
+    idle = model.pull_in(nominal, "four_state", band, 63, 0.01, pattern="idle", max_windows=3)
+    assert not idle.acquired and len(idle.trace) == 4 and np.isnan(idle.time_constant_s)
+    good = model.PullIn(True, 20e-6, 50e-6, [])
+    runs = {"plus1": {"four_state": good, "two_state": good._replace(time_constant_s=80e-6)},
+            "edge": {"four_state": good, "two_state": idle}}
+    assert model_bench.acquisition_speedup(runs) == (0.0, 0.0)
+
+
+def test_speedup_takes_the_least_ratio_in_either_order():
+    from naklock import model_bench
+
+    def pair(four, two, four_entry, two_entry):
+        return {"four_state": model.PullIn(True, four, four_entry, []),
+                "two_state": model.PullIn(True, two, two_entry, [])}
+
+    first = pair(20e-6, 84e-6, 50e-6, 210e-6)      # 4.2 and 4.2
+    second = pair(10e-6, 39e-6, 30e-6, 132e-6)     # 3.9 and 4.4
+    for runs in ({"a": first, "b": second}, {"b": second, "a": first}):
+        speedup, entry = model_bench.acquisition_speedup(runs)
+        assert speedup == pytest.approx(3.9) and entry == pytest.approx(4.2)
+
+
+def test_speedup_needs_both_detectors_of_every_start():
+    from naklock import model_bench
+
+    run = model.PullIn(True, 20e-6, 50e-6, [])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.acquisition_speedup({})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.acquisition_speedup({"plus1": {"four_state": run}})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.acquisition_speedup({"plus1": {"four_state": run, "two_state": run._replace(entry_s=0.0)}})
+
+
+def test_band_search_from_the_low_start(nominal):
+    # 562.5 MHz lies in band 7; the count turns down in band 9, whose count is the smaller
     band, fine = model.nearest_code(nominal, 562.5e6)
-    result = model.acquire(nominal, "four_state", band, fine)
-    assert result.acquired and result.time_s < 40e-6
-    assert abs(nominal.f_hz[result.trace[-1][1], result.trace[-1][2]] / F_TARGET - 1) < 0.002
-
-
-def test_acquisition_times_out_on_idle(nominal):
-    result = model.acquire(nominal, "four_state", 0, 0, pattern="idle", max_s=10e-6)
-    assert not result.acquired and result.time_s == 10e-6
+    search = model.band_search(nominal, band, fine)
+    assert search.settled and search.band == 9
+    assert [row[1] for row in search.trace] == [7, 8, 9]
+    assert search.trace[0][2] > 0 and search.trace[-1][2] < 0
+    assert search.time_s == pytest.approx(sum(320 * 4 / nominal.f_hz[b, fine] for b in (7, 8, 9)), rel=0.01)
 
 
 def test_nearest_code(nominal):
@@ -419,7 +531,7 @@ def test_unknown_pattern_and_bad_jitter_fail(nominal):
     with pytest.raises(ModelError):
         LaneModel(nominal, ppm=float("nan"))
     with pytest.raises(ModelError):
-        model.acquire(nominal, "three_state", 3, 32)
+        model.pull_in(nominal, "three_state", 3, 32, 0.01)
     with pytest.raises(ModelError):
         LaneModel(nominal).word(3, 32, scan_sel=8)
 
@@ -459,6 +571,49 @@ def test_phase_error_rejects_bad_sequences():
         model_bench.phase_error_peak_ui(ideal(), [0], [0], [0], [0])
     with pytest.raises(ModelError):
         model_bench.phase_error_peak_ui(ideal(), [0, 16], [0, 0], [0, 0], [0, 0])
+
+
+def test_phase_error_takes_the_worst_landing_in_either_order():
+    from naklock import model_bench
+
+    values = [0.031, 0.044, 0.029, 0.038, 0.035]
+    for order in (values, values[::-1]):
+        figures = model_bench.phase_error_figures(dict(zip(model_bench.LANDING_SHIFTS, order)))
+        assert figures["phase_error_peak_ui"] == 0.044 and figures["phase_error_landings"] == 5
+    assert figures["phase_error_shift_minus2000ppm_ui"] == 0.035
+    assert figures["phase_error_shift_0ppm_ui"] == 0.029
+
+
+def test_phase_error_without_five_landings_or_with_a_garbled_one_fails():
+    from naklock import model_bench
+
+    with pytest.raises(model_bench.BenchError):
+        model_bench.phase_error_figures({0.0: 0.03, 0.001: 0.04})
+    bad = dict(zip(model_bench.LANDING_SHIFTS, [0.03, float("nan"), 0.03, 0.03, 0.03]))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.phase_error_figures(bad)
+
+
+def test_landing_without_lock_gives_half_a_ui():
+    from naklock import model_bench
+
+    assert model_bench.landing_phase_error(ideal(), {"locked": False}) == 0.5
+    assert model_bench.landing_phase_error(ideal(1.001), {
+        "locked": True, "window_band": [0] * 100, "window_fine": [0] * 100,
+        "window_prop_up": [0] * 100, "window_prop_dn": [0] * 100}) == pytest.approx(0.4, rel=0.02)
+
+
+def test_landing_requests_shift_the_curve(nominal):
+    from naklock import model_bench
+
+    requests = model_bench.rtl_requests(nominal)
+    landings = {request["name"]: request for request in requests if request["name"].startswith("landing_")}
+    assert sorted(request["curve_shift"] for request in landings.values()) == [-0.002, -0.001, 0.001, 0.002]
+    low = next(request for request in requests if request["name"] == "lock_low")
+    for request in landings.values():
+        assert (request["start_band"], request["start_fine"]) == (low["start_band"], low["start_fine"])
+    moved = model_bench.shifted(nominal, 0.001)
+    assert np.allclose(moved.f_hz, nominal.f_hz * 1.001) and model_bench.shifted(nominal, 0.0) is nominal
 
 
 def test_lock_time_is_the_time_out_when_not_locked():

@@ -15,6 +15,8 @@ LOCK_LIMIT_US = 100.0
 MAX_WINDOWS = cosim.MAX_WINDOWS
 NOISE_SEEDS = 20
 CLOCKWISE = [(0, 0), (0, 1), (1, 1), (1, 0)]    # quadrant order of a slow DCO, Freq_Up
+PROPORTIONAL_LATENCY = 2                         # ck_div4 cycles from the word at the pins to prop_up
+COUNT_LATENCY = 40                               # ck_div4 cycles past the second window, beyond the net count's 30
 
 
 def note(case, **values):
@@ -53,7 +55,7 @@ async def window_counts(dut, states):
     harness = Harness(dut, source=lambda cycle: (0, 0, word, 0))
     await harness.reset()
     await harness.write(cosim.CONTROL, cosim.KP_ENABLE | cosim.RESTART)
-    await harness.cycle(2 * cosim.WINDOW + 8)
+    await harness.cycle(2 * cosim.WINDOW + COUNT_LATENCY)
     return {"up": await harness.read(cosim.UP), "down": await harness.read(cosim.DOWN),
             "net": cosim.signed16(await harness.read(cosim.NET)), "jumps": await harness.read(cosim.JUMPS)}
 
@@ -266,9 +268,12 @@ async def first_window_on_start_codes(dut):
 # PRBS CHECKER
 
 async def injected_errors(dut, order, injected):
+    # Errors come in threes 5 bits apart, so words hold one to three of them and every stage
+    # of the checker's popcount sees more than one
     bits = np.array(prbs.prbs(order, 8 * 6000), dtype=int)
     start = 8 * 2000
-    positions = start + 97 * np.arange(injected)
+    clusters = np.arange(injected) // 3
+    positions = start + 160 * clusters + 5 * (np.arange(injected) % 3) + clusters % 7
     bits[positions] ^= 1
     harness = Harness(dut, source=lambda cycle: (int(np.packbits(bits[8 * cycle:8 * cycle + 8], bitorder="little")[0]), 0, 0, 0))
     await harness.reset()
@@ -362,13 +367,13 @@ async def proportional_path_latency(dut):
     await harness.cycle(20)
     harness.observers = []
     latency = next((cycle - probe for cycle in sorted(seen) if cycle >= probe and seen[cycle] == (1, 0)), None)
-    before = seen.get(probe)
-    run = [seen.get(probe + 1 + k) for k in range(8)]
+    before = seen.get(probe + PROPORTIONAL_LATENCY - 1)
+    run = [seen.get(probe + PROPORTIONAL_LATENCY + k) for k in range(8)]
     note("proportional_path_latency", step=status["step"], latency_cycles=latency,
          prop_before=before, prop_run=run)
     assert status["step"] in ("phase lock", "locked"), status
     assert before == (0, 1), f"an early word gave prop_up, prop_dn = {before}"
-    assert latency == 1, f"prop_up {latency} cycles after the word"
+    assert latency == PROPORTIONAL_LATENCY, f"prop_up {latency} cycles after the word"
 
     # The first six votes of a new sign fire alternately, later ones every word
     fired, idle = (1, 0), (0, 0)
@@ -382,7 +387,7 @@ async def proportional_path_latency(dut):
     harness.observers = [lambda h: seen.__setitem__(h.cycles, h.codes[2:])]
     await harness.cycle(20)
     harness.observers = []
-    full = [seen.get(second + 1 + k) for k in range(8)]
+    full = [seen.get(second + PROPORTIONAL_LATENCY + k) for k in range(8)]
     note("proportional_path_latency", prop_full_run=full)
     assert full == [(0, 1)] * 8, f"prop_up, prop_dn over the early run at full gain {full}"
 
@@ -418,7 +423,7 @@ EYE_LEVEL_V = 0.09
 EYE_RAMP_UI = 0.5
 SCAN_OFFSET_V = 0.032          # between two codes, so no code sits on an eye edge
 SCAN_WORDS_A_POINT = 32
-SCAN_DEADLINE_WORDS = 16       # settling and polling allowance a point
+SCAN_DEADLINE_WORDS = 64       # settling, polling, reading and releasing a point
 
 
 def known_eye():
@@ -441,35 +446,32 @@ def known_eye():
 
 
 async def scan_status(harness):
-    value = await harness.read(eye_scan.SCAN_STATUS)
-    return {"active": value & 1, "done": (value >> 1) & 1, "point": value >> 8}
+    return eye_scan.scan_status(await harness.read(eye_scan.SCAN_STATUS))
 
 
 async def run_scan(harness, first, step, points, words, control=cosim.KP_ENABLE):
-    """Run one scan to its end and read its count map, one row an offset code."""
+    """Run one scan, reading each point's count while the sequencer holds it, one row an offset code."""
     await harness.write(eye_scan.SCAN_WORDS, words)
     await harness.write(eye_scan.SCAN_RANGE, eye_scan.range_word(first, step, points))
     await harness.write(cosim.CONTROL, control | eye_scan.SCAN_START)
-    deadline = harness.cycles + eye_scan.PHASES * points * (words + SCAN_DEADLINE_WORDS)
+    total = eye_scan.PHASES * points
+    deadline = harness.cycles + total * (words + SCAN_DEADLINE_WORDS)
 
-    # the status shows the start a word-clock cycle after the write
-    await harness.cycle(2)
-    status = await scan_status(harness)
-    while not status["done"]:
+    sequence = []
+    while len(sequence) < total:
         if harness.cycles > deadline:
-            raise AssertionError(f"the scan had not finished after {deadline} cycles: {status}")
-        await harness.cycle(16)
+            raise AssertionError(f"the scan had held {len(sequence)} of {total} points after {deadline} cycles")
         status = await scan_status(harness)
-    assert not status["active"] and status["point"] == eye_scan.PHASES * points, status
+        if status["ready"]:
+            assert status["active"] and status["point"] == len(sequence), (len(sequence), status)
+            sequence.append(await harness.read(eye_scan.SCAN_COUNT))
+            await harness.write(eye_scan.SCAN_COUNT, 0)
+        else:
+            assert status["active"], f"the scan ended after {len(sequence)} of {total} points: {status}"
 
-    counts = []
-    for index in range(points):
-        row = []
-        for phase in range(eye_scan.PHASES):
-            await harness.write(eye_scan.SCAN_POINT, eye_scan.PHASES * index + phase)
-            row.append(await harness.read(eye_scan.SCAN_COUNT))
-        counts.append(row)
-    return counts, eye_scan.offset_codes(first, step, points)
+    status = await scan_status(harness)
+    assert status["done"] and not status["active"] and not status["ready"] and status["point"] == total, status
+    return eye_scan.count_map(sequence, points), eye_scan.offset_codes(first, step, points)
 
 
 @cocotb.test()
@@ -541,10 +543,11 @@ async def eye_scan_directed_counts(dut):
     await harness.reset()
     await harness.write(cosim.SCAN_SEL, 5)
     await harness.write(cosim.SCAN_OFFSET, 0x40 | 17)
+    manual = (await harness.read(cosim.SCAN_SEL), await harness.read(cosim.SCAN_OFFSET))
     seen = set()
     harness.observers = [lambda h: seen.add((int(h.dut.scan_sel.value), int(h.dut.scan_cap.value),
                                              int(h.dut.scan_offset.value), int(h.dut.scan_offsign.value)))]
-    misses = []
+    misses = [] if manual == (5, 0x40 | 17) else [f"manual registers read back {manual}"]
 
     # counts, the compared bits and the code steps, clamped at -63
     words = 20
@@ -569,6 +572,13 @@ async def eye_scan_directed_counts(dut):
     if offsets != {-63, -48, -33, 60, 63, -17}:
         misses.append(f"offset codes seen {sorted(offsets)}")
 
+    # an odd word count ends each point on the earlier demux word of a pair
+    counts, codes = await run_scan(harness, 0, 1, 1, 3)
+    expected = [[ScanSource.wrong(phase, 0) * 3 for phase in range(8)]]
+    note("eye_scan_directed_counts", odd_words_counts=counts)
+    if counts != expected:
+        misses.append(f"counts {counts} over 3 words, expected {expected}")
+
     # manual codes come back after a scan and after a stop
     manual = (int(dut.scan_sel.value), int(dut.scan_offset.value), int(dut.scan_offsign.value))
     if manual != (5, 17, 1):
@@ -584,4 +594,75 @@ async def eye_scan_directed_counts(dut):
     note("eye_scan_directed_counts", running=running, stopped=stopped, manual_after_stop=manual)
     if not running["active"] or stopped["active"] or stopped["done"] or manual != (5, 17, 1):
         misses.append(f"stop: running {running}, stopped {stopped}, manual {manual}")
+    assert not misses, misses
+
+
+# COUNTS AGAINST THE MODEL
+
+COUNT_OFFSETS = (0.05, -0.05, 0.20)
+STRETCH_WORDS = 120
+STRETCH_LEAD = 100             # held words between the window start and the stretch
+
+
+def word_states(word):
+    return [((word >> (2 * slot)) & 1, (word >> (2 * slot + 1)) & 1) for slot in range(8)]
+
+
+def lane_state_words(params, offset, words):
+    """State words of the model lane with the DCO `offset` above half the data rate."""
+    band, fine = nearest_code(params, model.F_TARGET)
+    lane = model.LaneModel(params, pattern="prbs7", ppm=ppm_for_offset(params, band, fine, offset))
+    lane.word(band, fine)
+    return [lane.word(band, fine).state for _ in range(words)]
+
+
+def model_counts(words):
+    from naklock import detector
+
+    states = [state for word in words for state in word_states(word)]
+    up, down, net = detector.four_state(states)
+    return {"up": up, "down": down, "net": net, "jumps": detector.opposite_jumps(states)}
+
+
+class StretchSource:
+    """Held words, the stretch from cycle `first` on, then held words again."""
+
+    def __init__(self, stretch):
+        self.stretch = stretch
+        self.before = state_word(word_states(stretch[0])[:1] * 8)
+        self.after = state_word(word_states(stretch[-1])[-1:] * 8)
+        self.first = None
+
+    def __call__(self, cycle):
+        if self.first is None or cycle < self.first:
+            return 0, 0, self.before, 0
+        if cycle < self.first + len(self.stretch):
+            return 0, 0, self.stretch[cycle - self.first], 0
+        return 0, 0, self.after, 0
+
+
+@cocotb.test()
+async def rotation_counts_match_model(dut):
+    # The frame holds the stretch's own first and last states, so it adds no pulse and no jump.
+    # The stretch sits STRETCH_LEAD words into the second window after the restart, which holds
+    # it whatever the latency of the counters, and the counts are read in the third.
+    params = nominal()
+    misses = []
+    for offset in COUNT_OFFSETS:
+        source = StretchSource(lane_state_words(params, offset, STRETCH_WORDS))
+        harness = Harness(dut, source=source)
+        await harness.reset()
+        await harness.write(cosim.CONTROL, cosim.KP_ENABLE | cosim.RESTART)
+        source.first = harness.cycles + cosim.WINDOW + STRETCH_LEAD
+        await harness.cycle(2 * cosim.WINDOW + STRETCH_LEAD)
+        counts = {"up": await harness.read(cosim.UP), "down": await harness.read(cosim.DOWN),
+                  "net": cosim.signed16(await harness.read(cosim.NET)), "jumps": await harness.read(cosim.JUMPS)}
+
+        trailing = cosim.WINDOW - STRETCH_LEAD - STRETCH_WORDS
+        expected = model_counts([source.before] * STRETCH_LEAD + source.stretch + [source.after] * trailing)
+        note("rotation_counts_match_model", dco_offset_pct=offset * 100, rtl=counts, model=expected)
+        if counts != expected:
+            misses.append((offset, counts, expected))
+        if expected["up"] + expected["down"] == 0:
+            misses.append((offset, "the stretch holds no pulse"))
     assert not misses, misses

@@ -15,10 +15,10 @@ core of its own, and two gates that see all even or all odd phases high pull the
 latched state. The DCO is drawn in Magic by `layout/dco.tcl`, passes DRC and LVS, and its
 extraction (about 67 fF of wire a phase, with the fingers of each device merged for
 simulation) is what the DCO rows, the model's DCO curve, the start-up bench and the lane
-simulate; the ring was re-sized for that wire. The logic holds an
-eye-scan sequencer, and a first OpenROAD flow and datasheet are in `flow/` and
-`doc/datasheet.rst`. Everything not built or not met yet is
-listed, with its reason, in `signoff/pending`.
+simulate; the ring was re-sized for that wire. The logic is word-parallel and registered for a
+1.25 GHz DCO at the slow Liberty, holds an eye-scan sequencer, and goes through the kit's stock
+OpenROAD flow in CI (`flow/`). The datasheet is `doc/datasheet.rst`. Everything not built or not
+met yet is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -135,7 +135,8 @@ that every failing item is on the open list in `signoff/pending`, which CI print
 | `make check` | runs the tests and the whole sign-off (`signoff/naklock.toml`, `signoff/dco.toml`, `signoff/crossings.toml`) |
 | `make model` | the model bench at typical: block runs, training on the model, lock time, error runs |
 | `make rtl` | the logic bench: cocotb cases on Verilator against the nominal model, Icarus reset test |
-| `make flow` | takes the logic through the kit's stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate) into `build/flow` and prints its slacks and route violations; not yet in CI (see `signoff/pending`) |
+| `make flow` | takes the logic through the kit's stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate, four threads) into `build/flow` and prints its slacks, route violations, cell count, unconstrained endpoints and cost; CI runs the same script as the bench `flow` |
+| `make rtl-timing` | synthesises the logic against the slow Liberty (Yosys, no adder map), places it roughly and times it with the flow's SDC on ideal clocks in OpenROAD, a check of logic depth in about a minute before the flow |
 | `make rtl-lint` | lints the logic with Verilator (four band bits, and the eight-band build), compiles it with Icarus and synthesises it with Yosys |
 | `make layout` | draws the DCO in Magic from `layout/dco.tcl` into `build/layout/dco.gds` |
 | `make pex` | extracts that layout in Magic (`layout/dco_extract.tcl`, capacitance only) and merges the parallel fingers of each device (`naklock.pex`) into `build/layout/dco_pex.spice`, the netlist that every configuration simulates (every sign-off target builds it first) |
