@@ -332,7 +332,7 @@ run, typical process and supply at both temperature ends):
      -
 
 The DCO with its buffers, the samplers, the clocking and the logic are not yet measured one by
-one. The logic's power needs the flow's netlist, which does not close timing yet.
+one. The routed logic now closes timing, but its power report has not been read yet.
 
 Plots
 -----
@@ -359,7 +359,8 @@ Plots
 
 .. figure:: training_trace.png
 
-   Training trace of the RTL on the model: band search, frequency lock and phase lock.
+   Training trace of the RTL on the model at nominal parameters (``python3 -m
+   naklock.model_bench --nominal --plots doc``): band search, frequency lock and phase lock.
 
 .. figure:: dco_layout.png
 
@@ -377,18 +378,16 @@ its figure and reason. The ones that bear on a user are these.
 - The DET flop settles in 470 ps at ss, -40 C, 1.71 V against 400 ps, and the state encoder's
   dynamic retimers leave a bit up to 634 mV from a rail 0.7 ns after capture. The four-state
   detector's direction was right in every transistor run, but these margins are open.
-- The logic's first OpenROAD run routed without violations and met hold at both corners, but
-  setup misses by 32.6 ns at ss_100C_1v60 and 7.5 ns at ff_n40C_1v95. Serial bit counts in the
-  PRBS checker, the detector and the training sequencer and the majority vote into prop_up are
-  the long paths. The flow is not yet in CI.
+- The logic places as about 6,840 cells against the plan's 5,000, and the flow takes 17 to 20
+  minutes on four threads against the plan's 15. The proportional path reaches the DCO two
+  ck_div4 cycles after the demux word, one more than the first logic, because the majority vote
+  does not close in one cycle at ss_100C_1v60.
 - The eye-scan sequencer compares each scan phase at its nominal place, while the phase mux
   delays the scan clock by about 0.36 UI, so on silicon the sequencer's counts would be shifted by
   that much. The transistor scan bench, which accounts for the delay, has run once at typical
   and is not yet in CI.
 - The scan DAC is monotonic at every corner but uneven, with a step of 0.375 mV from code 3 to 4
   at fast and 15 to 26 mV at the carry into bit 5. Its range is about +-230 mV, not +-180 mV.
-- The four-state detector's acquisition speed-up over two-state (a stretch row) is below 3 at
-  every corner on the sixteen-band DCO, because the band search does most of the pull-in.
 - The CTLE's three peaking bits span only about 3 dB of the plan's 10 to 16 dB.
 - The lane, model, DCO and scan benches cost several times the plan's CPU, so CI runs for over an
   hour against the plan's 30 minutes.

@@ -613,6 +613,15 @@ Logic flow
 - **Duplicated flops merged.** Copies of a high-fanout flop (clear, load) with the same input were
   merged back into one by Yosys, even with a keep attribute. The copies now differ in their reset,
   so synthesis keeps them apart.
+- **DCO controls timed from the clock port.** With every internal path met, the routed logic still
+  missed setup at ss_100C_1v60 by 0.665 ns, on the twelve band, fine, prop_up and prop_dn ports
+  alone (three runs, identical). Their output delays counted from the ck_div4 port, so the clock
+  tree's 1.2 to 1.4 ns at slow and a set flop's 1.3 ns from clock to output left no flop able to
+  meet 2.2 ns. The DCO samples none of these, and each is changed next by its own flop a period
+  later, so the tree's latency cancels. They are now held to the period less the same settling
+  allowances (0.8 and 1.0 ns) from their launching flop, and the slow corner meets by +0.123 ns.
+  At 625 MHz the proportional step then reaches the DCO about 2.6 ns after its flop's edge, which
+  the model, working in whole ck_div4 cycles, does not hold.
 - **Pin access dominates the run.** On two threads and 14,652 instances, pin access took 522 s in
   global routing, 503 s again in detailed routing and 539 s a third time in the detailed routing
   that follows the repair of a single antenna violation. The first detailed-route iteration left
