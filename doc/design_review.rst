@@ -100,8 +100,9 @@ in ``signoff/pending``.
      - high
      - The transistor lane's state and edge words are decoded and fed to the reference
        four-state and bang-bang detectors.
-     - The directions bench runs four short transistor lane decks in one session: the DCO
-       20 fine LSB (about 4 %) slow and fast, and the data 0.2 UI early and late. Rows
+     - The directions bench runs four short transistor lane decks side by side after one
+       pre-run: the DCO 20 fine LSB (about 4 %) slow and fast, and the data 0.2 UI early and
+       late. Rows
        detector_dco_slow, detector_dco_fast, bang_bang_data_early and bang_bang_data_late require
        the right sign each time. The lane bench also prints both counts.
    * - C2
