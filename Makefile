@@ -15,10 +15,15 @@ test:
 # by side, each into its own log (build/check/), which is printed whole in the order of CONFIGS.
 # Each gets its share of the eight cores, because three runs on all eight each loaded the machine
 # to 23 and cost the lane half as much CPU again.
+# The benches fan out into ngspice processes and OpenROAD threads on top of that, so those take
+# core slots (naklock.cores), eight in all for the three runs.
 JOBS_naklock := 6
 JOBS_dco := 1
 JOBS_crossings := 2
+SLOTS := 8
 
+signoff: export NAKLOCK_SLOT_DIR = $(CURDIR)/build/slots
+signoff: export NAKLOCK_SLOTS = $(SLOTS)
 signoff: pex
 	@mkdir -p build/check; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \

@@ -285,7 +285,10 @@ Review of the next pieces of work
      - The model-moving fault goes into a block that stays schematic, and a failed training or a
        closed eye comes out as figures.
      - Fault ctle_degeneration_cap (the CTLE capacitor a hundred times too small) fails row
-       ber_errors. A training that does not lock prints its time-out as the lock time and counts
+       model_eye_height, the model's slicer-input eye on the transistor CTLE's pulse, a bench of
+       about 40 CPU s a corner (11.8 mV against 366 mV at typical with the fault). The fault also
+       fails ber_errors (the clean-clone CI run of the previous release), but a fault reruns its
+       row at every corner, and the whole model bench added 17 minutes to CI there. A training that does not lock prints its time-out as the lock time and counts
        every bit of its error run as an error, and the limiting amplifier's delay falls back to a
        correlation when a small eye leaves crossings unanswered.
    * - E4

@@ -82,6 +82,12 @@ Samplers
 - **Current-only scan DAC.** The current DAC alone reached only +-79 mV, because the StrongARM
   tail draws milliamps. The switches are now scaled with each bit, so their junction capacitance
   adds to the offset in the same direction, and code 63 gives +-183 mV at typical.
+- **Scan DAC measured at DC.** To cut the scan_offset sweep (352 to 392 CPU s a corner alone), a deck
+  took the DAC's differential current at DC for all 128 settings and converted it to millivolts
+  with seven bisected codes. It missed the bisected offsets by 9.6 to 17.3 mV at the three
+  corners, because the binary-sized switches set each bit's offset through the charge present
+  when integration starts, which the DC point does not see (bit 5 against bit 0 is 31.8 at DC and
+  about 26 in decisions). The bench keeps a bisected decision at every code.
 - **Offset bench time step.** ``tran 5p`` capped the time step at 5 ps and two flop loads tripled
   the device count, so a run took 167 s. A 100 ps print step, capacitor loads and a +-40 mV ramp
   brought it to about 10 s.

@@ -233,7 +233,9 @@ def curve_run(env):
     f = result["f_hz"]
     straight = f[band, 0] + (f[band, dco.FINE_MAX] - f[band, 0]) * fine / dco.FINE_MAX
     show("check_straight_line_error_ppm", (straight / check["measured_hz"] - 1) * 1e6, 1)
-    for b in range(dco.BANDS):
+    estimated = set(result.get("estimated_bands", ()))
+    show("estimated_bands", len(estimated), 0)
+    for b in sorted(set(range(dco.BANDS)) - estimated):
         show(f"band{b}_low_mhz", f[b, 0] / 1e6)
         show(f"band{b}_high_mhz", f[b, dco.FINE_MAX] / 1e6)
 

@@ -30,8 +30,10 @@ TOP_SPAN_MAX = 1.25  # and at most this
 
 # RUN TIMING
 # The DCO's bias lines settle with a time constant of about 2 ns after enable, from a start
-# about 0.3 % fast, so a full settle leaves under 20 ppm. Band sweeps and the short settle leave
-# a few hundred ppm, which suits the range figures and which the model's curve scales out.
+# about 0.3 % fast. Longer runs than the full settle still drifted by about -280 ppm at typical,
+# and after a band switch the period rings for five to eight periods, so band sweeps read about
+# 0.2 % fast. That suits the range figures, and the model's curve is anchored at its landing
+# codes, which run with the full settle.
 ENABLE_AT = 0.5e-9
 SETTLE = 14e-9
 SHORT_SETTLE = 7e-9
@@ -69,9 +71,21 @@ CONSUMER_DIODES = {
 MIRROR = "sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
 # MODEL CURVE
-# Every band is swept at fine 0 and 63, and the bands near the lane's rate at the centre fine
-# code as well. The other bands borrow the bow of the nearest band run at the centre code.
-CURVE_REACH = (0.9 * F_LOW, 1.1 * F_HIGH)
+# The model reads the curve in the bands that training can search and that reach the net-count
+# sweep's window, so only those are swept, at fine 0 and 63, each segment sized from a full run
+# of the centre code. Every band borrows the centre band's bow. The bands outside are scaled from
+# the nearest swept band by the typical band ratios and listed as estimated.
+CURVE_LIMITS = (3, 13)  # band_min and band_max at reset
+CURVE_REACH = (0.7 * F_NOMINAL, 1.3 * F_NOMINAL)
+CURVE_BOTTOM = [401e6, 415.2e6, 429.2e6, 445.2e6, 461.9e6, 480.8e6, 499.4e6, 521.6e6, 546.5e6, 568.3e6,
+                596.6e6, 626.5e6, 666.1e6, 699.5e6, 744.9e6, 791.1e6]  # typical f(b, 0), band 0 extrapolated
+CURVE_BOW = 1.127  # typical f(10, 32) / f(10, 0)
+CURVE_MARGIN = 0.93  # fine 0 sweep floors against the predicted bottoms
+CURVE_HIGH = 1.12  # fine 63 floors over the measured bottoms, whose tops ran 1.18 to 1.26 above them
+CURVE_FLOOR = 0.7  # the centre code's lowest share of its typical frequency before it is run again
+CURVE_GUARD = 1.05  # on the predicted range before a band is left out
+CURVE_CYCLES = 2
+CURVE_SPARE = 1.0
 CURVE_CHECK = (10, 16)  # a code left out of the curve, run to record the interpolation error
 
 
@@ -331,15 +345,15 @@ def band_points(bit, schedule, vdd):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def sweep_schedule(bands, floors, skip=SWEEP_SKIP, cycles=SWEEP_CYCLES, settle=SHORT_SETTLE):
+def sweep_schedule(bands, floors, skip=SWEEP_SKIP, cycles=SWEEP_CYCLES, settle=SHORT_SETTLE, spare=1.5):
     """Switch times and stop time of a sweep, each band long enough at its floor (Hz)."""
     if not bands or len(bands) != len(floors) or min(floors) <= 0:
         raise DcoError("a sweep needs one positive floor for every band")
     times = [0.0]
-    t = ENABLE_AT + settle + (cycles + 1.5) / floors[0]
+    t = ENABLE_AT + settle + (cycles + spare) / floors[0]
     for floor in floors[1:]:
         times.append(t)
-        t += (skip + cycles + 1.5) / floor
+        t += (skip + cycles + spare) / floor
     return times, t
 
 
@@ -369,10 +383,10 @@ def segment_frequencies(rises, times, t_stop, skip=SWEEP_SKIP, cycles=SWEEP_CYCL
     return result
 
 
-def sweep(session, bands, fine, floors, cycles=SWEEP_CYCLES):
+def sweep(session, bands, fine, floors, cycles=SWEEP_CYCLES, spare=1.5):
     """f(band, fine) for the listed bands from one transient; a band that fell short is None."""
     vdd = session.vdd
-    times, t_stop = sweep_schedule(bands, floors, cycles=cycles)
+    times, t_stop = sweep_schedule(bands, floors, cycles=cycles, spare=spare)
     schedule = list(zip(times, bands))
     commands = code_commands(Code(bands[0], fine), vdd)
     commands = [line for line in commands if not line.startswith("alter @vband")]
@@ -672,19 +686,26 @@ def log_curve(fines, logs, codes):
     return both if (np.diff(both) > 0).all() else plain
 
 
-def fill_curve(measured, bands=BANDS, codes=FINE_CODES):
+def fill_curve(measured, bands=BANDS, codes=FINE_CODES, bottoms=None):
     """f(band, fine) on every code from measured {(band, fine): Hz}.
 
     Within a band, log f is interpolated through the measured codes (see log_curve). Every band
     needs at least its two end codes, and its measured values must rise with fine. A band run at
     its ends only takes the bow, as a share of its end-to-end rise in log f, of the nearest band
-    that has more codes.
+    that has more codes. Where bottoms (Hz, one a band) are given, a band with no measured code
+    is the nearest measured band scaled by their ratio.
     """
+    present = sorted({band for band, _ in measured})
+    if bottoms is not None and present:
+        if len(bottoms) != bands or (np.diff(bottoms) <= 0).any():
+            raise DcoError(f"the band bottoms must be {bands} rising values")
+    else:
+        present = list(range(bands))
     logs = {}
-    for band in range(bands):
+    for band in present:
         points = sorted((fine, f) for (b, fine), f in measured.items() if b == band)
         fines = [fine for fine, _ in points]
-        if not points or fines[0] != 0 or fines[-1] != codes - 1:
+        if not 0 <= band < bands or not points or fines[0] != 0 or fines[-1] != codes - 1:
             raise DcoError(f"band {band}: the curve needs fine 0 and {codes - 1}, has {fines}")
         values = np.array([f for _, f in points], dtype=float)
         if not np.all(np.isfinite(values)) or (values <= 0).any():
@@ -693,9 +714,9 @@ def fill_curve(measured, bands=BANDS, codes=FINE_CODES):
             raise DcoError(f"band {band}: frequency does not rise with fine code at {fines}")
         logs[band] = (np.array(fines, dtype=float), np.log(values))
 
-    bowed = [band for band in range(bands) if len(logs[band][0]) > 2]
+    bowed = [band for band in present if len(logs[band][0]) > 2]
     curve = np.zeros((bands, codes))
-    for band in range(bands):
+    for band in present:
         fines, values = logs[band]
         if len(fines) > 2 or not bowed:
             curve[band] = np.exp(log_curve(fines, values, codes))
@@ -706,6 +727,9 @@ def fill_curve(measured, bands=BANDS, codes=FINE_CODES):
         curve[band] = np.exp(values[0] + share * (values[-1] - values[0]))
     for (band, fine), f in measured.items():
         curve[band, fine] = f
+    for band in sorted(set(range(bands)) - set(present)):
+        nearest = min(present, key=lambda b: (abs(b - band), b))
+        curve[band] = curve[nearest] * bottoms[band] / bottoms[nearest]
     return curve
 
 
@@ -727,34 +751,117 @@ def side_by_side(jobs):
         return [future.result() for future in futures]
 
 
-def curve_bands(floors, band):
-    """Bands whose fine range may reach CURVE_REACH, from the sweep floors, and band itself.
+def predicted_bottoms(centre):
+    """f(b, 0) of every band from f at the centre code, by the typical ratios."""
+    return [centre / CURVE_BOW * bottom / CURVE_BOTTOM[CENTRE[0]] for bottom in CURVE_BOTTOM]
 
-    A floor is SWEEP_MARGIN of the band bottom that band 0 predicts, and a top lies at most
-    TOP_SPAN_MAX above its bottom; 10 % either way covers the corners' other band ratios.
+
+def curve_bands(bottoms, band=CENTRE[0], limits=CURVE_LIMITS, guard=1.0):
+    """Bands within limits whose fine range may reach CURVE_REACH, and band, as one run of bands.
+
+    A band's top lies at most TOP_SPAN_MAX above its bottom, and guard widens both ends.
     """
-    bottoms = [floor / SWEEP_MARGIN for floor in floors]
-    reach = [b for b, bottom in enumerate(bottoms)
-             if 0.9 * bottom <= CURVE_REACH[1] and 1.1 * TOP_SPAN_MAX * bottom >= CURVE_REACH[0]]
+    reach = [b for b in range(limits[0], limits[1] + 1)
+             if bottoms[b] / guard <= CURVE_REACH[1] and bottoms[b] * TOP_SPAN_MAX * guard >= CURVE_REACH[0]]
     inner = sorted(set(reach) | {band})
     return list(range(inner[0], inner[-1] + 1))
 
 
-def swept_job(env, name, bands, fine, floors):
-    """A job that sweeps bands at fine in a session of its own, running again alone any band that
-    fell short of its floor."""
+def cpu_job(env, name, work):
+    """A job that runs work(session) in a session of its own and returns (result, CPU seconds or None)."""
     def job():
         with own_session(env, name) as session:
-            result = sweep(session, bands, fine, floors)
-            for b, floor in zip(bands, floors):
-                if result[b] is None:
-                    try:
-                        result[b] = short_measure(session, Code(b, fine), floor)
-                    except TooFewEdges as error:
-                        raise DcoError(f"band {b} did not oscillate at fine {fine}, so the curve is "
-                                       f"incomplete: {error}") from error
-            return result
+            result = work(session)
+            return result, session_cpu(session)
     return job
+
+
+def cpu_sum(values):
+    return None if any(value is None for value in values) else sum(values)
+
+
+def swept(session, bands, fine, floors):
+    """A sweep of bands at fine, running again alone any band that fell short of its floor."""
+    result = sweep(session, bands, fine, floors, cycles=CURVE_CYCLES, spare=CURVE_SPARE)
+    for b, floor in zip(bands, floors):
+        if result[b] is None:
+            try:
+                result[b] = short_measure(session, Code(b, fine), floor)
+            except TooFewEdges as error:
+                raise DcoError(f"band {b} did not oscillate at fine {fine}, so the curve is "
+                               f"incomplete: {error}") from error
+    return result
+
+
+def band_sweeps(bottoms):
+    """f(b, 0) and f(b, 63) of the bands the model reaches, in one session.
+
+    The fine 0 sweep runs over the bands that the predicted bottoms allow, and the fine 63 sweep
+    only over those whose measured bottom still reaches, each floor from that bottom.
+    """
+    def work(session):
+        first = curve_bands(bottoms, guard=CURVE_GUARD)
+        lows = swept(session, first, 0, [CURVE_MARGIN * bottoms[b] for b in first])
+        kept = curve_bands([lows.get(b, 0.0) for b in range(BANDS)], limits=(first[0], first[-1]))
+        highs = swept(session, kept, FINE_MAX, [CURVE_HIGH * lows[b] for b in kept])
+        return {b: (lows[b], highs[b]) for b in kept}
+    return work
+
+
+def prop_runs(floor):
+    """Short runs of the centre code with the proportional path off, up and down, of equal length."""
+    band, fine = CENTRE
+
+    def work(session):
+        return [short_measure(session, code, floor) for code in
+                (Code(band, fine), Code(band, fine, prop_up=1), Code(band, fine, prop_dn=1))]
+    return work
+
+
+def curve(env, check=None, name="curve"):
+    """The DCO's f(band, fine) at env's corner on the lane's loading, for the model.
+
+    The centre code runs first with the full settle, and its ratio to the typical curve sizes
+    the band sweeps. Beside them, the centre code and the proportional steps run as three short
+    runs of the same length, so that their settling bias cancels in the steps. The sweeps are
+    scaled by the full run against the short one. A check code, when given, is run in full and
+    compared with the filled curve.
+    """
+    band, fine = CENTRE
+    try:
+        full, cpu = cpu_job(env, f"{name}_full", lambda session: measure_code(
+            session, Code(band, fine), CURVE_FLOOR * CURVE_BOW * CURVE_BOTTOM[band]))()
+    except TooFewEdges as error:
+        raise DcoError(f"the centre code did not oscillate, so the curve is incomplete: {error}") from error
+    (ends, sweep_cpu), ((centre, up, down), prop_cpu) = side_by_side([
+        cpu_job(env, f"{name}_bands", band_sweeps(predicted_bottoms(full))),
+        cpu_job(env, f"{name}_prop", prop_runs(ESTIMATE_MARGIN * full))])
+    cpu = cpu_sum([cpu, sweep_cpu, prop_cpu])
+
+    scale = full / centre
+    measured = {}
+    for b, (low, high) in ends.items():
+        measured[(b, 0)], measured[(b, FINE_MAX)] = low * scale, high * scale
+    measured[(band, fine)] = full
+    f_hz = fill_curve(measured, bottoms=CURVE_BOTTOM)
+    checked = None
+    if check is not None:
+        checked, check_cpu = cpu_job(env, f"{name}_check", lambda session: measure_code(
+            session, Code(*check), ESTIMATE_MARGIN * f_hz[check]))()
+        cpu = cpu_sum([cpu, check_cpu])
+    lsb = (f_hz[band, fine + 1] - f_hz[band, fine - 1]) / 2
+    result = {"f_hz": f_hz,
+              "prop_up_frac": up / centre - 1,
+              "prop_dn_frac": 1 - down / centre,
+              "prop_up_lsb": (up / centre - 1) * f_hz[band, fine] / lsb,
+              "prop_dn_lsb": (1 - down / centre) * f_hz[band, fine] / lsb,
+              "measured": measured, "settle_scale": scale,
+              "estimated_bands": [b for b in range(BANDS) if b not in ends],
+              "cpu_s": cpu}
+    if checked is not None:
+        result["check"] = {"code": check, "measured_hz": checked, "curve_hz": float(f_hz[check]),
+                           "error_ppm": (f_hz[check] / checked - 1) * 1e6}
+    return result
 
 
 def code_job(env, name, code, floor, short=False):
@@ -762,60 +869,6 @@ def code_job(env, name, code, floor, short=False):
         with own_session(env, name) as session:
             return (short_measure if short else measure_code)(session, code, floor)
     return job
-
-
-def curve(env, check=None, name="curve"):
-    """The DCO's f(band, fine) at env's corner on the lane's loading, for the model.
-
-    Band 0 at fine 0 runs first, and its ratio to the typical band bottoms sizes three band
-    sweeps that run side by side: every band at fine 0 and at fine 63, and the bands near the
-    lane's rate at the centre fine code. The centre code is also run with the full settle, and
-    the whole curve is scaled by that ratio, which takes out the sweeps' settling bias. The
-    proportional steps are taken between three short runs of the same length, so that bias
-    cancels. A check code, when given, is run in full and compared with the filled curve.
-    """
-    band, fine = CENTRE
-    try:
-        low0 = code_job(env, f"{name}_band0", Code(0, 0), FIRST_FLOOR * BAND_BOTTOM[0], short=True)()
-    except TooFewEdges as error:
-        raise DcoError(f"band 0 did not oscillate, so the curve is incomplete: {error}") from error
-    floors = [SWEEP_MARGIN * low0 / BAND_BOTTOM[0] * BAND_BOTTOM[b] for b in range(BANDS)]
-    inner = curve_bands(floors, band)
-    everyone = list(range(BANDS))
-    lows, highs, middle = side_by_side([
-        swept_job(env, f"{name}_low", everyone[1:], 0, floors[1:]),
-        swept_job(env, f"{name}_high", everyone, FINE_MAX, [FINE_SPAN * f for f in floors]),
-        swept_job(env, f"{name}_middle", inner, fine, [floors[b] for b in inner])])
-    lows[0] = low0
-    measured = {}
-    for b in everyone:
-        measured[(b, 0)], measured[(b, FINE_MAX)] = lows[b], highs[b]
-    for b in inner:
-        measured[(b, fine)] = middle[b]
-
-    floor = ESTIMATE_MARGIN * measured[(band, fine)]
-    full, centre, up, down = side_by_side([
-        code_job(env, f"{name}_full", Code(band, fine), floor),
-        code_job(env, f"{name}_centre", Code(band, fine), floor, short=True),
-        code_job(env, f"{name}_up", Code(band, fine, prop_up=1), floor, short=True),
-        code_job(env, f"{name}_down", Code(band, fine, prop_dn=1), floor, short=True)])
-    scale = full / measured[(band, fine)]
-    measured = {key: f * scale for key, f in measured.items()}
-    f_hz = fill_curve(measured)
-    checked = None
-    if check is not None:
-        checked = code_job(env, f"{name}_check", Code(*check), ESTIMATE_MARGIN * f_hz[check])()
-    lsb = (f_hz[band, fine + 1] - f_hz[band, fine - 1]) / 2
-    result = {"f_hz": f_hz,
-              "prop_up_frac": up / centre - 1,
-              "prop_dn_frac": 1 - down / centre,
-              "prop_up_lsb": (up / centre - 1) * f_hz[band, fine] / lsb,
-              "prop_dn_lsb": (1 - down / centre) * f_hz[band, fine] / lsb,
-              "measured": measured, "settle_scale": scale}
-    if checked is not None:
-        result["check"] = {"code": check, "measured_hz": checked, "curve_hz": float(f_hz[check]),
-                           "error_ppm": (f_hz[check] / checked - 1) * 1e6}
-    return result
 
 
 def measure_codes(env, codes, name="codes"):

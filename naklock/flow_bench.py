@@ -5,10 +5,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from naklock import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 STAGE_PATH = Path("sky130hd") / "naklock" / "base"
 CORNERS = ("slow", "fast")
+FLOW_SLOTS = 3  # four threads, about 2.4 cores over a whole run (3,123 CPU s in 1,280 s)
 CHECKS = ("setup", "hold")
 CLOCKS = {"div4": "ck_div4", "div8": "ck_div8"}
 
@@ -288,7 +291,11 @@ def run_flow(work, rtl=None):
     if rtl:
         environment["NAKLOCK_RTL_DIR"] = str(Path(rtl).resolve())
     log = Path(work).parent / "flow.log"
-    with open(log, "w") as output:
+    try:
+        slots = cores.Slots(FLOW_SLOTS)
+    except cores.CoreError as error:
+        raise FlowError(str(error)) from error
+    with open(log, "w") as output, slots:
         status = subprocess.run([str(RUN_SCRIPT), str(work)], stdout=output, stderr=subprocess.STDOUT,
                                 env=environment, cwd=ROOT).returncode
     if status != 0:

@@ -62,6 +62,13 @@ def measured_params(env, figures):
         offsets = block_function(blocks, "sampler_offsets")(env, figures)
         instant = block_function(blocks, "sampling_instant")(env, figures)
         curve = curve_run.result()
+    if curve.get("cpu_s") is not None:
+        figures["curve_cpu_s"] = curve["cpu_s"]
+    else:
+        note("curve_cpu_s not printed: the DCO sessions' CPU time could not be read")
+    if "estimated_bands" in curve:
+        figures["curve_estimated_bands"] = len(curve["estimated_bands"])
+        note(f"DCO bands {curve['estimated_bands']} are estimated from the typical band ratios, not run")
     f_hz = np.asarray(curve["f_hz"], dtype=float)
     band_width = int(round(math.log2(f_hz.shape[0]))) if f_hz.ndim == 2 and f_hz.shape[0] > 0 else 0
     corner = env.get("corner", "unknown")
@@ -77,6 +84,21 @@ def measured_params(env, figures):
             "f_hz": f"DCO curve with lane loading, corner {corner}",
             "prop": f"DCO proportional steps, corner {corner}",
         })
+
+
+def eye_params(env, figures):
+    """Params whose pulse comes from the block run at env's corner; the rest is nominal, which the
+    slicer-input eye does not use."""
+    from naklock import blocks
+
+    pulse, step, la_delay = block_function(blocks, "pulse_response")(env, figures)
+    nominal = model.Params.nominal()
+    corner = env.get("corner", "unknown")
+    provenance = dict(nominal.provenance,
+                      pulse=f"transistor run of termination and CTLE behind the channel, corner {corner}",
+                      la_delay=f"limiting amplifier in the same run, corner {corner}")
+    return dataclasses.replace(nominal, pulse_v=pulse, pulse_step_s=step, la_delay_s=la_delay,
+                               provenance=provenance)
 
 
 def environment(nominal, run_dir=None):
@@ -601,11 +623,22 @@ def main(argv=None):
     parser.add_argument("--plots", metavar="DIR", help="write training_trace.png and bathtub.png here")
     parser.add_argument("--no-rtl", action="store_true",
                         help="skip the RTL training and BER runs (model figures only)")
+    parser.add_argument("--eye", action="store_true",
+                        help="the model's slicer-input eye from the pulse run alone")
     parser.add_argument("--dir", help="run folder of a --nominal run outside signoff "
                                       "(default build/model_nominal)")
     args = parser.parse_args(argv)
     env = environment(args.nominal, args.dir)
     figures = {}
+
+    # EYE ALONE
+    # A short bench of its own, so that a circuit fault in the front end moves a row of the model
+    # without the DCO curve, training and BER runs at every corner
+    if args.eye:
+        eye = model.eye(model.Params.nominal() if args.nominal else eye_params(env, figures))
+        figures.update(eye_height_mv=eye.height_mv, eye_width_ui=eye.width_ui, cpu_s=cpu_s())
+        report(figures)
+        return 0
 
     # PARAMETERS
     if args.nominal:

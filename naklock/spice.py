@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from naklock import wave
+from naklock import cores, wave
 
 # SIMULATOR ACCURACY
 # One option set for every deck that makes or uses the DCO's curve (dco bench, the model's block
@@ -34,13 +34,20 @@ class Session:
         deck = self.run_dir / f"{name}.sp"
         deck.write_text(deck_text)
         self.log_path = self.run_dir / f"{name}.log"
+        try:
+            self.slots = cores.Slots().acquire()
+        except cores.CoreError as error:
+            raise SpiceError(str(error)) from error
         self.log = open(self.log_path, "w")
+        if self.slots.setting:
+            self.log.write(f"* core slot {self.slots.indices[0]} after {self.slots.waited_s:.1f} s\n")
         try:
             self.process = subprocess.Popen(list(command), cwd=self.run_dir, stdin=subprocess.PIPE,
                                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                             text=True, bufsize=1)
         except OSError as error:
             self.log.close()
+            self.slots.release()
             raise SpiceError(f"cannot start {command[0]}: {error}") from error
         self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"source {deck.name}",
                    "option numdgt=7"])
@@ -111,6 +118,7 @@ class Session:
             except ValueError:
                 pass
         code = self.process.wait()
+        self.slots.release()
         if not self.log.closed:
             self.log.close()
         return code

@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -432,8 +433,10 @@ def test_fill_curve_garbled(change):
 class CurveSession:
     """Stands in for an ngspice session."""
 
-    def __init__(self):
+    def __init__(self, process=None):
         self.runs, self.vdd = [], VDD
+        if process is not None:
+            self.process = process
 
     def __enter__(self):
         return self
@@ -442,75 +445,154 @@ class CurveSession:
         pass
 
 
-def test_curve_scales_and_checks(monkeypatch, tmp_path):
-    bias = 1.0004  # sweeps and short runs read 400 ppm fast
-    session = CurveSession()
+class OwnProcess:
+    pid = os.getpid()
+
+
+def curve_fakes(monkeypatch, session, bias):
+    """Sweeps and short runs that read bias fast on bowed(), full runs that read it exactly."""
     monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: session)
 
-    def truth(code):
-        return bowed(code.band, code.fine) * (1 + 0.002 * code.prop_up - 0.002 * code.prop_dn)
-
-    def fake_sweep(session, bands, fine, floors, cycles=dco.SWEEP_CYCLES):
-        session.runs.append(("sweep", fine, tuple(bands)))
+    def fake_sweep(session, bands, fine, floors, cycles=dco.SWEEP_CYCLES, spare=1.5):
+        session.runs.append(("sweep", fine, tuple(bands), tuple(floors), cycles, spare))
         return {b: bowed(b, fine) * bias for b in bands}
 
     def fake_measure(session, code, floor, cycles=dco.CYCLES, settle=dco.SETTLE):
-        session.runs.append(("full" if settle == dco.SETTLE else "short", code.key()))
-        return truth(code) * (bias if settle == dco.SHORT_SETTLE else 1.0)
+        session.runs.append(("full" if settle == dco.SETTLE else "short", code.key(), floor))
+        truth = bowed(code.band, code.fine) * (1 + 0.002 * code.prop_up - 0.002 * code.prop_dn)
+        return truth * (bias if settle == dco.SHORT_SETTLE else 1.0)
 
     monkeypatch.setattr(dco, "sweep", fake_sweep)
     monkeypatch.setattr(dco, "measure_code", fake_measure)
+
+
+def test_curve_scales_and_checks(monkeypatch, tmp_path):
+    bias = 1.0004
+    session = CurveSession()
+    curve_fakes(monkeypatch, session, bias)
     env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
     result = dco.curve(env, check=dco.CURVE_CHECK)
     assert result["settle_scale"] == pytest.approx(1 / bias, rel=1e-12)
     band, fine = dco.CENTRE
     assert result["f_hz"][band, fine] == pytest.approx(bowed(band, fine), rel=1e-9)
     assert result["f_hz"][6, 0] == pytest.approx(bowed(6, 0), rel=1e-9)
+    assert result["f_hz"][4, 63] == pytest.approx(bowed(4, 63), rel=1e-9)
     assert abs(result["check"]["error_ppm"]) < 20
     lsb = (bowed(band, fine + 1) - bowed(band, fine - 1)) / 2
     assert result["prop_up_frac"] == pytest.approx(0.002, rel=1e-3)
     assert result["prop_dn_frac"] == pytest.approx(0.002, rel=1e-3)
     assert result["prop_up_lsb"] == pytest.approx(0.002 * bowed(band, fine) / lsb, rel=1e-3)
     assert result["prop_dn_lsb"] == pytest.approx(0.002 * bowed(band, fine) / lsb, rel=1e-3)
-    sweeps = {run[1]: run[2] for run in session.runs if run[0] == "sweep"}
-    assert sorted(sweeps) == [0, 32, 63]
-    assert sweeps[0] == tuple(range(1, 16)) and sweeps[63] == tuple(range(16))
-    assert ("full", (*dco.CURVE_CHECK, 0, 0)) in session.runs
+    assert ("full", (*dco.CURVE_CHECK, 0, 0), pytest.approx(dco.ESTIMATE_MARGIN * bowed(10, 16))) in session.runs
+    assert result["cpu_s"] is None
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "curve_bands", "curve_check", "curve_full", "curve_prop"]
+    full = [run for run in session.runs if run[0] == "full" and run[1] == (band, fine, 0, 0)]
+    assert len(full) == 1 and full[0][2] == pytest.approx(dco.CURVE_FLOOR * dco.CURVE_BOW * dco.CURVE_BOTTOM[band])
+    shorts = [run for run in session.runs if run[0] == "short"]
+    assert [run[1] for run in shorts] == [(band, fine, 0, 0), (band, fine, 1, 0), (band, fine, 0, 1)]
+    assert [run[2] for run in shorts] == [pytest.approx(dco.ESTIMATE_MARGIN * bowed(band, fine))] * 3
     session.runs.clear()
     assert "check" not in dco.curve(env)
-    assert ("full", (*dco.CURVE_CHECK, 0, 0)) not in session.runs
-    # bands 0..15 of bowed() span about 480 to 1,500 MHz, and those near the lane's rate get the centre code
-    reach = [b for b in range(16) if bowed(b, 0) <= 1.1 * 690e6 and bowed(b, 63) >= 0.9 * 560e6]
-    assert reach == [0, 1, 2, 3, 4, 5, 6]
-    middle = sweeps[32]
-    assert set(reach) | {band} <= set(middle)
-    assert middle == tuple(range(middle[0], middle[-1] + 1))
-    assert result["measured"][(15, 63)] == pytest.approx(bowed(15, 63), rel=1e-9)
-    assert sorted(path.name for path in tmp_path.iterdir()) == [
-        "curve_band0", "curve_centre", "curve_check", "curve_down", "curve_full", "curve_high",
-        "curve_low", "curve_middle", "curve_up"]
+    assert all(run[1][:2] != dco.CURVE_CHECK for run in session.runs if run[0] == "full")
+
+
+def test_curve_sweeps_the_reached_bands(monkeypatch, tmp_path):
+    # bowed() runs 480 MHz x 1.07 per band at fine 0, so band 8 starts above 812.5 MHz and
+    # only the centre band keeps 8 to 10 in the run
+    session = CurveSession()
+    curve_fakes(monkeypatch, session, 1.0)
+    env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
+    result = dco.curve(env)
+    sweeps = {run[1]: run for run in session.runs if run[0] == "sweep"}
+    assert sorted(sweeps) == [0, 63]
+    predicted = dco.predicted_bottoms(bowed(*dco.CENTRE))
+    assert dco.predicted_bottoms(dco.CURVE_BOW * dco.CURVE_BOTTOM[10])[4] == pytest.approx(dco.CURVE_BOTTOM[4])
+    assert sweeps[0][2] == tuple(range(3, 11))
+    assert sweeps[0][3] == pytest.approx([dco.CURVE_MARGIN * predicted[b] for b in range(3, 11)])
+    assert sweeps[63][2] == tuple(range(3, 11))
+    assert sweeps[63][3] == pytest.approx([dco.CURVE_HIGH * bowed(b, 0) for b in range(3, 11)])
+    assert {run[4:] for run in sweeps.values()} == {(dco.CURVE_CYCLES, dco.CURVE_SPARE)}
+    assert result["estimated_bands"] == [0, 1, 2, 11, 12, 13, 14, 15]
+    assert sorted({b for b, _ in result["measured"]}) == list(range(3, 11))
+    f_hz = result["f_hz"]
+    ratio = dco.CURVE_BOTTOM
+    assert f_hz[12] == pytest.approx(f_hz[10] * ratio[12] / ratio[10], rel=1e-12)
+    assert f_hz[0] == pytest.approx(f_hz[3] * ratio[0] / ratio[3], rel=1e-12)
+    assert (np.diff(f_hz, axis=1) > 0).all() and (np.diff(f_hz, axis=0) > 0).all()
+    # the measured bands keep the bow that the centre band shows
+    assert f_hz[5, 40] == pytest.approx(bowed(5, 40), rel=2e-4)
+
+
+def test_curve_cpu_from_the_sessions(monkeypatch, tmp_path):
+    session = CurveSession(OwnProcess())
+    curve_fakes(monkeypatch, session, 1.0)
+    env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
+    used = dco.session_cpu(session)
+    result = dco.curve(env)
+    # three sessions, each reading this process's own CPU time
+    assert 3 * used <= result["cpu_s"] <= 3 * dco.session_cpu(session)
 
 
 def test_curve_incomplete(monkeypatch, tmp_path):
-    monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: CurveSession())
-    monkeypatch.setattr(dco, "sweep", lambda session, bands, fine, floors, cycles=3:
-                        {b: None if b == 15 else bowed(b, fine) for b in bands})
+    curve_fakes(monkeypatch, CurveSession(), 1.0)
+    monkeypatch.setattr(dco, "sweep", lambda session, bands, fine, floors, cycles=3, spare=1.5:
+                        {b: None if b == 5 else bowed(b, fine) for b in bands})
 
     def measure(session, code, floor, cycles=dco.CYCLES, settle=dco.SETTLE):
-        if code.band == 15:
+        if code.band == 5:
             raise dco.TooFewEdges("no edges")
         return bowed(code.band, code.fine)
 
     monkeypatch.setattr(dco, "measure_code", measure)
     env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
-    with pytest.raises(dco.DcoError, match="band 15 did not oscillate"):
+    with pytest.raises(dco.DcoError, match="band 5 did not oscillate"):
         dco.curve(env)
+
     def silent(*args, **kwargs):
         raise dco.TooFewEdges("no edges")
 
     monkeypatch.setattr(dco, "measure_code", silent)
-    with pytest.raises(dco.DcoError, match="band 0 did not oscillate"):
+    with pytest.raises(dco.DcoError, match="centre code did not oscillate"):
         dco.curve(env)
+
+
+@pytest.mark.parametrize("bottoms, guard, expected", [
+    ([300e6 + 50e6 * b for b in range(16)], 1.0, list(range(3, 11))),
+    ([300e6 + 50e6 * b for b in range(16)], 1.05, list(range(3, 12))),
+    ([200e6 + 30e6 * b for b in range(16)], 1.0, list(range(5, 14))),
+    ([650e6 + 50e6 * (b - 3) for b in range(16)], 1.0, list(range(3, 11))),
+    ([900e6 + 50e6 * b for b in range(16)], 1.0, [10]),
+])
+def test_curve_bands_known(bottoms, guard, expected):
+    assert dco.curve_bands(bottoms, guard=guard) == expected
+
+
+def test_curve_bands_limits():
+    bottoms = [200e6 + 30e6 * b for b in range(16)]
+    assert dco.curve_bands(bottoms, limits=(6, 9)) == [6, 7, 8, 9, 10]
+    assert dco.curve_bands(bottoms, band=4, limits=(6, 9)) == [4, 5, 6, 7, 8, 9]
+
+
+def test_fill_curve_estimates_missing_bands():
+    measured = {(b, f): bowed(b, f) for b in range(4, 9) for f in (0, 63)}
+    measured[(6, 32)] = bowed(6, 32)
+    bottoms = [400e6 * 1.05 ** b for b in range(16)]
+    curve = dco.fill_curve(measured, bottoms=bottoms)
+    assert curve[2] == pytest.approx(curve[4] * 1.05 ** -2, rel=1e-12)
+    assert curve[15] == pytest.approx(curve[8] * 1.05 ** 7, rel=1e-12)
+    assert curve[5, 63] == bowed(5, 63)
+    assert (np.diff(curve, axis=0) > 0).all() and (np.diff(curve, axis=1) > 0).all()
+    with pytest.raises(dco.DcoError, match="band 7"):
+        dco.fill_curve({key: f for key, f in measured.items() if key != (7, 63)}, bottoms=bottoms)
+
+
+@pytest.mark.parametrize("bottoms", [[400e6] * 16, [400e6 * 1.05 ** b for b in range(15)],
+                                     [400e6 * 1.05 ** (15 - b) for b in range(16)]])
+def test_fill_curve_garbled_bottoms(bottoms):
+    measured = {(b, f): bowed(b, f) for b in range(4, 9) for f in (0, 63)}
+    with pytest.raises(dco.DcoError, match="bottoms"):
+        dco.fill_curve(measured, bottoms=bottoms)
 
 
 def test_measure_codes_order(monkeypatch, tmp_path):
@@ -1026,3 +1108,24 @@ def test_main_range_miss_is_no_crash(monkeypatch, capsys):
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines()}
     assert figures["fmin_mhz"] == pytest.approx(723, abs=1e-3) and "overlap_min_pct" not in figures
     assert "overlap_min_pct not printed" in captured.err
+
+
+@pytest.mark.parametrize("share", [dco.CURVE_MARGIN, 0.955])
+def test_curve_segments_hold_their_cycles(share):
+    # at every phase of the switch, a clock at its floor over share fills each segment
+    frequencies = [500e6, 560e6, 610e6, 700e6]
+    for delay in np.linspace(0.0, 0.95 / 700e6, 9):
+        times, stop = dco.sweep_schedule([0, 1, 2, 3], [f * share for f in frequencies],
+                                         cycles=dco.CURVE_CYCLES, spare=dco.CURVE_SPARE)
+        rises = segment_edges(frequencies, times, stop) + delay
+        found = dco.segment_frequencies(rises[rises < stop], times, stop, cycles=dco.CURVE_CYCLES)
+        assert found == [pytest.approx(f, rel=2e-3) for f in frequencies]
+
+
+def test_curve_segment_falls_short_below_its_floor():
+    frequencies = [500e6, 450e6, 610e6]
+    times, stop = dco.sweep_schedule([0, 1, 2], [500e6, 610e6, 610e6], cycles=dco.CURVE_CYCLES,
+                                     spare=dco.CURVE_SPARE)
+    rises = segment_edges(frequencies, times, stop)
+    found = dco.segment_frequencies(rises, times, stop, cycles=dco.CURVE_CYCLES)
+    assert found[1] is None and found[2] == pytest.approx(610e6, rel=2e-3)

@@ -125,8 +125,13 @@ device bypass, which a recorded run (`make accuracy`, typical, first-cut DCO) he
 of trtol 1 with a 5 ps step and under 0.2 ps of period jitter. Magic extracts every finger of the
 drawn DCO as a device of its own (417 transistors against the schematic's 173), so `make pex`
 merges parallel fingers, which halved the cost of a DCO code (220 to 99 CPU s at fast, one run
-each). The DCO curve's band sweeps run side by side, each in an ngspice process of its own, and so
-do the four decks of the directions bench.
+each). The model's DCO curve sweeps only the bands that training can search and that reach the
+net-count sweep's window, at fine 0 and 63, and takes every band's bow from the centre band;
+the bands outside are scaled from their neighbours by the typical ratios and named as estimated
+in the bench's notes. The landing codes are then run exactly. The four decks of the directions
+bench run side by side. Every ngspice process and the flow's OpenROAD run take core slots
+(`naklock.cores`), eight for the three configurations of `make check`, so that the benches' own
+fan-out does not load the machine past its cores.
 
 The logic is timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 at 3.2 ns and
 ck_div8 at 6.4 ns, and places as 6,837 cells (82,244 um²). Three runs of the flow on the final
