@@ -378,8 +378,8 @@ its figure and reason. The ones that bear on a user are these.
 - The DET flop settles in 470 ps at ss, -40 C, 1.71 V against 400 ps, and the state encoder's
   dynamic retimers leave a bit up to 634 mV from a rail 0.7 ns after capture. The four-state
   detector's direction was right in every transistor run, but these margins are open.
-- The logic places as about 6,840 cells against the plan's 5,000, and the flow takes 17 to 20
-  minutes on four threads against the plan's 15. The proportional path reaches the DCO two
+- The logic places as about 6,840 cells against the plan's 5,000. The flow takes about 12
+  minutes on four threads on an idle machine. The proportional path reaches the DCO two
   ck_div4 cycles after the demux word, one more than the first logic, because the majority vote
   does not close in one cycle at ss_100C_1v60.
 - The eye-scan sequencer compares each scan phase at its nominal place, while the phase mux
@@ -389,7 +389,7 @@ its figure and reason. The ones that bear on a user are these.
 - The scan DAC is monotonic at every corner but uneven, with a step of 0.375 mV from code 3 to 4
   at fast and 15 to 26 mV at the carry into bit 5. Its range is about +-230 mV, not +-180 mV.
 - The CTLE's three peaking bits span only about 3 dB of the plan's 10 to 16 dB.
-- The lane, model, DCO and scan benches cost several times the plan's CPU, so CI runs for over an
-  hour against the plan's 30 minutes.
+- The lane, model, DCO and scan benches cost several times the plan's CPU, so CI runs for 55
+  minutes against the plan's 30 and its later budget of 45.
 - The DCO is the only drawn block. The clock buffers, the bias and every other block are
   schematics with estimated wire loads.

@@ -410,9 +410,10 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
        directions decks one after another.
      - high
      - The configurations share the cores, and the four direction decks run side by side.
-     - ``signoff run -j`` in ``make signoff`` and the directions bench as built. CI's wall time
-       is in the README; the CPU table by bench comes with the budget rework (pending
-       cpu_budget).
+     - ``signoff run -j`` and eight core slots (``naklock.cores``) for every ngspice process
+       and the flow in ``make signoff``, and the directions bench as built. The clean-clone CI
+       run of this release took 55 minutes and 23,368 CPU s; the README has its CPU table by
+       bench, and the plan's 45 minutes stay pending (cpu_budget).
 
 Review of the changed plan
 --------------------------
@@ -439,7 +440,12 @@ Review of the changed plan
      - 45 minutes of CI holds about 19,000 CPU s, and the flow and the scan must still fit.
      - high
      - A CPU budget of 19,000 CPU s in CI with at least 5,000 CPU s cut.
-     - Comes with the budget rework; pending as cpu_budget.
+     - Cut so far: the model's DCO curve on the bands that training can reach (model bench
+       1,263 to 1,340 down to 625 to 652 CPU s, lane 2,443 to 2,528 down to 1,770 to 1,942),
+       the CTLE fault on the model's eye (about 3,000 CPU s and 15 minutes of CI's tail), and
+       core slots against the load. A DC measure of the scan DAC was tried and missed by 9.6 to
+       17.3 mV (Design failures, Samplers). CI took 23,368 CPU s and 55 minutes, so the budget stays
+       pending as cpu_budget, with the scan not yet in CI.
    * - G3
      - The scan's two CPU caps exclude each other.
      - medium

@@ -69,14 +69,15 @@ CI's sign-off (`make check`) runs every row at every corner and writes its repor
 | Row | Limit | typical | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 in at least 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted DCO | lane |
-| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 364.1 mV x 0.67 UI | 398.9 mV x 0.63 UI | 344.4 mV x 0.72 UI | extracted DCO | lane |
-| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 16.2 pJ/bit | 14.6 pJ/bit | 19.1 pJ/bit | extracted DCO | lane |
-| Model against transistor eye height | within 20 % | 0.51 % | 0.40 % | 1.40 % | model and extracted DCO | lane |
-| Lane DCO against the model's curve | within 500 ppm | -20 ppm | +38 ppm | -106 ppm | extracted DCO | lane |
-| Lock from a 10 % start (longer of the two) | at most 100 us | 25.17 us | 23.49 us | 22.14 us | model, extracted DCO curve | model |
+| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 363.8 mV x 0.67 UI | 398.9 mV x 0.63 UI | 344.6 mV x 0.72 UI | extracted DCO | lane |
+| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 16.6 pJ/bit | 14.6 pJ/bit | 18.8 pJ/bit | extracted DCO | lane |
+| Model against transistor eye height | within 20 % | 0.60 % | 0.40 % | 1.33 % | model and extracted DCO | lane |
+| Lane DCO against the model's curve | within 500 ppm | 0 ppm | -44 ppm | +344 ppm | extracted DCO | lane |
+| Lock from a 10 % start (longer of the two) | at most 100 us | 23.19 us | 21.30 us | 23.91 us | model, extracted DCO curve | model |
 | Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model, extracted DCO curve | model |
-| Peak phase error in lock, jitter off, worst of five landings | at most 0.045 UI | 0.0433 UI | 0.0385 UI | 0.0544 UI (missed) | model, extracted DCO curve | model |
-| Four-state over two-state acquisition time constant, fine pull-in on one band, least of four starts (stretch) | at least 3 | 4.14 | 4.14 | 4.14 | model, extracted DCO curve | model |
+| Peak phase error in lock, jitter off, worst of five landings | at most 0.045 UI | 0.0425 UI | 0.0333 UI | 0.0525 UI (missed) | model, extracted DCO curve | model |
+| Four-state over two-state acquisition time constant, fine pull-in on one band, least of four starts (stretch) | at least 3 | 4.12 | 4.16 | 4.14 | model, extracted DCO curve | model |
+| Model's slicer-input eye on the transistor front end's pulse | at least 120 mV x 0.55 UI | 365.9 mV x 0.67 UI | 400.5 mV x 0.63 UI | 349.2 mV x 0.70 UI | model, schematic front end | model_eye |
 | Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 21, 0 | | | RTL | rtl |
 | Route violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 3.2 ns, ck_div8 6.4 ns | 0, at least 0 ns | 0; slow +0.123, +0.175 ns; fast +1.615, +0.026 ns | | | routed logic | flow |
 | Placed cells, unconstrained endpoints | plan: about 5,000, 0 | 6,837, 0 | | | routed logic | flow |
@@ -104,9 +105,9 @@ That gain sets the four-state loop's gain a window to 0.1 (0.0031 fine codes a p
 so it needs about 28 windows from 3 %, and the comparison has a time-out of its own of 1,000
 windows (2.05 ms). Each run is timed by the time constant fitted to its log frequency error
 between 80 % and 5 % of the start error, and by its first entry within 0.2 %. The figure is the
-least two-state over four-state ratio of time constants over the four starts (4.14 at every
-corner, each start within 4.14 to 4.21; first entries 4.01 to 4.04), and it would be 0 had any
-run not acquired. The band search is timed apart, on the model's four-state count (6 to 9 us). The
+least two-state over four-state ratio of time constants over the four starts (4.12 to 4.16 over
+the corners, each start within 4.12 to 4.17; first entries 3.95 to 4.05), and it would be 0 had any
+run not acquired. The band search is timed apart, on the model's four-state count (4 to 9 us). The
 model's four-state counts equal the RTL's on the same state words (logic bench case
 rotation_counts_match_model). The error counts are an estimate: they assume PRBS31 at +300 and
 -300 ppm with the jitter above on the data edges, the sampler offsets of one fixed-seed mismatch
@@ -134,31 +135,40 @@ bench run side by side. Every ngspice process and the flow's OpenROAD run take c
 fan-out does not load the machine past its cores.
 
 The logic is timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 at 3.2 ns and
-ck_div8 at 6.4 ns, and places as 6,837 cells (82,244 um²). Three runs of the flow on the final
-logic gave the same result to the digit: two run side by side by `python3 -m naklock.flow_bench`
-(1,206 and 1,208 s of wall time, 2,822 and 2,824 CPU s, with three lane benches on the same
-machine) and the bench `flow` in the CI run below (1,280 s, 3,123 CPU s). Each routed with 0
-violations and 0 unconstrained endpoints, with setup and hold slack of +0.123 and +0.175 ns at
-slow and +1.615 and +0.026 ns at fast.
+ck_div8 at 6.4 ns, and places as 6,837 cells (82,244 um²). Every run of the flow on the final
+logic gave the same result to the digit. Run alone by `python3 -m naklock.flow_bench`, the flow
+took 687 s of wall time over its steps (715 s for the command) and 2,080 CPU s on four threads on
+an otherwise idle machine, and 888 s (921 s) and 2,670 CPU s in a run that had one lane deck
+beside it for its first six minutes. The bench `flow` took 1,106 s and 2,743 CPU s in the CI run
+below, and two earlier runs side by side with three lane benches took 1,206 and 1,208 s. Each
+routed with 0 violations and 0 unconstrained endpoints, with setup and hold slack of +0.123 and
++0.175 ns at slow and +1.615 and +0.026 ns at fast.
 
 The clean-clone CI run of this release (`.ci/run` with an empty HOME, eight cores, nothing else
-running) took 82 min (4,912 s) from the clone to the last verdict, against the aim of 60 minutes.
-The naklock configuration's rows took 3,842 s and its three faults 1,017 s after them; the
-fault on the CTLE capacitor reruns the model bench at every corner, and its fast run, whose
-model eye is 12.6 mV high and whose trainings do not lock, took 17 minutes. The configurations share the cores (`signoff run
--j 6`, `-j 1` and `-j 2`). CPU seconds of the command benches in that run:
+running) took 55 min (3,301 s) from the clone to the last verdict and 23,368 CPU s (user and
+system time of every process that the run waited for, printed at its end), against the 60
+minutes that this release aimed at and the plan's 45. The naklock configuration's rows took
+3,153 s and its three faults 97 s after them; the dco and crossings configurations ended after
+1,277 and 833 s. The configurations run side by side with `signoff run -j 6`, `-j 1` and `-j 2`,
+and every ngspice process and the flow take core slots, eight in all. The fault on the CTLE
+capacitor fails the model's eye (bench `model_eye`, about 45 CPU s a corner) where it reran the
+whole model bench at every corner before. CPU seconds of the command benches in that run, which
+add up to 18,043 s; the rest went to the benches that signoff runs as decks (the block benches,
+the 30 mismatch samples and the scan DAC sweep), the layout checks and the tests:
 
 | Bench | CPU s |
 |---|---|
-| lane (typical, slow, fast) | 2,522, 2,443, 2,528 |
-| model (typical, slow, fast) | 1,333, 1,340, 1,263 |
-| flow | 3,123 |
-| directions | 2,177 |
-| dco (seven runs over corners and temperature ends) | 314 to 401 a run |
-| startup (five runs) | 292 to 359 a run |
-| rtl | 98 |
+| lane (typical, slow, fast) | 1,875, 1,770, 1,942 |
+| model (typical, slow, fast), of which the DCO curve | 652, 625, 642; 191, 267, 192 |
+| model_eye (typical, slow, fast) | 44, 46, 41 |
+| flow | 2,743 (1,106 s of wall time) |
+| directions | 1,937 |
+| dco (seven runs in naklock, three in dco, two in crossings) | 222 to 371 a run |
+| startup (five runs) | 302 to 393 a run |
+| rtl | 84 |
+| faults (model_eye at three corners, rtl) | 145, 83 |
 
-These budgets and the CI time are on the pending list (cpu_budget).
+The budgets still missed and the plan's 45 minutes are on the pending list (cpu_budget).
 
 ## Tools
 
