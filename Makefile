@@ -14,12 +14,13 @@ test:
 # Every configuration runs even when one fails, and the target fails if any did. The three run side
 # by side, each into its own log (build/check/), which is printed whole in the order of CONFIGS.
 # Each gets its share of the eight cores, because three runs on all eight each loaded the machine
-# to 23 and cost the lane half as much CPU again.
+# to 23 and cost the lane half as much CPU again. The dco and crossings runs end in the first
+# third of naklock's, which then has the eight cores to itself.
 # The benches fan out into ngspice processes and OpenROAD threads on top of that, so those take
 # core slots (naklock.cores), eight in all for the three runs.
-JOBS_naklock := 6
+JOBS_naklock := 8
 JOBS_dco := 1
-JOBS_crossings := 2
+JOBS_crossings := 1
 SLOTS := 8
 
 signoff: export NAKLOCK_SLOT_DIR = $(CURDIR)/build/slots
@@ -80,6 +81,19 @@ rtl-timing:
 
 clean:
 	rm -rf build
+
+# The transistor eye scan at a few scan offset codes, one run a code into build/scan_2d. It is a
+# recorded run outside CI, because each code costs about as much as the one-dimensional scan.
+SCAN_2D_CODES ?= -48 -24 0 24 48
+.PHONY: scan-2d
+scan-2d: pex
+	mkdir -p build/scan_2d
+	for code in $(SCAN_2D_CODES); do \
+		NAKLOCK_SCAN_OFFSET=$$code $(SIGNOFF) sim $(CONFIG) scan --corner typical \
+			--out build/scan_2d/offset_$$code > build/scan_2d/offset_$$code.log 2>&1 || exit 1; \
+	done
+	grep -H -E "^(scanned_width_ui|mismatches_step[0-7]|bits|width_error_ui) = " \
+		build/scan_2d/offset_*/spec/scan/typical/command.log
 
 lane-offset: pex
 	$(SIGNOFF) sim $(CONFIG) lane_code_offset --corner typical
@@ -156,3 +170,25 @@ dco-startup-grid: pex
 	$(SIGNOFF) sim $(CONFIG) startup --corner typical,slow,fast --at temp=-40,125 --at vdd=1.71,1.89 -j 2 \
 		--out build/dco_startup_grid; status=$$?; \
 	cp build/dco_startup_grid/spec/table.md build/dco_startup_grid.md && exit $$status
+
+# The datasheet's eye scan, training trace and bathtub at typical, written to doc/ from the block
+# runs, the scan_offset deck and the extracted DCO. It needs every cell and the drawn DCO, so it gets
+# a configuration of its own under build/, and two core slots. CI does not run it. The recorded run
+# took 733 CPU s (716 user, 17 system) in 455 s on a loaded machine, 721 s of it in the bench.
+FIGURES_DIR ?= build/figures
+
+.PHONY: figures
+figures: export NAKLOCK_SLOT_DIR = $(CURDIR)/$(FIGURES_DIR)/slots
+figures: export NAKLOCK_SLOTS = 2
+figures: pex
+	mkdir -p $(FIGURES_DIR)
+	{ echo 'include = "signoff/naklock.limits.toml"'; \
+	  echo '[library]'; \
+	  echo 'cells = [$(ACCURACY_CELLS)]'; \
+	  echo 'schematic = "analog/{cell}.spice"'; \
+	  echo '[[cell]]'; echo 'name = "dco"'; \
+	  echo 'layout = "build/layout/dco.gds"'; echo 'extracted = "build/layout/dco_pex.spice"'; \
+	  echo '[[bench]]'; echo 'name = "figures"'; \
+	  echo 'command = "python3 -m naklock.figures --out doc"'; \
+	  echo 'cell = [$(ACCURACY_CELLS)]'; echo 'minutes = 90'; } > $(FIGURES_DIR)/figures.toml
+	$(SIGNOFF) sim $(FIGURES_DIR)/figures.toml figures --corner typical --out $(FIGURES_DIR)/run

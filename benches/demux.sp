@@ -2,6 +2,9 @@ demux: two demultiplexers and the divider clocked as in the lane, output-registe
 
 .param tzero=5n
 
+* KLU printed the same figures as Sparse in less CPU time.
+.options klu
+
 * SUPPLY
 Vdd vdd 0 {vdd}
 
@@ -155,6 +158,7 @@ set num_threads=1
 
 * FIRST CK_DIV4 RISE
 * A short run finds the first ck_div4 rise, so that the probe edges can be placed around it.
+save v(vdd) v(div4_far)
 tran 10p 6.5n
 meas tran supply find v(vdd) at=1n
 let half = supply/2
@@ -165,6 +169,10 @@ alterparam tzero=$t_first
 reset
 
 * FULL RUN
+* Only the nets that the measurements read are kept.
+save v(vdd) v(div4_far) v(ck0) v(ck2) v(ck4) v(xdemux_a.s0) v(xdemux_a.s1) v(xdemux_a.s2) v(xdemux_a.s3) v(xdemux_b.s0) v(xdemux_b.s1)
+save v(xdemux_b.s2) v(xdemux_b.s3) v(a_out0) v(a_out1) v(a_out2) v(a_out3) v(b_out0) v(b_out1) v(b_out2) v(b_out3) v(setup_d0)
+save v(setup_d1) v(setup_d2) v(setup_q0) v(setup_q1) v(setup_q2) v(hold_d0) v(hold_d1) v(hold_d2) v(hold_q0) v(hold_q1) v(hold_q2)
 tran 10p 65n
 compose bits_a values 1 0 1 1 0 1 0 0 0 1 1 1 0 0 1 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1
 compose bits_b values 1 0 1 0 1 0 0 1 0 0 1 0 0 1 0 0 1 1 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 1 0 0 1

@@ -1,5 +1,8 @@
 det_flop clock-to-q, input loads and resolution at the balance point
 
+* KLU printed the same figures as Sparse in less CPU time.
+.options klu
+
 Vdd vdd 0 {vdd}
 
 * CLOCK-TO-Q INSTANCE
@@ -26,19 +29,21 @@ Cw_q3 q3 0 10f $ wire estimate
 * RESOLUTION INSTANCES
 * One flop for each pair of data and tap directions. A data edge at 1.0 ns sets q to the level that
 * the tap takes at its critical edge, and the critical data edge at 2.0 ns meets a tap edge that
-* the control section moves, so q moves only when the data edge comes first.
-Vckrr ckrr_src 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd})
-Vckrf ckrf_src 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd})
-Vckfr ckfr_src 0 PWL(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0)
-Vckff ckff_src 0 PWL(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0)
+* the control section moves, so q moves only when the data edge comes first. The first run tries
+* the two ends of the search and its middle, a zero shift at 2.0 ns, -300 ps at 4.0 ns and -150 ps
+* at 6.0 ns, which must move with the starting bracket in the control section.
+Vckrr ckrr_src 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd} 2.95n {vdd} 3.05n 0 3.95n 0 4.05n {vdd} 4.95n {vdd} 5.05n 0 5.95n 0 6.05n {vdd})
+Vckrf ckrf_src 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd} 2.95n {vdd} 3.05n 0 3.95n 0 4.05n {vdd} 4.95n {vdd} 5.05n 0 5.95n 0 6.05n {vdd})
+Vckfr ckfr_src 0 PWL(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0 2.95n 0 3.05n {vdd} 3.95n {vdd} 4.05n 0 4.95n 0 5.05n {vdd} 5.95n {vdd} 6.05n 0)
+Vckff ckff_src 0 PWL(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0 2.95n 0 3.05n {vdd} 3.95n {vdd} 4.05n 0 4.95n 0 5.05n {vdd} 5.95n {vdd} 6.05n 0)
 Rckrr ckrr_src ckrr 100
 Rckrf ckrf_src ckrf 100
 Rckfr ckfr_src ckfr 100
 Rckff ckff_src ckff 100
-Vdrr drr_src 0 PWL(0 0 1.375n 0 1.425n {vdd} 1.975n {vdd} 2.025n 0)
-Vdrf drf_src 0 PWL(0 {vdd} 1.375n {vdd} 1.425n 0 1.975n 0 2.025n {vdd})
-Vdfr dfr_src 0 PWL(0 0 1.375n 0 1.425n {vdd} 1.975n {vdd} 2.025n 0)
-Vdff dff_src 0 PWL(0 {vdd} 1.375n {vdd} 1.425n 0 1.975n 0 2.025n {vdd})
+Vdrr drr_src 0 PWL(0 0 1.375n 0 1.425n {vdd} 1.975n {vdd} 2.025n 0 3.375n 0 3.425n {vdd} 3.675n {vdd} 3.725n 0 5.375n 0 5.425n {vdd} 5.825n {vdd} 5.875n 0)
+Vdrf drf_src 0 PWL(0 {vdd} 1.375n {vdd} 1.425n 0 1.975n 0 2.025n {vdd} 3.375n {vdd} 3.425n 0 3.675n 0 3.725n {vdd} 5.375n {vdd} 5.425n 0 5.825n 0 5.875n {vdd})
+Vdfr dfr_src 0 PWL(0 0 1.375n 0 1.425n {vdd} 1.975n {vdd} 2.025n 0 3.375n 0 3.425n {vdd} 3.675n {vdd} 3.725n 0 5.375n 0 5.425n {vdd} 5.825n {vdd} 5.875n 0)
+Vdff dff_src 0 PWL(0 {vdd} 1.375n {vdd} 1.425n 0 1.975n 0 2.025n {vdd} 3.375n {vdd} 3.425n 0 3.675n 0 3.725n {vdd} 5.375n {vdd} 5.425n 0 5.825n 0 5.875n {vdd})
 Xdrvrr drr_src 0 0 vdd vdd drr sky130_fd_sc_hd__inv_8
 Xdrvrf drf_src 0 0 vdd vdd drf sky130_fd_sc_hd__inv_8
 Xdrvfr dfr_src 0 0 vdd vdd dfr sky130_fd_sc_hd__inv_8
@@ -68,6 +73,7 @@ let high = vector(4) * 0
 let mid = vector(4) * 0
 let shift = vector(4) * 0
 let early = vector(4) * 0
+let top = vector(4) * 0
 let ends = vector(4) * 0
 let found = 1
 let step = 0
@@ -75,7 +81,7 @@ let resolve = 0
 let balance_offset = 0
 
 * CLOCK-TO-Q
-tran 10p 6.5n
+tran 10p 6.7n
 meas tran supply find v(vdd) at=1n
 let vsup = supply
 let rail = 0.1 * vsup
@@ -100,18 +106,57 @@ let cin_ck_ff = abs(charge_ck) / vsup * 1e15
 echo "cin_d_ff = $&cin_d_ff"
 echo "cin_ck_ff = $&cin_ck_ff"
 
+* FIRST RUN TESTS
+* The tests at 2.0 and 4.0 ns check that the ends settle to opposite rails, and the test at
+* 6.0 ns is the first halving.
+meas tran q_rr find v(qrr) at=2.6n
+meas tran q_rf find v(qrf) at=2.6n
+meas tran q_fr find v(qfr) at=2.6n
+meas tran q_ff find v(qff) at=2.6n
+let top[0] = q_rr gt $half
+let top[1] = q_rf gt $half
+let top[2] = q_fr gt $half
+let top[3] = q_ff gt $half
+meas tran q_rr find v(qrr) at=4.6n
+meas tran q_rf find v(qrf) at=4.6n
+meas tran q_fr find v(qfr) at=4.6n
+meas tran q_ff find v(qff) at=4.6n
+let early[0] = q_rr gt $half
+let early[1] = q_rf gt $half
+let early[2] = q_fr gt $half
+let early[3] = q_ff gt $half
+let found = vecmin(abs(top - early)) gt 0.5
+meas tran q_rr find v(qrr) at=6.6n
+meas tran q_rf find v(qrf) at=6.6n
+meas tran q_fr find v(qfr) at=6.6n
+meas tran q_ff find v(qff) at=6.6n
+let ends[0] = q_rr gt $half
+let ends[1] = q_rf gt $half
+let ends[2] = q_fr gt $half
+let ends[3] = q_ff gt $half
+let mid = (low + high) / 2
+let moved = abs(ends - early) gt 0.5
+let high = moved * mid + (1 - moved) * high
+let low = moved * low + (1 - moved) * mid
+
+* The clock-to-q and input load instances are held still from here on, which leaves the
+* resolution flops and their load alone to set the time step.
+alter @vck1[pulse] = [ $&vsup $&vsup 0.95n 100p 100p 0.9n 2n ]
+alter @vd1[pwl] = [ 0 $&vsup 6.5n $&vsup ]
+alter @vd3[pulse] = [ 0 0 1n 50p 50p 1n 2n ]
+
+* The data edges of the first run's later tests would fall inside the resolution runs.
+alter @vckrr[pwl] = [ 0 $&vsup 0.95n $&vsup 1.05n 0 1.95n 0 2.05n $&vsup ]
+alter @vckrf[pwl] = [ 0 $&vsup 0.95n $&vsup 1.05n 0 1.95n 0 2.05n $&vsup ]
+alter @vckfr[pwl] = [ 0 0 0.95n 0 1.05n $&vsup 1.95n $&vsup 2.05n 0 ]
+alter @vckff[pwl] = [ 0 0 0.95n 0 1.05n $&vsup 1.95n $&vsup 2.05n 0 ]
+
 * BALANCE POINT
 * Each shift is bisected on the level that q settles to. The tap edge must lead the data edge by
 * 100 to 190 ps at the pins to balance the flop, so the bracket runs from -300 to 0 ps. Its ends
 * must settle to opposite rails, or the search has no balance point to find.
-while step < 12
+while step < 9
   let mid = (low + high) / 2
-  if step = 0
-    let mid = low
-  end
-  if step = 1
-    let mid = high
-  end
   let shift = mid
   let early_edge = 2e-9 + shift - 25e-12
   let late_edge = 2e-9 + shift + 25e-12
@@ -133,17 +178,9 @@ while step < 12
   let ends[1] = v(qrf)[last] gt $half
   let ends[2] = v(qfr)[last] gt $half
   let ends[3] = v(qff)[last] gt $half
-  if step = 0
-    let early = ends
-  end
-  if step = 1
-    let found = vecmin(abs(ends - early)) gt 0.5
-  end
-  if step > 1
-    let moved = abs(ends - early) gt 0.5
-    let high = moved * mid + (1 - moved) * high
-    let low = moved * low + (1 - moved) * mid
-  end
+  let moved = abs(ends - early) gt 0.5
+  let high = moved * mid + (1 - moved) * high
+  let low = moved * low + (1 - moved) * mid
   let step = step + 1
 end
 

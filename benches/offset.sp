@@ -5,15 +5,10 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * INPUTS
-* Differential ramp -40 to +40 mV and back at 0.5 mV a clock cycle about the common mode.
-* Vcm is set to the CTLE's output common mode below before the transient.
-.param t_up = 5n
-.param t_top = 261n
-.param t_down = 266n
-.param t_end = 522n
+* Vcm is set to the CTLE's output common mode, and both ramps are set by the control section.
 Vcm cm 0 1.2
-Vinp sp cm pwl(0 -0.02 {t_up} -0.02 {t_top} 0.02 {t_down} 0.02 {t_end} -0.02)
-Vinn sn cm pwl(0 0.02 {t_up} 0.02 {t_top} -0.02 {t_down} -0.02 {t_end} 0.02)
+Vinp sp cm pwl(0 -0.02 1n -0.02)
+Vinn sn cm pwl(0 0.02 1n 0.02)
 XRinp sp inp sky130_fd_pr__res_generic_po w=1 l=14.5
 XRinn sn inn sky130_fd_pr__res_generic_po w=1 l=14.5
 Cw_inp inp 0 40f $ CTLE output wire estimate
@@ -53,23 +48,89 @@ echo "common_mode_v = $&common"
 alter vcm dc = $&common
 destroy all
 
-tran 100p 522n
+* COARSE RAMPS
+* -40 to +40 mV and back at 4 mV a clock cycle place the window of the fine ramps 3 mV beyond
+* both coarse thresholds. The resolve delay moves the coarse thresholds outward, and over the 30
+* mismatch samples at typical the fine thresholds lay 3.3 to 7.4 mV inside the window.
+alter @vinp[pwl] = [ 0 -0.02 5e-9 -0.02 37e-9 0.02 42e-9 0.02 74e-9 -0.02 ]
+alter @vinn[pwl] = [ 0 0.02 5e-9 0.02 37e-9 -0.02 42e-9 -0.02 74e-9 0.02 ]
+tran 100p 74n
 let half = v(vdd)[0]/2
-let span = 256e-9
-let up = (time ge 5e-9) and (time lt 261e-9)
-let down = (time ge 266e-9) and (time lt 522e-9)
 let qhigh = v(q) gt half
+let up = (time ge 5e-9) and (time lt 37e-9)
+let down = (time ge 42e-9) and (time lt 74e-9)
 let high_up = integ(qhigh*up)
 let high_down = integ(qhigh*down)
 let last = length(time) - 1
+let coarse_up = -0.04 + 0.08*(32e-9 - high_up[last])/32e-9
+let coarse_down = 0.04 - 0.08*high_down[last]/32e-9
+let lower = 0.0005*floor((min(coarse_up, coarse_down) - 0.003)/0.0005)
+let upper = 0.0005*ceil((max(coarse_up, coarse_down) + 0.003)/0.0005)
+set lower = "$&lower"
+set upper = "$&upper"
+destroy all
+let lower = max($lower, -0.04)
+let upper = min($upper, 0.04)
+set lower = "$&lower"
+set upper = "$&upper"
+
+* FINE RAMPS
+* The ramps run at 0.5 mV a clock cycle from 5 ns, and their ends sit on the 0.5 mV grid of the
+* full +-40 mV ramp, so the clock edges sample the levels that the full ramp would. A threshold
+* within 1 mV of an end repeats the run on the full ramp.
+set transients = 1
+let measuring = 1
+while measuring
+  let span = ($upper - $lower)*3.2e-6
+  let top = 5e-9 + span
+  let fall = top + 5e-9
+  let stop = fall + span
+  let low_p = $lower/2
+  let high_p = $upper/2
+  let low_n = -$lower/2
+  let high_n = -$upper/2
+  set span = "$&span"
+  set stop = "$&stop"
+  alter @vinp[pwl] = [ 0 $&low_p 5e-9 $&low_p $&top $&high_p $&fall $&high_p $&stop $&low_p ]
+  alter @vinn[pwl] = [ 0 $&low_n 5e-9 $&low_n $&top $&high_n $&fall $&high_n $&stop $&low_n ]
+  tran 100p $stop
+  let count = $transients + 1
+  set transients = "$&count"
 
 * thresholds from the time q spends high on each ramp
 * The resolve delay shifts both ramps by the same time in opposite directions, so the mean cancels it.
-let threshold_up = -40 + 80*(span - high_up[last])/span
-let threshold_down = 40 - 80*high_down[last]/span
-let offset_mv = (threshold_up + threshold_down)/2
-let hysteresis_mv = threshold_up - threshold_down
+  let half = v(vdd)[0]/2
+  let qhigh = v(q) gt half
+  let up = (time ge 5e-9) and (time lt 5e-9 + $span)
+  let down = (time ge 1e-8 + $span) and (time lt 1e-8 + 2*$span)
+  let high_up = integ(qhigh*up)
+  let high_down = integ(qhigh*down)
+  let last = length(time) - 1
+  let threshold_up = $lower + ($upper - $lower)*($span - high_up[last])/$span
+  let threshold_down = $upper - ($upper - $lower)*high_down[last]/$span
+  set threshold_up = "$&threshold_up"
+  set threshold_down = "$&threshold_down"
+  destroy all
+  let lowest = min($threshold_up, $threshold_down)
+  let highest = max($threshold_up, $threshold_down)
+  let inside = (lowest ge $lower + 0.001) and (highest le $upper - 0.001)
+  let full = ($lower le -0.04) and ($upper ge 0.04)
+  if inside or full
+    let measuring = 0
+  else
+    set lower = -0.04
+    set upper = 0.04
+  end
+end
+
+let offset_mv = 500*($threshold_up + $threshold_down)
+let hysteresis_mv = 1000*($threshold_up - $threshold_down)
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "offset_mv = $&offset_mv"
+let window_low_mv = 1000*$lower
+let window_high_mv = 1000*$upper
+echo "offset_window_low_mv = $&window_low_mv"
+echo "offset_window_high_mv = $&window_high_mv"
+echo "offset_transients = $transients"
 .endc
 .end

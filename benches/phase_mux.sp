@@ -1,5 +1,8 @@
 phase_mux delay spread bench
 
+* KLU printed the same figures as Sparse in less CPU time.
+.options klu
+
 Vdd vdd 0 {vdd}
 
 * PHASES
@@ -30,10 +33,15 @@ Cw6 ph6 0 30f
 Cw7 ph7 0 30f
 
 * SELECT
-* The select sources feed kit inverters, so each is set to the complement of its bit.
-Vs0 s0 0 {vdd}
-Vs1 s1 0 {vdd}
-Vs2 s2 0 {vdd}
+* The select sources feed kit inverters, so each carries the complement of its bit. One run steps
+* through the eight paths, and path k is timed on the rise of ph_k near 2.4 ns + k * 3.4 ns and on
+* the fall after it. The bits move 0.45 ns after the fall timed on path k-1, a full period ahead
+* of the timed rise, because with only 0.55 ns between them the delays read 0.8 ps long.
+Vs0 s0 0 PWL(0 {vdd}
++ 3.625n {vdd} 3.675n 0 7.025n 0 7.075n {vdd} 10.425n {vdd} 10.475n 0 13.825n 0 13.875n {vdd}
++ 17.225n {vdd} 17.275n 0 20.625n 0 20.675n {vdd} 24.025n {vdd} 24.075n 0)
+Vs1 s1 0 PWL(0 {vdd} 7.025n {vdd} 7.075n 0 13.825n 0 13.875n {vdd} 20.625n {vdd} 20.675n 0)
+Vs2 s2 0 PWL(0 {vdd} 13.825n {vdd} 13.875n 0)
 Xs0 s0 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_1
 Xs1 s1 0 0 vdd vdd sel1 sky130_fd_sc_hd__inv_1
 Xs2 s2 0 0 vdd vdd sel2 sky130_fd_sc_hd__inv_1
@@ -59,19 +67,19 @@ set num_threads=1
 let rise = vector(8)
 let fall = vector(8)
 let edge = vector(8)
+tran 10p 28n
+
+* PATH DELAYS
+meas tran vsup find v(vdd) at=1n
+let half = vsup / 2
+let lo = 0.2 * vsup
+let hi = 0.8 * vsup
 let k = 0
 while k < 8
-  let b2 = floor(k / 4)
-  let b1 = floor(k / 2) - 2 * b2
-  let b0 = k - 2 * floor(k / 2)
-  tran 10p 7n
-  meas tran vsup find v(vdd) at=1n
-  let half = vsup / 2
-  let lo = 0.2 * vsup
-  let hi = 0.8 * vsup
-  meas tran tin when v(ph$&k)=$&half rise=3
+  let n = 2 + 2*k
+  meas tran tin when v(ph$&k)=$&half rise=$&n
   meas tran tout when v(out)=$&half rise=1 td=$&tin
-  meas tran tinf when v(ph$&k)=$&half fall=3
+  meas tran tinf when v(ph$&k)=$&half fall=$&n
   meas tran toutf when v(out)=$&half fall=1 td=$&tinf
   meas tran t20 when v(out)=$&lo rise=1 td=$&tin
   meas tran t80 when v(out)=$&hi rise=1 td=$&tin
@@ -79,12 +87,6 @@ while k < 8
   let fall[k] = (toutf - tinf) * 1e12
   let edge[k] = (t80 - t20) * 1e12
   let k = k + 1
-  let c0 = vsup * (1 - (k - 2 * floor(k / 2)))
-  let c1 = vsup * (1 - (floor(k / 2) - 2 * floor(k / 4)))
-  let c2 = vsup * (1 - floor(k / 4))
-  alter vs0 dc = $&c0
-  alter vs1 dc = $&c1
-  alter vs2 dc = $&c2
 end
 
 let spread_rise = vecmax(rise) - vecmin(rise)

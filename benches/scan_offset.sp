@@ -60,12 +60,16 @@ destroy all
 set min_step = 1000
 set max_step = -1000
 set reversals = 0
+set decisions = 0
+let resolution = 0.00025
+let plus_steps = vector(64)*0
 
 * Each trial starts from the operating point and takes its decision on the second clock edge,
 * after one decision at -400 mV. The operating point alone leaves the SR latch at mid-rail, and
-* that start state moved thresholds by up to 1.5 mV at fast. Codes run up from 0 on each sign, so
-* each search but the first starts in a narrow window next to the last threshold.
+* that start state moved thresholds by up to 1.5 mV at fast.
 foreach sign 0 1
+  let same_steps = vector(6)*0
+  let same_known = vector(6)*0
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
     let bit5 = floor($code/32)
     let rest = $code - 32*bit5
@@ -92,63 +96,128 @@ foreach sign 0 1
     alter voff5 dc = $&level5
     alter voffsign dc = $&levelsign
 
-* narrow search from the last threshold, 8 mV in the direction of the sign in 0.25 mV steps
-    let outside = 1
-    let later = $code gt 0
-    if later
-      let direction = 1 - 2*$sign
-      let low0 = $previous + 0.003*direction - 0.004
-      let high0 = $previous + 0.003*direction + 0.004
-      set low0 = "$&low0"
-      set high0 = "$&high0"
-      set low = $low0
-      set high = $high0
-      repeat 5
-        let middle = ($low + $high)/2
-        set middle = "$&middle"
-        let plus = $middle/2
-        let minus = -$middle/2
+* SEARCH WINDOW
+* The step to a code is predicted from the last step on this sign that changed the same number of
+* low bits, or else from the positive sign's step at the same code. A window of +-0.5 mV about the
+* prediction holds four 0.25 mV bins. The first code of each carry on the positive sign has no
+* prediction and gets the window -1 to +7 mV from the last threshold. Code 0 is searched over the
+* full range on the positive sign and about the positive sign's threshold on the negative one.
+    let direction = 1 - 2*$sign
+    let zeros = 0
+    let low_sure = 0
+    let high_sure = 0
+    if $code eq 0
+      if $sign eq 0
+        let low = -0.3
+        let high = 0.3
+        let low_sure = 1
+        let high_sure = 1
+      else
+        let low = $zero_threshold - 0.0005
+        let high = $zero_threshold + 0.0005
+      end
+    else
+      let quotient = $code
+      while quotient - 2*floor(quotient/2) eq 0
+        let quotient = quotient/2
+        let zeros = zeros + 1
+      end
+      set zeros = "$&zeros"
+      let predicted = 0
+      let guessed = 1
+      if same_known[$zeros]
+        let predicted = same_steps[$zeros]
+      else
+        if $sign gt 0
+          let predicted = -plus_steps[$code]
+        else
+          let guessed = 0
+        end
+      end
+      if guessed
+        let low = $previous + predicted - 0.0005
+        let high = $previous + predicted + 0.0005
+      else
+        let low = $previous + 0.003*direction - 0.004
+        let high = $previous + 0.003*direction + 0.004
+      end
+    end
+
+* BISECTION
+* The window's own ends are not decided. When the bins shrink onto an end, a trial at that end
+* confirms it, or the window moves past it at twice its width, up to the full range of +-300 mV.
+* A threshold outside the first window costs only decisions.
+    let width = high - low
+    let searching = 1
+    while searching
+      let kind = 0
+      if high - low gt 1.01*resolution
+        let probe = (low + high)/2
+      else
+        if low_sure
+          if high_sure
+            let searching = 0
+          else
+            let probe = high
+            let kind = 2
+          end
+        else
+          let probe = low
+          let kind = 1
+        end
+      end
+      if searching
+        let plus = probe/2
+        let minus = -probe/2
+        set trial = "$&kind"
         alter @vinp[pwl] = [ 0 -0.2 1.0e-9 -0.2 1.1e-9 $&plus ]
         alter @vinn[pwl] = [ 0 0.2 1.0e-9 0.2 1.1e-9 $&minus ]
         tran 10p 2.4n
         let qv = v(q)
         let decision = qv[length(qv) - 1] gt $vsup/2
-        if decision
-          set high = $middle
-        else
-          set low = $middle
-        end
+        set decided = "$&decision"
         destroy all
+        let count = $decisions + 1
+        set decisions = "$&count"
+        if $trial eq 0
+          if $decided
+            let high = probe
+            let high_sure = 1
+          else
+            let low = probe
+            let low_sure = 1
+          end
+        end
+        if $trial eq 1
+          let low_sure = 1
+          if $decided
+            let width = 2*width
+            let high = low
+            let low = high - width
+            if low le -0.3
+              let low = -0.3
+            else
+              let low_sure = 0
+            end
+          end
+        end
+        if $trial eq 2
+          let high_sure = 1
+          if $decided eq 0
+            let width = 2*width
+            let low = high
+            let high = low + width
+            if high ge 0.3
+              let high = 0.3
+            else
+              let high_sure = 0
+            end
+          end
+        end
       end
-      let outside = ($low eq $low0) or ($high eq $high0)
     end
 
-* full search over +-300 mV in 0.15 mV steps at code 0 and when the narrow one missed
-    if outside
-      set low0 = -0.3
-      set high0 = 0.3
-      set low = $low0
-      set high = $high0
-      repeat 12
-        let middle = ($low + $high)/2
-        set middle = "$&middle"
-        let plus = $middle/2
-        let minus = -$middle/2
-        alter @vinp[pwl] = [ 0 -0.2 1.0e-9 -0.2 1.1e-9 $&plus ]
-        alter @vinn[pwl] = [ 0 0.2 1.0e-9 0.2 1.1e-9 $&minus ]
-        tran 10p 2.4n
-        let qv = v(q)
-        let decision = qv[length(qv) - 1] gt $vsup/2
-        if decision
-          set high = $middle
-        else
-          set low = $middle
-        end
-        destroy all
-      end
-    end
-
-    let threshold = ($low + $high)/2
+    let threshold = (low + high)/2
     set threshold = "$&threshold"
     let threshold_mv = 1000*threshold
     set label = "p$code"
@@ -158,6 +227,7 @@ foreach sign 0 1
     if $code eq 0
       if $sign eq 0
         set label = "0"
+        set zero_threshold = $threshold
       end
     end
     set unit = "_mv"
@@ -165,7 +235,13 @@ foreach sign 0 1
 
 * step from the code below, in the direction of the sign
     if $code gt 0
-      let step = 1000*(1 - 2*$sign)*(threshold - $previous)
+      let change = threshold - $previous
+      let same_steps[$zeros] = change
+      let same_known[$zeros] = 1
+      if $sign eq 0
+        let plus_steps[$code] = change
+      end
+      let step = 1000*direction*change
       let smaller = step lt $min_step
       if smaller
         set min_step = "$&step"
@@ -187,5 +263,6 @@ end
 echo "scan_dac_min_step_mv = $min_step"
 echo "scan_dac_max_step_mv = $max_step"
 echo "scan_dac_nonmonotonic_steps = $reversals"
+echo "scan_offset_decisions = $decisions"
 .endc
 .end

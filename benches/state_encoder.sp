@@ -1,5 +1,8 @@
 state_encoder retiming bench
 
+* KLU printed the same figures as Sparse in less CPU time.
+.options klu
+
 Vdd vdd 0 {vdd}
 
 * CLOCKS
@@ -41,20 +44,32 @@ Cw0f s0f 0 10f
 Cw1f s1f 0 10f
 
 * RETIMER SETUP AND HOLD PROBES
-* Four more encoders see one q0 edge each near the second ck_i rise (about 2.6 ns), with the other
+* Four more encoders see one q0 edge each near the second ck_i rise (about 2.0 ns), with the other
 * inputs low so that s0 follows q0. Setup probes move q0 to the opposite of its level at the first
 * rise before the edge. Hold probes move it there well before the edge and back after it. The
-* control section places those edges. The probe clocks stop after two periods to save time.
-Vpcki pcki_src 0 PWL(0 {vdd} 0.975n {vdd} 1.025n 0 1.775n 0 1.825n {vdd} 2.575n {vdd} 2.625n 0 3.375n 0 3.425n {vdd})
-Vpckib pckib_src 0 PWL(0 0 0.975n 0 1.025n {vdd} 1.775n {vdd} 1.825n 0 2.575n 0 2.625n {vdd} 3.375n {vdd} 3.425n 0)
+* control section places those edges. The main run holds three tests at the probes, the first step
+* of the search at 2.0 ns and both candidates for the second step, the lower at 5.2 ns and the
+* upper at 8.4 ns, each after a rise that captures the level before the test. Their edges follow
+* from the starting brackets in the control section and must move with them. The probe runs that
+* follow stop at 2.8 ns, after the first test.
+Vpcki pcki_src 0 PWL(0 {vdd} 0.375n {vdd} 0.425n 0 1.175n 0 1.225n {vdd} 1.975n {vdd} 2.025n 0 2.775n 0 2.825n {vdd}
++ 3.575n {vdd} 3.625n 0 4.375n 0 4.425n {vdd} 5.175n {vdd} 5.225n 0 5.975n 0 6.025n {vdd}
++ 6.775n {vdd} 6.825n 0 7.575n 0 7.625n {vdd} 8.375n {vdd} 8.425n 0 9.175n 0 9.225n {vdd})
+Vpckib pckib_src 0 PWL(0 0 0.375n 0 0.425n {vdd} 1.175n {vdd} 1.225n 0 1.975n 0 2.025n {vdd} 2.775n {vdd} 2.825n 0
++ 3.575n 0 3.625n {vdd} 4.375n {vdd} 4.425n 0 5.175n 0 5.225n {vdd} 5.975n {vdd} 6.025n 0
++ 6.775n 0 6.825n {vdd} 7.575n {vdd} 7.625n 0 8.375n 0 8.425n {vdd} 9.175n {vdd} 9.225n 0)
 Xpdrvi pcki_src 0 0 vdd vdd pck_i sky130_fd_sc_hd__inv_4
 Xpdrvib pckib_src 0 0 vdd vdd pck_ib sky130_fd_sc_hd__inv_4
 Cpwi pck_i 0 20f
 Cpwib pck_ib 0 20f
-Vsur sur_src 0 PWL(0 {vdd} 2.475n {vdd} 2.525n 0)
-Vsuf suf_src 0 PWL(0 0 2.475n 0 2.525n {vdd})
-Vhor hor_src 0 PWL(0 {vdd} 1.775n {vdd} 1.825n 0 2.675n 0 2.725n {vdd})
-Vhof hof_src 0 PWL(0 0 1.775n 0 1.825n {vdd} 2.675n {vdd} 2.725n 0)
+Vsur sur_src 0 PWL(0 {vdd} 1.9n {vdd} 1.95n 0 2.975n 0 3.025n {vdd}
++ 5.2125n {vdd} 5.2625n 0 6.175n 0 6.225n {vdd} 8.1875n {vdd} 8.2375n 0)
+Vsuf suf_src 0 PWL(0 0 1.9n 0 1.95n {vdd} 2.975n {vdd} 3.025n 0
++ 5.2125n 0 5.2625n {vdd} 6.175n {vdd} 6.225n 0 8.1875n 0 8.2375n {vdd})
+Vhor hor_src 0 PWL(0 {vdd} 1.175n {vdd} 1.225n 0 1.975n 0 2.025n {vdd}
++ 4.375n {vdd} 4.425n 0 5.075n 0 5.125n {vdd} 7.575n {vdd} 7.625n 0 8.475n 0 8.525n {vdd})
+Vhof hof_src 0 PWL(0 0 1.175n 0 1.225n {vdd} 1.975n {vdd} 2.025n 0
++ 4.375n 0 4.425n {vdd} 5.075n {vdd} 5.125n 0 7.575n 0 7.625n {vdd} 8.475n {vdd} 8.525n 0)
 Xpsur sur_src 0 0 vdd vdd sur sky130_fd_sc_hd__inv_2
 Xpsuf suf_src 0 0 vdd vdd suf sky130_fd_sc_hd__inv_2
 Xphor hor_src 0 0 vdd vdd hor sky130_fd_sc_hd__inv_2
@@ -95,7 +110,7 @@ let setup_ps = 0
 let hold_ps = 0
 let seen = vector(4) * 0
 
-tran 10p 18n
+tran 10p 17.2n
 
 meas tran supply find v(vdd) at=1n
 let vsup = supply
@@ -203,28 +218,75 @@ echo "tcq_ps = $&tcq_ps"
 set half = "$&half"
 
 * SETUP AND HOLD
-* mid holds how far each probe's q0 edge sits from 2.6 ns at the source, before the edge for the
+* mid holds how far each probe's q0 edge sits from 2.0 ns at the source, before the edge for the
 * setup probes and after it for the hold probes. A setup probe passes when s0r takes the new
-* level, and a hold probe when s0r takes the level held before its edge.
+* level, and a hold probe when s0r takes the level held before its edge. The main encoder is held
+* still in the probe runs, so only the probes set the time step.
+alter @vcki[pulse] = [ $&vsup $&vsup 0.975n 50p 50p 0.75n 1.6n ]
+alter @vckib[pulse] = [ 0 0 0.975n 50p 50p 0.75n 1.6n ]
+alter @vq0[pulse] = [ 0 0 1.375n 50p 50p 2.35n 4.8n ]
+alter @vq45[pulse] = [ 0 0 1.375n 50p 50p 1.55n 3.2n ]
+alter @vq90[pulse] = [ 0 0 1.375n 50p 50p 3.95n 8n ]
+alter @vq135[pulse] = [ 0 0 1.375n 50p 50p 5.55n 11.2n ]
+
+* FIRST TWO STEPS
+let mid = (low + high) / 2
+meas tran out_sur find v(psur) at=2.7n
+meas tran out_suf find v(psuf) at=2.7n
+meas tran out_hor find v(phor) at=2.7n
+meas tran out_hof find v(phof) at=2.7n
+let pass = vector(4) * 0
+let pass[0] = out_sur gt $half
+let pass[1] = out_suf lt $half
+let pass[2] = out_hor gt $half
+let pass[3] = out_hof lt $half
+let lower = (low + mid) / 2
+let upper = (mid + high) / 2
+let high = pass * mid + (1 - pass) * high
+let low = pass * low + (1 - pass) * mid
+let mid = pass * lower + (1 - pass) * upper
+meas tran out_sur find v(psur) at=5.9n
+meas tran out_suf find v(psuf) at=5.9n
+meas tran out_hor find v(phor) at=5.9n
+meas tran out_hof find v(phof) at=5.9n
+let pass_lower = vector(4) * 0
+let pass_lower[0] = out_sur gt $half
+let pass_lower[1] = out_suf lt $half
+let pass_lower[2] = out_hor gt $half
+let pass_lower[3] = out_hof lt $half
+meas tran out_sur find v(psur) at=9.1n
+meas tran out_suf find v(psuf) at=9.1n
+meas tran out_hor find v(phor) at=9.1n
+meas tran out_hof find v(phof) at=9.1n
+let pass_upper = vector(4) * 0
+let pass_upper[0] = out_sur gt $half
+let pass_upper[1] = out_suf lt $half
+let pass_upper[2] = out_hor gt $half
+let pass_upper[3] = out_hof lt $half
+let pass = pass * pass_lower + (1 - pass) * pass_upper
+let high = pass * mid + (1 - pass) * high
+let low = pass * low + (1 - pass) * mid
+let step = 2
+
 while step < 10
   let mid = (low + high) / 2
-  let e0 = 2.6e-9 - mid[0] - 25e-12
-  let f0 = 2.6e-9 - mid[0] + 25e-12
-  let e1 = 2.6e-9 - mid[1] - 25e-12
-  let f1 = 2.6e-9 - mid[1] + 25e-12
-  let e2 = 2.6e-9 + mid[2] - 25e-12
-  let f2 = 2.6e-9 + mid[2] + 25e-12
-  let e3 = 2.6e-9 + mid[3] - 25e-12
-  let f3 = 2.6e-9 + mid[3] + 25e-12
+  let e0 = 2.0e-9 - mid[0] - 25e-12
+  let f0 = 2.0e-9 - mid[0] + 25e-12
+  let e1 = 2.0e-9 - mid[1] - 25e-12
+  let f1 = 2.0e-9 - mid[1] + 25e-12
+  let e2 = 2.0e-9 + mid[2] - 25e-12
+  let f2 = 2.0e-9 + mid[2] + 25e-12
+  let e3 = 2.0e-9 + mid[3] - 25e-12
+  let f3 = 2.0e-9 + mid[3] + 25e-12
   alter @vsur[pwl] = [ 0 $&vsup $&e0 $&vsup $&f0 0 ]
   alter @vsuf[pwl] = [ 0 0 $&e1 0 $&f1 $&vsup ]
-  alter @vhor[pwl] = [ 0 $&vsup 1.775n $&vsup 1.825n 0 $&e2 0 $&f2 $&vsup ]
-  alter @vhof[pwl] = [ 0 0 1.775n 0 1.825n $&vsup $&e3 $&vsup $&f3 0 ]
-  tran 10p 3.4n
-  meas tran out_sur find v(psur) at=3.3n
-  meas tran out_suf find v(psuf) at=3.3n
-  meas tran out_hor find v(phor) at=3.3n
-  meas tran out_hof find v(phof) at=3.3n
+  alter @vhor[pwl] = [ 0 $&vsup 1.175n $&vsup 1.225n 0 $&e2 0 $&f2 $&vsup ]
+  alter @vhof[pwl] = [ 0 0 1.175n 0 1.225n $&vsup $&e3 $&vsup $&f3 0 ]
+  tran 10p 2.8n
+  meas tran out_sur find v(psur) at=2.7n
+  meas tran out_suf find v(psuf) at=2.7n
+  meas tran out_hor find v(phor) at=2.7n
+  meas tran out_hof find v(phof) at=2.7n
   let pass = vector(4) * 0
   let pass[0] = out_sur gt $half
   let pass[1] = out_suf lt $half
@@ -252,23 +314,23 @@ let hold_ps = max(gap[2], gap[3]) * 1e12
 * Every probe runs again 1 ps either side of its boundary, and s0r is read 0.7 ns after the edge.
 foreach side -1 1
   let mid = (low + high) / 2 + $side * 1e-12
-  let e0 = 2.6e-9 - mid[0] - 25e-12
-  let f0 = 2.6e-9 - mid[0] + 25e-12
-  let e1 = 2.6e-9 - mid[1] - 25e-12
-  let f1 = 2.6e-9 - mid[1] + 25e-12
-  let e2 = 2.6e-9 + mid[2] - 25e-12
-  let f2 = 2.6e-9 + mid[2] + 25e-12
-  let e3 = 2.6e-9 + mid[3] - 25e-12
-  let f3 = 2.6e-9 + mid[3] + 25e-12
+  let e0 = 2.0e-9 - mid[0] - 25e-12
+  let f0 = 2.0e-9 - mid[0] + 25e-12
+  let e1 = 2.0e-9 - mid[1] - 25e-12
+  let f1 = 2.0e-9 - mid[1] + 25e-12
+  let e2 = 2.0e-9 + mid[2] - 25e-12
+  let f2 = 2.0e-9 + mid[2] + 25e-12
+  let e3 = 2.0e-9 + mid[3] - 25e-12
+  let f3 = 2.0e-9 + mid[3] + 25e-12
   alter @vsur[pwl] = [ 0 $&vsup $&e0 $&vsup $&f0 0 ]
   alter @vsuf[pwl] = [ 0 0 $&e1 0 $&f1 $&vsup ]
-  alter @vhor[pwl] = [ 0 $&vsup 1.775n $&vsup 1.825n 0 $&e2 0 $&f2 $&vsup ]
-  alter @vhof[pwl] = [ 0 0 1.775n 0 1.825n $&vsup $&e3 $&vsup $&f3 0 ]
-  tran 10p 3.4n
-  meas tran out_sur find v(psur) at=3.3n
-  meas tran out_suf find v(psuf) at=3.3n
-  meas tran out_hor find v(phor) at=3.3n
-  meas tran out_hof find v(phof) at=3.3n
+  alter @vhor[pwl] = [ 0 $&vsup 1.175n $&vsup 1.225n 0 $&e2 0 $&f2 $&vsup ]
+  alter @vhof[pwl] = [ 0 0 1.175n 0 1.225n $&vsup $&e3 $&vsup $&f3 0 ]
+  tran 10p 2.8n
+  meas tran out_sur find v(psur) at=2.7n
+  meas tran out_suf find v(psuf) at=2.7n
+  meas tran out_hor find v(phor) at=2.7n
+  meas tran out_hof find v(phof) at=2.7n
   let stuck = max(stuck, max(min(out_sur, vsup - out_sur), min(out_suf, vsup - out_suf)))
   let stuck = max(stuck, max(min(out_hor, vsup - out_hor), min(out_hof, vsup - out_hof)))
 end

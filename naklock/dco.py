@@ -70,6 +70,45 @@ CONSUMER_DIODES = {
 }
 MIRROR = "sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
+# RANGE WINDOW
+# The range figures read band 0 at fine 0, band 15 at fine 63 and the bands around 560 to 690 MHz.
+# Band 0 runs first, and the drawn DCO's typical band ratios (CURVE_BOTTOM) place the window from
+# it. Those ratios held to within 5 % at every corner and crossing of the full sweeps, and a
+# window that the measured ends show too narrow is widened by a band and swept again.
+# Against runs of their own with the full settle and eight cycles (DCO alone), band 0 and the top
+# of band 15 read within 0.11 % at typical and slow, and the least overlap read 0.08 (typical)
+# and 0.16 (slow) points of 625 MHz low. A bottom just after a three-bit band step still carries
+# the step: band 12 after band 11 read 0.8 % fast at typical.
+RANGE_MARGIN = 0.93  # bottom floors against the bottoms predicted from band 0
+RANGE_TOP = 1.10  # top floors over the measured or predicted bottoms
+RANGE_SPARE = 1.0
+RANGE_SETTLE = 5e-9
+RANGE_SPAN = 1.22  # typical f(b, 63) / f(b, 0); 1.12 to 1.34 over the corners and crossings
+FIRST_SHARE = 0.7  # band 0's floor, share of its typical bottom
+
+# DCO ALONE
+# The bias block and the clock buffers are not drawn, so the bench that judges the drawn DCO on
+# its own feeds ibn from a bench mirror and loads each phase with a clock buffer's first three
+# stages. The mirror devices match the bias block's DCO output device (XMO3). Each reference
+# makes the mirror deliver into the extracted DCO's ibn what the bias block's schematic delivers
+# there (50.20, 40.00 and 62.85 uA), both taken from operating points of the two sources driving
+# the extracted DCO with every code pin low. The reference is an ideal current into the bench's
+# own diode rather than a kit resistor, so that it follows the bias block exactly at each corner
+# instead of moving with the resistor's corner.
+BENCH_MIRROR = "sky130_fd_pr__nfet_01v8 w=18 l=2 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74"
+REFERENCE = {("typical", 27.0): (1.8, 50.495e-6, 50.20e-6),
+             ("slow", 125.0): (1.71, 40.245e-6, 40.00e-6),
+             ("fast", -40.0): (1.89, 63.04e-6, 62.85e-6)}  # vdd, reference and delivered current
+IBN_TOLERANCE = 0.01  # delivered current against the table before the bench stops
+BUFFER_INPUT = [
+    ("XMp1", "n1", "in", "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"),
+    ("XMn1", "n1", "in", "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"),
+    ("XMp2", "n2", "n1", "sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38"),
+    ("XMn2", "n2", "n1", "sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98"),
+    ("XMp3", "n3", "n2", "sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"),
+    ("XMn3", "n3", "n2", "sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16"),
+]  # the clock buffer's first three stages
+
 # MODEL CURVE
 # The model reads the curve in the bands that training can search and that reach the net-count
 # sweep's window, so only those are swept, at fine 0 and 63, each segment sized from a full run
@@ -207,16 +246,20 @@ def deck_head(title, header, netlist, vdd):
             "* BIAS"]
 
 
+def code_lines(vdd):
+    lines = ["", "* CODE"]
+    for pin in Code(0, 0).levels(vdd):
+        lines += [f"V{pin} {pin}_src 0 PWL(0 0)", f"R{pin} {pin}_src {pin} 1k"]
+    return lines + [f"Venable enable_src 0 PWL(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + 50e-12:.4g} {vdd})",
+                    "Renable enable_src enable 1k"]
+
+
 def dco_deck(header, netlist, vdd, name, use_bias_cell, loads="lumped"):
     """The bench circuit; every code pin is a PWL behind 1 kohm, set before each transient."""
     lines = deck_head(f"naklock dco, {name}", header, netlist, vdd)
     lines += bias_lines(use_bias_cell)
-    lines += ["", "* CODE"]
-    for pin in Code(0, 0).levels(vdd):
-        lines += [f"V{pin} {pin}_src 0 PWL(0 0)", f"R{pin} {pin}_src {pin} 1k"]
-    lines += [f"Venable enable_src 0 PWL(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + 50e-12:.4g} {vdd})",
-              "Renable enable_src enable 1k",
-              "",
+    lines += code_lines(vdd)
+    lines += ["",
               "* DCO AND CLOCK BUFFERS",
               "Xdco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn_dco",
               "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 dco"]
@@ -246,8 +289,72 @@ def open_session(run_dir, header, netlist, vdd, name, loads="lumped", command=("
     return session
 
 
-def run_code(session, code, t_stop, probes=("v(ck0)",)):
+def clock_probe(session):
+    """The node a session's frequency is read on: ck0, or ph0 where the deck holds no buffer."""
+    return getattr(session, "probe", "v(ck0)")
+
+
+def reference_current(corner, temp, vdd):
+    """The bench mirror's reference and the current it must deliver (A) at a corner of the DCO-alone bench."""
+    try:
+        key = (corner, float(temp))
+    except (TypeError, ValueError):
+        raise DcoError(f"temperature {temp!r} is not a number") from None
+    if key not in REFERENCE:
+        raise DcoError(f"no bias reference for corner {corner} at {temp} C; "
+                       f"the table holds {sorted(REFERENCE)}")
+    table_vdd, reference, delivered = REFERENCE[key]
+    if abs(vdd - table_vdd) > 1e-6:
+        raise DcoError(f"corner {corner} runs at {vdd} V, its bias reference was taken at {table_vdd} V")
+    return reference, delivered
+
+
+def buffer_input_lines(k):
+    """Phase k's load: the clock buffer's first stages as kit devices, the last on its wire estimate."""
+    nodes = {"in": f"ph{k}", "n1": f"b{k}_n1", "n2": f"b{k}_n2", "n3": f"b{k}_n3"}
+    lines = []
+    for name, drain, gate, device in BUFFER_INPUT:
+        rail = "vdd" if "pfet" in device else "0"
+        lines.append(f"{name}_{k} {nodes[drain]} {nodes[gate]} {rail} {rail} {device}")
+    return lines + [f"Cw_b{k}_n3 {nodes['n3']} 0 2f"]
+
+
+def alone_deck(header, netlist, vdd, name, reference):
+    """The drawn DCO alone, fed by a bench mirror and loaded by the clock buffers' inputs."""
+    lines = deck_head(f"naklock dco alone, {name}", header, netlist, vdd)
+    lines += [f"Iref vdd nref {reference * 1e6:.4f}u",
+              f"XMref nref nref 0 0 {BENCH_MIRROR}",
+              f"XMsink ibn_sink nref 0 0 {BENCH_MIRROR}",
+              "XCref nref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
+              "Vibn ibn_dco ibn_sink 0"]
+    lines += code_lines(vdd)
+    lines += ["",
+              "* DCO",
+              "Xdco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn_dco",
+              "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 dco",
+              "",
+              "* CLOCK BUFFER INPUTS"]
+    for k in range(8):
+        lines += buffer_input_lines(k)
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def open_alone_session(env, name="dco_alone", command=("ngspice", "-p")):
+    reference, delivered = reference_current(env["corner"], env["temp"], env["vdd"])
+    deck = alone_deck(env["header"], env["netlist"], env["vdd"], name, reference)
+    try:
+        session = spice.Session(env["dir"], deck, name, command=command)
+    except spice.SpiceError as error:
+        raise DcoError(str(error)) from error
+    session.vdd = env["vdd"]
+    session.probe = "v(ph0)"
+    session.reference, session.delivered = reference, delivered
+    return session
+
+
+def run_code(session, code, t_stop, probes=None):
     """One transient of a code from power-up; returns (t, waves)."""
+    probes = (clock_probe(session),) if probes is None else probes
     try:
         session.send(code_commands(code, session.vdd))
         return session.transient(t_stop, probes, step=STEP)
@@ -323,7 +430,8 @@ def measure_code(session, code, floor, cycles=CYCLES, settle=SETTLE):
         t_stop = run_stop(f_floor, cycles, settle)
         t, waves = run_code(session, code, t_stop)
         try:
-            return frequency(t, waves["v(ck0)"], session.vdd, t_from=ENABLE_AT + settle, cycles=cycles)
+            return frequency(t, waves[clock_probe(session)], session.vdd, t_from=ENABLE_AT + settle,
+                             cycles=cycles)
         except TooFewEdges:
             if f_floor <= F_FLOOR:
                 break
@@ -383,21 +491,22 @@ def segment_frequencies(rises, times, t_stop, skip=SWEEP_SKIP, cycles=SWEEP_CYCL
     return result
 
 
-def sweep(session, bands, fine, floors, cycles=SWEEP_CYCLES, spare=1.5):
+def sweep(session, bands, fine, floors, cycles=SWEEP_CYCLES, spare=1.5, settle=SHORT_SETTLE):
     """f(band, fine) for the listed bands from one transient; a band that fell short is None."""
     vdd = session.vdd
-    times, t_stop = sweep_schedule(bands, floors, cycles=cycles, spare=spare)
+    times, t_stop = sweep_schedule(bands, floors, cycles=cycles, settle=settle, spare=spare)
     schedule = list(zip(times, bands))
     commands = code_commands(Code(bands[0], fine), vdd)
     commands = [line for line in commands if not line.startswith("alter @vband")]
     commands += [f"alter @vband{bit}[pwl] = [ {band_points(bit, schedule, vdd)} ]" for bit in range(BAND_BITS)]
     try:
         session.send(commands)
-        t, waves = session.transient(t_stop, ["v(ck0)"], step=STEP)
+        t, waves = session.transient(t_stop, [clock_probe(session)], step=STEP)
     except spice.SpiceError as error:
         raise DcoError(f"sweep at fine {fine}: {error}") from error
-    rises = measure.edges(t, waves["v(ck0)"], vdd / 2)
-    return dict(zip(bands, segment_frequencies(rises, times, t_stop, cycles=cycles)))
+    rises = measure.edges(t, waves[clock_probe(session)], vdd / 2)
+    return dict(zip(bands, segment_frequencies(rises, times, t_stop, cycles=cycles,
+                                               first_from=ENABLE_AT + settle)))
 
 
 def supply(vdd):
@@ -568,36 +677,6 @@ def band_ends(session, bands=None, first=None, cycles=SWEEP_CYCLES):
     return ends, sorted(stopped)
 
 
-def range_ends(session, low=F_LOW):
-    """Band ends for the range figures, the bands that fell short and the bands skipped.
-
-    The typical band bottoms, scaled by band 0, give the lowest band whose fine 63 may reach
-    low. The bands from the one below it up are run. The bands under that one run below low at
-    every code, so they join no pair in the window and are skipped, which keeps the slow
-    corner's transients short. Where the measured ends show otherwise, every band is run.
-    """
-    try:
-        first = short_measure(session, Code(0, 0), FIRST_FLOOR * BAND_BOTTOM[0])
-    except TooFewEdges:
-        ends, stopped = band_ends(session, cycles=RANGE_CYCLES)
-        return ends, stopped, []
-    predicted = [first * f / BAND_BOTTOM[0] for f in BAND_BOTTOM]
-    lowest = min([BANDS - 1] + [b for b in range(1, BANDS) if predicted[b] * TOP_SPAN_MAX >= low])
-    start = max(1, lowest - 1)
-    ends, stopped = band_ends(session, [0] + list(range(start, BANDS)), first=first, cycles=RANGE_CYCLES)
-    skipped = list(range(1, start))
-    if skipped and not skipped_below(ends, skipped, low):
-        ends, stopped = band_ends(session, cycles=RANGE_CYCLES)
-        skipped = []
-    return ends, stopped, skipped
-
-
-def skipped_below(ends, skipped, low=F_LOW):
-    """True where the band just above the skipped ones was measured and runs under low at fine 63."""
-    guard = max(skipped) + 1
-    return guard in ends and ends[guard][1] < low
-
-
 def check_pairs(ends):
     for b, pair in ends.items():
         if not 0 <= b < BANDS:
@@ -606,36 +685,149 @@ def check_pairs(ends):
             raise DcoError(f"band {b}: ends {pair!r} are not two positive frequencies")
 
 
-def check_ends(ends):
-    if sorted(ends) != list(range(BANDS)):
-        raise DcoError(f"band ends for bands {sorted(ends)}, need 0..{BANDS - 1}")
-    check_pairs(ends)
+def predicted_window(first, low=F_LOW, high=F_HIGH):
+    """The bands lo..hi that bound [low, high] and the bottoms predicted from band 0's (Hz).
+
+    Band lo's top is predicted under low and band hi's bottom over high, unless lo is band 0 or
+    hi band 15.
+    """
+    if not (np.isfinite(first) and first > 0):
+        raise DcoError(f"band 0 at fine 0 ran at {first!r} Hz")
+    predicted = [first * f / CURVE_BOTTOM[0] for f in CURVE_BOTTOM]
+    reach = [b for b in range(1, BANDS) if predicted[b] * RANGE_SPAN >= low]
+    lo = max(0, min(reach, default=BANDS - 1) - 1)
+    above = [b for b in range(lo, BANDS) if predicted[b] > high]
+    return lo, min(above, default=BANDS - 1), predicted
 
 
-def overlap_min_pct(ends, low=F_LOW, high=F_HIGH, nominal=F_NOMINAL, skipped=()):
+def swept_range(session, bands, fine, floors, stopped):
+    """A range sweep at fine, running alone every band that fell short; a band that stops is left out."""
+    if not bands:
+        return {}
+    result = sweep(session, bands, fine, floors, cycles=RANGE_CYCLES, spare=RANGE_SPARE, settle=RANGE_SETTLE)
+    for b, floor in zip(bands, floors):
+        if result[b] is None:
+            try:
+                result[b] = short_measure(session, Code(b, fine), floor)
+            except TooFewEdges as error:
+                stopped.append((b, str(error)))
+    return {b: f for b, f in result.items() if f is not None}
+
+
+def missing_codes(lows, highs, lo, hi, low=F_LOW, high=F_HIGH, ceiling=F_CEILING):
+    """The window lo..hi widened where the measured ends show it too narrow, and the bottoms and tops it lacks.
+
+    The window needs the tops of lo..hi - 1 and the bottoms of lo + 1..hi, with lo's top under
+    low (or lo at band 0) and hi's bottom over high (or hi at band 15). Where band 15's top
+    passes ceiling, every top from hi up is needed too.
+    """
+    if lo > 0 and lo in highs and highs[lo] >= low:
+        lo -= 1
+    if hi < BANDS - 1 and hi in lows and lows[hi] <= high:
+        hi += 1
+    bottoms = [b for b in range(lo + 1, hi + 1) if b not in lows]
+    tops = [b for b in range(lo, hi) if b not in highs]
+    if highs.get(BANDS - 1, 0.0) >= ceiling:
+        tops += [b for b in range(hi, BANDS) if b not in highs]
+    elif BANDS - 1 not in highs and BANDS - 1 not in tops:
+        tops.append(BANDS - 1)
+    return lo, hi, bottoms, tops
+
+
+def window_ends(session, low=F_LOW, high=F_HIGH, ceiling=F_CEILING):
+    """Bottoms and tops (Hz, by band) that the range figures read, and the codes that stopped.
+
+    Band 0 at fine 0 runs first and places the window. Its bottoms and tops are swept, with the
+    top of band 15, and the window is widened by a band and swept again wherever the measured ends
+    show it too narrow. Where band 0 or a band of the window stops, every band is run.
+    """
+    stopped = []
+    try:
+        first = measure_code(session, Code(0, 0), FIRST_SHARE * CURVE_BOTTOM[0], cycles=RANGE_CYCLES,
+                             settle=RANGE_SETTLE)
+    except TooFewEdges as error:
+        return every_band(session, [(0, str(error))])
+    lo, hi, predicted = predicted_window(first, low, high)
+    if predicted[BANDS - 1] * RANGE_SPAN >= ceiling:
+        ceiling = 0.0  # every top above the window is wanted from the first sweep
+    lows, highs = {0: first}, {}
+    for _ in range(BANDS):
+        lo, hi, bottoms, tops = missing_codes(lows, highs, lo, hi, low, high, ceiling)
+        if not bottoms and not tops:
+            return lows, highs, stopped
+        lows.update(swept_range(session, bottoms, 0, [RANGE_MARGIN * predicted[b] for b in bottoms], stopped))
+        floors = [RANGE_TOP * lows.get(b, RANGE_MARGIN * predicted[b]) for b in tops]
+        highs.update(swept_range(session, tops, FINE_MAX, floors, stopped))
+        if stopped:
+            return every_band(session, stopped)
+    raise DcoError("the range window did not settle")
+
+
+def every_band(session, stopped):
+    ends, more = band_ends(session, cycles=RANGE_CYCLES)
+    lows = {b: pair[0] for b, pair in ends.items()}
+    highs = {b: pair[1] for b, pair in ends.items()}
+    return lows, highs, sorted(set(stopped) | set(more))
+
+
+def check_values(values, name):
+    for b, f in values.items():
+        if not 0 <= b < BANDS:
+            raise DcoError(f"no band {b}")
+        if not (isinstance(f, (int, float, np.floating)) and np.isfinite(f) and f > 0):
+            raise DcoError(f"band {b}: {name} {f!r} is not a positive frequency")
+
+
+def bounds(lows, highs, b, top):
+    """Least and greatest value that band b's top (or bottom) can take, from the measured ones.
+
+    Bottoms and tops each rise with the band, and a band's top lies above its bottom.
+    """
+    values = highs if top else lows
+    if b in values:
+        return values[b], values[b]
+    below = [values[c] for c in values if c < b]
+    above = [values[c] for c in values if c > b]
+    if top and b in lows:
+        below.append(lows[b])
+    if not top and b in highs:
+        above.append(highs[b])
+    return max(below, default=0.0), min(above, default=np.inf)
+
+
+def window_overlap_pct(lows, highs, low=F_LOW, high=F_HIGH, nominal=F_NOMINAL):
     """Least overlap of adjacent bands whose joint range reaches into [low, high], as % of nominal.
 
-    Bands in skipped were not run, and the measured band just above them must run under low.
+    A pair that may or may not reach the window, going by the measured values, is an error.
     """
-    skipped = sorted(skipped)
-    if skipped:
-        check_pairs(ends)
-        if sorted(set(ends) | set(skipped)) != list(range(BANDS)) or set(ends) & set(skipped):
-            raise DcoError(f"band ends for bands {sorted(ends)} and skipped bands {skipped} "
-                           f"do not make 0..{BANDS - 1}")
-        if not skipped_below(ends, skipped, low):
-            raise DcoError(f"skipped bands {skipped} lie under a band that reaches {low / 1e6:g} MHz")
-    else:
-        check_ends(ends)
+    check_values(lows, "bottom")
+    check_values(highs, "top")
     overlaps = []
     for b in range(BANDS - 1):
-        if b in skipped or b + 1 in skipped:
+        bottom = bounds(lows, highs, b, top=False)
+        top = bounds(lows, highs, b + 1, top=True)
+        if bottom[0] > high or top[1] < low:
             continue
-        if ends[b][0] <= high and ends[b + 1][1] >= low:
-            overlaps.append((ends[b][1] - ends[b + 1][0]) / nominal * 100)
+        if bottom[1] > high or top[0] < low:
+            raise DcoError(f"bands {b} and {b + 1} may or may not reach {low / 1e6:g}..{high / 1e6:g} MHz")
+        if b not in highs or b + 1 not in lows:
+            raise DcoError(f"bands {b} and {b + 1} reach {low / 1e6:g}..{high / 1e6:g} MHz, "
+                           f"but the top of {b} or the bottom of {b + 1} was not measured")
+        overlaps.append((highs[b] - lows[b + 1]) / nominal * 100)
     if not overlaps:
         raise DcoError(f"no adjacent band pair reaches into {low / 1e6:g}..{high / 1e6:g} MHz")
     return min(overlaps)
+
+
+def highest_band(lows, highs, top, inside):
+    """The highest band whose bottom (or top) passes inside, or None; an undecided band is an error."""
+    for b in range(BANDS - 1, -1, -1):
+        least, most = bounds(lows, highs, b, top)
+        if inside(most):
+            return b
+        if inside(least):
+            raise DcoError(f"band {b} was not measured where it decides")
+    return None
 
 
 # MODEL CURVE
@@ -756,15 +948,16 @@ def predicted_bottoms(centre):
     return [centre / CURVE_BOW * bottom / CURVE_BOTTOM[CENTRE[0]] for bottom in CURVE_BOTTOM]
 
 
-def curve_bands(bottoms, band=CENTRE[0], limits=CURVE_LIMITS, guard=1.0):
-    """Bands within limits whose fine range may reach CURVE_REACH, and band, as one run of bands.
+def curve_bands(bottoms, band=CENTRE[0], limits=CURVE_LIMITS, guard=1.0, reach=CURVE_REACH, whole=True):
+    """Bands within limits whose fine range may reach the frequencies reach, and band, as one run
+    of bands, or with whole false as they come.
 
     A band's top lies at most TOP_SPAN_MAX above its bottom, and guard widens both ends.
     """
-    reach = [b for b in range(limits[0], limits[1] + 1)
-             if bottoms[b] / guard <= CURVE_REACH[1] and bottoms[b] * TOP_SPAN_MAX * guard >= CURVE_REACH[0]]
-    inner = sorted(set(reach) | {band})
-    return list(range(inner[0], inner[-1] + 1))
+    reached = [b for b in range(limits[0], limits[1] + 1)
+               if bottoms[b] / guard <= reach[1] and bottoms[b] * TOP_SPAN_MAX * guard >= reach[0]]
+    inner = sorted(set(reached) | {band})
+    return list(range(inner[0], inner[-1] + 1)) if whole else inner
 
 
 def cpu_job(env, name, work):
@@ -793,16 +986,17 @@ def swept(session, bands, fine, floors):
     return result
 
 
-def band_sweeps(bottoms):
+def band_sweeps(bottoms, reach=CURVE_REACH, whole=True):
     """f(b, 0) and f(b, 63) of the bands the model reaches, in one session.
 
     The fine 0 sweep runs over the bands that the predicted bottoms allow, and the fine 63 sweep
     only over those whose measured bottom still reaches, each floor from that bottom.
     """
     def work(session):
-        first = curve_bands(bottoms, guard=CURVE_GUARD)
+        first = curve_bands(bottoms, guard=CURVE_GUARD, reach=reach, whole=whole)
         lows = swept(session, first, 0, [CURVE_MARGIN * bottoms[b] for b in first])
-        kept = curve_bands([lows.get(b, 0.0) for b in range(BANDS)], limits=(first[0], first[-1]))
+        kept = curve_bands([lows.get(b, 0.0) for b in range(BANDS)], limits=(first[0], first[-1]), reach=reach,
+                           whole=whole)
         highs = swept(session, kept, FINE_MAX, [CURVE_HIGH * lows[b] for b in kept])
         return {b: (lows[b], highs[b]) for b in kept}
     return work
@@ -818,14 +1012,14 @@ def prop_runs(floor):
     return work
 
 
-def curve(env, check=None, name="curve"):
+def curve(env, check=None, name="curve", reach=CURVE_REACH, whole=True):
     """The DCO's f(band, fine) at env's corner on the lane's loading, for the model.
 
     The centre code runs first with the full settle, and its ratio to the typical curve sizes
     the band sweeps. Beside them, the centre code and the proportional steps run as three short
     runs of the same length, so that their settling bias cancels in the steps. The sweeps are
     scaled by the full run against the short one. A check code, when given, is run in full and
-    compared with the filled curve.
+    compared with the filled curve. reach and whole choose the swept bands (see curve_bands).
     """
     band, fine = CENTRE
     try:
@@ -834,7 +1028,7 @@ def curve(env, check=None, name="curve"):
     except TooFewEdges as error:
         raise DcoError(f"the centre code did not oscillate, so the curve is incomplete: {error}") from error
     (ends, sweep_cpu), ((centre, up, down), prop_cpu) = side_by_side([
-        cpu_job(env, f"{name}_bands", band_sweeps(predicted_bottoms(full))),
+        cpu_job(env, f"{name}_bands", band_sweeps(predicted_bottoms(full), reach, whole)),
         cpu_job(env, f"{name}_prop", prop_runs(ESTIMATE_MARGIN * full))])
     cpu = cpu_sum([cpu, sweep_cpu, prop_cpu])
 
@@ -928,100 +1122,138 @@ def environment():
     return spice.environment(DcoError)
 
 
-def range_figures(ends, skipped=()):
-    """Range figures from whatever bands were measured; a band missing leaves its figures out."""
-    figures = {}
-    if 0 in ends:
-        figures["fmin_mhz"] = ends[0][0] / 1e6
-        figures["fmin_margin_mhz"] = (F_LOW - ends[0][0]) / 1e6
-    if BANDS - 1 in ends:
-        figures["fmax_mhz"] = ends[BANDS - 1][1] / 1e6
-        figures["fmax_margin_mhz"] = (ends[BANDS - 1][1] - F_HIGH) / 1e6
-    notes = []
-    if len(ends) + len(skipped) == BANDS:
-        try:
-            figures["overlap_min_pct"] = overlap_min_pct(ends, skipped=skipped)
-        except DcoError as error:
-            notes.append(f"overlap_min_pct not printed: {error}")
-    else:
-        notes.append("overlap_min_pct not printed: not every band oscillated")
-    limits, limit_notes = band_limits(ends)
-    figures.update(limits)
-    notes += limit_notes
-    for b in sorted(ends):
-        figures[f"band{b}_low_mhz"] = ends[b][0] / 1e6
-        figures[f"band{b}_high_mhz"] = ends[b][1] / 1e6
-    return figures, notes
-
-
-def band_limits(ends, low=F_LOW, ceiling=F_CEILING):
-    """Bands that bound the training's search at this corner.
+def window_figures(lows, highs, low=F_LOW, high=F_HIGH, ceiling=F_CEILING):
+    """Range figures from the measured bottoms and tops; a figure that cannot be decided is a note.
 
     band_low_reach is the highest band whose fine 0 runs at or below low, so a band_min up to it
     still reaches low. band_ceiling is the highest band whose fine 63 stays under ceiling, so a
-    band_max up to it keeps the DCO there. Bands rise with their number, so slow bands left out
-    below a measured one change neither figure.
+    band_max up to it keeps the DCO there.
     """
-    check_pairs(ends)
+    check_values(lows, "bottom")
+    check_values(highs, "top")
     figures, notes = {}, []
-    measured = sorted(ends)
-    reach = [b for b in measured if ends[b][0] <= low]
-    if reach:
-        figures["band_low_reach"] = max(reach)
-    else:
-        notes.append(f"band_low_reach not printed: no band reaches {low / 1e6:g} MHz at fine 0")
-    under = [b for b in measured if ends[b][1] < ceiling]
-    if under:
-        figures["band_ceiling"] = max(under)
-    else:
-        notes.append(f"band_ceiling not printed: no band stays under {ceiling / 1e6:g} MHz at fine {FINE_MAX}")
+    if 0 in lows:
+        figures["fmin_mhz"] = lows[0] / 1e6
+        figures["fmin_margin_mhz"] = (low - lows[0]) / 1e6
+    if BANDS - 1 in highs:
+        figures["fmax_mhz"] = highs[BANDS - 1] / 1e6
+        figures["fmax_margin_mhz"] = (highs[BANDS - 1] - high) / 1e6
+    try:
+        figures["overlap_min_pct"] = window_overlap_pct(lows, highs, low, high)
+    except DcoError as error:
+        notes.append(f"overlap_min_pct not printed: {error}")
+    for name, top, inside in (("band_low_reach", False, lambda f: f <= low),
+                              ("band_ceiling", True, lambda f: f < ceiling)):
+        try:
+            band = highest_band(lows, highs, top, inside)
+        except DcoError as error:
+            notes.append(f"{name} not printed: {error}")
+            continue
+        if band is None:
+            notes.append(f"{name} not printed: no band at fine {FINE_MAX if top else 0} "
+                         f"{'stays under' if top else 'reaches'} {(ceiling if top else low) / 1e6:g} MHz")
+        else:
+            figures[name] = band
+    for b in range(BANDS):
+        if b in lows:
+            figures[f"band{b}_low_mhz"] = lows[b] / 1e6
+        if b in highs:
+            figures[f"band{b}_high_mhz"] = highs[b] / 1e6
     return figures, notes
 
 
+def range_part(session):
+    lows, highs, stopped = window_ends(session)
+    figures, notes = window_figures(lows, highs)
+    figures["range_codes"] = len(lows) + len(highs)
+    figures["stopped_codes"] = len(stopped)
+    notes += [f"did not oscillate: {text}" for _, text in stopped]
+    return lows, highs, figures, notes
+
+
+def centre_part(session, lows, highs):
+    """Centre code, proportional steps and the fine carry in the band that holds 625 MHz nearest its middle.
+
+    All four are short runs of equal length, so their settling bias cancels in the steps. The
+    centre run also gives the phase figures, and its frequency reads about 500 ppm above that of
+    a run with the full settle (641.64 against 641.33 MHz at typical).
+    """
+    vdd = session.vdd
+    ends = {b: (lows[b], highs[b]) for b in lows if b in highs}
+    if not ends:
+        return {}, ["no band oscillated at both ends, so the centre-code figures are not printed"]
+    band, fine = choose_band(ends, F_NOMINAL), CENTRE[1]
+    low, high = ends[band]
+    floor = ESTIMATE_MARGIN * (low + (high - low) * (fine - 1) / FINE_MAX)
+    t, waves = run_code(session, Code(band, fine), run_stop(max(floor, F_FLOOR), SHORT_CYCLES, SHORT_SETTLE),
+                        [f"v(ck{k})" for k in range(8)])
+    centre = frequency(t, waves["v(ck0)"], vdd, t_from=ENABLE_AT + SHORT_SETTLE, cycles=SHORT_CYCLES)
+    edge, spacing = phase_figures(t, waves, vdd)
+    up, down, below = (short_measure(session, code, floor) for code in
+                       (Code(band, fine, prop_up=1), Code(band, fine, prop_dn=1), Code(band, fine - 1)))
+    return {"centre_band": band,
+            "f_centre_mhz": centre / 1e6,
+            "lsb_pct": (high - low) / FINE_MAX / centre * 100,
+            "carry_step_pct": (centre - below) / centre * 100,
+            "prop_up_pct": (up - centre) / centre * 100,
+            "prop_dn_pct": (down - centre) / centre * 100,
+            "prop_dn_step_pct": (centre - down) / centre * 100,
+            "edge_ps": edge * 1e12,
+            "spacing_error_ps": spacing * 1e12}, []
+
+
+def printed_value(text, name):
+    """The last value ngspice printed for name (\"name = value\") in text."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise DcoError(f"ngspice printed no value of {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise DcoError(f"ngspice printed {found[-1]!r} for {name}") from None
+    if not np.isfinite(value):
+        raise DcoError(f"ngspice printed {value} for {name}")
+    return value
+
+
+def alone_current(session):
+    """The current the bench mirror delivers into the DCO's ibn at the operating point (A).
+
+    A current off the table's by more than IBN_TOLERANCE stops the bench, since the table was
+    taken on another DCO or kit.
+    """
+    try:
+        session.send(["op", "print i(vibn)"])
+    except spice.SpiceError as error:
+        raise DcoError(f"operating point: {error}") from error
+    current = printed_value(Path(session.log_path).read_text(errors="replace"), "i(vibn)")
+    if abs(current / session.delivered - 1) > IBN_TOLERANCE:
+        raise DcoError(f"the bench mirror delivers {current * 1e6:.2f} uA into ibn, the bias block "
+                       f"{session.delivered * 1e6:.2f} uA; the reference table needs taking again")
+    return current
+
+
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m naklock.dco").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m naklock.dco")
+    parser.add_argument("--alone", action="store_true",
+                        help="the drawn DCO alone on a bench mirror and the buffers' inputs, range figures only")
+    args = parser.parse_args(argv)
     env = environment()
-    vdd = env["vdd"]
-    if not has_bias_cell(env["netlist"]):
-        print("note: no bias cell in the netlist, ibn fed from a bench mirror", file=sys.stderr)
 
-    with open_session(env["dir"], env["header"], env["netlist"], vdd, "dco") as session:
-        # BAND ENDS
-        ends, stopped, skipped = range_ends(session)
-        figures, notes = range_figures(ends, skipped)
-        figures["stopped_codes"] = len(stopped)
-        figures["skipped_bands"] = len(skipped)
-        notes += [f"did not oscillate: {text}" for _, text in stopped]
-
-        # CENTRE CODE, PROPORTIONAL STEPS AND THE FINE CARRY
-        # The steps are taken in the band that holds 625 MHz nearest its middle at this corner,
-        # where the loop runs.
-        band, fine = (choose_band(ends, F_NOMINAL) if ends else None), CENTRE[1]
-        if band is not None:
-            low, high = ends[band]
-            floor = ESTIMATE_MARGIN * (low + (high - low) * (fine - 1) / FINE_MAX)
-            probes = [f"v(ck{k})" for k in range(8)]
-            t, waves = run_code(session, Code(band, fine), run_stop(floor), probes)
-            centre = frequency(t, waves["v(ck0)"], vdd)
-            edge, spacing = phase_figures(t, waves, vdd)
-
-            # The steps are taken between short runs of equal length, so their settling bias cancels.
-            short, up, down, below = (short_measure(session, code, floor) for code in
-                                      (Code(band, fine), Code(band, fine, prop_up=1),
-                                       Code(band, fine, prop_dn=1), Code(band, fine - 1)))
-            figures.update({
-                "centre_band": band,
-                "f_centre_mhz": centre / 1e6,
-                "lsb_pct": (ends[band][1] - ends[band][0]) / FINE_MAX / centre * 100,
-                "carry_step_pct": (short - below) / short * 100,
-                "prop_up_pct": (up - short) / short * 100,
-                "prop_dn_pct": (down - short) / short * 100,
-                "prop_dn_step_pct": (short - down) / short * 100,
-                "edge_ps": edge * 1e12,
-                "spacing_error_ps": spacing * 1e12,
-            })
-        else:
-            notes.append("no band oscillated, so the centre-code figures are not printed")
+    if args.alone:
+        with open_alone_session(env) as session:
+            current = alone_current(session)
+            _, _, figures, notes = range_part(session)
+            figures["ibn_ua"] = current * 1e6
+            figures["reference_ua"] = session.reference * 1e6
+    else:
+        if not has_bias_cell(env["netlist"]):
+            print("note: no bias cell in the netlist, ibn fed from a bench mirror", file=sys.stderr)
+        with open_session(env["dir"], env["header"], env["netlist"], env["vdd"], "dco") as session:
+            lows, highs, figures, notes = range_part(session)
+            centre, centre_notes = centre_part(session, lows, highs)
+            figures.update(centre)
+            notes += centre_notes
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime + time.process_time()
@@ -1029,7 +1261,6 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     for note in notes:
         print(f"note: {note}", file=sys.stderr)
-
 
 if __name__ == "__main__":
     try:

@@ -19,26 +19,44 @@ SCAN_START = 1 << 4
 SCAN_STOP = 1 << 5
 
 # LANE ALIGNMENT
-# Sample of scan[j] against data[2j] in UI, with phases 6 and 7 retimed on ck4
-SCAN_POSITION_UI = {0: 0.0, 1: 0.25, 2: 0.5, 3: 0.75, 4: 1.0, 5: 1.25, 6: -0.5, 7: -0.25}
-EYE_PHASES = {"d0": (6, 7, 0, 1, 2), "d180": (3, 4, 5)}    # in the order of their samples
-EYE_CENTRES = {"d0": 0, "d180": 4}
+# The phase mux delays ck_scan by about 0.36 UI (290 ps at typical), so each scan bit is compared
+# with the data bit whose sample is nearest the delayed one, not the nominal one. DATA_LAG[k] is
+# the compared bit's place in the data stream past data[2j], for scan[j] at scan_sel k. Lag 2 of
+# slot 3 reaches bit 0 of the next demux word. scan_cap retimes phases 6, 7, 0 and 1 on ck4, which
+# takes 6 and 7 from the slot before, so they line up with data[2j] again.
+MUX_DELAY_UI = 0.36
+DATA_LAG = (0, 1, 1, 1, 1, 2, 0, 0)
+CAPTURE_ON_CK4 = (1, 1, 0, 0, 0, 0, 1, 1)
+SCAN_POSITION_UI = {phase: phase * STEP_UI + MUX_DELAY_UI - 2 * (phase >= 6) for phase in range(PHASES)}
+EYE_PHASES = {"d0": (5, 6, 7, 0), "d180": (1, 2, 3, 4)}    # in the order of their samples
+EYE_CENTRES = {"d0": 7, "d180": 3}
 
 
 class EyeScanError(ValueError):
     pass
 
 
+def _phase(scan_sel):
+    if isinstance(scan_sel, bool) or not isinstance(scan_sel, (int, np.integer)) or not 0 <= scan_sel < PHASES:
+        raise EyeScanError(f"phase {scan_sel!r} is not one of 0 to {PHASES - 1}")
+    return int(scan_sel)
+
+
 def captured_on_ck4(scan_sel):
     """The capture mux's select (scan_cap) for a phase."""
-    return scan_sel in (6, 7, 0, 1)
+    return bool(CAPTURE_ON_CK4[_phase(scan_sel)])
+
+
+def data_lag(scan_sel):
+    return DATA_LAG[_phase(scan_sel)]
 
 
 def compared_bit(scan_sel, slot):
-    """Index in data[7:0] of the bit that scan[slot] is compared with."""
-    if scan_sel not in range(PHASES) or slot not in range(4):
-        raise EyeScanError(f"phase {scan_sel!r} or slot {slot!r} is out of range")
-    return 2 * slot + (1 if scan_sel in EYE_PHASES["d180"] else 0)
+    """Index in the data stream, from data[0] of the scan bit's own word, of the bit that
+    scan[slot] is compared with (8 is bit 0 of the next word)."""
+    if isinstance(slot, bool) or slot not in range(4):
+        raise EyeScanError(f"slot {slot!r} is out of range")
+    return 2 * slot + data_lag(scan_sel)
 
 
 def range_word(first, step, points):

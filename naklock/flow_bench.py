@@ -252,6 +252,117 @@ def design_size(log_text):
     return cells, round(area, 2)
 
 
+# POWER
+# OpenSTA's report_power on the routed design and its SPEF at the kit's tt Liberty. The SDC's
+# periods time the logic for the DCO at 1.25 GHz, twice the lane's rate, so the report is taken at
+# those periods and again at the lane's.
+TT_LIBERTY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+LANE_RATE_FACTOR = 2
+POWER_REPORT = "6_power_tt.rpt"
+POWER_SECTIONS = {"power sdc clocks": "", "power lane clocks": "_lane_rate"}
+# Every data input toggles in half of the ck_div4 cycles, as random data does. Reset and the
+# register port hold still while the lane runs.
+INPUT_ACTIVITY = 0.5
+STILL_INPUTS = "rst_n reg_addr[*] reg_wdata[*] reg_write"
+POWER_PARTS = ("internal", "switching", "leakage", "total")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+
+
+def power_script(results, report, liberty, periods):
+    """OpenROAD commands that write both sections of the power report."""
+    lines = [f"read_liberty {liberty}", f"read_db {results / '6_final.odb'}", f"read_sdc {results / '6_final.sdc'}",
+             f"read_spef {results / '6_final.spef'}", f"set report {report}", "close [open $report w]"]
+    for title, suffix in POWER_SECTIONS.items():
+        if suffix:
+            for name in CLOCKS.values():
+                period = periods[name] * LANE_RATE_FACTOR
+                lines += [f"create_clock -name {name} -period {period:.4f} [get_ports {name}]",
+                          f"set_propagated_clock [get_clocks {name}]"]
+        lines += [f"set_power_activity -input -activity {INPUT_ACTIVITY} -clock ck_div4",
+                  f"set_power_activity -input_ports [get_ports {{{STILL_INPUTS}}}] -activity 0",
+                  "set file [open $report a]", f'puts $file "=== {title}"', "close $file",
+                  "report_power -digits 6 >> $report"]
+    return "\n".join(lines) + "\n"
+
+
+def power_table(body, where):
+    """Internal, switching, leakage and total power in watts from one report_power table."""
+    rows = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in POWER_GROUPS + ("Total",):
+            continue
+        if fields[0] in rows:
+            raise FlowError(f"{where}: row {fields[0]} appears twice")
+        if len(fields) != 6 or not fields[5].endswith("%"):
+            raise FlowError(f"{where}: can't read '{line.strip()}'")
+        rows[fields[0]] = [number(field, f"{where}, {fields[0]}") for field in fields[1:5]]
+    if "Total" not in rows:
+        raise FlowError(f"{where}: no total")
+    total = dict(zip(POWER_PARTS, rows.pop("Total")))
+    if min(total.values()) < 0:
+        raise FlowError(f"{where}: negative power")
+
+    # The parts and the groups must add up to the total, so that a garbled digit shows
+    tolerance = 1e-4 * total["total"] + 1e-12
+    if abs(total["internal"] + total["switching"] + total["leakage"] - total["total"]) > tolerance:
+        raise FlowError(f"{where}: internal, switching and leakage do not add up to the total")
+    if not rows or abs(sum(row[3] for row in rows.values()) - total["total"]) > tolerance:
+        raise FlowError(f"{where}: the groups do not add up to the total")
+    return total
+
+
+def logic_power(text):
+    """Power figures in uW, {name: value}, from both sections of the power report."""
+    found = {}
+    for title, body in sections(text):
+        if title not in POWER_SECTIONS:
+            continue
+        if title in found:
+            raise FlowError(f"power report: section {title} appears twice")
+        found[title] = power_table(body, f"power report, {title}")
+    missing = [title for title in POWER_SECTIONS if title not in found]
+    if missing:
+        raise FlowError("power report has no section " + ", ".join(missing))
+    result = {f"logic_{part}_uw": found["power sdc clocks"][part] * 1e6 for part in POWER_PARTS[:3]}
+    for title, suffix in POWER_SECTIONS.items():
+        result[f"logic_power{suffix}_uw"] = found[title]["total"] * 1e6
+    return result
+
+
+def run_power(work):
+    """The power report of the routed run under work, at the tt Liberty."""
+    work = Path(work)
+    results = work / "results" / STAGE_PATH
+    report = work / "reports" / STAGE_PATH / POWER_REPORT
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set, so there is no tt Liberty")
+    liberty = Path(os.environ["PDK_ROOT"]) / TT_LIBERTY
+    for path in (liberty, results / "6_final.odb", results / "6_final.spef"):
+        if not path.is_file():
+            raise FlowError(f"no {path} for the power report")
+    periods = clock_periods(read_text(results / "6_final.sdc"))
+    for name in CLOCKS.values():
+        if name not in periods:
+            raise FlowError(f"final SDC has no clock {name}")
+    script = work.parent / "power.tcl"
+    script.write_text(power_script(results, report, liberty, periods))
+    report.unlink(missing_ok=True)
+    log = work.parent / "power.log"
+    try:
+        slots = cores.Slots()
+    except cores.CoreError as error:
+        raise FlowError(str(error)) from error
+    with open(log, "w") as output, slots:
+        try:
+            status = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
+                                    stdout=output, stderr=subprocess.STDOUT, cwd=work.parent).returncode
+        except OSError as error:
+            raise FlowError(f"can't start openroad: {error}") from None
+    if status != 0:
+        raise FlowError(f"the power report stopped with exit status {status}, see {log}")
+
+
 # RUN
 def figures(work):
     """Every figure of a finished run under the flow's work folder."""
@@ -283,6 +394,7 @@ def figures(work):
     for step, ran in repair_steps(step_logs).items():
         result[f"repair_{step}"] = ran
     result["wall_s"], result["cpu_s"] = step_seconds(step_logs)
+    result.update(logic_power(read_text(reports / POWER_REPORT)))
     return result
 
 
@@ -307,6 +419,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="work folder (default $SIGNOFF_DIR); the flow runs in its orfs folder")
     parser.add_argument("--report-only", action="store_true", help="read the run already in the work folder")
     parser.add_argument("--rtl", help="folder of SystemVerilog to run in place of rtl/")
+    parser.add_argument("--power", action="store_true",
+                        help="with --report-only, take the power report of the routed run again first")
     args = parser.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -317,6 +431,8 @@ def main(argv=None):
         if not args.report_only:
             work.parent.mkdir(parents=True, exist_ok=True)
             run_flow(work, args.rtl)
+        if args.power or not args.report_only:
+            run_power(work)
         result = figures(work)
     except FlowError as error:
         print(f"error: {error}", file=sys.stderr)

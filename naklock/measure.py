@@ -141,6 +141,171 @@ def energy_per_bit_pj(t, i, v, t_from, t_to, bits):
     return _integral(t, -v * i, t_from, t_to) / bits * 1e12
 
 
+def supply_power(t, i, v, t_from, t_to):
+    """Mean power drawn from a supply over the window, in W, with i signed as in energy_per_bit_pj."""
+    t, i = _series(t, i, "i")
+    if np.ndim(v) == 0:
+        v = np.full_like(i, float(v))
+    t, v = _series(t, v)
+    _window(t, t_from, t_to)
+    return _integral(t, -v * i, t_from, t_to) / (t_to - t_from)
+
+
+# CROSSINGS
+
+def _times(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise MeasureError(f"{name}: no times")
+    if not np.isfinite(values).all():
+        raise MeasureError(f"{name}: NaN or infinite time")
+    if (np.diff(values) <= 0).any():
+        raise MeasureError(f"{name}: times do not increase")
+    return values
+
+
+def crossings(t, v, level=0.0):
+    """Times where v crosses level in either direction, in order."""
+    both = np.concatenate((edges(t, v, level), edges(t, v, level, rising=False)))
+    return np.sort(both)
+
+
+def transitions(bits, t_first, ui):
+    """Driver times of the bit boundaries where the value changes (bit k starts at t_first + k*ui)."""
+    bits = _bits(bits, "bits")
+    if not ui > 0:
+        raise MeasureError(f"ui {ui!r} must be positive")
+    index = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    return t_first + index * ui
+
+
+def matched_crossings(found, sent, rough, ui):
+    """For each sent transition, the crossing nearest its rough arrival (rough must be within ui/2
+    of the true delay, as estimate_delay is). A transition with no crossing within ui/2 fails."""
+    found = _times(found, "crossings")
+    sent = _times(sent, "transitions")
+    if not (ui > 0 and np.isfinite(rough)):
+        raise MeasureError(f"ui {ui!r} and rough delay {rough!r} must be numbers, ui positive")
+    expected = sent + rough
+    index = np.searchsorted(found, expected)
+    before = found[np.clip(index - 1, 0, len(found) - 1)]
+    after = found[np.clip(index, 0, len(found) - 1)]
+    nearest = np.where(np.abs(before - expected) <= np.abs(after - expected), before, after)
+    miss = np.abs(nearest - expected) >= ui / 2
+    if miss.any():
+        raise MeasureError(f"{int(miss.sum())} of {len(sent)} transitions have no crossing within half a UI")
+    return nearest
+
+
+def crossing_delay(found, sent, rough, ui, least=5):
+    """Median delay from sent transitions to the slicer crossings they cause."""
+    sent = _times(sent, "transitions")
+    if len(sent) < least:
+        raise MeasureError(f"{len(sent)} transitions, need at least {least}")
+    return float(np.median(matched_crossings(found, sent, rough, ui) - sent))
+
+
+def crossing_offset(found, instants, t_from, t_to):
+    """Median over the crossings in [t_from, t_to] of the crossing minus the nearest instant.
+
+    Positive means the data crosses after the sampler decides. Every crossing in the window must
+    have an instant on each side.
+    """
+    found = _times(found, "crossings")
+    instants = _times(instants, "instants")
+    if not t_to > t_from:
+        raise MeasureError(f"window [{t_from:.6g}, {t_to:.6g}] s is empty")
+    inside = found[(found >= t_from) & (found <= t_to)]
+    if len(inside) == 0:
+        raise MeasureError(f"no crossing in [{t_from:.6g}, {t_to:.6g}] s")
+    if inside[0] < instants[0] or inside[-1] > instants[-1]:
+        raise MeasureError("the instants do not bracket every crossing in the window")
+    index = np.clip(np.searchsorted(instants, inside), 1, len(instants) - 1)
+    before = inside - instants[index - 1]
+    after = inside - instants[index]
+    offsets = np.where(np.abs(before) <= np.abs(after), before, after)
+    return float(np.median(offsets))
+
+
+def sampling_margins(found, instants, t_from, t_to):
+    """Least time from an instant in [t_from, t_to] back to the crossing before it, and the
+    least time forward to the next crossing, as (early, late) in seconds."""
+    found = _times(found, "crossings")
+    instants = _times(instants, "instants")
+    if not t_to > t_from:
+        raise MeasureError(f"window [{t_from:.6g}, {t_to:.6g}] s is empty")
+    inside = instants[(instants >= t_from) & (instants <= t_to)]
+    if len(inside) == 0:
+        raise MeasureError(f"no instant in [{t_from:.6g}, {t_to:.6g}] s")
+    index = np.searchsorted(found, inside)
+    if index[0] == 0 or index[-1] == len(found):
+        raise MeasureError("an instant in the window has no crossing before or after it")
+    return float((inside - found[index - 1]).min()), float((found[index] - inside).min())
+
+
+# BIT RESPONSE
+
+class BitResponse(NamedTuple):
+    ui: float
+    first_tap: int
+    offset: np.ndarray     # per phase within the UI
+    taps: np.ndarray       # phases x taps, the response to bit k - first_tap - n at phase p
+
+
+def _levels(bits, start, stop):
+    """+-1 for the bits, 0 before the first one (the driver rests at its common mode)."""
+    index = np.arange(start, stop)
+    levels = np.zeros(len(index))
+    inside = (index >= 0) & (index < len(bits))
+    levels[inside] = 2.0 * bits[index[inside]] - 1.0
+    if (index >= len(bits)).any():
+        raise MeasureError("the bit stream ends before the waveform")
+    return levels
+
+
+def fit_bit_response(t, v, bits, t_first, ui, first_tap, last_tap, t_from, t_to, phases=80):
+    """Least-squares linear response of v to a +-1 bit stream whose bit k starts at t_first + k*ui.
+
+    At phase p of UI m, v is modelled as offset[p] + sum over n of taps[p, n] * level[m - first_tap - n]
+    for taps first_tap to last_tap - 1. The fit uses the samples in [t_from, t_to].
+    """
+    t, v = _series(t, v)
+    _window(t, t_from, t_to)
+    bits = _bits(bits, "bits")
+    if not (ui > 0 and 0 <= first_tap < last_tap and phases >= 1):
+        raise MeasureError(f"ui {ui!r}, taps {first_tap} to {last_tap} and {phases} phases do not make a fit")
+    count = last_tap - first_tap
+    offset = np.zeros(phases)
+    taps = np.zeros((phases, count))
+    for phase in range(phases):
+        shift = phase / phases * ui
+        first = int(np.ceil((t_from - t_first - shift) / ui))
+        last = int(np.floor((t_to - t_first - shift) / ui))
+        rows = np.arange(first, last + 1)
+        if len(rows) < 2 * (count + 1):
+            raise MeasureError(f"{len(rows)} samples a phase in the window, need {2 * (count + 1)}")
+        columns = [np.ones(len(rows))]
+        columns += [_levels(bits, first - first_tap - n, last + 1 - first_tap - n) for n in range(count)]
+        values = np.interp(t_first + rows * ui + shift, t, v)
+        solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+        if rank < count + 1:
+            raise MeasureError("the bits in the window do not determine every tap")
+        offset[phase], taps[phase] = solution[0], solution[1:]
+    return BitResponse(float(ui), int(first_tap), offset, taps)
+
+
+def bit_response_wave(response, bits, t_first, uis):
+    """The waveform the response gives for the bits over the first uis UI, as (t, v)."""
+    bits = _bits(bits, "bits")
+    phases, count = response.taps.shape
+    rows = np.arange(uis)
+    v = np.tile(response.offset, (uis, 1))
+    for n in range(count):
+        v += _levels(bits, -response.first_tap - n, uis - response.first_tap - n)[:, None] * response.taps[:, n]
+    t = t_first + (rows[:, None] + np.arange(phases)[None, :] / phases) * response.ui
+    return t.ravel(), v.ravel()
+
+
 # BITS
 
 def sample_streams(t, waves, strobe_times, level):

@@ -26,6 +26,15 @@ LANDING_SHIFTS = (-0.002, -0.001, 0.0, 0.001, 0.002)     # curve shifts of the p
 UNLOCKED_PHASE_ERROR_UI = 0.5
 ACQUISITION_STARTS = ("plus1", "minus3", "plus3", "edge")
 
+# TRAINING CURVE
+# train(env) needs the curve only where the band search ends and the fine search runs, because
+# the lock window's codes are then measured exactly. Its curve sweeps the bands that may hold
+# TRAIN_REACH, and the centre band for the bow, and scales the rest by the typical band ratios.
+# The model bench keeps the full curve for its net-count sweep. The start code near 562.5 MHz
+# must still come from swept values. With 610 to 640 MHz it moved to an estimated band at
+# typical, and the model's band search then ended a band lower.
+TRAIN_REACH = (600e6, 650e6)
+
 
 class BenchError(RuntimeError):
     pass
@@ -51,13 +60,15 @@ def block_function(module, name):
     return function
 
 
-def measured_params(env, figures):
-    """Params from the block decks at env's corner."""
+def measured_params(env, figures, reach=None):
+    """Params from the block decks at env's corner, the curve swept over the bands that may hold
+    the frequencies reach, or over all that the model reads."""
     from naklock import blocks, dco
 
     # The DCO curve, the longest of these runs, goes on beside the other block runs
+    narrow = {} if reach is None else {"reach": reach, "whole": False}
     with ThreadPoolExecutor(max_workers=1) as pool:
-        curve_run = pool.submit(block_function(dco, "curve"), env)
+        curve_run = pool.submit(block_function(dco, "curve"), env, **narrow)
         pulse, step, la_delay = block_function(blocks, "pulse_response")(env, figures)
         offsets = block_function(blocks, "sampler_offsets")(env, figures)
         instant = block_function(blocks, "sampling_instant")(env, figures)
@@ -81,7 +92,8 @@ def measured_params(env, figures):
             "la_delay": f"limiting amplifier in the same run, corner {corner}",
             "offsets": f"mismatch run of the five samplers, fixed seed, corner {corner}",
             "instant": f"sampler decision instant against its clock pin, corner {corner}",
-            "f_hz": f"DCO curve with lane loading, corner {corner}",
+            "f_hz": f"DCO curve with lane loading, corner {corner}" + (
+                f", bands {curve['estimated_bands']} estimated" if curve.get("estimated_bands") else ""),
             "prop": f"DCO proportional steps, corner {corner}",
         })
 
@@ -384,11 +396,11 @@ def window_frequency(params, band, sequence):
 def train(source, start="low", run_dir=None):
     """Train the RTL on the model as the model bench does, for the lane bench.
 
-    source is a Params or an environment dict (block runs at its corner, then the curve is
-    anchored at the landing codes). Returns params, the band, the fine codes (window_fine, also
-    as sequence) and proportional bits of the last lock window, the mean fine code, the model's
-    frequency over that window with the proportional path off, the model eye height and the
-    sampling instant.
+    source is a Params or an environment dict (block runs at its corner with the curve swept over
+    TRAIN_REACH, then the curve is anchored at the landing codes). Returns params, the band, the
+    fine codes (window_fine, also as sequence) and proportional bits of the last lock window, the
+    mean fine code, the model's frequency over that window with the proportional path off, the
+    model eye height and the sampling instant.
     """
     figures = {}
     if isinstance(source, model.Params):
@@ -399,7 +411,7 @@ def train(source, start="low", run_dir=None):
         measured = {}
     else:
         run_dir = Path(run_dir or source["dir"])
-        params = measured_params(source, figures)
+        params = measured_params(source, figures, reach=TRAIN_REACH)
         params, result, measured = anchored_params(source, params, run_dir, figures)
     if not result.get("locked"):
         raise BenchError(f"training from the {start} start did not lock in {result['elapsed_us']:.1f} us "

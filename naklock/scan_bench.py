@@ -1,35 +1,34 @@
 import argparse
+import os
 import resource
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-from naklock import driver, lane, measure, prbs, spice, termination
+from naklock import driver, eye_scan, lane, measure, prbs, spice, termination
 
 UI = lane.UI
-PHASES = 8
-PHASE_STEP_UI = 0.25
+PHASES = eye_scan.PHASES
+PHASE_STEP_UI = eye_scan.STEP_UI
 SCAN_BITS = 4              # scan bits a ck_div4 word
 DATA_BITS = 8              # data bits a ck_div4 word
-STEP_WORDS = 4             # compared words at each phase step, 16 scan decisions over 32 UI
-GUARD_WORDS = 1            # word dropped after each change of scan_sel
-SLACK_WORDS = 3            # words between the end of the fill and the first compared word at most
-TAIL_WORDS = 2
+STEP_CYCLES = 10           # DCO cycles between changes of scan_sel, 20 UI
+MIN_STEP_BITS = 4
+TAIL_BITS = 16
 STRIDE = 3.2e-9            # words are read mid-word, as the lane reads them
 LAG_SEARCH = range(-3, 4)
+OFFSET_ENV = "NAKLOCK_SCAN_OFFSET"     # make scan-2d sets it for each run
 
-# SCAN ALIGNMENT
-# Scan bit n of the interleaved scan stream is compared with data bit 2n + DATA_LAG[phase] of the
-# interleaved data stream, the data sample nearest the scan sample. The phase mux delays ck_scan by
-# about 290 ps (0.36 UI) at typical, so ph_k samples about k/4 + 0.36 UI after D0 of its cycle:
-# D0 of that cycle for k = 0, D180 for k = 1 to 4 and D0 of the next cycle for k = 5 to 7. Without
-# that delay, phases 1, 2 and 5 had 7 to 10 mismatches in 16 against 0 on the neighbouring bit.
-# CAPTURE[k] is scan_cap: 1 retimes the scan bit on ck4, 0 on ck0, the first of the two at least
-# 0.6 ns after the sample. Phases 6 and 7 are retimed on ck4 of the next cycle, the edge that also
-# takes the D0 of that cycle into its demux, so both land in the same slot of a word.
-CAPTURE = (1, 1, 0, 0, 0, 0, 1, 1)
-DATA_LAG = (0, 1, 1, 1, 1, 2, 0, 0)
+# COMPARED BITS
+# A word loaded at L holds the scan bits of the last four ck_scap edges before L, so slot k was
+# captured between L - (4 - k) and L - (3 - k) DCO periods, at most CAPTURE_LATENCY after its
+# sample. A scan bit goes to a phase step only when its earliest possible sample is SETTLE after
+# the change of scan_sel, which keeps the mux glitches of the change out, and its latest possible
+# capture is before the next change, so no whole word is dropped.
+CAPTURE_LATENCY = 1.4e-9
+SETTLE = 0.6e-9
 
 
 class ScanError(RuntimeError):
@@ -57,36 +56,48 @@ def _phase(phase):
 
 
 def scan_code(phase):
-    """scan_sel[2:0] with scan_cap as bit 3."""
+    """scan_sel[2:0] with scan_cap as bit 3, as the logic sets them."""
     phase = _phase(phase)
-    return phase | CAPTURE[phase] << 3
+    return phase | int(eye_scan.captured_on_ck4(phase)) << 3
 
 
-def step_mismatches(scan, data, phase, first, count, lag=None):
-    """Scan bits first to first + count - 1 that differ from the data bit they line up with."""
+def _indices(bits, length):
+    try:
+        index = np.asarray(bits)
+    except (TypeError, ValueError):
+        raise ScanError("compared scan bits are not a list of indices") from None
+    if index.ndim != 1 or len(index) == 0:
+        raise ScanError("no scan bit to compare")
+    if index.dtype == bool or not np.issubdtype(index.dtype, np.integer):
+        raise ScanError("compared scan bits must be integer indices")
+    if index.min() < 0 or index.max() >= length:
+        raise ScanError(f"scan bits {index.min()} to {index.max()} are outside the {length} received")
+    return index
+
+
+def step_mismatches(scan, data, phase, bits, lag=None):
+    """Scan bits at the given indices that differ from the data bit that the logic compares them
+    with."""
     scan = _bit_array(scan, "scan bits")
     data = _bit_array(data, "data bits")
     phase = _phase(phase)
-    lag = DATA_LAG[phase] if lag is None else lag
-    if not (isinstance(first, (int, np.integer)) and isinstance(count, (int, np.integer)) and count > 0):
-        raise ScanError(f"first {first!r} and count {count!r} must be integers, count positive")
-    index = np.arange(first, first + count)
-    if index[0] < 0 or index[-1] >= len(scan):
-        raise ScanError(f"scan bits {index[0]} to {index[-1]} are outside the {len(scan)} received")
+    lag = eye_scan.data_lag(phase) if lag is None else lag
+    index = _indices(bits, len(scan))
     data_index = 2 * index + lag
     if data_index.min() < 0 or data_index.max() >= len(data):
         raise ScanError(f"data bits {data_index.min()} to {data_index.max()} are outside the {len(data)} received")
     return int(np.count_nonzero(scan[index] != data[data_index]))
 
 
-def best_lag(scan, data, phase, first, count, lags=LAG_SEARCH):
+def best_lag(scan, data, phase, bits, lags=LAG_SEARCH):
     """The lag with the fewest mismatches, the earlier one on a tie, and its count, over the lags
     that the streams cover."""
     length = len(_bit_array(data, "data bits"))
-    lags = [lag for lag in lags if 2 * first + lag >= 0 and 2 * (first + count - 1) + lag < length]
+    index = _indices(bits, len(_bit_array(scan, "scan bits")))
+    lags = [lag for lag in lags if 2 * index.min() + lag >= 0 and 2 * index.max() + lag < length]
     if not lags:
-        raise ScanError(f"no lag fits scan bits {first} to {first + count - 1} in the data bits")
-    counts = [(step_mismatches(scan, data, phase, first, count, lag), lag) for lag in lags]
+        raise ScanError(f"no lag fits scan bits {index.min()} to {index.max()} in the data bits")
+    counts = [(step_mismatches(scan, data, phase, index, lag), lag) for lag in lags]
     errors, lag = min(counts)
     return lag, errors
 
@@ -120,75 +131,94 @@ def scanned_width_ui(mismatches):
 
 # DECK
 
-def scan_deck(env, band, schedule, trim, pwl, phase, title):
+def offset_bits(code):
+    """off0 to off5 and offsign of a signed scan offset code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or abs(code) > eye_scan.OFFSET_CODES:
+        raise ScanError(f"offset code {code!r} must be a whole number within +-{eye_scan.OFFSET_CODES}")
+    return lane.bits_of(abs(int(code)), 6) + [int(code < 0)]
+
+
+def scan_deck(env, band, schedule, trim, pwl, phase, title, offset=0):
     """The lane deck with scan_sel and scan_cap on PWL sources, so they can step in the run."""
     vdd = env["vdd"]
     lines = lane.lane_deck(env, band, schedule, trim, pwl, title).split("\n")
-    replaced = 0
+    selects = offsets = 0
     for number, line in enumerate(lines):
         for bit in range(4):
             if line.startswith(f"Vsel{bit} sel{bit}_src 0 "):
                 points = lane.code_points(bit, [(0.0, scan_code(phase))], vdd)
                 lines[number] = f"Vsel{bit} sel{bit}_src 0 PWL({points})"
-                replaced += 1
-    if replaced != 4:
-        raise ScanError(f"the lane deck holds {replaced} of the four scan select sources")
+                selects += 1
+        for bit, level in enumerate(offset_bits(offset)):
+            if line.startswith(f"Voff{bit} off{bit}_src 0 "):
+                lines[number] = f"Voff{bit} off{bit}_src 0 {vdd * level:.4f}"
+                offsets += 1
+    if selects != 4 or offsets != 7:
+        raise ScanError(f"the lane deck holds {selects} of the four scan select sources and {offsets} of "
+                        "the seven offset sources")
     return "\n".join(lines)
 
 
-def step_plan(loads, change_times):
-    """Compared words of each phase step, from the ck_div4 edges that load the words.
+def step_bits(loads, period, starts, ends):
+    """Indices in the interleaved scan stream of the bits of each phase step.
 
-    The word whose load follows a change of scan_sel is dropped, because the phase mux and the
-    capture mux switch inside it, and the next STEP_WORDS words are compared. Step 0 compares
-    the STEP_WORDS words before the first change.
+    Step j takes the bits whose earliest possible sample is after starts[j] and whose latest
+    possible capture is before ends[j]. loads are the ck_div4 edges of the words read.
     """
-    loads = np.asarray(loads, dtype=float)
+    try:
+        loads = np.asarray(loads, dtype=float)
+        starts = np.asarray(starts, dtype=float)
+        ends = np.asarray(ends, dtype=float)
+    except (TypeError, ValueError):
+        raise ScanError("word loads and step windows must be numbers") from None
+    if loads.ndim != 1 or len(loads) == 0 or not np.isfinite(loads).all() or (np.diff(loads) <= 0).any():
+        raise ScanError("word loads must be a rising list of times")
+    if not (np.isfinite(period) and period > 0):
+        raise ScanError(f"DCO period {period!r} must be positive")
+    if starts.shape != (PHASES,) or ends.shape != (PHASES,) or (ends <= starts).any():
+        raise ScanError(f"need a window that opens before it closes for each of the {PHASES} steps")
+    earliest = (loads[:, None] - (SCAN_BITS - np.arange(SCAN_BITS)) * period).ravel()
+    sample_from = earliest - CAPTURE_LATENCY
+    capture_to = earliest + period
     plan = []
-    for change in change_times:
-        after = np.flatnonzero(loads > change)
-        if len(after) == 0:
-            raise ScanError(f"no word loads after the scan_sel change at {change * 1e9:.2f} ns")
-        first = int(after[0]) + GUARD_WORDS
-        plan.append(list(range(first, first + STEP_WORDS)))
-    first_change = int(np.flatnonzero(loads > change_times[0])[0])
-    plan.insert(0, list(range(first_change - STEP_WORDS, first_change)))
-    if plan[0][0] < 0 or plan[-1][-1] >= len(loads):
-        raise ScanError("the phase steps reach past the words read")
+    for step, (start, end) in enumerate(zip(starts, ends)):
+        bits = np.flatnonzero((sample_from > start) & (capture_to < end))
+        if len(bits) < MIN_STEP_BITS:
+            raise ScanError(f"phase step {step} has {len(bits)} scan bits, fewer than {MIN_STEP_BITS}")
+        plan.append(bits)
     return plan
 
 
-# PRE-RUN
+def process_cpu(pid):
+    """CPU seconds of a running process, from /proc."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError) as error:
+        raise ScanError(f"no CPU time for process {pid}: {error}") from error
+
+
+# COST
 
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def pre_run(session, half, bits, count):
-    """The lane's pre-run, which also returns the ck_div4 edges before the code switch."""
-    t_stop = lane.SWITCH_AT + (count - 1) * lane.SEGMENT + 0.5e-9
-    t, waves = lane.transient(session, t_stop, lane.PROBES, "prerun")
-    ck2 = waves["v(xlane.ck2)"]
-    periods = [measure.period_fit(t, ck2, half, *lane.MEASURE_FIRST)]
-    for index in range(count - 1):
-        start = lane.SWITCH_AT + index * lane.SEGMENT + lane.SETTLE_AFTER_SWITCH
-        periods.append(measure.period_fit(t, ck2, half, start, start + lane.MEASURE_LENGTH))
-    rises = measure.edges(t, ck2, half)
-    loads = measure.edges(t, waves["v(ck_div4)"], half)
-    before, loads = rises[rises < lane.SWITCH_AT], loads[loads < lane.SWITCH_AT]
-    if len(before) == 0 or len(loads) == 0:
-        raise ScanError("no ck2 or ck_div4 edge before the code switch")
-    delay = measure.estimate_delay(t, waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"], UI,
-                                   lane.FIRST_BIT, bits, max_delay_ui=lane.MAX_DELAY_UI)
-    return periods, float(before[-1]), float(loads[-1]), delay
-
-
 # MAIN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m naklock.scan_bench")
-    parser.parse_args(argv)
+    parser.add_argument("--offset", type=int, help="scan offset code, -63 to 63 (default "
+                        f"{OFFSET_ENV} or 0)")
+    args = parser.parse_args(argv)
+    if args.offset is None:
+        text = os.environ.get(OFFSET_ENV, "0")
+        try:
+            args.offset = int(text)
+        except ValueError:
+            raise ScanError(f"{OFFSET_ENV} {text!r} is not a whole number") from None
+    offset_bits(args.offset)
     env = lane.environment()
     run_dir = env["dir"]
     began = time.time()
@@ -202,13 +232,13 @@ def main(argv=None):
         raise ScanError(f"termination trim: {error}") from error
     print(f"trim_code = {trim}")
     print(f"termination_ohm = {ohms:.2f}")
+    print(f"offset_code = {args.offset}")
 
     # CODES FROM THE LOGIC ON THE MODEL
     trained = lane.trained_codes(env)
     band = int(trained["band"])
-    span_words = PHASES * STEP_WORDS + (PHASES - 1) * GUARD_WORDS
-    span_bits = span_words * DATA_BITS
-    sent = prbs.prbs7(lane.FILL_BITS + span_bits + (SLACK_WORDS + TAIL_WORDS) * DATA_BITS)
+    span_bits = 2 * PHASES * STEP_CYCLES
+    sent = prbs.prbs7(lane.FILL_BITS + span_bits + TAIL_BITS)
     run_words = int(np.ceil((lane.SWITCH_AT + (len(sent) + lane.MAX_DELAY_UI) * UI + lane.READOUT)
                             / (lane.WORD_CYCLES * UI * 2)))
     sequence = lane.replay_window(trained["sequence"], run_words)
@@ -219,53 +249,57 @@ def main(argv=None):
     print(f"dco_fine_low = {low}")
     print(f"dco_fine_mean = {np.mean(sequence):.4f}")
     print(f"instant_ps = {trained['instant_s'] * 1e12:.2f}")
-    training_cpu = children_cpu()
-    print(f"training_cpu_s = {training_cpu + time.process_time():.1f}")
+    training_cpu = children_cpu() + time.process_time()
+    print(f"training_cpu_s = {training_cpu:.1f}")
 
-    # PRE-RUN ON THE PAIR
-    codes = [low, high]
-    pre_bits = sent[:lane.PRERUN_BITS]
+    # CODE SCHEDULE
+    # As in the lane, the pre-run and the main run share the replayed codes, timed on the
+    # model's frequencies.
+    params = trained["params"]
+    f_low, f_high = params.f_hz[band, low], params.f_hz[band, high]
+    schedule, t_end = lane.replay_schedule(sequence, lane.SWITCH_AT, f_low, f_high, low)
+    schedule = [(0.0, low)] + schedule
+    knots = lane.cycle_knots(schedule, lambda code: f_high if code > low else f_low, t_end)
+
+    # PRE-RUN
+    pre_bits = sent[:int((lane.PRERUN_STOP - lane.FIRST_BIT) / UI)]
     pwl, _ = driver.driver_pwl(pre_bits, lane.FIRST_BIT, vcm=lane.DRIVER_VCM)
     try:
-        session = spice.Session(run_dir, scan_deck(env, band, lane.prerun_schedule(codes), trim, pwl, 0,
-                                                   "scan pre-run and run"), "scan")
+        session = spice.Session(run_dir, scan_deck(env, band, schedule, trim, pwl, 0, "scan pre-run and run",
+                                                   args.offset), "scan")
     except spice.SpiceError as error:
         raise ScanError(str(error)) from error
-    periods, t_ref, t_load, delay = pre_run(session, half, pre_bits, len(codes))
-    f_low, f_high = 1.0 / periods[0], 1.0 / periods[1]
-    f_lane = lane.mean_frequency(sequence, low, f_low, f_high)
-    print(f"dco_lane_mhz = {f_lane / 1e6:.4f}")
-    print(f"channel_delay_ns = {delay * 1e9:.4f}")
-    schedule, t_end = lane.replay_schedule(sequence, lane.SWITCH_AT, f_low, f_high, low)
-    schedule = [(0.0, codes[0])] + schedule
+    response, rough, _, clocks = lane.pre_run(session, half, pre_bits)
+    prerun_cpu = process_cpu(session.process.pid)
+    ck2, scale = lane.predict_edges(clocks["ck2"], knots, lane.CLOCK_FIT_FROM, t_end, fit_scale=False)
+    ck6, _ = lane.predict_edges(clocks["ck6"], knots, lane.CLOCK_FIT_FROM, t_end, fit_scale=False)
+    instant = trained["instant_s"]
+    edge_instants = np.sort(np.concatenate((ck2, ck6))) + instant
+    print(f"dco_prerun_scale_ppm = {(scale - 1) * 1e6:.1f}")
 
     # DATA ALIGNMENT
-    # As in the lane, the edge samplers' decision instant sits on the transition in the middle of
-    # the compared bits.
-    middle = lane.FILL_BITS + span_bits // 2
-    half_period = 0.5 / f_lane
-    instant = trained["instant_s"]
-    earliest = lane.FIRST_BIT + middle * UI + delay
-    n = int(np.ceil((earliest - instant - t_ref) / half_period))
-    t_start = t_ref + n * half_period + instant - middle * UI - delay
+    # The edge samplers' instants are centred on the crossings of the compared bits, as in the
+    # lane, but the run is not repeated when it lands off, to keep the deck short.
+    found, between = lane.predicted_crossings(response, sent, lane.FILL_BITS, span_bits, rough)
+    delay = float(np.median(found - between))
+    print(f"channel_delay_ns = {delay * 1e9:.4f}")
+    t_start = lane.aligned_start(lane.FIRST_BIT + UI / 2, found, edge_instants)
     fill_end = t_start + lane.FILL_BITS * UI + delay
     print(f"first_bit_ns = {t_start * 1e9:.4f}")
 
     # PHASE STEPS
-    # Word loads are extrapolated from the pre-run's last ck_div4 edge, and scan_sel moves half a
-    # word after a load, so the prediction's drift cannot move a change into another word. The
-    # first compared word holds no sample from before the end of the fill.
-    word_period = lane.WORD_CYCLES / f_lane
-    first_word = int(np.ceil((fill_end + word_period + 3e-9 - t_load) / word_period))
-    predicted = t_load + np.arange(first_word, first_word + span_words + 1) * word_period
-    stride = STEP_WORDS + GUARD_WORDS
-    changes = [predicted[STEP_WORDS - 1 + (step - 1) * stride] + word_period / 2 for step in range(1, PHASES)]
+    period = 1.0 / (scale * lane.mean_frequency(sequence, low, f_low, f_high))
+    changes = [fill_end + step * STEP_CYCLES * period for step in range(1, PHASES)]
+    starts = [fill_end] + [change + SETTLE for change in changes]
+    ends = changes + [changes[-1] + STEP_CYCLES * period]
     sel_schedule = [(0.0, scan_code(0))] + [(change, scan_code(step)) for step, change in enumerate(changes, 1)]
-    t_stop = predicted[span_words - 1] + STRIDE + 2 * UI
+    t_stop = ends[-1] + STRIDE + 2 * UI
     if t_stop > t_end:
         raise ScanError(f"the replayed codes end at {t_end * 1e9:.2f} ns, before the run at {t_stop * 1e9:.2f} ns")
     if t_start + len(sent) * UI + delay < t_stop:
-        raise ScanError(f"the data end before the last compared word at {t_stop * 1e9:.2f} ns")
+        raise ScanError(f"the data end before the last phase step at {t_stop * 1e9:.2f} ns")
+    if changes[0] < lane.PRERUN_STOP:
+        raise ScanError(f"scan_sel changes at {changes[0] * 1e9:.2f} ns, inside the pre-run")
     print(f"scan_changes_ns = {', '.join(f'{change * 1e9:.2f}' for change in changes)}", file=sys.stderr)
 
     # MAIN RUN
@@ -273,44 +307,46 @@ def main(argv=None):
     pwl, _ = driver.driver_pwl(sent, t_start, vcm=lane.DRIVER_VCM)
     session.alter_pwl("vtxp", lane.pwl_points(pwl[0]))
     session.alter_pwl("vtxn", lane.pwl_points(pwl[1]))
-    for bit in range(6):
-        session.alter_pwl(f"vfine{bit}", lane.code_points(bit, schedule, vdd))
     for bit in range(4):
         session.alter_pwl(f"vsel{bit}", lane.code_points(bit, sel_schedule, vdd))
     t, waves = lane.transient(session, t_stop, probes, "scan")
     session.close()
-    deck_cpu = children_cpu() - training_cpu
+    deck_cpu = children_cpu() + time.process_time() - training_cpu
+    slicer = waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"]
+    window_to = min(fill_end + span_bits * UI, t[-1] - UI)
+    run_edges = lane.sampling_instants(t, waves, ("ck2", "ck6"), half, instant)
+    offset = measure.crossing_offset(measure.crossings(t, slicer), run_edges, fill_end + UI / 2, window_to - UI / 2)
+    print(f"crossing_offset_ps = {offset * 1e12:.2f}")
 
     # WORDS
     streams, count = lane.words(t, waves, half)
     loads = measure.edges(t, waves["v(ck_div4)"], half)[:count]
-    plan = step_plan(loads, changes)
-    if loads[plan[0][0]] - word_period - 2e-9 < fill_end:
-        raise ScanError("the first compared word holds samples from the fill")
+    plan = step_bits(loads, period, starts, ends)
     data = lane.interleave(streams, count, "data", DATA_BITS)
     scan = lane.interleave(streams, count, "scan", SCAN_BITS)
-    comparison = measure.prbs_compare(data, sent, lane.FILL_BITS, bits=span_bits)
+    # The run ends with the last phase step, before the last data bits reach a word, so the
+    # compare covers as many bits as the words read hold at the offset a short compare finds.
+    first = measure.prbs_compare(data, sent, lane.FILL_BITS, bits=span_bits // 2)
+    comparison = measure.prbs_compare(data, sent, lane.FILL_BITS,
+                                      bits=min(span_bits, len(data) + first.offset - lane.FILL_BITS))
     print(f"prbs_errors = {comparison.errors}")
     print(f"prbs_bits = {comparison.bits}")
 
     # SCAN AGAINST DATA
     mismatches = []
-    for phase, compared in enumerate(plan):
-        first, bits = compared[0] * SCAN_BITS, STEP_WORDS * SCAN_BITS
-        mismatches.append(step_mismatches(scan, data, phase, first, bits))
-        lag, errors = best_lag(scan, data, phase, first, bits)
+    for phase, bits in enumerate(plan):
+        mismatches.append(step_mismatches(scan, data, phase, bits))
+        lag, errors = best_lag(scan, data, phase, bits)
+        print(f"bits_step{phase} = {len(bits)}")
         print(f"mismatches_step{phase} = {mismatches[-1]}")
         print(f"best_lag_step{phase} = {lag}")
         print(f"best_lag_mismatches_step{phase} = {errors}")
     scanned = scanned_width_ui(mismatches)
-    print(f"bits_per_step = {STEP_WORDS * SCAN_BITS}")
-    print(f"bits = {PHASES * STEP_WORDS * SCAN_BITS}")
+    print(f"bits = {sum(len(bits) for bits in plan)}")
     print(f"open_steps = {sum(1 for count in mismatches if count == 0)}")
     print(f"scanned_width_ui = {scanned:.4f}")
 
     # EYE
-    slicer = waves["v(xlane.eqp)"] - waves["v(xlane.eqn)"]
-    window_to = min(fill_end + span_bits * UI, t[-1] - UI)
     delay_main = measure.estimate_delay(t, slicer, UI, t_start, sent, max_delay_ui=lane.MAX_DELAY_UI,
                                         t_from=fill_end - delay)
     eye = measure.eye_plot(run_dir / "eye.png", t, slicer, UI, t_start + delay_main, sent,
@@ -321,7 +357,9 @@ def main(argv=None):
     print(f"width_error_ui = {abs(scanned - eye.width_ui):.4f}")
 
     # COST
+    print(f"prerun_cpu_s = {prerun_cpu:.1f}")
     print(f"deck_cpu_s = {deck_cpu:.1f}")
+    print(f"simulated_ns = {(t_stop + lane.PRERUN_STOP) * 1e9:.1f}")
     print(f"bits_simulated = {len(sent) + len(pre_bits)}")
     print(f"cpu_s = {children_cpu() + time.process_time():.1f}")
     print(f"wall_s = {time.time() - began:.1f}")

@@ -31,6 +31,15 @@ HOLD_CODE = 0.2e-9
 EDGE = 50e-12
 STEP = 10e-12
 
+# SHORT WINDOWS
+# Every run is first made with windows of FIRST_PERIODS. Two cycles within that window are two
+# cycles within START_PERIODS of the same run, so such a start passes. A run with any start that
+# falls short is made again whole with windows of START_PERIODS and judged on that run alone, so
+# a failed start is judged on the full windows. In the enable sequence the shorter windows stop
+# each code at another point of its cycle, which moved the next start's delay by up to 0.8 ns at
+# typical against full windows. The latched starts are unchanged.
+FIRST_PERIODS = 5
+
 
 class StartupError(RuntimeError):
     pass
@@ -130,11 +139,13 @@ def pwl_text(points):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def enable_schedule(codes, band_bits, fine_bits, vdd):
+def enable_schedule(codes, band_bits, fine_bits, vdd, periods=START_PERIODS):
     """PWL points of enable and every code pin for a run of enable starts, the start times and the stop time."""
     if not codes:
         raise StartupError("an enable sequence needs at least one code")
-    window = START_PERIODS * NOMINAL_PERIOD
+    if not 0 < periods <= START_PERIODS:
+        raise StartupError(f"a window of {periods} periods is outside 0 to {START_PERIODS}")
+    window = periods * NOMINAL_PERIOD
     pins = list(code_levels(0, 0, band_bits, fine_bits, vdd))
     first = code_levels(*codes[0], band_bits, fine_bits, vdd)
     points = {pin: [(0.0, first[pin])] for pin in pins}
@@ -206,22 +217,35 @@ def start_delay(t, waves, vdd, t_from, cycles=START_CYCLES, periods=START_PERIOD
     return latest
 
 
+def judged_starts(run, vdd):
+    """Delays of the starts of run(FIRST_PERIODS), or of run(START_PERIODS) if any falls short, and whether it ran again.
+
+    run(periods) returns (t, waves, start times).
+    """
+    t, waves, starts = run(FIRST_PERIODS)
+    delays = [start_delay(t, waves, vdd, t_from, periods=FIRST_PERIODS) for t_from in starts]
+    if None not in delays:
+        return delays, False
+    t, waves, starts = run(START_PERIODS)
+    return [start_delay(t, waves, vdd, t_from) for t_from in starts], True
+
+
 # RUNS
 
-def latched_run(session, polarity, code, band_bits, fine_bits, vdd):
+def latched_run(session, polarity, code, band_bits, fine_bits, vdd, periods=START_PERIODS):
     levels = latched_levels(polarity, vdd)
     commands = [f"alterparam ic{k}={levels[f'ph{k}']:.4f}" for k in range(8)] + ["reset"]
     commands += [f"alter @venable[pwl] = [ 0 {vdd:.4f} ]"]
     commands += [f"alter @v{pin}[pwl] = [ 0 {level:.4f} ]"
                  for pin, level in code_levels(*code, band_bits, fine_bits, vdd).items()]
     session.send(commands)
-    t_stop = START_PERIODS * NOMINAL_PERIOD + STEP
+    t_stop = periods * NOMINAL_PERIOD + STEP
     t, waves = session.transient(t_stop, PROBES, step=STEP, name=f"latched_{polarity}")
-    return t, waves, 0.0
+    return t, waves, [0.0]
 
 
-def enable_run(session, codes, band_bits, fine_bits, vdd):
-    enable, points, starts, t_stop = enable_schedule(codes, band_bits, fine_bits, vdd)
+def enable_run(session, codes, band_bits, fine_bits, vdd, periods=START_PERIODS):
+    enable, points, starts, t_stop = enable_schedule(codes, band_bits, fine_bits, vdd, periods)
     waiting = {f"ph{k}": 0.0 if k < 4 else vdd for k in range(8)}
     commands = [f"alterparam ic{k}={waiting[f'ph{k}']:.4f}" for k in range(8)] + ["reset"]
     commands += [f"alter @venable[pwl] = [ {pwl_text(enable)} ]"]
@@ -240,22 +264,29 @@ def main(argv=None):
     text = deck(env["header"], env["netlist"], vdd, ports)
 
     results = []
+    rerun = 0
     with spice.Session(env["dir"], text, "startup") as session:
         # FROM THE LATCHED STATE
         for polarity in ("A", "B"):
             for code in extreme_codes(band_bits, fine_bits):
-                t, waves, t_from = latched_run(session, polarity, code, band_bits, fine_bits, vdd)
-                results.append((f"latched {polarity} band {code[0]} fine {code[1]}",
-                                start_delay(t, waves, vdd, t_from)))
+                delays, again = judged_starts(
+                    lambda periods: latched_run(session, polarity, code, band_bits, fine_bits, vdd, periods), vdd)
+                rerun += again
+                results.append((f"latched {polarity} band {code[0]} fine {code[1]}", delays[0]))
 
         # FROM ENABLE
         codes = band_end_codes(band_bits, fine_bits)
-        t, waves, starts = enable_run(session, codes, band_bits, fine_bits, vdd)
-        for code, t_from in zip(codes, starts):
-            results.append((f"enable band {code[0]} fine {code[1]}", start_delay(t, waves, vdd, t_from)))
+        delays, again = judged_starts(
+            lambda periods: enable_run(session, codes, band_bits, fine_bits, vdd, periods), vdd)
+        rerun += again
+        if len(delays) != len(codes):
+            raise StartupError(f"{len(delays)} start times for {len(codes)} codes")
+        for code, delay in zip(codes, delays):
+            results.append((f"enable band {code[0]} fine {code[1]}", delay))
 
     failed = [name for name, delay in results if delay is None]
-    figures = {"failed_starts": len(failed), "starts": len(results), "band_bits": band_bits}
+    figures = {"failed_starts": len(failed), "starts": len(results), "full_window_runs": rerun,
+               "band_bits": band_bits}
     delays = [delay for _, delay in results if delay is not None]
     if delays:
         figures["start_delay_max_ns"] = max(delays) * 1e9

@@ -38,6 +38,9 @@ module eye_scan #(
   logic                   last;           // one or two demux words are left
   logic                   counting;
   logic                   odd;            // the phase goes with D180
+  logic                   late;           // the phase goes with the next D0
+  logic                   scan_last;      // scan[7] of the cycle before
+  logic [7:0]             scan_aligned;
   logic [7:0]             differ;         // scan bits that differ from their data bits
   logic [3:0]             mismatches;
   logic [1:0]             counted;        // differ, then mismatches, holds counted words
@@ -186,12 +189,20 @@ module eye_scan #(
   end
 
   // SCAN TO DATA
-  // scan[j] is sampled k quarter UI after data[2j] for scan_sel k from 0 to 5. The capture mux
-  // retimes phases 6 and 7 on ck4, which takes their samples a DCO period earlier, to 0.5 and
-  // 0.25 UI before data[2j]. Each scan bit is compared with the data bit whose sample is
-  // nearest, so phases 6, 7, 0, 1 and 2 go with D0 (data[2j]) and 3, 4 and 5 with D180
-  // (data[2j+1]). The two edge phases, 2 and 6, both stay with D0.
-  assign odd = scan_sel == 3'd3 || scan_sel == 3'd4 || scan_sel == 3'd5;
+  // The phase mux delays ck_scan by about 0.36 UI (290 ps at typical), so each scan bit is
+  // compared with the data bit nearest its delayed sample: phases 6, 7 and 0 with D0 (data[2j]),
+  // 1 to 4 with D180 (data[2j+1]) and 5 with the next D0 (data[2j+2]). Phases 6 and 7 are
+  // retimed on ck4, which takes them from the slot before. Phase 5 of the last slot reaches into
+  // the next pair, so at phase 5 scan[7] is held a cycle and the scan bits shift up by one.
+  assign odd  = scan_sel != 3'd0 && scan_sel <= 3'd4;
+  assign late = scan_sel == 3'd5;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) scan_last <= 1'b0;
+    else        scan_last <= scan[7];
+  end
+
+  assign scan_aligned = late ? {scan[6:0], scan_last} : scan;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -199,7 +210,7 @@ module eye_scan #(
     end else begin
       for (int half = 0; half < 2; half++) begin
         for (int j = 0; j < 4; j++) begin
-          differ[4*half + j] <= (half == 0 || !single) && scan[4*half + j] != data[8*half + 2*j + int'(odd)];
+          differ[4*half + j] <= (half == 0 || !single) && scan_aligned[4*half + j] != data[8*half + 2*j + int'(odd)];
         end
       end
     end

@@ -73,101 +73,211 @@ def test_frequency_flat_wave():
         dco.frequency(t, np.zeros_like(t), VDD)
 
 
-# BAND OVERLAP
+# RANGE WINDOW
+
+def split(ends):
+    return {b: pair[0] for b, pair in ends.items()}, {b: pair[1] for b, pair in ends.items()}
+
+
+def window_only(ends):
+    """The codes a window bench reads on linear_ends(): bottoms 0 and 2..6, tops 1..5 and 15."""
+    lows, highs = split(ends)
+    return ({b: lows[b] for b in [0, 2, 3, 4, 5, 6]}, {b: highs[b] for b in [1, 2, 3, 4, 5, 15]})
+
 
 def test_overlap_known():
-    ends = linear_ends()
+    lows, highs = split(linear_ends())
     # pairs 1..5 reach into the window, and pair 1 overlaps least: 450 * 1.08 * (1.12 - 1.08) MHz
-    assert dco.overlap_min_pct(ends) == pytest.approx(450e6 * 1.08 * 0.04 / 625e6 * 100)
-    ends[0] = (ends[0][0], ends[1][0] - 30e6)  # pair 0 stays below 560 MHz, so its gap is ignored
-    assert dco.overlap_min_pct(ends) == pytest.approx(450e6 * 1.08 * 0.04 / 625e6 * 100)
+    assert dco.window_overlap_pct(lows, highs) == pytest.approx(450e6 * 1.08 * 0.04 / 625e6 * 100)
+    highs[0] = lows[1] - 30e6  # pair 0 stays below 560 MHz, so its gap is ignored
+    assert dco.window_overlap_pct(lows, highs) == pytest.approx(450e6 * 1.08 * 0.04 / 625e6 * 100)
 
 
 @pytest.mark.parametrize("worst", [1, 3])
 def test_overlap_takes_least_in_either_order(worst):
-    ends = linear_ends()
-    low, high = ends[worst + 1]
-    ends[worst + 1] = (ends[worst][1] + 5e6, high)  # a gap of 5 MHz
-    assert dco.overlap_min_pct(ends) == pytest.approx(-5e6 / 625e6 * 100)
+    lows, highs = split(linear_ends())
+    lows[worst + 1] = highs[worst] + 5e6  # a gap of 5 MHz
+    highs[worst + 1] = max(highs[worst + 1], lows[worst + 1] * 1.01)
+    assert dco.window_overlap_pct(lows, highs) == pytest.approx(-5e6 / 625e6 * 100)
 
 
 def test_overlap_skips_pairs_outside_window():
-    ends = linear_ends()
-    ends[6] = (ends[6][0], ends[6][0] * 1.001)  # band 6 and 7 lie above 690 MHz
-    ends[7] = (ends[6][1] + 50e6, ends[6][1] + 60e6)
-    assert dco.overlap_min_pct(ends) == pytest.approx(dco.overlap_min_pct(linear_ends()))
+    lows, highs = split(linear_ends())
+    highs[6] = lows[6] * 1.001  # band 6 and 7 lie above 690 MHz
+    lows[7], highs[7] = highs[6] + 50e6, highs[6] + 60e6
+    assert dco.window_overlap_pct(lows, highs) == pytest.approx(dco.window_overlap_pct(*split(linear_ends())))
 
 
-def test_overlap_with_skipped_bands():
-    ends = linear_ends(low=300e6)
-    # bands 0..4 run under 560 MHz (top of band 4: 300 * 1.08^4 * 1.12 = 457 MHz)
-    full = dco.overlap_min_pct(ends)
-    partial = {b: pair for b, pair in ends.items() if b == 0 or b >= 4}
-    assert dco.overlap_min_pct(partial, skipped=[1, 2, 3]) == pytest.approx(full)
-    assert full == pytest.approx(300e6 * 1.08 ** 6 * 0.04 / 625e6 * 100)
+def test_overlap_from_the_window_alone():
+    full = dco.window_overlap_pct(*split(linear_ends()))
+    assert dco.window_overlap_pct(*window_only(linear_ends())) == pytest.approx(full)
 
 
-@pytest.mark.parametrize("skipped, dropped", [
-    ([1, 2, 3, 4, 5, 6, 7], [1, 2, 3, 4, 5, 6, 7]),  # band 8 reaches 560 MHz, so band 7 may too
-    ([1, 2, 3], [1, 2]),  # band 3 neither measured nor listed
-    ([1, 2, 3], [1, 2, 3, 5]),
+@pytest.mark.parametrize("drop_low, drop_high", [
+    ([], [1]),  # band 1 may reach 560 MHz at fine 63
+    ([6], []),  # pair 5, 6 reaches the window without the bottom of band 6
+    ([5], []),
+    ([], [5]),
 ])
-def test_overlap_skipped_garbled(skipped, dropped):
-    ends = {b: pair for b, pair in linear_ends(low=300e6).items() if b not in dropped}
+def test_overlap_undecided(drop_low, drop_high):
+    lows, highs = window_only(linear_ends())
+    for b in drop_low:
+        del lows[b]
+    for b in drop_high:
+        del highs[b]
     with pytest.raises(dco.DcoError):
-        dco.overlap_min_pct(ends, skipped=skipped)
-
-
-def test_range_ends_skips_slow_bands(monkeypatch):
-    calls = []
-    slow = 0.7  # the corner runs 30 % under the typical band bottoms
-    monkeypatch.setattr(dco, "short_measure", lambda session, code, floor: slow * dco.BAND_BOTTOM[0])
-
-    def fake_ends(session, bands=None, first=None, cycles=None):
-        assert cycles == dco.RANGE_CYCLES
-        calls.append((None if bands is None else list(bands), first))
-        run = range(dco.BANDS) if bands is None else bands
-        return {b: (slow * dco.BAND_BOTTOM[b], slow * dco.BAND_BOTTOM[b] * 1.12) for b in run}, []
-
-    monkeypatch.setattr(dco, "band_ends", fake_ends)
-    ends, stopped, skipped = dco.range_ends(None)
-    lowest = min(b for b in range(1, 16) if slow * dco.BAND_BOTTOM[b] * dco.TOP_SPAN_MAX >= 560e6)
-    assert lowest > 2 and skipped == list(range(1, lowest - 1))
-    assert calls == [([0] + list(range(lowest - 1, 16)), slow * dco.BAND_BOTTOM[0])]
-    assert dco.range_figures(ends, skipped)[0]["overlap_min_pct"] > 0
-
-
-def test_range_ends_runs_every_band_when_the_guess_is_wrong(monkeypatch):
-    calls = []
-    monkeypatch.setattr(dco, "short_measure", lambda session, code, floor: 0.7 * dco.BAND_BOTTOM[0])
-
-    def fake_ends(session, bands=None, first=None, cycles=None):
-        calls.append(None if bands is None else list(bands))
-        run = range(dco.BANDS) if bands is None else bands
-        # every band runs 20 % faster than band 0 implies, so the guard band reaches 560 MHz
-        return {b: (1.2 * 0.7 * dco.BAND_BOTTOM[b], 1.2 * 0.7 * dco.BAND_BOTTOM[b] * 1.12) for b in run}, []
-
-    monkeypatch.setattr(dco, "band_ends", fake_ends)
-    ends, stopped, skipped = dco.range_ends(None)
-    assert calls[-1] is None and len(calls) == 2 and skipped == [] and sorted(ends) == list(range(16))
+        dco.window_overlap_pct(lows, highs)
 
 
 def test_overlap_no_pair_in_window():
-    ends = linear_ends(low=800e6)
     with pytest.raises(dco.DcoError):
-        dco.overlap_min_pct(ends)
+        dco.window_overlap_pct(*split(linear_ends(low=800e6)))
 
 
-@pytest.mark.parametrize("ends", [
-    {b: (1e6, 2e6) for b in range(7)},
-    {**linear_ends(), 4: (float("nan"), 5e8)},
-    {**linear_ends(), 2: (5e8,)},
-    {**linear_ends(), 0: (-1.0, 5e8)},
+@pytest.mark.parametrize("band, value", [(4, float("nan")), (0, -1.0), (16, 5e8), (3, "5e8"), (2, None)])
+def test_overlap_garbled(band, value):
+    lows, highs = split(linear_ends())
+    lows[band] = value
+    with pytest.raises(dco.DcoError):
+        dco.window_overlap_pct(lows, highs)
+    lows, highs = split(linear_ends())
+    highs[band] = value
+    with pytest.raises(dco.DcoError):
+        dco.window_figures(lows, highs)
+
+
+def test_window_figures_full():
+    lows, highs = split(linear_ends())
+    figures, notes = dco.window_figures(lows, highs)
+    assert figures["fmin_mhz"] == pytest.approx(450)
+    assert figures["fmax_margin_mhz"] == pytest.approx(450 * 1.08 ** 15 * 1.12 - 690)
+    assert figures["overlap_min_pct"] == pytest.approx(450 * 1.08 * 0.04 / 625 * 100)
+    # 450 * 1.08^2 = 525 MHz and 450 * 1.08^3 = 567 MHz; tops 1,175 MHz at 11 and 1,269 MHz at 12
+    assert figures["band_low_reach"] == 2 and figures["band_ceiling"] == 11
+    assert figures["band7_high_mhz"] == pytest.approx(450 * 1.08 ** 7 * 1.12) and not notes
+
+
+def test_window_figures_from_the_window_alone():
+    lows, highs = window_only(linear_ends())
+    figures, notes = dco.window_figures(lows, highs)
+    assert figures["fmin_mhz"] == pytest.approx(450) and figures["band_low_reach"] == 2
+    assert figures["fmax_mhz"] == pytest.approx(450 * 1.08 ** 15 * 1.12)
+    # band 15 passes 1.25 GHz and the tops of 6..14 were not run
+    assert "band_ceiling" not in figures and "band_ceiling not printed" in notes[0] and len(notes) == 1
+    assert "band1_low_mhz" not in figures and "band6_high_mhz" not in figures
+
+
+def test_window_figures_at_the_limits():
+    # a top exactly at the ceiling is out, a bottom exactly at 560 MHz is in
+    lows, highs = split({b: (450e6 * 1.07 ** b, 450e6 * 1.07 ** b * 1.13) for b in range(16)})
+    lows[3], lows[4] = 560e6, 560.01e6
+    highs[13], highs[14] = 1.2499e9, 1.25e9
+    figures, _ = dco.window_figures(lows, highs)
+    assert figures["band_low_reach"] == 3 and figures["band_ceiling"] == 13
+
+
+def test_window_figures_miss_is_a_figure():
+    # every band above the window, as at ff hot: the range figures still print
+    figures, notes = dco.window_figures(*split(linear_ends(low=723e6)))
+    assert figures["fmin_margin_mhz"] == pytest.approx(560 - 723)
+    assert "overlap_min_pct" not in figures and any("overlap_min_pct" in note for note in notes)
+    assert any("band_low_reach" in note for note in notes)
+
+
+def test_predicted_window_known():
+    # typical: 1.22 * 445.2 = 543 MHz and 1.22 * 461.9 = 564 MHz, and 666.1 < 690 < 699.5 MHz
+    assert dco.predicted_window(dco.CURVE_BOTTOM[0])[:2] == (3, 13)
+    # 25 % slower: band 11 (470 MHz, 573 MHz at the top) is the first to reach, and no bottom passes 690 MHz
+    assert dco.predicted_window(0.75 * dco.CURVE_BOTTOM[0])[:2] == (10, 15)
+    # 35 % faster: band 1 reaches, and band 7 (704 MHz) is the first above
+    assert dco.predicted_window(1.35 * dco.CURVE_BOTTOM[0])[:2] == (0, 7)
+    with pytest.raises(dco.DcoError):
+        dco.predicted_window(float("nan"))
+
+
+class RangeDco:
+    """A DCO whose bottoms sit err off the typical ratios and whose tops are span above them."""
+
+    def __init__(self, first, err=1.0, span=1.22, stop=()):
+        self.lows = {b: first * f / dco.CURVE_BOTTOM[0] * (1 + (err - 1) * b / 15)
+                     for b, f in enumerate(dco.CURVE_BOTTOM)}
+        self.highs = {b: f * span for b, f in self.lows.items()}
+        self.stop, self.asked, self.short_floors = stop, [], []
+
+    def value(self, band, fine):
+        return (self.lows if fine == 0 else self.highs)[band]
+
+    def install(self, monkeypatch):
+        def fake_measure(session, code, floor, cycles=dco.CYCLES, settle=dco.SETTLE):
+            assert code.key() == (0, 0, 0, 0) and floor < self.lows[0] and settle == dco.RANGE_SETTLE
+            return self.lows[0]
+
+        def fake_sweep(session, bands, fine, floors, cycles=dco.SWEEP_CYCLES, spare=1.5, settle=dco.SHORT_SETTLE):
+            assert cycles == dco.RANGE_CYCLES and spare == dco.RANGE_SPARE and settle == dco.RANGE_SETTLE
+            self.asked += [(b, fine) for b in bands]
+            return {b: None if (b, fine) in self.stop or floor > self.value(b, fine) else self.value(b, fine)
+                    for b, floor in zip(bands, floors)}
+
+        def fake_short(session, code, floor):
+            self.short_floors.append((code.band, code.fine))
+            if (code.band, code.fine) in self.stop:
+                raise dco.TooFewEdges("no edges")
+            return self.value(code.band, code.fine)
+
+        def fake_band_ends(session, cycles=None):
+            self.asked.append("every band")
+            return {b: (self.lows[b], self.highs[b]) for b in range(16)}, []
+
+        monkeypatch.setattr(dco, "measure_code", fake_measure)
+        monkeypatch.setattr(dco, "sweep", fake_sweep)
+        monkeypatch.setattr(dco, "short_measure", fake_short)
+        monkeypatch.setattr(dco, "band_ends", fake_band_ends)
+
+
+@pytest.mark.parametrize("first, err, span", [
+    (401e6, 1.0, 1.22),  # typical
+    (404e6, 1.009, 1.263),  # typical at -40 C: band 3 reaches 560 MHz, so the window widens downwards
+    (316e6, 0.965, 1.18),  # slow, bottoms below the typical ratios
+    (536e6, 1.047, 1.26),  # fast
+    (451e6, 1.039, 1.34),  # fast transistors, high passives: the window widens downwards
+    (354e6, 0.957, 1.124),  # slow transistors, low passives
+    (390e6, 0.977, 1.19),  # band 13 under 690 MHz: the window widens upwards
 ])
-def test_overlap_garbled(ends):
-    with pytest.raises(dco.DcoError):
-        dco.overlap_min_pct(ends)
+def test_window_ends_read_the_window(monkeypatch, first, err, span):
+    model = RangeDco(first, err, span)
+    model.install(monkeypatch)
+    lows, highs, stopped = dco.window_ends(None)
+    full = dco.window_figures(model.lows, model.highs)[0]
+    figures = dco.window_figures(lows, highs)[0]
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "band_low_reach", "band_ceiling"):
+        assert figures[name] == pytest.approx(full[name]), name
+    assert not stopped and "every band" not in model.asked and not model.short_floors
+    assert len(model.asked) < 28 and len(set(model.asked)) == len(model.asked)
 
+
+def test_window_ends_asks_the_typical_window(monkeypatch):
+    model = RangeDco(401e6)
+    model.install(monkeypatch)
+    dco.window_ends(None)
+    # band 3's top (543 MHz) stays under 560 MHz, band 13's bottom (699.5 MHz) passes 690 MHz
+    assert sorted(b for b, fine in model.asked if fine == 0) == list(range(4, 14))
+    assert sorted(b for b, fine in model.asked if fine == 63) == list(range(3, 13)) + [15]
+
+
+def test_window_ends_band_falls_short(monkeypatch):
+    model = RangeDco(401e6)
+    model.install(monkeypatch)
+    model.highs[5] *= 0.9  # under its sweep floor, so it runs alone
+    lows, highs, stopped = dco.window_ends(None)
+    assert model.short_floors == [(5, 63)] and highs[5] == model.highs[5] and not stopped
+
+
+def test_window_ends_stop_runs_every_band(monkeypatch):
+    model = RangeDco(401e6, stop={(7, 0)})
+    model.install(monkeypatch)
+    lows, highs, stopped = dco.window_ends(None)
+    assert model.asked[-1] == "every band" and [b for b, _ in stopped] == [7]
+    assert sorted(lows) == list(range(16))
 
 # CODE SEARCH
 
@@ -524,6 +634,37 @@ def test_curve_sweeps_the_reached_bands(monkeypatch, tmp_path):
     assert f_hz[5, 40] == pytest.approx(bowed(5, 40), rel=2e-4)
 
 
+def test_curve_sweeps_a_narrow_reach_and_the_centre_band(monkeypatch, tmp_path):
+    # the predicted bottoms put bands 3 and 4 alone in reach of 700 to 720 MHz, and band 10
+    # is swept apart from them for the bow
+    session = CurveSession()
+    curve_fakes(monkeypatch, session, 1.0)
+    env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
+    result = dco.curve(env, reach=(700e6, 720e6), whole=False)
+    sweeps = {run[1]: run for run in session.runs if run[0] == "sweep"}
+    assert sweeps[0][2] == (3, 4, 10)
+    assert sweeps[63][2] == (3, 4, 10)
+    assert sweeps[63][3] == pytest.approx([dco.CURVE_HIGH * bowed(b, 0) for b in (3, 4, 10)])
+    assert result["estimated_bands"] == [0, 1, 2, 5, 6, 7, 8, 9, 11, 12, 13, 14, 15]
+    f_hz = result["f_hz"]
+    ratio = dco.CURVE_BOTTOM
+    assert f_hz[6] == pytest.approx(f_hz[4] * ratio[6] / ratio[4], rel=1e-12)
+    assert f_hz[8] == pytest.approx(f_hz[10] * ratio[8] / ratio[10], rel=1e-12)
+    assert f_hz[4, 40] == pytest.approx(bowed(4, 40), rel=2e-4)
+    session.runs.clear()
+    dco.curve(env, reach=(700e6, 720e6))
+    assert [run[2] for run in session.runs if run[0] == "sweep"] == [tuple(range(3, 11))] * 2
+
+
+def test_curve_bands_apart():
+    bottoms = [200e6 + 30e6 * b for b in range(16)]
+    assert dco.curve_bands(bottoms, reach=(540e6, 560e6), whole=False) == [8, 9, 10, 11, 12]
+    # band 4 tops out at 1.25 x 320 MHz, just reaching 400 MHz
+    assert dco.curve_bands(bottoms, reach=(400e6, 420e6), whole=False) == [4, 5, 6, 7, 10]
+    assert dco.curve_bands(bottoms, reach=(401e6, 420e6), whole=False) == [5, 6, 7, 10]
+    assert dco.curve_bands(bottoms, reach=(401e6, 420e6)) == [5, 6, 7, 8, 9, 10]
+
+
 def test_curve_cpu_from_the_sessions(monkeypatch, tmp_path):
     session = CurveSession(OwnProcess())
     curve_fakes(monkeypatch, session, 1.0)
@@ -603,67 +744,6 @@ def test_measure_codes_order(monkeypatch, tmp_path):
     assert dco.measure_codes(env, [(3, 40, 0, 0), (2, 5, 0, 0)]) == [bowed(3, 40), bowed(2, 5)]
     with pytest.raises(dco.DcoError):
         dco.measure_codes(env, [(3, 64, 0, 0)])
-
-
-# RANGE FIGURES
-
-def test_range_figures_full():
-    ends = linear_ends()
-    figures, notes = dco.range_figures(ends)
-    assert figures["fmin_mhz"] == pytest.approx(450)
-    assert figures["fmax_margin_mhz"] == pytest.approx(ends[15][1] / 1e6 - 690)
-    assert figures["overlap_min_pct"] == pytest.approx(dco.overlap_min_pct(ends))
-    assert not notes
-
-
-def test_range_figures_miss_is_a_figure():
-    # every band above the window, as at ff hot: the range figures still print
-    ends = linear_ends(low=723e6)
-    figures, notes = dco.range_figures(ends)
-    assert figures["fmin_mhz"] == pytest.approx(723)
-    assert figures["fmin_margin_mhz"] == pytest.approx(560 - 723)
-    assert "overlap_min_pct" not in figures and "overlap_min_pct" in notes[0]
-
-
-def test_range_figures_missing_band():
-    ends = linear_ends()
-    del ends[15]
-    figures, notes = dco.range_figures(ends)
-    assert "fmax_mhz" not in figures and "overlap_min_pct" not in figures and notes
-    assert figures["fmin_mhz"] == pytest.approx(450)
-
-
-def test_band_limits_known():
-    # bottoms 300 MHz * 1.07^b and tops 13 % higher: band 9 starts at 552 MHz and band 10 at
-    # 590 MHz, and the top of band 15 is 935 MHz
-    ends = {b: (300e6 * 1.07 ** b, 300e6 * 1.07 ** b * 1.13) for b in range(16)}
-    figures, notes = dco.band_limits(ends)
-    assert figures == {"band_low_reach": 9, "band_ceiling": 15} and not notes
-    # from 600 MHz the top of band 9 is 1,247 MHz and that of band 10 is 1,334 MHz
-    fast = {b: (600e6 * 1.07 ** b, 600e6 * 1.07 ** b * 1.13) for b in range(16)}
-    figures, notes = dco.band_limits(fast)
-    assert figures == {"band_ceiling": 9} and "band_low_reach" in notes[0]
-
-
-def test_band_limits_at_the_limits():
-    # a top exactly at the ceiling is out, a bottom exactly at 560 MHz is in
-    ends = {b: (450e6 * 1.07 ** b, 450e6 * 1.07 ** b * 1.13) for b in range(16)}
-    ends[3] = (560e6, ends[3][1])
-    ends[4] = (560.01e6, ends[4][1])
-    ends[13] = (ends[13][0], 1.2499e9)
-    ends[14] = (ends[14][0], 1.25e9)
-    figures, _ = dco.band_limits(ends)
-    assert figures == {"band_low_reach": 3, "band_ceiling": 13}
-
-
-def test_band_limits_skipped_bands():
-    ends = {b: (300e6 * 1.07 ** b, 300e6 * 1.07 ** b * 1.13) for b in range(16)}
-    for b in (1, 2, 3, 4):  # skipped slow bands change nothing
-        del ends[b]
-    figures, notes = dco.band_limits(ends)
-    assert figures == {"band_low_reach": 9, "band_ceiling": 15}
-    with pytest.raises(dco.DcoError):
-        dco.band_limits({0: (5e8, float("nan"))})
 
 
 # NETLIST AND DECK
@@ -1056,14 +1136,15 @@ def test_edge_capacitance_garbled(change):
 
 def fake_bench(monkeypatch, ends):
     band = dco.choose_band(ends, 625e6)
-    f_centre = ends[band][0] + (ends[band][1] - ends[band][0]) * 32 / 63
+    f_centre = (ends[band][0] + (ends[band][1] - ends[band][0]) * 32 / 63) * 1.0006
     env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n"}
     monkeypatch.setattr(dco, "environment", lambda: env)
     monkeypatch.setattr(dco, "has_bias_cell", lambda netlist: True)
     monkeypatch.setattr(dco, "open_session", lambda *args, **kwargs: CurveSession())
-    monkeypatch.setattr(dco, "range_ends", lambda session: (ends, [], []))
+    monkeypatch.setattr(dco, "window_ends", lambda session: (*split(ends), []))
 
-    def fake_run(session, code, t_stop, probes=("v(ck0)",)):
+    def fake_run(session, code, t_stop, probes=None):
+        assert code.key() == (band, 32, 0, 0) and len(probes) == 8
         waves = {}
         t = None
         for k in range(8):
@@ -1071,8 +1152,7 @@ def fake_bench(monkeypatch, ends):
         return t, waves
 
     def fake_short(session, code, floor):
-        return f_centre * 1.0006 * (1 + 0.002 * code.prop_up - 0.002 * code.prop_dn
-                                    - 0.0015 * (code.fine != 32))
+        return f_centre * (1 + 0.002 * code.prop_up - 0.003 * code.prop_dn - 0.0015 * (code.fine != 32))
 
     monkeypatch.setattr(dco, "run_code", fake_run)
     monkeypatch.setattr(dco, "short_measure", fake_short)
@@ -1090,13 +1170,15 @@ def test_main_figures(monkeypatch, capsys):
     dco.main([])
     figures = printed(capsys)
     assert figures["fmin_mhz"] == pytest.approx(450, abs=1e-3)
-    assert figures["overlap_min_pct"] == pytest.approx(dco.overlap_min_pct(ends), abs=1e-3)
+    assert figures["overlap_min_pct"] == pytest.approx(dco.window_overlap_pct(*split(ends)), abs=1e-3)
     assert figures["f_centre_mhz"] == pytest.approx(f_centre / 1e6, rel=1e-4)
-    # steps come from the short runs alone, so their common 600 ppm bias drops out
+    # the steps are taken against the centre run, which is as short as the others
     assert figures["prop_up_pct"] == pytest.approx(0.2, abs=1e-3)
-    assert figures["prop_dn_step_pct"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["prop_dn_step_pct"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["prop_dn_pct"] == pytest.approx(-0.3, abs=1e-3)
     assert figures["carry_step_pct"] == pytest.approx(0.15, abs=1e-3)
     assert figures["spacing_error_ps"] < 3 and figures["stopped_codes"] == 0
+    assert figures["range_codes"] == 32 and "ibn_ua" not in figures
 
 
 def test_main_range_miss_is_no_crash(monkeypatch, capsys):
@@ -1108,6 +1190,90 @@ def test_main_range_miss_is_no_crash(monkeypatch, capsys):
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines()}
     assert figures["fmin_mhz"] == pytest.approx(723, abs=1e-3) and "overlap_min_pct" not in figures
     assert "overlap_min_pct not printed" in captured.err
+
+
+# DCO ALONE
+
+def test_reference_current_known():
+    assert dco.reference_current("typical", "27", 1.8) == (50.495e-6, 50.20e-6)
+    assert dco.reference_current("slow", 125, 1.71)[1] == pytest.approx(40.0e-6)
+    assert dco.reference_current("fast", "-40", 1.89)[0] == pytest.approx(63.04e-6)
+
+
+@pytest.mark.parametrize("corner, temp, vdd", [
+    ("typical", "125", 1.8),  # a temperature end the table does not hold
+    ("slow_low_passives", "125", 1.71),
+    ("slow", "125", 1.89),
+    ("typical", None, 1.8),
+    ("typical", "warm", 1.8),
+])
+def test_reference_current_missing(corner, temp, vdd):
+    with pytest.raises(dco.DcoError):
+        dco.reference_current(corner, temp, vdd)
+
+
+def test_alone_deck():
+    text = dco.alone_deck("/h.spice", "/n.spice", VDD, "t", 50.495e-6)
+    assert ".include /n.spice" in text and "clock_buffer" not in text and "Xbias" not in text
+    assert "Iref vdd nref 50.4950u" in text and dco.spice.OPTIONS in text
+    # ibn's current runs from the DCO through the sense source into the bench mirror
+    assert "Vibn ibn_dco ibn_sink 0" in text and f"XMsink ibn_sink nref 0 0 {dco.BENCH_MIRROR}" in text
+    for k in range(8):
+        assert f"XMp1_{k} b{k}_n1 ph{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84" in text
+        assert f"XMn1_{k} b{k}_n1 ph{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42" in text
+        assert f"XMn3_{k} b{k}_n3 b{k}_n2 0 0 " in text and f"Cw_b{k}_n3 b{k}_n3 0 2f" in text
+    assert text.count(" sky130_fd_pr__pfet_01v8 ") == 24 and text.count(" sky130_fd_pr__nfet_01v8 ") == 26
+
+
+def test_printed_value_known():
+    text = "ngspice 3 -> print i(vibn)\ni(vibn) = 5.019761e-05\nnaklock_mark_2\ni(vibn) = 4.0e-05\n"
+    assert dco.printed_value(text, "i(vibn)") == pytest.approx(4.0e-05)
+    assert dco.printed_value("  v(a) = -1.5\n", "v(a)") == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("text", ["", "i(vibn) =\n", "i(vibn) = abc\n", "i(vibn) = nan\n", "i(vibnx) = 1e-5\n",
+                                  "i(vibn) = 1e-5 2e-5\n"])
+def test_printed_value_garbled(text):
+    with pytest.raises(dco.DcoError):
+        dco.printed_value(text, "i(vibn)")
+
+
+class OpSession:
+    def __init__(self, path, reply, delivered=50.20e-6):
+        self.log_path, self.reply, self.delivered, self.sent = path, reply, delivered, []
+
+    def send(self, commands):
+        self.sent += commands
+        self.log_path.write_text(f"ngspice 2 -> op\n{self.reply}\n")
+
+
+@pytest.mark.parametrize("current, passes", [(50.19e-6, True), (50.20e-6 * 0.985, False),
+                                              (50.20e-6 * 1.015, False), (-50.19e-6, False)])
+def test_alone_current(tmp_path, current, passes):
+    session = OpSession(tmp_path / "op.log", f"i(vibn) = {current:.6e}")
+    if passes:
+        assert dco.alone_current(session) == pytest.approx(current)
+        assert session.sent == ["op", "print i(vibn)"]
+    else:
+        with pytest.raises(dco.DcoError):
+            dco.alone_current(session)
+
+
+def test_main_alone(monkeypatch, capsys):
+    ends = linear_ends(fine_range=0.126)
+    env = {"vdd": VDD, "dir": None, "header": "h", "netlist": "n", "corner": "typical", "temp": "27"}
+    session = CurveSession()
+    session.reference, session.delivered = 50.495e-6, 50.20e-6
+    monkeypatch.setattr(dco, "environment", lambda: env)
+    monkeypatch.setattr(dco, "open_alone_session", lambda env: session)
+    monkeypatch.setattr(dco, "alone_current", lambda session: 50.21e-6)
+    monkeypatch.setattr(dco, "window_ends", lambda session: (*split(ends), []))
+    monkeypatch.setattr(dco, "run_code", lambda *args, **kwargs: pytest.fail("the alone bench runs no centre code"))
+    dco.main(["--alone"])
+    figures = printed(capsys)
+    assert figures["overlap_min_pct"] == pytest.approx(dco.window_overlap_pct(*split(ends)), abs=1e-3)
+    assert figures["ibn_ua"] == pytest.approx(50.21) and figures["reference_ua"] == pytest.approx(50.495)
+    assert "f_centre_mhz" not in figures and "prop_up_pct" not in figures
 
 
 @pytest.mark.parametrize("share", [dco.CURVE_MARGIN, 0.955])

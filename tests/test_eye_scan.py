@@ -8,12 +8,12 @@ CLOSED = 60
 
 
 def known_map(codes=range(-20, 21)):
-    """D0 eye open at phase 0 from -12 to 6 and at 7 and 1 from -5 to 3, D180 eye at 4 from -8 to 8
-    and at 3 and 5 from -2 to 2, edges closed."""
+    """D0 eye open at phase 7 from -12 to 6 and at 6 and 0 from -5 to 3, D180 eye at 3 from -8 to 8
+    and at 2 and 4 from -2 to 2, edges closed."""
     codes = list(codes)
     counts = np.full((len(codes), 8), CLOSED)
     for row, code in enumerate(codes):
-        for phase, low, high in ((0, -12, 6), (7, -5, 3), (1, -5, 3), (4, -8, 8), (3, -2, 2), (5, -2, 2)):
+        for phase, low, high in ((7, -12, 6), (6, -5, 3), (0, -5, 3), (3, -8, 8), (2, -2, 2), (4, -2, 2)):
             if low <= code <= high:
                 counts[row, phase] = 0
     return counts, codes
@@ -21,13 +21,38 @@ def known_map(codes=range(-20, 21)):
 
 # ALIGNMENT
 
-def test_compared_bits_follow_the_nearest_data_sample():
-    assert [eye_scan.compared_bit(phase, 0) for phase in range(8)] == [0, 0, 0, 1, 1, 1, 0, 0]
-    assert [eye_scan.compared_bit(phase, 3) for phase in range(8)] == [6, 6, 6, 7, 7, 7, 6, 6]
+def test_compared_bits_include_the_phase_mux_delay():
+    assert [eye_scan.compared_bit(phase, 0) for phase in range(8)] == [0, 1, 1, 1, 1, 2, 0, 0]
+    assert [eye_scan.compared_bit(phase, 3) for phase in range(8)] == [6, 7, 7, 7, 7, 8, 6, 6]
+    assert eye_scan.SCAN_POSITION_UI[1] == pytest.approx(0.61)
+    assert eye_scan.SCAN_POSITION_UI[5] == pytest.approx(1.61)
+    assert eye_scan.SCAN_POSITION_UI[6] == pytest.approx(-0.14)
+
+
+def test_compared_bit_is_the_nearest_data_sample():
     for phase in range(8):
-        nearest = min((0.0, 1.0), key=lambda data: abs(eye_scan.SCAN_POSITION_UI[phase] - data))
-        if abs(abs(eye_scan.SCAN_POSITION_UI[phase]) - 0.5) > 1e-9:
-            assert eye_scan.compared_bit(phase, 0) == int(nearest)
+        position = eye_scan.SCAN_POSITION_UI[phase]
+        nearest = min(range(-2, 4), key=lambda bit: abs(position - bit))
+        assert eye_scan.compared_bit(phase, 0) == nearest
+        assert abs(position - nearest) < 0.4
+
+
+def test_nominal_phases_would_compare_other_bits():
+    # without the mux delay phase 1 sits nearest D0, phase 5 nearest D180 and phase 2 between two bits
+    nominal = {phase: phase * eye_scan.STEP_UI - 2 * (phase >= 6) for phase in range(8)}
+    moved = [phase for phase in range(8)
+             if round(nominal[phase]) != eye_scan.compared_bit(phase, 0) and abs(nominal[phase] % 1 - 0.5) > 1e-9]
+    assert moved == [1, 5]
+
+
+def test_eye_phases_follow_their_samples():
+    for eye, phases in eye_scan.EYE_PHASES.items():
+        lags = {eye_scan.compared_bit(phase, 0) % 2 for phase in phases}
+        assert lags == {0 if eye == "d0" else 1}
+        places = [eye_scan.SCAN_POSITION_UI[phase] - eye_scan.compared_bit(phase, 0) for phase in phases]
+        assert places == sorted(places)
+        assert np.diff(places) == pytest.approx([eye_scan.STEP_UI] * 3)
+    assert sorted(eye_scan.EYE_PHASES["d0"] + eye_scan.EYE_PHASES["d180"]) == list(range(8))
 
 
 def test_capture_select_matches_the_rtl_rule():
@@ -38,9 +63,12 @@ def test_capture_select_matches_the_rtl_rule():
 
 
 def test_compared_bit_out_of_range_fails():
-    for phase, slot in ((8, 0), (-1, 0), (0, 4)):
+    for phase, slot in ((8, 0), (-1, 0), (0, 4), (0, -1), (True, 0), (1.0, 0), (0, True)):
         with pytest.raises(EyeScanError):
             eye_scan.compared_bit(phase, slot)
+    for phase in (8, -1, "3", None):
+        with pytest.raises(EyeScanError):
+            eye_scan.captured_on_ck4(phase)
 
 
 def test_range_word_and_codes():
@@ -58,13 +86,13 @@ def test_range_word_and_codes():
 def test_known_eyes():
     counts, codes = known_map()
     d0 = eye_scan.scan_eye(counts, codes, "d0")
-    assert (d0.centre_phase, d0.low_code, d0.high_code, d0.height_codes) == (0, -12, 6, 19)
+    assert (d0.centre_phase, d0.low_code, d0.high_code, d0.height_codes) == (7, -12, 6, 19)
     assert d0.centre_code == -3.0 and d0.row_code == -3
     assert d0.height_mv == pytest.approx(19 * 180 / 63)
-    assert d0.open_phases == (7, 0, 1) and d0.width_steps == 3 and d0.width_ui == 0.75
+    assert d0.open_phases == (6, 7, 0) and d0.width_steps == 3 and d0.width_ui == 0.75
     d180 = eye_scan.scan_eye(counts, codes, "d180")
-    assert (d180.centre_phase, d180.low_code, d180.high_code, d180.height_codes) == (4, -8, 8, 17)
-    assert d180.open_phases == (3, 4, 5) and d180.width_ui == 0.75
+    assert (d180.centre_phase, d180.low_code, d180.high_code, d180.height_codes) == (3, -8, 8, 17)
+    assert d180.open_phases == (2, 3, 4) and d180.width_ui == 0.75
 
 
 def test_mirrored_map_moves_the_centre_sign():
@@ -81,13 +109,13 @@ def test_coarse_codes_count_their_step():
 
 def test_tallest_column_in_either_order():
     counts, codes = known_map()
-    counts[:, 0] = CLOSED
-    for taller, shorter in ((1, 7), (7, 1)):
+    counts[:, 7] = CLOSED
+    for taller, shorter in ((0, 6), (6, 0)):
         changed = counts.copy()
         changed[[row for row, code in enumerate(codes) if -9 <= code <= 9], taller] = 0
         eye = eye_scan.scan_eye(changed, codes, "d0")
         assert eye.centre_phase == taller and eye.height_codes == 19 and eye.width_steps == 1
-    assert eye_scan.scan_eye(counts, codes, "d0").centre_phase == 7
+    assert eye_scan.scan_eye(counts, codes, "d0").centre_phase == 6
 
 
 def test_limit_opens_points_with_few_errors():

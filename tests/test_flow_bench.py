@@ -268,6 +268,67 @@ def test_design_size_garbled():
         flow_bench.design_size(text)
 
 
+# POWER
+
+def test_logic_power_known_answer():
+    power = flow_bench.logic_power(case("power_tt.rpt"))
+    assert power["logic_power_uw"] == pytest.approx(58099.78)
+    assert power["logic_internal_uw"] == pytest.approx(41451.02)
+    assert power["logic_switching_uw"] == pytest.approx(16648.72)
+    assert power["logic_leakage_uw"] == pytest.approx(0.03632840)
+    assert power["logic_power_lane_rate_uw"] == pytest.approx(29049.91)
+
+
+def test_logic_power_by_title_not_order():
+    text = case("power_tt.rpt")
+    split = text.index("=== power lane clocks")
+    assert flow_bench.logic_power(text[split:] + text[:split]) == flow_bench.logic_power(text)
+
+
+def test_logic_power_missing_or_twice():
+    with pytest.raises(FlowError, match="no section power lane clocks"):
+        flow_bench.logic_power(case("power_tt.rpt").replace("=== power lane clocks", "=== power other"))
+    with pytest.raises(FlowError, match="twice"):
+        flow_bench.logic_power(case("power_tt.rpt").replace("=== power lane clocks", "=== power sdc clocks"))
+    with pytest.raises(FlowError, match="no section"):
+        flow_bench.logic_power("")
+
+
+def test_logic_power_garbled():
+    text = case("power_tt.rpt")
+    with pytest.raises(FlowError, match="not a number"):
+        flow_bench.logic_power(text.replace("5.809978e-02", "5.8O9978e-02"))
+    with pytest.raises(FlowError, match="do not add up to the total"):
+        flow_bench.logic_power(text.replace("5.809978e-02", "6.809978e-02"))
+    with pytest.raises(FlowError, match="groups do not add up"):
+        flow_bench.logic_power(text.replace("1.041155e-02  17.9%", "2.041155e-02  17.9%"))
+    with pytest.raises(FlowError, match="can't read"):
+        flow_bench.logic_power(text.replace("2.072551e-02 8.324358e-03", "2.072551e-02"))
+    with pytest.raises(FlowError, match="no total"):
+        flow_bench.logic_power(text.replace("Total                2.07", "Totals               2.07"))
+
+
+def test_power_script_doubles_the_periods_for_the_lane():
+    script = flow_bench.power_script(Path("/r"), Path("/p.rpt"), Path("/tt.lib"), {"ck_div4": 3.2, "ck_div8": 6.4})
+    first, second = (index for index, line in enumerate(script.splitlines()) if line.startswith("report_power"))
+    lane = "\n".join(script.splitlines()[first:second])
+    assert "create_clock -name ck_div4 -period 6.4000 [get_ports ck_div4]" in lane
+    assert "create_clock -name ck_div8 -period 12.8000 [get_ports ck_div8]" in lane
+    assert "create_clock" not in "\n".join(script.splitlines()[:first])
+    assert "read_spef /r/6_final.spef" in script and "read_liberty /tt.lib" in script
+    assert script.count("set_power_activity -input -activity 0.5 -clock ck_div4") == 2
+
+
+def test_power_needs_the_kit_and_the_routed_design(tmp_path, monkeypatch):
+    work = fake_run(tmp_path) / "orfs"
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(FlowError, match="PDK_ROOT"):
+        flow_bench.run_power(work)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(FlowError, match="sky130_fd_sc_hd__tt_025C_1v80.lib"):
+        flow_bench.run_power(work)
+
+
 # WHOLE RUN
 
 def fake_run(tmp_path):
@@ -285,6 +346,7 @@ def fake_run(tmp_path):
     (reports / "5_route_drc.rpt").write_text("")
     (reports / "6_corners.rpt").write_text(case("corners.rpt") + "=== unconstrained endpoints\n")
     shutil.copy(CASES / "final.sdc", results / "6_final.sdc")
+    shutil.copy(CASES / "power_tt.rpt", reports / "6_power_tt.rpt")
     return tmp_path
 
 
@@ -303,6 +365,8 @@ def test_report_only_prints_every_figure(tmp_path, capsys):
     assert int(printed["cells"]) == 9137
     assert float(printed["area_um2"]) == 108572.79
     assert int(printed["unconstrained_endpoints"]) == 0
+    assert float(printed["logic_power_uw"]) == pytest.approx(58099.78, abs=0.01)
+    assert float(printed["logic_power_lane_rate_uw"]) == pytest.approx(29049.91, abs=0.01)
     for step in ("floorplan_timing", "place_design", "cts_timing", "grt_design", "grt_timing"):
         assert int(printed[f"repair_{step}"]) == 1
     assert float(printed["wall_s"]) == pytest.approx(1531.4 + 93.5 + 130.52 + 28.64 + 28.08 + 252.4 + 125.0, abs=1e-3)
@@ -323,7 +387,7 @@ def test_report_only_counts_unconstrained_endpoints(tmp_path, capsys):
 
 @pytest.mark.parametrize("missing", ["logs/5_2_route.log", "reports/5_route_drc.rpt", "reports/6_corners.rpt",
                                      "results/6_final.sdc", "logs/6_report.log", "logs/5_1_grt.log",
-                                     "logs/2_1_floorplan.log"])
+                                     "logs/2_1_floorplan.log", "reports/6_power_tt.rpt"])
 def test_report_only_fails_on_a_missing_report(tmp_path, capsys, missing):
     work = fake_run(tmp_path)
     kind, name = missing.split("/")

@@ -324,3 +324,170 @@ def test_eye_plot(tmp_path):
     header = path.read_bytes()[:24]
     assert header[:8] == b"\x89PNG\r\n\x1a\n"
     assert struct.unpack(">II", header[16:24]) == (600, 400)
+
+
+# SUPPLY POWER
+
+def test_supply_power_of_a_load():
+    t = np.linspace(0.0, 10e-9, 1001)
+    i = np.where(t < 5e-9, -1e-3, -3e-3)
+    assert measure.supply_power(t, i, 1.8, 0.0, 10e-9) == pytest.approx(3.6e-3, rel=1e-3)
+    assert measure.supply_power(t, i, 1.8, 6e-9, 10e-9) == pytest.approx(5.4e-3, rel=1e-6)
+    # the same figure as the energy over the window
+    energy = measure.energy_per_bit_pj(t, i, 1.8, 0.0, 10e-9, 10)
+    assert energy == pytest.approx(measure.supply_power(t, i, 1.8, 0.0, 10e-9) * 1e-9 * 1e12)
+    with pytest.raises(MeasureError):
+        measure.supply_power(t, i, 1.8, 5e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.supply_power(t, i[:-1], 1.8, 0.0, 10e-9)
+
+
+# CROSSINGS
+
+def test_crossings_both_directions_in_order():
+    t = np.linspace(0.0, 4e-9, 4001)
+    v = np.sin(2 * np.pi * 0.5e9 * (t - 0.3e-9))
+    assert measure.crossings(t, v) == pytest.approx([0.3e-9, 1.3e-9, 2.3e-9, 3.3e-9], abs=1e-14)
+    assert measure.crossings(t, v + 2.0).size == 0
+
+
+def test_transitions_of_a_bit_stream():
+    assert measure.transitions([0, 1, 1, 0, 0, 0, 1], 1e-9, UI) == pytest.approx(
+        [1e-9 + UI, 1e-9 + 3 * UI, 1e-9 + 6 * UI])
+    with pytest.raises(MeasureError):
+        measure.transitions([0, 2, 1], 0.0, UI)
+
+
+@pytest.mark.parametrize("delay_ui", [3.3, 5.05])
+def test_crossing_delay_of_nrz(delay_ui):
+    t, v = nrz(BITS, delay_ui * UI)
+    sent = measure.transitions(BITS, 2e-9, UI)
+    found = measure.crossings(t, v)
+    # a rough delay 0.3 UI off still finds every crossing
+    for rough in (delay_ui * UI, (delay_ui - 0.3) * UI, (delay_ui + 0.3) * UI):
+        delay = measure.crossing_delay(found, sent[:-2], rough, UI)
+        assert delay == pytest.approx(delay_ui * UI, abs=0.5e-12)
+
+
+def test_matched_crossings_pairs_each_transition():
+    sent = np.array([1e-9, 2.6e-9, 4.2e-9])
+    found = np.array([0.1e-9, 1.5e-9, 3.05e-9, 4.7e-9, 4.8e-9])
+    assert measure.matched_crossings(found, sent, 0.5e-9, UI) == pytest.approx([1.5e-9, 3.05e-9, 4.7e-9])
+
+
+def test_crossing_delay_fails_without_its_crossings():
+    t, v = nrz(BITS, 4 * UI)
+    sent = measure.transitions(BITS, 2e-9, UI)
+    found = measure.crossings(t, v)
+    with pytest.raises(MeasureError, match="no crossing within half a UI"):
+        measure.crossing_delay(found[::2], sent[:-2], 4 * UI, UI)
+    with pytest.raises(MeasureError, match="need at least"):
+        measure.crossing_delay(found, sent[:3], 4 * UI, UI)
+    with pytest.raises(MeasureError):
+        measure.crossing_delay([], sent, 4 * UI, UI)
+    with pytest.raises(MeasureError):
+        measure.crossing_delay(found[::-1], sent, 4 * UI, UI)
+
+
+INSTANTS = 1e-9 + np.arange(40) * UI
+
+
+@pytest.mark.parametrize("offset", [-50e-12, -25e-12, 30e-12, 0.3 * UI])
+def test_crossing_offset_sign_and_size(offset):
+    found = INSTANTS[5:30:2] + offset
+    assert measure.crossing_offset(found, INSTANTS, 0.0, 40e-9) == pytest.approx(offset, abs=1e-15)
+
+
+def test_crossing_offset_takes_the_nearest_instant():
+    # 0.7 UI after an instant is 0.3 UI before the next one
+    found = INSTANTS[5:30:2] + 0.7 * UI
+    assert measure.crossing_offset(found, INSTANTS, 0.0, 40e-9) == pytest.approx(-0.3 * UI)
+
+
+def test_crossing_offset_is_a_median_over_the_window():
+    found = np.sort(np.concatenate((INSTANTS[4:10] + 20e-12, INSTANTS[10:13] - 60e-12,
+                                    INSTANTS[20:24] + 90e-12)))
+    assert measure.crossing_offset(found, INSTANTS, 0.0, 40e-9) == pytest.approx(20e-12)
+    assert measure.crossing_offset(found, INSTANTS, INSTANTS[15], 40e-9) == pytest.approx(90e-12)
+
+
+def test_crossing_offset_bad_input():
+    found = INSTANTS[5:30:2] + 10e-12
+    with pytest.raises(MeasureError, match="no crossing"):
+        measure.crossing_offset(found, INSTANTS, 50e-9, 60e-9)
+    with pytest.raises(MeasureError, match="bracket"):
+        measure.crossing_offset(found, INSTANTS[8:], 0.0, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing_offset(found, [], 0.0, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing_offset(found, INSTANTS[::-1], 0.0, 40e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing_offset(found, INSTANTS, 40e-9, 0.0)
+
+
+@pytest.mark.parametrize("phases, early, late", [((0.3, 0.6), 0.3, 0.4), ((0.6, 0.3), 0.3, 0.4),
+                                                 ((0.45, 0.55), 0.45, 0.45)])
+def test_sampling_margins_take_the_least_on_each_side(phases, early, late):
+    found = 1e-9 + np.arange(20) * UI
+    instants = np.sort(np.concatenate((found[2:8] + phases[0] * UI, found[9:15] + phases[1] * UI)))
+    margins = measure.sampling_margins(found, instants, found[1], found[16])
+    assert margins == pytest.approx((early * UI, late * UI))
+
+
+def test_sampling_margins_reach_back_over_a_run():
+    # a crossing every third UI: the instant before a crossing is 2.6 UI from the one before it
+    found = 1e-9 + np.arange(0, 30, 3) * UI
+    instants = 1e-9 + (np.arange(1, 27) + 0.4) * UI
+    assert measure.sampling_margins(found, instants, 0.0, 30e-9) == pytest.approx((0.4 * UI, 0.6 * UI))
+
+
+def test_sampling_margins_bad_input():
+    found = 1e-9 + np.arange(20) * UI
+    with pytest.raises(MeasureError, match="no crossing before or after"):
+        measure.sampling_margins(found, found + 0.5 * UI, 0.0, 40e-9)
+    with pytest.raises(MeasureError, match="no instant"):
+        measure.sampling_margins(found, found + 0.5 * UI, 40e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        measure.sampling_margins([], found, 0.0, 40e-9)
+
+
+# BIT RESPONSE
+
+def response_of(taps, offset=0.0, phases=16):
+    """A response whose taps rise and fall over the UI, so each phase differs."""
+    shape = np.sin(np.pi * (np.arange(phases) + 0.5) / phases)
+    return measure.BitResponse(UI, 3, np.full(phases, offset),
+                               np.outer(0.5 + 0.5 * shape, taps))
+
+
+def test_bit_response_fit_recovers_the_taps():
+    known = response_of([0.02, 0.15, 0.05, -0.01], offset=3e-3)
+    t, v = measure.bit_response_wave(known, BITS, 2e-9, 120)
+    fitted = measure.fit_bit_response(t, v, BITS, 2e-9, UI, 3, 7, 12e-9, 90e-9, phases=16)
+    assert fitted.first_tap == 3
+    assert fitted.taps == pytest.approx(known.taps, abs=1e-9)
+    assert fitted.offset == pytest.approx(known.offset, abs=1e-9)
+
+
+def test_bit_response_wave_is_the_sum_of_the_taps():
+    known = response_of([0.1, 0.02])
+    bits = [1, 0, 0, 1, 1, 1]
+    t, v = measure.bit_response_wave(known, bits, 1e-9, 8)
+    assert t[16 * 5 + 4] == pytest.approx(1e-9 + (5 + 4 / 16) * UI)
+    # UI 5 carries bit 2 on the first tap and bit 1 on the second, both -1
+    assert v[16 * 5 + 4] == pytest.approx(-known.taps[4, 0] - known.taps[4, 1])
+    # UI 3 carries bit 0 (+1) and nothing before the stream
+    assert v[16 * 3] == pytest.approx(known.taps[0, 0])
+
+
+def test_bit_response_fit_bad_input():
+    known = response_of([0.02, 0.15])
+    t, v = measure.bit_response_wave(known, BITS, 2e-9, 120)
+    with pytest.raises(MeasureError, match="samples a phase"):
+        measure.fit_bit_response(t, v, BITS, 2e-9, UI, 3, 5, 12e-9, 14e-9, phases=16)
+    with pytest.raises(MeasureError, match="ends before"):
+        measure.fit_bit_response(t, v, BITS[:60], 2e-9, UI, 3, 5, 12e-9, 90e-9, phases=16)
+    with pytest.raises(MeasureError):
+        measure.fit_bit_response(t, v, BITS, 2e-9, UI, 5, 3, 12e-9, 90e-9, phases=16)
+    with pytest.raises(MeasureError):
+        measure.fit_bit_response(t, v, [1] * len(BITS), 2e-9, UI, 3, 5, 12e-9, 90e-9, phases=16)

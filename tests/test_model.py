@@ -694,6 +694,41 @@ def test_anchoring_measures_landing_codes_in_the_upper_bands(monkeypatch):
     assert anchored.band_width == 4
 
 
+def test_training_sweeps_the_narrow_reach(monkeypatch):
+    from naklock import blocks, dco, model_bench
+
+    nominal = Params.nominal()
+    asked = []
+
+    def curve(env, **options):
+        asked.append(options)
+        return {"f_hz": nominal.f_hz, "prop_up_frac": 0.002, "prop_dn_frac": 0.002, "cpu_s": 1.0,
+                "estimated_bands": [0, 1, 15] if options else [0, 15]}
+
+    monkeypatch.setattr(dco, "curve", curve)
+    monkeypatch.setattr(blocks, "pulse_response", lambda env, figures: (nominal.pulse_v, nominal.pulse_step_s, 1e-10))
+    monkeypatch.setattr(blocks, "sampler_offsets", lambda env, figures: {name: 0.0 for name in model.SAMPLERS})
+    monkeypatch.setattr(blocks, "sampling_instant", lambda env, figures: 3e-11)
+    env = {"corner": "typical"}
+    full = model_bench.measured_params(env, {})
+    figures = {}
+    narrow = model_bench.measured_params(env, figures, reach=model_bench.TRAIN_REACH)
+    assert asked == [{}, {"reach": model_bench.TRAIN_REACH, "whole": False}]
+    assert figures["curve_estimated_bands"] == 3
+    assert "bands [0, 15] estimated" in full.provenance["f_hz"]
+    assert "bands [0, 1, 15] estimated" in narrow.provenance["f_hz"]
+
+    # train(env) takes the narrow curve
+    asked.clear()
+    window = {"locked": True, "window_band": [8] * 4, "window_fine": [20, 21, 20, 21], "window_prop_up": [0] * 4,
+              "window_prop_dn": [0] * 4, "window_fine_mean": 20.5, "window_frequency_hz": 625e6,
+              "lock_time_us": 20.0, "elapsed_us": 20.0}
+    monkeypatch.setattr(model_bench, "anchored_params", lambda env, params, run_dir, figures: (params, window, {}))
+    result = model_bench.train({"corner": "typical", "dir": "unused"})
+    assert asked == [{"reach": model_bench.TRAIN_REACH, "whole": False}]
+    assert result["band"] == 8 and result["fine_mean"] == 20.5
+
+
 def test_landing_codes_of_a_window():
     from naklock import model_bench
 

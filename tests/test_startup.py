@@ -204,3 +204,63 @@ def test_enable_schedule():
         assert level(enable, on + WINDOW) == pytest.approx(VDD)
     with pytest.raises(startup.StartupError):
         startup.enable_schedule([], 3, 6, VDD)
+
+
+def test_enable_schedule_short_windows():
+    codes = [(0, 0), (0, 63)]
+    _, _, starts, t_stop = startup.enable_schedule(codes, 3, 6, VDD, periods=startup.FIRST_PERIODS)
+    step = startup.HOLD + startup.EDGE + startup.FIRST_PERIODS * PERIOD
+    assert starts == pytest.approx([startup.HOLD + startup.EDGE / 2 + k * step for k in range(2)])
+    assert t_stop == pytest.approx(2 * step)
+    for periods in (0, startup.START_PERIODS + 1):
+        with pytest.raises(startup.StartupError):
+            startup.enable_schedule(codes, 3, 6, VDD, periods=periods)
+
+
+# SHORT WINDOWS THEN FULL
+
+class FakeRun:
+    """Two runs of one start at a time each: ring_starts[periods] is when the ring begins, None for a latched ring."""
+
+    def __init__(self, short_start, full_start):
+        self.ring_starts = {startup.FIRST_PERIODS: short_start, startup.START_PERIODS: full_start}
+        self.calls = []
+
+    def __call__(self, periods):
+        self.calls.append(periods)
+        t_stop = periods * PERIOD + 20e-12
+        start = self.ring_starts[periods]
+        if start is None:
+            t = np.arange(0.0, t_stop, 5e-12)
+            return t, {"v(ph0)": np.full(len(t), VDD), "v(ph4)": np.full(len(t), VDD)}, [0.0]
+        t, waves = pair(625e6, t_stop, start=start)
+        return t, waves, [0.0]
+
+
+def test_short_window_start_runs_once():
+    run = FakeRun(0.5 * PERIOD, None)
+    delays, again = startup.judged_starts(run, VDD)
+    assert run.calls == [startup.FIRST_PERIODS] and not again
+    assert delays[0] == pytest.approx(2.0 * PERIOD + 0.8 * 60e-12, abs=10e-12)
+
+
+def test_slow_start_judged_on_the_full_run():
+    # two cycles need 6.5 periods here: short of the first window, inside the full one
+    run = FakeRun(5.0 * PERIOD, 5.0 * PERIOD)
+    delays, again = startup.judged_starts(run, VDD)
+    assert run.calls == [startup.FIRST_PERIODS, startup.START_PERIODS] and again
+    assert delays[0] == pytest.approx(6.5 * PERIOD + 0.8 * 60e-12, abs=10e-12)
+
+
+def test_latched_ring_fails_after_the_full_run():
+    run = FakeRun(None, None)
+    delays, again = startup.judged_starts(run, VDD)
+    assert again and delays == [None]
+
+
+def test_full_run_decides_over_the_short_one():
+    # the full run alone is judged once it is made, whichever way the two differ
+    delays, _ = startup.judged_starts(FakeRun(None, 0.5 * PERIOD), VDD)
+    assert delays[0] == pytest.approx(2.0 * PERIOD + 0.8 * 60e-12, abs=10e-12)
+    delays, _ = startup.judged_starts(FakeRun(7.0 * PERIOD, None), VDD)
+    assert delays == [None]

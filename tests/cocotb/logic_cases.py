@@ -420,17 +420,19 @@ async def fine_rail_moves_band(dut):
 # EYE SCAN
 
 EYE_LEVEL_V = 0.09
-EYE_RAMP_UI = 0.5
+EYE_RAMP_UI = 0.25
 SCAN_OFFSET_V = 0.032          # between two codes, so no code sits on an eye edge
 SCAN_WORDS_A_POINT = 32
 SCAN_DEADLINE_WORDS = 64       # settling, polling, reading and releasing a point
 
 
 def known_eye():
-    """Clean NRZ of +-90 mV with edges that ramp linearly over half a UI.
+    """Clean NRZ of +-90 mV with edges that ramp linearly over a quarter of a UI.
 
-    Its eye is 1 UI wide at zero threshold and flat over 180 mV (63 offset codes) at the
-    data phases. The scan sampler sits 32 mV high, so the eye centre is 11.2 codes down.
+    Its eye is 1 UI wide at zero threshold and flat over 180 mV (63 offset codes) for 0.75 UI,
+    which holds the scan phases next to each data sample once the phase mux delay moves them
+    0.14 UI early and 0.11 UI late. The scan sampler sits 32 mV high, so the eye centre is
+    11.2 codes down.
     """
     base = nominal()
     step = model.UI / 64
@@ -443,6 +445,21 @@ def known_eye():
     offsets["scan"] = SCAN_OFFSET_V
     return dataclasses.replace(base, pulse_v=rise(time) - rise(time - model.UI), pulse_step_s=step,
                                offsets_v=offsets)
+
+
+class DelayedScanLane(model.LaneModel):
+    """The model lane with the phase mux's delay on the scan sampler, as the transistor lane has it.
+
+    The model samples the scan bit at the nominal phase, which the logic's compared-bit table no
+    longer assumes, so the scan offsets of each geometry are moved by that delay here.
+    """
+
+    def _geometry(self, band, fine, prop_up, prop_dn, scan_sel):
+        geometry = super()._geometry(band, fine, prop_up, prop_dn, scan_sel)
+        offsets = geometry.offsets + model.SCAN_SLOTS * eye_scan.MUX_DELAY_UI * model.UI
+        geometry = geometry._replace(offsets=offsets, tail_offsets=offsets / self.tail_spacing)
+        self.geometries[band, fine, prop_up, prop_dn, scan_sel] = geometry
+        return geometry
 
 
 async def scan_status(harness):
@@ -478,7 +495,7 @@ async def run_scan(harness, first, step, points, words, control=cosim.KP_ENABLE)
 async def eye_scan_known_eye(dut):
     params = known_eye()
     band, fine = 8, 32
-    lane = model.LaneModel(params, pattern="prbs7", ppm=ppm_for_offset(params, band, fine, 0.0))
+    lane = DelayedScanLane(params, pattern="prbs7", ppm=ppm_for_offset(params, band, fine, 0.0))
     harness = Harness(dut, lane)
     await harness.reset()
     result = await harness.train(band, fine, MAX_WINDOWS, lock_window=False)
@@ -506,7 +523,7 @@ async def eye_scan_known_eye(dut):
             misses.append(f"{name} height {eye.height_codes} codes")
         if abs(eye.centre_code - expected_centre) > 3:
             misses.append(f"{name} centre code {eye.centre_code}")
-    if eyes["d0"].open_phases != (7, 0, 1) or eyes["d180"].open_phases != (3, 4, 5):
+    if eyes["d0"].open_phases != (5, 6, 7, 0) or eyes["d180"].open_phases != (1, 2, 3, 4):
         misses.append(f"open phases {eyes['d0'].open_phases} and {eyes['d180'].open_phases}")
     assert not misses, misses
 
@@ -516,6 +533,7 @@ class ScanSource:
 
     def __init__(self, dut):
         self.rng = np.random.default_rng(11)
+        self.following = int(self.rng.integers(0, 256))
         self.scan_sel = dut.scan_sel
         self.scan_offset = dut.scan_offset
         self.scan_offsign = dut.scan_offsign
@@ -525,13 +543,16 @@ class ScanSource:
         return (scan_sel + code // 4) % 5
 
     def __call__(self, cycle):
-        data = int(self.rng.integers(0, 256))
+        # phase 5 compares its last slot with bit 0 of the next word, so data are drawn a word ahead
+        data = self.following
+        self.following = int(self.rng.integers(0, 256))
+        stream = data | self.following << 8
         scan_sel = int(self.scan_sel.value)
         code = -int(self.scan_offset.value) if int(self.scan_offsign.value) else int(self.scan_offset.value)
         wrong = self.wrong(scan_sel, code)
         scan = 0
         for slot in range(4):
-            bit = (data >> eye_scan.compared_bit(scan_sel, slot)) & 1
+            bit = (stream >> eye_scan.compared_bit(scan_sel, slot)) & 1
             scan |= (bit ^ (slot < wrong)) << slot
         return data, 0, 0, scan
 
