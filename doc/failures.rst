@@ -108,6 +108,12 @@ Sampler and block runs
   slope, which gave the same offsets within 0.5 mV on one draw at typical. A ramp of +-8 mV
   failed at fast, where the hysteresis reaches 16 mV and the threshold on one ramp fell outside
   it.
+- **Shorter windows about the block runs' thresholds.** A locating ramp at 4 mV a cycle followed
+  by 8 mV windows of the 0.5 mV-a-cycle ramp cut the offsets run by 44 to 46 %, but moved
+  offsets by up to 0.76 mV at typical and 0.50 mV at fast against the full +-20 mV ramps. Windows
+  that started later, had a 10 mV lead-in or sat 3 mV past the locating thresholds all missed by
+  0.5 to 0.76 mV. The full ramp repeats to 1e-4 mV with a smaller step, so the threshold depends
+  on the input over the previous tens of ns, and the block runs keep their full ramps.
 - **Mismatch draw depends on ngspice's start-up file.** The same header and seed gave other
   offsets when the block runs were made outside signoff, whose start-up file sets
   ngbehavior=hsa. Draws repeat only under the same start-up settings, so figures are taken from
@@ -242,6 +248,12 @@ DCO and clock buffer
   the 0.01 ps that seven printed digits resolve, so wrdata wrote equal times and the reader
   stopped the model bench at slow. The reader keeps the last row of such a run and still fails on
   time that runs backwards.
+- **Reference of the DCO-alone bench.** The bias bench loads ibn_dco with a wide PMOS diode and
+  reads 51.5, 41.0 and 64.5 uA at typical, slow and fast, while the bias block delivers 50.2, 40.0
+  and 62.85 uA into the extracted DCO's own input (operating points of the two together). A fixed
+  50 uA reference in the DCO-alone bench would have been 0.4 % low at typical, 25 % high at slow
+  and 20 % low at fast. The bench's reference now follows the bias block from a table at each
+  corner, and the bench stops when the current it measures in the DCO's pin is more than 1 % off.
 
 DCO layout
 ----------
@@ -499,6 +511,23 @@ Lane
   mean of its two static frequencies: at typical the sequence dithering 28 % of the time between
   fine 21 and 22 ran 721 ppm above the interpolation, where fine 21 alone ran 95 ppm below the
   DCO bench (open, row lane_model_frequency).
+- **PRBS rows met away from the loop's phase.** The centred run voted 5 early against 77 late at
+  typical, 23 against 57 at slow and 1 against 75 at fast, so the data crossed 45 to 50 ps before
+  the edge samplers decided. The channel delay came from the eye's flat top (about 20 ps early),
+  and the clock was carried 58 ns on the frequency of a pre-run whose DCO was still settling
+  (about 25 ps late). The pre-run is now the main run's first 35 ns, with the replayed codes and
+  the data running, and a fit of the slicer's response to each bit predicts every compared
+  crossing, since the crossings spread over about 100 ps with the pattern. A run whose median
+  crossing lands more than 10 ps from the edge samplers' decision is repeated once with its start
+  moved, and the votes are counted over the compared bits only.
+- **Clock scale from the pre-run's few words.** A line through the pre-run's edges from 23 to
+  35 ns against the replayed codes' nominal cycles gave the DCO's scale, 746 ppm above the
+  anchored model at slow, where the compared bits ran 44 ppm below it. The DCO lags each
+  fine-code step by 5 to 10 ns and overshoots when it steps back, and two words of dither do not
+  average that out. The slow lane landed 26 ps off and ran again, 53 minutes in all. The clock is
+  now carried on the anchored model's frequencies from the pre-run's phase. Read again on the
+  saved runs, that prediction misses the compared bits' edges by +2.2, -1.5 and +10.6 ps at slow,
+  typical and fast, against -27.7, -3.6 and +8.7 ps for the fitted scale.
 - **Lane cut off by its time limit.** At the accuracy settings the first lane on the logic's codes
   was still in its main run after 25 minutes and signoff stopped it. The lane and direction
   benches now have 60 minutes.
@@ -666,9 +695,22 @@ Eye scan
   number and ran one trial a search. The narrow and the full searches now have fixed counts.
 - **Scan DAC sweep time.** A bisection of twelve decisions at each of the 128 settings, each from a
   fresh operating point with the CTLE in the deck, would take about 15 CPU minutes. Each search but
-  the first on a sign now starts in an 8 mV window next to the last threshold (five decisions,
-  0.25 mV), falls back to the full range when the threshold lies outside, and the clock edge moved
-  from 0.4 to 0.1 ns so each transient is 0.8 ns.
+  the first on a sign started in an 8 mV window next to the last threshold (five decisions,
+  0.25 mV) and fell back to the full range when the threshold lay outside, and the clock edge moved
+  from 0.4 to 0.1 ns so each transient is 0.8 ns. That still cost 434 to 478 CPU s a corner (702
+  decisions). Each search now starts +-0.5 mV about a threshold predicted from the last step on the
+  same sign that changed the same low bits, checks the window's ends and moves past an end at
+  twice the width when the threshold lies outside it. It takes 347 to 378 decisions and 214 to
+  236 CPU s a corner, with every code within 0.25 mV of the old search.
+- **Compared bits without the mux delay.** The logic compared each scan phase with the data bit
+  at its nominal place, but the phase mux delays ck_scan by about 0.36 UI at typical, so phases
+  1, 2 and 5 read 10, 7 and 9 mismatches in 16 in an open eye on the transistor lane. The logic's
+  table now takes phases 1 to 4 with D180 and phase 5 with the next D0. It holds while the mux
+  delay lies between 0.25 and 0.5 UI.
+- **Sixteen scan decisions a step.** The scan sampler decides once a DCO cycle (2 UI), so 16
+  decisions at each of the eight steps need 256 UI, which does not fit a deck of about 150 UI. The
+  CI scan takes 8 decisions a step over 20 UI, and bits sampled or retimed across a change of
+  scan_sel are dropped.
 
 Co-simulation
 -------------
