@@ -353,14 +353,23 @@ Plots
 
    The same at fast.
 
-.. figure:: bathtub.png
+.. figure:: eye_scan_2d.png
 
-   Bathtub of the model at nominal parameters.
+   Two-dimensional eye scan on the model at typical (``make figures``): scan-to-data mismatches
+   against the scan sampler's phase and offset code, with the scan DAC measured at every code by
+   the scan_offset deck, the sampler offsets of the fixed-seed mismatch run and the DCO curve of
+   the extracted DCO. The transistor lane's scan runs in CI along phase at offset code 0
+   (row scan_width_error), and ``make scan-2d`` repeats it at a few offset codes.
 
 .. figure:: training_trace.png
 
-   Training trace of the RTL on the model at nominal parameters (``python3 -m
-   naklock.model_bench --nominal --plots doc``): band search, frequency lock and phase lock.
+   Training of the RTL on the model at typical with the measured parameters, on the extracted
+   sixteen-band DCO (``make figures``): band search, frequency lock and phase lock.
+
+.. figure:: bathtub.png
+
+   Bathtub of the model at typical with the same measured parameters, 0.02 UI rms random and
+   0.2 UIpp sinusoidal jitter (``make figures``).
 
 .. figure:: dco_layout.png
 
@@ -382,11 +391,10 @@ its figure and reason. The ones that bear on a user are these.
   minutes on four threads on an idle machine. The proportional path reaches the DCO two
   ck_div4 cycles after the demux word, one more than the first logic, because the majority vote
   does not close in one cycle at ss_100C_1v60.
-- The eye-scan sequencer compares each scan phase at its nominal place, while the phase mux
-  delays the scan clock by about 0.36 UI, so on silicon the sequencer's counts would be shifted by
-  that much. The transistor scan bench, which accounts for the delay, has run once at typical
-  and is not yet in CI.
-- The scan DAC is monotonic at every corner but uneven, with a step of 0.375 mV from code 3 to 4
+- The eye-scan sequencer's compared-bit table includes the phase mux's delay of about 0.36 UI
+  at typical, and holds while that delay lies between 0.25 and 0.5 UI. The scan is checked on
+  transistors at typical only.
+- The scan DAC is monotonic at every corner but uneven, with a step of 0.125 mV from code 3 to 4
   at fast and 15 to 26 mV at the carry into bit 5. Its range is about +-230 mV, not +-180 mV.
 - The CTLE's three peaking bits span only about 3 dB of the plan's 10 to 16 dB.
 - The lane, model, DCO and scan benches cost several times the plan's CPU, so CI runs for 55
