@@ -17,14 +17,17 @@ test:
 # to 23 and cost the lane half as much CPU again. The dco and crossings runs end in the first
 # third of naklock's, which then has the eight cores to itself.
 # The benches fan out into ngspice processes and OpenROAD threads on top of that, so those take
-# core slots (naklock.cores), eight in all for the three runs.
+# core slots (naklock.cores), eight in all for the three runs, two of them kept for the lane and
+# scan benches, whose chains of decks are the longest.
 JOBS_naklock := 8
 JOBS_dco := 1
 JOBS_crossings := 1
 SLOTS := 8
+RESERVED := 2
 
 signoff: export NAKLOCK_SLOT_DIR = $(CURDIR)/build/slots
 signoff: export NAKLOCK_SLOTS = $(SLOTS)
+signoff: export NAKLOCK_RESERVED = $(RESERVED)
 signoff: pex
 	@mkdir -p build/check; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \

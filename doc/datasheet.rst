@@ -310,29 +310,51 @@ fixed-seed mismatch run, and no noise of the samplers, the DCO or the supply. A 
 Power
 -----
 
-At typical the lane draws 16.6 pJ/bit from vdd over the compared bits, 20.8 mW at 1.25 Gb/s,
-with the DCO, its clock buffers and the whole data path included (lane bench, extracted DCO,
-clean-clone CI run of this release). The front end's own benches give its share (schematic, same
-run, typical process and supply at both temperature ends):
+The slice draws 20.8 mW at typical over the compared bits, 16.7 pJ/bit at 1.25 Gb/s (lane bench,
+extracted DCO, clean-clone CI run of commit ca915f5). Each block has its own supply pin on
+``rx_lane``, so the lane bench takes the blocks' currents apart:
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - -40 C
-     - 125 C
-   * - CTLE
-     - 2.71 mW
-     - 4.38 mW
-   * - Limiting amplifier
-     - 2.66 mW
-     - 4.18 mW
-   * - Bias core (27 C)
-     - 0.38 mW, 0.74 mW with its output mirrors
-     -
+     - typical
+     - slow
+     - fast
+   * - DCO
+     - 8.64 mW
+     - 6.76 mW
+     - 10.10 mW
+   * - Clock buffers
+     - 3.01 mW
+     - 2.79 mW
+     - 3.26 mW
+   * - Samplers (data, edge and scan)
+     - 0.78 mW
+     - 0.74 mW
+     - 0.85 mW
+   * - DET flops and state encoder
+     - 0.46 mW
+     - 0.44 mW
+     - 0.50 mW
+   * - Demux and clocking (divider, demuxes, phase muxes)
+     - 0.95 mW
+     - 0.86 mW
+     - 1.00 mW
+   * - Front end (termination, bias, CTLE, limiting amplifier)
+     - 6.98 mW
+     - 6.61 mW
+     - 7.76 mW
+   * - Slice
+     - 20.82 mW
+     - 18.19 mW
+     - 23.47 mW
 
-The DCO with its buffers, the samplers, the clocking and the logic are not yet measured one by
-one. The routed logic now closes timing, but its power report has not been read yet.
+The logic draws 28.6 mW at tt_025C_1v80 with ck_div4 at 156.25 MHz and ck_div8 at 78.125 MHz, the
+lane's own rate, and 57.2 mW at the periods that the flow times it for (3.2 and 6.4 ns). The
+figure is OpenROAD's report on the routed logic with its parasitics, the data inputs toggling in
+half the ck_div4 cycles and the register port held (flow bench, same CI run). Internal power
+is 71 % of it, switching 29 % and leakage under 0.1 uW.
 
 Plots
 -----
@@ -397,7 +419,7 @@ its figure and reason. The ones that bear on a user are these.
 - The scan DAC is monotonic at every corner but uneven, with a step of 0.125 mV from code 3 to 4
   at fast and 15 to 26 mV at the carry into bit 5. Its range is about +-230 mV, not +-180 mV.
 - The CTLE's three peaking bits span only about 3 dB of the plan's 10 to 16 dB.
-- The lane, model, DCO and scan benches cost several times the plan's CPU, so CI runs for 55
-  minutes against the plan's 30 and its later budget of 45.
+- CI took 52.9 minutes and 19,580 CPU s against the plan's 45 minutes, with the transistor scan
+  ending 12 minutes after every other bench.
 - The DCO is the only drawn block. The clock buffers, the bias and every other block are
   schematics with estimated wire loads.

@@ -398,22 +398,33 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
      - The lane's centred run votes mostly late: the PRBS rows are met away from the loop's own
        phase.
      - medium
-     - Align on the median crossing against the edge samplers' decision over the compared bits.
-     - Comes with the lane's alignment rework; the lane prints its votes today.
+     - Align on the median crossing against the edge samplers' decision over the compared bits:
+       crossings predicted from the pre-run's bit response, the clock carried on the anchored
+       model's frequencies, one rerun when the run lands more than 10 ps off, votes counted over
+       the compared bits only.
+     - Rows lane_crossing_alignment (within 15 ps) and lane_vote_balance (early share 0.25 to
+       0.75) at every corner, and the lane's horizontal margins on each side of the data
+       samplers' decision. CI run of ca915f5: -5.7, +1.7 and +6.5 ps with no rerun, votes 27/36,
+       32/31 and 22/41. The directions bench aligns the same way (-164.6 and +130.4 ps for data
+       0.2 UI early and late).
    * - F11
      - dco_overlap_extracted was never measured, because its bench holds undrawn cells.
      - medium
-     - A bench on the DCO alone, fed and loaded through real impedances.
-     - Comes with the drawn DCO's own bench; pending as dco:spec:dco_overlap_extracted.
+     - A bench on the DCO alone: its bias from a bench mirror of the bias block's output device
+       with the reference that the bias block gives at each corner, and each phase loaded by the
+       clock buffer's first three stages and their wire.
+     - dco_overlap_extracted met in ``signoff/dco.toml``: 13.2, 10.2 and 18.9 % (CI run of
+       ca915f5, SIGNOFF PASS).
    * - F12
      - CI took 51 to 80 minutes, with the configurations each on all eight cores and the
        directions decks one after another.
      - high
      - The configurations share the cores, and the four direction decks run side by side.
-     - ``signoff run -j`` and eight core slots (``naklock.cores``) for every ngspice process
-       and the flow in ``make signoff``, and the directions bench as built. The clean-clone CI
-       run of this release took 55 minutes and 23,368 CPU s; the README has its CPU table by
-       bench, and the plan's 45 minutes stay pending (cpu_budget).
+     - ``signoff run -j`` 8, 1 and 1 and eight core slots (``naklock.cores``), two of them kept
+       for the lane and scan benches, and two direction decks side by side. The clean-clone CI
+       run of ca915f5 took 52.9 minutes and 19,580 CPU s, with every bench but the scan done
+       after 41 minutes; the README has its CPU table by bench, and the 45 minutes stay pending
+       (cpu_budget). The kept slots came after that run.
 
 Review of the changed plan
 --------------------------
@@ -440,18 +451,21 @@ Review of the changed plan
      - 45 minutes of CI holds about 19,000 CPU s, and the flow and the scan must still fit.
      - high
      - A CPU budget of 19,000 CPU s in CI with at least 5,000 CPU s cut.
-     - Cut so far: the model's DCO curve on the bands that training can reach (model bench
-       1,263 to 1,340 down to 625 to 652 CPU s, lane 2,443 to 2,528 down to 1,770 to 1,942),
-       the CTLE fault on the model's eye (about 3,000 CPU s and 15 minutes of CI's tail), and
-       core slots against the load. A DC measure of the scan DAC was tried and missed by 9.6 to
-       17.3 mV (Design failures, Samplers). CI took 23,368 CPU s and 55 minutes, so the budget stays
-       pending as cpu_budget, with the scan not yet in CI.
+     - CI fell from 23,368 to 19,580 CPU s with the flow and the scan in it: the scan DAC sweep,
+       the offset deck, the start-up bench, the dco bench, the directions bench, four block decks
+       and the lane's training curve were cut, each checked against its old figures (README,
+       Cost). A DC measure of the scan DAC and shorter offset ramps in the block runs were tried
+       and not kept (Design failures). The 45 minutes stay pending as cpu_budget.
    * - G3
      - The scan's two CPU caps exclude each other.
      - medium
      - A one-dimensional transistor scan at offset code 0; the two-dimensional plot from the
        model.
-     - Comes with the transistor scan in CI; pending as eye_scan_sequencer and scan_cpu.
+     - The scan bench in CI at typical: scan.width_error_ui 0.078 UI (0.75 against the lane's
+       0.67 UI), 64 decisions, deck 1,400 CPU s and 1,816 with its training (deck over the
+       plan's 1,000, pending as scan_cpu). ``make figures`` draws the two-dimensional plot on
+       the model with the measured DAC and offsets, and ``make scan-2d`` is the transistor scan
+       at a few offset codes.
    * - G4
      - At the RTL's gain the four-state loop settles in one window, so the figure counts windows,
        not pulse rates.

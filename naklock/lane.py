@@ -1,4 +1,5 @@
 import argparse
+import os
 import resource
 import sys
 import time
@@ -412,6 +413,7 @@ def main(argv=None):
     env = environment()
     if args.directions:
         return directions(env)
+    os.environ["NAKLOCK_PRIORITY"] = "1"
     run_dir = env["dir"]
     began = time.time()
     vdd = env["vdd"]

@@ -219,6 +219,7 @@ def main(argv=None):
         except ValueError:
             raise ScanError(f"{OFFSET_ENV} {text!r} is not a whole number") from None
     offset_bits(args.offset)
+    os.environ["NAKLOCK_PRIORITY"] = "1"
     env = lane.environment()
     run_dir = env["dir"]
     began = time.time()

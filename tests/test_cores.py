@@ -81,3 +81,32 @@ def test_session_holds_its_slot_until_closed(tmp_path, monkeypatch):
         session.close()
     with cores.Slots(environ=slot_environ(slots, 1)) as after:
         assert after.indices == [0]
+
+
+def test_reserved_slots_are_left_to_priority_processes(tmp_path):
+    environ = {**slot_environ(tmp_path, 4), "NAKLOCK_RESERVED": "2"}
+    assert cores.usable(environ) == [0, 1]
+    assert cores.usable({**environ, "NAKLOCK_PRIORITY": "1"}) == [3, 2, 1, 0]
+    with cores.Slots(environ=environ) as first, cores.Slots(environ=environ) as second:
+        assert sorted(first.indices + second.indices) == [0, 1]
+        third = cores.Slots(environ=environ)
+        assert third._try(tmp_path) is None
+        with cores.Slots(environ={**environ, "NAKLOCK_PRIORITY": "1"}) as urgent:
+            assert urgent.indices == [3]
+
+
+def test_priority_takes_the_general_slots_once_the_reserved_are_held(tmp_path):
+    environ = {**slot_environ(tmp_path, 3), "NAKLOCK_RESERVED": "1", "NAKLOCK_PRIORITY": "1"}
+    with cores.Slots(2, environ=environ) as slots:
+        assert slots.indices == [2, 1]
+
+
+@pytest.mark.parametrize("reserved", ["-1", "4", "two"])
+def test_bad_reserve_fails(tmp_path, reserved):
+    with pytest.raises(cores.CoreError):
+        cores.Slots(environ={**slot_environ(tmp_path, 4), "NAKLOCK_RESERVED": reserved})
+
+
+def test_more_than_the_general_slots_fails(tmp_path):
+    with pytest.raises(cores.CoreError):
+        cores.Slots(3, environ={**slot_environ(tmp_path, 4), "NAKLOCK_RESERVED": "2"})

@@ -69,31 +69,37 @@ CI's sign-off (`make check`) runs every row at every corner and writes its repor
 | Row | Limit | typical | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 in at least 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted DCO | lane |
-| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 363.8 mV x 0.67 UI | 398.9 mV x 0.63 UI | 344.6 mV x 0.72 UI | extracted DCO | lane |
-| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 16.6 pJ/bit | 14.6 pJ/bit | 18.8 pJ/bit | extracted DCO | lane |
-| Model against transistor eye height | within 20 % | 0.60 % | 0.40 % | 1.33 % | model and extracted DCO | lane |
-| Lane DCO against the model's curve | within 500 ppm | 0 ppm | -44 ppm | +344 ppm | extracted DCO | lane |
+| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 364.0 mV x 0.67 UI | 399.0 mV x 0.63 UI | 344.0 mV x 0.70 UI | extracted DCO | lane |
+| Median data crossing against the edge samplers' decision, compared bits | within 15 ps | -5.7 ps | +1.7 ps | +6.5 ps | extracted DCO | lane |
+| Bang-bang votes early, late, compared bits (early share) | share 0.25 to 0.75 | 27, 36 (0.43) | 32, 31 (0.51) | 22, 41 (0.35) | extracted DCO | lane |
+| Horizontal margin before, after the data samplers' decision | | 0.458, 0.383 UI | 0.424, 0.349 UI | 0.456, 0.422 UI | extracted DCO | lane |
+| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 16.7 pJ/bit | 14.6 pJ/bit | 18.8 pJ/bit | extracted DCO | lane |
+| Model against transistor eye height | within 20 % | 0.54 % | 0.37 % | 1.51 % | model and extracted DCO | lane |
+| Lane DCO against the model's curve | within 500 ppm | -44 ppm | +38 ppm | +351 ppm | extracted DCO | lane |
+| Scanned eye width against the lane's, offset code 0, 8 phases of 8 decisions (stretch) | at most 0.25 UI | 0.078 UI (0.75 against 0.67 UI) | | | extracted DCO | scan |
 | Lock from a 10 % start (longer of the two) | at most 100 us | 23.19 us | 21.30 us | 23.91 us | model, extracted DCO curve | model |
 | Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model, extracted DCO curve | model |
 | Peak phase error in lock, jitter off, worst of five landings | at most 0.045 UI | 0.0425 UI | 0.0333 UI | 0.0525 UI (missed) | model, extracted DCO curve | model |
 | Four-state over two-state acquisition time constant, fine pull-in on one band, least of four starts (stretch) | at least 3 | 4.12 | 4.16 | 4.14 | model, extracted DCO curve | model |
 | Model's slicer-input eye on the transistor front end's pulse | at least 120 mV x 0.55 UI | 365.9 mV x 0.67 UI | 400.5 mV x 0.63 UI | 349.2 mV x 0.70 UI | model, schematic front end | model_eye |
 | Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 21, 0 | | | RTL | rtl |
-| Route violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 3.2 ns, ck_div8 6.4 ns | 0, at least 0 ns | 0; slow +0.123, +0.175 ns; fast +1.615, +0.026 ns | | | routed logic | flow |
-| Placed cells, unconstrained endpoints | plan: about 5,000, 0 | 6,837, 0 | | | routed logic | flow |
+| Route violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 3.2 ns, ck_div8 6.4 ns | 0, at least 0 ns | 0; slow +0.108, +0.278 ns; fast +1.618, +0.063 ns | | | routed logic | flow |
+| Placed cells, unconstrained endpoints | plan: about 5,000, 0 | 6,904, 0 | | | routed logic | flow |
+| Logic power at tt_025C_1v80, clocks at the lane's rate (at the SDC's periods) | | 28.6 mW (57.2 mW) | | | routed logic | flow |
 | Termination at the trimmed code | 90 to 110 ohm | 100.1 ohm (code 3) | 99.9 ohm (code 7) | 103.3 ohm (code 0) | schematic | termination |
 | Sampler resolves 20 mV | at most 300 ps at slow | | 215 ps at -40 C, 222 ps at 125 C | | schematic | sampler |
-| Sampler offset, sigma of 30 mismatch samples | at most 10 mV | 6.85 mV | | | schematic | offset |
-| DCO lowest, highest frequency | at most 560, at least 690 MHz | 401.8, 955.2 MHz (404.3, 988.4 at -40 C; 390.5, 908.9 at 125 C) | 316.6, 711.2 MHz (310.1, 731.2 at -40 C) | 536.5, 1354.2 MHz (476.8, 1131.1 at 125 C) | extracted | dco |
-| Least band overlap inside 560 to 690 MHz | at least 1 % | 13.5 % (15.1 % at -40 C, 10.2 % at 125 C) | 10.2 % (13.0 % at -40 C) | 18.8 % (12.0 % at 125 C) | extracted | dco |
+| Sampler offset, sigma of 30 mismatch samples | at most 10 mV | 6.94 mV | | | schematic | offset |
+| DCO lowest, highest frequency | at most 560, at least 690 MHz | 401.9, 954.8 MHz (404.5, 988.3 at -40 C; 390.6, 907.7 at 125 C) | 316.6, 711.3 MHz (310.2, 731.2 at -40 C) | 536.7, 1354.2 MHz (477.0, 1102.1 at 125 C) | extracted | dco |
+| Least band overlap inside 560 to 690 MHz | at least 1 % | 13.2 % (15.2 % at -40 C, 11.2 % at 125 C) | 10.2 % (13.4 % at -40 C) | 18.8 % (11.9 % at 125 C) | extracted | dco |
+| Least band overlap, DCO alone (bias from a bench mirror, phases loaded by the clock buffer's input stages) | at least 1 % | 13.2 % | 10.2 % | 18.9 % | extracted | dco.toml dco |
 | DCO fine LSB, share of f | plan: about 0.16 % | 0.31 % | 0.26 % (0.33 % at -40 C) | 0.35 % (0.27 % at 125 C) | extracted | dco |
 | DCO proportional step, up and down | at least 0.05 % | 0.154 %, 0.154 % | 0.139 %, 0.139 % | 0.170 %, 0.170 % | extracted | dco |
 | DCO frequency, extracted over schematic without wire (lowest, highest code) | | 0.78, 0.56 | 0.77, 0.56 | 0.78, 0.55 | extracted and schematic | dco, dco --schematic |
 | Failed DCO starts (both latched polarities, every band's end codes) | 0 | 0 of 36 | 0 of 36 (also at -40 C) | 0 of 36 (also at 125 C) | extracted | startup |
 | DCO period jitter with PRBS on the lane, band 10 fine 32 | under 2 ps rms | 0.157 ps (0.0101 % window to window) | | | schematic, first cut | accuracy modulation |
 | DCO area, wiring capacitance | | 83,160 um², 3,960 fF | | | extracted | dco.toml |
-| Four-state net count, DCO 20 LSB slow (574.3 MHz), fast (659.9 MHz) | up, down | +11, -8 | | | extracted DCO | directions |
-| Bang-bang votes, data 0.2 UI early, late | late, early | 23 late against 4, 26 early against 5 | | | extracted DCO | directions |
+| Four-state net count, DCO 20 LSB slow (574.3 MHz), fast (662.4 MHz), three words each | up, down | +4, -4 | | | extracted DCO | directions |
+| Bang-bang votes, data 0.2 UI early, late, 16 bits each (median crossing against the edge decision) | late, early | 9 late against 0 (-164.6 ps), 9 early against 0 (+130.4 ps) | | | extracted DCO | directions |
 
 Lock times, error counts and the phase error in lock were taken with the RTL in the loop
 (Verilator through cocotb) on the bit-by-bit model. The phase error in lock is the worst of five
@@ -114,10 +120,29 @@ rotation_counts_match_model). The error counts are an estimate: they assume PRBS
 run, and no noise of the samplers, the DCO or the supply. ngspice's devices are silent in
 transient, so a lane run of 127 bits shows the eye and the bit path, not an error rate. The eyes at
 typical, slow and fast (written by the lane bench over the compared bits in that CI run) are in
-`doc/eye_typical.png`, `doc/eye_slow.png` and `doc/eye_fast.png`, the
-channel's loss in `doc/channel_loss.png`, and the training trace and the bathtub (model, nominal
-parameters, written by `python3 -m naklock.model_bench --nominal --plots doc`) in
-`doc/training_trace.png` and `doc/bathtub.png`.
+`doc/eye_typical.png`, `doc/eye_slow.png` and `doc/eye_fast.png`, and the
+channel's loss in `doc/channel_loss.png`. The two-dimensional eye scan, the training trace and the
+bathtub come from the model at typical with the measured parameters (block runs, the scan DAC
+measured at every code by the scan_offset deck, the extracted DCO's curve), written by
+`make figures` on the commit named in each plot: `doc/eye_scan_2d.png` (82 offset codes and all
+four phases of each data eye open, 0.81 UI on a 1/32 UI grid), `doc/training_trace.png` (lock
+23.19 us after training starts from 562.5 MHz) and `doc/bathtub.png` (0.369 UI open at 1e-12).
+
+The lane is aligned at the loop's own phase. Its first 35 ns are run first with the replayed codes
+and the data running: a fit of the slicer's response to each bit predicts every compared crossing,
+and the clock is carried from the pre-run's phase on the anchored model's frequencies. The main run
+is repeated once with its start moved when its median crossing lands more than 10 ps from the edge
+samplers' decision; none was repeated in the CI run. The lane's supply is split by block:
+
+| Block (lane bench, typical, over the compared bits) | Power |
+|---|---|
+| DCO | 8.64 mW |
+| Clock buffers | 3.01 mW |
+| Samplers (data, edge, scan) | 0.78 mW |
+| DET flops and state encoder | 0.46 mW |
+| Demux and clocking (divider, demuxes, phase muxes) | 0.95 mW |
+| Front end (termination, bias, CTLE, limiting amplifier) | 6.98 mW |
+| Sum, 16.66 pJ/bit at 1.25 Gb/s | 20.82 mW |
 
 ## Cost
 
@@ -129,44 +154,63 @@ merges parallel fingers, which halved the cost of a DCO code (220 to 99 CPU s at
 each). The model's DCO curve sweeps only the bands that training can search and that reach the
 net-count sweep's window, at fine 0 and 63, and takes every band's bow from the centre band;
 the bands outside are scaled from their neighbours by the typical ratios and named as estimated
-in the bench's notes. The landing codes are then run exactly. The four decks of the directions
+in the bench's notes. The landing codes are then run exactly. The two decks of the directions
 bench run side by side. Every ngspice process and the flow's OpenROAD run take core slots
 (`naklock.cores`), eight for the three configurations of `make check`, so that the benches' own
 fan-out does not load the machine past its cores.
 
 The logic is timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 at 3.2 ns and
-ck_div8 at 6.4 ns, and places as 6,837 cells (82,244 um²). Every run of the flow on the final
-logic gave the same result to the digit. Run alone by `python3 -m naklock.flow_bench`, the flow
-took 687 s of wall time over its steps (715 s for the command) and 2,080 CPU s on four threads on
-an otherwise idle machine, and 888 s (921 s) and 2,670 CPU s in a run that had one lane deck
-beside it for its first six minutes. The bench `flow` took 1,106 s and 2,743 CPU s in the CI run
-below, and two earlier runs side by side with three lane benches took 1,206 and 1,208 s. Each
-routed with 0 violations and 0 unconstrained endpoints, with setup and hold slack of +0.123 and
-+0.175 ns at slow and +1.615 and +0.026 ns at fast.
+ck_div8 at 6.4 ns, and places as 6,904 cells (82,274 um²). Run alone by
+`python3 -m naklock.flow_bench` on the previous logic, the flow took 687 s of wall time over its
+steps and 2,080 CPU s on four threads on an otherwise idle machine. The bench `flow` took 954 s and
+2,446 CPU s in the CI run below, routed with 0 violations and 0 unconstrained endpoints, with
+setup and hold slack of +0.108 and +0.278 ns at slow and +1.618 and +0.063 ns at fast. After the
+route, OpenROAD reports the logic's power at tt_025C_1v80 with the data inputs toggling in half
+the ck_div4 cycles: 57.2 mW at the SDC's clocks, which time the logic for a 1.25 GHz DCO, and
+28.6 mW at the lane's own rate.
 
-The clean-clone CI run of this release (`.ci/run` with an empty HOME, eight cores, nothing else
-running) took 55 min (3,301 s) from the clone to the last verdict and 23,368 CPU s (user and
-system time of every process that the run waited for, printed at its end), against the 60
-minutes that this release aimed at and the plan's 45. The naklock configuration's rows took
-3,153 s and its three faults 97 s after them; the dco and crossings configurations ended after
-1,277 and 833 s. The configurations run side by side with `signoff run -j 6`, `-j 1` and `-j 2`,
-and every ngspice process and the flow take core slots, eight in all. The fault on the CTLE
-capacitor fails the model's eye (bench `model_eye`, about 45 CPU s a corner) where it reran the
-whole model bench at every corner before. CPU seconds of the command benches in that run, which
-add up to 18,043 s; the rest went to the benches that signoff runs as decks (the block benches,
-the 30 mismatch samples and the scan DAC sweep), the layout checks and the tests:
+The clean-clone CI run of commit ca915f5 (`.ci/run` with an empty HOME, eight cores, nothing else
+running) took 52.9 min (3,175 s) from the clone to the last verdict and 19,580 CPU s (user and
+system time of every process that the run waited for, printed at its end), against the plan's 45
+minutes and about 19,000 CPU s. The naklock configuration's rows took 3,023 s and its three
+faults 95 s after them; the dco and crossings configurations ended after about 743 and 1,696 s. The
+configurations run side by side with `signoff run -j 8`, `-j 1` and `-j 1`, and every ngspice
+process and the flow take core slots, eight in all. Every bench but the scan had ended 41 minutes
+into the run. The scan started 9 minutes in, as signoff orders it, and its deck then waited 634 s
+for a core slot behind shorter benches, so it ended 12 minutes after the rest. The slots now keep
+two of the eight for the lane and scan benches (`NAKLOCK_RESERVED`, `NAKLOCK_PRIORITY`), which
+this run did not yet have. CPU seconds of the command benches in that run, which add up to
+15,861 s; the rest went to the benches that signoff runs as decks (the block benches, the 30
+mismatch samples and the scan DAC sweep), the layout checks and the tests:
 
-| Bench | CPU s |
-|---|---|
-| lane (typical, slow, fast) | 1,875, 1,770, 1,942 |
-| model (typical, slow, fast), of which the DCO curve | 652, 625, 642; 191, 267, 192 |
-| model_eye (typical, slow, fast) | 44, 46, 41 |
-| flow | 2,743 (1,106 s of wall time) |
-| directions | 1,937 |
-| dco (seven runs in naklock, three in dco, two in crossings) | 222 to 371 a run |
-| startup (five runs) | 302 to 393 a run |
-| rtl | 84 |
-| faults (model_eye at three corners, rtl) | 145, 83 |
+| Bench | CPU s | Before this release |
+|---|---|---|
+| lane (typical, slow, fast) | 1,828, 1,674, 1,814 | 1,875, 1,770, 1,942 |
+| model (typical, slow, fast), of which the DCO curve | 673, 617, 566; 239, 267, 168 | 652, 625, 642 |
+| model_eye (typical, slow, fast) | 42, 49, 51 | 44, 46, 41 |
+| scan (typical): training, pre-run and deck | 1,816: 415, 1,400 | not in CI |
+| flow | 2,446 (954 s of wall time) | 2,743 |
+| directions (two decks side by side) | 1,140 | 1,937 (four decks) |
+| dco (seven runs in naklock, two in crossings) | 170 to 239 a run | 222 to 371 |
+| dco alone (three runs in dco.toml) | 101 to 144 a run | not measured |
+| startup (five runs) | 160 to 179 a run | 302 to 393 |
+| rtl | 88 | 84 |
+
+The cuts of this release, each with every printed figure checked against the old bench:
+
+- The scan DAC sweep brackets each code's search about a threshold predicted from the last step
+  with the same low bits (347 to 378 decisions a corner against 702), within 0.25 mV of the old
+  search at every code.
+- The offset deck places its 0.5 mV-a-cycle ramps 3 mV beyond the thresholds of a coarse ramp
+  and keeps the full ramp as its fallback (every sample within 0.24 mV).
+- The start-up bench judges every start in windows of 5 periods and runs a start again in the
+  old 8-period window when it falls short.
+- The dco bench sweeps only the bands about 560 to 690 MHz and takes the centre, proportional and
+  carry figures from four short runs; the DCO-alone bench does the same.
+- The phase mux deck times its eight paths in one transient, and the state encoder, DET flop and
+  demux decks run under KLU with fewer or shorter probe runs at the same search depth.
+- The lane and scan benches train on a curve swept over the bands about 600 to 650 MHz, which
+  lands on the same codes as the full curve at every corner.
 
 The budgets still missed and the plan's 45 minutes are on the pending list (cpu_budget).
 
