@@ -420,6 +420,6 @@ its figure and reason. The ones that bear on a user are these.
   at fast and 15 to 26 mV at the carry into bit 5. Its range is about +-230 mV, not +-180 mV.
 - The CTLE's three peaking bits span only about 3 dB of the plan's 10 to 16 dB.
 - CI took 52.9 minutes and 19,580 CPU s against the plan's 45 minutes, with the transistor scan
-  ending 12 minutes after every other bench.
+  ending 10 minutes after every other bench.
 - The DCO is the only drawn block. The clock buffers, the bias and every other block are
   schematics with estimated wire loads.

@@ -10,7 +10,7 @@ from pathlib import Path
 # NAKLOCK_SLOT_DIR a process runs at once.
 # The top NAKLOCK_RESERVED slots are kept for processes that run with NAKLOCK_PRIORITY set, the
 # lane and scan benches, whose long chains of decks set CI's wall time. In one CI run the scan's
-# deck waited 634 s for a slot behind shorter benches and ended 12 minutes after the rest.
+# deck waited 634 s for a slot behind shorter benches and ended 10 minutes after the rest.
 POLL_S = 0.2
 
 

@@ -177,7 +177,7 @@ faults 95 s after them; the dco and crossings configurations ended after about 7
 configurations run side by side with `signoff run -j 8`, `-j 1` and `-j 1`, and every ngspice
 process and the flow take core slots, eight in all. Every bench but the scan had ended 41 minutes
 into the run. The scan started 9 minutes in, as signoff orders it, and its deck then waited 634 s
-for a core slot behind shorter benches, so it ended 12 minutes after the rest. The slots now keep
+for a core slot behind shorter benches, so it ended 10 minutes after the rest. The slots now keep
 two of the eight for the lane and scan benches (`NAKLOCK_RESERVED`, `NAKLOCK_PRIORITY`), which
 this run did not yet have. CPU seconds of the command benches in that run, which add up to
 15,861 s; the rest went to the benches that signoff runs as decks (the block benches, the 30
