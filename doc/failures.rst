@@ -585,6 +585,11 @@ Logic
 Model
 -----
 
+- **Training curve too narrow.** The lane and scan benches train on a curve swept only about
+  625 MHz, with the other bands scaled from the typical ratios. At 610 to 640 MHz band 4 became
+  estimated, the typical start code near 562.5 MHz moved from band 5 fine 44 to band 4 fine 62,
+  and the band search ended in band 7 instead of 8 (an offline check on the model).
+  The window is 600 to 650 MHz, which lands on the same codes as the full curve at every corner.
 - **Slow tail of the pulse.** The nominal channel-plus-CTLE pulse stays above 0.1 % of its peak
   for 73 ns (about 90 UI), because the skin-effect loss keeps falling at low frequency. A direct
   sum over that pulse cost about 90 terms a sample and 2 ms a word. The step response is now
