@@ -90,10 +90,13 @@ class Session:
         probes = list(probes)
         out = f"{name or self.name}_{self.runs}.txt"
         self.runs += 1
-        commands = [f"tran {step:.4e} {t_stop:.9e} {t_start:.9e} {max_step:.4e}"]
+        # Only the probes are kept. Storing every vector grew a lane deck's ngspice past 2 GB and
+        # cost the DCO decks 5 to 25 % more CPU. The save list is deleted after the run, so that
+        # a later op or let in the session still sees every node.
+        commands = [f"save {' '.join(probes)}", f"tran {step:.4e} {t_stop:.9e} {t_start:.9e} {max_step:.4e}"]
         if linearize:
             commands.append(f"linearize {' '.join(probes)}")
-        commands += [f"wrdata {out} {' '.join(probes)}", "destroy all"]
+        commands += [f"wrdata {out} {' '.join(probes)}", "destroy all", "delete all"]
         self.send(commands)
         try:
             return wave.read_wrdata(self.run_dir / out, probes, t_stop=t_stop * (1 - 1e-6))
