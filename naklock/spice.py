@@ -91,7 +91,7 @@ class Session:
         out = f"{name or self.name}_{self.runs}.txt"
         self.runs += 1
         # Only the probes are kept. Storing every vector grew a lane deck's ngspice past 2 GB and
-        # cost the DCO decks 5 to 25 % more CPU. The save list is deleted after the run, so that
+        # cost the DCO decks 5 to 30 % more CPU. The save list is deleted after the run, so that
         # a later op or let in the session still sees every node.
         commands = [f"save {' '.join(probes)}", f"tran {step:.4e} {t_stop:.9e} {t_start:.9e} {max_step:.4e}"]
         if linearize:
