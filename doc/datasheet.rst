@@ -311,7 +311,7 @@ Power
 -----
 
 The slice draws 20.8 mW at typical over the compared bits, 16.7 pJ/bit at 1.25 Gb/s (lane bench,
-extracted DCO, clean-clone CI run of commit ca915f5). Each block has its own supply pin on
+extracted DCO, clean-clone CI run of commit dd7920f). Each block has its own supply pin on
 ``rx_lane``, so the lane bench takes the blocks' currents apart:
 
 .. list-table::
@@ -409,8 +409,8 @@ its figure and reason. The ones that bear on a user are these.
 - The DET flop settles in 470 ps at ss, -40 C, 1.71 V against 400 ps, and the state encoder's
   dynamic retimers leave a bit up to 634 mV from a rail 0.7 ns after capture. The four-state
   detector's direction was right in every transistor run, but these margins are open.
-- The logic places as about 6,840 cells against the plan's 5,000. The flow takes about 12
-  minutes on four threads on an idle machine. The proportional path reaches the DCO two
+- The logic places as about 6,900 cells against the plan's 5,000. The flow took 9 to 12
+  minutes on four threads in the recorded runs. The proportional path reaches the DCO two
   ck_div4 cycles after the demux word, one more than the first logic, because the majority vote
   does not close in one cycle at ss_100C_1v60.
 - The eye-scan sequencer's compared-bit table includes the phase mux's delay of about 0.36 UI
@@ -419,7 +419,5 @@ its figure and reason. The ones that bear on a user are these.
 - The scan DAC is monotonic at every corner but uneven, with a step of 0.125 mV from code 3 to 4
   at fast and 15 to 26 mV at the carry into bit 5. Its range is about +-230 mV, not +-180 mV.
 - The CTLE's three peaking bits span only about 3 dB of the plan's 10 to 16 dB.
-- CI took 52.9 minutes and 19,580 CPU s against the plan's 45 minutes, with the transistor scan
-  ending 10 minutes after every other bench.
 - The DCO is the only drawn block. The clock buffers, the bias and every other block are
   schematics with estimated wire loads.

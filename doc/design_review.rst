@@ -422,9 +422,10 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
      - The configurations share the cores, and the four direction decks run side by side.
      - ``signoff run -j`` 8, 1 and 1 and eight core slots (``naklock.cores``), two of them kept
        for the lane and scan benches, and two direction decks side by side. The clean-clone CI
-       run of ca915f5 took 52.9 minutes and 19,580 CPU s, with every bench but the scan done
-       after 41 minutes; the README has its CPU table by bench, and the 45 minutes stay pending
-       (cpu_budget). The kept slots came after that run.
+       run of dd7920f took 25.5 minutes and 10,098 CPU s, 1.56 and 10.3 typical lane benches
+       (the run of ca915f5, without the kept slots and on another machine: 52.9 minutes, 1.74 and
+       10.7 lanes). The README has its CPU table by bench, and cpu_budget in
+       ``signoff/pending`` names the budgets still missed and the scan as the last bench.
 
 Review of the changed plan
 --------------------------
@@ -455,17 +456,19 @@ Review of the changed plan
        the offset deck, the start-up bench, the dco bench, the directions bench, four block decks
        and the lane's training curve were cut, each checked against its old figures (README,
        Cost). A DC measure of the scan DAC and shorter offset ramps in the block runs were tried
-       and not kept (Design failures). The 45 minutes stay pending as cpu_budget.
+       and not kept (Design failures). The clean-clone CI run of dd7920f, whose simulation
+       sessions save only their probes, took 25.5 minutes and 10,098 CPU s (README, Cost).
    * - G3
      - The scan's two CPU caps exclude each other.
      - medium
      - A one-dimensional transistor scan at offset code 0; the two-dimensional plot from the
        model.
      - The scan bench in CI at typical: scan.width_error_ui 0.078 UI (0.75 against the lane's
-       0.67 UI), 64 decisions, deck 1,400 CPU s and 1,816 with its training (deck over the
-       plan's 1,000, pending as scan_cpu). ``make figures`` draws the two-dimensional plot on
-       the model with the measured DAC and offsets, and ``make scan-2d`` is the transistor scan
-       at a few offset codes.
+       0.67 UI), 64 decisions, deck 853 CPU s and 1,057 with its training in the clean-clone CI
+       run of dd7920f (1,400 and 1,816 CPU s in the run of ca915f5 on another machine). The
+       scan is the last bench of CI (cpu_budget). ``make figures`` draws the two-dimensional
+       plot on the model with the measured DAC and offsets, and ``make scan-2d`` is the
+       transistor scan at a few offset codes.
    * - G4
      - At the RTL's gain the four-state loop settles in one window, so the figure counts windows,
        not pulse rates.
