@@ -4,92 +4,143 @@ state_encoder retiming bench
 .options klu
 
 Vdd vdd 0 {vdd}
+Venc venc 0 {vdd}
 
 * CLOCKS
-* Each source is inverted by its kit driver, so ck_i rises at 1.0 ns + k * 1.6 ns and ck_ib 0.8 ns later.
-Vcki cki_src 0 PULSE({vdd} 0 0.975n 50p 50p 0.75n 1.6n)
-Vckib ckib_src 0 PULSE(0 {vdd} 0.975n 50p 50p 0.75n 1.6n)
-Xdrvi cki_src 0 0 vdd vdd ck_i sky130_fd_sc_hd__inv_4
-Xdrvib ckib_src 0 0 vdd vdd ck_ib sky130_fd_sc_hd__inv_4
-Cwi ck_i 0 20f
-Cwib ck_ib 0 20f
+* Each source drives a ring-like inverter and the lane's clock buffer. The buffer's delay runs from
+* about 150 to 420 ps over the corners, so a short first run times it and the control section then
+* moves every clock source to put the ck_i rises at 1.0 ns + k * 1.6 ns, ck_ib 0.8 ns later, and
+* the pck_i rises at 2.0 ns + k * 1.6 ns. Each clock carries the lane's 30 fF spine estimate
+* and the ck0 or ck4 pins that are not in this bench (samplers, DET flop, phase muxes, two
+* demuxes), which are the 142.3 and 136.0 fF of the DCO bench less 10 fF for the old encoder and
+* 16 fF for each demux taken out.
+Vcki cki_src 0 PULSE({vdd} 0 0.875n 50p 50p 0.75n 1.6n)
+Vckib ckib_src 0 PULSE(0 {vdd} 0.875n 50p 50p 0.75n 1.6n)
+Xringi cki_src 0 0 vdd vdd ringi sky130_fd_sc_hd__inv_1
+Xringib ckib_src 0 0 vdd vdd ringib sky130_fd_sc_hd__inv_1
+Cw_ringi ringi 0 5f   $ ring node and wire estimate
+Cw_ringib ringib 0 5f   $ ring node and wire estimate
+Xcbi ringi ck_i vdd 0 clock_buffer
+Xcbib ringib ck_ib vdd 0 clock_buffer
+Cw_ck_i ck_i 0 30f   $ wire estimate, clock spine
+Cw_ck_ib ck_ib 0 30f   $ wire estimate, clock spine
+Cl_ck_i ck_i 0 100f   $ other ck0 pins
+Cl_ck_ib ck_ib 0 94f   $ other ck4 pins
+
+* DIVIDED CLOCK
+* ck_div4 rises 0.4 ns after a ck_i rise, as the divider on ck2 places it.
+Vdiv div_src 0 PULSE({vdd} 0 1.375n 50p 50p 1.55n 3.2n)
+Xdiv div_src 0 0 vdd vdd ck_div4 sky130_fd_sc_hd__inv_4
+Cw_ck_div4 ck_div4 0 60f   $ wire estimate and other demux pins
 
 * STATE INPUTS
-* Each input toggles midway between sampling edges, every 3, 2, 5 and 7 slots of 0.8 ns, so both
-* clocks see many combinations.
-Vq0 q0_src 0 PULSE(0 {vdd} 1.375n 50p 50p 2.35n 4.8n)
+* Each input is driven by an inverter of the DET flop's output size. q45 and q135 toggle midway
+* between retiming edges. q0 and q90 take turns to toggle midway before every other edge, and in
+* between both toggle together 140 ps before to 80 ps after the edge, which swings the XOR pair
+* without changing the state. Those double toggles fall on ck_ib edges in the first half of the run
+* and on ck_i edges in the second.
+Vq0 q0_src 0 PWL(0 {vdd} 1.635n {vdd} 1.685n 0 2.175n 0 2.225n {vdd} 3.255n {vdd} 3.305n 0 4.875n 0
++ 4.925n {vdd} 5.375n {vdd} 5.425n 0 6.495n 0 6.545n {vdd} 8.115n {vdd} 8.165n 0 8.575n 0
++ 8.625n {vdd} 9.735n {vdd} 9.785n 0 11.355n 0 11.405n {vdd} 11.775n {vdd} 11.825n 0 12.975n 0
++ 13.025n {vdd} 14.595n {vdd} 14.645n 0 14.975n 0 15.025n {vdd} 16.215n {vdd} 16.265n 0
++ 17.835n 0 17.885n {vdd} 18.175n {vdd} 18.225n 0 19.455n 0 19.505n {vdd} 20.575n {vdd}
++ 20.625n 0 21.635n 0 21.685n {vdd} 23.255n {vdd} 23.305n 0 23.775n 0 23.825n {vdd}
++ 24.875n {vdd} 24.925n 0 26.495n 0 26.545n {vdd} 26.975n {vdd} 27.025n 0 28.115n 0
++ 28.165n {vdd} 29.735n {vdd} 29.785n 0 30.175n 0 30.225n {vdd} 31.355n {vdd} 31.405n 0
++ 32.975n 0 33.025n {vdd} 33.375n {vdd} 33.425n 0 34.595n 0 34.645n {vdd} 36.215n {vdd}
++ 36.265n 0 36.575n 0 36.625n {vdd} 37.835n {vdd} 37.885n 0 39.455n 0 39.505n {vdd})
+Vq90 q90_src 0 PWL(0 {vdd} 1.635n {vdd} 1.685n 0 3.255n 0 3.305n {vdd} 3.775n {vdd} 3.825n 0 4.875n 0
++ 4.925n {vdd} 6.495n {vdd} 6.545n 0 6.975n 0 7.025n {vdd} 8.115n {vdd} 8.165n 0 9.735n 0
++ 9.785n {vdd} 10.175n {vdd} 10.225n 0 11.355n 0 11.405n {vdd} 12.975n {vdd} 13.025n 0
++ 13.375n 0 13.425n {vdd} 14.595n {vdd} 14.645n 0 16.215n 0 16.265n {vdd} 16.575n {vdd}
++ 16.625n 0 17.835n 0 17.885n {vdd} 19.455n {vdd} 19.505n 0 19.775n 0 19.825n {vdd}
++ 21.635n {vdd} 21.685n 0 22.175n 0 22.225n {vdd} 23.255n {vdd} 23.305n 0 24.875n 0
++ 24.925n {vdd} 25.375n {vdd} 25.425n 0 26.495n 0 26.545n {vdd} 28.115n {vdd} 28.165n 0
++ 28.575n 0 28.625n {vdd} 29.735n {vdd} 29.785n 0 31.355n 0 31.405n {vdd} 31.775n {vdd}
++ 31.825n 0 32.975n 0 33.025n {vdd} 34.595n {vdd} 34.645n 0 34.975n 0 35.025n {vdd}
++ 36.215n {vdd} 36.265n 0 37.835n 0 37.885n {vdd} 38.175n {vdd} 38.225n 0 39.455n 0
++ 39.505n {vdd})
 Vq45 q45_src 0 PULSE(0 {vdd} 1.375n 50p 50p 1.55n 3.2n)
-Vq90 q90_src 0 PULSE(0 {vdd} 1.375n 50p 50p 3.95n 8n)
 Vq135 q135_src 0 PULSE(0 {vdd} 1.375n 50p 50p 5.55n 11.2n)
-Xdrv0 q0_src 0 0 vdd vdd q0 sky130_fd_sc_hd__inv_2
-Xdrv45 q45_src 0 0 vdd vdd q45 sky130_fd_sc_hd__inv_2
-Xdrv90 q90_src 0 0 vdd vdd q90 sky130_fd_sc_hd__inv_2
-Xdrv135 q135_src 0 0 vdd vdd q135 sky130_fd_sc_hd__inv_2
-Cw0 q0 0 10f
-Cw45 q45 0 10f
-Cw90 q90 0 10f
-Cw135 q135 0 10f
+XMd0n q0 q0_src 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMd0p q0 q0_src vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMd45n q45 q45_src 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMd45p q45 q45_src vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMd90n q90 q90_src 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMd90p q90 q90_src vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMd135n q135 q135_src 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMd135p q135 q135_src vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+Cw_q0 q0 0 10f   $ wire estimate
+Cw_q45 q45 0 10f   $ wire estimate
+Cw_q90 q90 0 10f   $ wire estimate
+Cw_q135 q135 0 10f   $ wire estimate
 
-Xdut q0 q45 q90 q135 ck_i ck_ib s0r s1r s0f s1f vdd 0 state_encoder
+* The encoder has a supply of its own, so its current can be read.
+Xdut q0 q45 q90 q135 ck_i ck_ib s0r s1r s0f s1f venc 0 state_encoder
 
-* DEMUX INPUTS
-* A kit inverter stands for the input stage of the demux flop (about 2 fF of gate).
-Xl0r s0r 0 0 vdd vdd n0r sky130_fd_sc_hd__inv_1
-Xl1r s1r 0 0 vdd vdd n1r sky130_fd_sc_hd__inv_1
-Xl0f s0f 0 0 vdd vdd n0f sky130_fd_sc_hd__inv_1
-Xl1f s1f 0 0 vdd vdd n1f sky130_fd_sc_hd__inv_1
-Cw0r s0r 0 10f
-Cw1r s1r 0 10f
-Cw0f s0f 0 10f
-Cw1f s1f 0 10f
+* DEMUX
+* Wired as in the lane: the streams retimed on ck_i are taken on ck_ib and the reverse.
+Xdm_s0r s0r ck_ib ck_div4 w0r0 w0r1 w0r2 w0r3 vdd 0 demux
+Xdm_s1r s1r ck_ib ck_div4 w1r0 w1r1 w1r2 w1r3 vdd 0 demux
+Xdm_s0f s0f ck_i ck_div4 w0f0 w0f1 w0f2 w0f3 vdd 0 demux
+Xdm_s1f s1f ck_i ck_div4 w1f0 w1f1 w1f2 w1f3 vdd 0 demux
+Cw_s0r s0r 0 10f   $ wire estimate
+Cw_s1r s1r 0 10f   $ wire estimate
+Cw_s0f s0f 0 10f   $ wire estimate
+Cw_s1f s1f 0 10f   $ wire estimate
 
 * RETIMER SETUP AND HOLD PROBES
-* Four more encoders see one q0 edge each near the second ck_i rise (about 2.0 ns), with the other
+* Four more encoders see one q0 edge each near the second pck_i rise (about 3.6 ns), with the other
 * inputs low so that s0 follows q0. Setup probes move q0 to the opposite of its level at the first
 * rise before the edge. Hold probes move it there well before the edge and back after it. The
 * control section places those edges. The main run holds three tests at the probes, the first step
-* of the search at 2.0 ns and both candidates for the second step, the lower at 5.2 ns and the
-* upper at 8.4 ns, each after a rise that captures the level before the test. Their edges follow
+* of the search at 3.6 ns and both candidates for the second step, the lower at 6.8 ns and the
+* upper at 10.0 ns, each after a rise that captures the level before the test. Their edges follow
 * from the starting brackets in the control section and must move with them. The probe runs that
-* follow stop at 2.8 ns, after the first test.
-Vpcki pcki_src 0 PWL(0 {vdd} 0.375n {vdd} 0.425n 0 1.175n 0 1.225n {vdd} 1.975n {vdd} 2.025n 0 2.775n 0 2.825n {vdd}
-+ 3.575n {vdd} 3.625n 0 4.375n 0 4.425n {vdd} 5.175n {vdd} 5.225n 0 5.975n 0 6.025n {vdd}
-+ 6.775n {vdd} 6.825n 0 7.575n 0 7.625n {vdd} 8.375n {vdd} 8.425n 0 9.175n 0 9.225n {vdd})
-Vpckib pckib_src 0 PWL(0 0 0.375n 0 0.425n {vdd} 1.175n {vdd} 1.225n 0 1.975n 0 2.025n {vdd} 2.775n {vdd} 2.825n 0
-+ 3.575n 0 3.625n {vdd} 4.375n {vdd} 4.425n 0 5.175n 0 5.225n {vdd} 5.975n {vdd} 6.025n 0
-+ 6.775n 0 6.825n {vdd} 7.575n {vdd} 7.625n 0 8.375n 0 8.425n {vdd} 9.175n {vdd} 9.225n 0)
-Xpdrvi pcki_src 0 0 vdd vdd pck_i sky130_fd_sc_hd__inv_4
-Xpdrvib pckib_src 0 0 vdd vdd pck_ib sky130_fd_sc_hd__inv_4
-Cpwi pck_i 0 20f
-Cpwib pck_ib 0 20f
-Vsur sur_src 0 PWL(0 {vdd} 1.9n {vdd} 1.95n 0 2.975n 0 3.025n {vdd}
-+ 5.2125n {vdd} 5.2625n 0 6.175n 0 6.225n {vdd} 8.1875n {vdd} 8.2375n 0)
-Vsuf suf_src 0 PWL(0 0 1.9n 0 1.95n {vdd} 2.975n {vdd} 3.025n 0
-+ 5.2125n 0 5.2625n {vdd} 6.175n {vdd} 6.225n 0 8.1875n 0 8.2375n {vdd})
-Vhor hor_src 0 PWL(0 {vdd} 1.175n {vdd} 1.225n 0 1.975n 0 2.025n {vdd}
-+ 4.375n {vdd} 4.425n 0 5.075n 0 5.125n {vdd} 7.575n {vdd} 7.625n 0 8.475n 0 8.525n {vdd})
-Vhof hof_src 0 PWL(0 0 1.175n 0 1.225n {vdd} 1.975n {vdd} 2.025n 0
-+ 4.375n 0 4.425n {vdd} 5.075n {vdd} 5.125n 0 7.575n 0 7.625n {vdd} 8.475n {vdd} 8.525n 0)
-Xpsur sur_src 0 0 vdd vdd sur sky130_fd_sc_hd__inv_2
-Xpsuf suf_src 0 0 vdd vdd suf sky130_fd_sc_hd__inv_2
-Xphor hor_src 0 0 vdd vdd hor sky130_fd_sc_hd__inv_2
-Xphof hof_src 0 0 vdd vdd hof sky130_fd_sc_hd__inv_2
-Cpsur sur 0 10f
-Cpsuf suf 0 10f
-Cphor hor 0 10f
-Cphof hof 0 10f
+* follow stop at 4.6 ns, after the first test. The probe clocks come through clock buffers of
+* their own, loaded so that pck_i carries what ck_i does with one encoder.
+Vpcki pcki_src 0 PULSE({vdd} 0 1.875n 50p 50p 0.75n 1.6n)
+Vpckib pckib_src 0 PULSE(0 {vdd} 1.875n 50p 50p 0.75n 1.6n)
+Xpringi pcki_src 0 0 vdd vdd pringi sky130_fd_sc_hd__inv_1
+Xpringib pckib_src 0 0 vdd vdd pringib sky130_fd_sc_hd__inv_1
+Cpw_ringi pringi 0 5f   $ ring node and wire estimate
+Cpw_ringib pringib 0 5f   $ ring node and wire estimate
+Xpcbi pringi pck_i vdd 0 clock_buffer
+Xpcbib pringib pck_ib vdd 0 clock_buffer
+Cpl_ck_i pck_i 0 124f   $ spine and other ck0 pins, less three encoder pins
+Cpl_ck_ib pck_ib 0 54f   $ spine and other ck4 pins, less three encoder and two demux pins
+Vsur sur_src 0 PWL(0 {vdd} 3.5n {vdd} 3.55n 0 4.575n 0 4.625n {vdd}
++ 6.8125n {vdd} 6.8625n 0 7.775n 0 7.825n {vdd} 9.7875n {vdd} 9.8375n 0)
+Vsuf suf_src 0 PWL(0 0 3.5n 0 3.55n {vdd} 4.575n {vdd} 4.625n 0
++ 6.8125n 0 6.8625n {vdd} 7.775n {vdd} 7.825n 0 9.7875n 0 9.8375n {vdd})
+Vhor hor_src 0 PWL(0 {vdd} 2.775n {vdd} 2.825n 0 3.575n 0 3.625n {vdd}
++ 5.975n {vdd} 6.025n 0 6.675n 0 6.725n {vdd} 9.175n {vdd} 9.225n 0 10.075n 0 10.125n {vdd})
+Vhof hof_src 0 PWL(0 0 2.775n 0 2.825n {vdd} 3.575n {vdd} 3.625n 0
++ 5.975n 0 6.025n {vdd} 6.675n {vdd} 6.725n 0 9.175n 0 9.225n {vdd} 10.075n {vdd} 10.125n 0)
+XMpsurn sur sur_src 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMpsurp sur sur_src vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMpsufn suf suf_src 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMpsufp suf suf_src vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMphorn hor hor_src 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMphorp hor hor_src vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMphofn hof hof_src 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMphofp hof hof_src vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+Cpw_sur sur 0 10f   $ wire estimate
+Cpw_suf suf 0 10f   $ wire estimate
+Cpw_hor hor 0 10f   $ wire estimate
+Cpw_hof hof 0 10f   $ wire estimate
 Xencsur sur 0 0 0 pck_i pck_ib psur nc1 nc2 nc3 vdd 0 state_encoder
 Xencsuf suf 0 0 0 pck_i pck_ib psuf nc4 nc5 nc6 vdd 0 state_encoder
 Xenchor hor 0 0 0 pck_i pck_ib phor nc7 nc8 nc9 vdd 0 state_encoder
 Xenchof hof 0 0 0 pck_i pck_ib phof nc10 nc11 nc12 vdd 0 state_encoder
-Xlsur psur 0 0 vdd vdd npsur sky130_fd_sc_hd__inv_1
-Xlsuf psuf 0 0 vdd vdd npsuf sky130_fd_sc_hd__inv_1
-Xlhor phor 0 0 vdd vdd nphor sky130_fd_sc_hd__inv_1
-Xlhof phof 0 0 vdd vdd nphof sky130_fd_sc_hd__inv_1
-Cpl1 psur 0 10f
-Cpl2 psuf 0 10f
-Cpl3 phor 0 10f
-Cpl4 phof 0 10f
+Xdm_sur psur pck_ib ck_div4 nd1 nd2 nd3 nd4 vdd 0 demux
+Xdm_suf psuf pck_ib ck_div4 nd5 nd6 nd7 nd8 vdd 0 demux
+Xdm_hor phor pck_ib ck_div4 nd9 nd10 nd11 nd12 vdd 0 demux
+Xdm_hof phof pck_ib ck_div4 nd13 nd14 nd15 nd16 vdd 0 demux
+Cpw_sur_out psur 0 10f   $ wire estimate
+Cpw_suf_out psuf 0 10f   $ wire estimate
+Cpw_hor_out phor 0 10f   $ wire estimate
+Cpw_hof_out phof 0 10f   $ wire estimate
 
 .control
 set num_threads=1
@@ -109,132 +160,171 @@ let gap = vector(4) * 0
 let setup_ps = 0
 let hold_ps = 0
 let seen = vector(4) * 0
+let tests = vector(3) * 0
+let tclk = 0
+let tlook = 0
+let main_delay = 0
+let probe_delay = 0
+let level = 0
 
-tran 10p 17.2n
-
-meas tran supply find v(vdd) at=1n
+* CLOCK ALIGNMENT
+tran 10p 2.6n
+meas tran supply find v(vdd) at=0.2n
 let vsup = supply
+let level = vsup / 2
+meas tran first_main when v(ck_i)=$&level rise=1
+meas tran first_probe when v(pck_i)=$&level rise=1
+let main_delay = 0.875e-9 - (first_main - 1.0e-9)
+let probe_delay = 1.875e-9 - (first_probe - 2.0e-9)
+alter @vcki[pulse] = [ $&vsup 0 $&main_delay 50p 50p 0.75n 1.6n ]
+alter @vckib[pulse] = [ 0 $&vsup $&main_delay 50p 50p 0.75n 1.6n ]
+alter @vpcki[pulse] = [ $&vsup 0 $&probe_delay 50p 50p 0.75n 1.6n ]
+alter @vpckib[pulse] = [ 0 $&vsup $&probe_delay 50p 50p 0.75n 1.6n ]
+
+tran 10p 41.2n
+
 let half = vsup/2
 let rail = 0.1 * vsup
-let tv = time
+let level20 = 0.2 * vsup
+let level80 = 0.8 * vsup
 let errors = 0
 let checks = 0
 let tcq = 0
+let edge_min = 1
+let edge_max = 0
+let glitch_edges = 0
+let glitch_early = 1
+let glitch_late = -1
 
-* CK_I EDGES
-let last0 = -1
-let last1 = -1
-let k = 1
-while k <= 10
-  meas tran tk when v(ck_i)=$&half rise=$&k
-  meas tran a0 find v(q0) at=$&tk
-  meas tran a45 find v(q45) at=$&tk
-  meas tran a90 find v(q90) at=$&tk
-  meas tran a135 find v(q135) at=$&tk
-  let want0 = (a0 gt half) ne (a90 gt half)
-  let want1 = (a45 gt half) ne (a135 gt half)
-  let quadrant = 2 * want0 + want1
-  let seen[quadrant] = 1
-  let tlook = tk + 0.7e-9
-  meas tran got0 find v(s0r) at=$&tlook
-  meas tran got1 find v(s1r) at=$&tlook
-  let checks = checks + 2
-  if abs(got0 - want0 * vsup) gt rail
-    let errors = errors + 1
+* CLOCK EDGES
+foreach clock ck_i ck_ib
+  let k = 2
+  while k <= 24
+    meas tran t20 when v($clock)=$&level20 rise=$&k
+    meas tran t80 when v($clock)=$&level80 rise=$&k
+    let edge_min = min(edge_min, t80 - t20)
+    let edge_max = max(edge_max, t80 - t20)
+    meas tran t80 when v($clock)=$&level80 fall=$&k
+    meas tran t20 when v($clock)=$&level20 fall=$&k
+    let edge_min = min(edge_min, t20 - t80)
+    let edge_max = max(edge_max, t20 - t80)
+    let k = k + 1
   end
-  if abs(got1 - want1 * vsup) gt rail
-    let errors = errors + 1
-  end
-  let window = (tv gt tk) * (tv lt tlook)
-  if (last0 ge 0) & (want0 ne last0)
-    let done = window * ((v(s0r) gt half) eq want0)
-    let delay = vecmin(tv * done + (1 - done)) - tk
-    if delay gt tcq
-      let tcq = delay
-    end
-  end
-  if (last1 ge 0) & (want1 ne last1)
-    let done = window * ((v(s1r) gt half) eq want1)
-    let delay = vecmin(tv * done + (1 - done)) - tk
-    if delay gt tcq
-      let tcq = delay
-    end
-  end
-  let last0 = want0
-  let last1 = want1
-  let k = k + 1
 end
 
-* CK_IB EDGES
-let last0 = -1
-let last1 = -1
-let k = 1
-while k <= 10
-  meas tran tk when v(ck_ib)=$&half rise=$&k
-  meas tran a0 find v(q0) at=$&tk
-  meas tran a45 find v(q45) at=$&tk
-  meas tran a90 find v(q90) at=$&tk
-  meas tran a135 find v(q135) at=$&tk
-  let want0 = (a0 gt half) ne (a90 gt half)
-  let want1 = (a45 gt half) ne (a135 gt half)
-  let quadrant = 2 * want0 + want1
-  let seen[quadrant] = 1
-  let tlook = tk + 0.7e-9
-  meas tran got0 find v(s0f) at=$&tlook
-  meas tran got1 find v(s1f) at=$&tlook
-  let checks = checks + 2
-  if abs(got0 - want0 * vsup) gt rail
-    let errors = errors + 1
+* RETIMED STATE
+* The inputs are read 250 ps ahead of each edge, where none of them moves. A double toggle nearer
+* the edge leaves the XOR as it was. Each bit is read at the retimer output 0.7 ns after the edge
+* and in the first stage of its demux 1.5 ns after it, which is 0.7 ns past the demux's own edge.
+foreach side 0 1
+  if $side = 0
+    set clock = ck_i
+    set out0 = s0r
+    set out1 = s1r
+    set first0 = xdm_s0r.s0
+    set first1 = xdm_s1r.s0
+    let last_edge = 25
+  else
+    set clock = ck_ib
+    set out0 = s0f
+    set out1 = s1f
+    set first0 = xdm_s0f.s0
+    set first1 = xdm_s1f.s0
+    let last_edge = 24
   end
-  if abs(got1 - want1 * vsup) gt rail
-    let errors = errors + 1
-  end
-  let window = (tv gt tk) * (tv lt tlook)
-  if (last0 ge 0) & (want0 ne last0)
-    let done = window * ((v(s0f) gt half) eq want0)
-    let delay = vecmin(tv * done + (1 - done)) - tk
-    if delay gt tcq
-      let tcq = delay
+  let last0 = -1
+  let last1 = -1
+  let k = 1
+  while k <= last_edge
+    meas tran tk when v($clock)=$&half rise=$&k
+    let tread = tk - 250e-12
+    meas tran a0 find v(q0) at=$&tread
+    meas tran a45 find v(q45) at=$&tread
+    meas tran a90 find v(q90) at=$&tread
+    meas tran a135 find v(q135) at=$&tread
+    let want0 = (a0 gt half) ne (a90 gt half)
+    let want1 = (a45 gt half) ne (a135 gt half)
+    let quadrant = 2 * want0 + want1
+    let seen[quadrant] = 1
+    let tlook = tk + 0.7e-9
+    meas tran got0 find v($out0) at=$&tlook
+    meas tran got1 find v($out1) at=$&tlook
+    let tcapture = tk + 1.5e-9
+    meas tran cap0 find v($first0) at=$&tcapture
+    meas tran cap1 find v($first1) at=$&tcapture
+    let checks = checks + 4
+    let errors = errors + (abs(got0 - want0 * vsup) gt rail) + (abs(got1 - want1 * vsup) gt rail)
+    let errors = errors + (abs(cap0 - want0 * vsup) gt rail) + (abs(cap1 - want1 * vsup) gt rail)
+    if (last0 ge 0) & (want0 ne last0)
+      meas tran tchange when v($out0)=$&half td=$&tk cross=1
+      let tcq = max(tcq, tchange - tk)
     end
-  end
-  if (last1 ge 0) & (want1 ne last1)
-    let done = window * ((v(s1f) gt half) eq want1)
-    let delay = vecmin(tv * done + (1 - done)) - tk
-    if delay gt tcq
-      let tcq = delay
+    if (last1 ge 0) & (want1 ne last1)
+      meas tran tchange when v($out1)=$&half td=$&tk cross=1
+      let tcq = max(tcq, tchange - tk)
     end
+    let tfrom = tk - 200e-12
+    meas tran tq0 when v(q0)=$&half td=$&tfrom cross=1
+    if tq0 lt (tk + 150e-12)
+      let glitch_edges = glitch_edges + 1
+      let glitch_early = min(glitch_early, tq0 - tk)
+      let glitch_late = max(glitch_late, tq0 - tk)
+    end
+    let last0 = want0
+    let last1 = want1
+    let k = k + 1
   end
-  let last0 = want0
-  let last1 = want1
-  let k = k + 1
 end
 
+meas tran encoder_current avg i(venc) from=1n to=40n
+let supply_ua = -encoder_current * 1e6
 let tcq_ps = tcq * 1e12
+let clock_edge_min_ps = edge_min * 1e12
+let clock_edge_max_ps = edge_max * 1e12
+let glitch_early_ps = glitch_early * 1e12
+let glitch_late_ps = glitch_late * 1e12
+let quadrants = seen[0] + seen[1] + seen[2] + seen[3]
 echo "checks = $&checks"
 echo "errors = $&errors"
-let quadrants = seen[0] + seen[1] + seen[2] + seen[3]
 echo "quadrants = $&quadrants"
 echo "tcq_ps = $&tcq_ps"
+echo "clock_edge_min_ps = $&clock_edge_min_ps"
+echo "clock_edge_max_ps = $&clock_edge_max_ps"
+echo "glitch_edges = $&glitch_edges"
+echo "glitch_early_ps = $&glitch_early_ps"
+echo "glitch_late_ps = $&glitch_late_ps"
+echo "supply_ua = $&supply_ua"
+
+* PROBE TESTS IN THE MAIN RUN
+let k = 0
+while k < 3
+  let edge = 2 + 2 * k
+  meas tran tedge when v(pck_i)=$&half rise=$&edge
+  let tests[k] = tedge + 0.7e-9
+  let k = k + 1
+end
 set half = "$&half"
 
 * SETUP AND HOLD
-* mid holds how far each probe's q0 edge sits from 2.0 ns at the source, before the edge for the
+* mid holds how far each probe's q0 edge sits from 3.6 ns at the source, before the edge for the
 * setup probes and after it for the hold probes. A setup probe passes when s0r takes the new
-* level, and a hold probe when s0r takes the level held before its edge. The main encoder is held
-* still in the probe runs, so only the probes set the time step.
-alter @vcki[pulse] = [ $&vsup $&vsup 0.975n 50p 50p 0.75n 1.6n ]
-alter @vckib[pulse] = [ 0 0 0.975n 50p 50p 0.75n 1.6n ]
-alter @vq0[pulse] = [ 0 0 1.375n 50p 50p 2.35n 4.8n ]
+* level, and a hold probe when s0r takes the level held before its edge. The main encoder and the
+* demux clock are held still in the probe runs, so only the probes set the time step.
+alter @vcki[pulse] = [ $&vsup $&vsup $&main_delay 50p 50p 0.75n 1.6n ]
+alter @vckib[pulse] = [ 0 0 $&main_delay 50p 50p 0.75n 1.6n ]
+alter @vdiv[pulse] = [ $&vsup $&vsup 1.375n 50p 50p 1.55n 3.2n ]
+alter @vq0[pwl] = [ 0 $&vsup 1n $&vsup ]
+alter @vq90[pwl] = [ 0 $&vsup 1n $&vsup ]
 alter @vq45[pulse] = [ 0 0 1.375n 50p 50p 1.55n 3.2n ]
-alter @vq90[pulse] = [ 0 0 1.375n 50p 50p 3.95n 8n ]
 alter @vq135[pulse] = [ 0 0 1.375n 50p 50p 5.55n 11.2n ]
 
 * FIRST TWO STEPS
 let mid = (low + high) / 2
-meas tran out_sur find v(psur) at=2.7n
-meas tran out_suf find v(psuf) at=2.7n
-meas tran out_hor find v(phor) at=2.7n
-meas tran out_hof find v(phof) at=2.7n
+let tlook = tests[0]
+meas tran out_sur find v(psur) at=$&tlook
+meas tran out_suf find v(psuf) at=$&tlook
+meas tran out_hor find v(phor) at=$&tlook
+meas tran out_hof find v(phof) at=$&tlook
 let pass = vector(4) * 0
 let pass[0] = out_sur gt $half
 let pass[1] = out_suf lt $half
@@ -245,19 +335,21 @@ let upper = (mid + high) / 2
 let high = pass * mid + (1 - pass) * high
 let low = pass * low + (1 - pass) * mid
 let mid = pass * lower + (1 - pass) * upper
-meas tran out_sur find v(psur) at=5.9n
-meas tran out_suf find v(psuf) at=5.9n
-meas tran out_hor find v(phor) at=5.9n
-meas tran out_hof find v(phof) at=5.9n
+let tlook = tests[1]
+meas tran out_sur find v(psur) at=$&tlook
+meas tran out_suf find v(psuf) at=$&tlook
+meas tran out_hor find v(phor) at=$&tlook
+meas tran out_hof find v(phof) at=$&tlook
 let pass_lower = vector(4) * 0
 let pass_lower[0] = out_sur gt $half
 let pass_lower[1] = out_suf lt $half
 let pass_lower[2] = out_hor gt $half
 let pass_lower[3] = out_hof lt $half
-meas tran out_sur find v(psur) at=9.1n
-meas tran out_suf find v(psuf) at=9.1n
-meas tran out_hor find v(phor) at=9.1n
-meas tran out_hof find v(phof) at=9.1n
+let tlook = tests[2]
+meas tran out_sur find v(psur) at=$&tlook
+meas tran out_suf find v(psuf) at=$&tlook
+meas tran out_hor find v(phor) at=$&tlook
+meas tran out_hof find v(phof) at=$&tlook
 let pass_upper = vector(4) * 0
 let pass_upper[0] = out_sur gt $half
 let pass_upper[1] = out_suf lt $half
@@ -270,23 +362,25 @@ let step = 2
 
 while step < 10
   let mid = (low + high) / 2
-  let e0 = 2.0e-9 - mid[0] - 25e-12
-  let f0 = 2.0e-9 - mid[0] + 25e-12
-  let e1 = 2.0e-9 - mid[1] - 25e-12
-  let f1 = 2.0e-9 - mid[1] + 25e-12
-  let e2 = 2.0e-9 + mid[2] - 25e-12
-  let f2 = 2.0e-9 + mid[2] + 25e-12
-  let e3 = 2.0e-9 + mid[3] - 25e-12
-  let f3 = 2.0e-9 + mid[3] + 25e-12
+  let e0 = 3.6e-9 - mid[0] - 25e-12
+  let f0 = 3.6e-9 - mid[0] + 25e-12
+  let e1 = 3.6e-9 - mid[1] - 25e-12
+  let f1 = 3.6e-9 - mid[1] + 25e-12
+  let e2 = 3.6e-9 + mid[2] - 25e-12
+  let f2 = 3.6e-9 + mid[2] + 25e-12
+  let e3 = 3.6e-9 + mid[3] - 25e-12
+  let f3 = 3.6e-9 + mid[3] + 25e-12
   alter @vsur[pwl] = [ 0 $&vsup $&e0 $&vsup $&f0 0 ]
   alter @vsuf[pwl] = [ 0 0 $&e1 0 $&f1 $&vsup ]
-  alter @vhor[pwl] = [ 0 $&vsup 1.175n $&vsup 1.225n 0 $&e2 0 $&f2 $&vsup ]
-  alter @vhof[pwl] = [ 0 0 1.175n 0 1.225n $&vsup $&e3 $&vsup $&f3 0 ]
-  tran 10p 2.8n
-  meas tran out_sur find v(psur) at=2.7n
-  meas tran out_suf find v(psuf) at=2.7n
-  meas tran out_hor find v(phor) at=2.7n
-  meas tran out_hof find v(phof) at=2.7n
+  alter @vhor[pwl] = [ 0 $&vsup 2.775n $&vsup 2.825n 0 $&e2 0 $&f2 $&vsup ]
+  alter @vhof[pwl] = [ 0 0 2.775n 0 2.825n $&vsup $&e3 $&vsup $&f3 0 ]
+  tran 10p 4.6n
+  meas tran tclk when v(pck_i)=$half rise=2
+  let tlook = tclk + 0.7e-9
+  meas tran out_sur find v(psur) at=$&tlook
+  meas tran out_suf find v(psuf) at=$&tlook
+  meas tran out_hor find v(phor) at=$&tlook
+  meas tran out_hof find v(phof) at=$&tlook
   let pass = vector(4) * 0
   let pass[0] = out_sur gt $half
   let pass[1] = out_suf lt $half
@@ -294,7 +388,6 @@ while step < 10
   let pass[3] = out_hof lt $half
   let high = pass * mid + (1 - pass) * high
   let low = pass * low + (1 - pass) * mid
-  meas tran tclk when v(pck_i)=$half rise=2
   meas tran t_sur when v(sur)=$half cross=1
   meas tran t_suf when v(suf)=$half cross=1
   meas tran t_hor when v(hor)=$half cross=2
@@ -314,23 +407,25 @@ let hold_ps = max(gap[2], gap[3]) * 1e12
 * Every probe runs again 1 ps either side of its boundary, and s0r is read 0.7 ns after the edge.
 foreach side -1 1
   let mid = (low + high) / 2 + $side * 1e-12
-  let e0 = 2.0e-9 - mid[0] - 25e-12
-  let f0 = 2.0e-9 - mid[0] + 25e-12
-  let e1 = 2.0e-9 - mid[1] - 25e-12
-  let f1 = 2.0e-9 - mid[1] + 25e-12
-  let e2 = 2.0e-9 + mid[2] - 25e-12
-  let f2 = 2.0e-9 + mid[2] + 25e-12
-  let e3 = 2.0e-9 + mid[3] - 25e-12
-  let f3 = 2.0e-9 + mid[3] + 25e-12
+  let e0 = 3.6e-9 - mid[0] - 25e-12
+  let f0 = 3.6e-9 - mid[0] + 25e-12
+  let e1 = 3.6e-9 - mid[1] - 25e-12
+  let f1 = 3.6e-9 - mid[1] + 25e-12
+  let e2 = 3.6e-9 + mid[2] - 25e-12
+  let f2 = 3.6e-9 + mid[2] + 25e-12
+  let e3 = 3.6e-9 + mid[3] - 25e-12
+  let f3 = 3.6e-9 + mid[3] + 25e-12
   alter @vsur[pwl] = [ 0 $&vsup $&e0 $&vsup $&f0 0 ]
   alter @vsuf[pwl] = [ 0 0 $&e1 0 $&f1 $&vsup ]
-  alter @vhor[pwl] = [ 0 $&vsup 1.175n $&vsup 1.225n 0 $&e2 0 $&f2 $&vsup ]
-  alter @vhof[pwl] = [ 0 0 1.175n 0 1.225n $&vsup $&e3 $&vsup $&f3 0 ]
-  tran 10p 2.8n
-  meas tran out_sur find v(psur) at=2.7n
-  meas tran out_suf find v(psuf) at=2.7n
-  meas tran out_hor find v(phor) at=2.7n
-  meas tran out_hof find v(phof) at=2.7n
+  alter @vhor[pwl] = [ 0 $&vsup 2.775n $&vsup 2.825n 0 $&e2 0 $&f2 $&vsup ]
+  alter @vhof[pwl] = [ 0 0 2.775n 0 2.825n $&vsup $&e3 $&vsup $&f3 0 ]
+  tran 10p 4.6n
+  meas tran tclk when v(pck_i)=$half rise=2
+  let tlook = tclk + 0.7e-9
+  meas tran out_sur find v(psur) at=$&tlook
+  meas tran out_suf find v(psuf) at=$&tlook
+  meas tran out_hor find v(phor) at=$&tlook
+  meas tran out_hof find v(phof) at=$&tlook
   let stuck = max(stuck, max(min(out_sur, vsup - out_sur), min(out_suf, vsup - out_suf)))
   let stuck = max(stuck, max(min(out_hor, vsup - out_hor), min(out_hof, vsup - out_hof)))
 end
