@@ -7,8 +7,8 @@ Vdd vdd 0 {vdd}
 Venc venc 0 {vdd}
 
 * CLOCKS
-* Each source drives a ring-like inverter and the lane's clock buffer. The buffer's delay runs from
-* about 150 to 420 ps over the corners, so a short first run times it and the control section then
+* Each source drives a ring-like inverter and the lane's clock buffer. The path's delay runs from
+* about 250 to 420 ps over the corners, so a short first run times it and the control section then
 * moves every clock source to put the ck_i rises at 1.0 ns + k * 1.6 ns, ck_ib 0.8 ns later, and
 * the pck_i rises at 2.0 ns + k * 1.6 ns. Each clock carries the lane's 30 fF spine estimate
 * and the ck0 or ck4 pins that are not in this bench (samplers, DET flop, phase muxes, two

@@ -383,7 +383,9 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
      - The state encoder's TSPC retimers never regenerate at ss cold.
      - medium
      - StrongARM and SR latch retimers budgeted on 0.4 ns.
-     - Comes with the detector front end's redesign; pending as state_encoder_resolution.
+     - Every state_encoder row at both temperature ends, on a bench that clocks the encoder
+       through the lane's clock buffers, loads it with demuxes and toggles q0 and q90 together
+       near the retiming edge (state_encoder_resolution, state_encoder_setup at most 100 ps).
    * - F8
      - The scan DAC's bits are set by junction and switch sizes (DNL up to +5.7 LSB).
      - medium

@@ -747,3 +747,35 @@ Measurements
   ideal at 5 % offset. A run of five or more equal bits lets the phase move past a whole quadrant,
   and that opposite-state jump gives no pulse, as the detector's table says. The exact-count test
   uses a clock pattern, and random data gets a looser bound.
+
+State encoder retimers
+----------------------
+
+The retimers are StrongARM latches with an SR latch behind them, fed by an XOR and XNOR pair.
+Figures are from the state_encoder bench at ss, -40 C, 1.71 V unless another corner is named, and
+from the schematic.
+
+- **Floating half of the StrongARM.** With the XOR pair at the rails, one input device is off, so
+  that half's integrating node floats and its latch device carries no current. A capture that
+  the input reversed part-way through then hung near mid-rail, and 1 ps from the window's edge
+  the output still sat 270 mV from a rail 0.7 ns after the edge (scratch deck, one retimer). A
+  minimum always-on device now bridges the two integrating nodes, and the latch pair uses
+  low-threshold NMOS, which brought the same case to under 1 mV.
+- **Inputs of the XOR pair out of step.** The XOR and XNOR took q0 and q90 straight from the pins
+  and their complements through an inverter, so the two outputs moved an inverter delay apart.
+  The retimer then decided 77 ps later for a falling q0 than for a rising one, which gave a hold
+  time of +26 ps against at most 0 ps and left a retimed bit 180.4 mV from a rail. The true inputs
+  now pass through always-on transmission gates that match the inverters, and the hold time is
+  -22 ps with the same latch.
+- **Larger latch, slower resolution.** Against a fixed tail (2 um) and input pair (1 um), wider
+  latch devices resolved more slowly. With 1.5 um PMOS, latch NMOS of 3, 2 and 1.5 um left a bit
+  158, 91 and 69 mV from a rail, and with both at 0.75 um it was 31 mV. The narrow pair most
+  likely wins because it loads its own outputs and integrating nodes less. 0.75 um was kept.
+- **Bench clocks out of step with the data.** Through a ring inverter and the clock buffer the
+  retiming clocks arrive 250 to 420 ps after their sources over the corners. With the data placed
+  on the source timing, the inputs at ss cold moved within 100 ps of the edges where the bench
+  reads them, and it counted 6 errors that were its own. A short first run now times the clock
+  paths and moves the clock sources to put the edges where the data expects them.
+- **Probe clock before time zero.** The probes' first clock rise, which captures the level before
+  a test, came 0.4 ns into the run, so at ss cold its source would have had to start before time
+  zero. The probe edges moved 1.6 ns later.

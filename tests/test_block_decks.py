@@ -86,3 +86,98 @@ def test_phase_mux_spread_shows_a_missing_path(tmp_path, missing):
     stub = stub.replace(f"*max(v(ra{missing}), v(rb{missing}))", "*0")
     figures = run_deck(tmp_path, "benches/phase_mux.sp", stub)
     assert figures["spread_ps"] > 1000
+
+
+# STATE ENCODER
+# XSPICE flops with set delays stand in for the retimers and the demux's first stage, and a delay
+# line for the clock buffer, so clock-to-q, clock edges and the setup and hold boundaries are known.
+ENCODER_COMMON = """.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+B1 d s I = 2e-3 * v(d,s) / (1 + exp(-40 * (v(g,s) - 0.9)))
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=0.15 nf=1 ad=0 as=0 pd=0 ps=0
+B1 s d I = 2e-3 * v(s,d) / (1 + exp(-40 * (v(s,g) - 0.9)))
+.ends
+.subckt clock_buffer in out vdd vss
+T1 in 0 far 0 z0=50 td=200p
+R1 far 0 50
+B1 out 0 V = v(far)
+.ends
+.subckt demux in ck_fast ck_div4 out0 out1 out2 out3 vdd vss
+Ain [in ck_fast] [din dck] adc
+Aff din dck NULL NULL dq NULL ff
+Aout [dq] [s0] dac
+R0 out0 0 1k
+R1 out1 0 1k
+R2 out2 0 1k
+R3 out3 0 1k
+.model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+.model ff d_dff(clk_delay=99p rise_delay=1p fall_delay=1p)
+.model dac dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
+.ends
+"""
+
+
+def encoder_stub(rise_ps=100, fall_ps=100, gate="d_xor", drop=""):
+    """Retimers on ck_i take rise_ps and on ck_ib fall_ps from the clock's mid crossing to the
+    start of a 50 ps output ramp, less 1 ps in the input bridge; the encoder draws 100 uA."""
+    lines = [".subckt state_encoder q0 q45 q90 q135 ck_i ck_ib s0r s1r s0f s1f vdd vss",
+             "Ain [q0 q45 q90 q135 ck_i ck_ib] [d0 d45 d90 d135 dcki dckib] adc",
+             "Ax0 [d0 d90] x0 pair",
+             "Ax1 [d45 d135] x1 pair",
+             "Ar0 x0 dcki NULL NULL r0 NULL ffr",
+             "Ar1 x1 dcki NULL NULL r1 NULL ffr",
+             "Af0 x0 dckib NULL NULL f0 NULL fff",
+             "Af1 x1 dckib NULL NULL f1 NULL fff",
+             "Aout [r0 r1 f0 f1] [s0r s1r s0f s1f] dac",
+             "Rload vdd vss 18k",
+             ".model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)",
+             f".model pair {gate}(rise_delay=1p fall_delay=1p)",
+             f".model ffr d_dff(clk_delay={rise_ps - 2}p rise_delay=1p fall_delay=1p)",
+             f".model fff d_dff(clk_delay={fall_ps - 2}p rise_delay=1p fall_delay=1p)",
+             ".model dac dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)",
+             ".ends"]
+    text = "\n".join(lines) + "\n"
+    if drop:
+        outputs = "[s0r s1r s0f s1f]"
+        text = text.replace(outputs, outputs.replace(drop, f"{drop}_open"))
+        text = text.replace("Rload", f"Rdrop {drop} vss 1k\nRload")
+    return ENCODER_COMMON + text
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(100, 150), (150, 100)])
+def test_state_encoder_deck_times_the_stub(tmp_path, rise_ps, fall_ps):
+    figures = run_deck(tmp_path, "benches/state_encoder.sp", encoder_stub(rise_ps, fall_ps))
+    assert figures["errors"] == 0
+    assert figures["checks"] == 196
+    assert figures["quadrants"] == 4
+    # The slower side's delay plus half the output ramp, whichever clock it sits on. The input
+    # bridge fires at the first time point past its threshold, up to one 10 ps step late.
+    assert figures["tcq_ps"] == pytest.approx(max(rise_ps, fall_ps) + 25 + 5, abs=7)
+    # 20 to 80 % of a 50 ps ramp, rising and falling
+    assert figures["clock_edge_min_ps"] == pytest.approx(30, abs=1)
+    assert figures["clock_edge_max_ps"] == pytest.approx(30, abs=1)
+    assert figures["glitch_edges"] == 24
+    assert -140 < figures["glitch_early_ps"] < -120
+    assert 80 < figures["glitch_late_ps"] < 100
+    assert figures["supply_ua"] == pytest.approx(100, abs=1)
+    # the flops sample the input's mid crossing at the clock's, to within the bisection and a time step
+    assert abs(figures["setup_ps"]) < 15
+    assert abs(figures["hold_ps"]) < 15
+    assert figures["bracket_ok"] == 1
+    assert figures["unresolved_mv"] < 1
+
+
+def test_state_encoder_deck_counts_a_wrong_state(tmp_path):
+    figures = run_deck(tmp_path, "benches/state_encoder.sp", encoder_stub(gate="d_xnor"))
+    # every check of the main run fails, at the retimer and in the demux, and the probes never pass
+    assert figures["errors"] == figures["checks"] == 196
+    assert figures["bracket_ok"] == 0
+
+
+@pytest.mark.parametrize("drop", ["s0r", "s1f"])
+def test_state_encoder_deck_counts_a_dead_output(tmp_path, drop):
+    figures = run_deck(tmp_path, "benches/state_encoder.sp", encoder_stub(drop=drop))
+    # the retimer and its demux miss every 1 that the dead output should carry
+    assert figures["errors"] >= 20
+    if drop == "s0r":
+        assert figures["bracket_ok"] == 0
