@@ -98,9 +98,10 @@ Cw_s1f s1f 0 10f   $ wire estimate
 * upper at 10.0 ns, each after a rise that captures the level before the test. Their edges follow
 * from the starting brackets in the control section and must move with them. The probe runs that
 * follow stop at 4.6 ns, after the first test. The probe clocks come through clock buffers of
-* their own, loaded so that pck_i carries what ck_i does with one encoder.
-Vpcki pcki_src 0 PULSE({vdd} 0 1.875n 50p 50p 0.75n 1.6n)
-Vpckib pckib_src 0 PULSE(0 {vdd} 1.875n 50p 50p 0.75n 1.6n)
+* their own, loaded so that pck_i carries what ck_i does with one encoder. The control section
+* gives them six periods and then holds them still, which saves about a third of the main run.
+Vpcki pcki_src 0 PWL(0 {vdd} 1.875n {vdd} 1.925n 0)
+Vpckib pckib_src 0 PWL(0 0 1.875n 0 1.925n {vdd})
 Xpringi pcki_src 0 0 vdd vdd pringi sky130_fd_sc_hd__inv_1
 Xpringib pckib_src 0 0 vdd vdd pringib sky130_fd_sc_hd__inv_1
 Cpw_ringi pringi 0 5f   $ ring node and wire estimate
@@ -166,6 +167,8 @@ let tlook = 0
 let main_delay = 0
 let probe_delay = 0
 let level = 0
+let probe_wave = vector(50) * 0
+let probe_wave_b = vector(50) * 0
 
 * CLOCK ALIGNMENT
 tran 10p 2.6n
@@ -178,8 +181,27 @@ let main_delay = 0.875e-9 - (first_main - 1.0e-9)
 let probe_delay = 1.875e-9 - (first_probe - 2.0e-9)
 alter @vcki[pulse] = [ $&vsup 0 $&main_delay 50p 50p 0.75n 1.6n ]
 alter @vckib[pulse] = [ 0 $&vsup $&main_delay 50p 50p 0.75n 1.6n ]
-alter @vpcki[pulse] = [ $&vsup 0 $&probe_delay 50p 50p 0.75n 1.6n ]
-alter @vpckib[pulse] = [ 0 $&vsup $&probe_delay 50p 50p 0.75n 1.6n ]
+let probe_wave[1] = vsup
+let k = 0
+while k < 6
+  let n = 2 + 8 * k
+  let edge = probe_delay + k * 1.6e-9
+  let probe_wave[n] = edge
+  let probe_wave[n + 1] = vsup
+  let probe_wave[n + 2] = edge + 50e-12
+  let probe_wave[n + 4] = edge + 0.8e-9
+  let probe_wave[n + 6] = edge + 0.85e-9
+  let probe_wave[n + 7] = vsup
+  let k = k + 1
+end
+let probe_wave_b = vsup - probe_wave
+let k = 0
+while k < 25
+  let probe_wave_b[2 * k] = probe_wave[2 * k]
+  let k = k + 1
+end
+alter @vpcki[pwl] = probe_wave
+alter @vpckib[pwl] = probe_wave_b
 
 tran 10p 41.2n
 
