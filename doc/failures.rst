@@ -422,11 +422,13 @@ Detector flops, encoder and phase mux
   the retiming edges, so it checked the logic but no setup or hold time. Probe encoders now move
   one input edge against ck_i by bisection, which gives a setup time of 146 ps and a hold time of
   -34 ps at typical.
-- **Dynamic retimers do not resolve (open).** The encoder's inputs move at any time against ck_I
+- **Dynamic retimers do not resolve.** The encoder's inputs move at any time against ck_I
   (a DET flop changes state when the phasor crosses its boundary). A dynamic TSPC retimer that
   captures near the edge of its window has no feedback to finish the decision, so 1 ps from the
-  window's edge its output still sits 403 mV from a rail 0.7 ns later at typical. A static
-  master-slave retimer with clocked keepers was tried on its own (not in the lane).
+  window's edge its output still sat 403 mV from a rail 0.7 ns later at typical and 634 mV at
+  slow. A static master-slave retimer with clocked keepers was also tried on its own, outside the
+  lane, and its figures were not kept in any file. The retimers are now StrongARM latches with SR
+  latches behind them (see State encoder retimers).
 - **Bench cost.** The det_flop and phase_mux benches ran at a 1 ps maximum step and took 115 s and
   71 s. A 10 ps step moves the mux delays by less than 0.2 ps and cuts that bench to 17 s. In the
   bisections ngspice's alterparam and reset cost about 2.3 s a step, so the decks move their PWL
