@@ -23,12 +23,16 @@ Cw_clk clk 0 10f $ clock wire estimate
 * DEVICE UNDER TEST
 Xdut inp inn clk q qb vdd vss sampler
 
-* DEMUX LOADS
-* capacitors stand for the flop D pins (1.68 fF in the kit's Liberty) to keep the run short
-Cpin_q q 0 1.7f
-Cpin_qb qb 0 1.7f
-Cw_q q 0 10f $ wire estimate
-Cw_qb qb 0 10f $ wire estimate
+* DEMUX
+* As in the lane, q drives a demux through 10 fF of wire and qb is left open. The demux shifts on
+* the opposite phase, and ck_div4 runs at a quarter of the rate.
+Cw_q q 0 10f $ wire estimate, sampler to demux
+Xck3 ck0 vss vss vdd vdd ck_fast sky130_fd_sc_hd__inv_2
+Cw_ck_fast ck_fast 0 30f $ wire estimate, as ck4
+Vdiv div0 0 pulse(0 {vdd} 2.0n 50p 50p 3.15n 6.4n)
+Xdiv div0 vss vss vdd vdd ck_div4 sky130_fd_sc_hd__inv_2
+Cw_ck_div4 ck_div4 0 100f $ wire estimate
+Xdm q ck_fast ck_div4 data0 data2 data4 data6 vdd vss demux
 
 * CTLE FOR THE COMMON MODE
 * Termination, bias and CTLE at peaking code 0 with their inputs idle, placed after the sampler

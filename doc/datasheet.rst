@@ -416,8 +416,9 @@ its figure and reason. The ones that bear on a user are these.
 - The eye-scan sequencer's compared-bit table includes the phase mux's delay of about 0.36 UI
   at typical, and holds while that delay lies between 0.25 and 0.5 UI. The scan is checked on
   transistors at typical only.
-- The scan DAC is monotonic at every corner but uneven, with a step of 0.125 mV from code 3 to 4
-  at fast and 15 to 26 mV at the carry into bit 5. Its range is about +-230 mV, not +-180 mV.
+- The scan DAC's steps are even within 0.13 LSB at every corner and temperature end, and code 63
+  gives +-183 mV at typical (scan_offset bench, schematic). The range follows temperature, from
+  +-153 mV at -40 C to +-263 mV at 125 C at typical and +-355 mV at ff, 125 C, against +-180 mV.
 - The CTLE's three peaking bits span only about 3 dB of the plan's 10 to 16 dB.
 - The DCO is the only drawn block. The clock buffers, the bias and every other block are
   schematics with estimated wire loads.

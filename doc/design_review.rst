@@ -388,12 +388,15 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
      - The scan DAC's bits are set by junction and switch sizes (DNL up to +5.7 LSB).
      - medium
      - Identical unit cells steered to an integrating node or a dump node.
-     - Comes with the scan DAC's redesign; pending as scan_dac_linearity and scan_dac_min_step.
+     - Unit cells now steer their current between the gates of an offset pair, and rows
+       scan_dac_dnl and scan_dac_min_step are met. The range is pending as scan_dac_range_plus and
+       scan_dac_range_minus.
    * - F9
      - Benches load blocks with stand-ins for their neighbours.
      - medium
      - Each bench drives and loads its block with the real neighbours.
-     - Comes with the detector front end's and the scan DAC's redesign.
+     - The offset and scan_offset benches load the sampler's q with a demux through 10 fF. The
+       other benches come with the detector front end's redesign.
    * - F10
      - The lane's centred run votes mostly late: the PRBS rows are met away from the loop's own
        phase.

@@ -747,3 +747,34 @@ Measurements
   ideal at 5 % offset. A run of five or more equal bits lets the phase move past a whole quadrant,
   and that opposite-state jump gives no pulse, as the detector's table says. The exact-count test
   uses a clock pattern, and random data gets a looser bound.
+
+Scan DAC from unit cells
+------------------------
+
+The figures of the first four entries come from scratch decks built like the scan_offset and
+sampler benches, at typical unless a corner is named.
+
+- **Static current into the integrating nodes.** Unit NMOS sinks steered between intp, intn and a
+  dump to vdd drew their current through the precharge PMOS, so the selected node started each
+  evaluation 193 mV low at 48 uA and 448 mV low at 96 uA (typical). The threshold grew from 53 mV
+  at code 16 to 212 mV at code 32. The current has to flow during evaluation only.
+- **Clocked sinks on the integrating nodes.** With a clocked footer under the same sinks, the
+  cells' drain nodes (about 58 fF for the 32 cells of bit 5) followed the integrating nodes to
+  ground after each decision and were charged again from them while they precharged. intn still
+  sat at 1.48 V when the next evaluation began, and the DAC was not monotonic (-15 mV at code 16,
+  +68 mV at code 63 at typical). Injecting the several hundred microamps that +-180 mV needs
+  puts that much junction on the nodes, so the DAC now drives an offset pair instead.
+- **Offset pair at the input's common mode.** An offset pair the size of the input pair with its
+  gates near 1.35 V doubled the scan sampler's hysteresis at code 0 (11.2 mV against 4.6 mV).
+  With the gates at about 1.0 V from a replica diode, wider precharge devices (2 um) and about
+  4 fF of MIM on each integrating node, it is 4.3 mV, with 174 ps of resolve time against 175 ps.
+  5 fF gave 4.0 mV but 4 ps more resolve time at slow.
+- **Gates referred to vdd.** Gate resistors hung from vdd and pulled down by unit sinks put the
+  pair's common mode at 0.56 V (ff, 125 C) to 1.01 V (ff, -40 C), because the drop follows the
+  bias current. The unit cells now source into resistors that return to the replica diode, so the
+  gates sit at 1.02 to 1.07 V at typical, ss at -40 C and ff at 125 C.
+- **Range at 125 C.** The gate difference at code 63 stays within 414 to 572 mV at every corner
+  and temperature end, but the threshold there moves from 153 mV (typical, -40 C) to 263 mV
+  (typical, 125 C) and 355 mV (ff, 125 C), while ss at 125 C gives 200 mV. The offset pair gains
+  on the input pair when it is hot, except at ss, and the causes have not been separated. The
+  range is pending.

@@ -5,7 +5,8 @@ import numpy as np
 PHASES = 8
 STEP_UI = 0.25
 OFFSET_CODES = 63
-OFFSET_LSB_MV = 180.0 / OFFSET_CODES
+OFFSET_FULL_SCALE_MV = 182.9      # code 63 at typical, scan_offset bench on the schematic
+OFFSET_LSB_MV = OFFSET_FULL_SCALE_MV / OFFSET_CODES
 OFFSET_POINTS = 16
 COUNT_FULL = 255
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from naklock import eye_scan
+from naklock import eye_scan, model
 from naklock.eye_scan import EyeScanError
 
 CLOSED = 60
@@ -88,7 +88,7 @@ def test_known_eyes():
     d0 = eye_scan.scan_eye(counts, codes, "d0")
     assert (d0.centre_phase, d0.low_code, d0.high_code, d0.height_codes) == (7, -12, 6, 19)
     assert d0.centre_code == -3.0 and d0.row_code == -3
-    assert d0.height_mv == pytest.approx(19 * 180 / 63)
+    assert d0.height_mv == pytest.approx(19 * 182.9 / 63)
     assert d0.open_phases == (6, 7, 0) and d0.width_steps == 3 and d0.width_ui == 0.75
     d180 = eye_scan.scan_eye(counts, codes, "d180")
     assert (d180.centre_phase, d180.low_code, d180.high_code, d180.height_codes) == (3, -8, 8, 17)
@@ -184,3 +184,9 @@ def test_garbled_count_sequences_fail():
                              (good[:15] + [None], 2), (good[:15] + [True], 2)):
         with pytest.raises(EyeScanError):
             eye_scan.count_map(sequence, points)
+
+
+def test_model_dac_matches_the_logic_twin():
+    # both convert codes with the measured DAC's code 63 at typical
+    assert model.SCAN_FULL_SCALE_V * 1e3 == pytest.approx(eye_scan.OFFSET_FULL_SCALE_MV)
+    assert model.SCAN_CODES == eye_scan.OFFSET_CODES

@@ -40,11 +40,22 @@ Rn2 eqn 0 2k
 """
 
 SCAN_SAMPLER = """.subckt scan_sampler inp inn clk off0 off1 off2 off3 off4 off5 offsign q qb ibn vdd vss
+Bga ga 0 V = -0.5*({gate})
+Bgb gb 0 V = 0.5*({gate})
 Bthr thr 0 V = {threshold}
 Bd d 0 V = v(vdd)*(v(inp) - v(inn) > v(thr) ? 1 : 0)
 S1 d q clk 0 follow
 Cq q 0 1p
 Rqb qb 0 1k
+.ends
+"""
+
+DEMUX = """.subckt demux in ck_fast ck_div4 out0 out1 out2 out3 vdd vss
+Rin in 0 1e6
+R0 out0 0 1k
+R1 out1 0 1k
+R2 out2 0 1k
+R3 out3 0 1k
 .ends
 """
 
@@ -56,7 +67,6 @@ Rqb qb 0 1k
 .ends
 """
 
-WEIGHTS_MV = (5.7, 7.6, 15.1, 33.9, 74.0, 147.3)
 ZERO_MV = 2.1
 
 
@@ -67,69 +77,117 @@ def run_deck(tmp_path, deck, cells):
     title, body = text.split("\n", 1)
     body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
     path = tmp_path / "run.sp"
-    path.write_text(f"{title}\n{COMMON}{cells}{body}")
+    path.write_text(f"{title}\n{COMMON}{DEMUX}{cells}{body}")
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
                           timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
 
 
-# SCAN DAC SWEEP
+# SCAN DAC
 
 def bit(k):
     return f"(v(off{k}) > 0.9)"
 
 
-def scan_threshold(minus_scale, extra):
-    """B-source text and known thresholds in mV of a DAC with WEIGHTS_MV, extra maps (sign, code) to mV."""
-    code = " + ".join(f"{1 << k}*{bit(k)}" for k in range(6))
-    total = " + ".join(f"{w * 1e-3}*{bit(k)}" for k, w in enumerate(WEIGHTS_MV))
-    sign = "(v(offsign) > 0.9)"
-    text = f"{ZERO_MV * 1e-3} + (1 - (1 + {minus_scale})*{sign})*({total})"
-    for (minus, value), mv in extra.items():
-        match = f"(abs({code} - {value}) < 0.5)*({sign} == {minus})"
-        text += f" + {mv * 1e-3}*{match}"
-    known = {}
-    for minus in (0, 1):
-        for value in range(64):
-            dac = sum(w for k, w in enumerate(WEIGHTS_MV) if value >> k & 1)
-            mv = ZERO_MV + (-minus_scale * dac if minus else dac) + extra.get((minus, value), 0.0)
-            known[(minus, value)] = mv
-    return text, known
+def scan_case(gate_mv, plus_gain, minus_gain, cubic=0.0):
+    """Stub texts and the gate voltage of each signed code in volts. gate_mv holds each bit's share
+    of the gate difference, and the threshold is ZERO_MV plus a gain on that difference (one for
+    each sign) plus a cubic term in volts."""
+    total = " + ".join(f"{mv * 1e-3}*{bit(k)}" for k, mv in enumerate(gate_mv))
+    gate = f"(1 - 2*(v(offsign) > 0.9))*({total})"
+    difference = "(v(gb) - v(ga))"
+    threshold = (f"{ZERO_MV * 1e-3} + ({difference} > 0 ? {plus_gain} : {minus_gain})*{difference}"
+                 f" + {cubic}*{difference}*{difference}*{difference}")
+    gates = {}
+    for code in range(-63, 64):
+        volts = sum(mv for k, mv in enumerate(gate_mv) if abs(code) >> k & 1) * 1e-3
+        gates[code] = -volts if code < 0 else volts
+    return SCAN_SAMPLER.format(gate=gate, threshold=threshold), gates
 
 
-def label(minus, value):
-    if value == 0 and not minus:
+def true_threshold(gate, plus_gain, minus_gain, cubic=0.0):
+    return ZERO_MV * 1e-3 + (plus_gain if gate > 0 else minus_gain) * gate + cubic * gate ** 3
+
+
+def interpolated(gates, truth):
+    """Thresholds in mV that the deck gives every code: linear in the gate between its anchors."""
+    anchors = (-63, -42, -21, 0, 21, 42, 63)
+    result = {}
+    for code in range(-63, 64):
+        first = anchors[min((code + 63) // 21, 5)]
+        last = first + 21
+        share = (gates[code] - gates[first]) / (gates[last] - gates[first])
+        result[code] = 1e3 * (truth(gates[first]) + share * (truth(gates[last]) - truth(gates[first])))
+    return result
+
+
+def label(code):
+    if code == 0:
         return "scan_offset_0_mv"
-    return f"scan_offset_{'m' if minus else 'p'}{value}_mv"
+    return f"scan_offset_{'m' if code < 0 else 'p'}{abs(code)}_mv"
 
 
-def check_scan(figures, known):
-    # each search ends on a bin of at most 0.25 mV that holds the threshold
-    for key, mv in known.items():
-        assert figures[label(*key)] == pytest.approx(mv, abs=0.126), key
-    steps = [(1 - 2 * minus) * (known[(minus, value)] - known[(minus, value - 1)])
-             for minus in (0, 1) for value in range(1, 64)]
+def check_dac(figures, expected, truth, gates):
+    # anchors end on bins of at most 0.25 mV, and the codes between them carry that error along
+    for code, mv in expected.items():
+        assert figures[label(code)] == pytest.approx(mv, abs=0.13), code
+    steps = [expected[code] - expected[code - 1] for code in range(-62, 64)]
+    lsb = (expected[63] - expected[-63]) / 126
+    assert figures["scan_dac_lsb_mv"] == pytest.approx(lsb, abs=0.003)
+    assert figures["scan_dac_dnl_lsb"] == pytest.approx(max(abs(step / lsb - 1) for step in steps), abs=0.1)
     assert figures["scan_dac_min_step_mv"] == pytest.approx(min(steps), abs=0.26)
     assert figures["scan_dac_max_step_mv"] == pytest.approx(max(steps), abs=0.26)
     assert figures["scan_dac_nonmonotonic_steps"] == sum(step <= 0 for step in steps)
+    assert figures["scan_dac_plus_mv"] == pytest.approx(expected[63] - expected[0], abs=0.26)
+    assert figures["scan_dac_minus_mv"] == pytest.approx(expected[-63] - expected[0], abs=0.26)
+    assert figures["scan_dac_gate_plus_mv"] == pytest.approx(gates[63] * 1e3, rel=1e-6)
+    assert figures["scan_dac_gate_minus_mv"] == pytest.approx(gates[-63] * 1e3, rel=1e-6)
+    errors = [abs(1e3 * truth(gates[code]) - expected[code]) for code in (32, -32, 11)]
+    assert figures["scan_dac_check_error_mv"] == pytest.approx(max(errors), abs=0.26)
 
 
-def test_scan_search_finds_every_threshold(tmp_path):
-    threshold, known = scan_threshold(1.0, {})
-    figures = run_deck(tmp_path, "benches/scan_offset.sp", SCAN_SAMPLER.format(threshold=threshold))
-    check_scan(figures, known)
-    # two or three decisions a code once the steps are known, against five or more by bisection alone
-    assert figures["scan_offset_decisions"] < 3.5 * 128
+def test_scan_dac_linear(tmp_path):
+    # 7.5 mV of gate a unit; the negative side 10 % weaker, so a swapped sign shows
+    gate_mv = [7.5 * (1 << k) for k in range(6)]
+    cells, gates = scan_case(gate_mv, 0.4, 0.36)
+
+    def truth(gate):
+        return true_threshold(gate, 0.4, 0.36)
+
+    figures = run_deck(tmp_path, "benches/scan_offset.sp", cells)
+    expected = interpolated(gates, truth)
+    check_dac(figures, expected, truth, gates)
+    assert figures["scan_dac_plus_mv"] == pytest.approx(0.4 * 472.5, abs=0.26)
+    assert figures["scan_dac_minus_mv"] == pytest.approx(-0.36 * 472.5, abs=0.26)
+    assert figures["scan_dac_dnl_lsb"] < 0.15
+    assert figures["scan_dac_check_error_mv"] < 0.26
+    assert figures["scan_offset_decisions"] < 12 * 10
 
 
-def test_scan_search_leaves_a_wrong_prediction(tmp_path):
-    # a dip of 4 mV below the predicted threshold, a jump of 9 mV past it, and a negative sign 3 % weaker
-    extra = {(0, 37): -4.0, (1, 21): -9.0, (1, 0): 0.4}
-    threshold, known = scan_threshold(0.97, extra)
-    figures = run_deck(tmp_path, "benches/scan_offset.sp", SCAN_SAMPLER.format(threshold=threshold))
-    check_scan(figures, known)
-    assert figures["scan_dac_nonmonotonic_steps"] == 1
+def test_scan_dac_wide_top_bit_and_bow(tmp_path):
+    # bit 5 worth 48 units instead of 32, so the step into code 32 is 17 units wide, and a cubic
+    # bow that the anchors cannot follow between them
+    gate_mv = [7.5 * units for units in (1, 2, 4, 8, 16, 48)]
+    cells, gates = scan_case(gate_mv, 0.4, 0.4, cubic=0.5)
+
+    def truth(gate):
+        return true_threshold(gate, 0.4, 0.4, 0.5)
+
+    figures = run_deck(tmp_path, "benches/scan_offset.sp", cells)
+    expected = interpolated(gates, truth)
+    check_dac(figures, expected, truth, gates)
+    assert figures["scan_dac_dnl_lsb"] > 5
+    assert figures["scan_dac_check_error_mv"] > 2
+
+
+def test_scan_dac_threshold_out_of_reach(tmp_path):
+    # a gain of 3 puts code 63 at about 1.4 V, past the search's +-800 mV
+    cells, _ = scan_case([7.5 * (1 << k) for k in range(6)], 3.0, 3.0)
+    figures = run_deck(tmp_path, "benches/scan_offset.sp", cells)
+    assert figures["scan_offset_search_failed"] == 1
+    assert "scan_dac_dnl_lsb" not in figures
+    assert "scan_offset_p63_mv" not in figures
 
 
 # SAMPLER OFFSET RAMPS
