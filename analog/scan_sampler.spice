@@ -45,7 +45,7 @@ XMkbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218
 * OFFSET DAC BIAS
 XMbias ibn ibn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 50 uA diode, wide to keep the sink drain high
 XCibn ibn vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF, shared bias kept quiet
-XMcm vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=7.74 ps=15.48 $ replica Vgs, so the offset pair's overdrive follows the process
+XMcm vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ replica Vgs, so the offset pair's overdrive follows the process
 XCvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF
 
 * OFFSET PAIR GATES
