@@ -778,3 +778,9 @@ sampler benches, at typical unless a corner is named.
   (typical, 125 C) and 355 mV (ff, 125 C), while ss at 125 C gives 200 mV. The offset pair gains
   on the input pair when it is hot, except at ss, and the causes have not been separated. The
   range is pending.
+- **Unit current from a Vgs reference.** To give the gate difference a falling temperature
+  coefficient, the unit cells were mirrored from a Vgs-over-R reference inside the cell (high-poly
+  resistor, as the gate resistors). In a scratch deck at typical the gate difference at code 63
+  rose instead, from 386 mV at -40 C to 447 mV at 125 C, and the threshold there from 93 to
+  220 mV. A wider reference device (20 um) still rose to 424 mV. The cause was not found in the
+  time given, and the cell keeps its mirror from ibn.
