@@ -81,13 +81,17 @@ Samplers
   one integrating node and gave +120 mV at code 0. Separate switches on each side give -1.6 mV.
 - **Current-only scan DAC.** The current DAC alone reached only +-79 mV, because the StrongARM
   tail draws milliamps. The switches are now scaled with each bit, so their junction capacitance
-  adds to the offset in the same direction, and code 63 gives +-183 mV at typical.
+  adds to the offset in the same direction. The first check gave +-183 mV at code 63 at typical,
+  but the full sweep of all 128 settings later read +235.3 and -224.5 mV there, +253.2 and
+  -237.7 mV at fast and +218.6 and -209.0 mV at slow, with DNL up to +5.7 LSB. That DAC was
+  replaced by unit cells (see Scan DAC from unit cells).
 - **Scan DAC measured at DC.** To cut the scan_offset sweep (352 to 392 CPU s a corner alone), a deck
   took the DAC's differential current at DC for all 128 settings and converted it to millivolts
   with seven bisected codes. It missed the bisected offsets by 9.6 to 17.3 mV at the three
   corners, because the binary-sized switches set each bit's offset through the charge present
   when integration starts, which the DC point does not see (bit 5 against bit 0 is 31.8 at DC and
-  about 26 in decisions). The bench keeps a bisected decision at every code.
+  about 26 in decisions). The bench kept a bisected decision at every code until the unit-cell DAC,
+  whose gate swing tracks the offset within 0.41 LSB.
 - **Offset bench time step.** ``tran 5p`` capped the time step at 5 ps and two flop loads tripled
   the device count, so a run took 167 s. A 100 ps print step, capacitor loads and a +-40 mV ramp
   brought it to about 10 s.
@@ -781,3 +785,40 @@ from the schematic.
 - **Probe clock before time zero.** The probes' first clock rise, which captures the level before
   a test, came 0.4 ns into the run, so at ss cold its source would have had to start before time
   zero. The probe edges moved 1.6 ns later.
+
+Scan DAC from unit cells
+------------------------
+
+The figures of the first four entries come from scratch decks built like the scan_offset and
+sampler benches, at typical unless a corner is named.
+
+- **Static current into the integrating nodes.** Unit NMOS sinks steered between intp, intn and a
+  dump to vdd drew their current through the precharge PMOS, so the selected node started each
+  evaluation 193 mV low at 48 uA and 448 mV low at 96 uA (typical). The threshold grew from 53 mV
+  at code 16 to 212 mV at code 32. The current has to flow during evaluation only.
+- **Clocked sinks on the integrating nodes.** With a clocked footer under the same sinks, the
+  cells' drain nodes (about 58 fF for the 32 cells of bit 5) followed the integrating nodes to
+  ground after each decision and were charged again from them while they precharged. intn still
+  sat at 1.48 V when the next evaluation began, and the DAC was not monotonic (-15 mV at code 16,
+  +68 mV at code 63 at typical). Injecting the several hundred microamps that +-180 mV needs
+  puts that much junction on the nodes, so the DAC now drives an offset pair instead.
+- **Offset pair at the input's common mode.** An offset pair the size of the input pair with its
+  gates near 1.35 V doubled the scan sampler's hysteresis at code 0 (11.2 mV against 4.6 mV).
+  With the gates at about 1.0 V from a replica diode, wider precharge devices (2 um) and about
+  4 fF of MIM on each integrating node, it is 4.3 mV, with 174 ps of resolve time against 175 ps.
+  5 fF gave 4.0 mV but 4 ps more resolve time at slow.
+- **Gates referred to vdd.** Gate resistors hung from vdd and pulled down by unit sinks put the
+  pair's common mode at 0.56 V (ff, 125 C) to 1.01 V (ff, -40 C), because the drop follows the
+  bias current. The unit cells now source into resistors that return to the replica diode, so the
+  gates sit at 1.02 to 1.07 V at typical, ss at -40 C and ff at 125 C.
+- **Range at 125 C.** The gate difference at code 63 stays within 414 to 572 mV at every corner
+  and temperature end, but the threshold there moves from 153 mV (typical, -40 C) to 263 mV
+  (typical, 125 C) and 355 mV (ff, 125 C), while ss at 125 C gives 200 mV. The offset pair gains
+  on the input pair when it is hot, except at ss, and the causes have not been separated. The
+  range is pending.
+- **Unit current from a Vgs reference.** To give the gate difference a falling temperature
+  coefficient, the unit cells were mirrored from a Vgs-over-R reference inside the cell (high-poly
+  resistor, as the gate resistors). In a scratch deck at typical the gate difference at code 63
+  rose instead, from 386 mV at -40 C to 447 mV at 125 C, and the threshold there from 93 to
+  220 mV. A wider reference device (20 um) still rose to 424 mV. The cause was not found in the
+  time given, and the cell keeps its mirror from ibn.
