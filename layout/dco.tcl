@@ -2,68 +2,93 @@
 # One row per device of ring node ph_k: name, model, w, l, nf, layout row, d g s b.
 # @out is ph_k, @in is ph_(k+3), @cross is ph_(k+4), @loc is the stage suffix.
 # dp and dn are the latch detect inputs, @det the NAND4 output, @dtop and @dbot the chain.
+# Band legs are drawn as fingers of one unit each.
 set stage_devices {
-    hp  pfet_01v8_lvt 110.25 0.5 7 top    sp_@loc  vcp    vdd      vdd
-    lp  pfet_01v8_lvt 31.5 0.5  2 top    lsp_@loc vcp    vdd      vdd
-    ip  pfet_01v8     20   0.15 2 upper  @out     @in    sp_@loc  vdd
-    cp  pfet_01v8     2.25 0.15 1 upper  @out     @cross lsp_@loc vdd
-    stp pfet_01v8     15   0.15 1 upper  @out     @stpg  vdd      vdd
-    in  nfet_01v8     10   0.15 1 lower  @out     @in    sn_@loc  vss
-    cn  nfet_01v8     1.375 0.15 1 lower  @out     @cross lsn_@loc vss
-    stn nfet_01v8     7.5  0.15 1 lower  @out     @stng  vss      vss
+    hp  pfet_01v8_lvt 55.2 0.5  4 top    sp_@loc  vcp    vdd      vdd
+    lp  pfet_01v8_lvt 15.75 0.5 2 top    lsp_@loc vcp    vdd      vdd
+    hb0 pfet_01v8_lvt 2.76 0.5  1 legs_p hd0_@loc vcp    vdd      vdd
+    hb1 pfet_01v8_lvt 5.52 0.5  2 legs_p hd1_@loc vcp    vdd      vdd
+    hb2 pfet_01v8_lvt 11.04 0.5 4 legs_p hd2_@loc vcp    vdd      vdd
+    hb3 pfet_01v8_lvt 22.08 0.5 8 legs_p hd3_@loc vcp    vdd      vdd
+    hs0 pfet_01v8     1.68 0.15 1 sw_p   sp_@loc  bg0    hd0_@loc vdd
+    hs1 pfet_01v8     3.36 0.15 1 sw_p   sp_@loc  bg1    hd1_@loc vdd
+    hs2 pfet_01v8     6.72 0.15 1 sw_p   sp_@loc  bg2    hd2_@loc vdd
+    hs3 pfet_01v8     13.44 0.15 2 sw_p   sp_@loc bg3    hd3_@loc vdd
+    ip  pfet_01v8     16   0.15 2 upper  @out     @in    sp_@loc  vdd
+    cp  pfet_01v8     1.12 0.15 1 upper  @out     @cross lsp_@loc vdd
+    stp pfet_01v8     12   0.15 1 upper  @out     @stpg  vdd      vdd
+    in  nfet_01v8     8    0.15 1 lower  @out     @in    sn_@loc  vss
+    cn  nfet_01v8     0.69 0.15 1 lower  @out     @cross lsn_@loc vss
+    stn nfet_01v8     6    0.15 1 lower  @out     @stng  vss      vss
     dp  pfet_01v8     2    0.15 1 upper  @det     @out   vdd      vdd
     dn  nfet_01v8     1    0.15 1 lower  @dtop    @out   @dbot    vss
-    bc0 nfet_01v8_lvt 1.92 1    1 lower  @out     bg0    @out     vss
-    bc1 nfet_01v8_lvt 3.84 1    1 upper  @out     bg1    @out     vss
-    bc2 nfet_01v8_lvt 7.68 1    1 upper  @out     bg2    @out     vss
-    bc3 nfet_01v8_lvt 15.36 1   4 lower  @out     bg3    @out     vss
-    hn  nfet_01v8     55.35 0.5 4 bottom sn_@loc  vcn    vss      vss
-    ln  nfet_01v8     15.75 0.5 1 bottom lsn_@loc vcn    vss      vss
+    bc0 nfet_01v8_lvt 0.7  1    1 lower  @out     bg0    @out     vss
+    bc1 nfet_01v8_lvt 1.4  1    1 upper  @out     bg1    @out     vss
+    bc2 nfet_01v8_lvt 2.8  1    1 upper  @out     bg2    @out     vss
+    bc3 nfet_01v8_lvt 5.6  1    1 lower  @out     bg3    @out     vss
+    hn  nfet_01v8     27.6 0.5  2 bottom sn_@loc  vcn    vss      vss
+    ln  nfet_01v8     7.875 0.5 1 bottom lsn_@loc vcn    vss      vss
+    nb0 nfet_01v8     1.38 0.5  1 legs_n nd0_@loc vcn    vss      vss
+    nb1 nfet_01v8     2.76 0.5  2 legs_n nd1_@loc vcn    vss      vss
+    nb2 nfet_01v8     5.52 0.5  4 legs_n nd2_@loc vcn    vss      vss
+    nb3 nfet_01v8     11.04 0.5 8 legs_n nd3_@loc vcn    vss      vss
+    ns0 nfet_01v8     0.84 0.15 1 sw_n   sn_@loc  bt0    nd0_@loc vss
+    ns1 nfet_01v8     1.68 0.15 1 sw_n   sn_@loc  bt1    nd1_@loc vss
+    ns2 nfet_01v8     3.36 0.15 1 sw_n   sn_@loc  bt2    nd2_@loc vss
+    ns3 nfet_01v8     6.72 0.15 1 sw_n   sn_@loc  bt3    nd3_@loc vss
 }
 
 # BIAS DEVICES
 # Mirror units (w=1 l=1, m units) are drawn as m fingers of the same total width.
 set bias_devices {
     nref  nfet_01v8     8    1    8  bias_n vbn      vbn      vss vss
-    nreff nfet_01v8     2    1    2  bias_n vbf      vbf      vss vss
-    base  nfet_01v8     50   1    50 bias_n vcp      vbn      vss vss
-    fine0 nfet_01v8     1    1    1  bias_n fd0      vbf      vss vss
-    fsw0  nfet_01v8     0.42 0.15 1  bias_n vcp      fine0    fd0 vss
-    fine1 nfet_01v8     2    1    2  bias_n fd1      vbf      vss vss
-    fsw1  nfet_01v8     0.42 0.15 1  bias_n vcp      fine1    fd1 vss
-    fine2 nfet_01v8     4    1    4  bias_n fd2      vbf      vss vss
-    fsw2  nfet_01v8     0.42 0.15 1  bias_n vcp      fine2    fd2 vss
-    fine3 nfet_01v8     8    1    8  bias_n fd3      vbf      vss vss
-    fsw3  nfet_01v8     0.42 0.15 1  bias_n vcp      fine3    fd3 vss
-    fine4 nfet_01v8     16   1    16 bias_n fd4      vbf      vss vss
-    fsw4  nfet_01v8     0.84 0.15 1  bias_n vcp      fine4    fd4 vss
-    fine5 nfet_01v8     32   1    32 bias_n fd5      vbf      vss vss
-    fsw5  nfet_01v8     0.84 0.15 1  bias_n vcp      fine5    fd5 vss
-    up    nfet_01v8     1    2.5  1  bias_n upd      vbf      vss vss
-    upsw  nfet_01v8     0.42 0.15 1  bias_n vcp      prop_up  upd vss
-    dn    nfet_01v8     1    2.5  1  bias_n dnd      vbf      vss vss
-    dnsw  nfet_01v8     0.42 0.15 1  bias_n vcp      prop_dnb dnd vss
-    dnin  nfet_01v8     0.42 0.15 1  bias_n prop_dnb prop_dn  vss vss
-    vcn   nfet_01v8     22.5 0.5  2  bias_n vcn      vcn      vss vss
-    gn0   nfet_01v8     0.5  0.15 1  bias_n bg0      band0    vss vss
-    gn1   nfet_01v8     0.5  0.15 1  bias_n bg1      band1    vss vss
-    gn2   nfet_01v8     0.5  0.15 1  bias_n bg2      band2    vss vss
-    gn3   nfet_01v8     0.5  0.15 1  bias_n bg3      band3    vss vss
+    nreff nfet_01v8     13   1    13 bias_n vbf      vbf      vss vss
+    base  nfet_01v8     23   1    23 bias_n vcp      vbn      vss vss
+    vcn   nfet_01v8     11.25 0.5 1  bias_n vcn      vcn      vss vss
+    gn0   nfet_01v8     1    0.15 1  bias_n bg0      band0    vss vss
+    gn1   nfet_01v8     1    0.15 1  bias_n bg1      band1    vss vss
+    gn2   nfet_01v8     1    0.15 1  bias_n bg2      band2    vss vss
+    gn3   nfet_01v8     1    0.15 1  bias_n bg3      band3    vss vss
+    tn0   nfet_01v8     1    0.15 1  bias_n bt0      bg0      vss vss
+    tn1   nfet_01v8     1    0.15 1  bias_n bt1      bg1      vss vss
+    tn2   nfet_01v8     1    0.15 1  bias_n bt2      bg2      vss vss
+    tn3   nfet_01v8     1    0.15 1  bias_n bt3      bg3      vss vss
     s0n1  nfet_01v8     3    0.15 1  bias_n stop0    enable   stop0_n vss
     s0n2  nfet_01v8     3    0.15 1  bias_n stop0_n  all_even_b vss  vss
     s4n1  nfet_01v8     3    0.15 1  bias_n stop4_b  enable   stop4_n vss
     s4n2  nfet_01v8     3    0.15 1  bias_n stop4_n  all_odd_b vss   vss
     s4n   nfet_01v8     2.52 0.15 1  bias_n stop4    stop4_b  vss vss
+    fine0 nfet_01v8     1    1    1  dac_n  fd0      vbf      vss vss
+    fsw0  nfet_01v8     0.42 0.15 1  dac_n  vcp      fine0    fd0 vss
+    fine1 nfet_01v8     2    1    2  dac_n  fd1      vbf      vss vss
+    fsw1  nfet_01v8     0.42 0.15 1  dac_n  vcp      fine1    fd1 vss
+    fine2 nfet_01v8     4    1    4  dac_n  fd2      vbf      vss vss
+    fsw2  nfet_01v8     0.42 0.15 1  dac_n  vcp      fine2    fd2 vss
+    fine3 nfet_01v8     8    1    8  dac_n  fd3      vbf      vss vss
+    fsw3  nfet_01v8     0.42 0.15 1  dac_n  vcp      fine3    fd3 vss
+    fine4 nfet_01v8     16   1    16 dac_n  fd4      vbf      vss vss
+    fsw4  nfet_01v8     0.84 0.15 1  dac_n  vcp      fine4    fd4 vss
+    fine5 nfet_01v8     32   1    32 dac_n  fd5      vbf      vss vss
+    fsw5  nfet_01v8     1.68 0.15 1  dac_n  vcp      fine5    fd5 vss
+    up    nfet_01v8     1    1.5  1  dac_n  upd      vbf      vss vss
+    upsw  nfet_01v8     0.42 0.15 1  dac_n  vcp      prop_up  upd vss
+    dn    nfet_01v8     1    1.5  1  dac_n  dnd      vbf      vss vss
+    dnsw  nfet_01v8     0.42 0.15 1  dac_n  vcp      prop_dnb dnd vss
+    dnin  nfet_01v8     0.42 0.15 1  dac_n  prop_dnb prop_dn  vss vss
     ref   pfet_01v8_lvt 3.52 1    4  bias_p ibn      ibn      vdd vdd
     refm  pfet_01v8_lvt 8    1    8  bias_p vbn      ibn      vdd vdd
     reff  pfet_01v8_lvt 1    1    1  bias_p vbf      ibn      vdd vdd
-    vcp   pfet_01v8_lvt 45   0.5  3  bias_p vcp      vcp      vdd vdd
-    vcnm  pfet_01v8_lvt 45   0.5  3  bias_p vcn      vcp      vdd vdd
+    vcp   pfet_01v8_lvt 22.5 0.5  2  bias_p vcp      vcp      vdd vdd
+    vcnm  pfet_01v8_lvt 22.5 0.5  2  bias_p vcn      vcp      vdd vdd
     dnip  pfet_01v8     0.84 0.15 1  bias_p prop_dnb prop_dn  vdd vdd
-    gp0   pfet_01v8     1    0.15 1  bias_p bg0      band0    vdd vdd
-    gp1   pfet_01v8     1    0.15 1  bias_p bg1      band1    vdd vdd
-    gp2   pfet_01v8     1    0.15 1  bias_p bg2      band2    vdd vdd
-    gp3   pfet_01v8     1    0.15 1  bias_p bg3      band3    vdd vdd
+    gp0   pfet_01v8     2    0.15 1  bias_p bg0      band0    vdd vdd
+    gp1   pfet_01v8     2    0.15 1  bias_p bg1      band1    vdd vdd
+    gp2   pfet_01v8     2    0.15 1  bias_p bg2      band2    vdd vdd
+    gp3   pfet_01v8     2    0.15 1  bias_p bg3      band3    vdd vdd
+    tp0   pfet_01v8     2    0.15 1  bias_p bt0      bg0      vdd vdd
+    tp1   pfet_01v8     2    0.15 1  bias_p bt1      bg1      vdd vdd
+    tp2   pfet_01v8     2    0.15 1  bias_p bt2      bg2      vdd vdd
+    tp3   pfet_01v8     2    0.15 1  bias_p bt3      bg3      vdd vdd
     s0p1  pfet_01v8     1    0.15 1  bias_p stop0    enable   vdd vdd
     s0p2  pfet_01v8     1    0.15 1  bias_p stop0    all_even_b vdd vdd
     s4p1  pfet_01v8     1    0.15 1  bias_p stop4_b  enable   vdd vdd
@@ -81,15 +106,20 @@ set mim_devices {
 
 # Rows from top to bottom, each with the bands its pins may use
 set rows {
+    legs_p  {t0}
+    sw_p    {t0b}
     top     {t1}
     upper   {t1 ph}
     lower   {ph t2}
-    bottom  {t2}
-    bias_n  {t3}
+    bottom  {t2b}
+    sw_n    {t6}
+    legs_n  {t6b}
+    dac_n   {t3}
+    bias_n  {t7}
     bias_p  {t4}
     mim     {t5}
 }
-set layer_order {top t1 upper cu ph cl lower t2 bottom t3 bias_n t4 bias_p t5 mim}
+set layer_order {legs_p t0 t0b sw_p top t1 upper cu ph cl lower t2 t2b bottom sw_n t6 t6b legs_n t3 dac_n t7 bias_n t4 bias_p t5 mim}
 
 set ports {band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 prop_up prop_dn enable ibn
     ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss}
@@ -98,7 +128,8 @@ set ports {band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 prop_up p
 set track_pitch  1.2   ;# m4 tracks, 0.5 wide
 set phase_pitch  3.0   ;# wider spacing on the phase links against coupling
 set collector_pitch 0.8 ;# m2 lines that gather one phase across a row
-set track_width  0.5
+set track_width  0.5   ;# supply tracks
+set signal_width 0.3   ;# bias and control tracks, which carry no supply current
 set phase_width  0.34  ;# narrow phase tracks, the bus carries no current
 set lane_space   0.8   ;# m3 stubs of different nets
 set row_margin   0.7
@@ -501,9 +532,10 @@ foreach {row bands} $rows {
             set width [expr {$width + [part_width $part $cell]}]
         }
     }
+    puts "dco: row $row [format %.1f $width] um"
     set widest [expr {max($widest, $width)}]
 }
-set column_pitch [expr {ceil($widest)}]
+set column_pitch [expr {ceil($widest + 1.5)}]
 puts "dco: column pitch $column_pitch um"
 
 # Half-stage k drives ph_k, which loads stages k+4 and k+5. This order keeps each phase
@@ -511,11 +543,35 @@ puts "dco: column pitch $column_pitch um"
 set column_order {0 4 1 5 3 7 2 6}
 proc stage_origin {column} { return [expr {[lsearch $::column_order $column] * $::column_pitch}] }
 proc bias_origin {column} { return 0.0 }
-foreach row {lower upper top bottom} { place_row_parts $row stage_origin }
-foreach row {bias_n bias_p} { place_row_parts $row bias_origin }
+foreach row {lower upper top sw_p legs_p bottom sw_n legs_n} { place_row_parts $row stage_origin }
+set first_bias_part [llength $placed]
+set first_bias_stub [llength $stubs]
+set first_bias_bridge [llength $bridges]
+foreach row {dac_n bias_n bias_p} { place_row_parts $row bias_origin }
+
+# The bias rows are moved right until they end under the last column, next to the risers,
+# which keeps their tracks short.
+set bias_right -1e9
+foreach item [lrange $placed $first_bias_part end] {
+    lassign $item part cell x
+    set bias_right [expr {max($bias_right, $x + [lindex $bbox_of($cell) 2])}]
+}
+set bias_shift [on_grid [expr {max(0.0, 8 * $column_pitch - $bias_right)}]]
+for {set i $first_bias_part} {$i < [llength $placed]} {incr i} {
+    lassign [lindex $placed $i] part cell x
+    lset placed $i [list $part $cell [on_grid [expr {$x + $bias_shift}]]]
+}
+for {set i $first_bias_stub} {$i < [llength $stubs]} {incr i} {
+    lassign [lindex $stubs $i] net x hi lo
+    lset stubs $i [list $net [expr {$x + $bias_shift}] $hi $lo]
+}
+for {set i $first_bias_bridge} {$i < [llength $bridges]} {incr i} {
+    lassign [lindex $bridges $i] from to bottom top
+    lset bridges $i [list [expr {$from + $bias_shift}] [expr {$to + $bias_shift}] $bottom $top]
+}
 
 # MIM row: the top plate is lifted from m4 through via3, the bottom plate is m3
-set mim_x 0.0
+set mim_x [expr {8 * $column_pitch - 3 * ([lindex $mim_bbox 2] - [lindex $mim_bbox 0] + 4.0)}]
 set mim_pins {}
 lassign $mim_bbox mx1 my1 mx2 my2
 foreach {name w l top bottom} $mim_devices {
@@ -630,7 +686,7 @@ foreach pin $mim_pins {
 }
 
 # RISERS
-# A net with tracks in several bands is joined by one m3 riser right of everything.
+# A global net with tracks in several bands is joined by one m3 riser right of everything.
 set right_edge -1e9
 dict for {key span} $track_span { set right_edge [expr {max($right_edge, [lindex $span 1])}] }
 foreach item $placed {
@@ -645,9 +701,39 @@ dict for {key span} $track_span {
     lassign $key band net
     dict lappend bands_of $net $band
 }
+# A local net of one half-stage is joined within its column instead, on the free lane
+# nearest the middle of its tracks.
+proc local_riser {net bands} {
+    global track_span track_y stubs
+    set ys {}
+    set xs {}
+    foreach band $bands {
+        lappend ys $track_y($band,[slot_of $net])
+        lappend xs {*}[dict get $track_span [list $band $net]]
+    }
+    set hi [tcl::mathfunc::max {*}$ys]
+    set lo [tcl::mathfunc::min {*}$ys]
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    for {set i 0} {1} {incr i} {
+        set x [on_grid [expr {$middle + ($i % 2 ? 1 : -1) * (($i + 1) / 2) * 0.2}]]
+        if {[fits [list [list $net $x $hi $lo]]]} break
+        if {$i > 400} { error "no lane for the riser of $net" }
+    }
+    lappend stubs [list $net $x $hi $lo]
+    foreach band $bands y $ys {
+        add_track_point $band $net $x
+        via 3 $x $y
+    }
+    rect m3 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+}
+
 set riser_x $right_edge
 dict for {net bands} $bands_of {
     if {[llength $bands] < 2} continue
+    if {[regexp {_ph[0-7]$} $net]} {
+        local_riser $net $bands
+        continue
+    }
     set ys {}
     foreach band $bands {
         set ty $track_y($band,[slot_of $net])
@@ -696,7 +782,7 @@ dict for {key span} $track_span {
         }
     }
     dict lappend slot_users $slot_key [list $net $lo $hi]
-    set width [expr {$band eq "ph" && [is_phase $net] ? $phase_width : $track_width}]
+    set width [expr {$band eq "ph" && [is_phase $net] ? $phase_width : $net in {vdd vss} ? $track_width : $signal_width}]
     rect m4 [expr {$lo - $width / 2.0}] [expr {$ty - $width / 2.0}] [expr {$hi + $width / 2.0}] [expr {$ty + $width / 2.0}]
 }
 

@@ -21,12 +21,12 @@ BAND_BITS = 4
 BANDS = 1 << BAND_BITS
 FINE_MAX = 63
 FINE_CODES = FINE_MAX + 1
-CENTRE = (10, 32)
+CENTRE = (7, 32)
 F_FLOOR = 250e6
-BAND_BOTTOM = [340e6, 356e6, 373e6, 390e6, 409e6, 428e6, 452e6, 477e6, 506e6, 537e6, 576e6, 618e6, 672e6,
-               730e6, 804e6, 890e6]  # typical, fine 0, bands 1 to 4 interpolated
-FINE_SPAN = 1.06  # f(b, 63) / f(b, 0) is at least this at every corner
-TOP_SPAN_MAX = 1.25  # and at most this
+BAND_BOTTOM = [408.6e6, 434.2e6, 460.4e6, 488.7e6, 514.8e6, 545.3e6, 575.1e6, 608.3e6, 638.7e6, 675.0e6, 710.8e6,
+               751.2e6, 788.7e6, 833.1e6, 876.4e6, 925.8e6]  # typical, fine 0
+FINE_SPAN = 1.05  # f(b, 63) / f(b, 0) is at least this at every corner; band 15 has the least
+TOP_SPAN_MAX = 1.18  # and at most this; band 0 has the most
 
 # RUN TIMING
 # The DCO's bias lines settle with a time constant of about 2 ns after enable, from a start
@@ -42,14 +42,14 @@ SHORT_CYCLES = 4
 STEP = 10e-12  # print step; the time step is bounded by spice.MAX_STEP
 START_BAND = CENTRE[0]
 FIRST_FLOOR = 0.65  # share of BAND_BOTTOM below which no corner runs
-BAND_STEP = 1.066  # typical f(b + 1, 0) / f(b, 0), geometric mean over the bands
+BAND_STEP = 1.056  # typical f(b + 1, 0) / f(b, 0), geometric mean over the bands
 BAND_STEP_MAX = 1.15
 ESTIMATE_MARGIN = 0.99  # interpolated fine curve against the accurate runs
 PHASE_FROM = 6e-9  # edges and spacing hardly move while the bias settles
 
 # BAND SWEEPS
-# A band step moves the ring's capacitance but not its control current, so the ring settles
-# within two periods and one transient can run every band at one fine code.
+# A band step switches capacitors and stage legs but leaves the bias lines alone, so the ring
+# settles within two periods and one transient can run every band at one fine code.
 SWEEP_SKIP = 2
 SWEEP_CYCLES = 3
 SWEEP_MARGIN = 0.85  # floors of a sweep against the typical band bottoms scaled by band 0
@@ -73,18 +73,15 @@ MIRROR = "sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 # RANGE WINDOW
 # The range figures read band 0 at fine 0, band 15 at fine 63 and the bands around 560 to 690 MHz.
 # Band 0 runs first, and the drawn DCO's typical band ratios (CURVE_BOTTOM) place the window from
-# it. Those ratios held to within 5 % at every corner and crossing of the full sweeps, and a
-# window that the measured ends show too narrow is widened by a band and swept again.
-# Against runs of their own with the full settle and eight cycles (DCO alone), band 0 and the top
-# of band 15 read within 0.11 % at typical and slow, and the least overlap read 0.08 (typical)
-# and 0.16 (slow) points of 625 MHz low. A bottom just after a three-bit band step still carries
-# the step: band 12 after band 11 read 0.8 % fast at typical.
+# it. Those ratios held to within 5 % at typical, ff cold and ss cold in full sweeps of the
+# extraction, and a window that the measured ends show too narrow is widened by a band and swept
+# again.
 RANGE_MARGIN = 0.93  # bottom floors against the bottoms predicted from band 0
-RANGE_TOP = 1.10  # top floors over the measured or predicted bottoms
+RANGE_TOP = 1.04  # top floors over the measured or predicted bottoms
 RANGE_SPARE = 1.0
 RANGE_SETTLE = 5e-9
-RANGE_SPAN = 1.22  # typical f(b, 63) / f(b, 0); 1.12 to 1.34 over the corners and crossings
-FIRST_SHARE = 0.7  # band 0's floor, share of its typical bottom
+RANGE_SPAN = 1.10  # typical f(b, 63) / f(b, 0) near 625 MHz; 1.066 to 1.137 over the bands and corners
+FIRST_SHARE = 0.65  # band 0's floor, share of its typical bottom
 
 # DCO ALONE
 # The bias block and the clock buffers are not drawn, so the bench that judges the drawn DCO on
@@ -114,18 +111,18 @@ BUFFER_INPUT = [
 # sweep's window, so only those are swept, at fine 0 and 63, each segment sized from a full run
 # of the centre code. Every band borrows the centre band's bow. The bands outside are scaled from
 # the nearest swept band by the typical band ratios and listed as estimated.
-CURVE_LIMITS = (3, 13)  # band_min and band_max at reset
+CURVE_LIMITS = (0, 13)  # band_min and band_max at reset
 CURVE_REACH = (0.7 * F_NOMINAL, 1.3 * F_NOMINAL)
-CURVE_BOTTOM = [401e6, 415.2e6, 429.2e6, 445.2e6, 461.9e6, 480.8e6, 499.4e6, 521.6e6, 546.5e6, 568.3e6,
-                596.6e6, 626.5e6, 666.1e6, 699.5e6, 744.9e6, 791.1e6]  # typical f(b, 0), band 0 extrapolated
-CURVE_BOW = 1.127  # typical f(10, 32) / f(10, 0)
+CURVE_BOTTOM = [408.6e6, 434.2e6, 460.4e6, 488.7e6, 514.8e6, 545.3e6, 575.1e6, 608.3e6, 638.7e6, 675.0e6,
+                710.8e6, 751.2e6, 788.7e6, 833.1e6, 876.4e6, 925.8e6]  # typical f(b, 0)
+CURVE_BOW = 1.053  # typical f(7, 32) / f(7, 0)
 CURVE_MARGIN = 0.93  # fine 0 sweep floors against the predicted bottoms
-CURVE_HIGH = 1.12  # fine 63 floors over the measured bottoms, whose tops ran 1.18 to 1.26 above them
+CURVE_HIGH = 1.04  # fine 63 floors over the measured bottoms, whose tops ran 1.066 to 1.137 above them
 CURVE_FLOOR = 0.7  # the centre code's lowest share of its typical frequency before it is run again
 CURVE_GUARD = 1.05  # on the predicted range before a band is left out
 CURVE_CYCLES = 2
 CURVE_SPARE = 1.0
-CURVE_CHECK = (10, 16)  # a code left out of the curve, run to record the interpolation error
+CURVE_CHECK = (7, 16)  # a code left out of the curve, run to record the interpolation error
 
 
 class DcoError(RuntimeError):
@@ -1162,9 +1159,28 @@ def window_figures(lows, highs, low=F_LOW, high=F_HIGH, ceiling=F_CEILING):
     return figures, notes
 
 
+def reset_figures(measure, lows, highs, limits=CURVE_LIMITS):
+    """Frequencies (MHz) at band_min's lowest code and band_max's highest code at reset.
+
+    measure(code, floor) returns Hz, where floor is a lower bound on the frequency. band_min's
+    lowest code is fine 0 with prop_dn, band_max's highest is fine 63 with prop_up.
+    """
+    band_min, band_max = limits
+    if not 0 <= band_min <= band_max < BANDS:
+        raise DcoError(f"band limits {limits!r} do not nest within 0 to {BANDS - 1}")
+    low_floor = RANGE_MARGIN * lows.get(band_min, FIRST_FLOOR * BAND_BOTTOM[band_min])
+    high_floor = RANGE_MARGIN * highs.get(band_max, FINE_SPAN * FIRST_FLOOR * BAND_BOTTOM[band_max])
+    return {"band_min_low_mhz": measure(Code(band_min, 0, prop_dn=1), low_floor) / 1e6,
+            "band_max_high_mhz": measure(Code(band_max, FINE_MAX, prop_up=1), high_floor) / 1e6}
+
+
 def range_part(session):
     lows, highs, stopped = window_ends(session)
     figures, notes = window_figures(lows, highs)
+    try:
+        figures.update(reset_figures(lambda code, floor: short_measure(session, code, floor), lows, highs))
+    except TooFewEdges as error:
+        notes.append(f"band_min_low_mhz and band_max_high_mhz not printed: {error}")
     figures["range_codes"] = len(lows) + len(highs)
     figures["stopped_codes"] = len(stopped)
     notes += [f"did not oscillate: {text}" for _, text in stopped]

@@ -1295,3 +1295,31 @@ def test_curve_segment_falls_short_below_its_floor():
     rises = segment_edges(frequencies, times, stop)
     found = dco.segment_frequencies(rises, times, stop, cycles=dco.CURVE_CYCLES)
     assert found[1] is None and found[2] == pytest.approx(610e6, rel=2e-3)
+
+
+# RESET CODES
+
+def test_reset_figures_known():
+    values = {(3, 0, 0, 1): 551.0e6, (3, 0, 0, 0): 552.0e6, (3, 0, 1, 0): 553.0e6,
+              (12, 63, 1, 0): 1201.0e6, (12, 63, 0, 0): 1199.0e6, (12, 63, 0, 1): 1198.0e6}
+    asked = []
+
+    def measure(code, floor):
+        asked.append((code.key(), floor))
+        assert floor < values[code.key()]
+        return values[code.key()]
+
+    figures = dco.reset_figures(measure, {3: 552.0e6}, {12: 1199.0e6}, limits=(3, 12))
+    assert figures == {"band_min_low_mhz": pytest.approx(551.0), "band_max_high_mhz": pytest.approx(1201.0)}
+    assert [key for key, _ in asked] == [(3, 0, 0, 1), (12, 63, 1, 0)]
+
+
+def test_reset_figures_unmeasured_bands_and_bad_limits():
+    seen = []
+    figures = dco.reset_figures(lambda code, floor: seen.append(floor) or 1e9, {}, {}, limits=(2, 14))
+    assert figures["band_max_high_mhz"] == pytest.approx(1000.0)
+    assert seen == [pytest.approx(dco.RANGE_MARGIN * dco.FIRST_FLOOR * dco.BAND_BOTTOM[2]),
+                    pytest.approx(dco.RANGE_MARGIN * dco.FINE_SPAN * dco.FIRST_FLOOR * dco.BAND_BOTTOM[14])]
+    for limits in ((5, 4), (-1, 3), (2, 16)):
+        with pytest.raises(dco.DcoError):
+            dco.reset_figures(lambda code, floor: 1e9, {}, {}, limits=limits)
