@@ -194,7 +194,7 @@ All registers are 16 bits wide on the register port in the ck_div8 domain.
      - START_BAND
      - R/W
      - [3:0] band at which training starts
-     - 8
+     - 7
    * - 0x02
      - START_FINE
      - R/W
@@ -204,7 +204,7 @@ All registers are 16 bits wide on the register port in the ck_div8 domain.
      - BAND_MIN, BAND_MAX
      - R/W
      - [3:0] limits of the band search
-     - 3, 13
+     - 0, 13
    * - 0x05
      - TERM_TRIM
      - R/W

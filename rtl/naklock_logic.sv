@@ -1,9 +1,9 @@
 // Logic of the naklock receiver slice: deserialiser, loops, training, PRBS checker, eye scan and registers.
 module naklock_logic #(
   parameter int BAND_WIDTH = 4,
-  parameter int START_BAND = 8,    // reset of start_band
-  parameter int BAND_MIN   = 3,    // reset of band_min, under 625 MHz at fine 0 at every corner
-  parameter int BAND_MAX   = 13    // reset of band_max, the highest band under 1.25 GHz at fast
+  parameter int START_BAND = 7,    // reset of start_band, the band nearest 625 MHz at typical
+  parameter int BAND_MIN   = 0,    // reset of band_min, under 560 MHz at fine 0 with prop_dn at every corner
+  parameter int BAND_MAX   = 13    // reset of band_max, under 1.25 GHz at fine 63 with prop_up at every corner
 ) (
   input  logic                  ck_div4,
   input  logic                  ck_div8,

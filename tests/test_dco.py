@@ -185,12 +185,12 @@ def test_window_figures_miss_is_a_figure():
 
 
 def test_predicted_window_known():
-    # typical: 1.22 * 445.2 = 543 MHz and 1.22 * 461.9 = 564 MHz, and 666.1 < 690 < 699.5 MHz
-    assert dco.predicted_window(dco.CURVE_BOTTOM[0])[:2] == (3, 13)
-    # 25 % slower: band 11 (470 MHz, 573 MHz at the top) is the first to reach, and no bottom passes 690 MHz
-    assert dco.predicted_window(0.75 * dco.CURVE_BOTTOM[0])[:2] == (10, 15)
-    # 35 % faster: band 1 reaches, and band 7 (704 MHz) is the first above
-    assert dco.predicted_window(1.35 * dco.CURVE_BOTTOM[0])[:2] == (0, 7)
+    # typical: 1.10 * 488.7 = 538 MHz and 1.10 * 514.8 = 566 MHz, and 675.0 < 690 < 710.8 MHz
+    assert dco.predicted_window(dco.CURVE_BOTTOM[0])[:2] == (3, 10)
+    # 25 % slower: band 10 (533 MHz, 586 MHz at the top) is the first to reach, and band 15 (694 MHz) is above
+    assert dco.predicted_window(0.75 * dco.CURVE_BOTTOM[0])[:2] == (9, 15)
+    # 35 % faster: band 1 reaches, and band 4 (695 MHz) is the first above
+    assert dco.predicted_window(1.35 * dco.CURVE_BOTTOM[0])[:2] == (0, 4)
     with pytest.raises(dco.DcoError):
         dco.predicted_window(float("nan"))
 
@@ -256,18 +256,18 @@ def test_window_ends_read_the_window(monkeypatch, first, err, span):
 
 
 def test_window_ends_asks_the_typical_window(monkeypatch):
-    model = RangeDco(401e6)
+    model = RangeDco(408.6e6, span=1.10)
     model.install(monkeypatch)
     dco.window_ends(None)
-    # band 3's top (543 MHz) stays under 560 MHz, band 13's bottom (699.5 MHz) passes 690 MHz
-    assert sorted(b for b, fine in model.asked if fine == 0) == list(range(4, 14))
-    assert sorted(b for b, fine in model.asked if fine == 63) == list(range(3, 13)) + [15]
+    # band 3's top (538 MHz) stays under 560 MHz, band 10's bottom (710.8 MHz) passes 690 MHz
+    assert sorted(b for b, fine in model.asked if fine == 0) == list(range(4, 11))
+    assert sorted(b for b, fine in model.asked if fine == 63) == list(range(3, 10)) + [15]
 
 
 def test_window_ends_band_falls_short(monkeypatch):
-    model = RangeDco(401e6)
+    model = RangeDco(408.6e6, span=1.10)
     model.install(monkeypatch)
-    model.highs[5] *= 0.9  # under its sweep floor, so it runs alone
+    model.highs[5] *= 0.93  # under its sweep floor, so it runs alone
     lows, highs, stopped = dco.window_ends(None)
     assert model.short_floors == [(5, 63)] and highs[5] == model.highs[5] and not stopped
 
@@ -303,7 +303,7 @@ def fine_model(ends, bias=1.0):
 @pytest.mark.parametrize("target", [625e6, 560e6, 690e6, 700e6])
 @pytest.mark.parametrize("bias", [1.0, 0.9985, 1.0015])
 def test_search_code_known(target, bias):
-    ends = linear_ends(fine_range=0.126)
+    ends = linear_ends(low=518e6, ratio=dco.BAND_STEP, fine_range=0.1)
     calls = []
     model = fine_model(ends, bias)
 
@@ -357,7 +357,7 @@ def test_search_code_floors_are_lower_bounds():
     ({3: (580e6, 660e6)}, 655e6, 4),
     ({3: (580e6, 660e6)}, 583e6, 2),
     ({3: (655e6, 755e6)}, 625e6, 1),
-    ({3: (580e6, 660e6)}, 900e6, 9),
+    ({3: (580e6, 660e6)}, 900e6, 10),
     ({1: (570e6, 658e6), 3: (655e6, 755e6)}, 662e6, 2),
     ({2: (611e6, 640e6), 3: (650e6, 755e6)}, 645e6, None),
 ])
@@ -593,7 +593,7 @@ def test_curve_scales_and_checks(monkeypatch, tmp_path):
     assert result["prop_dn_frac"] == pytest.approx(0.002, rel=1e-3)
     assert result["prop_up_lsb"] == pytest.approx(0.002 * bowed(band, fine) / lsb, rel=1e-3)
     assert result["prop_dn_lsb"] == pytest.approx(0.002 * bowed(band, fine) / lsb, rel=1e-3)
-    assert ("full", (*dco.CURVE_CHECK, 0, 0), pytest.approx(dco.ESTIMATE_MARGIN * bowed(10, 16))) in session.runs
+    assert ("full", (*dco.CURVE_CHECK, 0, 0), pytest.approx(dco.ESTIMATE_MARGIN * bowed(*dco.CURVE_CHECK))) in session.runs
     assert result["cpu_s"] is None
     assert sorted(path.name for path in tmp_path.iterdir()) == [
         "curve_bands", "curve_check", "curve_full", "curve_prop"]
@@ -609,7 +609,7 @@ def test_curve_scales_and_checks(monkeypatch, tmp_path):
 
 def test_curve_sweeps_the_reached_bands(monkeypatch, tmp_path):
     # bowed() runs 480 MHz x 1.07 per band at fine 0, so band 8 starts above 812.5 MHz and
-    # only the centre band keeps 8 to 10 in the run
+    # bands 0 to 7 are swept
     session = CurveSession()
     curve_fakes(monkeypatch, session, 1.0)
     env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
@@ -617,52 +617,53 @@ def test_curve_sweeps_the_reached_bands(monkeypatch, tmp_path):
     sweeps = {run[1]: run for run in session.runs if run[0] == "sweep"}
     assert sorted(sweeps) == [0, 63]
     predicted = dco.predicted_bottoms(bowed(*dco.CENTRE))
-    assert dco.predicted_bottoms(dco.CURVE_BOW * dco.CURVE_BOTTOM[10])[4] == pytest.approx(dco.CURVE_BOTTOM[4])
-    assert sweeps[0][2] == tuple(range(3, 11))
-    assert sweeps[0][3] == pytest.approx([dco.CURVE_MARGIN * predicted[b] for b in range(3, 11)])
-    assert sweeps[63][2] == tuple(range(3, 11))
-    assert sweeps[63][3] == pytest.approx([dco.CURVE_HIGH * bowed(b, 0) for b in range(3, 11)])
+    centre = dco.CENTRE[0]
+    assert dco.predicted_bottoms(dco.CURVE_BOW * dco.CURVE_BOTTOM[centre])[4] == pytest.approx(dco.CURVE_BOTTOM[4])
+    assert sweeps[0][2] == tuple(range(0, 8))
+    assert sweeps[0][3] == pytest.approx([dco.CURVE_MARGIN * predicted[b] for b in range(0, 8)])
+    assert sweeps[63][2] == tuple(range(0, 8))
+    assert sweeps[63][3] == pytest.approx([dco.CURVE_HIGH * bowed(b, 0) for b in range(0, 8)])
     assert {run[4:] for run in sweeps.values()} == {(dco.CURVE_CYCLES, dco.CURVE_SPARE)}
-    assert result["estimated_bands"] == [0, 1, 2, 11, 12, 13, 14, 15]
-    assert sorted({b for b, _ in result["measured"]}) == list(range(3, 11))
+    assert result["estimated_bands"] == list(range(8, 16))
+    assert sorted({b for b, _ in result["measured"]}) == list(range(0, 8))
     f_hz = result["f_hz"]
     ratio = dco.CURVE_BOTTOM
-    assert f_hz[12] == pytest.approx(f_hz[10] * ratio[12] / ratio[10], rel=1e-12)
-    assert f_hz[0] == pytest.approx(f_hz[3] * ratio[0] / ratio[3], rel=1e-12)
+    assert f_hz[12] == pytest.approx(f_hz[7] * ratio[12] / ratio[7], rel=1e-12)
+    assert f_hz[15] == pytest.approx(f_hz[7] * ratio[15] / ratio[7], rel=1e-12)
     assert (np.diff(f_hz, axis=1) > 0).all() and (np.diff(f_hz, axis=0) > 0).all()
     # the measured bands keep the bow that the centre band shows
     assert f_hz[5, 40] == pytest.approx(bowed(5, 40), rel=2e-4)
 
 
 def test_curve_sweeps_a_narrow_reach_and_the_centre_band(monkeypatch, tmp_path):
-    # the predicted bottoms put bands 3 and 4 alone in reach of 700 to 720 MHz, and band 10
-    # is swept apart from them for the bow
+    # the predicted bottoms put bands 1 to 5 in reach of 700 to 720 MHz, the measured ones only
+    # bands 4 and 5, and band 7 is swept apart from them for the bow
     session = CurveSession()
     curve_fakes(monkeypatch, session, 1.0)
     env = {"vdd": VDD, "dir": tmp_path, "header": "h", "netlist": "n"}
     result = dco.curve(env, reach=(700e6, 720e6), whole=False)
     sweeps = {run[1]: run for run in session.runs if run[0] == "sweep"}
-    assert sweeps[0][2] == (3, 4, 10)
-    assert sweeps[63][2] == (3, 4, 10)
-    assert sweeps[63][3] == pytest.approx([dco.CURVE_HIGH * bowed(b, 0) for b in (3, 4, 10)])
-    assert result["estimated_bands"] == [0, 1, 2, 5, 6, 7, 8, 9, 11, 12, 13, 14, 15]
+    assert sweeps[0][2] == (1, 2, 3, 4, 5, 7)
+    assert sweeps[63][2] == (4, 5, 7)
+    assert sweeps[63][3] == pytest.approx([dco.CURVE_HIGH * bowed(b, 0) for b in (4, 5, 7)])
+    assert result["estimated_bands"] == [0, 1, 2, 3, 6, 8, 9, 10, 11, 12, 13, 14, 15]
     f_hz = result["f_hz"]
     ratio = dco.CURVE_BOTTOM
-    assert f_hz[6] == pytest.approx(f_hz[4] * ratio[6] / ratio[4], rel=1e-12)
-    assert f_hz[8] == pytest.approx(f_hz[10] * ratio[8] / ratio[10], rel=1e-12)
+    assert f_hz[2] == pytest.approx(f_hz[4] * ratio[2] / ratio[4], rel=1e-12)
+    assert f_hz[9] == pytest.approx(f_hz[7] * ratio[9] / ratio[7], rel=1e-12)
     assert f_hz[4, 40] == pytest.approx(bowed(4, 40), rel=2e-4)
     session.runs.clear()
     dco.curve(env, reach=(700e6, 720e6))
-    assert [run[2] for run in session.runs if run[0] == "sweep"] == [tuple(range(3, 11))] * 2
+    assert [run[2] for run in session.runs if run[0] == "sweep"] == [tuple(range(1, 8)), tuple(range(4, 8))]
 
 
 def test_curve_bands_apart():
     bottoms = [200e6 + 30e6 * b for b in range(16)]
-    assert dco.curve_bands(bottoms, reach=(540e6, 560e6), whole=False) == [8, 9, 10, 11, 12]
-    # band 4 tops out at 1.25 x 320 MHz, just reaching 400 MHz
-    assert dco.curve_bands(bottoms, reach=(400e6, 420e6), whole=False) == [4, 5, 6, 7, 10]
-    assert dco.curve_bands(bottoms, reach=(401e6, 420e6), whole=False) == [5, 6, 7, 10]
-    assert dco.curve_bands(bottoms, reach=(401e6, 420e6)) == [5, 6, 7, 8, 9, 10]
+    assert dco.curve_bands(bottoms, reach=(540e6, 560e6), whole=False) == [7, 9, 10, 11, 12]
+    # band 6 tops out at 1.18 x 380 MHz, just reaching 448.4 MHz
+    assert dco.curve_bands(bottoms, reach=(448.4e6, 460e6), whole=False) == [6, 7, 8]
+    assert dco.curve_bands(bottoms, reach=(448.5e6, 460e6), whole=False) == [7, 8]
+    assert dco.curve_bands(bottoms, reach=(540e6, 560e6)) == [7, 8, 9, 10, 11, 12]
 
 
 def test_curve_cpu_from_the_sessions(monkeypatch, tmp_path):
@@ -699,11 +700,11 @@ def test_curve_incomplete(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("bottoms, guard, expected", [
-    ([300e6 + 50e6 * b for b in range(16)], 1.0, list(range(3, 11))),
-    ([300e6 + 50e6 * b for b in range(16)], 1.05, list(range(3, 12))),
-    ([200e6 + 30e6 * b for b in range(16)], 1.0, list(range(5, 14))),
-    ([650e6 + 50e6 * (b - 3) for b in range(16)], 1.0, list(range(3, 11))),
-    ([900e6 + 50e6 * b for b in range(16)], 1.0, [10]),
+    ([300e6 + 50e6 * b for b in range(16)], 1.0, list(range(2, 11))),
+    ([300e6 + 50e6 * b for b in range(16)], 1.05, list(range(2, 12))),
+    ([200e6 + 30e6 * b for b in range(16)], 1.0, list(range(6, 14))),
+    ([500e6 + 50e6 * b for b in range(16)], 1.0, list(range(0, 8))),
+    ([900e6 + 50e6 * b for b in range(16)], 1.0, [7]),
 ])
 def test_curve_bands_known(bottoms, guard, expected):
     assert dco.curve_bands(bottoms, guard=guard) == expected
@@ -711,7 +712,8 @@ def test_curve_bands_known(bottoms, guard, expected):
 
 def test_curve_bands_limits():
     bottoms = [200e6 + 30e6 * b for b in range(16)]
-    assert dco.curve_bands(bottoms, limits=(6, 9)) == [6, 7, 8, 9, 10]
+    assert dco.curve_bands(bottoms, limits=(6, 9)) == [6, 7, 8, 9]
+    assert dco.curve_bands(bottoms, limits=(8, 9)) == [7, 8, 9]
     assert dco.curve_bands(bottoms, band=4, limits=(6, 9)) == [4, 5, 6, 7, 8, 9]
 
 
@@ -1269,10 +1271,13 @@ def test_main_alone(monkeypatch, capsys):
     monkeypatch.setattr(dco, "alone_current", lambda session: 50.21e-6)
     monkeypatch.setattr(dco, "window_ends", lambda session: (*split(ends), []))
     monkeypatch.setattr(dco, "run_code", lambda *args, **kwargs: pytest.fail("the alone bench runs no centre code"))
+    resets = {(0, 0, 0, 1): 452.5e6, (13, 63, 1, 0): 1205.5e6}
+    monkeypatch.setattr(dco, "short_measure", lambda session, code, floor: resets[code.key()])
     dco.main(["--alone"])
     figures = printed(capsys)
     assert figures["overlap_min_pct"] == pytest.approx(dco.window_overlap_pct(*split(ends)), abs=1e-3)
     assert figures["ibn_ua"] == pytest.approx(50.21) and figures["reference_ua"] == pytest.approx(50.495)
+    assert figures["band_min_low_mhz"] == pytest.approx(452.5) and figures["band_max_high_mhz"] == pytest.approx(1205.5)
     assert "f_centre_mhz" not in figures and "prop_up_pct" not in figures
 
 
