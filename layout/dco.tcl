@@ -43,7 +43,7 @@ set stage_devices {
 set bias_devices {
     nref  nfet_01v8     8    1    8  bias_n vbn      vbn      vss vss
     nreff nfet_01v8     13   1    13 bias_n vbf      vbf      vss vss
-    base  nfet_01v8     23   1    23 bias_n vcp      vbn      vss vss
+    base  nfet_01v8     22   1    22 bias_n vcp      vbn      vss vss
     vcn   nfet_01v8     11.25 0.5 1  bias_n vcn      vcn      vss vss
     gn0   nfet_01v8     1    0.15 1  bias_n bg0      band0    vss vss
     gn1   nfet_01v8     1    0.15 1  bias_n bg1      band1    vss vss
