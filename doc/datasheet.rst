@@ -403,9 +403,9 @@ Known limits
 The open list in ``signoff/pending`` holds every row that is missed or not yet measured, with
 its figure and reason. The ones that bear on a user are these.
 
-- The peak phase error in lock at fast exceeds its 0.045 UI limit on the model (figure in the
-  table). The fine DAC's LSB of 0.26 to 0.35 % of f is about twice the plan's, and the integral
-  path's dither of one LSB sets the limit cycle. Errors at +-300 ppm with jitter stay at zero.
+- The DCO's proportional step falls to 0.085 to 0.095 % of f at ss, 125 C, under the plan's
+  0.10 %, because it follows the fine unit, whose share of f falls with temperature (dco bench,
+  extracted DCO).
 - The DET flop settles in 470 ps at ss, -40 C, 1.71 V against 400 ps, and the state encoder's
   dynamic retimers leave a bit up to 634 mV from a rail 0.7 ns after capture. The four-state
   detector's direction was right in every transistor run, but these margins are open.

@@ -796,3 +796,12 @@ Figures in this section come from the extracted DCO (``make pex``) on the dco be
   share of f falls with temperature: the step is 0.095 % at slow (ss, 125 C) and about 0.09 %
   down at typical, 125 C, against 0.13 to 0.14 % at -40 C. A larger step would raise the limit
   cycle at ff, -40 C, which sets the phase error in lock, so the cells stay at l = 1.5.
+- **Eye-scan case moved by the reset band (open).** With the start band reset at 7, the logic
+  bench's known-eye scan found the d180 eye open at scan phases 2 to 4 against the expected 1
+  to 4. The case trains from band 8, but until training loads that band the model DCO runs at
+  the reset band, which moves the phase at which the loop lands, and the outer scan phases of
+  the known eye sit at its edges. The same bench with the reset at 8 passed every case.
+- **Peak phase error in lock, third attempt.** The open item above closes on the redrawn DCO: the
+  model bench gives 0.0336, 0.0307 and 0.0274 UI at fast, typical and slow as the worst of five
+  landings (curve shifted by -0.2 to +0.2 %), with the fine LSB at 0.198, 0.154 and 0.115 % and
+  the proportional step at 0.167, 0.128 and 0.095 % of f at the code nearest 625 MHz.
