@@ -754,54 +754,55 @@ DCO band legs and second drawing
 Figures in this section come from the extracted DCO (``make pex``) on the dco bench's own deck
 (bias block, clock buffers and lumped loads) run from scratch decks, unless a row's bench is named.
 
-- **Uneven bits of single band devices.** In schematic runs with a 35 fF wire estimate a phase,
-  band legs and capacitors drawn as one device of each width gave carry steps into bits 2 and 3
-  of 6.8 and 7.1 % against 5.7 to 6.3 % for the other steps (typical). Legs of one unit a finger,
-  written as m parallel devices, held the fast corner's steps within 6.1 to 7.3 %, rising slowly
-  toward the top bands.
+- **Uneven bits of single band devices.** In schematic runs with a 35 fF wire estimate a phase, band
+  legs and capacitors drawn as one device of each width gave carry steps into bits 2 and 3 of 6.8
+  and 7.1 % against 5.7 to 6.3 % for the other steps (typical). Legs of one unit a finger, written
+  as m parallel devices, held the fast corner's steps within 6.1 to 7.3 %, rising slowly toward the
+  top bands.
 - **Multi-finger units stop ngspice.** nfet_01v8_lvt at l = 1 in four fingers of 0.8 to 1.2 um
   stopped ngspice at every corner (Pclm not positive), while one, two or eight fingers of the same
   width ran, and nfet_01v8 at l = 0.15 in two fingers of 3.3 um stopped it at ff only. Legs written
   as one device of 2 to 8 fingers also stopped the transient at tt and ss (time step too small at
-  the footer switch drivers). Legs are now m single-finger units, as the extraction writes them,
-  and every new size was loaded at tt, ss and ff at both temperature ends before use.
+  the footer switch drivers). Legs are now m single-finger units, as the extraction writes them, and
+  every new size was loaded at tt, ss and ff at both temperature ends before use.
 - **Leg rows on a shared track band.** Rows whose stubs cross another row to reach the same band
   share its lanes, so the leg and switch rows placed above the header row needed 54 um of lanes
   against a 29 um column, and the script stopped with no free lane. Each leg row has a band of its
   own now, and a local net in two bands is joined by a riser inside its column.
 - **Fine range falls in the top bands.** The fine DAC scales the control current and with it every
-  header and leg, so its share of f was meant to hold in every band. On the extraction it fell
-  from 11.5 % in band 0 to 5.8 % in band 15 at typical, because the stage leaves current limit as
-  the legs add current, and the band 14 to 15 overlap was 0.57 % of 625 MHz. A core 1.6 times
-  larger moved band 15 only to 6.0 %. A fine reference of 13 units instead of 19 (more fine
-  current) gave 6.6 to 12.8 % and 2 % of overlap at typical, with a fine LSB of 0.146 % at the
-  centre code (dco bench, typical).
+  header and leg, so its share of f was meant to hold in every band. On the extraction it fell from
+  11.5 % in band 0 to 5.8 % in band 15 at typical, because the stage leaves current limit as the
+  legs add current, and the band 14 to 15 overlap was 0.57 % of 625 MHz. A core 1.6 times larger
+  moved band 15 only to 6.0 %. A fine reference of 13 units instead of 19 (more fine current) gave
+  6.6 to 12.8 % and 2 % of overlap at typical, with a fine LSB of 0.146 % at the centre code (dco
+  bench, typical, 23 base units).
 - **Span short at ss cold.** The first extraction of the half-size ring (17 base units, legs of
-  0.043 of the header) ran 582 MHz at band 15 fine 63 at ss, -40 C, and 461 MHz at band 0 fine 0
-  at ff, -40 C. One code spans 1.75 times from ss cold to ff cold, so the DCO needs a span over
-  2.2. Legs of 0.05 of the header, band capacitor units of 0.7 um and 23 base units give 309 to
-  723 MHz at ss, -40 C and 539 to 1,383 MHz at ff, -40 C.
+  0.043 of the header) ran 582 MHz at band 15 fine 63 at ss, -40 C, and 461 MHz at band 0 fine 0 at
+  ff, -40 C. One code spans 1.75 times from ss cold to ff cold, so the DCO needs a span over 2.2.
+  Legs of 0.05 of the header, band capacitor units of 0.7 um and 23 base units give 309 to 723 MHz
+  at ss, -40 C and 539 to 1,383 MHz at ff, -40 C.
 - **Carry steps still small.** On the extraction the carries into bits 2 and 3 are the smallest
-  steps (5.0 and 5.3 % against 6.3 % for band 0 to 1 at typical), because the stage current grows
+  steps (5.4 and 5.0 % against 6.4 % for band 0 to 1 at typical), because the stage current grows
   more slowly than the leg count. The legs are not trimmed for it.
-- **Wiring not halved.** The leg rows, their switch gate lines (bg and bt, each to every column)
-  and the second track band of each leg row raised the extracted wiring from 3.96 to 5.23 pF,
-  although each phase fell from about 66 to 55 fF. Placing the bias rows under the last column,
-  next to the risers, and narrowing the bias and control tracks to 0.3 um brought it to 4.72 pF.
-- **band_max's top over 1.25 GHz by 65 kHz.** With 23 base units band 13's highest code (fine
-  63, prop_up) ran at 1,250.07 MHz at fast (dco.toml bench), and band 12's top at ss, -40 C would
-  have been 627.7 MHz, too close to 625 MHz to keep as the reset. 22 base units moved every code
-  down by about 1.3 %: band 13's top is 1,233.4 MHz at fast and 649.6 MHz at ss, -40 C.
+- **Wiring not halved.** The leg rows, their switch gate lines (bg and bt, each to every column) and
+  the second track band of each leg row raised the extracted wiring from 3.96 to 5.23 pF, although
+  each phase fell from about 66 to 55 fF. Placing the bias rows under the last column, next to the
+  risers, and narrowing the bias and control tracks to 0.3 um brought it to 4.72 pF.
+- **band_max's top over 1.25 GHz by 65 kHz.** With 23 base units band 13's highest code (fine 63,
+  prop_up) ran at 1,250.07 MHz at fast (dco.toml bench), and band 12's top at ss, -40 C would have
+  been 627.7 MHz, too close to 625 MHz to keep as the reset. 22 base units moved every code down by
+  about 1.3 %: band 13's top is 1,233.4 MHz at fast and 649.6 MHz at ss, -40 C.
 - **Proportional step under 0.10 % when hot.** The proportional cells follow the fine unit, whose
-  share of f falls with temperature: the step is 0.095 % at slow (ss, 125 C) and about 0.09 %
-  down at typical, 125 C, against 0.13 to 0.14 % at -40 C. A larger step would raise the limit
-  cycle at ff, -40 C, which sets the phase error in lock, so the cells stay at l = 1.5.
+  share of f falls with temperature: the step is 0.095 % at slow (ss, 125 C), 0.085 % there with low
+  passives and 0.115 % at typical, 125 C, against 0.13 to 0.15 % at -40 C (dco bench). A larger step
+  would raise the limit cycle at ff, -40 C, which sets the phase error in lock, so the cells stay at
+  l = 1.5.
 - **Eye-scan case moved by the reset band (open).** With the start band reset at 7, the logic
-  bench's known-eye scan found the d180 eye open at scan phases 2 to 4 against the expected 1
-  to 4. The case trains from band 8, but until training loads that band the model DCO runs at
-  the reset band, which moves the phase at which the loop lands, and the outer scan phases of
-  the known eye sit at its edges. The same bench with the reset at 8 passed every case.
-- **Peak phase error in lock, third attempt.** The open item above closes on the redrawn DCO: the
-  model bench gives 0.0336, 0.0307 and 0.0274 UI at fast, typical and slow as the worst of five
-  landings (curve shifted by -0.2 to +0.2 %), with the fine LSB at 0.198, 0.154 and 0.115 % and
-  the proportional step at 0.167, 0.128 and 0.095 % of f at the code nearest 625 MHz.
+  bench's known-eye scan found the d180 eye open at scan phases 2 to 4 against the expected 1 to 4.
+  The case trains from band 8, but until training loads that band the model DCO runs at the reset
+  band, which moves the phase at which the loop lands, and the outer scan phases of the known eye
+  sit at its edges. The same bench with the reset at 8 passed every case.
+- **Peak phase error in lock, third attempt.** The open item of the DCO layout section closes on the
+  redrawn DCO: the model bench gives 0.0336, 0.0307 and 0.0274 UI at fast, typical and slow as the
+  worst of five landings (curve shifted by -0.2 to +0.2 %), with the fine LSB at 0.198, 0.154 and
+  0.115 % and the proportional step at 0.167, 0.128 and 0.095 % of f at the code nearest 625 MHz.

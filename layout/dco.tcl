@@ -532,7 +532,6 @@ foreach {row bands} $rows {
             set width [expr {$width + [part_width $part $cell]}]
         }
     }
-    puts "dco: row $row [format %.1f $width] um"
     set widest [expr {max($widest, $width)}]
 }
 set column_pitch [expr {ceil($widest + 1.5)}]

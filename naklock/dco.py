@@ -23,8 +23,8 @@ FINE_MAX = 63
 FINE_CODES = FINE_MAX + 1
 CENTRE = (7, 32)
 F_FLOOR = 250e6
-BAND_BOTTOM = [408.6e6, 434.2e6, 460.4e6, 488.7e6, 514.8e6, 545.3e6, 575.1e6, 608.3e6, 638.7e6, 675.0e6, 710.8e6,
-               751.2e6, 788.7e6, 833.1e6, 876.4e6, 925.8e6]  # typical, fine 0
+BAND_BOTTOM = [397.1e6, 422.4e6, 448.5e6, 476.4e6, 502.1e6, 532.3e6, 562.0e6, 595.1e6, 624.8e6, 661.2e6, 696.7e6,
+               736.8e6, 774.1e6, 818.5e6, 861.6e6, 911.6e6]  # typical, fine 0
 FINE_SPAN = 1.05  # f(b, 63) / f(b, 0) is at least this at every corner; band 15 has the least
 TOP_SPAN_MAX = 1.18  # and at most this; band 0 has the most
 
@@ -42,7 +42,7 @@ SHORT_CYCLES = 4
 STEP = 10e-12  # print step; the time step is bounded by spice.MAX_STEP
 START_BAND = CENTRE[0]
 FIRST_FLOOR = 0.65  # share of BAND_BOTTOM below which no corner runs
-BAND_STEP = 1.056  # typical f(b + 1, 0) / f(b, 0), geometric mean over the bands
+BAND_STEP = 1.057  # typical f(b + 1, 0) / f(b, 0), geometric mean over the bands
 BAND_STEP_MAX = 1.15
 ESTIMATE_MARGIN = 0.99  # interpolated fine curve against the accurate runs
 PHASE_FROM = 6e-9  # edges and spacing hardly move while the bias settles
@@ -80,7 +80,7 @@ RANGE_MARGIN = 0.93  # bottom floors against the bottoms predicted from band 0
 RANGE_TOP = 1.04  # top floors over the measured or predicted bottoms
 RANGE_SPARE = 1.0
 RANGE_SETTLE = 5e-9
-RANGE_SPAN = 1.10  # typical f(b, 63) / f(b, 0) near 625 MHz; 1.066 to 1.137 over the bands and corners
+RANGE_SPAN = 1.10  # typical f(b, 63) / f(b, 0) near 625 MHz; 1.07 to 1.14 over the bands and corners
 FIRST_SHARE = 0.65  # band 0's floor, share of its typical bottom
 
 # DCO ALONE
@@ -113,11 +113,11 @@ BUFFER_INPUT = [
 # the nearest swept band by the typical band ratios and listed as estimated.
 CURVE_LIMITS = (0, 13)  # band_min and band_max at reset
 CURVE_REACH = (0.7 * F_NOMINAL, 1.3 * F_NOMINAL)
-CURVE_BOTTOM = [408.6e6, 434.2e6, 460.4e6, 488.7e6, 514.8e6, 545.3e6, 575.1e6, 608.3e6, 638.7e6, 675.0e6,
-                710.8e6, 751.2e6, 788.7e6, 833.1e6, 876.4e6, 925.8e6]  # typical f(b, 0)
-CURVE_BOW = 1.053  # typical f(7, 32) / f(7, 0)
+CURVE_BOTTOM = [397.1e6, 422.4e6, 448.5e6, 476.4e6, 502.1e6, 532.3e6, 562.0e6, 595.1e6, 624.8e6, 661.2e6,
+                696.7e6, 736.8e6, 774.1e6, 818.5e6, 861.6e6, 911.6e6]  # typical f(b, 0)
+CURVE_BOW = 1.055  # typical f(7, 32) / f(7, 0)
 CURVE_MARGIN = 0.93  # fine 0 sweep floors against the predicted bottoms
-CURVE_HIGH = 1.04  # fine 63 floors over the measured bottoms, whose tops ran 1.066 to 1.137 above them
+CURVE_HIGH = 1.04  # fine 63 floors over the measured bottoms, whose tops ran 1.07 to 1.14 above them
 CURVE_FLOOR = 0.7  # the centre code's lowest share of its typical frequency before it is run again
 CURVE_GUARD = 1.05  # on the predicted range before a band is left out
 CURVE_CYCLES = 2

@@ -185,12 +185,12 @@ def test_window_figures_miss_is_a_figure():
 
 
 def test_predicted_window_known():
-    # typical: 1.10 * 488.7 = 538 MHz and 1.10 * 514.8 = 566 MHz, and 675.0 < 690 < 710.8 MHz
-    assert dco.predicted_window(dco.CURVE_BOTTOM[0])[:2] == (3, 10)
-    # 25 % slower: band 10 (533 MHz, 586 MHz at the top) is the first to reach, and band 15 (694 MHz) is above
+    # typical: 1.10 * 502.1 = 552 MHz and 1.10 * 532.3 = 586 MHz, and 661.2 < 690 < 696.7 MHz
+    assert dco.predicted_window(dco.CURVE_BOTTOM[0])[:2] == (4, 10)
+    # 25 % slower: band 10 (523 MHz, 575 MHz at the top) is the first to reach, and no bottom passes 690 MHz
     assert dco.predicted_window(0.75 * dco.CURVE_BOTTOM[0])[:2] == (9, 15)
-    # 35 % faster: band 1 reaches, and band 4 (695 MHz) is the first above
-    assert dco.predicted_window(1.35 * dco.CURVE_BOTTOM[0])[:2] == (0, 4)
+    # 35 % faster: band 1 reaches, and band 5 (719 MHz) is the first above
+    assert dco.predicted_window(1.35 * dco.CURVE_BOTTOM[0])[:2] == (0, 5)
     with pytest.raises(dco.DcoError):
         dco.predicted_window(float("nan"))
 
@@ -256,16 +256,16 @@ def test_window_ends_read_the_window(monkeypatch, first, err, span):
 
 
 def test_window_ends_asks_the_typical_window(monkeypatch):
-    model = RangeDco(408.6e6, span=1.10)
+    model = RangeDco(397.1e6, span=1.10)
     model.install(monkeypatch)
     dco.window_ends(None)
-    # band 3's top (538 MHz) stays under 560 MHz, band 10's bottom (710.8 MHz) passes 690 MHz
-    assert sorted(b for b, fine in model.asked if fine == 0) == list(range(4, 11))
-    assert sorted(b for b, fine in model.asked if fine == 63) == list(range(3, 10)) + [15]
+    # band 4's top (552 MHz) stays under 560 MHz, band 10's bottom (696.7 MHz) passes 690 MHz
+    assert sorted(b for b, fine in model.asked if fine == 0) == list(range(5, 11))
+    assert sorted(b for b, fine in model.asked if fine == 63) == list(range(4, 10)) + [15]
 
 
 def test_window_ends_band_falls_short(monkeypatch):
-    model = RangeDco(408.6e6, span=1.10)
+    model = RangeDco(397.1e6, span=1.10)
     model.install(monkeypatch)
     model.highs[5] *= 0.93  # under its sweep floor, so it runs alone
     lows, highs, stopped = dco.window_ends(None)
