@@ -372,8 +372,10 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
      - medium
      - The row is judged on the worst of five landings. The band steps and the fine LSB come with
        the DCO's redraw.
-     - The model bench prints each landing's phase error and the worst (row lock_phase_error).
-       The fine step is pending as dco_fine_lsb.
+     - The model bench prints each landing's phase error and the worst (row lock_phase_error,
+       every corner, on the redrawn DCO's extraction). The bands now step by an even ratio through
+       band legs and band capacitors together. The fine LSB (0.105 to 0.21 % over the corners and
+       crossings) and the proportional step under 0.10 % at slow are pending as dco_fine_lsb.
    * - F6
      - The DET flop's latch regenerates with a 94 to 111 ps time constant at ss, -40 °C.
      - medium
@@ -486,4 +488,6 @@ Review of the changed plan
        even steps.
      - medium
      - Resets derived from the redrawn curve at every corner and crossing.
-     - Comes with the DCO's redraw; the dco bench prints the frequencies at both resets.
+     - The dco bench prints the frequency at band_min's lowest and band_max's highest code (rows
+       dco_band_min_low and dco_band_max_high at every corner, temperature end and passive
+       crossing, and in the DCO-alone configuration). The rtl bench runs on the new resets.
