@@ -1,243 +1,394 @@
-det_flop clock-to-q, input loads and resolution at the balance point
+det_flop resolution and regeneration at the balance point, behind the limiting amplifier
 
-* KLU printed the same figures as Sparse in less CPU time.
-.options klu
+* KLU printed the same figures as Sparse in less CPU time. Near balance the default trapezoidal
+* rule put the latch node on two branches from run to run, and gear at reltol 1e-3 still jumped by
+* up to 12 mV (about 80 fs of tap shift), so the deck runs gear at reltol 1e-4.
+.options klu method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdet vdd vdd_det 0 $ senses the four flops alone
 
-* CLOCK-TO-Q INSTANCE
-* ck1 edges every 1 ns from 1 ns, falling first, so the fall at 1 ns sets q to a known 0.
-Vck1 ck1_src 0 PULSE({vdd} 0 0.95n 100p 100p 0.9n 2n)
-Rck1 ck1_src ck1 100
-Vd1 d1_src 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0 2.475n 0 2.525n {vdd} 4.475n {vdd} 4.525n 0 5.475n 0 5.525n {vdd})
-Xdrv1 d1_src 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_8
-Cd1 d1 0 30f
-Xdut1 d1 ck1 q1 vdd 0 det_flop
+* BIAS
+Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd vss bias
+XMload_dco ibn_dco ibn_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* INPUT CAPACITANCE INSTANCE
-* ck3 is held high and d3 is driven through 100 ohm, so the charge into d3 over one edge gives its load.
-Vck3 ck3 0 {vdd}
-Vd3 d3_src 0 PULSE(0 {vdd} 1n 50p 50p 1n 2n)
-Rd3 d3_src d3 100
-Xdut3 d3 ck3 q3 vdd 0 det_flop
+* DRIVER, 50 OHM A SIDE, 100 PS EDGES, DC COUPLED AT 0.9 V AS IN THE LANE
+* The bits are 0.8 ns long. The data falls at 0.2 ns to set every q, then makes one deciding edge
+* for each flop (rr rising at 1.0 ns, rf rising at 2.6 ns, fr falling at 5.0 ns and ff falling at
+* 6.6 ns) and holds for 5.6 ns, the longest PRBS7 run. Only one flop sits near its balance point at
+* a data edge, and a clean edge follows every deciding edge before the next one. A metastable flop
+* loads lad by its own state, so without that clean edge its decision moved the next flop's
+* balance point.
+Vdp sp 0 PWL(0 1.0 0.15n 1.0 0.25n 0.8 0.95n 0.8 1.05n 1.0 1.75n 1.0 1.85n 0.8 2.55n 0.8 2.65n 1.0
++ 3.35n 1.0 3.45n 0.8 4.15n 0.8 4.25n 1.0 4.95n 1.0 5.05n 0.8 5.75n 0.8 5.85n 1.0 6.55n 1.0 6.65n 0.8)
+Vdn sn 0 PWL(0 0.8 0.15n 0.8 0.25n 1.0 0.95n 1.0 1.05n 0.8 1.75n 0.8 1.85n 1.0 2.55n 1.0 2.65n 0.8
++ 3.35n 0.8 3.45n 1.0 4.15n 1.0 4.25n 0.8 4.95n 0.8 5.05n 1.0 5.75n 1.0 5.85n 0.8 6.55n 0.8 6.65n 1.0)
+Rsp sp pp 50
+Rsn sn pn 50
+Cpad_p pp 0 200f
+Cpad_n pn 0 200f
+Vtr0 tr0 0 {vdd}
+Vtr1 tr1 0 {vdd}
+Vtr2 tr2 0 0
+Rtr0 tr0 trim0 1k
+Rtr1 tr1 trim1 1k
+Rtr2 tr2 trim2 1k
+Xterm pp pn vcm trim0 trim1 trim2 vdd vss termination
 
-* ENCODER LOAD
-Xload1 q1 q3 0 0 vdd 0 s0a s1a s0b s1b vdd 0 state_encoder
-Cw_q1 q1 0 10f $ wire estimate
-Cw_q3 q3 0 10f $ wire estimate
+* CTLE AT CODE 0 WITH ITS SAMPLERS
+Rpk0 vss peak0 1k
+Rpk1 vss peak1 1k
+Rpk2 vss peak2 1k
+Xctle pp pn eqp eqn peak0 peak1 peak2 ibn_ctle vdd vss ctle
+Vsck sck_src 0 0
+Rsck sck_src sck 100
+Xs_d0 eqp eqn sck d0 d0b vdd vss sampler
+Xs_e90 eqp eqn sck e90 e90b vdd vss sampler
+Xs_d180 eqp eqn sck d180 d180b vdd vss sampler
+Xs_e270 eqp eqn sck e270 e270b vdd vss sampler
+Xs_scan eqp eqn sck vss vss vss vss vss vss vss scan scanb ibn_scan vdd vss scan_sampler
+Cw_eqp eqp vss 40f $ wire estimate
+Cw_eqn eqn vss 40f $ wire estimate
 
-* RESOLUTION INSTANCES
-* One flop for each pair of data and tap directions. A data edge at 1.0 ns sets q to the level that
-* the tap takes at its critical edge, and the critical data edge at 2.0 ns meets a tap edge that
-* the control section moves, so q moves only when the data edge comes first. The first run tries
-* the two ends of the search and its middle, a zero shift at 2.0 ns, -300 ps at 4.0 ns and -150 ps
-* at 6.0 ns, which must move with the starting bracket in the control section.
-Vckrr ckrr_src 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd} 2.95n {vdd} 3.05n 0 3.95n 0 4.05n {vdd} 4.95n {vdd} 5.05n 0 5.95n 0 6.05n {vdd})
-Vckrf ckrf_src 0 PWL(0 {vdd} 0.95n {vdd} 1.05n 0 1.95n 0 2.05n {vdd} 2.95n {vdd} 3.05n 0 3.95n 0 4.05n {vdd} 4.95n {vdd} 5.05n 0 5.95n 0 6.05n {vdd})
-Vckfr ckfr_src 0 PWL(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0 2.95n 0 3.05n {vdd} 3.95n {vdd} 4.05n 0 4.95n 0 5.05n {vdd} 5.95n {vdd} 6.05n 0)
-Vckff ckff_src 0 PWL(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0 2.95n 0 3.05n {vdd} 3.95n {vdd} 4.05n 0 4.95n 0 5.05n {vdd} 5.95n {vdd} 6.05n 0)
-Rckrr ckrr_src ckrr 100
-Rckrf ckrf_src ckrf 100
-Rckfr ckfr_src ckfr 100
-Rckff ckff_src ckff 100
-Vdrr drr_src 0 PWL(0 0 1.375n 0 1.425n {vdd} 1.975n {vdd} 2.025n 0 3.375n 0 3.425n {vdd} 3.675n {vdd} 3.725n 0 5.375n 0 5.425n {vdd} 5.825n {vdd} 5.875n 0)
-Vdrf drf_src 0 PWL(0 {vdd} 1.375n {vdd} 1.425n 0 1.975n 0 2.025n {vdd} 3.375n {vdd} 3.425n 0 3.675n 0 3.725n {vdd} 5.375n {vdd} 5.425n 0 5.825n 0 5.875n {vdd})
-Vdfr dfr_src 0 PWL(0 0 1.375n 0 1.425n {vdd} 1.975n {vdd} 2.025n 0 3.375n 0 3.425n {vdd} 3.675n {vdd} 3.725n 0 5.375n 0 5.425n {vdd} 5.825n {vdd} 5.875n 0)
-Vdff dff_src 0 PWL(0 {vdd} 1.375n {vdd} 1.425n 0 1.975n 0 2.025n {vdd} 3.375n {vdd} 3.425n 0 3.675n 0 3.725n {vdd} 5.375n {vdd} 5.425n 0 5.825n 0 5.875n {vdd})
-Xdrvrr drr_src 0 0 vdd vdd drr sky130_fd_sc_hd__inv_8
-Xdrvrf drf_src 0 0 vdd vdd drf sky130_fd_sc_hd__inv_8
-Xdrvfr dfr_src 0 0 vdd vdd dfr sky130_fd_sc_hd__inv_8
-Xdrvff dff_src 0 0 vdd vdd dff sky130_fd_sc_hd__inv_8
-Cdrr drr 0 30f $ clock tap wire estimate
-Cdrf drf 0 30f $ clock tap wire estimate
-Cdfr dfr 0 30f $ clock tap wire estimate
-Cdff dff 0 30f $ clock tap wire estimate
-Xrr drr ckrr qrr vdd 0 det_flop
-Xrf drf ckrf qrf vdd 0 det_flop
-Xfr dfr ckfr qfr vdd 0 det_flop
-Xff dff ckff qff vdd 0 det_flop
-Xload2 qrr qrf qfr qff vdd 0 s0c s1c s0d s1d vdd 0 state_encoder
-Cw_qrr qrr 0 10f $ wire estimate
-Cw_qrf qrf 0 10f $ wire estimate
-Cw_qfr qfr 0 10f $ wire estimate
-Cw_qff qff 0 10f $ wire estimate
+* LIMITING AMPLIFIER
+Xla eqp eqn lad ibn_la vdd vss limiting_amp
+Cw_lad lad vss 20f $ wire estimate
+
+* CLOCK TAPS
+* Each tap comes from a ring node through 1 kohm and its own clock buffer. The ring node makes a
+* tanh edge (about 90 ps from 10 to 90 %) at the time held on its edge and fine nodes, in ps. The
+* control section moves that time with alter, which unlike a PWL corner adds no breakpoint, so the
+* time grid does not jump from run to run. alter takes its value as printed, to six digits, so
+* whole picoseconds go on the edge node and the fraction on the fine node. In the first run every
+* tap moves about 0.4 ns before its deciding data edge, and the hold sources in series toggle it
+* at 625 MHz through the hold.
+Vedge_rr edge_rr 0 950
+Vedge_rf edge_rf 0 2550
+Vedge_fr edge_fr 0 4950
+Vedge_ff edge_ff 0 6550
+Vfine_rr fine_rr 0 0
+Vfine_rf fine_rf 0 0
+Vfine_fr fine_fr 0 0
+Vfine_ff fine_ff 0 0
+Bring_rr ramp_rr 0 V = {vdd} * (0.5 + 0.5 * tanh((time * 1e12 - v(edge_rr) - v(fine_rr)) / 40))
+Bring_rf ramp_rf 0 V = {vdd} * (0.5 - 0.5 * tanh((time * 1e12 - v(edge_rf) - v(fine_rf)) / 40))
+Bring_fr ramp_fr 0 V = {vdd} * (0.5 + 0.5 * tanh((time * 1e12 - v(edge_fr) - v(fine_fr)) / 40))
+Bring_ff ramp_ff 0 V = {vdd} * (0.5 - 0.5 * tanh((time * 1e12 - v(edge_ff) - v(fine_ff)) / 40))
+Vhold_rr ring_rr ramp_rr PWL(0 0 6.95n 0 7.05n {-vdd} 7.75n {-vdd} 7.85n 0 8.55n 0 8.65n {-vdd}
++ 9.35n {-vdd} 9.45n 0 10.15n 0 10.25n {-vdd} 10.95n {-vdd} 11.05n 0 11.75n 0 11.85n {-vdd} 12.55n
++ {-vdd} 12.65n 0)
+Vhold_rf ring_rf ramp_rf PWL(0 0 6.95n 0 7.05n {vdd} 7.75n {vdd} 7.85n 0 8.55n 0 8.65n {vdd} 9.35n
++ {vdd} 9.45n 0 10.15n 0 10.25n {vdd} 10.95n {vdd} 11.05n 0 11.75n 0 11.85n {vdd} 12.55n {vdd}
++ 12.65n 0)
+Vhold_fr ring_fr ramp_fr PWL(0 0 7.15n 0 7.25n {-vdd} 7.95n {-vdd} 8.05n 0 8.75n 0 8.85n {-vdd}
++ 9.55n {-vdd} 9.65n 0 10.35n 0 10.45n {-vdd} 11.15n {-vdd} 11.25n 0 11.95n 0 12.05n {-vdd} 12.75n
++ {-vdd} 12.85n 0)
+Vhold_ff ring_ff ramp_ff PWL(0 0 7.15n 0 7.25n {vdd} 7.95n {vdd} 8.05n 0 8.75n 0 8.85n {vdd} 9.55n
++ {vdd} 9.65n 0 10.35n 0 10.45n {vdd} 11.15n {vdd} 11.25n 0 11.95n 0 12.05n {vdd} 12.75n {vdd}
++ 12.85n 0)
+Rtap_rr ring_rr ph_rr 1k
+Rtap_rf ring_rf ph_rf 1k
+Rtap_fr ring_fr ph_fr 1k
+Rtap_ff ring_ff ph_ff 1k
+Xcb_rr ph_rr tap_rr vdd vss clock_buffer
+Xcb_rf ph_rf tap_rf vdd vss clock_buffer
+Xcb_fr ph_fr tap_fr vdd vss clock_buffer
+Xcb_ff ph_ff tap_ff vdd vss clock_buffer
+Cw_tap_rr tap_rr vss 30f $ wire estimate, clock spine
+Cw_tap_rf tap_rf vss 30f $ wire estimate, clock spine
+Cw_tap_fr tap_fr vss 30f $ wire estimate, clock spine
+Cw_tap_ff tap_ff vss 30f $ wire estimate, clock spine
+
+* DETECTOR FLOPS
+* One flop for each pair of data and tap directions, all four on lad as in the lane.
+Xrr tap_rr lad q_rr vdd_det vss det_flop
+Xrf tap_rf lad q_rf vdd_det vss det_flop
+Xfr tap_fr lad q_fr vdd_det vss det_flop
+Xff tap_ff lad q_ff vdd_det vss det_flop
+Cw_q_rr q_rr vss 10f $ wire estimate
+Cw_q_rf q_rf vss 10f $ wire estimate
+Cw_q_fr q_fr vss 10f $ wire estimate
+Cw_q_ff q_ff vss 10f $ wire estimate
+
+* STATE ENCODER
+* Its retiming clocks are held, so the flops see the XOR inputs alone.
+Xenc q_rr q_rf q_fr q_ff vdd vss s0r s1r s0f s1f vdd vss state_encoder
+Cw_s0r s0r vss 10f $ wire estimate
+Cw_s1r s1r vss 10f $ wire estimate
+Cw_s0f s0f vss 10f $ wire estimate
+Cw_s1f s1f vss 10f $ wire estimate
+
+* INPUT LOAD INSTANCE
+* d steps at 0.5 ns while ck sits high, and ck falls at 1.5 ns while d sits high. The charge that
+* each source delivers over its step gives that pin's load.
+Vcap_d cap_d_src 0 PWL(0 0 0.45n 0 0.55n {vdd})
+Vcap_ck cap_ck_src 0 PWL(0 {vdd} 1.45n {vdd} 1.55n 0)
+Rcap_d cap_d_src cap_d 100
+Rcap_ck cap_ck_src cap_ck 100
+Xcap cap_d cap_ck cap_q vdd vss det_flop
+Cw_cap_q cap_q vss 10f $ wire estimate
 
 .control
-set num_threads=1
-
-* Vectors made before the first run stay in the constant plot and outlive every later run.
+* Vectors made before the first run stay in the constant plot and outlive every later run. Vectors
+* of four hold the pairs in the order rr, rf, fr, ff.
 let vsup = 0
 let rail = 0
-let low = vector(4) * 0 - 300e-12
-let high = vector(4) * 0
-let mid = vector(4) * 0
-let shift = vector(4) * 0
+let t_stop = 0
 let early = vector(4) * 0
-let top = vector(4) * 0
 let ends = vector(4) * 0
+let moved = vector(4) * 0
+let centre = vector(4) * 0
+let data_edge = vector(4) * 0
+let window_end = vector(4) * 0
+let droop = vector(4) * 0
+let tcq = vector(4) * 0
+let lead = vector(4) * 0
+let settle = 0
 let found = 1
-let step = 0
+let unsettled = 0
 let resolve = 0
-let balance_offset = 0
+let step = 0
+let k = 0
+let j = 0
+let low_end = 0
+let mid = 0
+let high_end = 0
+let tdata = 0
+let tend = 0
+let t_end = 0
 
-* CLOCK-TO-Q
-tran 10p 6.7n
-meas tran supply find v(vdd) at=1n
+* FIRST RUN
+tran 10p 12.85n
+meas tran supply find v(vdd) at=0.1n
 let vsup = supply
 let rail = 0.1 * vsup
 let half = vsup / 2
 set half = "$&half"
-meas tran t_rise_up trig v(ck1) val=$half td=1.5n rise=1 targ v(q1) val=$half td=1.5n rise=1
-meas tran t_fall_down trig v(ck1) val=$half td=1.5n fall=1 targ v(q1) val=$half td=1.5n fall=1
-meas tran t_fall_up trig v(ck1) val=$half td=1.5n fall=2 targ v(q1) val=$half td=1.5n rise=2
-meas tran t_rise_down trig v(ck1) val=$half td=1.5n rise=3 targ v(q1) val=$half td=1.5n fall=2
-let tcq = max(max(t_rise_up, t_fall_down), max(t_fall_up, t_rise_down))
-let tcq_min = min(min(t_rise_up, t_fall_down), min(t_fall_up, t_rise_down))
-let tcq_ps = tcq * 1e12
-let tcq_min_ps = tcq_min * 1e12
+meas tran t_rr when v(lad)=$half rise=1
+meas tran t_rf when v(lad)=$half rise=2
+meas tran t_fr when v(lad)=$half fall=4
+meas tran t_ff when v(lad)=$half fall=5
+meas tran t_rr_next when v(lad)=$half fall=2
+meas tran t_rf_next when v(lad)=$half fall=3
+meas tran t_fr_next when v(lad)=$half rise=4
+let data_edge[0] = t_rr
+let data_edge[1] = t_rf
+let data_edge[2] = t_fr
+let data_edge[3] = t_ff
+let window_end[0] = t_rr_next
+let window_end[1] = t_rf_next
+let window_end[2] = t_fr_next
+let window_end[3] = t_ff + 0.8e-9
+let t_stop = window_end[3] + 20e-12
+let lad_delay_ps = (t_rr - 1e-9) * 1e12
+echo "lad_delay_ps = $&lad_delay_ps"
+
+* CLOCK-TO-Q
+meas tran tcq_rr trig v(lad) val=$half rise=1 targ v(q_rr) val=$half rise=1
+meas tran tcq_rf trig v(lad) val=$half rise=2 targ v(q_rf) val=$half fall=1
+meas tran tcq_fr trig v(lad) val=$half fall=4 targ v(q_fr) val=$half rise=1
+meas tran tcq_ff trig v(lad) val=$half fall=5 targ v(q_ff) val=$half fall=1
+let tcq[0] = tcq_rr
+let tcq[1] = tcq_rf
+let tcq[2] = tcq_fr
+let tcq[3] = tcq_ff
+let tcq_ps = vecmax(tcq) * 1e12
+let tcq_min_ps = vecmin(tcq) * 1e12
 echo "tcq_ps = $&tcq_ps"
 echo "tcq_min_ps = $&tcq_min_ps"
 
 * INPUT LOADS
-meas tran charge_d integ i(Vd3) from=0.95n to=1.6n
-meas tran charge_ck integ i(Vck1) from=1.9n to=2.6n
+meas tran charge_d integ i(Vcap_d) from=0.4n to=1.1n
+meas tran charge_ck integ i(Vcap_ck) from=1.4n to=2.1n
 let cin_d_ff = abs(charge_d) / vsup * 1e15
 let cin_ck_ff = abs(charge_ck) / vsup * 1e15
 echo "cin_d_ff = $&cin_d_ff"
 echo "cin_ck_ff = $&cin_ck_ff"
 
-* FIRST RUN TESTS
-* The tests at 2.0 and 4.0 ns check that the ends settle to opposite rails, and the test at
-* 6.0 ns is the first halving.
-meas tran q_rr find v(qrr) at=2.6n
-meas tran q_rf find v(qrf) at=2.6n
-meas tran q_fr find v(qfr) at=2.6n
-meas tran q_ff find v(qff) at=2.6n
-let top[0] = q_rr gt $half
-let top[1] = q_rf gt $half
-let top[2] = q_fr gt $half
-let top[3] = q_ff gt $half
-meas tran q_rr find v(qrr) at=4.6n
-meas tran q_rf find v(qrf) at=4.6n
-meas tran q_fr find v(qfr) at=4.6n
-meas tran q_ff find v(qff) at=4.6n
-let early[0] = q_rr gt $half
-let early[1] = q_rf gt $half
-let early[2] = q_fr gt $half
-let early[3] = q_ff gt $half
-let found = vecmin(abs(top - early)) gt 0.5
-meas tran q_rr find v(qrr) at=6.6n
-meas tran q_rf find v(qrf) at=6.6n
-meas tran q_fr find v(qfr) at=6.6n
-meas tran q_ff find v(qff) at=6.6n
-let ends[0] = q_rr gt $half
-let ends[1] = q_rf gt $half
-let ends[2] = q_fr gt $half
-let ends[3] = q_ff gt $half
-let mid = (low + high) / 2
-let moved = abs(ends - early) gt 0.5
-let high = moved * mid + (1 - moved) * high
-let low = moved * low + (1 - moved) * mid
+* HOLD
+* The data holds low for 5.6 ns after its last edge while the taps toggle. Every q must stay where
+* it settled. The four flops draw their supply through Vdet.
+let k = 0
+foreach case rr rf fr ff
+  meas tran q_top max v(q_$case) from=7.8n to=12.8n
+  meas tran q_bottom min v(q_$case) from=7.8n to=12.8n
+  let droop[k] = q_top - q_bottom
+  let k = k + 1
+end
+let hold_droop_mv = vecmax(droop) * 1e3
+meas tran supply_charge integ i(Vdet) from=7.8n to=12.8n
+meas tran leak_current find i(Vdet) at=0
+let hold_supply_ua = abs(supply_charge) / 5e-9 * 1e6
+let leakage_ua = abs(leak_current) * 1e6
+echo "hold_droop_mv = $&hold_droop_mv"
+echo "hold_supply_ua = $&hold_supply_ua"
+echo "leakage_ua = $&leakage_ua"
 
-* The clock-to-q and input load instances are held still from here on, which leaves the
-* resolution flops and their load alone to set the time step.
-alter @vck1[pulse] = [ $&vsup $&vsup 0.95n 100p 100p 0.9n 2n ]
-alter @vd1[pwl] = [ 0 $&vsup 6.5n $&vsup ]
-alter @vd3[pulse] = [ 0 0 1n 50p 50p 1n 2n ]
-
-* The data edges of the first run's later tests would fall inside the resolution runs.
-alter @vckrr[pwl] = [ 0 $&vsup 0.95n $&vsup 1.05n 0 1.95n 0 2.05n $&vsup ]
-alter @vckrf[pwl] = [ 0 $&vsup 0.95n $&vsup 1.05n 0 1.95n 0 2.05n $&vsup ]
-alter @vckfr[pwl] = [ 0 0 0.95n 0 1.05n $&vsup 1.95n $&vsup 2.05n 0 ]
-alter @vckff[pwl] = [ 0 0 0.95n 0 1.05n $&vsup 1.95n $&vsup 2.05n 0 ]
-
-* BALANCE POINT
-* Each shift is bisected on the level that q settles to. The tap edge must lead the data edge by
-* 100 to 190 ps at the pins to balance the flop, so the bracket runs from -300 to 0 ps. Its ends
-* must settle to opposite rails, or the search has no balance point to find.
-while step < 9
-  let mid = (low + high) / 2
-  let shift = mid
-  let early_edge = 2e-9 + shift - 25e-12
-  let late_edge = 2e-9 + shift + 25e-12
-  let a0 = early_edge[0]
-  let a1 = early_edge[1]
-  let a2 = early_edge[2]
-  let a3 = early_edge[3]
-  let b0 = late_edge[0]
-  let b1 = late_edge[1]
-  let b2 = late_edge[2]
-  let b3 = late_edge[3]
-  alter @vdrr[pwl] = [ 0 0 1.375n 0 1.425n $&vsup $&a0 $&vsup $&b0 0 ]
-  alter @vdrf[pwl] = [ 0 $&vsup 1.375n $&vsup 1.425n 0 $&a1 0 $&b1 $&vsup ]
-  alter @vdfr[pwl] = [ 0 0 1.375n 0 1.425n $&vsup $&a2 $&vsup $&b2 0 ]
-  alter @vdff[pwl] = [ 0 $&vsup 1.375n $&vsup 1.425n 0 $&a3 0 $&b3 $&vsup ]
-  tran 20p 2.6n
-  let last = length(time) - 1
-  let ends[0] = v(qrr)[last] gt $half
-  let ends[1] = v(qrf)[last] gt $half
-  let ends[2] = v(qfr)[last] gt $half
-  let ends[3] = v(qff)[last] gt $half
-  let moved = abs(ends - early) gt 0.5
-  let high = moved * mid + (1 - moved) * high
-  let low = moved * low + (1 - moved) * mid
-  let step = step + 1
+* Levels with every tap ahead of its deciding edge
+let k = 0
+foreach case rr rf fr ff
+  let tend = window_end[k]
+  meas tran q_end find v(q_$case) at=$&tend
+  let early[k] = q_end gt $half
+  let k = k + 1
 end
 
-* RESOLUTION
-* The four flops run again with the tap edge 1 ps either side of its balance point. Settling is
-* the last time that q is more than 10 % of the supply from its final level, taken from the data
-* edge at ck and interpolated between time points.
-foreach side -1 1
-  let shift = (low + high) / 2 + $side * 1e-12
-  let early_edge = 2e-9 + shift - 25e-12
-  let late_edge = 2e-9 + shift + 25e-12
-  let a0 = early_edge[0]
-  let a1 = early_edge[1]
-  let a2 = early_edge[2]
-  let a3 = early_edge[3]
-  let b0 = late_edge[0]
-  let b1 = late_edge[1]
-  let b2 = late_edge[2]
-  let b3 = late_edge[3]
-  alter @vdrr[pwl] = [ 0 0 1.375n 0 1.425n $&vsup $&a0 $&vsup $&b0 0 ]
-  alter @vdrf[pwl] = [ 0 $&vsup 1.375n $&vsup 1.425n 0 $&a1 0 $&b1 $&vsup ]
-  alter @vdfr[pwl] = [ 0 0 1.375n 0 1.425n $&vsup $&a2 $&vsup $&b2 0 ]
-  alter @vdff[pwl] = [ 0 $&vsup 1.375n $&vsup 1.425n 0 $&a3 0 $&b3 $&vsup ]
-  tran 20p 3.2n
-  let tv = time
-  let last = length(tv) - 1
+* The input load instance and the hold sources stay still from here on.
+alter @vcap_d[pwl] = [ 0 $&vsup 1n $&vsup ]
+alter @vcap_ck[pwl] = [ 0 0 1n 0 ]
+alter @vhold_rr[pwl] = [ 0 0 1n 0 ]
+alter @vhold_rf[pwl] = [ 0 0 1n 0 ]
+alter @vhold_fr[pwl] = [ 0 0 1n 0 ]
+alter @vhold_ff[pwl] = [ 0 0 1n 0 ]
+
+* BRACKET ENDS
+* The tap must lead the data edge by its buffer's delay and the flop's own offset to balance, so the
+* bracket runs from 700 ps ahead of the data edge to the data edge itself. Its ends must settle to
+* opposite rails, or there is no balance point to find.
+foreach end_shift -700e-12 0
+  let edge_ps = (data_edge + $end_shift) * 1e12
+  let k = 0
   foreach case rr rf fr ff
-    meas tran tdata when v(ck$case)=$half cross=2
-    meas tran ttap when v(d$case)=$half cross=2
-    let qv = v(q$case)
-    let qend = qv[last]
-    let settled = (qend lt rail) | (qend gt vsup - rail)
-    let away = abs(qv - qend)
-    let moving = (tv gt tdata) * (away gt rail)
-    let settle = -1
-    if vecmax(moving) > 0
-      let index = vecmax(moving * vector(length(tv)))
-      let before = away[index]
-      let after = away[index + 1]
-      let settle = tv[index] + (tv[index + 1] - tv[index]) * (before - rail) / (before - after) - tdata
-    end
-    if settled = 0
-      let settle = tv[last] - tdata
-    end
-    let resolve = max(resolve, settle)
-    let balance_offset = max(balance_offset, abs(ttap - tdata))
+    let whole = floor(edge_ps[k])
+    let fraction = edge_ps[k] - whole
+    alter vedge_$case dc = $&whole
+    alter vfine_$case dc = $&fraction
+    let k = k + 1
+  end
+  tran 10p $&t_stop
+  let k = 0
+  foreach case rr rf fr ff
+    let tend = window_end[k]
+    meas tran q_end find v(q_$case) at=$&tend
+    let ends[k] = q_end gt $half
+    let k = k + 1
+  end
+  let moved = abs(ends - early) gt 0.5
+  if $end_shift < 0
+    let found = found * (vecmax(moved) lt 0.5)
+  else
+    let found = found * (vecmin(moved) gt 0.5)
   end
 end
+
+* BALANCE POINT AND RESOLUTION, ONE PAIR AT A TIME
+* The other three taps sit 700 ps ahead of their data edges, far from balance. With all four near
+* balance in one run, a femtosecond move of one tap flipped the decision of another, so the search
+* converged on noise. 24 halvings leave the bracket 40 as wide, well inside the smallest distance.
+* The resolution runs put the tap 1, 0.3 and 0.1 ps either side of its balance point. At 0.01 ps
+* the step noise of the search, a few fs, bent the logarithmic fit by up to half. Settling is
+* the last time that a node is more than 10 % of the supply from its final level, taken from the
+* data edge and interpolated between time points, and each flop is judged before the next data
+* edge, where it samples again. Each run prints settle_PAIR_SIDE_FS for q and latch_PAIR_SIDE_FS
+* for the latch node that closed, in ps, with the distance FS in femtoseconds.
+let k = 0
+foreach case rr rf fr ff
+  let tdata = data_edge[k]
+  let tend = window_end[k]
+  let t_end = tend + 20e-12
+  let edge_ps = (data_edge - 700e-12) * 1e12
+  let j = 0
+  foreach other rr rf fr ff
+    let whole = floor(edge_ps[j])
+    let fraction = edge_ps[j] - whole
+    alter vedge_$other dc = $&whole
+    alter vfine_$other dc = $&fraction
+    let j = j + 1
+  end
+  let low_end = -700e-12
+  let high_end = 0
+  let step = 0
+  while step < 24
+    let mid = (low_end + high_end) / 2
+    let tap_ps = (tdata + mid) * 1e12
+    let whole = floor(tap_ps)
+    let fraction = tap_ps - whole
+    alter vedge_$case dc = $&whole
+    alter vfine_$case dc = $&fraction
+    tran 10p $&t_end
+    meas tran q_end find v(q_$case) at=$&tend
+    if abs((q_end gt $half) - early[k]) gt 0.5
+      let high_end = mid
+    else
+      let low_end = mid
+    end
+    let step = step + 1
+  end
+  let centre[k] = (low_end + high_end) / 2
+
+  foreach sign -1 1
+    foreach femtoseconds 1000 300 100
+      let tap_ps = (tdata + centre[k] + $sign * $femtoseconds * 1e-15) * 1e12
+      let whole = floor(tap_ps)
+      let fraction = tap_ps - whole
+      alter vedge_$case dc = $&whole
+      alter vfine_$case dc = $&fraction
+      tran 10p $&t_end
+      let tv = time
+      let inside = tv le tend
+      let last = mean(inside) * length(tv) - 1
+
+      * q
+      let qv = v(q_$case)
+      let qend = qv[last]
+      let away = abs(qv - qend)
+      let moving = (tv gt tdata) * inside * (away gt rail)
+      let settle = 0
+      if vecmax(moving) > 0
+        let index = vecmax(moving * vector(length(tv)))
+        let before = away[index]
+        let after = away[index + 1]
+        let settle = tv[index] + (tv[index + 1] - tv[index]) * (before - rail) / (before - after) - tdata
+      end
+      if (qend gt rail) & (qend lt vsup - rail)
+        let settle = tend - tdata
+        let unsettled = unsettled + 1
+      end
+      if $femtoseconds = 1000
+        let resolve = max(resolve, settle)
+        meas tran t_tap when v(tap_$case)=$half cross=1
+        let lead[k] = tdata - t_tap
+      end
+      let settle_ps = settle * 1e12
+
+      * Closing latch node, which regenerates on both sides where q may not
+      if k < 2
+        let lv = v(x{$case}.b)
+      else
+        let lv = v(x{$case}.a)
+      end
+      let lend = lv[last]
+      let away = abs(lv - lend)
+      let moving = (tv gt tdata) * inside * (away gt rail)
+      let latched = 0
+      if vecmax(moving) > 0
+        let index = vecmax(moving * vector(length(tv)))
+        let before = away[index]
+        let after = away[index + 1]
+        let latched = tv[index] + (tv[index + 1] - tv[index]) * (before - rail) / (before - after) - tdata
+      end
+      let latched_ps = latched * 1e12
+      if $sign < 0
+        echo "settle_{$case}_early_$femtoseconds = $&settle_ps"
+        echo "latch_{$case}_early_$femtoseconds = $&latched_ps"
+      else
+        echo "settle_{$case}_late_$femtoseconds = $&settle_ps"
+        echo "latch_{$case}_late_$femtoseconds = $&latched_ps"
+      end
+    end
+  end
+  let k = k + 1
+end
+
 if found = 0
   let resolve = 1e-6
 end
 let resolve_ps = resolve * 1e12
-let balance_offset_ps = balance_offset * 1e12
-let centre = (low + high) / 2
-let balance_skew_ps = (vecmax(centre) - vecmin(centre)) * 1e12
-
+let balance_offset_ps = vecmax(abs(lead)) * 1e12
+let balance_skew_ps = (vecmax(lead) - vecmin(lead)) * 1e12
 echo "balance_found = $&found"
+echo "unsettled = $&unsettled"
 echo "balance_offset_ps = $&balance_offset_ps"
 echo "balance_skew_ps = $&balance_skew_ps"
 echo "resolve_ps = $&resolve_ps"

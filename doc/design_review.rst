@@ -377,8 +377,9 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
    * - F6
      - The DET flop's latch regenerates with a 94 to 111 ps time constant at ss, -40 °C.
      - medium
-     - Low-threshold latch devices or a StrongARM pair.
-     - Comes with the detector front end's redesign; pending as det_flop_resolve.
+     - Low-threshold latch inverters and keepers, about 29 ps at ss cold on a scratch deck.
+     - Row det_flop_tau at every corner and both temperature ends, its limit set by the rate of
+       wrong states, with det_flop_resolve.
    * - F7
      - The state encoder's TSPC retimers never regenerate at ss cold.
      - medium
@@ -393,7 +394,9 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
      - Benches load blocks with stand-ins for their neighbours.
      - medium
      - Each bench drives and loads its block with the real neighbours.
-     - Comes with the detector front end's and the scan DAC's redesign.
+     - The det_flop bench drives its four flops from the limiting amplifier behind the CTLE and
+       from clock buffers, with the state encoder as load. The other benches come with the scan
+       DAC's and the encoder's redesign.
    * - F10
      - The lane's centred run votes mostly late: the PRBS rows are met away from the loop's own
        phase.

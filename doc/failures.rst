@@ -747,3 +747,45 @@ Measurements
   ideal at 5 % offset. A run of five or more equal bits lets the phase move past a whole quadrant,
   and that opposite-state jump gives no pulse, as the detector's table says. The exact-count test
   uses a clock pattern, and random data gets a looser bound.
+
+DET flop regeneration
+---------------------
+
+- **Regular-threshold latch loop at ss cold.** At ss, -40 C, 1.71 V the sum of Vtn and Vtp is
+  about vdd, so the latch inverters and keepers of the first DET flop had little gm at mid-rail
+  and regenerated with a time constant of about 85 ps on a scratch deck (94 to 111 ps in the
+  review's runs). Wider devices scaled gm and capacitance together. The latch inverters and the
+  keepers' data devices are now low-threshold (the PMOS at l = 0.35, the kit's shortest), the
+  keeper clock switches stay regular, and the loop devices are about 2.5 times wider so the fixed
+  load of pass gates, mux inverters and wire counts for less. The same scratch deck gives about
+  29 ps at ss cold. Regular-threshold PMOS in the loop gave 74 ps.
+- **Slow path from the latch to q.** With a fast loop, q still settled about 200 ps after the
+  latch node at ss cold, through the mux inverters, the stacked mux and the output inverter. The
+  mux inverters are now low-threshold and twice as wide, the mux stacks 4/2 um and the output
+  inverter 1.5/3 um, which took about 100 ps off that delay on the scratch deck.
+- **Limiting amplifier input coupled through 14 pF.** The limiting amplifier bench feeds the front
+  end through MIM coupling capacitors, whose 1.4 ns time constant with 100 ohm let the input sag
+  back to zero within a 2 UI run, so lad gave an extra edge. The det_flop bench drives the pads DC
+  coupled at 0.9 V, as the lane's driver does.
+- **Six-digit alter values.** ngspice prints a vector into an alter command with six significant
+  digits, so a tap edge near 1.4 ns moved in 10 fs steps and the balance search stalled below
+  that. Whole picoseconds now go on one source and the fraction on another.
+- **Time step changed between search and resolution.** The first resolution runs used a 10 ps
+  step against 20 ps in the search, which moved the balance point by more than 1 ps, so a flop
+  1 ps either side of it settled to the same level. Search and resolution runs now share their
+  settings, and the tap edges come from tanh sources, so moving an edge adds no breakpoint.
+- **Two flops near balance at one data edge.** With all four flops on lad deciding at the same two
+  data edges, a metastable flop kicked the other through lad, and a femtosecond move of one tap
+  flipped the other's decision. With one deciding edge for each flop and a clean edge after each,
+  a 10 fs move of the other taps still flipped a decision in the same run, so the balance search
+  and the resolution runs now take one pair at a time with the other taps 700 ps early.
+- **q settles on one side only.** The latch node's metastable level sits on one side of the mux
+  inverter's threshold, so on that side q reaches its new level while the latch still hangs. Its
+  settling time rose by 22 ps and then 2 ps over two decades of distance, far below the latch's
+  own time constant. The time constant is now taken on the closing latch node, which settles late
+  on both sides.
+- **Step noise near balance.** Under the trapezoidal rule at reltol 1e-3 the latch node fell on two
+  branches from run to run near balance, and gear at reltol 1e-3 still jumped by up to 12 mV
+  (about 80 fs of tap shift). The deck runs gear at reltol 1e-4. At distances of 0.01 ps the fit
+  was still bent by up to half, so the distances are 1, 0.3 and 0.1 ps, and the fit is refused
+  when a point misses it by more than 15 % of its rise.
