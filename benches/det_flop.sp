@@ -11,7 +11,7 @@ Vdet vdd vdd_det 0 $ senses the four flops alone
 
 * BIAS
 Xbias ibn_ctle ibn_la ibn_dco ibn_scan vdd vss bias
-XMload_dco ibn_dco ibn_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMload_dco ibn_dco ibn_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ the DCO mirror input, which the bias would otherwise pull to ground
 
 * DRIVER, 50 OHM A SIDE, 100 PS EDGES, DC COUPLED AT 0.9 V AS IN THE LANE
 * The bits are 0.8 ns long. The data falls at 0.2 ns to set every q, then makes one deciding edge
@@ -41,7 +41,7 @@ Rpk0 vss peak0 1k
 Rpk1 vss peak1 1k
 Rpk2 vss peak2 1k
 Xctle pp pn eqp eqn peak0 peak1 peak2 ibn_ctle vdd vss ctle
-Vsck sck_src 0 0
+Vsck sck_src 0 0 $ sampler clocks held low (precharge)
 Rsck sck_src sck 100
 Xs_d0 eqp eqn sck d0 d0b vdd vss sampler
 Xs_e90 eqp eqn sck e90 e90b vdd vss sampler
@@ -218,9 +218,13 @@ foreach case rr rf fr ff
 end
 let hold_droop_mv = vecmax(droop) * 1e3
 meas tran supply_charge integ i(Vdet) from=7.8n to=12.8n
-meas tran leak_current find i(Vdet) at=0
 let hold_supply_ua = abs(supply_charge) / 5e-9 * 1e6
-let leakage_ua = abs(leak_current) * 1e6
+
+* The operating point can leave a latch at its metastable level, so the static current is taken as
+* the least draw between tap edges in the hold.
+let draw = abs(i(Vdet))
+let quiet = (time ge 7.8e-9) * (time le 12.8e-9)
+let leakage_ua = vecmin(draw + (1 - quiet)) * 1e6
 echo "hold_droop_mv = $&hold_droop_mv"
 echo "hold_supply_ua = $&hold_supply_ua"
 echo "leakage_ua = $&leakage_ua"

@@ -406,9 +406,11 @@ its figure and reason. The ones that bear on a user are these.
 - The peak phase error in lock at fast exceeds its 0.045 UI limit on the model (figure in the
   table). The fine DAC's LSB of 0.26 to 0.35 % of f is about twice the plan's, and the integral
   path's dither of one LSB sets the limit cycle. Errors at +-300 ppm with jitter stay at zero.
-- The DET flop settles in 470 ps at ss, -40 C, 1.71 V against 400 ps, and the state encoder's
-  dynamic retimers leave a bit up to 634 mV from a rail 0.7 ns after capture. The four-state
-  detector's direction was right in every transistor run, but these margins are open.
+- The DET flop settles in 425 ps at ss, -40 C, 1.71 V against 400 ps (det_flop bench behind the
+  limiting amplifier, schematic), and its regeneration time constant could not be fitted there for
+  one edge pair. The state encoder's dynamic retimers leave a bit up to 634 mV from a rail 0.7 ns
+  after capture. The four-state detector's direction was right in every transistor run, but these
+  margins are open.
 - The logic places as about 6,900 cells against the plan's 5,000. The flow took 9 to 12
   minutes on four threads in the recorded runs. The proportional path reaches the DCO two
   ck_div4 cycles after the demux word, one more than the first logic, because the majority vote

@@ -789,3 +789,6 @@ DET flop regeneration
   (about 80 fs of tap shift). The deck runs gear at reltol 1e-4. At distances of 0.01 ps the fit
   was still bent by up to half, so the distances are 1, 0.3 and 0.1 ps, and the fit is refused
   when a point misses it by more than 15 % of its rise.
+- **Static current from the operating point.** The first det_flop deck read the four flops' static
+  current at the operating point, which at typical, -40 C left a latch at its metastable level and
+  gave 570 uA. The deck now takes the least draw between tap edges in the 5 ns hold.
