@@ -792,3 +792,10 @@ DET flop regeneration
 - **Static current from the operating point.** The first det_flop deck read the four flops' static
   current at the operating point, which at typical, -40 C left a latch at its metastable level and
   gave 570 uA. The deck now takes the least draw between tap edges in the 5 ns hold.
+- **One set of distances for four pairs (open).** In the rr pair (rising data, rising tap) the
+  latch closes while its node still slews down through the NMOS pass device, so at typical,
+  125 C a tap 0.1 ps from balance already leaves the node about 50 mV off its metastable level
+  and it resolves in about 200 ps at 1, 0.3 and 0.1 ps alike. The other pairs regenerate with
+  about 30 ps there, and at 0.01 ps they sat in the step noise. The fit is refused for rr except
+  at ff, 125 C, so the distances must follow each pair's sensitivity before det_flop_tau can be
+  judged.
