@@ -412,12 +412,15 @@ Detector flops, encoder and phase mux
   also drove the 4.5 um mux stacks. Larger keepers alone made it slower at typical, because they
   loaded the same nodes. The mux stacks now hang on their own inverters and the keepers are
   1/2 um, which gives 309 ps at slow on the same measure (326 ps interpolated, 255 ps at
-  typical). At ss, -40 C, 1.71 V it still takes 470 ps (open).
+  typical). At ss, -40 C, 1.71 V it still took 470 ps, which led to the low-threshold latch loops
+  below.
 - **Unequal balance points (open).** The four pairs of data and tap directions balance 54 to 95 ps
   apart over the corners. A rising input reaches the closing latch through its PMOS pass device,
   which ck turns off, and a falling one through the NMOS device, which waits for ckb, so the two
   directions close one inverter delay apart. The quadrant boundaries therefore move with the edge
-  directions by up to 0.12 UI. The flop was not changed for this.
+  directions by up to 0.12 UI. The flop was not changed for this. With the wider low-threshold
+  latch loops, which the same pass gates write more slowly, the spread is 184 ps at ss, -40 C and
+  73 ps at ff, 125 C on the det_flop bench.
 - **Encoder bench without timing.** The first state_encoder bench moved its inputs midway between
   the retiming edges, so it checked the logic but no setup or hold time. Probe encoders now move
   one input edge against ck_i by bisection, which gives a setup time of 146 ps and a hold time of
