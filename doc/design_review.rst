@@ -379,8 +379,9 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
    * - F6
      - The DET flop's latch regenerates with a 94 to 111 ps time constant at ss, -40 °C.
      - medium
-     - Low-threshold latch devices or a StrongARM pair.
-     - Comes with the detector front end's redesign; pending as det_flop_resolve.
+     - Low-threshold latch inverters and keepers, about 29 ps at ss cold on a scratch deck.
+     - Row det_flop_tau at every corner and both temperature ends, its limit set by the rate of
+       wrong states, with det_flop_resolve.
    * - F7
      - The state encoder's TSPC retimers never regenerate at ss cold.
      - medium
@@ -400,7 +401,10 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
      - medium
      - Each bench drives and loads its block with the real neighbours.
      - The offset and scan_offset benches load the sampler's q with a demux through 10 fF. The
-       other benches come with the detector front end's redesign.
+       det_flop bench drives its four flops from the limiting amplifier behind the CTLE and from
+       clock buffers, with the state encoder as load. The state_encoder bench clocks the encoder
+       through the lane's clock buffers with the lane's clock load, loads it with demuxes and
+       toggles q0 and q90 together near the retiming edge.
    * - F10
      - The lane's centred run votes mostly late: the PRBS rows are met away from the loop's own
        phase.

@@ -416,12 +416,15 @@ Detector flops, encoder and phase mux
   also drove the 4.5 um mux stacks. Larger keepers alone made it slower at typical, because they
   loaded the same nodes. The mux stacks now hang on their own inverters and the keepers are
   1/2 um, which gives 309 ps at slow on the same measure (326 ps interpolated, 255 ps at
-  typical). At ss, -40 C, 1.71 V it still takes 470 ps (open).
+  typical). At ss, -40 C, 1.71 V it still took 470 ps, which led to the low-threshold latch loops
+  below.
 - **Unequal balance points (open).** The four pairs of data and tap directions balance 54 to 95 ps
   apart over the corners. A rising input reaches the closing latch through its PMOS pass device,
   which ck turns off, and a falling one through the NMOS device, which waits for ckb, so the two
   directions close one inverter delay apart. The quadrant boundaries therefore move with the edge
-  directions by up to 0.12 UI. The flop was not changed for this.
+  directions by up to 0.12 UI. The flop was not changed for this. With the wider low-threshold
+  latch loops, which the same pass gates write more slowly, the spread is 184 ps at ss, -40 C and
+  73 ps at ff, 125 C on the det_flop bench.
 - **Encoder bench without timing.** The first state_encoder bench moved its inputs midway between
   the retiming edges, so it checked the logic but no setup or hold time. Probe encoders now move
   one input edge against ck_i by bisection, which gives a setup time of 146 ps and a hold time of
@@ -881,3 +884,55 @@ Figures in this section come from the extracted DCO (``make pex``) on the dco be
   redrawn DCO: the model bench gives 0.0336, 0.0307 and 0.0274 UI at fast, typical and slow as the
   worst of five landings (curve shifted by -0.2 to +0.2 %), with the fine LSB at 0.198, 0.154 and
   0.115 % and the proportional step at 0.167, 0.128 and 0.095 % of f at the code nearest 625 MHz.
+
+DET flop regeneration
+---------------------
+
+- **Regular-threshold latch loop at ss cold.** At ss, -40 C, 1.71 V the sum of Vtn and Vtp is
+  about vdd, so the latch inverters and keepers of the first DET flop had little gm at mid-rail
+  and regenerated with a time constant of about 85 ps on a scratch deck (94 to 111 ps in the
+  review's runs). Wider devices scaled gm and capacitance together. The latch inverters and the
+  keepers' data devices are now low-threshold (the PMOS at l = 0.35, the kit's shortest), the
+  keeper clock switches stay regular, and the loop devices are about 2.5 times wider so the fixed
+  load of pass gates, mux inverters and wire counts for less. The same scratch deck gives about
+  29 ps at ss cold. Regular-threshold PMOS in the loop gave 74 ps.
+- **Slow path from the latch to q.** With a fast loop, q still settled about 200 ps after the
+  latch node at ss cold, through the mux inverters, the stacked mux and the output inverter. The
+  mux inverters are now low-threshold and twice as wide, the mux stacks 4/2 um and the output
+  inverter 1.5/3 um, which took about 100 ps off that delay on the scratch deck.
+- **Limiting amplifier input coupled through 14 pF.** The limiting amplifier bench feeds the front
+  end through MIM coupling capacitors, whose 1.4 ns time constant with 100 ohm let the input sag
+  back to zero within a 2 UI run, so lad gave an extra edge. The det_flop bench drives the pads DC
+  coupled at 0.9 V, as the lane's driver does.
+- **Six-digit alter values.** ngspice prints a vector into an alter command with six significant
+  digits, so a tap edge near 1.4 ns moved in 10 fs steps and the balance search stalled below
+  that. Whole picoseconds now go on one source and the fraction on another.
+- **Time step changed between search and resolution.** The first resolution runs used a 10 ps
+  step against 20 ps in the search, which moved the balance point by more than 1 ps, so a flop
+  1 ps either side of it settled to the same level. Search and resolution runs now share their
+  settings, and the tap edges come from tanh sources, so moving an edge adds no breakpoint.
+- **Two flops near balance at one data edge.** With all four flops on lad deciding at the same two
+  data edges, a metastable flop kicked the other through lad, and a femtosecond move of one tap
+  flipped the other's decision. With one deciding edge for each flop and a clean edge after each,
+  a 10 fs move of the other taps still flipped a decision in the same run, so the balance search
+  and the resolution runs now take one pair at a time with the other taps 700 ps early.
+- **q settles on one side only.** The latch node's metastable level sits on one side of the mux
+  inverter's threshold, so on that side q reaches its new level while the latch still hangs. Its
+  settling time rose by 22 ps and then 2 ps over two decades of distance, far below the latch's
+  own time constant. The time constant is now taken on the closing latch node, which settles late
+  on both sides.
+- **Step noise near balance.** Under the trapezoidal rule at reltol 1e-3 the latch node fell on two
+  branches from run to run near balance, and gear at reltol 1e-3 still jumped by up to 12 mV
+  (about 80 fs of tap shift). The deck runs gear at reltol 1e-4. At distances of 0.01 ps the fit
+  was still bent by up to half, so the distances are 1, 0.3 and 0.1 ps, and the fit is refused
+  when a point misses it by more than 15 % of its rise.
+- **Static current from the operating point.** The first det_flop deck read the four flops' static
+  current at the operating point, which at typical, -40 C left a latch at its metastable level and
+  gave 570 uA. The deck now takes the least draw between tap edges in the 5 ns hold.
+- **One set of distances for four pairs (open).** In the rr pair (rising data, rising tap) the
+  latch closes while its node still slews down through the NMOS pass device, so at typical,
+  125 C a tap 0.1 ps from balance already leaves the node about 50 mV off its metastable level
+  and it resolves in about 200 ps at 1, 0.3 and 0.1 ps alike. The other pairs regenerate with
+  about 30 ps there, and at 0.01 ps they sat in the step noise. The fit is refused for rr except
+  at ff, 125 C, so the distances must follow each pair's sensitivity before det_flop_tau can be
+  judged.
