@@ -221,10 +221,13 @@ DCO and clock buffer
 - **prop_dn switch shut at ss cold.** The pfet that switched the prop_dn step from vcp conducted
   barely at ss, -40 C, 1.71 V (a step of 0.011 %). It is now an nfet driven from a local inverter
   of prop_dn, like the fine and prop_up switches.
-- **Ring stops at high control current (open).** With 66 base units and the fine reference at
+- **Ring stops at high control current.** With 66 base units and the fine reference at
   three units (about 620 uA at fine 63 at ff, -40 C, 1.89 V) the ring did not start after enable
-  at fine 63 in any band (ck0 flat over a 115 ns sweep), while about 580 uA ran. The final sizes
-  stay at about 580 uA there. The cause was not isolated, and the margin is about 7 %.
+  at fine 63 in any band (ck0 flat over a 115 ns sweep), while about 580 uA ran, so the first
+  drawing stayed at about 580 uA there. The cause was not isolated. The redrawn DCO (see DCO band
+  legs and second drawing) was not swept for the current at which it stops. It runs at band 15
+  fine 63 at ff, -40 C (1,374.9 MHz, dco bench at fast) and starts there from enable and from
+  both latched states (startup bench, 0 of 36 starts failed at each locked corner).
 - **Latched ring.** The eight main inverters form one loop of eight inversions, which can rest with
   ph_k = ph_(k+4). The starved cross-coupled pairs run at 0.29 of the stage current and cannot
   pull a node off its rail against the header. Started from that state with enable high, the ring
@@ -494,11 +497,13 @@ Lane
   does, so the target sat two to three codes from the searched one, and taking the fraction from
   the search's slope over that distance left the run 740 ppm fast at typical (0.094 UI over the
   compared bits). A second pre-run now measures the code below the target directly.
-- **DCO start-up at fast (open).** The lane's second pre-run restarted the deck on band 1 fine 35
+- **DCO start-up at fast.** The lane's second pre-run restarted the deck on band 1 fine 35
   at fast, and the DCO never started: the ring settled to a static point after enable was
-  released. The same deck on fine 34 starts. The lane now starts on the searched code and moves
-  to the target code 4 ns later, and the start-up fault stays open on the pending list until the
-  stop and start circuit is reworked.
+  released. The same deck on fine 34 started. The lane then started on the searched code and
+  moved to the target code 4 ns later. The static point was the latched state, which the latch
+  detect and stop devices now leave (see Latched ring), and the startup bench's rows hold every
+  start at every corner and temperature end, on the redrawn DCO too. The lane's pre-run is now
+  the start of its main run, so no deck is restarted.
 - **PWL continuation marks.** The first lane script stripped every plus sign from the driver's PWL
   text, which broke the exponents (1e+00 became 1e 00), and ngspice read non-increasing times. Only
   the leading continuation marks are now removed.
