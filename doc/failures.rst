@@ -941,3 +941,15 @@ DET flop regeneration
   about 30 ps there, and at 0.01 ps they sat in the step noise. The fit is refused for rr except
   at ff, 125 C, so the distances must follow each pair's sensitivity before det_flop_tau can be
   judged.
+
+Lane on the redrawn DCO
+-----------------------
+
+- **Dithered code off the static curve (open).** On the redrawn DCO the typical lane ran 690 ppm
+  above the model's curve over the compared bits (row lane_model_frequency, lane bench alone at
+  typical, band 7 fine 27.8), and 263 ppm below it in the pre-run, where the lower code is held.
+  The first drawing gave -44 ppm there. The fine DAC moves the stage bias lines, which settle for
+  5 to 10 ns after each step, so a code dithered every word does not run at the mean of its two
+  static frequencies, and the half-size ring makes that larger. The pre-run's edge prediction
+  was 38 ps off, so the lane repeated its main run once for alignment. The drift over the compared
+  bits stayed at 0.0857 UI and every PRBS row held. The model still anchors on static codes.
