@@ -950,6 +950,6 @@ Lane on the redrawn DCO
   typical, band 7 fine 27.8), and 263 ppm below it in the pre-run, where the lower code is held.
   The first drawing gave -44 ppm there. The fine DAC moves the stage bias lines, which settle for
   5 to 10 ns after each step, so a code dithered every word does not run at the mean of its two
-  static frequencies, and the half-size ring makes that larger. The pre-run's edge prediction
-  was 38 ps off, so the lane repeated its main run once for alignment. The drift over the compared
+  static frequencies. Why the redrawn DCO shows more of it was not separated. The pre-run's edge
+  prediction was 38 ps off, so the lane repeated its main run once for alignment. The drift over the compared
   bits stayed at 0.0857 UI and every PRBS row held. The model still anchors on static codes.
