@@ -951,5 +951,6 @@ Lane on the redrawn DCO
   The first drawing gave -44 ppm there. The fine DAC moves the stage bias lines, which settle for
   5 to 10 ns after each step, so a code dithered every word does not run at the mean of its two
   static frequencies. Why the redrawn DCO shows more of it was not separated. The pre-run's edge
-  prediction was 38 ps off, so the lane repeated its main run once for alignment. The drift over the compared
-  bits stayed at 0.0857 UI and every PRBS row held. The model still anchors on static codes.
+  prediction was 38 ps off, so the lane repeated its main run once for alignment. The drift over
+  the compared bits stayed at 0.0857 UI and every PRBS row held. The model still anchors on
+  static codes.
