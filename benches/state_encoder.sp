@@ -97,7 +97,7 @@ Cw_s1f s1f 0 10f   $ wire estimate
 * of the search at 3.6 ns and both candidates for the second step, the lower at 6.8 ns and the
 * upper at 10.0 ns, each after a rise that captures the level before the test. Their edges follow
 * from the starting brackets in the control section and must move with them. The probe runs that
-* follow stop at 4.6 ns, after the first test. The probe clocks come through clock buffers of
+* follow hold one capture and one test each. The probe clocks come through clock buffers of
 * their own, loaded so that pck_i carries what ck_i does with one encoder. The control section
 * gives them six periods and then holds them still, which saves about a third of the main run.
 Vpcki pcki_src 0 PWL(0 {vdd} 1.875n {vdd} 1.925n 0)
@@ -146,6 +146,11 @@ Cpw_hof_out phof 0 10f   $ wire estimate
 .control
 set num_threads=1
 
+* SAVED VECTORS
+save vdd ck_i ck_ib pck_i q0 q45 q90 q135 s0r s1r s0f s1f venc#branch
+save xdm_s0r.s0 xdm_s1r.s0 xdm_s0f.s0 xdm_s1f.s0
+save sur suf hor hof psur psuf phor phof
+
 * Vectors made before the first run stay in the constant plot and outlive every later run.
 let vsup = 0
 let low = vector(4) * 0 - 150e-12
@@ -169,6 +174,12 @@ let probe_delay = 0
 let level = 0
 let probe_wave = vector(50) * 0
 let probe_wave_b = vector(50) * 0
+let probe_shift = 0
+let probe_edge = 0
+let probe_stop = 0
+let pre_fall = 0
+let pre_rise = 0
+let overrun = 0
 
 * CLOCK ALIGNMENT
 tran 10p 2.6n
@@ -203,7 +214,11 @@ end
 alter @vpcki[pwl] = probe_wave
 alter @vpckib[pwl] = probe_wave_b
 
-tran 10p 41.2n
+* MAIN RUN
+* The step is capped at 25 ps here, which takes about half the time points of 10 ps and moved the
+* timing figures by under 2 ps at ss cold. The probe runs keep 10 ps because they decide near a
+* metastable point.
+tran 10p 41.2n 0 25p
 
 let half = vsup/2
 let rail = 0.1 * vsup
@@ -328,7 +343,7 @@ end
 set half = "$&half"
 
 * SETUP AND HOLD
-* mid holds how far each probe's q0 edge sits from 3.6 ns at the source, before the edge for the
+* mid holds how far each probe's q0 edge sits from the test edge at the source, before it for the
 * setup probes and after it for the hold probes. A setup probe passes when s0r takes the new
 * level, and a hold probe when s0r takes the level held before its edge. The main encoder and the
 * demux clock are held still in the probe runs, so only the probes set the time step.
@@ -339,6 +354,25 @@ alter @vq0[pwl] = [ 0 $&vsup 1n $&vsup ]
 alter @vq90[pwl] = [ 0 $&vsup 1n $&vsup ]
 alter @vq45[pulse] = [ 0 0 1.375n 50p 50p 1.55n 3.2n ]
 alter @vq135[pulse] = [ 0 0 1.375n 50p 50p 5.55n 11.2n ]
+
+* SHORT PROBE RUNS
+* Every source of a probe run moves 1.4 ns earlier, because the operating point with the clocks
+* still is the state that the main run's lead-in settles to. At ss cold the first probe clock edge
+* then leaves its source 0.16 ns into the run, and a slower clock path gets a smaller shift. A run
+* stops 50 ps after s0r is read.
+let probe_shift = min(1.4e-9, probe_delay - 0.1e-9)
+let k = 1
+while k < 25
+  let probe_wave[2 * k] = probe_wave[2 * k] - probe_shift
+  let probe_wave_b[2 * k] = probe_wave[2 * k]
+  let k = k + 1
+end
+alter @vpcki[pwl] = probe_wave
+alter @vpckib[pwl] = probe_wave_b
+let probe_edge = 3.6e-9 - probe_shift
+let probe_stop = probe_edge + 0.75e-9
+let pre_fall = 2.775e-9 - probe_shift
+let pre_rise = 2.825e-9 - probe_shift
 
 * FIRST TWO STEPS
 let mid = (low + high) / 2
@@ -384,21 +418,22 @@ let step = 2
 
 while step < 10
   let mid = (low + high) / 2
-  let e0 = 3.6e-9 - mid[0] - 25e-12
-  let f0 = 3.6e-9 - mid[0] + 25e-12
-  let e1 = 3.6e-9 - mid[1] - 25e-12
-  let f1 = 3.6e-9 - mid[1] + 25e-12
-  let e2 = 3.6e-9 + mid[2] - 25e-12
-  let f2 = 3.6e-9 + mid[2] + 25e-12
-  let e3 = 3.6e-9 + mid[3] - 25e-12
-  let f3 = 3.6e-9 + mid[3] + 25e-12
+  let e0 = probe_edge - mid[0] - 25e-12
+  let f0 = probe_edge - mid[0] + 25e-12
+  let e1 = probe_edge - mid[1] - 25e-12
+  let f1 = probe_edge - mid[1] + 25e-12
+  let e2 = probe_edge + mid[2] - 25e-12
+  let f2 = probe_edge + mid[2] + 25e-12
+  let e3 = probe_edge + mid[3] - 25e-12
+  let f3 = probe_edge + mid[3] + 25e-12
   alter @vsur[pwl] = [ 0 $&vsup $&e0 $&vsup $&f0 0 ]
   alter @vsuf[pwl] = [ 0 0 $&e1 0 $&f1 $&vsup ]
-  alter @vhor[pwl] = [ 0 $&vsup 2.775n $&vsup 2.825n 0 $&e2 0 $&f2 $&vsup ]
-  alter @vhof[pwl] = [ 0 0 2.775n 0 2.825n $&vsup $&e3 $&vsup $&f3 0 ]
-  tran 10p 4.6n
+  alter @vhor[pwl] = [ 0 $&vsup $&pre_fall $&vsup $&pre_rise 0 $&e2 0 $&f2 $&vsup ]
+  alter @vhof[pwl] = [ 0 0 $&pre_fall 0 $&pre_rise $&vsup $&e3 $&vsup $&f3 0 ]
+  tran 10p $&probe_stop
   meas tran tclk when v(pck_i)=$half rise=2
   let tlook = tclk + 0.7e-9
+  let overrun = overrun + (tlook gt probe_stop)
   meas tran out_sur find v(psur) at=$&tlook
   meas tran out_suf find v(psuf) at=$&tlook
   meas tran out_hor find v(phor) at=$&tlook
@@ -429,21 +464,22 @@ let hold_ps = max(gap[2], gap[3]) * 1e12
 * Every probe runs again 1 ps either side of its boundary, and s0r is read 0.7 ns after the edge.
 foreach side -1 1
   let mid = (low + high) / 2 + $side * 1e-12
-  let e0 = 3.6e-9 - mid[0] - 25e-12
-  let f0 = 3.6e-9 - mid[0] + 25e-12
-  let e1 = 3.6e-9 - mid[1] - 25e-12
-  let f1 = 3.6e-9 - mid[1] + 25e-12
-  let e2 = 3.6e-9 + mid[2] - 25e-12
-  let f2 = 3.6e-9 + mid[2] + 25e-12
-  let e3 = 3.6e-9 + mid[3] - 25e-12
-  let f3 = 3.6e-9 + mid[3] + 25e-12
+  let e0 = probe_edge - mid[0] - 25e-12
+  let f0 = probe_edge - mid[0] + 25e-12
+  let e1 = probe_edge - mid[1] - 25e-12
+  let f1 = probe_edge - mid[1] + 25e-12
+  let e2 = probe_edge + mid[2] - 25e-12
+  let f2 = probe_edge + mid[2] + 25e-12
+  let e3 = probe_edge + mid[3] - 25e-12
+  let f3 = probe_edge + mid[3] + 25e-12
   alter @vsur[pwl] = [ 0 $&vsup $&e0 $&vsup $&f0 0 ]
   alter @vsuf[pwl] = [ 0 0 $&e1 0 $&f1 $&vsup ]
-  alter @vhor[pwl] = [ 0 $&vsup 2.775n $&vsup 2.825n 0 $&e2 0 $&f2 $&vsup ]
-  alter @vhof[pwl] = [ 0 0 2.775n 0 2.825n $&vsup $&e3 $&vsup $&f3 0 ]
-  tran 10p 4.6n
+  alter @vhor[pwl] = [ 0 $&vsup $&pre_fall $&vsup $&pre_rise 0 $&e2 0 $&f2 $&vsup ]
+  alter @vhof[pwl] = [ 0 0 $&pre_fall 0 $&pre_rise $&vsup $&e3 $&vsup $&f3 0 ]
+  tran 10p $&probe_stop
   meas tran tclk when v(pck_i)=$half rise=2
   let tlook = tclk + 0.7e-9
+  let overrun = overrun + (tlook gt probe_stop)
   meas tran out_sur find v(psur) at=$&tlook
   meas tran out_suf find v(psuf) at=$&tlook
   meas tran out_hor find v(phor) at=$&tlook
@@ -453,6 +489,8 @@ foreach side -1 1
 end
 let bracket_ok = (low[0] gt -149e-12) * (low[1] gt -149e-12) * (high[0] lt 299e-12) * (high[1] lt 299e-12)
 let bracket_ok = bracket_ok * (low[2] gt -199e-12) * (low[3] gt -199e-12) * (high[2] lt 199e-12) * (high[3] lt 199e-12)
+* A read past the end of a probe run would keep the previous value, so it fails the bracket.
+let bracket_ok = bracket_ok * (overrun eq 0)
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
 echo "bracket_ok = $&bracket_ok"

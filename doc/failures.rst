@@ -936,3 +936,19 @@ DET flop regeneration
   about 30 ps there, and at 0.01 ps they sat in the step noise. The fit is refused for rr except
   at ff, 125 C, so the distances must follow each pair's sensitivity before det_flop_tau can be
   judged.
+
+State encoder bench cost
+------------------------
+
+Figures are from the state_encoder bench at ss, -40 C, 1.71 V on the schematic, with ngspice run
+directly on the deck that signoff writes.
+
+- **Main run at a 50 ps step.** The main run spends most of its time points at the maximum step,
+  so raising that step from 10 to 50 ps looked like the largest saving. Above 25 ps the time points
+  at the clock and retimer edges set the cost, and 50 ps saved only 5 CPU s more than 25 ps
+  while tcq moved from 228.6 to 241.3 ps. The main run uses 25 ps (230.5 ps).
+- **Stub timing tied to the step.** The deck tests' stub encoder fires its bridges at the first
+  time point past the threshold, so with 25 ps steps in the main run its tcq came out 19.7 and
+  23.1 ps above the stub's delay and half ramp against the 10 ps that the test allowed, and a
+  linear 50 ps clock ramp read as 31.1 ps between 20 and 80 %. The tests now allow one main-run
+  step.

@@ -151,11 +151,12 @@ def test_state_encoder_deck_times_the_stub(tmp_path, rise_ps, fall_ps):
     assert figures["checks"] == 196
     assert figures["quadrants"] == 4
     # The slower side's delay plus half the output ramp, whichever clock it sits on. The input
-    # bridge fires at the first time point past its threshold, up to one 10 ps step late.
-    assert figures["tcq_ps"] == pytest.approx(max(rise_ps, fall_ps) + 25 + 5, abs=7)
-    # 20 to 80 % of a 50 ps ramp, rising and falling
-    assert figures["clock_edge_min_ps"] == pytest.approx(30, abs=1)
-    assert figures["clock_edge_max_ps"] == pytest.approx(30, abs=1)
+    # bridge fires at the first time point past its threshold, up to one 25 ps step of the main
+    # run late.
+    assert max(rise_ps, fall_ps) + 25 <= figures["tcq_ps"] <= max(rise_ps, fall_ps) + 25 + 27
+    # 20 to 80 % of a 50 ps ramp, rising and falling, read between time points up to 25 ps apart
+    assert figures["clock_edge_min_ps"] == pytest.approx(30, abs=2)
+    assert figures["clock_edge_max_ps"] == pytest.approx(30, abs=2)
     assert figures["glitch_edges"] == 24
     assert -140 < figures["glitch_early_ps"] < -120
     assert 80 < figures["glitch_late_ps"] < 100

@@ -231,6 +231,27 @@ Earlier cuts, each with every printed figure checked against the old bench:
 - The lane and scan benches train on a curve swept over the bands about 600 to 650 MHz, which
   lands on the same codes as the full curve at every corner.
 
+The state_encoder bench grew to about 250 CPU s a run when its retimers became StrongARM latches,
+because the four probe encoders and their demuxes sit in the 41.2 ns main run and the search ran
+ten 4.6 ns transients. It now saves only the vectors that its control section reads, starts each
+probe run from the operating point 1.4 ns ahead of the main run's timing and stops it 50 ps after
+s0r is read, and caps the main run's step at 25 ps. The probe runs keep a 10 ps step and all ten
+bisection steps, because the resolution row reads a capture 1 ps from the window's edge and the
+search places that edge to within 0.44 ps (setup) and 0.39 ps (hold). A run now takes 6,824 time
+points at slow, -40 C against 11,089. Its CPU time on the schematic swung widely with the other
+designers' runs on the machine:
+
+| Run | Before | Now |
+|---|---|---|
+| slow, -40 C, signoff sim | 259 s | 182 s |
+| slow, -40 C, ngspice on the deck that signoff wrote | 163 s | 108 and 127 s |
+| typical, 27 C, signoff sim | 249 s | 128 s |
+
+At both corners the setup, hold, error, quadrant and bracket figures stayed within the search's
+step of the earlier runs, and the resolution figure moved from 30.8 to 29.1 mV at slow, -40 C and
+from 0.269 to 0.267 mV at typical. The main run's timing figures (tcq, clock edges, glitch window)
+moved by up to 2 ps, because they are read between time points up to 25 ps apart.
+
 The budgets still missed are on the pending list (cpu_budget).
 
 ## Tools
