@@ -244,7 +244,7 @@ designers' runs on the machine:
 | Run | Before | Now |
 |---|---|---|
 | slow, -40 C, signoff sim | 259 s | 182 s |
-| slow, -40 C, ngspice on the deck that signoff wrote | 163 s | 108 and 127 s |
+| slow, -40 C, ngspice on the deck that signoff wrote | 163 s | 127 s |
 | typical, 27 C, signoff sim | 249 s | 128 s |
 
 At both corners the setup, hold, error, quadrant and bracket figures stayed within the search's
