@@ -233,17 +233,18 @@ Earlier cuts, each with every printed figure checked against the old bench:
 
 The state_encoder bench grew to about 250 CPU s a run when its retimers became StrongARM latches,
 because the four probe encoders and their demuxes sit in the 41.2 ns main run and the search ran
-ten 4.6 ns transients. It now saves only the vectors that its control section reads, starts each
+ten 4.6 ns probe transients. It now saves only the vectors that its control section reads, starts each
 probe run from the operating point 1.4 ns ahead of the main run's timing and stops it 50 ps after
 s0r is read, and caps the main run's step at 25 ps. The probe runs keep a 10 ps step and all ten
 bisection steps, because the resolution row reads a capture 1 ps from the window's edge and the
 search places that edge to within 0.44 ps (setup) and 0.39 ps (hold). A run now takes 6,824 time
 points at slow, -40 C against 11,089. Its CPU time on the schematic swung widely with the other
-designers' runs on the machine:
+simulations on the machine. The earlier signoff runs are timed from the file times of their run
+folders, where one ngspice thread ran throughout.
 
 | Run | Before | Now |
 |---|---|---|
-| slow, -40 C, signoff sim | 259 s | 182 s |
+| slow, -40 C, signoff sim | 259 s | 182 and 112 s |
 | slow, -40 C, ngspice on the deck that signoff wrote | 163 s | 127 s |
 | typical, 27 C, signoff sim | 249 s | 128 s |
 
@@ -252,7 +253,7 @@ step of the earlier runs, and the resolution figure moved from 30.8 to 29.1 mV a
 from 0.269 to 0.267 mV at typical. The main run's timing figures (tcq, clock edges, glitch window)
 moved by up to 2 ps, because they are read between time points up to 25 ps apart.
 
-The budgets still missed are on the pending list (cpu_budget).
+The budgets still missed are on the pending list (cpu_budget, state_encoder_cpu).
 
 ## Tools
 
