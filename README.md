@@ -231,7 +231,13 @@ Earlier cuts, each with every printed figure checked against the old bench:
 - The lane and scan benches train on a curve swept over the bands about 600 to 650 MHz, which
   lands on the same codes as the full curve at every corner.
 
-The budgets still missed are on the pending list (cpu_budget).
+The state_encoder bench grew to about 250 CPU s a run when its retimers became StrongARM latches.
+It now saves only the vectors that its control section reads, runs each probe search from the
+operating point over a short window and caps the main run's step at 25 ps, which takes it to
+112 to 182 CPU s at slow, -40 C and 128 CPU s at typical with every row figure within its search
+step or 2 ps of the earlier runs.
+
+The budgets still missed are on the pending list (cpu_budget, state_encoder_cpu).
 
 ## Tools
 
