@@ -5,6 +5,10 @@ det_flop resolution and regeneration at the balance point, behind the limiting a
 * up to 12 mV (about 80 fs of tap shift), so the deck runs gear at reltol 1e-4.
 .options klu method=gear reltol=1e-4
 
+* VECTORS READ BY THE CONTROL SECTION
+.save v(vdd) v(lad) v(q_rr) v(q_rf) v(q_fr) v(q_ff) v(tap_rr) v(tap_rf) v(tap_fr) v(tap_ff)
+.save v(xrr.b) v(xrf.b) v(xfr.a) v(xff.a) vdet#branch vcap_d#branch vcap_ck#branch
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdet vdd vdd_det 0 $ senses the four flops alone
@@ -136,7 +140,6 @@ let vsup = 0
 let rail = 0
 let t_stop = 0
 let early = vector(4) * 0
-let ends = vector(4) * 0
 let moved = vector(4) * 0
 let centre = vector(4) * 0
 let data_edge = vector(4) * 0
@@ -157,6 +160,12 @@ let high_end = 0
 let tdata = 0
 let tend = 0
 let t_end = 0
+let shift = vector(4) * 0
+let sense = vector(4) * 0
+let distances = vector(4) * 0
+let smallest = 0
+let femtoseconds = 0
+let n = 0
 
 * FIRST RUN
 tran 10p 12.85n
@@ -246,59 +255,73 @@ alter @vhold_rf[pwl] = [ 0 0 1n 0 ]
 alter @vhold_fr[pwl] = [ 0 0 1n 0 ]
 alter @vhold_ff[pwl] = [ 0 0 1n 0 ]
 
-* BRACKET ENDS
-* The tap must lead the data edge by its buffer's delay and the flop's own offset to balance, so the
-* bracket runs from 700 ps ahead of the data edge to the data edge itself. Its ends must settle to
-* opposite rails, or there is no balance point to find.
-foreach end_shift -700e-12 0
-  let edge_ps = (data_edge + $end_shift) * 1e12
-  let k = 0
-  foreach case rr rf fr ff
-    let whole = floor(edge_ps[k])
-    let fraction = edge_ps[k] - whole
-    alter vedge_$case dc = $&whole
-    alter vfine_$case dc = $&fraction
-    let k = k + 1
-  end
-  tran 10p $&t_stop
-  let k = 0
-  foreach case rr rf fr ff
-    let tend = window_end[k]
-    meas tran q_end find v(q_$case) at=$&tend
-    let ends[k] = q_end gt $half
-    let k = k + 1
-  end
-  let moved = abs(ends - early) gt 0.5
-  if $end_shift < 0
-    let found = found * (vecmax(moved) lt 0.5)
-  else
-    let found = found * (vecmin(moved) gt 0.5)
-  end
-end
+* SEARCH, ONE PAIR AT A TIME
+* Each pair is searched on a 2.6 ns pattern with its own deciding edge 1.0 ns in, after the same
+* lone bit that precedes it in the first run, and a clean edge 0.8 ns later. Pattern rise serves rr
+* and rf, pattern fall serves fr and ff. The data source is altered once a pair, so the tap moves of
+* the search still add no breakpoint.
+* The search runs go straight to source stepping. Gmin stepping failed before it in most starts at
+* ss and typical, -40 C, and skipping it saves about 0.8 s a transient there.
+option gminsteps=0
 
-* BALANCE POINT AND RESOLUTION, ONE PAIR AT A TIME
-* The other three taps sit 700 ps ahead of their data edges, far from balance. With all four near
-* balance in one run, a femtosecond move of one tap flipped the decision of another, so the search
-* converged on noise. 24 halvings leave the bracket 40 as wide, well inside the smallest distance.
-* The resolution runs put the tap 1, 0.3 and 0.1 ps either side of its balance point. At 0.01 ps
-* the step noise of the search, a few fs, bent the logarithmic fit by up to half. Settling is
-* the last time that a node is more than 10 % of the supply from its final level, taken from the
-* data edge and interpolated between time points, and each flop is judged before the next data
-* edge, where it samples again. Each run prints settle_PAIR_SIDE_FS for q and latch_PAIR_SIDE_FS
-* for the latch node that closed, in ps, with the distance FS in femtoseconds.
+let shift[1] = 1.6e-9
+let shift[2] = 4.0e-9
+let shift[3] = 5.6e-9
 let k = 0
 foreach case rr rf fr ff
-  let tdata = data_edge[k]
-  let tend = window_end[k]
-  let t_end = tend + 20e-12
-  let edge_ps = (data_edge - 700e-12) * 1e12
+  if k < 2
+    alter @vdp[pwl] = [ 0 1.0 0.15n 1.0 0.25n 0.8 0.95n 0.8 1.05n 1.0 1.75n 1.0 1.85n 0.8 2.6n 0.8 ]
+    alter @vdn[pwl] = [ 0 0.8 0.15n 0.8 0.25n 1.0 0.95n 1.0 1.05n 0.8 1.75n 0.8 1.85n 1.0 2.6n 1.0 ]
+    set forward = rise
+    set backward = fall
+  else
+    alter @vdp[pwl] = [ 0 0.8 0.15n 0.8 0.25n 1.0 0.95n 1.0 1.05n 0.8 1.75n 0.8 1.85n 1.0 2.6n 1.0 ]
+    alter @vdn[pwl] = [ 0 1.0 0.15n 1.0 0.25n 0.8 0.95n 0.8 1.05n 1.0 1.75n 1.0 1.85n 0.8 2.6n 0.8 ]
+    set forward = fall
+    set backward = rise
+  end
+
+  * Bracket ends
+  * All four taps move together, to 700 ps ahead of the pair's data edge and then to the edge itself.
+  * The edge comes from the first run until this pattern's own lad edges are measured. The ends must
+  * settle to opposite rails, or there is no balance point to find.
+  let tdata = data_edge[k] - shift[k]
+  let tend = window_end[k] - shift[k]
   let j = 0
+  foreach end_shift -700e-12 0
+    let tap_ps = (tdata + $end_shift) * 1e12
+    let whole = floor(tap_ps)
+    let fraction = tap_ps - whole
+    foreach other rr rf fr ff
+      alter vedge_$other dc = $&whole
+      alter vfine_$other dc = $&fraction
+    end
+    tran 10p 2.6n
+    if j = 0
+      meas tran t_data when v(lad)=$half $forward=1
+      meas tran t_next when v(lad)=$half $backward=2
+      let tdata = t_data
+      let tend = t_next
+    end
+    meas tran q_end find v(q_$case) at=$&tend
+    let moved[j] = abs((q_end gt $half) - early[k])
+    let j = j + 1
+  end
+  let found = found * (moved[0] lt 0.5) * (moved[1] gt 0.5)
+  let data_edge[k] = tdata
+  let window_end[k] = tend
+  let t_end = tend + 20e-12
+
+  * Balance point
+  * The other three taps go back 700 ps ahead of the data edge. With all four near balance in one
+  * run, a femtosecond move of one tap flipped the decision of another, so the search converged on
+  * noise. 24 halvings leave the bracket 0.04 fs wide.
+  let tap_ps = (tdata - 700e-12) * 1e12
+  let whole = floor(tap_ps)
+  let fraction = tap_ps - whole
   foreach other rr rf fr ff
-    let whole = floor(edge_ps[j])
-    let fraction = edge_ps[j] - whole
     alter vedge_$other dc = $&whole
     alter vfine_$other dc = $&fraction
-    let j = j + 1
   end
   let low_end = -700e-12
   let high_end = 0
@@ -321,9 +344,50 @@ foreach case rr rf fr ff
   end
   let centre[k] = (low_end + high_end) / 2
 
+  * Distances
+  * A tap moved by a distance from balance leaves the closing latch node off its metastable level by
+  * that distance times the node's slew as it closes. The slew is the steepest slope of the latch
+  * node within 100 ps of the tap edge in the last step, which sits 0.04 fs from balance and so
+  * regenerates far later. The smallest distance puts about 4 mV on the node and the others are 3
+  * and 10 times as far. The smallest is kept between 10 fs, above the step noise of the search, and
+  * 1 ps.
+  meas tran t_tap when v(tap_$case)=$half cross=1
+  if k < 2
+    let lv = v(x{$case}.b)
+  else
+    let lv = v(x{$case}.a)
+  end
+  let near_tap = (time ge t_tap - 100e-12) * (time le t_tap + 100e-12)
+  let sense[k] = vecmax(abs(deriv(lv)) * near_tap)
+  let smallest = 1000
+  if sense[k] > 0
+    let smallest = min(1000, max(10, floor(4e-3 / sense[k] * 1e15 + 0.5)))
+  end
+  let sense_mv_per_fs = sense[k] * 1e-12
+  let smallest_fs = smallest
+  echo "sense_{$case}_mv_per_fs = $&sense_mv_per_fs"
+  echo "distance_{$case}_fs = $&smallest_fs"
+
+  * Resolution
+  * The runs 1 ps either side of balance give the resolution figure and the balance lead. The fit
+  * runs follow at the pair's own three distances. Settling is the last time that a node is more
+  * than 10 % of the supply from its final level, taken from the data edge and interpolated between
+  * time points, and each flop is judged before the next data edge, where it samples again. The 1 ps
+  * runs print settle_PAIR_SIDE_1ps for q. The fit runs print settle_PAIR_SIDE_FS for q and
+  * latch_PAIR_SIDE_FS for the latch node that closed, in ps, with the distance FS in femtoseconds.
+  * The 1 ps run also serves as the farthest fit run when the distances are 100, 300 and 1000 fs.
   foreach sign -1 1
-    foreach femtoseconds 1000 300 100
-      let tap_ps = (tdata + centre[k] + $sign * $femtoseconds * 1e-15) * 1e12
+    let distances[0] = 1000
+    let distances[1] = 10 * smallest
+    let distances[2] = 3 * smallest
+    let distances[3] = smallest
+    let n = 0
+    while n < 4
+      if (n = 1) & (distances[1] = 1000)
+        let n = 2
+      end
+      let femtoseconds = distances[n]
+      let tap_ps = (tdata + centre[k] + $sign * femtoseconds * 1e-15) * 1e12
       let whole = floor(tap_ps)
       let fraction = tap_ps - whole
       alter vedge_$case dc = $&whole
@@ -349,7 +413,7 @@ foreach case rr rf fr ff
         let settle = tend - tdata
         let unsettled = unsettled + 1
       end
-      if $femtoseconds = 1000
+      if n = 0
         let resolve = max(resolve, settle)
         meas tran t_tap when v(tap_$case)=$half cross=1
         let lead[k] = tdata - t_tap
@@ -374,12 +438,18 @@ foreach case rr rf fr ff
       end
       let latched_ps = latched * 1e12
       if $sign < 0
-        echo "settle_{$case}_early_$femtoseconds = $&settle_ps"
-        echo "latch_{$case}_early_$femtoseconds = $&latched_ps"
+        set side = early
       else
-        echo "settle_{$case}_late_$femtoseconds = $&settle_ps"
-        echo "latch_{$case}_late_$femtoseconds = $&latched_ps"
+        set side = late
       end
+      if n = 0
+        echo "settle_{$case}_{$side}_1ps = $&settle_ps"
+      end
+      if (n > 0) | (distances[1] = 1000)
+        echo "settle_{$case}_{$side}_$&femtoseconds = $&settle_ps"
+        echo "latch_{$case}_{$side}_$&femtoseconds = $&latched_ps"
+      end
+      let n = n + 1
     end
   end
   let k = k + 1

@@ -929,10 +929,29 @@ DET flop regeneration
 - **Static current from the operating point.** The first det_flop deck read the four flops' static
   current at the operating point, which at typical, -40 C left a latch at its metastable level and
   gave 570 uA. The deck now takes the least draw between tap edges in the 5 ns hold.
-- **One set of distances for four pairs (open).** In the rr pair (rising data, rising tap) the
+- **One set of distances for four pairs.** In the rr pair (rising data, rising tap) the
   latch closes while its node still slews down through the NMOS pass device, so at typical,
   125 C a tap 0.1 ps from balance already leaves the node about 50 mV off its metastable level
   and it resolves in about 200 ps at 1, 0.3 and 0.1 ps alike. The other pairs regenerate with
   about 30 ps there, and at 0.01 ps they sat in the step noise. The fit is refused for rr except
-  at ff, 125 C, so the distances must follow each pair's sensitivity before det_flop_tau can be
-  judged.
+  at ff, 125 C. The distances now follow each pair's own slew at the closing latch node.
+- **Other taps left at the bracket end.** The first cut of the short-pattern search ran both bracket
+  ends with every tap moved together and left the other three taps at the data edge itself, about
+  150 to 340 ps past their balance points, while one pair was searched. Their flops switched next
+  to the deciding edge and the rr and rf settling times at ss, -40 C no longer grew toward balance.
+  The other taps now go back 700 ps ahead of the data edge before each search.
+- **Sensitivity read at the tap edge.** The first distance rule took the closing latch node's level
+  at the tap's mid-rail crossing from steps of the search. There the node of every pair still sits
+  near its rail, and the step-to-step differences (2 to 3.5 mV/fs at ss, -40 C) came from the
+  kicks of other steps rather than from the tap shift. The rule now takes the node's steepest slope
+  within 100 ps of the tap edge in the step nearest balance, which gives 0.005 to 0.014 mV/fs at
+  ss, -40 C and ff, 125 C.
+- **No regeneration to fit in rr and fr at ss cold (open).** With the distances set from each pair's
+  slew (4, 12 and 40 mV on the closing node, 0.36 to 3.6 ps in rr and 0.40 to 4.0 ps in fr at ss,
+  -40 C), the rr latch node settled in 215 to 233 ps at every distance and fr in 162 to 241 ps with
+  no trend, while rf and ff gave 23.5 to 36.4 ps. A scratch sweep of the rr tap over 4 ps in
+  0.2 ps steps, on a range that missed the balance point, showed the latch node 80 ps after the
+  data edge rising by about 4.5 mV a picosecond, with one step 68 mV off that line. This points to
+  latches that are still driven through their pass devices when they close, and to step noise of
+  tens of millivolts on that node at ss cold, but the two have not been separated. det_flop_tau
+  stays unmeasured at ss cold.

@@ -57,6 +57,23 @@ def test_slower_side_sets_the_pair():
     assert constants["rr"] == pytest.approx(30.0, abs=0.01)
 
 
+def test_each_pair_at_its_own_distances(tmp_path, capsys):
+    distances = {"rr": (20, 60, 200), "rf": (100, 300, 1000), "fr": (35, 105, 350), "ff": (100, 300, 1000)}
+    constants = {"rr": 24.0, "rf": 31.0, "fr": 27.0, "ff": 29.0}
+    lines = ["balance_found = 1", "unsettled = 0"]
+    for pair, tau in constants.items():
+        for side in ("early", "late"):
+            lines.append(f"settle_{pair}_{side}_1ps = 280")
+            for femtoseconds in distances[pair]:
+                lines.append(f"latch_{pair}_{side}_{femtoseconds} = {150 + tau * math.log(1000 / femtoseconds):.4f}")
+    status, out = run_main(tmp_path, "\n".join(lines) + "\n", capsys)
+    assert status == 0, out.err
+    figures = dict(line.split(" = ") for line in out.out.splitlines())
+    for pair, tau in constants.items():
+        assert float(figures[f"tau_{pair}_ps"]) == pytest.approx(tau, abs=0.01)
+    assert float(figures["tau_ps"]) == pytest.approx(31.0, abs=0.01)
+
+
 def test_recorded_run(capsys):
     status = regeneration.main(["--dir", str(CASES)])
     out = capsys.readouterr()
