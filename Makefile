@@ -14,14 +14,15 @@ test:
 # Every configuration runs even when one fails, and the target fails if any did. The three run side
 # by side, each into its own log (build/check/), which is printed whole in the order of CONFIGS.
 # Each gets its share of the eight cores, because three runs on all eight each loaded the machine
-# to 23 and cost the lane half as much CPU again. The dco and crossings runs end in the first
-# third of naklock's, which then has the eight cores to itself.
+# to 23 and cost the lane half as much CPU again. The crossings run takes two jobs, because its
+# det_flop and state_encoder runs take about 6 and 2 CPU minutes each and would otherwise end it
+# well after naklock's.
 # The benches fan out into ngspice processes and OpenROAD threads on top of that, so those take
 # core slots (naklock.cores), eight in all for the three runs, two of them kept for the lane and
 # scan benches, whose chains of decks are the longest.
 JOBS_naklock := 8
 JOBS_dco := 1
-JOBS_crossings := 1
+JOBS_crossings := 2
 SLOTS := 8
 RESERVED := 2
 

@@ -406,7 +406,7 @@ its figure and reason. The ones that bear on a user are these.
 - The DCO's proportional step falls to 0.085 to 0.095 % of f at ss, 125 C, under the plan's
   0.10 %, because it follows the fine unit, whose share of f falls with temperature (dco bench,
   extracted DCO).
-- The DET flop settles in 425 ps at ss, -40 C, 1.71 V against 400 ps (det_flop bench behind the
+- The DET flop settles in 435 ps at ss, -40 C, 1.71 V against 400 ps (det_flop bench behind the
   limiting amplifier, schematic), and its regeneration time constant could not be fitted there for
   one edge pair. The four-state detector's direction was right in every transistor run, but this
   margin is open.

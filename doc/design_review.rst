@@ -381,7 +381,9 @@ analysed the lane's waveforms from a clean-clone CI run and reran the model's ac
      - medium
      - Low-threshold latch inverters and keepers, about 29 ps at ss cold on a scratch deck.
      - Row det_flop_tau at every corner and both temperature ends, its limit set by the rate of
-       wrong states, with det_flop_resolve.
+       wrong states, with det_flop_resolve (det_flop bench behind the limiting amplifier). Both
+       stay pending at ss, -40 °C: the flop settles in 435 ps there against 400 ps, and the rr and
+       fr pairs give no logarithmic fit, while ff, 125 °C fits at 30.9 ps.
    * - F7
      - The state encoder's TSPC retimers never regenerate at ss cold.
      - medium
