@@ -768,10 +768,18 @@ foreach net $phases {
 puts "dco: phase links [format %.1f $link_length] um"
 
 # TRACKS
+# A track with one pin would be a square of its own width, under m4's minimum area, so short
+# tracks are stretched about their pins to 0.3 um² before the spacing check.
 set slot_users [dict create]
 dict for {key span} $track_span {
     lassign $key band net
     lassign $span lo hi
+    set width [expr {$band eq "ph" && [is_phase $net] ? $phase_width : $net in {vdd vss} ? $track_width : $signal_width}]
+    set short [expr {0.3 / $width - $width - ($hi - $lo)}]
+    if {$short > 0} {
+        set lo [on_grid [expr {$lo - $short / 2.0 - 0.005}]]
+        set hi [on_grid [expr {$hi + $short / 2.0 + 0.005}]]
+    }
     set ty $track_y($band,[slot_of $net])
     set slot_key "$band [slot_of $net]"
     if {[dict exists $slot_users $slot_key]} {
@@ -781,7 +789,6 @@ dict for {key span} $track_span {
         }
     }
     dict lappend slot_users $slot_key [list $net $lo $hi]
-    set width [expr {$band eq "ph" && [is_phase $net] ? $phase_width : $net in {vdd vss} ? $track_width : $signal_width}]
     rect m4 [expr {$lo - $width / 2.0}] [expr {$ty - $width / 2.0}] [expr {$hi + $width / 2.0}] [expr {$ty + $width / 2.0}]
 }
 
