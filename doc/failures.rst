@@ -871,6 +871,11 @@ Figures in this section come from the extracted DCO (``make pex``) on the dco be
   the second track band of each leg row raised the extracted wiring from 3.96 to 5.23 pF, although
   each phase fell from about 66 to 55 fF. Placing the bias rows under the last column, next to the
   risers, and narrowing the bias and control tracks to 0.3 um brought it to 4.72 pF.
+- **Single-pin tracks under m4's minimum area.** Narrowing the bias and control tracks to
+  0.3 um left seven tracks that reach one pin as 0.3 um squares, under m4's minimum area of
+  0.24 um², and the dco configuration's DRC failed in the clean-clone CI run of commit 08c718a
+  (its pex, LVS and rows passed). Short tracks are now stretched about their pins to 0.3 um²,
+  which adds 0.4 fF of wiring.
 - **band_max's top over 1.25 GHz by 65 kHz.** With 23 base units band 13's highest code (fine 63,
   prop_up) ran at 1,250.07 MHz at fast (dco.toml bench), and band 12's top at ss, -40 C would have
   been 627.7 MHz, too close to 625 MHz to keep as the reset. 22 base units moved every code down by
