@@ -966,6 +966,12 @@ DET flop regeneration
   tens of millivolts on that node at ss cold, but the two have not been separated. det_flop_tau
   stays unmeasured at ss cold.
 
+- **Slow rf decision at ss, 125 C with low passives (open).** In the crossings run of the det_flop
+  bench the rf flop (rising data, falling tap) took 998 ps from data edge to q in the first run,
+  against 153 to 221 ps for the other pairs, the bracket ends did not settle to opposite rails,
+  and no balance point was found (clean-clone CI run of commit 08c718a). The new flop's
+  recorded runs covered ss, -40 C, ff, 125 C and typical only. The cause was not separated.
+
 Lane on the redrawn DCO
 -----------------------
 
