@@ -984,6 +984,11 @@ Lane on the redrawn DCO
   prediction was 38 ps off, so the lane repeated its main run once for alignment. The drift over
   the compared bits stayed at 0.0857 UI and every PRBS row held. The model still anchors on
   static codes.
+- **Drift past 0.1 UI at fast (open).** In the clean-clone CI run of commit b357380 the fast lane
+  ran 1,100 ppm above the model's curve over the compared bits and drifted 0.1389 UI, against
+  0.1 UI (row lane_drift), while every PRBS row held. Typical ran +631 ppm (0.0906 UI) and slow
+  -129 ppm. The typical and fast lanes repeated their main runs for alignment. The fix belongs with
+  the dithered code's frequency, which the model does not yet follow.
 
 State encoder bench cost
 ------------------------

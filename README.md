@@ -12,10 +12,12 @@ the frequency, hands over to the bang-bang phase loop and flags lock. The codes 
 each corner are replayed on the transistor lane, which carries PRBS7 from the bench driver through
 the channel to the demultiplexed words. The DCO takes its current from a temperature-compensated
 core of its own, and two gates that see all even or all odd phases high pull the ring out of its
-latched state. The DCO is drawn in Magic by `layout/dco.tcl`, passes DRC and LVS, and its
-extraction (about 67 fF of wire a phase, with the fingers of each device merged for
-simulation) is what the DCO rows, the model's DCO curve, the start-up bench and the lane
-simulate; the ring was re-sized for that wire. The logic is word-parallel and registered for a
+latched state. Each band bit switches header and footer legs in every stage together with a
+band capacitor, so the sixteen bands step by about 5 to 6.5 % and the fine and proportional
+steps keep their share of f from band to band. The DCO is drawn in Magic by `layout/dco.tcl`,
+passes DRC and LVS, and its extraction (about 55 fF of wire a phase, with the fingers of each
+device merged for simulation) is what the DCO rows, the model's DCO curve, the start-up bench
+and the lane simulate. The logic is word-parallel and registered for a
 1.25 GHz DCO at the slow Liberty, holds an eye-scan sequencer, and goes through the kit's stock
 OpenROAD flow in CI (`flow/`). The datasheet is `doc/datasheet.rst`. Everything not built or not
 met yet is listed, with its reason, in `signoff/pending`.
@@ -58,8 +60,18 @@ codes of the pair and the phase of the clock.
 
 ## Results
 
+The table below still holds the figures of the first DCO drawing, from the clean-clone CI run of
+commit dd7920f. The redrawn DCO's figures, from the clean-clone CI run of commit b357380, are
+these: PRBS7 0 errors in 127 bits at every corner, energy 14.0, 12.6 and 16.0 pJ/bit (typical,
+slow, fast; DCO 4.71 mW at typical against 8.64 mW), lane against the model's curve +631, -129 and
++1,100 ppm, drift 0.091, 0.009 and 0.139 UI (missed at fast), peak phase error in lock 0.0297,
+0.0264 and 0.0354 UI, DCO 398.7 to 978.9 MHz at typical, 316.7 to 748.0 MHz at slow and 528.5 to
+1,374.7 MHz at fast, band_max's top 886.0, 680.4 and 1,236.2 MHz, and 0 of 36 failed starts at
+every corner and temperature end. That run failed on lane_drift at fast, and the open items are
+listed in `signoff/pending`.
+
 Every figure below names its view. The lane, model, flow, DCO and start-up figures come from the
-clean-clone CI run of this release (`.ci/run`, `signoff/naklock.toml` on the extracted DCO, its
+clean-clone CI run of the first drawing (`.ci/run`, `signoff/naklock.toml` on the extracted DCO, its
 parallel fingers merged, with schematic clock buffers and bias; the lane on the codes of its own search, the model with the RTL
 in the loop); the figures marked first cut were taken on the DCO before it was re-sized for its
 drawn wire and are not yet rerun. The block figures come from the block benches at each corner.
