@@ -51,6 +51,11 @@ After reset the logic trains the lane by itself:
 Every step has a time-out. An input with too few transitions within the D0 or the D180 words,
 or with many opposite-state jumps (noise), raises the failure flag with its cause.
 
+Training ends with the band held, and from then on only the fine code follows the DCO as it
+drifts. A large enough change of temperature after training can take the fine code to a rail:
+lock then drops, and the failure flag rises when phase lock does not return within its
+time-out. Software then restarts training with CONTROL[0].
+
 The eye scan runs in lock. A start steps scan_sel through the eight phases at each offset code
 of SCAN_RANGE and counts scan-to-data mismatches over SCAN_WORDS demux words a point. The
 sequencer runs on ck_div8 and takes two demux words a cycle. It holds each point's count until
@@ -208,7 +213,7 @@ All registers are 16 bits wide on the register port in the ck_div8 domain.
    * - 0x05
      - TERM_TRIM
      - R/W
-     - [2:0] termination trim
+     - [2:0] termination trim, set for each part (below)
      - 0
    * - 0x06
      - PEAK
@@ -283,6 +288,15 @@ All registers are 16 bits wide on the register port in the ck_div8 domain.
        the next point
      - 0
 
+Nothing on chip measures the termination, so TERM_TRIM is set for each part from its measured
+differential resistance, to the code nearest 100 ohm, as the project's benches set it. Each code
+step lowers the resistance by 5 to 10 %. At the reset code 0 the termination is 129 ohm at
+typical, 165 ohm at slow and 103 ohm at fast (the lane bench's trim search at each corner's
+temperature), 121 ohm at typical, -40 C, 141 ohm at typical, 125 C, 142 ohm at slow, -40 C and
+120 ohm at fast, 125 C (termination bench), and 120 and 142 ohm at the two passive crossings.
+The reset code therefore meets the specification's 90 to 110 ohm only at fast, -40 C. These
+figures are the schematic's at 1 kHz, from the clean-clone CI run of commit 95881a3.
+
 The register port is registered on both sides. A write takes effect one word-clock cycle after
 its strobe, and read data appears two word-clock cycles after the address is set. Address 0x0f
 is unused.
@@ -297,8 +311,9 @@ Performance
 
 The table holds every row of the three sign-off configurations (``naklock`` for the lane, the
 model and the blocks, ``dco`` for the drawn DCO, ``crossings`` for the passive crossings) with
-its figure at each corner and temperature end where it ran, from the clean-clone CI run named in
-the table's first line. Rows that are missed or not measured are on the open list in
+its figure at each corner and temperature end where it ran, from the clean-clone CI run of commit
+95881a3, which simulated the shipped (redrawn) DCO's extraction. A row for which that run gave no
+figure says so. Rows that are missed or not measured are on the open list in
 ``signoff/pending`` with their reasons, and the main ones are summed up under Known limits. Rates
 from the model are estimates: they assume PRBS31 at +300 and -300 ppm, 0.2 UIpp of sinusoidal
 jitter at 2 MHz and 0.02 UI rms of random jitter on the data edges, the sampler offsets of one
@@ -310,8 +325,8 @@ fixed-seed mismatch run, and no noise of the samplers, the DCO or the supply. A 
 Power
 -----
 
-The slice draws 20.8 mW at typical over the compared bits, 16.7 pJ/bit at 1.25 Gb/s (lane bench,
-extracted DCO, clean-clone CI run of commit dd7920f). Each block has its own supply pin on
+The slice draws 17.5 mW at typical over the compared bits, 14.0 pJ/bit at 1.25 Gb/s (lane bench,
+extracted DCO, clean-clone CI run of commit 95881a3). Each block has its own supply pin on
 ``rx_lane``, so the lane bench takes the blocks' currents apart:
 
 .. list-table::
@@ -322,36 +337,40 @@ extracted DCO, clean-clone CI run of commit dd7920f). Each block has its own sup
      - slow
      - fast
    * - DCO
-     - 8.64 mW
-     - 6.76 mW
-     - 10.10 mW
+     - 4.71 mW
+     - 3.77 mW
+     - 5.86 mW
    * - Clock buffers
-     - 3.01 mW
-     - 2.79 mW
-     - 3.26 mW
+     - 3.02 mW
+     - 2.80 mW
+     - 3.27 mW
    * - Samplers (data, edge and scan)
-     - 0.78 mW
-     - 0.74 mW
-     - 0.85 mW
+     - 0.92 mW
+     - 0.84 mW
+     - 1.01 mW
    * - DET flops and state encoder
-     - 0.46 mW
-     - 0.44 mW
-     - 0.50 mW
+     - 0.94 mW
+     - 0.82 mW
+     - 1.11 mW
    * - Demux and clocking (divider, demuxes, phase muxes)
-     - 0.95 mW
-     - 0.86 mW
-     - 1.00 mW
+     - 0.94 mW
+     - 0.89 mW
+     - 1.02 mW
    * - Front end (termination, bias, CTLE, limiting amplifier)
-     - 6.98 mW
-     - 6.61 mW
-     - 7.76 mW
+     - 6.99 mW
+     - 6.62 mW
+     - 7.79 mW
    * - Slice
-     - 20.82 mW
-     - 18.19 mW
-     - 23.47 mW
+     - 17.52 mW
+     - 15.75 mW
+     - 20.05 mW
+   * - Energy per bit
+     - 14.01 pJ/bit
+     - 12.60 pJ/bit
+     - 16.04 pJ/bit
 
-The logic draws 28.6 mW at tt_025C_1v80 with ck_div4 at 156.25 MHz and ck_div8 at 78.125 MHz, the
-lane's own rate, and 57.2 mW at the periods that the flow times it for (3.2 and 6.4 ns). The
+The logic draws 28.9 mW at tt_025C_1v80 with ck_div4 at 156.25 MHz and ck_div8 at 78.125 MHz, the
+lane's own rate, and 57.7 mW at the periods that the flow times it for (3.2 and 6.4 ns). The
 figure is OpenROAD's report on the routed logic with its parasitics, the data inputs toggling in
 half the ck_div4 cycles and the register port held (flow bench, same CI run). Internal power
 is 71 % of it, switching 29 % and leakage under 0.1 uW.
@@ -406,10 +425,11 @@ its figure and reason. The ones that bear on a user are these.
 - The DCO's proportional step falls to 0.085 to 0.095 % of f at ss, 125 C, under the plan's
   0.10 %, because it follows the fine unit, whose share of f falls with temperature (dco bench,
   extracted DCO).
-- The DET flop settles in 435 ps at ss, -40 C, 1.71 V against 400 ps (det_flop bench behind the
-  limiting amplifier, schematic), and its regeneration time constant could not be fitted there for
-  one edge pair. The four-state detector's direction was right in every transistor run, but this
-  margin is open.
+- The DET flop settles in 435 ps at ss, -40 C and 427 ps at ss, 125 C, 1.71 V, against 400 ps
+  (det_flop bench behind the limiting amplifier, schematic). Its regeneration time constant was
+  fitted only at ff, 125 C (30.9 ps against 44 ps), and at ss, 125 C with low passives the bench
+  found no balance point. The four-state detector's direction was right in every transistor
+  run, but this margin is open.
 - The logic places as about 6,900 cells against the plan's 5,000. The flow took 9 to 12
   minutes on four threads in the recorded runs. The proportional path reaches the DCO two
   ck_div4 cycles after the demux word, one more than the first logic, because the majority vote

@@ -497,3 +497,9 @@ Review of the changed plan
      - The dco bench prints the frequency at band_min's lowest and band_max's highest code (rows
        dco_band_min_low and dco_band_max_high at every corner, temperature end and passive
        crossing, and in the DCO-alone configuration). The rtl bench runs on the new resets.
+   * - G6
+     - Datasheet and README carried the first DCO drawing's figures; the reset termination and lock
+       lost after a temperature change were undocumented.
+     - medium
+     - Tables from the shipped DCO's CI run; trim and retraining sentences.
+     - Datasheet Operation, Registers, Power; README Results.

@@ -1,6 +1,7 @@
 """The datasheet's table of rows, from the figures of one sign-off run of each configuration."""
 import argparse
 import csv
+import json
 import sys
 import tomllib
 from collections import OrderedDict
@@ -75,6 +76,27 @@ def read_values(path):
     return rows
 
 
+def read_spec_checks(path):
+    """{row: (status, text)} of the spec items in a run's report.json."""
+    try:
+        report = json.loads(Path(path).read_text())
+        items = report["checks"]["spec"]["items"]
+        return {item["name"]: (item["status"], item.get("text", "")) for item in items}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: no spec items in the report ({error})") from error
+
+
+def missing_text(check):
+    """The figure of a row that has no value in the run, from its check in the report."""
+    if check is None:
+        return "not measured in this run"
+    status, text = check
+    reason = text.split(":", 1)[0].strip()
+    if not reason:
+        raise DatasheetError(f"a {status} check with no text")
+    return f"no figure in this run ({reason})"
+
+
 def where_text(where):
     return where.replace("_temp_", " ").replace("_", " ").replace(" -40", " -40 C").replace(" 125", " 125 C")
 
@@ -85,10 +107,12 @@ def table(root, runs, run_name):
              "   not edited by hand.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 30 14 36 20", "",
              "   * - Row", "     - Limit", "     - Figure", "     - View"]
+    abouts = {}
     for config in CONFIGS:
         name = Path(config).stem
         specs, benches, drawn = read_config(config, root)
         values = read_values(runs / name / "spec" / "values.csv")
+        checks = None
         for spec in specs:
             bench = spec["figure"].split(".", 1)[0]
             figures = values.get(spec["name"])
@@ -96,8 +120,12 @@ def table(root, runs, run_name):
                 shown = "; ".join(f"{value:.4g} {unit} at {where_text(where)}".replace("  ", " ")
                                   for where, (value, unit) in figures.items())
             else:
-                shown = "not measured in this run"
-            lines += [f"   * - {spec['name']} ({name}): {spec.get('about', '')}",
+                if checks is None:
+                    checks = read_spec_checks(runs / name / "report.json")
+                shown = missing_text(checks.get(spec["name"]))
+            about = spec.get("about") or abouts.get(spec["name"], "")
+            abouts.setdefault(spec["name"], about)
+            lines += [f"   * - {spec['name']} ({name}): {about}",
                       f"     - {limit_text(spec)}",
                       f"     - {shown}",
                       f"     - {view(bench, benches.get(bench, []), drawn)}"]

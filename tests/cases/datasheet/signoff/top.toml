@@ -16,3 +16,10 @@ figure = "amp.delay_ps"
 max = 300
 unit = "ps"
 stretch = true
+
+[[spec]]
+name = "noise"
+about = "input noise"
+figure = "amp.noise_uv"
+max = 50
+unit = "uV"

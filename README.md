@@ -60,58 +60,55 @@ codes of the pair and the phase of the clock.
 
 ## Results
 
-The table below still holds the figures of the first DCO drawing, from the clean-clone CI run of
-commit dd7920f. The redrawn DCO's figures, from the clean-clone CI run of commit b357380, are
-these: PRBS7 0 errors in 127 bits at every corner, energy 14.0, 12.6 and 16.0 pJ/bit (typical,
-slow, fast; DCO 4.71 mW at typical against 8.64 mW), lane against the model's curve +631, -129 and
-+1,100 ppm, drift 0.091, 0.009 and 0.139 UI (missed at fast), peak phase error in lock 0.0297,
-0.0264 and 0.0354 UI, DCO 398.7 to 978.9 MHz at typical, 316.7 to 748.0 MHz at slow and 528.5 to
-1,374.7 MHz at fast, band_max's top 886.0, 680.4 and 1,236.2 MHz, and 0 of 36 failed starts at
-every corner and temperature end. That run failed on lane_drift at fast, and the open items are
-listed in `signoff/pending`.
-
-Every figure below names its view. The lane, model, flow, DCO and start-up figures come from the
-clean-clone CI run of the first drawing (`.ci/run`, `signoff/naklock.toml` on the extracted DCO, its
-parallel fingers merged, with schematic clock buffers and bias; the lane on the codes of its own search, the model with the RTL
-in the loop); the figures marked first cut were taken on the DCO before it was re-sized for its
-drawn wire and are not yet rerun. The block figures come from the block benches at each corner.
-CI's sign-off (`make check`) runs every row at every corner and writes its report to
-`build/signoff/naklock/report.json`.
+Every figure below names its view and its run. The lane, model, flow, DCO and start-up figures
+come from the clean-clone CI run of commit 95881a3 (`.ci/run`, `signoff/naklock.toml` on the
+extracted, redrawn DCO with its parallel fingers merged, schematic clock buffers and bias; the
+lane on the codes of its own search, the model with the RTL in the loop). The block figures come
+from the block benches of the same run at each corner. CI's sign-off (`make check`) runs every
+row at every corner and writes its report to `build/signoff/naklock/report.json`. A row that this
+run did not measure on the shipped DCO says so.
 
 | Row | Limit | typical | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 in at least 127 | 0 of 127 | 0 of 127 | 0 of 127 | extracted DCO | lane |
-| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 364.0 mV x 0.67 UI | 399.0 mV x 0.63 UI | 344.0 mV x 0.70 UI | extracted DCO | lane |
-| Median data crossing against the edge samplers' decision, compared bits | within 15 ps | -5.7 ps | +1.7 ps | +6.5 ps | extracted DCO | lane |
-| Bang-bang votes early, late, compared bits (early share) | share 0.25 to 0.75 | 27, 36 (0.43) | 32, 31 (0.51) | 22, 41 (0.35) | extracted DCO | lane |
-| Horizontal margin before, after the data samplers' decision | | 0.458, 0.383 UI | 0.424, 0.349 UI | 0.456, 0.422 UI | extracted DCO | lane |
-| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 16.7 pJ/bit | 14.6 pJ/bit | 18.8 pJ/bit | extracted DCO | lane |
-| Model against transistor eye height | within 20 % | 0.54 % | 0.37 % | 1.51 % | model and extracted DCO | lane |
-| Lane DCO against the model's curve | within 500 ppm | -44 ppm | +38 ppm | +351 ppm | extracted DCO | lane |
+| Slicer-input eye | at least 120 mV x 0.55 UI at slow | 364.1 mV x 0.67 UI | 398.8 mV x 0.63 UI | 344.3 mV x 0.70 UI | extracted DCO | lane |
+| Median data crossing against the edge samplers' decision, compared bits | within 15 ps | -0.7 ps | -2.1 ps | -1.2 ps | extracted DCO | lane |
+| Bang-bang votes early, late, compared bits (early share) | share 0.25 to 0.75 | 27, 36 (0.43) | 28, 35 (0.44) | 24, 39 (0.38) | extracted DCO | lane |
+| Horizontal margin before, after the data samplers' decision | | 0.429, 0.346 UI | 0.430, 0.343 UI | 0.424, 0.351 UI | extracted DCO | lane |
+| Energy per bit, DCO and clocks included | at most 35 pJ/bit at typical | 14.0 pJ/bit | 12.6 pJ/bit | 16.0 pJ/bit | extracted DCO | lane |
+| Model against transistor eye height | within 20 % | 0.50 % | 0.43 % | 1.42 % | model and extracted DCO | lane |
+| Lane DCO against the model's curve | within 500 ppm | +631 ppm (missed) | -129 ppm | +1,100 ppm (missed) | extracted DCO | lane |
+| Drift over the compared bits from the DCO period measured in the run | at most 0.1 UI | 0.091 UI | 0.009 UI | 0.139 UI (missed) | extracted DCO | lane |
 | Scanned eye width against the lane's, offset code 0, 8 phases of 8 decisions (stretch) | at most 0.25 UI | 0.078 UI (0.75 against 0.67 UI) | | | extracted DCO | scan |
-| Lock from a 10 % start (longer of the two) | at most 100 us | 23.19 us | 21.30 us | 23.91 us | model, extracted DCO curve | model |
+| Lock from a 10 % start (longer of the two) | at most 100 us | 27.11 us | 33.40 us | 23.03 us | model, extracted DCO curve | model |
 | Errors in 10^6 bits at +300 and -300 ppm, 0.2 UIpp SJ at 2 MHz, 0.02 UI rms RJ (estimate) | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model, extracted DCO curve | model |
-| Peak phase error in lock, jitter off, worst of five landings | at most 0.045 UI | 0.0425 UI | 0.0333 UI | 0.0525 UI (missed) | model, extracted DCO curve | model |
-| Four-state over two-state acquisition time constant, fine pull-in on one band, least of four starts (stretch) | at least 3 | 4.12 | 4.16 | 4.14 | model, extracted DCO curve | model |
-| Model's slicer-input eye on the transistor front end's pulse | at least 120 mV x 0.55 UI | 365.9 mV x 0.67 UI | 400.5 mV x 0.63 UI | 349.2 mV x 0.70 UI | model, schematic front end | model_eye |
-| Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 21, 0 | | | RTL | rtl |
-| Route violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 3.2 ns, ck_div8 6.4 ns | 0, at least 0 ns | 0; slow +0.108, +0.278 ns; fast +1.618, +0.063 ns | | | routed logic | flow |
-| Placed cells, unconstrained endpoints | plan: about 5,000, 0 | 6,904, 0 | | | routed logic | flow |
-| Logic power at tt_025C_1v80, clocks at the lane's rate (at the SDC's periods) | | 28.6 mW (57.2 mW) | | | routed logic | flow |
-| Termination at the trimmed code | 90 to 110 ohm | 100.1 ohm (code 3) | 99.9 ohm (code 7) | 103.3 ohm (code 0) | schematic | termination |
+| Peak phase error in lock, jitter off, worst of five landings | at most 0.045 UI | 0.0297 UI | 0.0264 UI | 0.0354 UI | model, extracted DCO curve | model |
+| Four-state over two-state acquisition time constant, fine pull-in on one band, least of four starts (stretch) | at least 3 | 4.16 | 4.16 | 4.16 | model, extracted DCO curve | model |
+| Model's slicer-input eye on the transistor front end's pulse | at least 120 mV x 0.55 UI | 365.9 mV x 0.67 UI | 400.4 mV x 0.63 UI | 349.2 mV x 0.70 UI | model, schematic front end | model_eye |
+| Logic bench: failures, cases, unknown outputs after reset | 0, at least 6, 0 | 1 (missed: eye_scan_known_eye), 21, 0 | | | RTL | rtl |
+| Route violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 3.2 ns, ck_div8 6.4 ns | 0, at least 0 ns | 0; slow +0.079, +0.143 ns; fast +1.641, +0.056 ns | | | routed logic | flow |
+| Placed cells, unconstrained endpoints | plan: about 5,000, 0 | 6,920, 0 | | | routed logic | flow |
+| Logic power at tt_025C_1v80, clocks at the lane's rate (at the SDC's periods) | | 28.9 mW (57.7 mW) | | | routed logic | flow |
+| Termination at the trimmed code (at the reset code 0) | 90 to 110 ohm | 100.1 ohm, code 3 (128.9 ohm) | 99.9 ohm, code 7 (165.0 ohm) | 103.3 ohm, code 0 (103.3 ohm) | schematic | lane's trim search |
 | Sampler resolves 20 mV | at most 300 ps at slow | | 215 ps at -40 C, 222 ps at 125 C | | schematic | sampler |
-| Sampler offset, sigma of 30 mismatch samples | at most 10 mV | 6.94 mV | | | schematic | offset |
-| DCO lowest, highest frequency | at most 560, at least 690 MHz | 401.9, 954.8 MHz (404.5, 988.3 at -40 C; 390.6, 907.7 at 125 C) | 316.6, 711.3 MHz (310.2, 731.2 at -40 C) | 536.7, 1354.2 MHz (477.0, 1102.1 at 125 C) | extracted | dco |
-| Least band overlap inside 560 to 690 MHz | at least 1 % | 13.2 % (15.2 % at -40 C, 11.2 % at 125 C) | 10.2 % (13.4 % at -40 C) | 18.8 % (11.9 % at 125 C) | extracted | dco |
-| Least band overlap, DCO alone (bias from a bench mirror, phases loaded by the clock buffer's input stages) | at least 1 % | 13.2 % | 10.2 % | 18.9 % | extracted | dco.toml dco |
-| DCO fine LSB, share of f | plan: about 0.16 % | 0.31 % | 0.26 % (0.33 % at -40 C) | 0.35 % (0.27 % at 125 C) | extracted | dco |
-| DCO proportional step, up and down | at least 0.05 % | 0.154 %, 0.154 % | 0.139 %, 0.139 % | 0.170 %, 0.170 % | extracted | dco |
-| DCO frequency, extracted over schematic without wire (lowest, highest code) | | 0.78, 0.56 | 0.77, 0.56 | 0.78, 0.55 | extracted and schematic | dco, dco --schematic |
+| Sampler offset, sigma of 30 mismatch samples | at most 10 mV | 6.91 mV | | | schematic | offset |
+| DET flop settling after a data edge 1 ps from its balance point, worst of four edge pairs | at most 400 ps | 272 ps at -40 C, 326 ps at 125 C | 435 ps at -40 C, 427 ps at 125 C (missed) | 229 ps at -40 C, 250 ps at 125 C | schematic | det_flop |
+| DCO lowest, highest frequency | at most 560, at least 690 MHz | 398.7, 978.9 MHz (394.9, 983.1 at -40 C; 391.8, 969.9 at 125 C) | 316.7, 748.0 MHz (300.0, 713.9 at -40 C) | 528.5, 1374.7 MHz (483.4, 1217.6 at 125 C) | extracted | dco |
+| band_min's lowest, band_max's highest frequency | at most 560, at most 1250 MHz | 397.8, 886.0 MHz | 316.1, 680.4 MHz | 527.2, 1236.2 MHz | extracted | dco |
+| Least band overlap inside 560 to 690 MHz | at least 1 % | 4.28 % (5.20 % at -40 C, 3.24 % at 125 C) | 1.27 % (3.71 % at -40 C) | 6.39 % (3.94 % at 125 C) | extracted | dco |
+| Least band overlap, DCO alone (bias from a bench mirror, phases loaded by the clock buffer's input stages) | at least 1 % | 4.28 % | 1.27 % | 6.39 % | extracted | dco.toml dco |
+| DCO fine LSB, share of f | plan: about 0.16 % | 0.154 % (0.171 % at -40 C, 0.139 % at 125 C) | 0.115 % (0.146 % at -40 C) | 0.198 % (0.164 % at 125 C) | extracted | dco |
+| DCO proportional step, up and down | at least 0.05 % | 0.128 %, 0.128 % | 0.095 %, 0.095 % | 0.167 %, 0.165 % | extracted | dco |
 | Failed DCO starts (both latched polarities, every band's end codes) | 0 | 0 of 36 | 0 of 36 (also at -40 C) | 0 of 36 (also at 125 C) | extracted | startup |
-| DCO period jitter with PRBS on the lane, band 10 fine 32 | under 2 ps rms | 0.157 ps (0.0101 % window to window) | | | schematic, first cut | accuracy modulation |
-| DCO area, wiring capacitance | | 83,160 um², 3,960 fF | | | extracted | dco.toml |
-| Four-state net count, DCO 20 LSB slow (574.3 MHz), fast (662.4 MHz), three words each | up, down | +4, -4 | | | extracted DCO | directions |
-| Bang-bang votes, data 0.2 UI early, late, 16 bits each (median crossing against the edge decision) | late, early | 9 late against 0 (-164.6 ps), 9 early against 0 (+130.4 ps) | | | extracted DCO | directions |
+| DCO frequency, extracted over schematic without wire | | not measured on the shipped DCO | | | | `dco --schematic` (not in CI) |
+| DCO period jitter with PRBS on the lane | under 2 ps rms | not measured on the shipped DCO | | | | `make accuracy` (not in CI) |
+| DCO area, wiring capacitance | | 98,626 um², 4,724 fF | | | extracted | dco.toml |
+| Four-state net count, DCO 20 LSB slow (604.9 MHz), fast (645.1 MHz), three words each | up, down | +4, -2 | | | extracted DCO | directions |
+| Bang-bang votes, data 0.2 UI early, late, 16 bits each (median crossing against the edge decision) | late, early | 9 late against 0 (-169.1 ps), 9 early against 0 (+155.6 ps) | | | extracted DCO | directions |
+
+The rows missed in this run, and the rows not yet built, are on the open list in
+`signoff/pending` with their reasons. The slow corner is at 125 C and the fast corner at -40 C;
+figures in brackets are at the other temperature end of the same corner.
 
 Lock times, error counts and the phase error in lock were taken with the RTL in the loop
 (Verilator through cocotb) on the bit-by-bit model. The phase error in lock is the worst of five
@@ -119,42 +116,45 @@ trainings with the model's DCO curve shifted by -0.2, -0.1, 0, +0.1 and +0.2 %, 
 moves the peak by about 0.02 UI. The acquisition speed-up is taken as the four-state paper takes
 it, on the model alone: the fine pull-in on one band (the band whose middle code lies nearest
 625 MHz) from +1 %, -3 %, +3 % and the band's edge, with both detectors at the same gain a pulse.
-That gain sets the four-state loop's gain a window to 0.1 (0.0031 fine codes a pulse at typical),
+That gain sets the four-state loop's gain a window to 0.1 (0.0063 fine codes a pulse at typical),
 so it needs about 28 windows from 3 %, and the comparison has a time-out of its own of 1,000
 windows (2.05 ms). Each run is timed by the time constant fitted to its log frequency error
 between 80 % and 5 % of the start error, and by its first entry within 0.2 %. The figure is the
-least two-state over four-state ratio of time constants over the four starts (4.12 to 4.16 over
-the corners, each start within 4.12 to 4.17; first entries 3.95 to 4.05), and it would be 0 had any
-run not acquired. The band search is timed apart, on the model's four-state count (4 to 9 us). The
-model's four-state counts equal the RTL's on the same state words (logic bench case
+least two-state over four-state ratio of time constants over the four starts (4.16 at every
+corner, each start within 4.16 to 4.17; first entries 3.94 to 4.00), and it would be 0 had any
+run not acquired. The band search is timed apart, on the model's four-state count (5.9 to
+8.5 us). The model's four-state counts equal the RTL's on the same state words (logic bench case
 rotation_counts_match_model). The error counts are an estimate: they assume PRBS31 at +300 and
 -300 ppm with the jitter above on the data edges, the sampler offsets of one fixed-seed mismatch
 run, and no noise of the samplers, the DCO or the supply. ngspice's devices are silent in
 transient, so a lane run of 127 bits shows the eye and the bit path, not an error rate. The eyes at
-typical, slow and fast (written by the lane bench over the compared bits in that CI run) are in
-`doc/eye_typical.png`, `doc/eye_slow.png` and `doc/eye_fast.png`, and the
+typical, slow and fast (written by the lane bench over the compared bits in the CI run of
+95881a3) are in `doc/eye_typical.png`, `doc/eye_slow.png` and `doc/eye_fast.png`, and the
 channel's loss in `doc/channel_loss.png`. The two-dimensional eye scan, the training trace and the
 bathtub come from the model at typical with the measured parameters (block runs, the scan DAC
 measured at every code by the scan_offset deck, the extracted DCO's curve), written by
-`make figures` on the commit named in each plot: `doc/eye_scan_2d.png` (82 offset codes and all
-four phases of each data eye open, 0.81 UI on a 1/32 UI grid), `doc/training_trace.png` (lock
-23.19 us after training starts from 562.5 MHz) and `doc/bathtub.png` (0.369 UI open at 1e-12).
+`make figures` on commit 95881a3, as each plot names: `doc/eye_scan_2d.png` (117 offset codes,
+338.5 mV, and all four phases of each data eye open, 0.84 UI on a 1/32 UI grid),
+`doc/training_trace.png` (lock 27.1 us after training starts from 562.6 MHz) and
+`doc/bathtub.png` (0.371 UI open at 1e-12).
 
 The lane is aligned at the loop's own phase. Its first 35 ns are run first with the replayed codes
 and the data running: a fit of the slicer's response to each bit predicts every compared crossing,
 and the clock is carried from the pre-run's phase on the anchored model's frequencies. The main run
 is repeated once with its start moved when its median crossing lands more than 10 ps from the edge
-samplers' decision; none was repeated in the CI run. The lane's supply is split by block:
+samplers' decision. In the CI run the typical and fast lanes were repeated, their first main runs
+having landed +34.1 and +52.2 ps from it. The lane's supply is split by block (the datasheet's
+Power section has the slow and fast corners):
 
 | Block (lane bench, typical, over the compared bits) | Power |
 |---|---|
-| DCO | 8.64 mW |
-| Clock buffers | 3.01 mW |
-| Samplers (data, edge, scan) | 0.78 mW |
-| DET flops and state encoder | 0.46 mW |
-| Demux and clocking (divider, demuxes, phase muxes) | 0.95 mW |
-| Front end (termination, bias, CTLE, limiting amplifier) | 6.98 mW |
-| Sum, 16.66 pJ/bit at 1.25 Gb/s | 20.82 mW |
+| DCO | 4.71 mW |
+| Clock buffers | 3.02 mW |
+| Samplers (data, edge, scan) | 0.92 mW |
+| DET flops and state encoder | 0.94 mW |
+| Demux and clocking (divider, demuxes, phase muxes) | 0.94 mW |
+| Front end (termination, bias, CTLE, limiting amplifier) | 6.99 mW |
+| Sum, 14.01 pJ/bit at 1.25 Gb/s | 17.52 mW |
 
 ## Cost
 
@@ -172,49 +172,52 @@ bench run side by side. Every ngspice process and the flow's OpenROAD run take c
 fan-out does not load the machine past its cores.
 
 The logic is timed at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, ck_div4 at 3.2 ns and
-ck_div8 at 6.4 ns, and places as 6,904 cells (82,274 um²). Run alone by
-`python3 -m naklock.flow_bench` on the previous logic, the flow took 687 s of wall time over its
-steps and 2,080 CPU s on four threads on an otherwise idle machine. The bench `flow` took 557 s and
-1,291 CPU s in the CI run below, routed with 0 violations and 0 unconstrained endpoints, with
-setup and hold slack of +0.108 and +0.278 ns at slow and +1.618 and +0.063 ns at fast. After the
+ck_div8 at 6.4 ns, and places as 6,920 cells (82,530 um²). Run alone by
+`python3 -m naklock.flow_bench` on an earlier logic, the flow took 687 s of wall time over its
+steps and 2,080 CPU s on four threads on an otherwise idle machine. The bench `flow` took 690 s and
+1,579 CPU s in the CI run below, routed with 0 violations and 0 unconstrained endpoints, with
+setup and hold slack of +0.079 and +0.143 ns at slow and +1.641 and +0.056 ns at fast. After the
 route, OpenROAD reports the logic's power at tt_025C_1v80 with the data inputs toggling in half
-the ck_div4 cycles: 57.2 mW at the SDC's clocks, which time the logic for a 1.25 GHz DCO, and
-28.6 mW at the lane's own rate.
+the ck_div4 cycles: 57.7 mW at the SDC's clocks, which time the logic for a 1.25 GHz DCO, and
+28.9 mW at the lane's own rate.
 
-The clean-clone CI run of commit dd7920f (`.ci/run` with an empty HOME, eight cores, nothing else
-running) took 25.5 min (1,531 s) from the clone to the last verdict and 10,098 CPU s (user and
-system time of every process that the run waited for, printed at its end). The naklock
-configuration's rows took 1,458 s and its three faults 37 s after them. The dco and crossings
-configurations ended 449 and 1,054 s into the run. The configurations run side by side with
-`signoff run -j 8`, `-j 1` and `-j 1`, and every ngspice process and the flow take core slots,
-eight in all, two of them kept for the lane and scan benches (`NAKLOCK_RESERVED`,
-`NAKLOCK_PRIORITY`). The three lanes ran from 44 s to between 1,055 and 1,121 s, and the flow from
-410 to 997 s. The scan started 244 s in, as signoff orders it, and was the last bench to end, at
-1,493 s. Its deck ran alone for the last 212 s, after the directions bench had ended.
+The clean-clone CI run of commit 95881a3 (`.ci/run` with an empty HOME, eight cores, nothing else
+running) took 50.1 min (3,006 s) from the clone to the last verdict and 22,498 CPU s (user and
+system time of every process that the run waited for, printed at its end), over the plan's 45
+minutes (cpu_budget in `signoff/pending`). The naklock configuration's rows took 2,918 s and its
+three faults 42 s after them. The dco and crossings configurations ended 598 and 1,434 s into the
+run. The configurations run side by side with `signoff run -j 8`, `-j 1` and `-j 2`, and every
+ngspice process and the flow take core slots, eight in all, two of them kept for the lane and scan
+benches (`NAKLOCK_RESERVED`, `NAKLOCK_PRIORITY`). The times below are those of each run folder's
+first and last file. The three lanes ran from 54 s to 1,214 s (slow), 2,082 s (typical) and
+2,224 s (fast), the typical and fast lanes repeating their main runs for alignment; the flow ran
+from 555 to 1,303 s and the scan from 468 to 2,444 s. The six det_flop runs started 1,941 to
+2,133 s in, as signoff orders them, took 606 to 980 s each, and the last of them, at fast, -40 C,
+ended the rows at 2,964 s.
 
 Machines differ in speed by about two with the same figures, so each cost is also given as a
-share of the typical lane bench in the same run. The typical lane took 984 CPU s in this run and
-1,828 CPU s in the clean-clone run of commit ca915f5 on another machine, whose CI took 52.9 min
-and 19,580 CPU s. CI costs about ten typical lanes of CPU either way. Its wall time was 1.56
-typical lanes here, which would be about 47 minutes on the machine of ca915f5, and the scan deck,
-the last bench to end, sets it. The benches that print their own CPU time:
+share of the typical lane bench in the same run. The typical lane took 1,776 CPU s in this run,
+with its repeated main run, and 984 CPU s in the clean-clone run of commit dd7920f on the first
+DCO drawing, whose CI took 25.5 min and 10,098 CPU s. CI cost 12.7 typical lanes of CPU here
+against 10.3 then, and its wall time was 1.69 typical lanes. The benches that print their own
+CPU time:
 
-| Bench | CPU s | Share of the typical lane | Share in the run of ca915f5 |
+| Bench | CPU s | Share of the typical lane | Share in the run of dd7920f |
 |---|---|---|---|
-| lane (typical, slow, fast) | 984, 932, 1,006 | 1.00, 0.95, 1.02 | 1.00, 0.92, 0.99 |
-| model (typical, slow, fast) | 308, 282, 281 | 0.31, 0.29, 0.29 | 0.37, 0.34, 0.31 |
-| model's DCO curve (typical, slow, fast) | 99, 108, 72 | 0.10, 0.11, 0.07 | 0.13, 0.15, 0.09 |
-| model_eye (typical, slow, fast) | 28, 19, 25 | 0.03, 0.02, 0.03 | 0.02, 0.03, 0.03 |
-| scan (typical) | 1,057 | 1.07 | 0.99 |
-| scan's training, deck (of which pre-run) | 203, 853 (166) | 0.21, 0.87 (0.17) | 0.23, 0.77 |
-| flow (557 s of wall time) | 1,291 | 1.31 | 1.34 |
-| directions (two decks side by side) | 680 | 0.69 | 0.62 |
-| dco (seven runs in naklock, two in crossings) | 67 to 110 a run | 0.07 to 0.11 | 0.09 to 0.13 |
-| dco alone (three runs in dco.toml) | 41 to 67 a run | 0.04 to 0.07 | 0.06 to 0.08 |
-| startup (five runs) | 81 to 93 a run | 0.08 to 0.09 | 0.09 to 0.10 |
-| rtl | 51 | 0.05 | 0.05 |
-| whole CI | 10,098 | 10.3 | 10.7 |
-| CI wall time | 1,531 s | 1.56 | 1.74 |
+| lane (typical, slow, fast) | 1,776, 1,009, 1,912 | 1.00, 0.57, 1.08 | 1.00, 0.95, 1.02 |
+| model (typical, slow, fast) | 349, 359, 390 | 0.20, 0.20, 0.22 | 0.31, 0.29, 0.29 |
+| model's DCO curve (typical, slow, fast) | 176, 157, 141 | 0.10, 0.09, 0.08 | 0.10, 0.11, 0.07 |
+| model_eye (typical, slow, fast) | 22, 19, 23 | 0.01, 0.01, 0.01 | 0.03, 0.02, 0.03 |
+| scan (typical) | 1,367 | 0.77 | 1.07 |
+| scan's training, deck (of which pre-run) | 236, 1,131 (173) | 0.13, 0.64 (0.10) | 0.21, 0.87 (0.17) |
+| flow (690 s of wall time) | 1,579 | 0.89 | 1.31 |
+| directions (two decks side by side) | 700 | 0.39 | 0.69 |
+| dco (seven runs in naklock, two in crossings) | 127 to 256 a run | 0.07 to 0.14 | 0.07 to 0.11 |
+| dco alone (three runs in dco.toml) | 88 to 109 a run | 0.05 to 0.06 | 0.04 to 0.07 |
+| startup (five runs; slow repeated one start in the full window) | 229 to 496 a run | 0.13 to 0.28 | 0.08 to 0.09 |
+| rtl | 43 | 0.02 | 0.05 |
+| whole CI | 22,498 | 12.7 | 10.3 |
+| CI wall time | 3,006 s | 1.69 | 1.56 |
 
 The rest of the CPU went to the benches that signoff runs as decks (the block benches, the 30
 mismatch samples and the scan DAC sweep), the layout checks and the tests.
